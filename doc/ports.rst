@@ -1,0 +1,54 @@
+Block ports
+===========
+
+Every analog block is one subcircuit in ``spice/``, named as its file. Supplies come last on every
+subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Notes
+   * - ring_vco
+     - vctrl band0 band1 band2 band3 band4 n1 n2 n3 vdd vss
+     - n1 is stage 1 (injected), n2 clocks the retimer, n3 feeds out_buffer. Band 0 is the fastest.
+   * - injector
+     - ref inj_en ring inj_seen vdd vss
+     - ``ring`` is n1. The pulse NMOS pulls n1 low. inj_seen samples n1 about 40 ps after the injection instant.
+   * - ref_buffer
+     - ref_in ref_inj ref_pfd vdd vss
+     - Two outputs, so that the injector and the detector path load each other only through the input stage.
+   * - ref_delay
+     - in out vdd vss
+     - Replica of the injection delay, the retimer clock to output and the pfd-side buffer.
+   * - pfd
+     - ref div up upb dn dnb vdd vss
+     - Rising edges compared. up and dn are active high; upb and dnb are their complements.
+   * - charge_pump
+     - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
+     - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1.
+   * - cp_bias
+     - bias_en pbias nbias vdd vss
+     - Gate voltages for one pump unit of 2.75 uA.
+   * - loop_filter
+     - vcp vc1 vctrl vss
+     - vcp is the pump node (R1 and C2), vc1 the node between R1 and C1, vctrl the ring input after R2 and C3.
+   * - vctrl_preset
+     - preset0 preset1 vcp vdd vss
+     - Code 0 off, 1 low, 2 mid, 3 high.
+   * - tspc23
+     - fin p modin fo modout vdd vss
+     - Divides by 3 once in each cycle of modin when p is high, else by 2.
+   * - retimer
+     - d clk div_pfd div_clk vdd vss
+     - Separate output buffers for the detector and for the logic.
+   * - out_buffer
+     - in clk_out vdd vss
+     - Drives 20 fF.
+   * - divider
+     - fin mc0 mc1 mc2 mc3 out vdd vss
+     - N = 16 + 8 mc3 + 4 mc2 + 2 mc1 + mc0. Parent of four tspc23 cells.
+   * - ashvel_core
+     - ref_in clk_out band0..band4 mc0..mc3 trim0..trim3 pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen vdd vss
+     - Parent of every block.
