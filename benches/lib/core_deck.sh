@@ -1,0 +1,80 @@
+# Deck writer for the whole transistor core. Sourced by the loop bench, never run.
+
+# The kit's smallest inverter, as the reference driver
+kit_inverter() {
+  cat <<'DECK'
+.subckt kit_inv a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=3
+Np y a vdd vdd pmos_rvt l=20n nfin=3
+.ends kit_inv
+DECK
+}
+
+# Static control input through 10 kOhm. Usage: static_input NAME LEVEL(0|1)
+static_input() {
+  echo "v_$1 $1_src 0 {$2*vdd}"
+  echo "r_$1 $1_src $1 10k"
+}
+
+# Usage: core_deck FILE TITLE BAND VCTRL TSTOP MAX_STEP REF_MODE PUMP_EN_AT INJ_EN CORE
+#   REF_MODE: off, or the delay of the first reference edge at the source in seconds
+#   PUMP_EN_AT: off, or the time at which pump_en rises
+#   CORE: the subcircuit to instantiate (ashvel_core, or a bench copy)
+# The caller appends its own .control block.
+core_deck() {
+  local file=$1 title=$2 band=$3 vctrl=$4 tstop=$5 step=$6 ref=$7 pump_at=$8 inj=$9 core=${10}
+  local bit mcode=8 trim=8
+  {
+    echo "$title"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/spice/divider.sp"
+    echo ".include $root/spice/ashvel_core.sp"
+    [ "$core" = ashvel_core ] || echo ".include $SIGNOFF_DIR/$core.sp"
+    kit_inverter
+    echo "vdd vdd 0 {vdd}"
+
+    echo "* REFERENCE DRIVER"
+    if [ "$ref" = off ]; then
+      echo "vref ref_src 0 0"
+    else
+      echo "vref ref_src 0 pulse(0 {vdd} $ref 20p 20p 1.98n 4n)"
+    fi
+    echo "xdrv1 ref_src ref_mid vdd 0 kit_inv"
+    echo "xdrv2 ref_mid ref_in vdd 0 kit_inv"
+
+    echo "* CONTROLS"
+    for bit in 0 1 2 3 4; do static_input band$bit $(( (band >> bit) & 1 )); done
+    for bit in 0 1 2 3; do static_input mc$bit $(( (mcode >> bit) & 1 )); done
+    for bit in 0 1 2 3; do static_input trim$bit $(( (trim >> bit) & 1 )); done
+    static_input inj_en "$inj"
+    static_input bias_en 1
+    static_input pump_kick 0
+    static_input preset0 0
+    static_input preset1 0
+    if [ "$pump_at" = off ]; then
+      static_input pump_en 0
+    else
+      echo "v_pump_en pump_en_src 0 pwl(0 0 $pump_at 0 {$pump_at+20p} {vdd})"
+      echo "r_pump_en pump_en_src pump_en 10k"
+    fi
+
+    echo "* CORE AND LOAD"
+    echo "xcore ref_in clk_out band0 band1 band2 band3 band4 mc0 mc1 mc2 mc3 trim0 trim1 trim2 trim3"
+    echo "+ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen vdd 0 $core"
+    echo "cload clk_out 0 20f"
+    echo "cdiv_clk div_clk 0 2f"
+
+    echo "* START: preset vctrl, ring kicked"
+    echo ".ic v(xcore.vc1)=$vctrl v(xcore.vcp)=$vctrl v(xcore.vctrl)=$vctrl v(xcore.n1)=0 v(xcore.n2)={vdd}"
+    [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
+    echo ".options method=trap"
+    echo ".tran $step $tstop 0 $step"
+  } > "$file"
+}
+
+# Control lines that print the end time reached
+end_time_lines() {
+  echo "let end_time = time[length(time)-1]"
+  echo "echo \"end_time_reached = \$&end_time\""
+}

@@ -1,0 +1,133 @@
+# Operating-point search and the two transistor legs of the loop bench. Sourced, never run.
+# Needs: root, measure, core (subcircuit name), SIGNOFF_* from common.sh.
+
+target_ghz=6.0
+ratio=24
+reference_period=4e-9
+
+# Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter
+ring_frequency() {
+  local band=$1 vctrl=$2 name deck log half
+  name=search_b${band}_v${vctrl}
+  deck=$SIGNOFF_DIR/$name.sp
+  log=$SIGNOFF_DIR/$name.log
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 3.6n 2p off off 0 "$core"
+  cat >> "$deck" <<DECK
+.save v(xcore.n1)
+.control
+set noaskquit
+run
+meas tran t_first when v(xcore.n1)=$half rise=3
+meas tran t_last when v(xcore.n1)=$half rise=11
+let frequency = 8/(t_last-t_first)/1e9
+echo "frequency_ghz = \$&frequency"
+$(end_time_lines)
+.endc
+.end
+DECK
+  run_deck "$deck" "$log" 3.6e-9
+  value_of frequency_ghz "$log"
+}
+
+# Band whose mid-window frequency is nearest the target, then vctrl by secant steps
+find_operating_point() {
+  local low=0 high=31 middle f f_low f_high v v_next f_v f_a v_a step
+  while [ $((high - low)) -gt 1 ]; do
+    middle=$(( (low + high) / 2 ))
+    f=$(ring_frequency $middle 0.325)
+    echo "search: band $middle at 0.325 V gives $f GHz" >&2
+    if awk -v f="$f" -v t=$target_ghz 'BEGIN { exit !(f > t) }'; then low=$middle; else high=$middle; fi
+  done
+  f_low=$(ring_frequency $low 0.325)
+  f_high=$(ring_frequency $high 0.325)
+  if awk -v a="$f_low" -v b="$f_high" -v t=$target_ghz 'BEGIN { exit !((a - t) < (t - b)) }'; then
+    band=$low
+  else
+    band=$high
+  fi
+
+  v_a=0.20
+  f_a=$(ring_frequency $band 0.20)
+  v=0.45
+  f_v=$(ring_frequency $band 0.45)
+  echo "search: band $band spans $f_a to $f_v GHz over 0.20 to 0.45 V" >&2
+  awk -v a="$f_a" -v b="$f_v" -v t=$target_ghz 'BEGIN { exit !((a - t) * (b - t) <= 0) }' \
+    || fail "no band reaches $target_ghz GHz inside the vctrl window (band $band: $f_a to $f_v GHz)"
+
+  for step in 1 2 3; do
+    v_next=$(awk -v va="$v_a" -v fa="$f_a" -v vb="$v" -v fb="$f_v" -v t=$target_ghz \
+      'BEGIN { x = va + (t - fa) * (vb - va) / (fb - fa); if (x < 0.2) x = 0.2; if (x > 0.45) x = 0.45; printf "%.5f", x }')
+    v_a=$v f_a=$f_v
+    v=$v_next
+    f_v=$(ring_frequency $band "$v")
+    echo "search: step $step, $v V gives $f_v GHz" >&2
+    awk -v f="$f_v" -v t=$target_ghz 'BEGIN { exit !((f - t) ^ 2 < (0.0005 * t) ^ 2) }' && break
+  done
+  vctrl=$v
+  free_running_ghz=$f_v
+}
+
+# Divider edges and reference path delay with the loop open
+probe_timing() {
+  local deck=$SIGNOFF_DIR/probe.sp log=$SIGNOFF_DIR/probe.log half
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+  core_deck "$deck" "loop timing probe" "$band" "$vctrl" 12n 2p 0.3n off 0 "$core"
+  cat >> "$deck" <<DECK
+.save v(xcore.div_pfd) v(xcore.ref_pfd)
+.control
+set noaskquit
+run
+meas tran ref_at when v(xcore.ref_pfd)=$half rise=1
+let ref_path = ref_at - 0.3n
+echo "ref_path_s = \$&ref_path"
+let div_pfd = v(xcore.div_pfd)
+set wr_singlescale
+set wr_vecnames
+wrdata $SIGNOFF_DIR/probe.txt div_pfd
+$(end_time_lines)
+.endc
+.end
+DECK
+  run_deck "$deck" "$log" 12e-9
+  ref_path=$(value_of ref_path_s "$log")
+  div_edge=$(awk -v half="$half" 'NR > 1 && prev != "" && prev < half && $2 >= half {
+      t = pt + (half - prev) * ($1 - pt) / ($2 - prev); if (t > 2.5e-9) { printf "%.6e", t; exit } }
+      NR > 1 { prev = $2; pt = $1 }' "$SIGNOFF_DIR/probe.txt")
+  [ -n "$div_edge" ] || fail "no divider edge after 2.5 ns in the timing probe, see $log"
+}
+
+# One transistor leg. Usage: run_leg NAME INJ_EN CYCLES
+run_leg() {
+  local name=$1 inj=$2 cycles=$3 deck log tstop window_start
+  deck=$SIGNOFF_DIR/$name.sp
+  log=$SIGNOFF_DIR/$name.log
+  tstop=$(awk -v t="$ref_delay" -v n="$cycles" -v p=$reference_period 'BEGIN { printf "%.6e", t + n * p + 0.5e-9 }')
+  window_start=$(awk -v t="$tstop" -v p=$reference_period 'BEGIN { printf "%.6e", t - 0.5e-9 - 16 * p }')
+  core_deck "$deck" "loop $name leg" "$band" "$vctrl" "$tstop" 2p "$ref_delay" "$pump_at" "$inj" "$core"
+  cat >> "$deck" <<DECK
+.save v(ref_in) v(clk_out) v(xcore.ref_pfd) v(xcore.div_pfd) v(xcore.vctrl) i(vdd)
+.control
+set noaskquit
+run
+meas tran supply_current avg i(vdd) from=$window_start to=$(awk -v t="$tstop" 'BEGIN { printf "%.6e", t - 0.5e-9 }')
+let power_mw = -supply_current*$SIGNOFF_VDD*1e3
+echo "power_mw = \$&power_mw"
+let ref_pfd = v(xcore.ref_pfd)
+let div_pfd = v(xcore.div_pfd)
+let vctrl = v(xcore.vctrl)
+let reference = v(ref_in)
+let output = v(clk_out)
+set wr_singlescale
+set wr_vecnames
+wrdata $SIGNOFF_DIR/$name.txt reference ref_pfd div_pfd output vctrl
+$(end_time_lines)
+.endc
+.end
+DECK
+  local started=$SECONDS
+  ( TIMEFORMAT='%U %S'; { time run_deck "$deck" "$log" "$tstop" ; } 2> "$SIGNOFF_DIR/$name.cpu" ) || {
+    cat "$SIGNOFF_DIR/$name.cpu" >&2; fail "leg $name failed"; }
+  awk '{ printf "%.1f\n", $1 + $2 }' "$SIGNOFF_DIR/$name.cpu" > "$SIGNOFF_DIR/$name.cpu_s"
+  echo "leg $name: $((SECONDS - started)) s wall" >&2
+}

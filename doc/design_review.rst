@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, by reviewers who had only
+the requirements and the plan. A second reading of the plan and the specification added cases 12 to
+15. Nothing in either reading was simulated. The table keeps each fault, how serious it is, the fix
+now in the design, and the test or run that covers it. Where the covering part is not built yet, the
+row names it and the case stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A binary bank of ideal capacitors cannot give two-band cover over the corners, because the
+       capacitors swing against the transistors and the supply moves the ring by about 14%.
+     - high
+     - The bank is switched FinFET gate capacitance. Its span is sized from the spread s measured
+       on the ring bench (span from band 1 to band 30 at least 2.08 s).
+     - Ring bench, rows range_low and range_high at every corner and both temperature ends. The
+       bench prints s as ``f_b16_v325_ghz`` per corner, and ``make ring-spread`` forms s.
+   * - 2
+     - With an injector that does nothing, inj_seen still holds after tracking lock, so injection
+       lock would be declared.
+     - high
+     - Active injection test in the sequencer (pump held, one kick, inj_seen watched for 32 cycles).
+       The loop bench also requires the first-cycle shrink of a 20 ps error to beat the pump alone
+       by 0.3.
+     - Loop bench injection leg (``acting``). The logic and model case with a dead injector comes
+       with the logic and the model (pending).
+   * - 3
+     - The spur budget used D = beta m, but the retimer is clocked by the injected edge, so
+       D = beta m / (1 - beta).
+     - high
+     - beta held to 0.2 to 0.4 and m to 4 ps.
+     - Injector bench (beta), loop bench spur row; model spur estimate (pending).
+   * - 4
+     - Started from the fallback vctrl, the injection leg ends before the slow mode settles and the
+       spur reads 8 to 17 dB low.
+     - high
+     - The spur counts only when the drift differs by less than 10% between the two halves of the
+       window, otherwise the run is reported as not settled. The settled start from the model comes
+       with the model.
+     - Measurement tests of the settling rule on synthetic edges; loop bench spur figures.
+   * - 5
+     - The first-cut filter had too little phase margin once C3 and the sampling lag were counted.
+     - high
+     - R1 5 kOhm, C1 40 pF, C2 1.0 pF, R2 5 kOhm, C3 0.5 pF, with Icp 22 uA.
+     - loop_filter holds these values. Bandwidth and margin rows come with the model (pending).
+   * - 6
+     - A 64-cycle slope count is too coarse to set the trim.
+     - high
+     - 1024-cycle slope count at cold start, stored as Kvco/f.
+     - Logic bench trim check (pending with the logic).
+   * - 7
+     - The retimer output also clocked the routed logic, whose load moved m.
+     - medium
+     - div_clk has its own buffer in the retimer, and ref_delay copies only the detector-side buffer.
+     - Ring and loop benches load div_clk with 2 fF until the flow reports the pin and wire load.
+   * - 8
+     - A band search that cannot succeed had no defined end.
+     - high
+     - Tracking timeout of 8 windows sets cal_fail, which holds until the next NCODE write or reset.
+     - Logic bench case with a failing band search (pending with the logic).
+   * - 9
+     - Counting windows that open on the counted edges read 63, 64 or 65 in lock.
+     - medium
+     - Windows open and close on the reference's falling edge. On frequency is 64 +- 1.
+     - Logic bench lock and loss-of-lock cases (pending with the logic).
+   * - 10
+     - Systematic static phase error terms had been added in quadrature.
+     - medium
+     - Up/down mismatch at most 2%, leakage at most 10 nA at 105 C, charge sharing at most 1 ps.
+     - Pump bench, row static_phase_error (pending: the pump bench is not built yet).
+   * - 11
+     - The benches add to about 200 core-minutes against a 30-minute aim.
+     - medium
+     - The loop bench runs its two legs in parallel workers, and sweeps are make targets.
+     - Recorded CPU time of each leg and the whole CI time in ``runs/``.
+   * - 12
+     - Injection enabled on a frequency count alone can capture a neighbouring ring edge when the
+       released preset leaves the divider edge more than one output period off.
+     - high
+     - The sequencer must also see the detector phase error below about 30 ps for several cycles
+       before enabling injection and again before inj_lock, and the hop time ends only when both hold.
+     - Rule written into the logic's description; logic bench case (pending with the logic).
+   * - 13
+     - A spur run from a drift that has not settled, with the pump offset left out of D, can pass a
+       loop that misses -30 dBc.
+     - high
+     - Two transistor runs from different drifts, interpolated to the drift of zero net filter charge
+       per reference cycle, and the pump offset in the budget for D.
+     - Not built: the loop bench still reports an unsettled run as such (pending).
+   * - 14
+     - The injection-test kick into the pump node puts a transient across R1 that moves the ring by
+       more than injection can hold in one cycle.
+     - high
+     - The kick is a switched capacitor that delivers a fixed charge to the node between R1 and C1,
+       so vctrl steps without overshoot.
+     - charge_pump kick output on the R1-C1 node; kick charge in the pump checks. The logic's
+       injection test case is pending with the logic.
+   * - 15
+     - A hop after supply and temperature drift uses a stale band table and can end in cal_fail
+       although a band reaches the target.
+     - high
+     - Scale the table by the ratio of the check count to its entry, select again and recount, and
+       rebuild the table once before setting cal_fail.
+     - Rule written into the logic's description; logic bench case (pending with the logic).

@@ -1,0 +1,143 @@
+#pragma once
+
+#include <cstddef>
+#include <iosfwd>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace ashvel {
+
+// Bad or insufficient input. The message names the file and the line.
+class InputError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Parses a whole field as a finite number.
+bool parse_number(const std::string& text, double& value);
+
+// WAVEFORMS
+
+struct Trace {
+    std::string path;
+    std::string column;
+    std::vector<double> time;
+    std::vector<double> value;
+    std::vector<int> line;  // source line of each sample
+};
+
+struct Waveform {
+    std::string path;
+    std::vector<std::string> names;            // names[0] is the scale
+    std::vector<std::vector<double>> columns;  // columns[0] is the time
+    std::vector<int> line;
+    int header_line = 1;
+
+    Trace trace(const std::string& column) const;
+};
+
+Waveform read_waveform(const std::string& path);
+Waveform parse_waveform(std::istream& input, const std::string& path);
+
+// EDGES
+
+enum class Slope { rising, falling };
+
+struct EdgeList {
+    std::vector<double> time;  // seconds
+    std::string origin;        // where the edges came from, for messages
+};
+
+EdgeList find_edges(const Trace& trace, double threshold, Slope slope);
+
+// Throws unless edges holds at least count entries.
+void require_edges(const EdgeList& edges, std::size_t count, const std::string& purpose);
+
+// PERIOD, FREQUENCY AND DUTY
+
+std::vector<double> periods(const EdgeList& rising, std::size_t skip);
+double mean_frequency(const EdgeList& rising, std::size_t skip);
+double duty_cycle_pct(const EdgeList& rising, const EdgeList& falling, std::size_t skip);
+
+// CYCLE COUNTS AND PHASE ERROR
+
+// Output rising edges in each interval [ref_k, ref_k+1).
+std::vector<int> counts_per_cycle(const EdgeList& reference, const EdgeList& output);
+
+// Nearest divider edge minus each reference edge, in ps. Positive means the divider is late.
+std::vector<double> phase_errors_ps(const EdgeList& reference, const EdgeList& divider);
+
+// LOCK DECISION
+
+struct LockOptions {
+    int n = 24;
+    std::size_t cycles = 16;
+    double window_ps = 5.0;
+};
+
+struct LockResult {
+    bool locked = false;
+    bool counts_ok = false;
+    bool phase_ok = false;
+    double mean_ps = 0.0;
+    double span_ps = 0.0;
+    double deviation_ps = 0.0;  // largest distance from the mean
+    std::vector<int> last_counts;
+    std::vector<double> window_errors_ps;
+};
+
+// reference_in and output give the cycle counts; reference and divider are the detector inputs.
+LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
+                       const EdgeList& reference, const EdgeList& divider,
+                       const LockOptions& options);
+
+// INJECTION ACTING
+
+struct ActingResult {
+    double shrink_injection = 0.0;
+    double shrink_pump = 0.0;
+    bool acting = false;
+};
+
+double first_cycle_shrink(const EdgeList& reference, const EdgeList& divider);
+
+ActingResult injection_acting(const EdgeList& injection_reference, const EdgeList& injection_divider,
+                              const EdgeList& pump_reference, const EdgeList& pump_divider,
+                              double margin = 0.3);
+
+// REFERENCE SPUR
+
+struct SpurResult {
+    bool settled = false;
+    double drift_first = 0.0;   // seconds per reference cycle
+    double drift_second = 0.0;
+    double output_period = 0.0;
+    double amplitude = 0.0;     // seconds, fref component of the deviation
+    double spur_dbc = 0.0;      // valid only when settled
+};
+
+SpurResult measure_spur(const EdgeList& reference_in, const EdgeList& output,
+                        double fref, std::size_t window_periods = 32);
+
+// TWO-BAND COVER
+
+struct Band {
+    std::string name;
+    std::vector<double> vctrl;
+    std::vector<double> frequency_ghz;
+};
+
+std::vector<Band> read_tuning_table(const std::string& path);
+std::vector<Band> parse_tuning_table(std::istream& input, const std::string& path);
+
+struct TwoBandCover {
+    double low_ghz = 0.0;
+    double high_ghz = 0.0;
+    bool high_reached = false;  // the high end is covered by two bands
+    bool low_reached = false;   // the low end is covered by two bands
+};
+
+TwoBandCover two_band_cover(const std::vector<Band>& bands, double low_ghz, double high_ghz);
+
+}  // namespace ashvel

@@ -1,0 +1,321 @@
+#include "ashvel/cli.hpp"
+
+#include "ashvel/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <ostream>
+#include <utility>
+
+namespace ashvel {
+
+namespace {
+
+struct CommandSpec {
+    std::string name;
+    std::vector<std::string> required;
+    std::map<std::string, std::string> optional;  // name and default
+    std::size_t files;
+    std::string files_usage;
+};
+
+const std::vector<CommandSpec>& command_specs()
+{
+    static const std::vector<CommandSpec> specs = {
+        {"cover", {}, {{"low", "4.0"}, {"high", "7.5"}}, 1, "TABLE.csv"},
+        {"frequency", {"column", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
+        {"duty", {"column", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
+        {"counts", {"ref", "out", "threshold"}, {}, 1, "WAVE"},
+        {"phase", {"ref", "div", "threshold"}, {}, 1, "WAVE"},
+        {"lock", {"ref", "div", "ref-in", "out", "n", "threshold"}, {{"cycles", "16"}, {"window-ps", "5"}}, 1, "WAVE"},
+        {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
+        {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
+    };
+    return specs;
+}
+
+std::string usage()
+{
+    std::string text = "usage: ashvel_measure COMMAND [options] FILE...\n";
+    for (const CommandSpec& spec : command_specs()) {
+        text += "  " + spec.name;
+        for (const std::string& option : spec.required)
+            text += " --" + option + " X";
+        for (const auto& [option, fallback] : spec.optional)
+            text += " [--" + option + " " + fallback + "]";
+        text += " " + spec.files_usage + "\n";
+    }
+    return text;
+}
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+class Options {
+public:
+    Options(const CommandSpec& spec, const std::vector<std::string>& arguments) : spec_(spec)
+    {
+        for (std::size_t i = 1; i < arguments.size(); ++i) {
+            const std::string& argument = arguments[i];
+            if (argument.rfind("--", 0) != 0) {
+                files.push_back(argument);
+                continue;
+            }
+            std::string name = argument.substr(2);
+            std::string value;
+            const auto equals = name.find('=');
+            if (equals != std::string::npos) {
+                value = name.substr(equals + 1);
+                name.resize(equals);
+            } else {
+                if (i + 1 >= arguments.size())
+                    throw UsageError(spec.name + ": option --" + name + " needs a value");
+                value = arguments[++i];
+            }
+            const bool known = std::find(spec.required.begin(), spec.required.end(), name) != spec.required.end() ||
+                               spec.optional.count(name) != 0;
+            if (!known)
+                throw UsageError(spec.name + ": unknown option --" + name);
+            if (!values_.emplace(name, value).second)
+                throw UsageError(spec.name + ": option --" + name + " is given twice");
+        }
+        for (const std::string& name : spec.required)
+            if (values_.count(name) == 0)
+                throw UsageError(spec.name + ": missing option --" + name);
+        if (files.size() != spec.files)
+            throw UsageError(spec.name + ": expected " + spec.files_usage + ", got " + std::to_string(files.size()) +
+                             " file names");
+    }
+
+    std::string text(const std::string& name) const
+    {
+        const auto given = values_.find(name);
+        return given != values_.end() ? given->second : spec_.optional.at(name);
+    }
+
+    double number(const std::string& name) const
+    {
+        double value;
+        if (!parse_number(text(name), value))
+            throw UsageError(spec_.name + ": --" + name + " '" + text(name) + "' is not a number");
+        return value;
+    }
+
+    std::size_t count(const std::string& name) const
+    {
+        const double value = number(name);
+        if (value < 0 || value != std::floor(value) || value > 1e9)
+            throw UsageError(spec_.name + ": --" + name + " '" + text(name) + "' is not a whole number");
+        return static_cast<std::size_t>(value);
+    }
+
+    std::vector<std::string> files;
+
+private:
+    const CommandSpec& spec_;
+    std::map<std::string, std::string> values_;
+};
+
+using Figures = std::vector<std::pair<std::string, std::string>>;
+
+std::string real(double value)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "%.6f", value);
+    // A value that rounds to zero is printed without its sign
+    const std::string printed = text;
+    return printed.find_first_not_of("-0.") == std::string::npos && printed[0] == '-' ? printed.substr(1) : printed;
+}
+
+std::string integer(long long value)
+{
+    return std::to_string(value);
+}
+
+Figures run_cover(const Options& options, std::ostream& err)
+{
+    const double low = options.number("low");
+    const double high = options.number("high");
+    const TwoBandCover cover = two_band_cover(read_tuning_table(options.files[0]), low, high);
+    if (!cover.high_reached)
+        err << "note: " << options.text("high") << " GHz is not reached by two bands\n";
+    if (!cover.low_reached)
+        err << "note: " << options.text("low") << " GHz is not reached by two bands\n";
+    return {{"two_band_low_ghz", real(cover.low_ghz)}, {"two_band_high_ghz", real(cover.high_ghz)}};
+}
+
+Figures run_frequency(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const std::size_t skip = options.count("skip");
+    const Waveform wave = read_waveform(options.files[0]);
+    const EdgeList rising = find_edges(wave.trace(options.text("column")), threshold, Slope::rising);
+    return {{"frequency_ghz", real(mean_frequency(rising, skip) / 1e9)}};
+}
+
+Figures run_duty(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const std::size_t skip = options.count("skip");
+    const Waveform wave = read_waveform(options.files[0]);
+    const Trace trace = wave.trace(options.text("column"));
+    const EdgeList rising = find_edges(trace, threshold, Slope::rising);
+    const EdgeList falling = find_edges(trace, threshold, Slope::falling);
+    return {{"duty_pct", real(duty_cycle_pct(rising, falling, skip))}};
+}
+
+Figures run_counts(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform wave = read_waveform(options.files[0]);
+    const EdgeList reference = find_edges(wave.trace(options.text("ref")), threshold, Slope::rising);
+    const EdgeList output = find_edges(wave.trace(options.text("out")), threshold, Slope::rising);
+    Figures figures;
+    const std::vector<int> counts = counts_per_cycle(reference, output);
+    for (std::size_t i = 0; i < counts.size(); ++i)
+        figures.emplace_back("count_" + std::to_string(i), integer(counts[i]));
+    return figures;
+}
+
+Figures run_phase(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform wave = read_waveform(options.files[0]);
+    const EdgeList reference = find_edges(wave.trace(options.text("ref")), threshold, Slope::rising);
+    const EdgeList divider = find_edges(wave.trace(options.text("div")), threshold, Slope::rising);
+    Figures figures;
+    const std::vector<double> errors = phase_errors_ps(reference, divider);
+    for (std::size_t i = 0; i < errors.size(); ++i)
+        figures.emplace_back("phase_error_" + std::to_string(i) + "_ps", real(errors[i]));
+    return figures;
+}
+
+Figures run_lock(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    LockOptions lock;
+    const double n = options.number("n");
+    if (n < 1 || n != std::floor(n) || n > 1e6)
+        throw UsageError("lock: --n '" + options.text("n") + "' is not a positive whole number");
+    lock.n = static_cast<int>(n);
+    lock.cycles = options.count("cycles");
+    if (lock.cycles == 0)
+        throw UsageError("lock: --cycles must be at least 1");
+    lock.window_ps = options.number("window-ps");
+
+    const Waveform wave = read_waveform(options.files[0]);
+    const LockResult result = decide_lock(
+        find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
+        find_edges(wave.trace(options.text("out")), threshold, Slope::rising),
+        find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+        find_edges(wave.trace(options.text("div")), threshold, Slope::rising), lock);
+
+    Figures figures = {
+        {"locked", integer(result.locked)},
+        {"phase_error_mean_ps", real(result.mean_ps)},
+        {"phase_error_span_ps", real(result.span_ps)},
+        {"phase_error_deviation_ps", real(result.deviation_ps)},
+    };
+    for (std::size_t i = 0; i < result.last_counts.size(); ++i)
+        figures.emplace_back("last_count_" + std::to_string(i), integer(result.last_counts[i]));
+    return figures;
+}
+
+Figures run_acting(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform injection = read_waveform(options.files[0]);
+    const Waveform pump = read_waveform(options.files[1]);
+    const ActingResult result = injection_acting(
+        find_edges(injection.trace(options.text("ref")), threshold, Slope::rising),
+        find_edges(injection.trace(options.text("div")), threshold, Slope::rising),
+        find_edges(pump.trace(options.text("ref")), threshold, Slope::rising),
+        find_edges(pump.trace(options.text("div")), threshold, Slope::rising));
+    return {{"shrink_injection", real(result.shrink_injection)},
+            {"shrink_pump", real(result.shrink_pump)},
+            {"acting", integer(result.acting)}};
+}
+
+Figures run_spur(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const double fref = options.number("fref");
+    if (!(fref > 0.0))
+        throw UsageError("spur: --fref must be positive");
+    const std::size_t window = options.count("periods");
+    if (window < 2)
+        throw UsageError("spur: --periods must be at least 2");
+
+    const Waveform wave = read_waveform(options.files[0]);
+    const SpurResult result = measure_spur(
+        find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
+        find_edges(wave.trace(options.text("out")), threshold, Slope::rising), fref, window);
+
+    Figures figures = {
+        {"spur_settled", integer(result.settled)},
+        {"drift_first_ps", real(result.drift_first * 1e12)},
+        {"drift_second_ps", real(result.drift_second * 1e12)},
+    };
+    if (result.settled)
+        figures.emplace_back("spur_dbc", real(result.spur_dbc));
+    return figures;
+}
+
+}  // namespace
+
+int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    if (arguments.empty()) {
+        err << usage();
+        return 2;
+    }
+    const auto& specs = command_specs();
+    const auto spec = std::find_if(specs.begin(), specs.end(),
+                                   [&](const CommandSpec& known) { return known.name == arguments[0]; });
+    if (spec == specs.end()) {
+        err << "ashvel_measure: unknown command '" << arguments[0] << "'\n" << usage();
+        return 2;
+    }
+
+    // Every figure is computed before any is printed, so a failure leaves stdout empty.
+    Figures figures;
+    try {
+        const Options options(*spec, arguments);
+        if (spec->name == "cover")
+            figures = run_cover(options, err);
+        else if (spec->name == "frequency")
+            figures = run_frequency(options);
+        else if (spec->name == "duty")
+            figures = run_duty(options);
+        else if (spec->name == "counts")
+            figures = run_counts(options);
+        else if (spec->name == "phase")
+            figures = run_phase(options);
+        else if (spec->name == "lock")
+            figures = run_lock(options);
+        else if (spec->name == "acting")
+            figures = run_acting(options);
+        else
+            figures = run_spur(options);
+    } catch (const UsageError& error) {
+        err << "ashvel_measure " << error.what() << "\n" << usage();
+        return 2;
+    } catch (const InputError& error) {
+        err << "ashvel_measure " << spec->name << ": " << error.what() << "\n";
+        return 2;
+    } catch (const std::exception& error) {
+        err << "ashvel_measure " << spec->name << ": " << error.what() << "\n";
+        return 2;
+    }
+
+    for (const auto& [name, value] : figures)
+        out << name << " = " << value << "\n";
+    out.flush();
+    return 0;
+}
+
+}  // namespace ashvel

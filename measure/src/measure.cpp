@@ -1,0 +1,267 @@
+#include "ashvel/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <numeric>
+
+namespace ashvel {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ps = 1e-12;
+
+std::string format_value(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+// Least-squares slope of y against x.
+double fitted_slope(const std::vector<double>& x, const std::vector<double>& y)
+{
+    const double count = static_cast<double>(x.size());
+    const double x_mean = std::accumulate(x.begin(), x.end(), 0.0) / count;
+    const double y_mean = std::accumulate(y.begin(), y.end(), 0.0) / count;
+    double sxy = 0.0;
+    double sxx = 0.0;
+    for (std::size_t i = 0; i < x.size(); ++i) {
+        sxy += (x[i] - x_mean) * (y[i] - y_mean);
+        sxx += (x[i] - x_mean) * (x[i] - x_mean);
+    }
+    return sxy / sxx;
+}
+
+// Index range of edges inside [start, stop).
+std::pair<std::size_t, std::size_t> edges_within(const std::vector<double>& edges, double start, double stop)
+{
+    const auto first = std::lower_bound(edges.begin(), edges.end(), start);
+    const auto last = std::lower_bound(edges.begin(), edges.end(), stop);
+    return {static_cast<std::size_t>(first - edges.begin()), static_cast<std::size_t>(last - edges.begin())};
+}
+
+}  // namespace
+
+// EDGES
+
+EdgeList find_edges(const Trace& trace, double threshold, Slope slope)
+{
+    EdgeList edges;
+    const bool rising = slope == Slope::rising;
+    edges.origin = trace.path;
+    if (!trace.line.empty())
+        edges.origin += ":" + std::to_string(trace.line.front()) + "-" + std::to_string(trace.line.back());
+    edges.origin += ": " + std::string(rising ? "rising" : "falling") + " edges of " + trace.column + " at " +
+                    format_value(threshold) + " V";
+
+    const std::vector<double>& t = trace.time;
+    const std::vector<double>& v = trace.value;
+    for (std::size_t i = 1; i < v.size(); ++i) {
+        const bool was_high = v[i - 1] >= threshold;
+        const bool is_high = v[i] >= threshold;
+        if (was_high == is_high || is_high != rising)
+            continue;
+        edges.time.push_back(t[i - 1] + (threshold - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]));
+    }
+    return edges;
+}
+
+void require_edges(const EdgeList& edges, std::size_t count, const std::string& purpose)
+{
+    if (edges.time.size() < count)
+        throw InputError(edges.origin + ": found " + std::to_string(edges.time.size()) + ", " + purpose +
+                         " needs at least " + std::to_string(count));
+}
+
+// PERIOD, FREQUENCY AND DUTY
+
+std::vector<double> periods(const EdgeList& rising, std::size_t skip)
+{
+    require_edges(rising, skip + 2, "the period after " + std::to_string(skip) + " skipped edges");
+    std::vector<double> result;
+    for (std::size_t i = skip + 1; i < rising.time.size(); ++i)
+        result.push_back(rising.time[i] - rising.time[i - 1]);
+    return result;
+}
+
+double mean_frequency(const EdgeList& rising, std::size_t skip)
+{
+    require_edges(rising, skip + 2, "the frequency after " + std::to_string(skip) + " skipped edges");
+    const std::vector<double>& t = rising.time;
+    return static_cast<double>(t.size() - 1 - skip) / (t.back() - t[skip]);
+}
+
+double duty_cycle_pct(const EdgeList& rising, const EdgeList& falling, std::size_t skip)
+{
+    require_edges(rising, skip + 2, "the duty cycle after " + std::to_string(skip) + " skipped edges");
+    const std::vector<double>& r = rising.time;
+    const std::vector<double>& f = falling.time;
+    double high = 0.0;
+    for (std::size_t i = skip; i + 1 < r.size(); ++i) {
+        const auto fall = std::upper_bound(f.begin(), f.end(), r[i]);
+        if (fall == f.end() || *fall >= r[i + 1])
+            throw InputError(falling.origin + ": no falling edge between the rising edges at " +
+                             format_value(r[i]) + " s and " + format_value(r[i + 1]) + " s");
+        high += *fall - r[i];
+    }
+    return 100.0 * high / (r.back() - r[skip]);
+}
+
+// CYCLE COUNTS AND PHASE ERROR
+
+std::vector<int> counts_per_cycle(const EdgeList& reference, const EdgeList& output)
+{
+    require_edges(reference, 2, "a cycle count");
+    std::vector<int> counts;
+    for (std::size_t i = 0; i + 1 < reference.time.size(); ++i) {
+        const auto range = edges_within(output.time, reference.time[i], reference.time[i + 1]);
+        counts.push_back(static_cast<int>(range.second - range.first));
+    }
+    return counts;
+}
+
+std::vector<double> phase_errors_ps(const EdgeList& reference, const EdgeList& divider)
+{
+    require_edges(reference, 1, "the phase error");
+    require_edges(divider, 1, "the phase error");
+    const std::vector<double>& d = divider.time;
+    std::vector<double> errors;
+    for (double edge : reference.time) {
+        const auto after = std::lower_bound(d.begin(), d.end(), edge);
+        double nearest;
+        if (after == d.end())
+            nearest = d.back();
+        else if (after == d.begin())
+            nearest = *after;
+        else
+            nearest = (*after - edge < edge - *(after - 1)) ? *after : *(after - 1);
+        errors.push_back((nearest - edge) / ps);
+    }
+    return errors;
+}
+
+// LOCK DECISION
+
+LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
+                       const EdgeList& reference, const EdgeList& divider,
+                       const LockOptions& options)
+{
+    require_edges(reference_in, options.cycles + 1, "the lock decision over " + std::to_string(options.cycles) + " cycles");
+    LockResult result;
+
+    const std::vector<int> counts = counts_per_cycle(reference_in, output);
+    result.last_counts.assign(counts.end() - static_cast<std::ptrdiff_t>(options.cycles), counts.end());
+    result.counts_ok = std::all_of(result.last_counts.begin(), result.last_counts.end(),
+                                   [&](int count) { return count == options.n; });
+
+    // Detector-side reference edges that fall in the same cycles. The detector reference lags
+    // reference_in by its buffer, so the window is taken on reference_in and is half open.
+    const std::vector<double>& r = reference_in.time;
+    const double start = r[r.size() - 1 - options.cycles];
+    const double stop = r.back();
+    const std::vector<double> errors = phase_errors_ps(reference, divider);
+    for (std::size_t i = 0; i < reference.time.size(); ++i)
+        if (reference.time[i] >= start && reference.time[i] < stop)
+            result.window_errors_ps.push_back(errors[i]);
+    if (result.window_errors_ps.empty())
+        throw InputError(reference.origin + ": none inside the last " + std::to_string(options.cycles) +
+                         " cycles of the reference input");
+
+    const std::vector<double>& window = result.window_errors_ps;
+    result.mean_ps = std::accumulate(window.begin(), window.end(), 0.0) / static_cast<double>(window.size());
+    const auto [lowest, highest] = std::minmax_element(window.begin(), window.end());
+    result.span_ps = *highest - *lowest;
+    result.deviation_ps = std::max(*highest - result.mean_ps, result.mean_ps - *lowest);
+    result.phase_ok = result.deviation_ps <= options.window_ps;
+    result.locked = result.counts_ok && result.phase_ok;
+    return result;
+}
+
+// INJECTION ACTING
+
+double first_cycle_shrink(const EdgeList& reference, const EdgeList& divider)
+{
+    require_edges(reference, 2, "the first-cycle shrink");
+    const std::vector<double> errors = phase_errors_ps(reference, divider);
+    if (errors[0] == 0.0)
+        throw InputError(reference.origin + ": the first phase error is zero, so the shrink is undefined");
+    return (errors[0] - errors[1]) / errors[0];
+}
+
+ActingResult injection_acting(const EdgeList& injection_reference, const EdgeList& injection_divider,
+                              const EdgeList& pump_reference, const EdgeList& pump_divider,
+                              double margin)
+{
+    ActingResult result;
+    result.shrink_injection = first_cycle_shrink(injection_reference, injection_divider);
+    result.shrink_pump = first_cycle_shrink(pump_reference, pump_divider);
+    result.acting = result.shrink_injection - result.shrink_pump >= margin;
+    return result;
+}
+
+// REFERENCE SPUR
+
+SpurResult measure_spur(const EdgeList& reference_in, const EdgeList& output,
+                        double fref, std::size_t window_periods)
+{
+    if (window_periods < 2)
+        throw InputError("the spur window needs at least 2 reference periods");
+    if (!(fref > 0.0))
+        throw InputError("the reference frequency must be positive");
+    require_edges(reference_in, window_periods + 1, "the spur over " + std::to_string(window_periods) + " periods");
+
+    const std::vector<double>& r = reference_in.time;
+    const std::size_t first_cycle = r.size() - 1 - window_periods;
+    const auto range = edges_within(output.time, r[first_cycle], r.back());
+    std::vector<double> t(output.time.begin() + static_cast<std::ptrdiff_t>(range.first),
+                          output.time.begin() + static_cast<std::ptrdiff_t>(range.second));
+
+    // Straight-line fit t = a + k*T and the deviation from it
+    std::vector<double> k(t.size());
+    std::iota(k.begin(), k.end(), 0.0);
+    if (t.size() < 2 * window_periods)
+        throw InputError(output.origin + ": found " + std::to_string(t.size()) + " in the last " +
+                         std::to_string(window_periods) + " reference periods, the spur needs at least 2 a period");
+    const double period = fitted_slope(k, t);
+    const double offset = std::accumulate(t.begin(), t.end(), 0.0) / static_cast<double>(t.size()) -
+                          period * static_cast<double>(t.size() - 1) / 2.0;
+    std::vector<double> deviation(t.size());
+    for (std::size_t i = 0; i < t.size(); ++i)
+        deviation[i] = t[i] - (offset + k[i] * period);
+
+    // Component at fref
+    std::complex<double> sum = 0.0;
+    for (std::size_t i = 0; i < t.size(); ++i)
+        sum += deviation[i] * std::polar(1.0, -2.0 * pi * fref * t[i]);
+    SpurResult result;
+    result.output_period = period;
+    result.amplitude = 2.0 / static_cast<double>(t.size()) * std::abs(sum);
+    result.spur_dbc = 20.0 * std::log10(pi * result.amplitude / period);
+
+    // Drift per reference cycle and the settling rule
+    std::vector<double> drift;
+    for (std::size_t cycle = first_cycle; cycle + 1 < r.size(); ++cycle) {
+        const auto edges = edges_within(t, r[cycle], r[cycle + 1]);
+        if (edges.second - edges.first < 2)
+            throw InputError(output.origin + ": fewer than 2 in the reference cycle from " +
+                             format_value(r[cycle]) + " s, so its drift is undefined");
+        const std::vector<double> x(t.begin() + static_cast<std::ptrdiff_t>(edges.first),
+                                    t.begin() + static_cast<std::ptrdiff_t>(edges.second));
+        const std::vector<double> y(deviation.begin() + static_cast<std::ptrdiff_t>(edges.first),
+                                    deviation.begin() + static_cast<std::ptrdiff_t>(edges.second));
+        drift.push_back(fitted_slope(x, y) / fref);
+    }
+    const std::size_t half = drift.size() / 2;
+    result.drift_first = std::accumulate(drift.begin(), drift.begin() + static_cast<std::ptrdiff_t>(half), 0.0) /
+                         static_cast<double>(half);
+    result.drift_second = std::accumulate(drift.begin() + static_cast<std::ptrdiff_t>(half), drift.end(), 0.0) /
+                          static_cast<double>(drift.size() - half);
+    result.settled = std::abs(result.drift_first - result.drift_second) <
+                     0.1 * std::max(std::abs(result.drift_first), std::abs(result.drift_second));
+    return result;
+}
+
+}  // namespace ashvel
