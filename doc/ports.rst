@@ -23,8 +23,8 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - in out vdd vss
      - Replica of the injection delay, the retimer clock to output and the pfd-side buffer.
    * - pfd
-     - ref div up upb dn dnb vdd vss
-     - Rising edges compared. up and dn are active high; upb and dnb are their complements.
+     - ref div pump_en up upb dn dnb vdd vss
+     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset.
    * - charge_pump
      - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
      - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1.

@@ -65,11 +65,13 @@ core_deck() {
     echo "cload clk_out 0 20f"
     echo "cdiv_clk div_clk 0 2f"
 
-    echo "* START: preset vctrl, ring kicked"
+    echo "* START"
+    echo "* Power-up from zero with the filter preset and the ring kicked. The operating point of the whole"
+    echo "* core does not converge with its dynamic latches, so the run starts with uic."
     echo ".ic v(xcore.vc1)=$vctrl v(xcore.vcp)=$vctrl v(xcore.vctrl)=$vctrl v(xcore.n1)=0 v(xcore.n2)={vdd}"
     [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
-    echo ".options method=trap"
-    echo ".tran $step $tstop 0 $step"
+    echo ".options method=trap rshunt=1e10"
+    echo ".tran $step $tstop 0 $step uic"
   } > "$file"
 }
 

@@ -4,6 +4,8 @@
 target_ghz=6.0
 ratio=24
 reference_period=4e-9
+# Fifty steps a cycle at 6 GHz
+max_step=3.3p
 
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter
 ring_frequency() {
@@ -12,7 +14,7 @@ ring_frequency() {
   deck=$SIGNOFF_DIR/$name.sp
   log=$SIGNOFF_DIR/$name.log
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 3.6n 2p off off 0 "$core"
+  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 3.6n $max_step off off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.n1)
 .control
@@ -72,7 +74,7 @@ find_operating_point() {
 probe_timing() {
   local deck=$SIGNOFF_DIR/probe.sp log=$SIGNOFF_DIR/probe.log half
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  core_deck "$deck" "loop timing probe" "$band" "$vctrl" 12n 2p 0.3n off 0 "$core"
+  core_deck "$deck" "loop timing probe" "$band" "$vctrl" 12n $max_step 0.3n off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.div_pfd) v(xcore.ref_pfd)
 .control
@@ -92,9 +94,9 @@ DECK
   run_deck "$deck" "$log" 12e-9
   ref_path=$(value_of ref_path_s "$log")
   div_edge=$(awk -v half="$half" 'NR > 1 && prev != "" && prev < half && $2 >= half {
-      t = pt + (half - prev) * ($1 - pt) / ($2 - prev); if (t > 2.5e-9) { printf "%.6e", t; exit } }
+      t = pt + (half - prev) * ($1 - pt) / ($2 - prev); if (t > 4.5e-9) { printf "%.6e", t; exit } }
       NR > 1 { prev = $2; pt = $1 }' "$SIGNOFF_DIR/probe.txt")
-  [ -n "$div_edge" ] || fail "no divider edge after 2.5 ns in the timing probe, see $log"
+  [ -n "$div_edge" ] || fail "no divider edge after 4.5 ns in the timing probe, see $log"
 }
 
 # One transistor leg. Usage: run_leg NAME INJ_EN CYCLES
@@ -104,7 +106,7 @@ run_leg() {
   log=$SIGNOFF_DIR/$name.log
   tstop=$(awk -v t="$ref_delay" -v n="$cycles" -v p=$reference_period 'BEGIN { printf "%.6e", t + n * p + 0.5e-9 }')
   window_start=$(awk -v t="$tstop" -v p=$reference_period 'BEGIN { printf "%.6e", t - 0.5e-9 - 16 * p }')
-  core_deck "$deck" "loop $name leg" "$band" "$vctrl" "$tstop" 2p "$ref_delay" "$pump_at" "$inj" "$core"
+  core_deck "$deck" "loop $name leg" "$band" "$vctrl" "$tstop" $max_step "$ref_delay" "$pump_at" "$inj" "$core"
   cat >> "$deck" <<DECK
 .save v(ref_in) v(clk_out) v(xcore.ref_pfd) v(xcore.div_pfd) v(xcore.vctrl) i(vdd)
 .control

@@ -1,0 +1,45 @@
+.subckt cp_bias bias_en pbias nbias vdd vss
+
+* ENABLE
+Nen_p en_b bias_en vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nen_n en_b bias_en vss vss nmos_lvt l=20n nfin=1 $ static
+
+* CORE
+* The reference current is Vgs of Nref over R. Vgs of nmos lvt l40 one fin at 2.75 uA moves by
+* -2% at ss and +1% at ff once the current follows res_scale (corner gm/ID tables), so Icp*R1 holds.
+Nref core_d core_g vss vss nmos_lvt l=40n nfin=1 $ 0.33 V at 2.75 uA, gm/ID 17
+Nfb core_p core_d core_g vss nmos_slvt l=20n nfin=4 $ feedback follower, weak inversion keeps the gate low for headroom
+Rref core_g vss {126k*res_scale}
+Npc_d core_p core_p vdd vdd pmos_slvt l=40n nfin=4 $ slvt for 0.22 V Vsg so that Nfb keeps 0.1 V across it at ss
+Npc_1 core_d core_p vdd vdd pmos_slvt l=40n nfin=4 $ mirror into Nref
+Npc_2 nbias core_p vdd vdd pmos_slvt l=40n nfin=4 $ mirror into the nbias diode
+
+* OUTPUT DIODES
+Nnb nbias nbias vss vss nmos_lvt l=40n nfin=2 $ pump down unit
+Npb_n pbias nbias vss vss nmos_lvt l=40n nfin=2 $ copies the unit into the pbias diode
+Npb pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ pump up unit
+
+* START-UP
+* The stack pulls start high only while nbias is low, and Nsu_inj then pulls the core mirror on.
+Nsu_p1 su_1 en_b vdd vdd pmos_rvt l=160n nfin=1 $ weak pull-up, stack of three
+Nsu_p2 su_2 en_b su_1 vdd pmos_rvt l=160n nfin=1 $ weak pull-up
+Nsu_p3 start en_b su_2 vdd pmos_rvt l=160n nfin=1 $ weak pull-up
+Nsu_sense start nbias vss vss nmos_lvt l=40n nfin=8 $ four units of pull-down once running, overrides the stack
+Nsu_inj core_p start vss vss nmos_lvt l=20n nfin=1 $ start-up injection
+
+* DISABLE
+Noff_pc core_p bias_en vdd vdd pmos_lvt l=20n nfin=1 $ parks the core off
+Noff_pb pbias bias_en vdd vdd pmos_lvt l=20n nfin=1 $ up sources off
+Noff_nb nbias en_b vss vss nmos_lvt l=20n nfin=1 $ down sources off
+Noff_d core_d en_b vss vss nmos_lvt l=20n nfin=1 $ feedback follower off
+Noff_s start en_b vss vss nmos_lvt l=20n nfin=1 $ no injection while off
+
+* WIRE LOAD
+Cw1 en_b vss {0.15f*cap_scale}
+Cw2 core_d vss {0.15f*cap_scale}
+Cw3 core_g vss {0.15f*cap_scale}
+Cw4 core_p vss {0.15f*cap_scale}
+Cw5 su_1 vss {0.15f*cap_scale}
+Cw6 su_2 vss {0.15f*cap_scale}
+Cw7 start vss {0.15f*cap_scale}
+.ends

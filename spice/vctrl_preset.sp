@@ -1,0 +1,76 @@
+.subckt vctrl_preset preset0 preset1 vcp vdd vss
+
+* DECODE
+Ni0_p p0b preset0 vdd vdd pmos_lvt l=20n nfin=1 $ static
+Ni0_n p0b preset0 vss vss nmos_lvt l=20n nfin=1 $ static
+Ni1_p p1b preset1 vdd vdd pmos_lvt l=20n nfin=1 $ static
+Ni1_n p1b preset1 vss vss nmos_lvt l=20n nfin=1 $ static
+* on = nand(p0b, p1b)
+Non_p1 on p0b vdd vdd pmos_lvt l=20n nfin=1 $ static
+Non_p2 on p1b vdd vdd pmos_lvt l=20n nfin=1 $ static
+Non_n1 on p0b on_n vss nmos_lvt l=20n nfin=1 $ static
+Non_n2 on_n p1b vss vss nmos_lvt l=20n nfin=1 $ static
+Noi_p on_b on vdd vdd pmos_lvt l=20n nfin=1 $ static
+Noi_n on_b on vss vss nmos_lvt l=20n nfin=1 $ static
+* low = nor(preset1, p0b)
+Nlo_p1 lo_p preset1 vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nlo_p2 low p0b lo_p vdd pmos_lvt l=20n nfin=1 $ static
+Nlo_n1 low preset1 vss vss nmos_lvt l=20n nfin=1 $ static
+Nlo_n2 low p0b vss vss nmos_lvt l=20n nfin=1 $ static
+Nloi_p low_b low vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nloi_n low_b low vss vss nmos_lvt l=20n nfin=1 $ static
+* mid = nor(preset0, p1b)
+Nmi_p1 mi_p preset0 vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nmi_p2 mid p1b mi_p vdd pmos_lvt l=20n nfin=1 $ static
+Nmi_n1 mid preset0 vss vss nmos_lvt l=20n nfin=1 $ static
+Nmi_n2 mid p1b vss vss nmos_lvt l=20n nfin=1 $ static
+Nmii_p mid_b mid vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nmii_n mid_b mid vss vss nmos_lvt l=20n nfin=1 $ static
+* high = nor(p0b, p1b)
+Nhi_p1 hi_p p0b vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nhi_p2 high p1b hi_p vdd pmos_lvt l=20n nfin=1 $ static
+Nhi_n1 high p0b vss vss nmos_lvt l=20n nfin=1 $ static
+Nhi_n2 high p1b vss vss nmos_lvt l=20n nfin=1 $ static
+Nhii_p high_b high vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nhii_n high_b high vss vss nmos_lvt l=20n nfin=1 $ static
+
+* DIVIDER
+* The string only draws current while a code is set. Its switches carry about 160 uA and are
+* wide so that their resistance, a few percent of the string, moves the tap spacing by well under 5%.
+Nd_top d_top on_b vdd vdd pmos_lvt l=20n nfin=36 $ about 210 Ohm at 156 uA
+Rd3 d_top tap_high {RD3*res_scale}
+Rd2 tap_high tap_mid {RD2*res_scale}
+Rd1 tap_mid tap_low {RD1*res_scale}
+Rd0 tap_low d_bot {RD0*res_scale}
+Nd_bot d_bot on vss vss nmos_lvt l=20n nfin=24 $ about 240 Ohm at 156 uA
+.param RD0=1364 RD1=482 RD2=482 RD3=1720
+
+* OUTPUT SWITCHES
+Nsl_n tap_low low vcp vss nmos_lvt l=20n nfin=12 $ transmission gate, about 350 Ohm
+Nsl_p tap_low low_b vcp vdd pmos_lvt l=20n nfin=12 $ transmission gate
+Nsm_n tap_mid mid vcp vss nmos_lvt l=20n nfin=12 $ transmission gate
+Nsm_p tap_mid mid_b vcp vdd pmos_lvt l=20n nfin=12 $ transmission gate
+Nsh_n tap_high high vcp vss nmos_lvt l=20n nfin=12 $ transmission gate
+Nsh_p tap_high high_b vcp vdd pmos_lvt l=20n nfin=12 $ transmission gate
+
+* WIRE LOAD
+Cw1 p0b vss {0.15f*cap_scale}
+Cw2 p1b vss {0.15f*cap_scale}
+Cw3 on vss {0.15f*cap_scale}
+Cw4 on_n vss {0.15f*cap_scale}
+Cw5 on_b vss {0.15f*cap_scale}
+Cw6 lo_p vss {0.15f*cap_scale}
+Cw7 low vss {0.15f*cap_scale}
+Cw8 low_b vss {0.15f*cap_scale}
+Cw9 mi_p vss {0.15f*cap_scale}
+Cw10 mid vss {0.15f*cap_scale}
+Cw11 mid_b vss {0.15f*cap_scale}
+Cw12 hi_p vss {0.15f*cap_scale}
+Cw13 high vss {0.15f*cap_scale}
+Cw14 high_b vss {0.15f*cap_scale}
+Cw15 d_top vss {0.15f*cap_scale}
+Cw16 tap_high vss {0.15f*cap_scale}
+Cw17 tap_mid vss {0.15f*cap_scale}
+Cw18 tap_low vss {0.15f*cap_scale}
+Cw19 d_bot vss {0.15f*cap_scale}
+.ends
