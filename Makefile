@@ -28,7 +28,7 @@ tables:
 	tools/device_tables.sh tt doc/tables
 
 ring-spread: build
-	tools/ring_spread.sh
+	tools/ring_spread.sh build/ring_spread --full
 
 swaps: build
 	benches/swaps

@@ -60,9 +60,9 @@ cclk_out clk_out vss {20f*cap_scale}
 * transient operating point unsolved once the real loads were on the ring.
 ikick n1 vss pulse(0 2m 1p 2p 2p 10p 1)
 
-* OSDI devices add no gmin, so the open bank units and the latches of the loads get a 10 GOhm
+* OSDI devices add no gmin, so the open bank units and the latches of the loads get a 1 GOhm
 * shunt. With the second divider cell in its divide-by-3 mode the operating point solves in one try.
-.options method=trap klu rshunt=1e10
+.options method=trap klu rshunt=1e9
 
 .control
 set noaskquit

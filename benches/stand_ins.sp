@@ -5,7 +5,7 @@
 * Phase integrator in cycles; n3 lags n1 by a third of a period and n2 by two thirds, as in the
 * transistor ring. Gain law fitted to the ring bench at tt (see the swap record).
 .subckt ring_vco_stand_in vctrl band0 band1 band2 band3 band4 n1 n2 n3 vdd vss
-+ f_fast=11.5e9 step=0.07 gain=0.7
++ f_fast=11.86e9 step=0.087 gain=0.84
 bcode code vss v = (v(band0,vss) > vdd/2 ? 1 : 0) + (v(band1,vss) > vdd/2 ? 2 : 0) + (v(band2,vss) > vdd/2 ? 4 : 0)
 + + (v(band3,vss) > vdd/2 ? 8 : 0) + (v(band4,vss) > vdd/2 ? 16 : 0)
 bfrequency frequency vss v = f_fast / (1 + step * v(code)) * (1 + gain * (v(vctrl,vss) - 0.325)) * 1e-9

@@ -4,8 +4,8 @@
 target_ghz=6.0
 ratio=24
 reference_period=4e-9
-# Fifty steps a cycle at 6 GHz
-max_step=3.3p
+# The step is held to 5 ps, and the truncation error control takes 1 to 3 ps steps on every edge.
+max_step=5p
 
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter
 ring_frequency() {
@@ -57,7 +57,7 @@ find_operating_point() {
   awk -v a="$f_a" -v b="$f_v" -v t=$target_ghz 'BEGIN { exit !((a - t) * (b - t) <= 0) }' \
     || fail "no band reaches $target_ghz GHz inside the vctrl window (band $band: $f_a to $f_v GHz)"
 
-  for step in 1 2 3; do
+  for step in 1 2 3 4 5 6; do
     v_next=$(awk -v va="$v_a" -v fa="$f_a" -v vb="$v" -v fb="$f_v" -v t=$target_ghz \
       'BEGIN { x = va + (t - fa) * (vb - va) / (fb - fa); if (x < 0.2) x = 0.2; if (x > 0.45) x = 0.45; printf "%.5f", x }')
     v_a=$v f_a=$f_v

@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# Draws the committed plots in doc/plots from the last sign-off simulation runs at tt.
+# Usage: tools/plots.sh [RING_RUN_FOLDER] [LOOP_RUN_FOLDER]
+# The folders default to those that `signoff sim signoff/ashvel.toml ring|loop --corner tt` leaves.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+ring=${1:-build/signoff/ashvel.sim.ring/spec/ring/tt_temp_-20}
+loop=${2:-build/signoff/ashvel.sim.loop/spec/loop/tt}
+measure=build/bin/ashvel_measure
+out=doc/plots
+command -v gnuplot > /dev/null || { echo "plots: gnuplot not found (apt-get install gnuplot-nox)" >&2; exit 1; }
+[ -x "$measure" ] || { echo "plots: $measure missing (make build)" >&2; exit 1; }
+for file in "$ring/tuning.csv" "$loop/fallback.txt" "$loop/injection.txt"; do
+  [ -f "$file" ] || { echo "plots: no $file" >&2; exit 1; }
+done
+mkdir -p "$out" build/plots
+temp=$(sed -n 's/^\.temp //p' "$ring/header.spice")
+
+# TUNING CURVES
+awk -F, 'NR > 1 { print $1, $2, $3 }' "$ring/tuning.csv" | sort -k1,1n -k2,2n |
+  awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }' > build/plots/tuning.dat
+gnuplot <<PLOT
+set terminal pngcairo size 720,480 font ",10"
+set output "$out/tuning.png"
+set title "Ring tuning at tt, ${temp} C, every band (ring bench, schematic)"
+set xlabel "vctrl (V)"
+set ylabel "frequency (GHz)"
+set grid
+set key off
+set yrange [2:15]
+set arrow from 0.2,4 to 0.45,4 nohead dt 2
+set arrow from 0.2,7.5 to 0.45,7.5 nohead dt 2
+plot "build/plots/tuning.dat" using 2:3 with linespoints lc rgb "#1f77b4" pt 7 ps 0.4
+PLOT
+
+# LOCK TRANSIENTS
+half=$(sed -n 's/^\.param vdd=//p' "$loop/header.spice" | awk '{ print $1 / 2 }')
+for leg in fallback injection; do
+  "$measure" phase --ref ref_pfd --div div_pfd --threshold "$half" "$loop/$leg.txt" |
+    sed -n 's/^phase_error_\([0-9]*\)_ps = \(.*\)/\1 \2/p' > "build/plots/$leg.phase"
+done
+gnuplot <<PLOT
+set terminal pngcairo size 720,480 font ",10"
+set output "$out/lock.png"
+set title "Detector-input phase error from a 20 ps start, tt, N = 24 (loop bench, schematic)"
+set xlabel "reference cycle"
+set ylabel "phase error (ps)"
+set grid
+plot "build/plots/fallback.phase" using 1:2 with linespoints pt 7 ps 0.4 title "fallback", \
+     "build/plots/injection.phase" using 1:2 with linespoints pt 7 ps 0.4 title "injection"
+PLOT
+echo "plots: wrote $out/tuning.png and $out/lock.png"
