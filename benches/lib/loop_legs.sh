@@ -7,28 +7,29 @@ reference_period=4e-9
 # The step is held to 5 ps, and the truncation error control takes 1 to 3 ps steps on every edge.
 max_step=5p
 
-# Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter
+# Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter.
+# The ring slows by about 1% over its first 2 ns from power-up, so ten periods are taken after 3 ns.
 ring_frequency() {
   local band=$1 vctrl=$2 name deck log half
   name=search_b${band}_v${vctrl}
   deck=$SIGNOFF_DIR/$name.sp
   log=$SIGNOFF_DIR/$name.log
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 3.6n $max_step off off 0 "$core"
+  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 5.8n $max_step off off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.n1)
 .control
 set noaskquit
 run
-meas tran t_first when v(xcore.n1)=$half rise=3
-meas tran t_last when v(xcore.n1)=$half rise=11
-let frequency = 8/(t_last-t_first)/1e9
+meas tran t_first when v(xcore.n1)=$half rise=1 td=3n
+meas tran t_last when v(xcore.n1)=$half rise=11 td=3n
+let frequency = 10/(t_last-t_first)/1e9
 echo "frequency_ghz = \$&frequency"
 $(end_time_lines)
 .endc
 .end
 DECK
-  run_deck "$deck" "$log" 3.6e-9
+  run_deck "$deck" "$log" 5.8e-9
   value_of frequency_ghz "$log"
 }
 
@@ -86,6 +87,7 @@ echo "ref_path_s = \$&ref_path"
 let div_pfd = v(xcore.div_pfd)
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata $SIGNOFF_DIR/probe.txt div_pfd
 $(end_time_lines)
 .endc
@@ -122,6 +124,7 @@ let reference = v(ref_in)
 let output = v(clk_out)
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata $SIGNOFF_DIR/$name.txt reference ref_pfd div_pfd output vctrl
 $(end_time_lines)
 .endc
