@@ -70,3 +70,12 @@ Whole loop
 - **No operating point for the whole core.** The latches of the divider, detector and injector and
   the open bank units leave no DC solution. The loop bench powers up from zero (uic) with the filter
   preset and a 10 GOhm shunt on every node.
+- **Loop started 0.8% off frequency.** The loop bench's search measured the ring over its first
+  2 ns after power-up, while the ring still slowed by about 0.8% as its floating bank nodes settled.
+  The swap step with the transistor ring then started with 33 ps of drift per reference cycle and
+  had not locked after 100 cycles. The search now measures ten periods after 3 ns.
+- **Time step too small at 5 ps.** A 5 ps step limit stopped the whole-core decks at about 1.25 ns
+  on the divider's edges (tt). The loop bench holds 3.3 ps.
+- **Equal time stamps in the waveforms.** ngspice wrote times with nine digits, so steps shorter
+  than 1 fs near 100 ns printed equal and the measurement refused the file. The benches set
+  ``numdgt`` to 15 before writing.

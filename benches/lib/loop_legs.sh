@@ -4,8 +4,12 @@
 target_ghz=6.0
 ratio=24
 reference_period=4e-9
-# The step is held to 5 ps, and the truncation error control takes 1 to 3 ps steps on every edge.
-max_step=5p
+# Fifty steps a cycle at 6 GHz. At 5 ps (tt) and 3.3 ps (ff) the divider's edges stop the run with a
+# time step too small, so ff takes 2.5 ps.
+case ${SIGNOFF_CORNER:-tt} in
+  ff) max_step=2.5p ;;
+  *) max_step=3.3p ;;
+esac
 
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter.
 # The ring slows by about 1% over its first 2 ns from power-up, so ten periods are taken after 3 ns.
