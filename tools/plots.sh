@@ -5,33 +5,34 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
-ring=${1:-build/signoff/ashvel.sim.ring/spec/ring/tt_temp_-20}
+ring=${1:-build/signoff/ashvel.sim.ring/spec/ring}
 loop=${2:-build/signoff/ashvel.sim.loop/spec/loop/tt}
 measure=build/bin/ashvel_measure
 out=doc/plots
 command -v gnuplot > /dev/null || { echo "plots: gnuplot not found (apt-get install gnuplot-nox)" >&2; exit 1; }
 [ -x "$measure" ] || { echo "plots: $measure missing (make build)" >&2; exit 1; }
-for file in "$ring/tuning.csv" "$loop/fallback.txt" "$loop/injection.txt"; do
+for file in "$ring/tt_temp_-20/tuning.csv" "$ring/tt_temp_105/tuning.csv" "$loop/fallback.txt" "$loop/injection.txt"; do
   [ -f "$file" ] || { echo "plots: no $file" >&2; exit 1; }
 done
 mkdir -p "$out" build/plots
-temp=$(sed -n 's/^\.temp //p' "$ring/header.spice")
 
 # TUNING CURVES
-awk -F, 'NR > 1 { print $1, $2, $3 }' "$ring/tuning.csv" | sort -k1,1n -k2,2n |
-  awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }' > build/plots/tuning.dat
+for temp in -20 105; do
+  awk -F, 'NR > 1 { print $1, $2, $3 }' "$ring/tt_temp_$temp/tuning.csv" | sort -k1,1n -k2,2n |
+    awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }' > "build/plots/tuning_$temp.dat"
+done
 gnuplot <<PLOT
 set terminal pngcairo size 720,480 font ",10"
 set output "$out/tuning.png"
-set title "Ring tuning at tt, ${temp} C, every band (ring bench, schematic)"
+set title "Ring tuning at tt, every band (ring bench, schematic)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (GHz)"
 set grid
-set key off
 set yrange [2:15]
 set arrow from 0.2,4 to 0.45,4 nohead dt 2
 set arrow from 0.2,7.5 to 0.45,7.5 nohead dt 2
-plot "build/plots/tuning.dat" using 2:3 with linespoints lc rgb "#1f77b4" pt 7 ps 0.4
+plot "build/plots/tuning_-20.dat" using 2:3 with linespoints lc rgb "#1f77b4" pt 7 ps 0.4 title "-20 C", \
+     "build/plots/tuning_105.dat" using 2:3 with linespoints lc rgb "#d62728" pt 7 ps 0.4 title "105 C"
 PLOT
 
 # LOCK TRANSIENTS

@@ -75,18 +75,19 @@ find_operating_point() {
   free_running_ghz=$f_v
 }
 
-# Divider edges and reference path delay with the loop open
+# Divider edges and reference path delay with the loop open. The reference edge comes after 3 ns,
+# because the biases of the reference path are still settling from power-up before that.
 probe_timing() {
   local deck=$SIGNOFF_DIR/probe.sp log=$SIGNOFF_DIR/probe.log half
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  core_deck "$deck" "loop timing probe" "$band" "$vctrl" 12n $max_step 0.3n off 0 "$core"
+  core_deck "$deck" "loop timing probe" "$band" "$vctrl" 12n $max_step 3.3n off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.div_pfd) v(xcore.ref_pfd)
 .control
 set noaskquit
 run
-meas tran ref_at when v(xcore.ref_pfd)=$half rise=1
-let ref_path = ref_at - 0.3n
+meas tran ref_at when v(xcore.ref_pfd)=$half rise=1 td=3n
+let ref_path = ref_at - 3.3n
 echo "ref_path_s = \$&ref_path"
 let div_pfd = v(xcore.div_pfd)
 set wr_singlescale
