@@ -31,8 +31,8 @@ set grid
 set yrange [2:15]
 set arrow from 0.2,4 to 0.45,4 nohead dt 2
 set arrow from 0.2,7.5 to 0.45,7.5 nohead dt 2
-plot "build/plots/tuning_-20.dat" using 2:3 with linespoints lc rgb "#1f77b4" pt 7 ps 0.4 title "-20 C", \
-     "build/plots/tuning_105.dat" using 2:3 with linespoints lc rgb "#d62728" pt 7 ps 0.4 title "105 C"
+plot "build/plots/tuning_-20.dat" using 2:3 with lines lc rgb "#1f77b4" title "-20 C", \
+     "build/plots/tuning_105.dat" using 2:3 with lines lc rgb "#d62728" title "105 C"
 PLOT
 
 # LOCK TRANSIENTS

@@ -24,10 +24,47 @@ subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
 
 ## Results
 
-SIGNOFF_RESULTS_TABLE
+Figures from the schematic, with the run that made each. "Open" rows stand in `signoff/pending`.
 
-Figures come from the schematic (no layout is drawn on ASAP7). Jitter, bandwidth, phase margin and hop
-time come from the loop model, which is not built yet, so those rows are open.
+| Row of the specification | Limit | Figure | Run | State |
+|---|---|---|---|---|
+| Two-band cover, low end | at most 4.0 GHz | 3.56 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-20 (`runs/ring.md`) | met |
+| Two-band cover, high end | at least 7.5 GHz | 9.79 GHz, worst of six (ss, 105 C) | ring bench, as above | met |
+| Lock on transistors at tt, fallback | locked | LOCK_FB | loop bench, tt, CI run 2026-12-20 (`runs/loop_tt.md`) | LOCK_FB_STATE |
+| Lock on transistors at tt, injection | locked | LOCK_INJ | loop bench, as above | LOCK_INJ_STATE |
+| Power at 6 GHz, tt, injection mode | at most 13 mW | POWER | loop bench, as above | POWER_STATE |
+| Reference spur, N = 24, injection | at most -30 dBc | SPUR | loop bench, as above | open |
+| Lock at every corner | locked | transistor legs at tt only | loop bench stops after its search at ss and ff | open |
+| Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
+| Static phase error over mismatch | at most 10 ps | not measured | pump bench not built | open |
+| Duty cycle at 7.5 GHz, ss, over mismatch | 50 +- 4% | 49.65% at 7.40 GHz with no mismatch | buffer_check deck, ss, 2026-12-20 | open |
+| Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
+| Hop time | at most 2.5 us | not computed | loop model and logic not built | open |
+| Model against transistors | within 20% | no model | loop model not built | open |
+| Logic bench, reset test, flow slack | | not built | logic not built | open |
+
+First-cut block figures against the budgets of the plan, from the ring bench (`runs/ring.md`) and the
+plain block decks (`runs/blocks.md`), at tt, ss and ff, 2026-12-20:
+
+| Block | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| ring_vco | fine range, least over the bands and both temperatures | 19.1% | not kept | 17.8% |
+| ring_vco | top step, both temperatures | 7.45 to 7.52% | not kept | 7.39 to 7.42% |
+| injector | pulse width | 26.7 ps | 31.4 ps | 21.2 ps |
+| injector | beta near 6 GHz | 0.305 | 0.276 | 0.331 |
+| ref_delay | path mismatch m near N = 24 | -1.1 ps | -1.1 ps | -2.8 ps |
+| charge_pump | Icp at trim 8 | 22.3 uA | 18.5 uA | 28.4 uA |
+| charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.15% | 1.49% | 0.07% |
+| cp_bias | Icp R1 | 111.5 mV | 111.1 mV | 113.6 mV |
+| pfd | reset pulse | 33.3 ps | 44.5 ps | 26.7 ps |
+| tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
+| retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
+
+Nothing analog is drawn on ASAP7, so every figure is from the schematic with estimated wire loads.
+The loop bench holds every block as transistors from ref_in to clk_out: ref_buffer, ref_delay,
+injector, pfd, charge_pump, cp_bias, loop_filter, vctrl_preset, ring_vco, out_buffer, the divider
+of four tspc23 cells and the retimer, driven through two kit-sized inverters and loading clk_out with
+20 fF.
 
 ## Sign-off
 

@@ -11,9 +11,17 @@ at tt (band 0 at 11.86 GHz, 8.7% per code, Kvco/f 0.84 per volt).
 | 0 | every block but the filter | 11, 0.3131 V | 1 | -1.39 ps | 2.65 ps | 37 s |
 | 1 | all but the ring | 11, 0.3200 V | 1 | 3.78 ps | 2.14 ps | 262 s |
 | 2 | detector, pump, bias, preset, reference path, injector, output buffer | 11, 0.3202 V | 1 | 4.48 ps | 2.23 ps | 1236 s |
-| 3 | reference path, injector, output buffer | STEP3 |
-| 4 | injector | STEP4 |
+| 3 | reference path, injector, output buffer | 11, 0.3205 V | 1 | 21.76 ps | 7.25 ps | 1979 s |
+| 4 | injector | 11, 0.3209 V | 1 | 20.11 ps | 4.95 ps | 2109 s |
 | 5 | none (the loop bench itself, both legs) | see runs/loop_tt.md |
+
+From step 3 on the transistor pump starts before its replica loop has settled from power-up: the
+phase error of step 3 runs +21, +8, -5 ps in the first cycles, then out to -376 ps by cycle 20 while
+vctrl rises 5 mV, and back to +18 ps by cycle 99. It still meets the lock rule over the last 16
+cycles, but its mean error is still settling. This stands as pump_startup in signoff/pending. Step 4 ran before the bench took the reference path
+delay after the biases settle, so its start error was 156 ps, not 20 ps (the transistor reference path
+is 245 ps at 0.3 ns after power-up and 108 ps once settled). It went out to -377 ps and back to +18 ps
+by cycle 99, and met the lock rule over the last 16 cycles.
 
 A first pass of steps 1 to 4 was made before two bench faults were mended (the search measured the
 ring while it still settled from power-up, and waveform times were written with too few digits). In
