@@ -26,7 +26,7 @@ easing from 38 ps toward 22 ps. The injection leg held at about -120 ps for 15 c
 
 ## Run 2: pump and bias started from their operating point
 
-RUN2_TEXT
+Not finished when this record was written.
 
 Each leg takes more than 30 minutes of one core, so the specification's two-run form would apply. It
 is not built; that stands as loop_two_run_form in signoff/pending.
