@@ -79,10 +79,10 @@ Whole loop
 - **Equal time stamps in the waveforms.** ngspice wrote times with nine digits, so steps shorter
   than 1 fs near 100 ns printed equal and the measurement refused the file. The benches set
   ``numdgt`` to 15 before writing.
-- **Start-up excursion of the pump (open).** In the swap step with the transistor detector and pump
+- **Start-up excursion of the pump.** In the swap step with the transistor detector and pump
   (tt), the phase error went from +21 ps to -376 ps within 30 cycles while vctrl rose by 5 mV, and
   came back only after about 200 ns. The bench powers the core up from zero and enables the pump
   6.5 ns later, before the pump's replica loop (1 pF on its down-gate node) has settled, so the
   down current is short at first. The sequencer gives the bias 64 reference cycles, which the bench
-  does not. Not mended yet: the bench must start from settled bias nodes, or the replica loop must
-  settle within a few cycles (pending as pump_startup).
+  does not. The loop bench now starts the pump and cp_bias from their own operating point at the start
+  vctrl. The tt legs then lock without the excursion (runs/loop_tt.md, run 2).

@@ -70,6 +70,7 @@ core_deck() {
     echo "* core does not converge with its dynamic latches, so the run starts with uic."
     echo ".ic v(xcore.vc1)=$vctrl v(xcore.vcp)=$vctrl v(xcore.vctrl)=$vctrl v(xcore.n1)=0 v(xcore.n2)={vdd}"
     [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
+    [ -z "${bias_ic:-}" ] || echo "$bias_ic"
     echo ".options method=trap klu rshunt=1e10"
     echo ".tran $step $tstop 0 $step uic"
   } > "$file"

@@ -11,6 +11,49 @@ case ${SIGNOFF_CORNER:-tt} in
   *) max_step=3.3p ;;
 esac
 
+# Settled pump and bias. The sequencer gives the bias 64 reference cycles before the pump runs, while
+# the core decks power up from zero; without this the pump's replica loop is still settling when the
+# pump is enabled, and the loop starts with a 380 ps excursion. The operating point of the pump and
+# its bias alone, with vctrl at its start value and the pump off, becomes their initial condition.
+settle_bias() {
+  local vctrl=$1 deck=$SIGNOFF_DIR/bias_op.sp log=$SIGNOFF_DIR/bias_op.log status=0
+  cat > "$deck" <<DECK
+pump and bias operating point
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+rbias_en high bias_en 10k
+rpump_en 0 pump_en 10k
+rpump_kick 0 pump_kick 10k
+rtrim0 0 trim0 10k
+rtrim1 0 trim1 10k
+rtrim2 0 trim2 10k
+rtrim3 high trim3 10k
+rup 0 up 10k
+rupb high upb 10k
+rdn 0 dn 10k
+rdnb high dnb 10k
+xcp_bias bias_en pbias nbias vdd 0 cp_bias
+xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
+vvcp vcp 0 $vctrl
+vvc1 vc1 0 $vctrl
+.options rshunt=1e10
+.control
+op
+print all
+.endc
+.end
+DECK
+  ngspice -b "$deck" > "$log" 2>&1 || status=$?
+  [ $status -eq 0 ] || fail "ngspice exit $status on $deck, see $log"
+  if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small' "$log"; then
+    fail "pump and bias operating point failed, see $log"
+  fi
+  bias_ic=$(awk '/^(xcp_bias|xcharge_pump)\.[a-z0-9_]+ = / || /^(pbias|nbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
+  [ -n "$bias_ic" ] || fail "no node voltages in $log"
+}
+
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter.
 # The ring slows by about 1% over its first 2 ns from power-up, so ten periods are taken after 3 ns.
 ring_frequency() {

@@ -30,10 +30,10 @@ Figures from the schematic, with the run that made each. "Open" rows stand in `s
 |---|---|---|---|---|
 | Two-band cover, low end | at most 4.0 GHz | 3.56 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-20 (`runs/ring.md`) | met |
 | Two-band cover, high end | at least 7.5 GHz | 9.79 GHz, worst of six (ss, 105 C) | ring bench, as above | met |
-| Lock on transistors at tt, fallback | locked | locked (span 7.3 ps over the last 16 cycles) | loop bench, tt, CI run 2026-12-20 (`runs/loop_tt.md`) | met |
-| Lock on transistors at tt, injection | locked | not locked (span 15.9 ps over the last 16 cycles); injection acts (first-cycle shrink 0.64 against 0.16) | loop bench, as above | open |
+| Lock on transistors at tt, fallback | locked | locked (mean 10.2 ps, span 1.5 ps over the last 16 cycles) | loop bench, tt, run 2 of 2026-12-20 (`runs/loop_tt.md`) | met |
+| Lock on transistors at tt, injection | locked | locked (mean 3.8 ps, span 0.11 ps); injection acts (first-cycle shrink 0.365 against -0.100) | loop bench, as above | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.68 mW | loop bench, as above | met |
-| Reference spur, N = 24, injection | at most -30 dBc | not settled in 72 cycles, so not reported | loop bench, as above | open |
+| Reference spur, N = 24, injection | at most -30 dBc | -33.4 dBc at tt, settled | loop bench, as above | open at ss and ff |
 | Lock at every corner | locked | transistor legs at tt only | loop bench stops after its search at ss and ff | open |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Static phase error over mismatch | at most 10 ps | not measured | pump bench not built | open |

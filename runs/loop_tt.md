@@ -26,7 +26,24 @@ easing from 38 ps toward 22 ps. The injection leg held at about -120 ps for 15 c
 
 ## Run 2: pump and bias started from their operating point
 
-Not finished when this record was written.
+`signoff sim signoff/ashvel.toml loop --corner tt`, 2026-12-20, with the bench starting the pump and
+cp_bias from their own operating point at the start vctrl, as the sequencer's 64 bias cycles would.
+
+| Figure | Value |
+|---|---|
+| Band and start vctrl | 11, 0.32189 V (5.998 GHz free running) |
+| locked_fallback | 1 (mean error 10.2 ps, span 1.5 ps over the last 16 cycles) |
+| locked_injection | 1 (mean error 3.8 ps, span 0.11 ps over the last 16 cycles) |
+| First-cycle shrink, injection and pump alone | 0.365 and -0.100, so injection acts by 0.46 |
+| spur_dbc | -33.4 dBc, settled (drift 2.69 ps and 2.73 ps in the two halves) |
+| power_mw | 3.68 mW |
+| CPU, fallback leg (100 cycles) | 2485 s |
+| CPU, injection leg (72 cycles) | 1857 s |
+
+The injection leg's error runs 12.4, 7.9, 5.4, 4.2 ps and settles at 3.8 ps. The first sample is
+already 12.4 ps, not 20 ps, because the first injection moves the edge that the retimer passes to
+the detector in the same cycle. No whole CI run was made with this bench; the run above is the only
+one.
 
 Each leg takes more than 30 minutes of one core, so the specification's two-run form would apply. It
 is not built; that stands as loop_two_run_form in signoff/pending.

@@ -18,7 +18,7 @@ at tt (band 0 at 11.86 GHz, 8.7% per code, Kvco/f 0.84 per volt).
 From step 3 on the transistor pump starts before its replica loop has settled from power-up: the
 phase error of step 3 runs +21, +8, -5 ps in the first cycles, then out to -376 ps by cycle 20 while
 vctrl rises 5 mV, and back to +18 ps by cycle 99. It still meets the lock rule over the last 16
-cycles, but its mean error is still settling. This stands as pump_startup in signoff/pending. Step 4 ran before the bench took the reference path
+cycles, but its mean error is still settling. The loop bench now starts the pump and its bias from their operating point (runs/loop_tt.md). Step 4 ran before the bench took the reference path
 delay after the biases settle, so its start error was 156 ps, not 20 ps (the transistor reference path
 is 245 ps at 0.3 ns after power-up and 108 ps once settled). It went out to -377 ps and back to +18 ps
 by cycle 99, and met the lock rule over the last 16 cycles.
