@@ -118,7 +118,7 @@ find_operating_point() {
   free_running_ghz=$f_v
 }
 
-# Divider edges and reference path delay with the loop open. The reference edge comes after 3 ns,
+# Divider edges and reference path delay with the loop open, and from them the start of the legs. The reference edge comes after 3 ns,
 # because the biases of the reference path are still settling from power-up before that.
 probe_timing() {
   local deck=$SIGNOFF_DIR/probe.sp log=$SIGNOFF_DIR/probe.log half
@@ -147,6 +147,11 @@ DECK
       t = pt + (half - prev) * ($1 - pt) / ($2 - prev); if (t > 4.5e-9) { printf "%.6e", t; exit } }
       NR > 1 { prev = $2; pt = $1 }' "$SIGNOFF_DIR/probe.txt")
   [ -n "$div_edge" ] || fail "no divider edge after 4.5 ns in the timing probe, see $log"
+
+  # The reference reaches the detector 20 ps ahead of the divider edge, and the pump is enabled
+  # 1.5 ns earlier, so the detector sees no lone divider edge before its first reference edge.
+  ref_delay=$(awk -v d="$div_edge" -v p="$ref_path" 'BEGIN { printf "%.6e", d - 20e-12 - p }')
+  pump_at=$(awk -v d="$div_edge" 'BEGIN { printf "%.6e", d - 1.5e-9 }')
 }
 
 # One transistor leg. Usage: run_leg NAME INJ_EN CYCLES
