@@ -10,3 +10,9 @@ measurement tests gave 56 passed, 0 failed. The loop bench's legs at tt took 243
 replica loop had settled from power-up (runs/loop_tt.md). The bench was then changed to start the pump
 and its bias from their operating point; that change was run at tt alone (`signoff sim`), not through
 a second whole CI run, and its result is in runs/loop_tt.md.
+
+A second fresh-clone `bash .ci/run` was started at 19:47 on commit "Loop bench: start the pump and its
+bias from their operating point; both legs lock at tt". It takes about 52 minutes and could not end
+before this session's time ran out, so its verdict was not read. The last commit after it only moves
+the start-time arithmetic into the timing probe; a probe run at tt gave the same reference delay
+(7.894505 ns) and pump enable time (6.522012 ns) as the verified loop run.
