@@ -5,7 +5,7 @@ BIN := $(BUILD)/bin
 OBJ := $(BUILD)/measure
 CASES := $(abspath ../tests/cases)
 
-LIBRARY_SOURCES := src/waveform.cpp src/measure.cpp src/cover.cpp src/cli.cpp
+LIBRARY_SOURCES := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
 TEST_SOURCES := $(wildcard tests/*.cpp)
 LIBRARY_OBJECTS := $(LIBRARY_SOURCES:%.cpp=$(OBJ)/%.o)
 TEST_OBJECTS := $(TEST_SOURCES:%.cpp=$(OBJ)/%.o)

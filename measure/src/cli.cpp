@@ -1,6 +1,7 @@
 #include "ashvel/cli.hpp"
 
 #include "ashvel/measure.hpp"
+#include "ashvel/mismatch.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -29,9 +30,15 @@ const std::vector<CommandSpec>& command_specs()
         {"duty", {"column", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"counts", {"ref", "out", "threshold"}, {}, 1, "WAVE"},
         {"phase", {"ref", "div", "threshold"}, {}, 1, "WAVE"},
-        {"lock", {"ref", "div", "ref-in", "out", "n", "threshold"}, {{"cycles", "16"}, {"window-ps", "5"}}, 1, "WAVE"},
+        {"lock", {"ref", "div", "ref-in", "out", "n", "threshold"},
+         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
+        {"settle", {"ref", "div", "ref-in", "threshold"},
+         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
+        {"step", {"ref", "div", "ref-in", "out", "n", "threshold"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
         {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
+        {"mismatch", {"seed", "cells", "output"}, {{"sigma-mv", "25"}}, 1, "NETLIST"},
     };
     return specs;
 }
@@ -104,6 +111,8 @@ public:
             throw UsageError(spec_.name + ": --" + name + " '" + text(name) + "' is not a number");
         return value;
     }
+
+    const std::string& command() const { return spec_.name; }
 
     std::size_t count(const std::string& name) const
     {
@@ -194,18 +203,45 @@ Figures run_phase(const Options& options)
     return figures;
 }
 
+int divider_ratio(const Options& options)
+{
+    const double n = options.number("n");
+    if (n < 1 || n != std::floor(n) || n > 1e6)
+        throw UsageError(options.command() + ": --n '" + options.text("n") + "' is not a positive whole number");
+    return static_cast<int>(n);
+}
+
+LockOptions lock_options(const Options& options)
+{
+    LockOptions lock;
+    lock.cycles = options.count("cycles");
+    if (lock.cycles == 0)
+        throw UsageError(options.command() + ": --cycles must be at least 1");
+    lock.window_ps = options.number("window-ps");
+    lock.settle_cycles = options.count("settle-cycles");
+    if (lock.settle_cycles < 2)
+        throw UsageError(options.command() + ": --settle-cycles must be at least 2");
+    lock.settle_ps = options.number("settle-ps");
+    return lock;
+}
+
+Figures settling_figures(const LockResult& result)
+{
+    return {
+        {"phase_error_mean_ps", real(result.mean_ps)},
+        {"phase_error_span_ps", real(result.span_ps)},
+        {"phase_error_deviation_ps", real(result.deviation_ps)},
+        {"settled", integer(result.settled)},
+        {"settle_first_half_ps", real(result.first_half_ps)},
+        {"settle_second_half_ps", real(result.second_half_ps)},
+    };
+}
+
 Figures run_lock(const Options& options)
 {
     const double threshold = options.number("threshold");
-    LockOptions lock;
-    const double n = options.number("n");
-    if (n < 1 || n != std::floor(n) || n > 1e6)
-        throw UsageError("lock: --n '" + options.text("n") + "' is not a positive whole number");
-    lock.n = static_cast<int>(n);
-    lock.cycles = options.count("cycles");
-    if (lock.cycles == 0)
-        throw UsageError("lock: --cycles must be at least 1");
-    lock.window_ps = options.number("window-ps");
+    LockOptions lock = lock_options(options);
+    lock.n = divider_ratio(options);
 
     const Waveform wave = read_waveform(options.files[0]);
     const LockResult result = decide_lock(
@@ -214,15 +250,69 @@ Figures run_lock(const Options& options)
         find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
         find_edges(wave.trace(options.text("div")), threshold, Slope::rising), lock);
 
-    Figures figures = {
-        {"locked", integer(result.locked)},
-        {"phase_error_mean_ps", real(result.mean_ps)},
-        {"phase_error_span_ps", real(result.span_ps)},
-        {"phase_error_deviation_ps", real(result.deviation_ps)},
-    };
+    Figures figures = {{"locked", integer(result.locked)}};
+    for (const auto& figure : settling_figures(result))
+        figures.push_back(figure);
     for (std::size_t i = 0; i < result.last_counts.size(); ++i)
         figures.emplace_back("last_count_" + std::to_string(i), integer(result.last_counts[i]));
     return figures;
+}
+
+Figures run_settle(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform wave = read_waveform(options.files[0]);
+    const LockResult result = decide_settling(
+        find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
+        find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+        find_edges(wave.trace(options.text("div")), threshold, Slope::rising), lock_options(options));
+    Figures figures = {{"phase_locked", integer(result.phase_ok && result.settled)}};
+    for (const auto& figure : settling_figures(result))
+        figures.push_back(figure);
+    return figures;
+}
+
+LoopRun loop_run(const Options& options, const std::string& path)
+{
+    const double threshold = options.number("threshold");
+    const Waveform wave = read_waveform(path);
+    return {find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
+            find_edges(wave.trace(options.text("out")), threshold, Slope::rising),
+            find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+            find_edges(wave.trace(options.text("div")), threshold, Slope::rising)};
+}
+
+Figures run_step(const Options& options)
+{
+    const StepResult result =
+        decide_step(loop_run(options, options.files[0]), loop_run(options, options.files[1]), divider_ratio(options));
+    return {
+        {"step_ok", integer(result.counts_ok && result.corrected)},
+        {"counts_ok", integer(result.counts_ok)},
+        {"corrected", integer(result.corrected)},
+        {"cycles", integer(static_cast<long long>(result.cycles))},
+        {"count_least", integer(result.count_least)},
+        {"count_most", integer(result.count_most)},
+        {"first_deviation_ps", real(result.first_deviation_ps)},
+        {"last_deviation_ps", real(result.last_deviation_ps)},
+        {"first_shrink", real(result.first_shrink)},
+    };
+}
+
+Figures run_injection(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const std::size_t skip = options.count("skip");
+    const Waveform wave = read_waveform(options.files[0]);
+    std::vector<double> errors = phase_errors_ps(find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+                                                 find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
+    if (skip >= errors.size())
+        throw UsageError("injection: --skip " + options.text("skip") + " leaves no detector error");
+    errors.erase(errors.begin(), errors.begin() + static_cast<std::ptrdiff_t>(skip));
+    const InjectionFit fit = fit_injection(errors);
+    return {{"beta", real(fit.beta)},
+            {"steady_error_ps", real(fit.steady_ps)},
+            {"fit_cycles", integer(static_cast<long long>(fit.cycles))}};
 }
 
 Figures run_acting(const Options& options)
@@ -297,8 +387,17 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = run_phase(options);
         else if (spec->name == "lock")
             figures = run_lock(options);
+        else if (spec->name == "settle")
+            figures = run_settle(options);
+        else if (spec->name == "step")
+            figures = run_step(options);
+        else if (spec->name == "injection")
+            figures = run_injection(options);
         else if (spec->name == "acting")
             figures = run_acting(options);
+        else if (spec->name == "mismatch")
+            figures = write_mismatch(options.files[0], options.text("output"), options.count("seed"),
+                                     options.text("cells"), options.number("sigma-mv"));
         else
             figures = run_spur(options);
     } catch (const UsageError& error) {

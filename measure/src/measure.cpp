@@ -145,39 +145,138 @@ std::vector<double> phase_errors_ps(const EdgeList& reference, const EdgeList& d
 
 // LOCK DECISION
 
-LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
-                       const EdgeList& reference, const EdgeList& divider,
-                       const LockOptions& options)
+namespace {
+
+// Detector errors of the reference edges that fall in the last `cycles` cycles of reference_in. The
+// detector reference lags reference_in by its buffer, so the window is taken on reference_in and is
+// half open.
+std::vector<double> last_errors_ps(const EdgeList& reference_in, const EdgeList& reference, const EdgeList& divider,
+                                   std::size_t cycles)
 {
-    require_edges(reference_in, options.cycles + 1, "the lock decision over " + std::to_string(options.cycles) + " cycles");
-    LockResult result;
-
-    const std::vector<int> counts = counts_per_cycle(reference_in, output);
-    result.last_counts.assign(counts.end() - static_cast<std::ptrdiff_t>(options.cycles), counts.end());
-    result.counts_ok = std::all_of(result.last_counts.begin(), result.last_counts.end(),
-                                   [&](int count) { return count == options.n; });
-
-    // Detector-side reference edges that fall in the same cycles. The detector reference lags
-    // reference_in by its buffer, so the window is taken on reference_in and is half open.
     const std::vector<double>& r = reference_in.time;
-    const double start = r[r.size() - 1 - options.cycles];
+    const double start = r[r.size() - 1 - cycles];
     const double stop = r.back();
     const std::vector<double> errors = phase_errors_ps(reference, divider);
+    std::vector<double> window;
     for (std::size_t i = 0; i < reference.time.size(); ++i)
         if (reference.time[i] >= start && reference.time[i] < stop)
-            result.window_errors_ps.push_back(errors[i]);
-    if (result.window_errors_ps.empty())
-        throw InputError(reference.origin + ": none inside the last " + std::to_string(options.cycles) +
-                         " cycles of the reference input");
+            window.push_back(errors[i]);
+    if (window.size() < cycles)
+        throw InputError(reference.origin + ": found " + std::to_string(window.size()) + " inside the last " +
+                         std::to_string(cycles) + " cycles of the reference input, one a cycle is needed");
+    return window;
+}
 
+double mean_of(std::vector<double>::const_iterator first, std::vector<double>::const_iterator last)
+{
+    return std::accumulate(first, last, 0.0) / static_cast<double>(last - first);
+}
+
+}  // namespace
+
+LockResult decide_settling(const EdgeList& reference_in, const EdgeList& reference, const EdgeList& divider,
+                           const LockOptions& options)
+{
+    if (options.cycles == 0 || options.settle_cycles < 2)
+        throw InputError("the lock window needs at least 1 cycle and the settling rule at least 2");
+    const std::size_t needed = std::max(options.cycles, options.settle_cycles);
+    require_edges(reference_in, needed + 1, "the lock decision over " + std::to_string(needed) + " cycles");
+    LockResult result;
+
+    result.window_errors_ps = last_errors_ps(reference_in, reference, divider, options.cycles);
     const std::vector<double>& window = result.window_errors_ps;
-    result.mean_ps = std::accumulate(window.begin(), window.end(), 0.0) / static_cast<double>(window.size());
+    result.mean_ps = mean_of(window.begin(), window.end());
     const auto [lowest, highest] = std::minmax_element(window.begin(), window.end());
     result.span_ps = *highest - *lowest;
     result.deviation_ps = std::max(*highest - result.mean_ps, result.mean_ps - *lowest);
     result.phase_ok = result.deviation_ps <= options.window_ps;
-    result.locked = result.counts_ok && result.phase_ok;
+
+    const std::vector<double> settle = last_errors_ps(reference_in, reference, divider, options.settle_cycles);
+    const auto middle = settle.begin() + static_cast<std::ptrdiff_t>(settle.size() / 2);
+    result.first_half_ps = mean_of(settle.begin(), middle);
+    result.second_half_ps = mean_of(middle, settle.end());
+    result.settled = std::abs(result.first_half_ps - result.second_half_ps) <= options.settle_ps;
     return result;
+}
+
+LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
+                       const EdgeList& reference, const EdgeList& divider,
+                       const LockOptions& options)
+{
+    LockResult result = decide_settling(reference_in, reference, divider, options);
+    const std::vector<int> counts = counts_per_cycle(reference_in, output);
+    result.last_counts.assign(counts.end() - static_cast<std::ptrdiff_t>(options.cycles), counts.end());
+    result.counts_ok = std::all_of(result.last_counts.begin(), result.last_counts.end(),
+                                   [&](int count) { return count == options.n; });
+    result.locked = result.counts_ok && result.phase_ok && result.settled;
+    return result;
+}
+
+// PHASE STEP FROM LOCK
+
+StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n)
+{
+    StepResult result;
+    std::vector<int> counts;
+    for (const LoopRun* run : {&stepped, &against}) {
+        require_edges(run->reference_in, 3, "the phase step check");
+        const std::vector<int> run_counts = counts_per_cycle(run->reference_in, run->output);
+        counts.insert(counts.end(), run_counts.begin(), run_counts.end());
+    }
+    result.counts_ok = std::all_of(counts.begin(), counts.end(), [&](int count) { return count == n; });
+    const auto [fewest, most] = std::minmax_element(counts.begin(), counts.end());
+    result.count_least = *fewest;
+    result.count_most = *most;
+
+    const std::vector<double> step_errors = phase_errors_ps(stepped.reference, stepped.divider);
+    const std::vector<double> base_errors = phase_errors_ps(against.reference, against.divider);
+    result.cycles = std::min(step_errors.size(), base_errors.size());
+    if (result.cycles < 3)
+        throw InputError(stepped.reference.origin + ": " + std::to_string(result.cycles) +
+                         " detector edges in common with the run without the step, the check needs at least 3");
+    std::vector<double> deviation(result.cycles);
+    for (std::size_t k = 0; k < result.cycles; ++k)
+        deviation[k] = step_errors[k] - base_errors[k];
+
+    result.first_deviation_ps = deviation.front();
+    result.last_deviation_ps = deviation.back();
+    if (std::abs(result.first_deviation_ps) < 0.01)
+        throw InputError(stepped.reference.origin + ": the first error is within 0.01 ps of the run without the step, "
+                         "so no step was applied");
+    result.first_shrink = (deviation[0] - deviation[1]) / deviation[0];
+    const double removed = (deviation.front() - deviation.back()) / deviation.front();
+    result.corrected = removed > 0.0 && removed < 2.0;
+    return result;
+}
+
+// INJECTION STRENGTH
+
+InjectionFit fit_injection(const std::vector<double>& errors_ps)
+{
+    if (errors_ps.size() < 4)
+        throw InputError("the injection fit needs at least 4 detector errors, got " + std::to_string(errors_ps.size()));
+
+    // Successive differences fall by (1 - beta) each cycle
+    std::vector<double> step;
+    for (std::size_t k = 1; k < errors_ps.size(); ++k)
+        step.push_back(errors_ps[k] - errors_ps[k - 1]);
+    double product = 0.0;
+    double square = 0.0;
+    for (std::size_t k = 1; k < step.size(); ++k) {
+        product += step[k] * step[k - 1];
+        square += step[k - 1] * step[k - 1];
+    }
+    if (!(square > 0.0))
+        throw InputError("the detector errors do not move, so the injection strength is undefined");
+    const double ratio = product / square;
+    if (!(ratio > -1.0 && ratio < 1.0))
+        throw InputError("the detector errors do not converge (ratio " + format_value(ratio) + " a cycle)");
+
+    InjectionFit fit;
+    fit.beta = 1.0 - ratio;
+    fit.steady_ps = errors_ps.back() + step.back() * ratio / (1.0 - ratio);
+    fit.cycles = errors_ps.size();
+    return fit;
 }
 
 // INJECTION ACTING

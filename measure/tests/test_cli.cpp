@@ -91,7 +91,7 @@ TEST_CASE("command line cover and its note", "[cli][cover]")
 TEST_CASE("command line lock on a written run", "[cli][lock]")
 {
     const double period = 4e-9;
-    const std::vector<double> reference_in = support::train(0.0, period, 18);
+    const std::vector<double> reference_in = support::train(0.0, period, 36);
     std::vector<double> output;
     for (std::size_t cycle = 0; cycle + 1 < reference_in.size(); ++cycle)
         for (std::size_t k = 0; k < 24; ++k)
@@ -120,11 +120,11 @@ TEST_CASE("command line lock on a written run", "[cli][lock]")
     CHECK_THAT(run(arguments).out, StartsWith("locked = 0\n"));
 
     arguments = command;
-    arguments.insert(arguments.end(), {"24", "--cycles", "18", path});
+    arguments.insert(arguments.end(), {"24", "--cycles", "36", path});
     outcome = run(arguments);
     CHECK(outcome.status == 2);
     CHECK(outcome.out.empty());
-    CHECK_THAT(outcome.err, ContainsSubstring("lock.txt") && ContainsSubstring("at least 19"));
+    CHECK_THAT(outcome.err, ContainsSubstring("lock.txt") && ContainsSubstring("at least 37"));
 }
 
 TEST_CASE("command line spur prints no spur_dbc unless settled", "[cli][spur]")
@@ -238,4 +238,58 @@ TEST_CASE("the tool binary keeps stdout for figures", "[cli]")
     const auto bad = shell("frequency --column 'v(nope)' --threshold 0.35 " + clock_file);
     CHECK(bad.first == 2);
     CHECK(bad.second.empty());
+}
+
+TEST_CASE("command line settle, step and injection on written runs", "[cli][settle][step][injection]")
+{
+    const double period = 4e-9;
+    const std::vector<double> reference_in = support::train(1e-9, period, 36);
+    std::vector<double> output;
+    for (std::size_t cycle = 0; cycle + 1 < reference_in.size(); ++cycle)
+        for (std::size_t k = 0; k < 24; ++k)
+            output.push_back(reference_in[cycle] + 30 * ps + static_cast<double>(k) * period / 24);
+    auto write = [&](const std::string& name, double step) {
+        std::vector<double> reference;
+        std::vector<double> divider;
+        for (std::size_t i = 0; i < reference_in.size(); ++i) {
+            reference.push_back(reference_in[i] + 50 * ps);
+            divider.push_back(reference_in[i] + 50 * ps + (4.0 + step * std::pow(0.3, static_cast<double>(i))) * ps);
+        }
+        return support::write_wave(name, {support::pulse_trace(reference_in, 0.5, "v(ref_in)"),
+                                           support::pulse_trace(output, 0.5, "v(out)"),
+                                           support::pulse_trace(reference, 0.5, "v(ref_pfd)"),
+                                           support::pulse_trace(divider, 0.5, "v(div_pfd)")});
+    };
+    const std::string stepped = write("stepped.txt", 16.0);
+    const std::string settled = write("settled.txt", 0.0);
+
+    Outcome outcome = run({"settle", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--ref-in", "v(ref_in)",
+                           "--threshold", "0.35", stepped});
+    CHECK(outcome.status == 0);
+    CHECK_THAT(outcome.out, StartsWith("phase_locked = 1\nphase_error_mean_ps = 4.000"));
+    CHECK_THAT(outcome.out, ContainsSubstring("settled = 1\n"));
+
+    const std::vector<std::string> step = {"step", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--ref-in", "v(ref_in)",
+                                           "--out", "v(out)", "--threshold", "0.35", "--n"};
+    auto arguments = step;
+    arguments.insert(arguments.end(), {"24", stepped, settled});
+    outcome = run(arguments);
+    CHECK(outcome.status == 0);
+    CHECK_THAT(outcome.out, StartsWith("step_ok = 1\ncounts_ok = 1\ncorrected = 1\ncycles = 36\n"));
+    CHECK_THAT(outcome.out, ContainsSubstring("first_deviation_ps = 16.000000\nlast_deviation_ps = 0.000000\n"
+                                              "first_shrink = 0.700000\n"));
+
+    arguments = step;
+    arguments.insert(arguments.end(), {"23", stepped, settled});
+    CHECK_THAT(run(arguments).out, StartsWith("step_ok = 0\ncounts_ok = 0\n"));
+
+    arguments = step;
+    arguments.insert(arguments.end(), {"24", stepped});
+    outcome = run(arguments);
+    CHECK(outcome.status == 2);
+    CHECK(outcome.out.empty());
+
+    outcome = run({"injection", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--threshold", "0.35", stepped});
+    CHECK(outcome.status == 0);
+    CHECK_THAT(outcome.out, StartsWith("beta = 0.700000\nsteady_error_ps = 4.000000\n"));
 }

@@ -12,7 +12,7 @@ using support::ps;
 namespace {
 
 constexpr double reference_period = 4 * ns;
-constexpr std::size_t run_cycles = 20;
+constexpr std::size_t run_cycles = 40;
 
 // A locked run at N = 24: the detector reference lags the reference input by 50 ps and
 // the divider follows it by a constant error.
@@ -58,19 +58,19 @@ TEST_CASE("lock holds with a constant 3 ps error", "[lock]")
 TEST_CASE("lock fails with one cycle of 25 counts", "[lock]")
 {
     Run run(3.0);
-    run.output.push_back(run.reference_in[12] + 10 * ps);
+    run.output.push_back(run.reference_in[32] + 10 * ps);
     std::sort(run.output.begin(), run.output.end());
     const ashvel::LockResult result = run.decide();
     CHECK_FALSE(result.locked);
     CHECK_FALSE(result.counts_ok);
     CHECK(result.phase_ok);
-    CHECK(result.last_counts.at(12 - (run_cycles - 16)) == 25);
+    CHECK(result.last_counts.at(32 - (run_cycles - 16)) == 25);
 }
 
 TEST_CASE("lock fails with one cycle of 23 counts", "[lock]")
 {
     Run run(3.0);
-    run.output.erase(run.output.begin() + 18 * 24 + 5);
+    run.output.erase(run.output.begin() + 38 * 24 + 5);
     CHECK_FALSE(run.decide().locked);
 }
 
@@ -92,7 +92,7 @@ TEST_CASE("lock fails with a 12 ps excursion in either direction", "[lock]")
 {
     for (double excursion : {12.0, -12.0}) {
         Run run(3.0);
-        run.divider[15] += excursion * ps;
+        run.divider[35] += excursion * ps;
         const ashvel::LockResult result = run.decide();
         CHECK_FALSE(result.locked);
         CHECK(result.counts_ok);
@@ -124,9 +124,63 @@ TEST_CASE("lock needs one more reference edge than cycles", "[lock][input]")
 {
     Run run(3.0);
     ashvel::LockOptions options;
-    options.cycles = 21;
+    options.cycles = 41;
     CHECK_THROWS_WITH(ashvel::decide_lock(support::edges(run.reference_in, "ref_in edges"), support::edges(run.output),
                                           support::edges(run.reference), support::edges(run.divider), options),
-                      ContainsSubstring("ref_in edges") && ContainsSubstring("found 21") &&
-                          ContainsSubstring("at least 22"));
+                      ContainsSubstring("ref_in edges") && ContainsSubstring("found 41") &&
+                          ContainsSubstring("at least 42"));
+
+    // The settling rule needs its own 32 cycles even when the lock window is shorter
+    const Run short_run(3.0);
+    std::vector<double> reference_in(short_run.reference_in.begin(), short_run.reference_in.begin() + 30);
+    CHECK_THROWS_WITH(ashvel::decide_lock(support::edges(reference_in, "ref_in edges"), support::edges(short_run.output),
+                                          support::edges(short_run.reference), support::edges(short_run.divider),
+                                          ashvel::LockOptions()),
+                      ContainsSubstring("found 30") && ContainsSubstring("at least 33"));
+}
+
+TEST_CASE("lock needs a settled loop", "[lock][settle]")
+{
+    // Error easing by 0.1 ps a cycle: inside the 5 ps window, but the halves of the last 32 cycles
+    // differ by 1.6 ps
+    Run easing(3.0);
+    for (std::size_t i = 0; i < easing.divider.size(); ++i)
+        easing.divider[i] -= 0.1 * static_cast<double>(i) * ps;
+    const ashvel::LockResult result = easing.decide();
+    CHECK(result.counts_ok);
+    CHECK(result.phase_ok);
+    CHECK_FALSE(result.settled);
+    CHECK_FALSE(result.locked);
+    CHECK(result.first_half_ps - result.second_half_ps == Approx(1.6).margin(1e-6));
+
+    // The same drift the other way round also fails
+    Run rising(3.0);
+    for (std::size_t i = 0; i < rising.divider.size(); ++i)
+        rising.divider[i] += 0.1 * static_cast<double>(i) * ps;
+    CHECK_FALSE(rising.decide().settled);
+
+    // A drift of 0.02 ps a cycle moves the halves by 0.32 ps, inside 0.5 ps
+    Run slow(3.0);
+    for (std::size_t i = 0; i < slow.divider.size(); ++i)
+        slow.divider[i] += 0.02 * static_cast<double>(i) * ps;
+    CHECK(slow.decide().locked);
+}
+
+TEST_CASE("settling decision without an output clock", "[lock][settle]")
+{
+    Run run(-2.0);
+    ashvel::LockResult result = ashvel::decide_settling(support::edges(run.reference_in), support::edges(run.reference),
+                                                        support::edges(run.divider), ashvel::LockOptions());
+    CHECK(result.phase_ok);
+    CHECK(result.settled);
+    CHECK_FALSE(result.counts_ok);
+    CHECK(result.mean_ps == Approx(-2.0).margin(1e-6));
+
+    // A step of 0.6 ps between the two halves is not settled
+    for (std::size_t i = run_cycles - 16; i < run.divider.size(); ++i)
+        run.divider[i] += 0.6 * ps;
+    result = ashvel::decide_settling(support::edges(run.reference_in), support::edges(run.reference),
+                                     support::edges(run.divider), ashvel::LockOptions());
+    CHECK_FALSE(result.settled);
+    CHECK(result.second_half_ps - result.first_half_ps == Approx(0.6).margin(1e-6));
 }

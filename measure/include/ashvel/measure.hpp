@@ -74,23 +74,71 @@ struct LockOptions {
     int n = 24;
     std::size_t cycles = 16;
     double window_ps = 5.0;
+    std::size_t settle_cycles = 32;  // settled when the means of its two halves agree
+    double settle_ps = 0.5;
 };
 
 struct LockResult {
     bool locked = false;
     bool counts_ok = false;
     bool phase_ok = false;
+    bool settled = false;
     double mean_ps = 0.0;
     double span_ps = 0.0;
     double deviation_ps = 0.0;  // largest distance from the mean
+    double first_half_ps = 0.0;
+    double second_half_ps = 0.0;
     std::vector<int> last_counts;
     std::vector<double> window_errors_ps;
 };
 
-// reference_in and output give the cycle counts; reference and divider are the detector inputs.
+// Phase window and settling rule on the detector inputs alone, for runs with no output clock.
+// reference_in sets the cycles; reference and divider are the detector inputs. counts_ok stays false.
+LockResult decide_settling(const EdgeList& reference_in, const EdgeList& reference, const EdgeList& divider,
+                           const LockOptions& options);
+
+// The same, with every one of the last cycles holding exactly n output edges.
 LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
                        const EdgeList& reference, const EdgeList& divider,
                        const LockOptions& options);
+
+// PHASE STEP FROM LOCK
+
+// Edges of one run that starts in lock
+struct LoopRun {
+    EdgeList reference_in;
+    EdgeList output;
+    EdgeList reference;  // detector inputs
+    EdgeList divider;
+};
+
+struct StepResult {
+    bool counts_ok = false;   // every whole reference cycle of both runs holds exactly n output edges
+    bool corrected = false;   // the step moves back without passing its mirror
+    std::size_t cycles = 0;   // detector edges compared
+    double first_deviation_ps = 0.0;
+    double last_deviation_ps = 0.0;
+    double first_shrink = 0.0;  // share of the first deviation removed by the next edge
+    int count_least = 0;
+    int count_most = 0;
+};
+
+// The step is the difference of the detector errors of two runs from the same settled state, one
+// with the phase step and one without it (or with the opposite step), edge by edge, so that a slow
+// drift common to both cancels.
+StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n);
+
+// INJECTION STRENGTH
+
+// Geometric fit e_k = e_ss + a (1 - beta)^k to the detector errors of an injection-locked run with
+// the pump held, from its first reference edge.
+struct InjectionFit {
+    double beta = 0.0;
+    double steady_ps = 0.0;
+    std::size_t cycles = 0;
+};
+
+InjectionFit fit_injection(const std::vector<double>& errors_ps);
 
 // INJECTION ACTING
 
