@@ -1,29 +1,5 @@
 .subckt charge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
 
-* STEERING GATES
-Nen_p en_b pump_en vdd vdd pmos_lvt l=20n nfin=1 $ static
-Nen_n en_b pump_en vss vss nmos_lvt l=20n nfin=1 $ static
-* s_up_b = nand(up, pump_en)
-Nsu_p1 s_up_b up vdd vdd pmos_lvt l=20n nfin=2 $ FO4 into 15 switch fins (inverter table)
-Nsu_p2 s_up_b pump_en vdd vdd pmos_lvt l=20n nfin=2 $ FO4 into 15 switch fins
-Nsu_n1 s_up_b up su_n vss nmos_lvt l=20n nfin=2 $ FO4 into 15 switch fins
-Nsu_n2 su_n pump_en vss vss nmos_lvt l=20n nfin=2 $ FO4 into 15 switch fins
-* d_up_b = nor(upb, en_b)
-Ndu_p1 du_p upb vdd vdd pmos_lvt l=20n nfin=3 $ stacked pmos, one more fin
-Ndu_p2 d_up_b en_b du_p vdd pmos_lvt l=20n nfin=3 $ stacked pmos, one more fin
-Ndu_n1 d_up_b upb vss vss nmos_lvt l=20n nfin=2 $ FO4 into 15 dump switch fins
-Ndu_n2 d_up_b en_b vss vss nmos_lvt l=20n nfin=2 $ FO4 into 15 dump switch fins
-* s_dn = nor(dnb, en_b)
-Nsd_p1 sd_p dnb vdd vdd pmos_lvt l=20n nfin=3 $ stacked pmos, one more fin
-Nsd_p2 s_dn en_b sd_p vdd pmos_lvt l=20n nfin=3 $ stacked pmos, one more fin
-Nsd_n1 s_dn dnb vss vss nmos_lvt l=20n nfin=2 $ FO4 into 15 switch fins
-Nsd_n2 s_dn en_b vss vss nmos_lvt l=20n nfin=2 $ FO4 into 15 switch fins
-* d_dn = nand(dn, pump_en)
-Ndd_p1 d_dn dn vdd vdd pmos_lvt l=20n nfin=2 $ FO4 into 15 dump switch fins
-Ndd_p2 d_dn pump_en vdd vdd pmos_lvt l=20n nfin=2 $ FO4 into 15 dump switch fins
-Ndd_n1 d_dn dn dd_n vss nmos_lvt l=20n nfin=2 $ FO4 into 15 dump switch fins
-Ndd_n2 dd_n pump_en vss vss nmos_lvt l=20n nfin=2 $ FO4 into 15 dump switch fins
-
 * TRIM DECODE
 Nt0_p trim_b0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nt0_n trim_b0 trim0 vss vss nmos_lvt l=20n nfin=1 $ static
@@ -61,7 +37,21 @@ Ngn3_n nb_adj trim3 gn3 vss nmos_rvt l=20n nfin=1 $ static gate
 Ngn3_p nb_adj trim_b3 gn3 vdd pmos_rvt l=20n nfin=1 $ static gate
 Ngn3_off gn3 trim_b3 vss vss nmos_rvt l=20n nfin=1 $ parks the leg off
 
+* LEG GATE BYPASS
+* A source drain steps by up to 0.3 V while its switches change over, which through Cgd kicked an
+* unbypassed leg gate by 30 mV for tens of ps. 8 fF a unit holds the kick under 1 mV.
+Cbp0 gp0 vdd {8f*cap_scale}
+Cbp1 gp1 vdd {16f*cap_scale}
+Cbp2 gp2 vdd {32f*cap_scale}
+Cbp3 gp3 vdd {64f*cap_scale}
+Cbn0 gn0 vss {8f*cap_scale}
+Cbn1 gn1 vss {16f*cap_scale}
+Cbn2 gn2 vss {32f*cap_scale}
+Cbn3 gn3 vss {64f*cap_scale}
+
 * UP SOURCES
+* The detector drives the switch gates directly, and holds up and dn low while pump_en is low, so
+* every source then runs into the dump node. pump_en is not used here.
 * One unit is 2.75 uA in 2 fins at l40, gm/ID 17 and Vdsat near 0.1 V (pmos lvt l40 table).
 * Every leg has its own switch pair at one fin a unit, exactly as the replica, so the switch drop
 * tracks the replica at every trim code.
@@ -69,14 +59,14 @@ Nup0 xu0 gp0 vdd vdd pmos_lvt l=40n nfin=2 $ 1 unit
 Nup1 xu1 gp1 vdd vdd pmos_lvt l=40n nfin=4 $ 2 units
 Nup2 xu2 gp2 vdd vdd pmos_lvt l=40n nfin=8 $ 4 units
 Nup3 xu3 gp3 vdd vdd pmos_lvt l=40n nfin=16 $ 8 units
-Nsu0 out s_up_b xu0 vdd pmos_lvt l=20n nfin=1 $ one fin a unit, about 15 mV drop
-Nsu1 out s_up_b xu1 vdd pmos_lvt l=20n nfin=2 $ one fin a unit
-Nsu2 out s_up_b xu2 vdd pmos_lvt l=20n nfin=4 $ one fin a unit
-Nsu3 out s_up_b xu3 vdd pmos_lvt l=20n nfin=8 $ one fin a unit
-Nud0 dump d_up_b xu0 vdd pmos_lvt l=20n nfin=1 $ as the output switch
-Nud1 dump d_up_b xu1 vdd pmos_lvt l=20n nfin=2 $ as the output switch
-Nud2 dump d_up_b xu2 vdd pmos_lvt l=20n nfin=4 $ as the output switch
-Nud3 dump d_up_b xu3 vdd pmos_lvt l=20n nfin=8 $ as the output switch
+Nsu0 out upb xu0 vdd pmos_lvt l=20n nfin=1 $ one fin a unit, about 15 mV drop
+Nsu1 out upb xu1 vdd pmos_lvt l=20n nfin=2 $ one fin a unit
+Nsu2 out upb xu2 vdd pmos_lvt l=20n nfin=4 $ one fin a unit
+Nsu3 out upb xu3 vdd pmos_lvt l=20n nfin=8 $ one fin a unit
+Nud0 dump up xu0 vdd pmos_lvt l=20n nfin=1 $ as the output switch
+Nud1 dump up xu1 vdd pmos_lvt l=20n nfin=2 $ as the output switch
+Nud2 dump up xu2 vdd pmos_lvt l=20n nfin=4 $ as the output switch
+Nud3 dump up xu3 vdd pmos_lvt l=20n nfin=8 $ as the output switch
 
 * DOWN SOURCES
 * One unit is 2.75 uA in 2 fins at l40, gm/ID 21 and Vdsat near 0.1 V (nmos lvt l40 table).
@@ -84,14 +74,14 @@ Ndn0 xd0 gn0 vss vss nmos_lvt l=40n nfin=2 $ 1 unit
 Ndn1 xd1 gn1 vss vss nmos_lvt l=40n nfin=4 $ 2 units
 Ndn2 xd2 gn2 vss vss nmos_lvt l=40n nfin=8 $ 4 units
 Ndn3 xd3 gn3 vss vss nmos_lvt l=40n nfin=16 $ 8 units
-Nsd0 out s_dn xd0 vss nmos_lvt l=20n nfin=1 $ one fin a unit
-Nsd1 out s_dn xd1 vss nmos_lvt l=20n nfin=2 $ one fin a unit
-Nsd2 out s_dn xd2 vss nmos_lvt l=20n nfin=4 $ one fin a unit
-Nsd3 out s_dn xd3 vss nmos_lvt l=20n nfin=8 $ one fin a unit
-Ndd0 dump d_dn xd0 vss nmos_lvt l=20n nfin=1 $ as the output switch
-Ndd1 dump d_dn xd1 vss nmos_lvt l=20n nfin=2 $ as the output switch
-Ndd2 dump d_dn xd2 vss nmos_lvt l=20n nfin=4 $ as the output switch
-Ndd3 dump d_dn xd3 vss nmos_lvt l=20n nfin=8 $ as the output switch
+Nsd0 out dn xd0 vss nmos_lvt l=20n nfin=1 $ one fin a unit
+Nsd1 out dn xd1 vss nmos_lvt l=20n nfin=2 $ one fin a unit
+Nsd2 out dn xd2 vss nmos_lvt l=20n nfin=4 $ one fin a unit
+Nsd3 out dn xd3 vss nmos_lvt l=20n nfin=8 $ one fin a unit
+Ndd0 dump dnb xd0 vss nmos_lvt l=20n nfin=1 $ as the output switch
+Ndd1 dump dnb xd1 vss nmos_lvt l=20n nfin=2 $ as the output switch
+Ndd2 dump dnb xd2 vss nmos_lvt l=20n nfin=4 $ as the output switch
+Ndd3 dump dnb xd3 vss nmos_lvt l=20n nfin=8 $ as the output switch
 
 * REPLICA
 * One unit of each polarity with its switch held on. The amplifier below moves the down gates until
@@ -147,51 +137,42 @@ Nk_sp ck share_b kick vdd pmos_rvt l=40n nfin=12 $ passes the upper part of the 
 Ck ck vss {142f*cap_scale}
 
 * WIRE LOAD
-Cw1 en_b vss {0.15f*cap_scale}
-Cw2 s_up_b vss {0.15f*cap_scale}
-Cw3 su_n vss {0.15f*cap_scale}
-Cw4 d_up_b vss {0.15f*cap_scale}
-Cw5 du_p vss {0.15f*cap_scale}
-Cw6 s_dn vss {0.15f*cap_scale}
-Cw7 sd_p vss {0.15f*cap_scale}
-Cw8 d_dn vss {0.15f*cap_scale}
-Cw9 dd_n vss {0.15f*cap_scale}
-Cw10 trim_b0 vss {0.15f*cap_scale}
-Cw11 trim_b1 vss {0.15f*cap_scale}
-Cw12 trim_b2 vss {0.15f*cap_scale}
-Cw13 trim_b3 vss {0.15f*cap_scale}
-Cw14 gp0 vss {0.15f*cap_scale}
-Cw15 gp1 vss {0.15f*cap_scale}
-Cw16 gp2 vss {0.15f*cap_scale}
-Cw17 gp3 vss {0.15f*cap_scale}
-Cw18 gn0 vss {0.15f*cap_scale}
-Cw19 gn1 vss {0.15f*cap_scale}
-Cw20 gn2 vss {0.15f*cap_scale}
-Cw21 gn3 vss {0.15f*cap_scale}
-Cw22 xu0 vss {0.15f*cap_scale}
-Cw23 xu1 vss {0.15f*cap_scale}
-Cw24 xu2 vss {0.15f*cap_scale}
-Cw25 xu3 vss {0.15f*cap_scale}
-Cw26 xd0 vss {0.15f*cap_scale}
-Cw27 xd1 vss {0.15f*cap_scale}
-Cw28 xd2 vss {0.15f*cap_scale}
-Cw29 xd3 vss {0.15f*cap_scale}
-Cw30 dump vss {0.15f*cap_scale}
-Cw31 rep_u vss {0.15f*cap_scale}
-Cw32 rep vss {0.15f*cap_scale}
-Cw33 rep_d vss {0.15f*cap_scale}
-Cw34 nb_adj vss {0.15f*cap_scale}
-Cw35 ma_t vss {0.15f*cap_scale}
-Cw36 ma_x vss {0.15f*cap_scale}
-Cw37 fo_t vss {0.15f*cap_scale}
-Cw38 fo_x vss {0.15f*cap_scale}
-Cw39 kd1 vss {0.15f*cap_scale}
-Cw40 kd vss {0.15f*cap_scale}
-Cw41 share_b vss {0.15f*cap_scale}
-Cw42 ks_n vss {0.15f*cap_scale}
-Cw43 share vss {0.15f*cap_scale}
-Cw44 kc_p vss {0.15f*cap_scale}
-Cw45 charge vss {0.15f*cap_scale}
-Cw46 charge_b vss {0.15f*cap_scale}
-Cw47 ck vss {0.15f*cap_scale}
+Cw1 trim_b0 vss {0.15f*cap_scale}
+Cw2 trim_b1 vss {0.15f*cap_scale}
+Cw3 trim_b2 vss {0.15f*cap_scale}
+Cw4 trim_b3 vss {0.15f*cap_scale}
+Cw5 gp0 vss {0.15f*cap_scale}
+Cw6 gp1 vss {0.15f*cap_scale}
+Cw7 gp2 vss {0.15f*cap_scale}
+Cw8 gp3 vss {0.15f*cap_scale}
+Cw9 gn0 vss {0.15f*cap_scale}
+Cw10 gn1 vss {0.15f*cap_scale}
+Cw11 gn2 vss {0.15f*cap_scale}
+Cw12 gn3 vss {0.15f*cap_scale}
+Cw13 xu0 vss {0.15f*cap_scale}
+Cw14 xu1 vss {0.15f*cap_scale}
+Cw15 xu2 vss {0.15f*cap_scale}
+Cw16 xu3 vss {0.15f*cap_scale}
+Cw17 xd0 vss {0.15f*cap_scale}
+Cw18 xd1 vss {0.15f*cap_scale}
+Cw19 xd2 vss {0.15f*cap_scale}
+Cw20 xd3 vss {0.15f*cap_scale}
+Cw21 dump vss {0.15f*cap_scale}
+Cw22 rep_u vss {0.15f*cap_scale}
+Cw23 rep vss {0.15f*cap_scale}
+Cw24 rep_d vss {0.15f*cap_scale}
+Cw25 nb_adj vss {0.15f*cap_scale}
+Cw26 ma_t vss {0.15f*cap_scale}
+Cw27 ma_x vss {0.15f*cap_scale}
+Cw28 fo_t vss {0.15f*cap_scale}
+Cw29 fo_x vss {0.15f*cap_scale}
+Cw30 kd1 vss {0.15f*cap_scale}
+Cw31 kd vss {0.15f*cap_scale}
+Cw32 share_b vss {0.15f*cap_scale}
+Cw33 ks_n vss {0.15f*cap_scale}
+Cw34 share vss {0.15f*cap_scale}
+Cw35 kc_p vss {0.15f*cap_scale}
+Cw36 charge vss {0.15f*cap_scale}
+Cw37 charge_b vss {0.15f*cap_scale}
+Cw38 ck vss {0.15f*cap_scale}
 .ends

@@ -1,0 +1,97 @@
+pump balance: net charge per reference cycle against the divider offset, pump output held at vcp
+.include @HEADER@
+.include @ROOT@/spice/pfd.sp
+.include @ROOT@/spice/charge_pump.sp
+.include @ROOT@/spice/cp_bias.sp
+
+* SUPPLY AND STATIC CONTROLS
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+rbias high bias_en 10k
+rpump high pump_en 10k
+rkick 0 pump_kick 10k
+rtrim0 0 trim0 10k
+rtrim1 0 trim1 10k
+rtrim2 0 trim2 10k
+rtrim3 high trim3 10k
+xbias bias_en pbias nbias vdd 0 cp_bias
+
+* CLOCKS
+* Reference edges at 1 ns plus 4 ns steps. The divider edge of cycle k comes offset_k after it.
+* Cycle 0 settles the detector, and each offset then runs for two cycles, of which the second is
+* measured, because the dump node carries a little of one cycle's charge into the next.
+.param offset0=0 offset1=-4p offset2=-4p offset3=0 offset4=0 offset5=4p
+.param offset6=4p offset7=8p offset8=8p offset9=12p offset10=12p
+vref_src ref0 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+vdiv_src div0 0 pwl(0 0
++ {1n+offset0} 0 {1.02n+offset0} {vdd} {3n+offset0} {vdd} {3.02n+offset0} 0
++ {5n+offset1} 0 {5.02n+offset1} {vdd} {7n+offset1} {vdd} {7.02n+offset1} 0
++ {9n+offset2} 0 {9.02n+offset2} {vdd} {11n+offset2} {vdd} {11.02n+offset2} 0
++ {13n+offset3} 0 {13.02n+offset3} {vdd} {15n+offset3} {vdd} {15.02n+offset3} 0
++ {17n+offset4} 0 {17.02n+offset4} {vdd} {19n+offset4} {vdd} {19.02n+offset4} 0
++ {21n+offset5} 0 {21.02n+offset5} {vdd} {23n+offset5} {vdd} {23.02n+offset5} 0
++ {25n+offset6} 0 {25.02n+offset6} {vdd} {27n+offset6} {vdd} {27.02n+offset6} 0
++ {29n+offset7} 0 {29.02n+offset7} {vdd} {31n+offset7} {vdd} {31.02n+offset7} 0
++ {33n+offset8} 0 {33.02n+offset8} {vdd} {35n+offset8} {vdd} {35.02n+offset8} 0
++ {37n+offset9} 0 {37.02n+offset9} {vdd} {39n+offset9} {vdd} {39.02n+offset9} 0
++ {41n+offset10} 0 {41.02n+offset10} {vdd} {43n+offset10} {vdd} {43.02n+offset10} 0)
+nr1_p ref1 ref0 vdd vdd pmos_rvt l=20n nfin=3
+nr1_n ref1 ref0 0 0 nmos_rvt l=20n nfin=3
+nr2_p ref ref1 vdd vdd pmos_rvt l=20n nfin=3
+nr2_n ref ref1 0 0 nmos_rvt l=20n nfin=3
+nd1_p div1 div0 vdd vdd pmos_rvt l=20n nfin=3
+nd1_n div1 div0 0 0 nmos_rvt l=20n nfin=3
+nd2_p div div1 vdd vdd pmos_rvt l=20n nfin=3
+nd2_n div div1 0 0 nmos_rvt l=20n nfin=3
+
+* DETECTOR AND PUMP
+* The pump output and kick node sit on sources at vcp, so the replica amplifier and the dump
+* follower settle to it, and the net charge of a cycle is the integral of the output source current.
+xpfd ref div pump_en up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd 0 charge_pump
+vout out 0 {vcp}
+vkick kick 0 {vcp}
+
+* WIRE LOADS BETWEEN BLOCKS
+cw1 ref 0 {1f*cap_scale}
+cw2 div 0 {1f*cap_scale}
+cw3 up 0 {1f*cap_scale}
+cw4 upb 0 {1f*cap_scale}
+cw5 dn 0 {1f*cap_scale}
+cw6 dnb 0 {1f*cap_scale}
+cw7 pbias 0 {1f*cap_scale}
+cw8 nbias 0 {1f*cap_scale}
+
+* START FROM THE OPERATING POINT
+* Inputs low and the pump enabled is the idle state of the loop, so the transient starts from the
+* solved point with the bias, the replica loop and the dump node settled at vcp. The detector's
+* dynamic nodes are held at their idle state while the operating point is solved.
+.ic v(xpfd.ra)={vdd} v(xpfd.rb)={vdd} v(xpfd.da)={vdd} v(xpfd.db)={vdd} v(up)=0 v(dn)=0 v(xpfd.rst)=0
+.options method=trap reltol=1e-4 rshunt=1e12
+
+.control
+set noaskquit
+tran 0.1p 44.6n 0 1p
+
+* RESULTS
+* q_k is the charge into the output over cycle k in fC, positive when the pump sources.
+let k = 0
+while k < 11
+  let from = 0.5e-9 + k*4e-9
+  let to = from + 4e-9
+  meas tran q_cycle integ i(vout) from=$&from to=$&to
+  let q = q_cycle*1e15
+  echo "q_$&k = $&q"
+  let k = k + 1
+end
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+meas tran rst_width trig v(xpfd.rst) val=$&half rise=5 targ v(xpfd.rst) val=$&half fall=5
+meas tran up_width trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
+meas tran dn_width trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
+meas tran nb_adj_start find v(xpump.nb_adj) at=0.9n
+meas tran nb_adj_end find v(xpump.nb_adj) at=44.4n
+let time_end = time[length(time)-1]
+echo "end_time_reached = $&time_end"
+.endc
+.end
