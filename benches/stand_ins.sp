@@ -120,3 +120,30 @@ cin in vss 0.5f
 b1 out_a vss v = vdd * (0.5 + 0.5 * tanh(20 * (v(in,vss) - vdd/2)))
 r1 out_a clk_out 300
 .ends out_buffer_stand_in
+
+* RING, DIVIDER AND RETIMER AS ONE PHASE MODEL
+* For the settling run of the loop bench. The ring is its phase in cycles, with the frequency law
+* ring_law(vctrl) that the bench measures on the transistor ring at its corner. n1 is held at half supply
+* behind a zero-volt source, so the transistor injector's own pull-down current sets when and how hard
+* injection acts: each pulse pulls the phase towards a whole cycle, by beta of its error once the bench
+* has set correction to beta over the pulse charge. The retimed divider edge comes divider_phase cycles
+* after a whole cycle, every ratio cycles, through two kit-sized inverters. The deck must start it with
+* uic and an initial phase.
+.subckt ring_phase_stand_in vctrl band0 band1 band2 band3 band4 n1 n2 n3 div_pfd div_clk vdd vss
++ ratio=24 correction=0 divider_phase=0.4
+vhold n1_held vss {vdd/2}
+vsense n1 n1_held 0
+rn2 n2 vss 100k
+rn3 n3 vss 100k
+cphase phase vss 1e-9
+bfree vss phase i = 1e-9 * ring_law(v(vctrl,vss))
+binject vss phase i = 1e-9 * correction * i(vsense) * sin(2 * pi * v(phase,vss)) / (2 * pi)
+bedge edge vss v = vdd * (0.5 + 0.5 * tanh(300 * sin(2 * pi * (v(phase,vss) - divider_phase) / ratio)))
+Nd1_n edge_b edge vss vss nmos_rvt l=20n nfin=3
+Nd1_p edge_b edge vdd vdd pmos_rvt l=20n nfin=3
+Nd2_n div_pfd edge_b vss vss nmos_lvt l=20n nfin=2
+Nd2_p div_pfd edge_b vdd vdd pmos_lvt l=20n nfin=2
+Nd3_n div_clk edge_b vss vss nmos_lvt l=20n nfin=2
+Nd3_p div_clk edge_b vdd vdd pmos_lvt l=20n nfin=2
+cedge_b edge_b vss {0.15f*cap_scale}
+.ends ring_phase_stand_in

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, by reviewers who had only
 the requirements and the plan. A second reading of the plan and the specification added cases 12 to
-15. Nothing in either reading was simulated. The table keeps each fault, how serious it is, the fix
+15. Nothing in either reading was simulated. Cases 16 to 21 come from a review of the first transistor
+loop, which read its netlists, benches and recorded runs and ran short decks of the detector and pump. The table keeps each fault, how serious it is, the fix
 now in the design, and the test or run that covers it. Where the covering part is not built yet, the
 row names it and the case stands on the pending list.
 
@@ -111,3 +112,52 @@ row names it and the case stands on the pending list.
      - Scale the table by the ratio of the check count to its entry, select again and recount, and
        rebuild the table once before setting cal_fail.
      - Rule written into the logic's description; logic bench case (pending with the logic).
+   * - 16
+     - With DC currents equal within 0.8%, the detector and pump reached zero net charge with the
+       divider 1.2 to 7.6 ps late over 0.20 to 0.45 V at tt and up to 11.0 ps at ss, which breaks the
+       static phase error budget.
+     - high
+     - Both switch pairs are driven at equal depth through equal output inverters in the detector,
+       and the leg gates are bypassed. The balance point is within 0.62 ps over the window at tt, ss
+       and ff.
+     - Balance sweep ``tools/pump_balance.sh`` (``runs/pump_balance.md``); pump bench, row
+       static_phase_error.
+   * - 17
+     - The fallback leg was called locked while it still settled onto the pump's offset (halves of
+       the last 32 cycles 2.1 ps apart).
+     - high
+     - The lock decision also needs the means of the two halves of the last 32 reference cycles
+       within 0.5 ps (``ashvel_measure lock`` and ``settle``). The settling run of the two-run form
+       runs 200 cycles in fallback.
+     - Measurement tests of the settling rule; loop bench at tt, ss and ff (``runs/loop_corners.md``).
+   * - 18
+     - The drift budget left out the detector's balance point, and -30 dBc holds only for D up to
+       about 4 ps.
+     - high
+     - The balance repair of case 16. D in both halves of the spur window and the spur are printed at
+       every corner from a settled transistor run.
+     - Loop bench, row spur and the figures drift_first_ps and drift_second_ps (``runs/loop_corners.md``).
+   * - 19
+     - The ring's tuning slope doubles across the vctrl window, which alone spans most of the
+       bandwidth window.
+     - high
+     - No change to the ring. The logic chooses the band so that N fref falls in the upper half of its
+       window and counts Kvco/f between the mid and high presets, where it is 1.02 to 1.22 per volt at
+       every corner and temperature end.
+     - Ring bench prints the local slope of every serving band (``runs/ring.md``); the calibration
+       comes with the logic (pending).
+   * - 20
+     - The lock runs never powered up the pump's bias and replica loop.
+     - medium
+     - The settling runs start the pump and bias from zero, 64 reference cycles of power-up before
+       the pump runs, and a power-up check covers every corner and both temperature ends.
+     - ``make powerup`` (``runs/powerup.md``); loop bench settling runs.
+   * - 21
+     - Each transistor leg took over 30 CPU minutes.
+     - high
+     - Two-run form at every corner: a settling run with a phase model of the ring, divider and
+       retimer fitted at the corner, then transistor runs of 10 and 36 cycles from its settled state.
+       The ring bench runs its serving bands only. The whole-transistor legs stay as
+       ``make loop-full``.
+     - CPU of every run in ``runs/ci.md``.
+

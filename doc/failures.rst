@@ -42,6 +42,16 @@ Detector, pump and bias
   with an nmos mirror load.
 - **Mismatch over 2% at trims 1 and 15.** One shared switch dropped a different voltage per unit than
   the replica. Each leg has its own switch, one fin per unit.
+- **Switching offset that moved with vctrl.** With DC currents equal within 0.8%, the detector and
+  pump balanced with the divider 1.2 to 7.6 ps late over 0.20 to 0.45 V at tt and up to 11.0 ps at ss.
+  The down dump switch turned off one inverter before its output switch turned on, and the up output
+  switch turned off one inverter before its dump switch turned on. Each source drain then swung by up
+  to 0.36 V, by an amount set by vctrl, and kicked its unbypassed leg gate by up to 50 mV. The detector
+  now drives all four switch gates through equal output inverters, fed by a pass gate on one path of
+  each pair and an inverter on the other, and each leg gate has 8 fF a unit to its rail. The balance
+  point stays within 0.62 ps over the window at tt, ss and ff (``runs/pump_balance.md``).
+- **Reset pulse 46.2 ps at ss.** The pump path check gave 46.2 ps on the first-cut detector. NOR
+  pull-downs of 3 fins and an 8-fin enable stack give 26.2 to 43.5 ps.
 - **Reset pulse 68 ps at ss.** Small devices, wire load and the output load inside the loop. The
   reset loop reads the internal nodes, and the delay is eight slvt inverters of 4 fins.
 - **Kick charge 39 fC at ss.** The sharing switches were too slow. They are wider, with the sharing
@@ -86,3 +96,26 @@ Whole loop
   down current is short at first. The sequencer gives the bias 64 reference cycles, which the bench
   does not. The loop bench now starts the pump and cp_bias from their own operating point at the start
   vctrl. The tt legs then lock without the excursion (runs/loop_tt.md, run 2).
+- **Phase model stopped with a time step too small.** The settling run's phase model of the ring,
+  divider and retimer was meant to run at a 20 ps step limit, since it has no 6 GHz waveform. At 20 ps
+  it stopped at power-up, and at 5 ps and 10 ps near the detector's reset or the pump enable (tt).
+  Softer divider edges, an RC on the model's edge, tighter truncation error control, gear integration
+  and larger shunt conductances did not help. It runs at the transistor decks' 3.3 ps (2.5 ps at ff),
+  where it takes about 5 s of CPU a reference cycle against 14 to 24 s for the transistor core.
+- **Stops that came and went.** A ring search run of the whole core at ff stopped with a time step too
+  small after 1 fF wire loads were added to the reference driver nets, and ran to its end with either
+  change alone. Every core deck that stops that way is now run once more at 0.9 of its step limit,
+  with a note, and fails if it stops again.
+- **Fallback step read as uncorrected.** The first transistor step run from the settled state (tt,
+  +20 ps) rose from 24.5 ps to 26.0 ps and came back to 24.7 ps in ten cycles, because the fallback
+  loop removes only part of a step in ten cycles and the transistor ring ran a few hundredths of a
+  percent slower than the phase model's law. The step is now judged against a run from the same
+  state with the opposite step (fallback) or without the step (injection), so that a common drift
+  cancels. On the first-cut pump the -20 ps run moved by 28 ps in the same ten cycles, against 0.3 ps
+  for the +20 ps run.
+- **Up current missing for tens of cycles after the pump was enabled.** With the bypassed leg gates,
+  the first up pulses of every whole-loop run put charge out of the filter instead of in (tt), and
+  the loop first went 20 ps further out. The decks start with uic and set the pump and bias nodes
+  from their operating point, but not the supply node, so each capacitor to vdd started as if the
+  supply were off, and the up leg gates and pbias started near 1.0 V and took tens of ns to come back.
+  The core decks now give vdd its initial condition as well (``benches/lib/core_deck.sh``).

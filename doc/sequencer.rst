@@ -10,8 +10,13 @@ Start-up and tracking
 - The bias is enabled and given 64 reference cycles. Band calibration then counts every band once
   over a 64-cycle window with the pump off and vctrl held at its mid preset, and the band nearest
   N fref is chosen.
-- At cold start the chosen band is counted at the low and high presets over 1024-cycle windows, and
+- The band is chosen so that N fref falls in the upper half of its fine range: at least one count
+  above the band's mid-preset count and below its faster neighbour's. The ring's slope doubles from
+  the lower to the upper half of the vctrl window, and in the upper half Kvco/f is 1.02 to 1.22 per
+  volt at every corner and temperature end (``runs/ring.md``).
+- At cold start the chosen band is counted at the mid and high presets over 1024-cycle windows, and
   Kvco/f is stored. The pump trim is set from it so that Icp Kvco/N holds the tracking bandwidth.
+  At Kvco/f near 1.1 per volt the trim lands near 5, where one trim step is 20%.
 - Counting windows open and close on the falling reference edge. A count of 64 +- 1 is on frequency.
   Lock is two consecutive on-frequency windows, and tracking that has not locked in 8 windows sets
   cal_fail.

@@ -41,7 +41,7 @@ Npdrv3 gate g2 vdd vdd pmos_rvt l=20n nfin=27 $ turns the pull-down on
 Cw_gate gate vss {0.15f*cap_scale*wire_scale}
 
 * PULL-DOWN ON N1
-Npull ring gate vss vss nmos_lvt l=20n nfin=80 $ beta 0.30 at 6 GHz tt, 0.33 ff (injector bench)
+Npull ring gate vss vss nmos_lvt l=20n nfin=140 $ beta 0.36 at 6 GHz ss, 0.41 tt, 0.45 ff (injector bench), since 80 fins left the loop's first-cycle shrink at 0.26 at ss
 
 * SAMPLER CLOCK
 Nd4 d4 d3 vss vss nmos_rvt l=40n nfin=1 $ chain continued to about 40 ps past the injection instant

@@ -42,6 +42,8 @@ core_deck() {
     fi
     echo "xdrv1 ref_src ref_mid vdd 0 kit_inv"
     echo "xdrv2 ref_mid ref_in vdd 0 kit_inv"
+    echo "cw_ref_mid ref_mid 0 {1f*cap_scale}"
+    echo "cw_ref_in ref_in 0 {1f*cap_scale}"
 
     echo "* CONTROLS"
     for bit in 0 1 2 3 4; do static_input band$bit $(( (band >> bit) & 1 )); done
@@ -68,7 +70,11 @@ core_deck() {
     echo "* START"
     echo "* Power-up from zero with the filter preset and the ring kicked. The operating point of the whole"
     echo "* core does not converge with its dynamic latches, so the run starts with uic."
-    echo ".ic v(xcore.vc1)=$vctrl v(xcore.vcp)=$vctrl v(xcore.vctrl)=$vctrl v(xcore.n1)=0 v(xcore.n2)={vdd}"
+    echo "* The supply is in the initial conditions too, because without it uic starts every capacitor to"
+    echo "* vdd as if the supply were off, and the pump's leg gates then start 0.7 V high."
+    echo ".ic v(vdd)={vdd} v(xcore.vc1)=$vctrl v(xcore.vcp)=$vctrl v(xcore.vctrl)=$vctrl"
+    # The phase model holds n1 itself, so only a transistor ring is kicked
+    [ "${ring_kick:-yes}" = no ] || echo ".ic v(xcore.n1)=0 v(xcore.n2)={vdd}"
     [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
     [ -z "${bias_ic:-}" ] || echo "$bias_ic"
     echo ".options method=trap klu rshunt=1e10"
@@ -80,4 +86,18 @@ core_deck() {
 end_time_lines() {
   echo "let end_time = time[length(time)-1]"
   echo "echo \"end_time_reached = \$&end_time\""
+}
+
+# Run a core deck. A run that stops with a time step too small is repeated once at 0.9 of the step
+# limit: such stops on these decks came and went with changes as small as a 1 fF load (ff, 2026-12-20).
+# Usage: run_core_deck DECK LOG END_TIME_SECONDS
+run_core_deck() {
+  local deck=$1 log=$2 end=$3
+  ( run_deck "$deck" "$log" "$end" ) 2> "$log.stderr" && return 0
+  grep -q 'Timestep too small' "$log" || { cat "$log.stderr" >&2; fail "ngspice failed on $deck, see $log"; }
+  mv "$log" "$log.first"
+  awk '/^\.tran / { sub(/p$/, "", $2); sub(/p$/, "", $5); $2 = sprintf("%.4gp", $2 * 0.9); $5 = sprintf("%.4gp", $5 * 0.9) } { print }' \
+    "$deck" > "$deck.retry" && mv "$deck.retry" "$deck"
+  echo "note: $(basename "$deck") stopped with a time step too small and was repeated at 0.9 of its step limit" >&2
+  run_deck "$deck" "$log" "$end"
 }

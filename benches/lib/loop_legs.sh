@@ -11,12 +11,12 @@ case ${SIGNOFF_CORNER:-tt} in
   *) max_step=3.3p ;;
 esac
 
-# Settled pump and bias. The sequencer gives the bias 64 reference cycles before the pump runs, while
+# Settled pump and bias. Usage: settle_bias VCTRL [TAG]. The sequencer gives the bias 64 reference cycles before the pump runs, while
 # the core decks power up from zero; without this the pump's replica loop is still settling when the
 # pump is enabled, and the loop starts with a 380 ps excursion. The operating point of the pump and
 # its bias alone, with vctrl at its start value and the pump off, becomes their initial condition.
 settle_bias() {
-  local vctrl=$1 deck=$SIGNOFF_DIR/bias_op.sp log=$SIGNOFF_DIR/bias_op.log status=0
+  local vctrl=$1 deck=$SIGNOFF_DIR/bias_op${2:+_$2}.sp log=$SIGNOFF_DIR/bias_op${2:+_$2}.log status=0
   cat > "$deck" <<DECK
 pump and bias operating point
 .include $SIGNOFF_HEADER
@@ -56,6 +56,8 @@ DECK
 
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter.
 # The ring slows by about 1% over its first 2 ns from power-up, so ten periods are taken after 3 ns.
+# Power-up lifts vctrl by about 0.3 mV over the preset for the first ns (tt), so the mean vctrl of
+# the same ten periods is recorded with the frequency for the ring law.
 ring_frequency() {
   local band=$1 vctrl=$2 name deck log half
   name=search_b${band}_v${vctrl}
@@ -64,7 +66,7 @@ ring_frequency() {
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
   core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 5.8n $max_step off off 0 "$core"
   cat >> "$deck" <<DECK
-.save v(xcore.n1)
+.save v(xcore.n1) v(xcore.vctrl)
 .control
 set noaskquit
 run
@@ -72,11 +74,14 @@ meas tran t_first when v(xcore.n1)=$half rise=1 td=3n
 meas tran t_last when v(xcore.n1)=$half rise=11 td=3n
 let frequency = 10/(t_last-t_first)/1e9
 echo "frequency_ghz = \$&frequency"
+meas tran vctrl_held avg v(xcore.vctrl) from=\$&t_first to=\$&t_last
+echo "vctrl_held_v = \$&vctrl_held"
 $(end_time_lines)
 .endc
 .end
 DECK
-  run_deck "$deck" "$log" 5.8e-9
+  run_core_deck "$deck" "$log" 5.8e-9
+  echo "$band,$vctrl,$(value_of frequency_ghz "$log"),$(value_of vctrl_held_v "$log")" >> "$SIGNOFF_DIR/search.csv"
   value_of frequency_ghz "$log"
 }
 
@@ -141,7 +146,7 @@ $(end_time_lines)
 .endc
 .end
 DECK
-  run_deck "$deck" "$log" 12e-9
+  run_core_deck "$deck" "$log" 12e-9
   ref_path=$(value_of ref_path_s "$log")
   div_edge=$(awk -v half="$half" 'NR > 1 && prev != "" && prev < half && $2 >= half {
       t = pt + (half - prev) * ($1 - pt) / ($2 - prev); if (t > 4.5e-9) { printf "%.6e", t; exit } }
@@ -184,8 +189,9 @@ $(end_time_lines)
 .end
 DECK
   local started=$SECONDS
-  ( TIMEFORMAT='%U %S'; { time run_deck "$deck" "$log" "$tstop" ; } 2> "$SIGNOFF_DIR/$name.cpu" ) || {
-    cat "$SIGNOFF_DIR/$name.cpu" >&2; fail "leg $name failed"; }
-  awk '{ printf "%.1f\n", $1 + $2 }' "$SIGNOFF_DIR/$name.cpu" > "$SIGNOFF_DIR/$name.cpu_s"
+  ( TIMEFORMAT='cpu %U %S'; { time run_core_deck "$deck" "$log" "$tstop" ; } 2> "$SIGNOFF_DIR/$name.cpu" ) || {
+    grep -v '^cpu ' "$SIGNOFF_DIR/$name.cpu" >&2; fail "leg $name failed"; }
+  grep -v '^cpu ' "$SIGNOFF_DIR/$name.cpu" >&2 || true
+  awk '$1 == "cpu" { printf "%.1f\n", $2 + $3 }' "$SIGNOFF_DIR/$name.cpu" > "$SIGNOFF_DIR/$name.cpu_s"
   echo "leg $name: $((SECONDS - started)) s wall" >&2
 }

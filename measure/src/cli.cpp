@@ -34,7 +34,7 @@ const std::vector<CommandSpec>& command_specs()
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
         {"settle", {"ref", "div", "ref-in", "threshold"},
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
-        {"step", {"ref", "div", "ref-in", "out", "n", "threshold"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"step", {"ref", "div", "ref-in", "out", "n", "threshold", "step-ps"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
         {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
@@ -285,7 +285,8 @@ LoopRun loop_run(const Options& options, const std::string& path)
 Figures run_step(const Options& options)
 {
     const StepResult result =
-        decide_step(loop_run(options, options.files[0]), loop_run(options, options.files[1]), divider_ratio(options));
+        decide_step(loop_run(options, options.files[0]), loop_run(options, options.files[1]), divider_ratio(options),
+                    options.number("step-ps"));
     return {
         {"step_ok", integer(result.counts_ok && result.corrected)},
         {"counts_ok", integer(result.counts_ok)},

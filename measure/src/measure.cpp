@@ -214,8 +214,10 @@ LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
 
 // PHASE STEP FROM LOCK
 
-StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n)
+StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, double applied_ps)
 {
+    if (!(std::abs(applied_ps) >= 0.01))
+        throw InputError("the applied step must be at least 0.01 ps in size");
     StepResult result;
     std::vector<int> counts;
     for (const LoopRun* run : {&stepped, &against}) {
@@ -243,7 +245,7 @@ StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n)
     if (std::abs(result.first_deviation_ps) < 0.01)
         throw InputError(stepped.reference.origin + ": the first error is within 0.01 ps of the run without the step, "
                          "so no step was applied");
-    result.first_shrink = (deviation[0] - deviation[1]) / deviation[0];
+    result.first_shrink = (applied_ps - deviation[0]) / applied_ps;
     const double removed = (deviation.front() - deviation.back()) / deviation.front();
     result.corrected = removed > 0.0 && removed < 2.0;
     return result;

@@ -270,14 +270,14 @@ TEST_CASE("command line settle, step and injection on written runs", "[cli][sett
     CHECK_THAT(outcome.out, ContainsSubstring("settled = 1\n"));
 
     const std::vector<std::string> step = {"step", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--ref-in", "v(ref_in)",
-                                           "--out", "v(out)", "--threshold", "0.35", "--n"};
+                                           "--out", "v(out)", "--threshold", "0.35", "--step-ps", "20", "--n"};
     auto arguments = step;
     arguments.insert(arguments.end(), {"24", stepped, settled});
     outcome = run(arguments);
     CHECK(outcome.status == 0);
     CHECK_THAT(outcome.out, StartsWith("step_ok = 1\ncounts_ok = 1\ncorrected = 1\ncycles = 36\n"));
     CHECK_THAT(outcome.out, ContainsSubstring("first_deviation_ps = 16.000000\nlast_deviation_ps = 0.000000\n"
-                                              "first_shrink = 0.700000\n"));
+                                              "first_shrink = 0.200000\n"));
 
     arguments = step;
     arguments.insert(arguments.end(), {"23", stepped, settled});

@@ -42,9 +42,9 @@ struct StepRun {
     }
 };
 
-ashvel::StepResult decide(const StepRun& stepped, const StepRun& against, int n = 24)
+ashvel::StepResult decide(const StepRun& stepped, const StepRun& against, int n = 24, double applied_ps = 20.0)
 {
-    return ashvel::decide_step(stepped.edges(), against.edges(), n);
+    return ashvel::decide_step(stepped.edges(), against.edges(), n, applied_ps);
 }
 
 // Errors that return from settled + step towards settled by `ratio` a cycle, on a drift of `drift` a cycle
@@ -62,15 +62,20 @@ const StepRun settled_run(decaying(4.0, 0.0, 1.0, 11));
 
 TEST_CASE("a step that decays against the run without it is corrected", "[step]")
 {
+    // The first detector edge already shows 0.7 of the applied step, as after one injection
     for (double step : {20.0, -20.0}) {
-        const ashvel::StepResult result = decide(StepRun(decaying(4.0, step, 0.7, 11)), settled_run);
+        const ashvel::StepResult result = decide(StepRun(decaying(4.0, 0.7 * step, 0.7, 11)), settled_run, 24, step);
         CHECK(result.counts_ok);
         CHECK(result.corrected);
         CHECK(result.cycles == 11);
-        CHECK(result.first_deviation_ps == Approx(step).margin(1e-6));
-        CHECK(result.last_deviation_ps == Approx(step * std::pow(0.7, 10)).margin(1e-6));
+        CHECK(result.first_deviation_ps == Approx(0.7 * step).margin(1e-6));
+        CHECK(result.last_deviation_ps == Approx(step * std::pow(0.7, 11)).margin(1e-6));
         CHECK(result.first_shrink == Approx(0.3).margin(1e-6));
     }
+
+    // Read against twice the step, the same run has shrunk by 0.65 in its first cycle
+    CHECK(decide(StepRun(decaying(4.0, 14.0, 0.7, 11)), settled_run, 24, 40.0).first_shrink ==
+          Approx(0.65).margin(1e-6));
 }
 
 TEST_CASE("a drift common to both runs cancels", "[step]")
@@ -86,9 +91,10 @@ TEST_CASE("a drift common to both runs cancels", "[step]")
 
     // Opposite steps: the difference starts at twice the step
     const StepRun opposite(decaying(4.0, -20.0, 0.95, 11, 1.5));
-    CHECK(decide(stepped, opposite).first_deviation_ps == Approx(40.0).margin(1e-6));
-    CHECK(decide(stepped, opposite).corrected);
-    CHECK(decide(opposite, stepped).corrected);
+    CHECK(decide(stepped, opposite, 24, 40.0).first_deviation_ps == Approx(40.0).margin(1e-6));
+    CHECK(decide(stepped, opposite, 24, 40.0).first_shrink == Approx(0.0).margin(1e-6));
+    CHECK(decide(stepped, opposite, 24, 40.0).corrected);
+    CHECK(decide(opposite, stepped, 24, -40.0).corrected);
 }
 
 TEST_CASE("a step that grows or swings past its mirror is not corrected", "[step]")
@@ -132,6 +138,8 @@ TEST_CASE("a step check with no step or too few edges fails", "[step][input]")
     CHECK_THROWS_WITH(decide(settled_run, settled_run), ContainsSubstring("no step"));
     const StepRun two(decaying(4.0, 20.0, 0.7, 2));
     CHECK_THROWS_WITH(decide(two, settled_run), ContainsSubstring("at least 3"));
+    CHECK_THROWS_WITH(decide(StepRun(decaying(4.0, 20.0, 0.7, 11)), settled_run, 24, 0.0),
+                      ContainsSubstring("applied step"));
 }
 
 TEST_CASE("injection fit recovers beta and the steady error", "[injection]")

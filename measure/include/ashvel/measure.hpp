@@ -118,15 +118,16 @@ struct StepResult {
     std::size_t cycles = 0;   // detector edges compared
     double first_deviation_ps = 0.0;
     double last_deviation_ps = 0.0;
-    double first_shrink = 0.0;  // share of the first deviation removed by the next edge
+    double first_shrink = 0.0;  // share of the applied step removed by the first detector edge
     int count_least = 0;
     int count_most = 0;
 };
 
 // The step is the difference of the detector errors of two runs from the same settled state, one
 // with the phase step and one without it (or with the opposite step), edge by edge, so that a slow
-// drift common to both cancels.
-StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n);
+// drift common to both cancels. applied_ps is the difference of the two starts. Injection acts before
+// the retimer passes the first divider edge, so the first-cycle shrink is read against applied_ps.
+StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, double applied_ps);
 
 // INJECTION STRENGTH
 
