@@ -1,4 +1,5 @@
 pump balance: net charge per reference cycle against the divider offset, pump output held at vcp
+.param cycles=11 first_offset=-4p offset_step=4p
 .include @HEADER@
 .include @ROOT@/spice/pfd.sp
 .include @ROOT@/spice/charge_pump.sp
@@ -19,9 +20,16 @@ xbias bias_en pbias nbias vdd 0 cp_bias
 * CLOCKS
 * Reference edges at 1 ns plus 4 ns steps. The divider edge of cycle k comes offset_k after it.
 * Cycle 0 settles the detector, and each offset then runs for two cycles, of which the second is
-* measured, because the dump node carries a little of one cycle's charge into the next.
-.param offset0=0 offset1=-4p offset2=-4p offset3=0 offset4=0 offset5=4p
-.param offset6=4p offset7=8p offset8=8p offset9=12p offset10=12p
+* measured, because the dump node carries a little of one cycle's charge into the next. The
+* defaults of cycles, first_offset and offset_step stand ahead of the header, so that a .param line
+* of the header replaces them (a shorter run with moved offsets for each mismatch seed).
+.param offset0=0 offset1={first_offset} offset2={first_offset}
+.param offset3={first_offset+offset_step} offset4={first_offset+offset_step}
+.param offset5={first_offset+2*offset_step} offset6={first_offset+2*offset_step}
+.param offset7={first_offset+3*offset_step} offset8={first_offset+3*offset_step}
+.param offset9={first_offset+4*offset_step} offset10={first_offset+4*offset_step}
+.csparam cycles={cycles}
+.csparam stop_time={0.6n+cycles*4n}
 vref_src ref0 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 vdiv_src div0 0 pwl(0 0
 + {1n+offset0} 0 {1.02n+offset0} {vdd} {3n+offset0} {vdd} {3.02n+offset0} 0
@@ -65,18 +73,23 @@ cw8 nbias 0 {1f*cap_scale}
 * START FROM THE OPERATING POINT
 * Inputs low and the pump enabled is the idle state of the loop, so the transient starts from the
 * solved point with the bias, the replica loop and the dump node settled at vcp. The detector's
-* dynamic nodes are held at their idle state while the operating point is solved.
+* dynamic nodes are held at their idle state while the operating point is solved, and its other nodes
+* start there, without which some mismatch seeds found no operating point.
 .ic v(xpfd.ra)={vdd} v(xpfd.rb)={vdd} v(xpfd.da)={vdd} v(xpfd.db)={vdd} v(up)=0 v(dn)=0 v(xpfd.rst)=0
+.nodeset v(xpfd.rak)=0 v(xpfd.dak)=0 v(xpfd.ra_p)={vdd} v(xpfd.da_p)={vdd} v(upb)={vdd} v(dnb)={vdd}
+.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd}
+.nodeset v(xpfd.dl6)=0 v(xpfd.dl7)={vdd} v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0
 .options method=trap reltol=1e-4 rshunt=1e12
 
 .control
 set noaskquit
-tran 0.1p 44.6n 0 1p
+set stop = $&stop_time
+tran 0.1p $stop 0 1p
 
 * RESULTS
 * q_k is the charge into the output over cycle k in fC, positive when the pump sources.
 let k = 0
-while k < 11
+while k < cycles
   let from = 0.5e-9 + k*4e-9
   let to = from + 4e-9
   meas tran q_cycle integ i(vout) from=$&from to=$&to
@@ -89,8 +102,11 @@ let half = supply/2
 meas tran rst_width trig v(xpfd.rst) val=$&half rise=5 targ v(xpfd.rst) val=$&half fall=5
 meas tran up_width trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
 meas tran dn_width trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
+let late = stop_time - 0.2e-9
 meas tran nb_adj_start find v(xpump.nb_adj) at=0.9n
-meas tran nb_adj_end find v(xpump.nb_adj) at=44.4n
+meas tran nb_adj_end find v(xpump.nb_adj) at=$&late
+meas tran dump_start find v(xpump.dump) at=0.9n
+meas tran dump_end find v(xpump.dump) at=$&late
 let time_end = time[length(time)-1]
 echo "end_time_reached = $&time_end"
 .endc

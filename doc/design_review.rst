@@ -160,4 +160,14 @@ row names it and the case stands on the pending list.
        The ring bench runs its serving bands only. The whole-transistor legs stay as
        ``make loop-full``.
      - CPU of every run in ``runs/ci.md``.
-
+   * - 22
+     - The pump's replica and unit sources were too small for the mismatch of the kit, and half of the
+       seeds did not lock.
+     - high
+     - Eight-unit replica, 4-fin l160 sources, an eight-unit dump follower, the amplifier's slew aid.
+     - Pump bench at every corner, open-loop seed balance (``runs/pump_bench.md``).
+   * - 23
+     - The preset switches leaked 23 nA into vcp at ss and 105 C, 5 ps of static phase error.
+     - medium
+     - rvt l40 transmission gates.
+     - Operating-point leakage deck (``runs/pump_bench.md``); loop bench at ss.

@@ -119,3 +119,26 @@ Whole loop
   from their operating point, but not the supply node, so each capacitor to vdd started as if the
   supply were off, and the up leg gates and pbias started near 1.0 V and took tens of ns to come back.
   The core decks now give vdd its initial condition as well (``benches/lib/core_deck.sh``).
+- **Pump ran away under mismatch.** In the pump bench with a threshold offset on every device, 10 of
+  20 seeds at tt did not settle or ran away (``runs/pump_bench.md``, first run). The replica and the
+  unit sources were one unit of 2 fins at l40 (12.5 mV a sigma, about 25% of current), so the down legs
+  could carry far less than the up legs; while the pump idled the difference ran into the dump node,
+  whose follower could sink or source only its 2.75 uA tail, and the dump node left out by up to
+  0.3 V. Fix: an 8-unit replica, sources of 4 fins at l160 (4.4 mV a unit), a follower of eight units
+  with an l80 pair, and a slew aid on the replica amplifier. Open-loop balance over 20 seeds
+  (``tools/pump_balance.sh`` with ``PUMP_SEEDS``) then spreads 2.0 ps a sigma at tt against 6.0 ps with
+  the replica alone enlarged (``runs/pump_bench.md``, matching attempts).
+- **Dump node offset became phase error.** With the replica enlarged and the sources at l80, the seeds'
+  balance points still spread 6.0 ps a sigma, and followed the dump node's offset from out at
+  -0.25 ps/mV (correlation -0.72 over 20 seeds). Each switch-over moves the leg's drain charge times
+  that offset into out, in the same direction for up and down. The offset is the idle mismatch current
+  over the follower's gm, so a larger pair alone did not move it; eight units of tail did, with the
+  leg mismatch itself reduced.
+- **Long sources lost headroom.** Sources of 2 fins at l160 brought the spread down but cut the up
+  current at vcp 0.45 V and ss by 10% (Icp R1 93 mV against 110 +- 10%) and raised the up/down mismatch
+  at 0.20 V to 3.6%. Four fins at l160 keep the first cut's W/L, and the mismatch at ss is 1.2%.
+- **Preset switches leaked into vcp.** At ss and 105 C the fallback loop settled near -5 ps against an
+  open-loop balance of -0.4 ps, in the loop bench and the pump bench alike. The off transmission gates of
+  vctrl_preset (lvt, l20, 12 fins, facing a floating string) let 23 nA into vcp, which the loop cancels
+  with 23 nA times 4 ns over Icp, 5 ps. rvt gates at l40 leak 3.4 nA there (0.7 ps); an operating-point
+  deck of pump, bias and preset with vcp held at 0.35 V gave both figures.

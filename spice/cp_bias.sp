@@ -10,14 +10,17 @@ Nen_n en_b bias_en vss vss nmos_lvt l=20n nfin=1 $ static
 Nref core_d core_g vss vss nmos_lvt l=40n nfin=1 $ 0.33 V at 2.75 uA, gm/ID 17
 Nfb core_p core_d core_g vss nmos_slvt l=20n nfin=4 $ feedback follower, weak inversion keeps the gate low for headroom
 Rref core_g vss {126k*res_scale}
-Npc_d core_p core_p vdd vdd pmos_slvt l=40n nfin=4 $ slvt for 0.22 V Vsg so that Nfb keeps 0.1 V across it at ss
-Npc_1 core_d core_p vdd vdd pmos_slvt l=40n nfin=4 $ mirror into Nref
-Npc_2 nbias core_p vdd vdd pmos_slvt l=40n nfin=4 $ mirror into the nbias diode
+Npc_d core_p core_p vdd vdd pmos_slvt l=160n nfin=16 $ slvt for 0.22 V Vsg so that Nfb keeps 0.1 V across it at ss; l160 16 fins, the W/L of 4 fins at l40, for 2.2 mV of spread
+Npc_1 core_d core_p vdd vdd pmos_slvt l=160n nfin=16 $ mirror into Nref
+Npc_2 nbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ mirror into the nbias diode
 
 * OUTPUT DIODES
-Nnb nbias nbias vss vss nmos_lvt l=40n nfin=2 $ pump down unit
-Npb_n pbias nbias vss vss nmos_lvt l=40n nfin=2 $ copies the unit into the pbias diode
-Npb pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ pump up unit
+* Icp is the reference current through three mirrors. At 4 fins l40 slvt in weak inversion and 2 fins
+* l40 lvt they spread Icp by about a third a sigma over mismatch seeds (4 to 45 uA at trim 8, tt), and the
+* loop's bandwidth with it. Every mirror device is now at l160 with the same W/L.
+Nnb nbias nbias vss vss nmos_lvt l=160n nfin=8 $ pump down unit, the W/L of 2 fins at l40
+Npb_n pbias nbias vss vss nmos_lvt l=160n nfin=8 $ copies the unit into the pbias diode
+Npb pbias pbias vdd vdd pmos_lvt l=160n nfin=4 $ pump up unit, the length of the pump's sources
 
 * START-UP
 * The stack pulls start high only while nbias is low, and Nsu_inj then pulls the core mirror on.

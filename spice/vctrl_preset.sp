@@ -46,12 +46,15 @@ Nd_bot d_bot on vss vss nmos_lvt l=20n nfin=24 $ about 240 Ohm at 156 uA
 .param RD0=1364 RD1=482 RD2=482 RD3=1720
 
 * OUTPUT SWITCHES
-Nsl_n tap_low low vcp vss nmos_lvt l=20n nfin=12 $ transmission gate, about 350 Ohm
-Nsl_p tap_low low_b vcp vdd pmos_lvt l=20n nfin=12 $ transmission gate
-Nsm_n tap_mid mid vcp vss nmos_lvt l=20n nfin=12 $ transmission gate
-Nsm_p tap_mid mid_b vcp vdd pmos_lvt l=20n nfin=12 $ transmission gate
-Nsh_n tap_high high vcp vss nmos_lvt l=20n nfin=12 $ transmission gate
-Nsh_p tap_high high_b vcp vdd pmos_lvt l=20n nfin=12 $ transmission gate
+* Off, the switches face a floating string, and lvt l20 gates let 23 nA into vcp at ss and 105 C, which
+* the loop answers with 5 ps of static phase error. rvt l40 leaks 3.4 nA there (0.7 ps). On, about
+* 1.2 kOhm adds a fifth to the 6 kOhm that charges C1 through R1.
+Nsl_n tap_low low vcp vss nmos_rvt l=40n nfin=12 $ transmission gate, rvt l40 against leakage
+Nsl_p tap_low low_b vcp vdd pmos_rvt l=40n nfin=12 $ transmission gate
+Nsm_n tap_mid mid vcp vss nmos_rvt l=40n nfin=12 $ transmission gate
+Nsm_p tap_mid mid_b vcp vdd pmos_rvt l=40n nfin=12 $ transmission gate
+Nsh_n tap_high high vcp vss nmos_rvt l=40n nfin=12 $ transmission gate
+Nsh_p tap_high high_b vcp vdd pmos_rvt l=40n nfin=12 $ transmission gate
 
 * WIRE LOAD
 Cw1 p0b vss {0.15f*cap_scale}

@@ -2,6 +2,7 @@
 set -euo pipefail
 
 [ $# -ge 1 ] || { echo "usage: tools/powerup.sh RUN_FOLDER [VCP ...]" >&2; exit 2; }
+# POWERUP_CASES narrows the corners and temperatures, see below.
 run=$1
 shift
 levels=${*:-0.20 0.325 0.45}
@@ -109,24 +110,39 @@ condition() {
 }
 
 # SIX CONDITIONS AT EACH VCP, THEN THE SLOW RAMP, TWO RUNS AT A TIME
+# POWERUP_CASES (pairs corner:temp, for example "ss:-20 ff:105") keeps only those conditions, and
+# POWERUP_SLOW=0 leaves out the slow ramp.
+wanted() {
+  [ -z "${POWERUP_CASES:-}" ] && return 0
+  case " $POWERUP_CASES " in *" $1:$2 "*) return 0 ;; esac
+  return 1
+}
+for entry in ${POWERUP_CASES:-}; do
+  [[ $entry =~ ^(tt|ss|ff):(-20|105)$ ]] || { echo "powerup: case '$entry' is not corner:temp of tt, ss, ff and -20, 105" >&2; exit 2; }
+done
 cases=()
 for vcp in $levels; do
   for corner in tt ss ff; do
-    for temp in -20 105; do cases+=("$corner $temp $vcp step"); done
+    for temp in -20 105; do wanted $corner $temp && cases+=("$corner $temp $vcp step"); done
   done
 done
 for corner in tt ss ff; do
   for temp in -20 105; do
+    [ "${POWERUP_SLOW:-1}" != 0 ] || continue
+    wanted $corner $temp || continue
     # The slow case is compared with the step case at 0.325 V.
     case " $levels " in *" 0.325 "*) ;; *) cases+=("$corner $temp 0.325 step") ;; esac
     cases+=("$corner $temp 0.325 slow")
   done
 done
 
+# POWERUP_JOBS runs more cases side by side (2 unless given).
+jobs=${POWERUP_JOBS:-2}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "powerup: POWERUP_JOBS '$jobs' is not a count" >&2; exit 2; }
 jobs_failed=0
 running=0
 for entry in "${cases[@]}"; do
-  if [ $running -ge 2 ]; then
+  if [ $running -ge $jobs ]; then
     wait -n || jobs_failed=1
     running=$((running - 1))
   fi

@@ -3,6 +3,10 @@
 # Usage: tools/pump_balance.sh RUN_FOLDER [tt|ss|ff ...]
 # PUMP_CELLS names another folder of pfd.sp, charge_pump.sp and cp_bias.sp to compare a candidate,
 # and PUMP_VCP a shorter list of output voltages.
+# PUMP_SEEDS (a list of seeds) replaces the sweep by the balance point of each mismatch seed at one vcp
+# near the lock point (0.32, 0.35 and 0.34 V at tt, ss and ff unless PUMP_VCP is given), and prints
+# |mean| + 3 sigma over the seeds. PUMP_MISMATCH_CELLS narrows the cells that take the threshold offset
+# (pfd charge_pump cp_bias by default).
 set -euo pipefail
 
 [ $# -ge 1 ] || { echo "usage: tools/pump_balance.sh RUN_FOLDER [tt|ss|ff ...]" >&2; exit 2; }
@@ -17,9 +21,26 @@ for cell in pfd charge_pump cp_bias; do
   [ -f "$cells/$cell.sp" ] || { echo "pump_balance: no $cells/$cell.sp" >&2; exit 2; }
 done
 command -v ngspice > /dev/null || { echo "pump_balance: ngspice not found" >&2; exit 2; }
+seeds=${PUMP_SEEDS:-}
+measure=$root/build/bin/ashvel_measure
+if [ -n "$seeds" ]; then
+  [ -x "$measure" ] || { echo "pump_balance: $measure is missing (run make build)" >&2; exit 2; }
+  for seed in $seeds; do
+    [[ $seed =~ ^[0-9]+$ ]] || { echo "pump_balance: seed '$seed' is not a whole number" >&2; exit 2; }
+  done
+fi
 
 vcp_values=${PUMP_VCP:-0.20 0.25 0.30 0.35 0.40 0.45}
 offsets_ps="-4 0 4 8 12"  # divider offsets of the measured cycles 2, 4, 6, 8 and 10 of the deck
+
+# Mismatch runs: cycle 0 settles, then two offsets 8 ps apart for two cycles each. A seed whose balance
+# point lies outside them is run again with the pair placed around its estimate.
+seed_cycles=5
+seed_step_ps=8
+seed_threshold_sigma_mv=25
+lock_vcp() {
+  case $1 in tt) echo 0.32 ;; ss) echo 0.35 ;; ff) echo 0.34 ;; esac
+}
 
 fail() { echo "pump_balance: $*" >&2; exit 1; }
 
@@ -50,11 +71,39 @@ jobs_file=$run/jobs.txt
 sed "s|@ROOT@/spice/|$cells/|" "$root/benches/pump_balance.sp" > "$run/pump_balance.sp"
 for corner in $corners; do
   case $corner in tt|ss|ff) ;; *) fail "unknown corner '$corner'" ;; esac
+  if [ -n "$seeds" ]; then
+    for vcp in ${PUMP_VCP:-$(lock_vcp "$corner")}; do
+      for seed in $seeds; do
+        echo "seed $corner $vcp $seed" >> "$jobs_file"
+      done
+    done
+    continue
+  fi
   for vcp in $vcp_values; do
-    echo "balance $corner $vcp" >> "$jobs_file"
+    echo "balance $corner $vcp -" >> "$jobs_file"
   done
-  echo "dc $corner -" >> "$jobs_file"
-  echo "leakage $corner -" >> "$jobs_file"
+  echo "dc $corner - -" >> "$jobs_file"
+  echo "leakage $corner - -" >> "$jobs_file"
+done
+
+# MISMATCH DRAWS
+# One copy of the three cells a seed, shared by every corner. The draw of a device depends on the seed
+# and on its cell and device name alone.
+mismatch_cells=${PUMP_MISMATCH_CELLS:-pfd charge_pump cp_bias}
+for cell in $mismatch_cells; do
+  case $cell in pfd|charge_pump|cp_bias) ;; *) fail "no cell '$cell' in the bench" ;; esac
+done
+for seed in $seeds; do
+  mkdir -p "$run/cells_seed_$seed"
+  for cell in pfd charge_pump cp_bias; do
+    if [[ " $mismatch_cells " != *" $cell "* ]]; then
+      cp "$cells/$cell.sp" "$run/cells_seed_$seed/$cell.sp"
+      continue
+    fi
+    "$measure" mismatch --seed "$seed" --cells "$cell" --sigma-mv $seed_threshold_sigma_mv \
+      --output "$run/cells_seed_$seed/$cell.sp" "$cells/$cell.sp" > "$run/cells_seed_$seed/$cell.figures" ||
+      fail "mismatch draw of $cell for seed $seed failed"
+  done
 done
 
 # DC DECK
@@ -134,9 +183,80 @@ echo "sweep_end = \$&sweep_end"
 .end
 DECK
 
+# Next step of the search for zero charge over the points 'offset_ps charge_fc' found so far. The
+# charge rises with the divider offset. Prints 'found BALANCE_PS SLOPE_UA' when two points at most
+# one step apart bracket zero, or 'next FIRST_OFFSET_PS' for a run around the estimate from the
+# nearest points.
+seed_search() {
+  awk -v s=$seed_step_ps '
+    { offset[NR] = $1; charge[NR] = $2 }
+    END {
+      below = above = 0
+      for (i = 1; i <= NR; i++) {
+        if (charge[i] <= 0 && (!below || offset[i] > offset[below])) below = i
+        if (charge[i] > 0 && (!above || offset[i] < offset[above])) above = i
+      }
+      if (below && above) {
+        slope = (charge[above] - charge[below]) / (offset[above] - offset[below])
+        x = offset[below] - charge[below] / slope
+        if (offset[above] - offset[below] <= s) {
+          printf "found %.3f %.3f\n", x, slope * 1e3; exit
+        }
+      } else {
+        a = NR - 1; b = NR
+        slope = (charge[b] - charge[a]) / (offset[b] - offset[a])
+        if (slope <= 0) { print "no_slope"; exit }
+        x = offset[a] - charge[a] / slope
+      }
+      first = (x >= 0 ? int(x + 0.5) : -int(-x + 0.5)) - s / 2
+      if (first < -300 || first > 300) { printf "beyond %d\n", first; exit }
+      printf "next %d\n", first
+    }' "$1"
+}
+
+# One seed at one corner and vcp. Up to four runs of two offsets each, after which the seed is
+# reported as unresolved. The operating point of some seeds fails from the detector's start values and
+# of others without them, so a run whose operating point fails is repeated once without them.
+run_seed() {
+  local corner=$1 vcp=$2 seed=$3 name folder first=-4 attempt step dump deck
+  name=seed_${corner}_${vcp}_$seed
+  sed "s|@ROOT@/spice/|$run/cells_seed_$seed/|" "$root/benches/pump_balance.sp" > "$run/$name.sp"
+  sed '/^\.nodeset/d' "$run/$name.sp" > "$run/${name}_plain.sp"
+  deck=$run/$name.sp
+  : > "$run/$name.points"
+  for attempt in 1 2 3 4; do
+    folder=$run/${name}_run$attempt
+    if ! run_deck "$corner" "$deck" "$folder" end_time_reached \
+        "$(awk -v n=$seed_cycles 'BEGIN { print 0.6e-9 + n * 4e-9 }')" \
+        "vcp=$vcp" cycles=$seed_cycles first_offset=${first}p offset_step=${seed_step_ps}p 2> "$folder.failed"; then
+      grep -q 'operating point could not be simulated' "$folder/run.log" && [ "$deck" = "$run/$name.sp" ] ||
+        { cat "$folder.failed" >&2; return 1; }
+      echo "pump_balance: seed $seed at $corner, $vcp V: no operating point, repeated without start values" >&2
+      deck=$run/${name}_plain.sp
+      rm -rf "$folder.no_op" && mv "$folder" "$folder.no_op"
+      run_deck "$corner" "$deck" "$folder" end_time_reached \
+        "$(awk -v n=$seed_cycles 'BEGIN { print 0.6e-9 + n * 4e-9 }')" \
+        "vcp=$vcp" cycles=$seed_cycles first_offset=${first}p offset_step=${seed_step_ps}p || return 1
+    fi
+    echo "$first $(value q_2 "$folder/run.log")" >> "$run/$name.points"
+    echo "$((first + seed_step_ps)) $(value q_4 "$folder/run.log")" >> "$run/$name.points"
+    step=$(seed_search "$run/$name.points")
+    case $step in
+      found*) break ;;
+      next*) first=${step#next } ;;
+      *) echo "pump_balance: seed $seed at $corner, $vcp V: $step after run $attempt" >&2; return 1 ;;
+    esac
+  done
+  [ "${step%% *}" = found ] || { echo "pump_balance: seed $seed at $corner, $vcp V not bracketed in four runs" >&2; return 1; }
+  dump=$(awk -v d="$(value dump_end "$folder/run.log")" -v v="$vcp" 'BEGIN { printf "%.1f", (d - v) * 1e3 }')
+  echo "$corner $vcp $seed ${step#found } $attempt $dump $(value nb_adj_end "$folder/run.log")" > "$run/$name.result"
+}
+
 run_job() {
-  local kind=$1 corner=$2 vcp=$3 folder
+  local kind=$1 corner=$2 vcp=$3 seed=$4 folder
   case $kind in
+    seed)
+      run_seed "$corner" "$vcp" "$seed" ;;
     balance)
       folder=$run/balance_${corner}_$vcp
       run_deck "$corner" "$run/pump_balance.sp" "$folder" end_time_reached 44.6e-9 "vcp=$vcp" ;;
@@ -151,19 +271,64 @@ run_job() {
 
 status=0
 running=0
-while read -r kind corner vcp; do
+while read -r kind corner vcp seed; do
   if [ $running -ge 2 ]; then
     wait -n || status=1
     running=$((running - 1))
   fi
-  run_job "$kind" "$corner" "$vcp" &
+  run_job "$kind" "$corner" "$vcp" "$seed" &
   running=$((running + 1))
 done < "$jobs_file"
 while [ $running -gt 0 ]; do
   wait -n || status=1
   running=$((running - 1))
 done
-[ $status -eq 0 ] || fail "a run failed, see the logs under $run"
+[ $status -eq 0 ] || [ -n "$seeds" ] || fail "a run failed, see the logs under $run"
+
+# BALANCE POINT OVER THE SEEDS
+# Sample sigma over the seeds, as the pump bench takes it. The figures over the seeds that were
+# resolved are printed before a failed seed fails the script.
+if [ -n "$seeds" ]; then
+  missing=""
+  {
+    printf '%-6s %-6s %6s %12s %12s %6s %16s %10s\n' corner vcp_v seed balance_ps slope_ua runs dump_less_vcp_mv nb_adj_v
+    for corner in $corners; do
+      for vcp in ${PUMP_VCP:-$(lock_vcp "$corner")}; do
+        for seed in $seeds; do
+          file=$run/seed_${corner}_${vcp}_$seed.result
+          if [ ! -s "$file" ]; then missing="$missing $corner/$vcp/$seed"; continue; fi
+          awk '{ printf "%-6s %-6s %6s %12.2f %12.2f %6s %16s %10.4f\n", $1, $2, $3, $4, $5, $6, $7, $8 }' "$file"
+        done
+      done
+    done
+  } > "$run/seeds.txt"
+  cat "$run/seeds.txt"
+  {
+    printf '%-6s %-6s %6s %10s %10s %18s %12s %12s\n' corner vcp_v seeds mean_ps sigma_ps abs_mean_3sigma_ps worst_seed worst_ps
+    awk 'NR > 1 {
+        key = $1 " " $2; n[key]++; sum[key] += $4; value[key, n[key]] = $4; seed[key, n[key]] = $3
+        if (!(key in order)) { order[key] = ++keys; name[keys] = key }
+      }
+      END {
+        for (k = 1; k <= keys; k++) {
+          key = name[k]; m = sum[key] / n[key]; squares = 0; far = -1
+          for (i = 1; i <= n[key]; i++) {
+            squares += (value[key, i] - m) ^ 2
+            d = value[key, i] < 0 ? -value[key, i] : value[key, i]
+            if (d > far) { far = d; worst = i }
+          }
+          sigma = n[key] > 1 ? sqrt(squares / (n[key] - 1)) : 0
+          split(key, part, " ")
+          printf "%-6s %-6s %6d %10.2f %10.2f %18.2f %12s %12.2f\n", part[1], part[2], n[key], m, sigma,
+            (m < 0 ? -m : m) + 3 * sigma, seed[key, worst], value[key, worst]
+        }
+      }' "$run/seeds.txt"
+  } > "$run/seed_summary.txt"
+  cat "$run/seed_summary.txt"
+  [ -z "$missing" ] || fail "no balance point for (corner/vcp/seed):$missing"
+  [ $status -eq 0 ] || fail "a run failed, see the logs under $run"
+  exit 0
+fi
 
 # BALANCE POINT
 # Zero net charge by linear interpolation between the two offsets that bracket it. The slope

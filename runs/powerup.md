@@ -101,3 +101,25 @@ These are down settling times in ns, with cycles in parentheses. The up current,
 final currents are unchanged, except that up minus down at 0.45 V falls to 0.10% (tt, 105 C),
 0.06% (ss, -20 C), 0.17% (ss, 105 C) and 0.06% (ff, 105 C). The worst is 122.0 ns (30.5 cycles),
 and the script passes.
+
+## The kept pump
+
+Run of 2026-12-21, `POWERUP_JOBS=3 POWERUP_SLOW=0 tools/powerup.sh build/powerup 0.45`, on the pump with
+the slew aid in the project, an 8-unit replica, 4-fin l160 sources and the 8-unit dump follower, and
+cp_bias with its mirrors at l160. Only vcp 0.45 V was run, where the down current settled last at every
+condition above; the other levels and the slow ramp were left out for CPU (about 10 CPU minutes a
+case on a loaded machine). The slow ramp at 0.665 V is in the crossings record.
+
+| Corner | Temp | Up settles | Down settles | Up | Down | Up minus down | Icp R1 |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 19.8 (5.0) | 54.8 (13.7) | 21.22 uA | 21.21 uA | 0.03% | 106.1 mV |
+| tt | 105 C | 19.5 (4.9) | 38.8 (9.7) | 20.67 uA | 20.65 uA | 0.07% | 103.3 mV |
+| ss | -20 C | 31.8 (8.0) | 153.0 (38.3) | 17.35 uA | 17.34 uA | 0.05% | 104.1 mV |
+| ss | 105 C | 29.8 (7.5) | 86.5 (21.6) | 16.78 uA | 16.75 uA | 0.13% | 100.7 mV |
+| ff | -20 C | 11.8 (3.0) | 23.0 (5.8) | 26.97 uA | 26.96 uA | 0.02% | 107.9 mV |
+| ff | 105 C | 12.0 (3.0) | 18.5 (4.6) | 26.40 uA | 26.39 uA | 0.04% | 105.6 mV |
+
+Settling times in ns from bias_en, reference cycles in parentheses. The script passes: the worst is
+153.0 ns (38.3 cycles) at ss, -20 C, within the sequencer's 64 cycles. The replica is eight times
+larger than in the matrix above, so its gate node takes longer to slew at ss and cold (153.0 against
+122.0 ns).

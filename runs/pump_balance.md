@@ -119,9 +119,30 @@ before and after the pulse, so it includes the pump's drift after power-up. With
 low the same deck reads 0.067 mV at ss with the first-cut pump and 0.127 mV now, so the kick itself
 gives 1.058 mV in both.
 
+## After the matching changes
+
+Run of 2026-12-21, `tools/pump_balance.sh build/pump_balance tt ss ff`, on the pump with the 8-unit
+replica, 4-fin l160 sources, the 8-unit dump follower and the amplifier's slew aid, and cp_bias with
+its mirrors at l160 (`runs/pump_bench.md`, matching attempts).
+
+| vcp | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V |
+|---|---|---|---|---|---|---|
+| tt | 0.07 ps | -0.04 ps | -0.24 ps | -0.35 ps | -0.19 ps | 0.28 ps |
+| ss | -1.16 ps | -0.71 ps | -0.66 ps | -0.48 ps | -0.04 ps | 0.72 ps |
+| ff | 0.46 ps | -0.05 ps | -0.39 ps | -0.44 ps | -0.24 ps | 0.07 ps |
+
+| Corner | Icp at 0.325 V | Worst up/down mismatch (at) | Leakage, disabled, 105 C | Reset pulse |
+|---|---|---|---|---|
+| tt | 21.75 uA | 0.24% (0.20 V) | 0.009 nA | 32.9 ps |
+| ss | 17.98 uA | 1.20% (0.20 V) | 0.022 nA | 43.7 ps |
+| ff | 27.66 uA | 0.09% (0.20 V) | 0.023 nA | 26.5 ps |
+
+The balance point stays within 1.16 ps at every corner over the window, against 2 ps. The slope
+between the bracketing offsets is 21.7 to 23.0 uA at tt, 17.4 to 19.7 uA at ss and 27.2 to 33.5 uA at
+ff, so the up current at 0.45 V and ss is 11% under its value at 0.20 V (17.4 against 19.7 uA).
+
 ## Not run
 
-- Trim codes other than 8, and mismatch seeds (static phase error belongs to the pump bench).
-- The crossings (ss cold, ff hot at low supply), wire_scale 2, and the power-up check with the new
-  leg gate capacitors, which add up to 64 fF behind each leg gate switch.
-- The whole loop with the new detector and pump.
+- Trim codes other than 8 (static phase error over mismatch belongs to the pump bench).
+- wire_scale 2. The crossings are in `runs/crossings.md`, the power-up check in `runs/powerup.md`, and
+  the whole loop in `runs/loop_corners.md`.
