@@ -14,8 +14,11 @@ At each corner the bench:
 - solves the pump and bias operating point, then the whole deck's, with the filter at the lock point of
   the law;
 - runs the nominal loop for 48 cycles from a zero detector error, and takes its settled error;
-- runs each of seeds 1 to 20 for 36 cycles from that error, and again for 96 cycles if it has not
-  settled but lies within 50 ps.
+- runs each of seeds 1 to 20 for a 30-cycle probe from that error, fits a + b r^k to the probe's last
+  18 detector errors, and runs the seed again for 36 cycles from the fitted final error with the
+  filter at the lock point, which is the seed's steady state if the fit is right; a seed whose second
+  run has not settled gets one more run of 36 cycles from a fit to it. (The first run below used one
+  run of 36 cycles from the nominal error, and 96 for a seed that had not settled.)
 
 A run is settled when the means of the two halves of its last 32 cycles differ by at most 0.5 ps, and its
 static error is the mean detector error (divider edge minus reference edge) over the last 16 cycles.
@@ -27,7 +30,7 @@ All runs are schematic, made with `signoff sim` on a copy of the configuration t
 on 2026-12-20, with the detector and pump of "Detector and pump: equal-depth switch drive and bypassed
 leg gates". The threshold offset and its check on one device are described in the buffer bench record.
 
-## Results
+## Run 1: the first-cut pump
 
 | Corner | Band, lock vctrl, Kvco | Nominal error | Settled | Not settled | Stopped | CPU |
 |---|---|---|---|---|---|---|
@@ -73,3 +76,62 @@ about 25% of current a sigma.
 The runs that stop or run to 96 cycles take most of the time, and each corner took 31 to 38 CPU minutes.
 A seed that settles in 36 cycles takes about 50 s, so with every seed settled a corner would take about
 18 CPU minutes, against the 4 minutes planned for it.
+
+## Matching attempts (2026-12-21)
+
+The first run above showed that the replica pair and the matching amplifier drive the runaway. Before
+a closed-loop pump bench at every corner, each candidate was judged by the open-loop balance point of
+each mismatch seed at tt and vcp 0.32 V (`PUMP_CELLS=FOLDER PUMP_SEEDS="1 ... 20" tools/pump_balance.sh
+RUN tt`): the divider offset at which the detector and pump put zero net charge into a held vcp, with
+the same threshold offsets (25 mV/sqrt(fins) at 20 nm) on every device of pfd, charge_pump and cp_bias
+as the pump bench, found by two-point runs of five cycles. The up/down mismatch and the balance at the
+window's ends came from the balance sweep at ss (`PUMP_VCP="0.20 0.45"`), the worst corner for headroom.
+Runs that were stopped early list the seeds they reached.
+
+| Attempt | Change | Seeds | Mean | Sigma | abs(mean) + 3 sigma | ss: up/down mismatch, balance at 0.20 / 0.45 V |
+|---|---|---|---|---|---|---|
+| 1 | replica of 8 units (was 1); sources 2 fins at l80 (were l40); dump follower tail 4 units (was 1); slew aid on the replica amplifier | 20 | -0.14 ps | 5.96 ps | 18.0 ps | not run |
+| 2 | as 1, sources 2 fins at l160; follower pair and loads 16 fins at l80 | 7 | -1.57 ps | 2.76 ps | 9.8 ps | not run |
+| 2b | as 1, follower as 2 (sources at l80) | 5 | -5.06 ps | 4.45 ps | 18.4 ps | not run |
+| 3 | as 2, follower tail 8 units | 13 | -0.63 ps | 1.99 ps | 6.6 ps | 3.61%, -2.13 / +0.97 ps |
+| 4 | as 3, sources 2 fins at l120 | 13 | -0.07 ps | 3.56 ps | 10.7 ps | 2.60%, -1.47 / +0.93 ps |
+| 5 | as 3, sources 4 fins at l160 | 11 | -0.96 ps | 1.98 ps | 6.9 ps | 1.20%, -1.14 / +0.84 ps |
+
+- In attempt 1 each seed's balance followed the offset of the dump node from out, -0.25 ps/mV with a
+  correlation of -0.72 over the 20 seeds, and the offset reached 35 mV. Every switch-over of a leg
+  moves its drain node's charge times that offset into out, for up and down alike. Attempt 2b, with a
+  larger follower pair but the same sources, left seeds 1, 4 and 5 at 16 to 24 mV: the offset is the
+  idle mismatch current over the follower's gm, not the pair's own mismatch. Attempts 2 and 3 cut the
+  leg mismatch and raised the gm, and the offsets fell to 10 mV or less.
+- Attempt 3's 2-fin sources at l160 run at four times the current density of the first cut, and at ss
+  the up current at vcp 0.45 V fell to 15.5 uA (Icp R1 93 mV, `tools/powerup.sh` at ss and 0.45 V)
+  while the up/down mismatch at 0.20 V rose to 3.6% against 2%. Attempt 5 keeps the first cut's W/L
+  with 4 fins at l160, and was kept.
+- The seeds' charge slope, which is Icp, ran from 4.4 to 44.9 uA in attempt 5: the mirrors of cp_bias
+  (4-fin slvt and 2-fin lvt at l40) spread Icp by about a third a sigma. Their devices now run at l160
+  with the same W/L, which left the nominal Icp at 21.65 uA at tt (21.81 uA before).
+- The pump bench then closes the loop over every seed at every corner with the kept circuit.
+
+## Run 2: the kept pump, every corner
+
+Runs of 2026-12-21, the bench under `tools/corner_env.sh` at each corner (as signoff gives a command
+bench), on the pump of attempt 5 with the cp_bias mirrors at l160 and the rvt l40 preset switches.
+Every seed settled in the run of 36 cycles after its probe.
+
+| Corner | Band, lock vctrl, Kvco | Nominal error | Mean | Sigma | static_phase_error_ps | Worst seed | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, 0.70 V, 25 C | 11, 0.3227 V, 5.81 GHz/V | -0.52 ps | -0.54 ps | 2.82 ps | 9.01 ps, met | 13 at +6.10 ps | 2764 s |
+| ss, 0.665 V, 105 C | 7, 0.3481 V, 6.35 GHz/V | -1.39 ps | -1.30 ps | 3.25 ps | 11.05 ps, missed | 13 at +6.89 ps | 2411 s |
+| ff, 0.735 V, -20 C | 15, 0.3389 V, 6.30 GHz/V | -0.48 ps | -0.65 ps | 2.44 ps | 7.98 ps, met | 13 at +4.87 ps | 2906 s |
+
+The CPU figures were taken with 12 to 16 ngspice processes sharing 8 cores, which inflates them.
+
+- The seeds keep their order across the corners (seed 13 highest, seed 4 lowest), and the spread
+  grows with the detector's reset pulse (32.9, 43.7 and 26.5 ps at tt, ss and ff), though less than in
+  proportion: the remaining error is the legs' current mismatch over the reset pulse and the dump
+  node's offset.
+- At ss the nominal loop now settles at -1.39 ps against -5.63 ps in run 1. The 4 ps that moved is the
+  preset switches' leakage (doc/failures.rst).
+- The row is missed at ss by 1.05 ps. Two attempts are recorded (run 1, and the matching changes of
+  run 2 with the preset leakage fix). What is left: a reset pulse that holds near 30 ps at ss (its
+  delay spreads from 26.5 to 43.7 ps over the corners), or sources of larger area at the same W/L.
