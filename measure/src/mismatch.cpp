@@ -44,16 +44,6 @@ std::string lower(std::string text)
     return text;
 }
 
-std::vector<std::string> split_fields(const std::string& text)
-{
-    std::istringstream stream(text);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
 std::string at_line(const std::string& path, std::size_t line)
 {
     return path + ":" + std::to_string(line) + ": ";

@@ -11,6 +11,13 @@ namespace ashvel {
 
 namespace {
 
+std::string at_line(const std::string& path, int line)
+{
+    return path + ":" + std::to_string(line) + ": ";
+}
+
+}  // namespace
+
 std::vector<std::string> split_fields(const std::string& text)
 {
     std::istringstream stream(text);
@@ -20,13 +27,6 @@ std::vector<std::string> split_fields(const std::string& text)
         fields.push_back(field);
     return fields;
 }
-
-std::string at_line(const std::string& path, int line)
-{
-    return path + ":" + std::to_string(line) + ": ";
-}
-
-}  // namespace
 
 bool parse_number(const std::string& text, double& value)
 {

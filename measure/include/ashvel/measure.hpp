@@ -17,6 +17,9 @@ public:
 // Parses a whole field as a finite number.
 bool parse_number(const std::string& text, double& value);
 
+// Whitespace-separated fields of one line.
+std::vector<std::string> split_fields(const std::string& text);
+
 // WAVEFORMS
 
 struct Trace {
