@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings plots clean
 
 all: build loop
 
@@ -32,6 +32,20 @@ ring-spread: build
 
 swaps: build
 	benches/swaps
+
+# Whole transistor legs at one corner, 100 and 72 reference cycles, about 40 CPU minutes each
+loop-full: build
+	benches/loop_full $(CORNER)
+
+pump-balance:
+	tools/pump_balance.sh build/pump_balance
+
+powerup:
+	tools/powerup.sh build/powerup
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (runs/crossings.md)
+crossings: build
+	tools/crossings.sh build/crossings
 
 plots:
 	tools/plots.sh

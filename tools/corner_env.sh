@@ -1,5 +1,6 @@
 # Sets up what signoff gives a command bench, for runs outside signoff (make targets, sweeps).
 # Sourced. Usage: corner_env CORNER FOLDER [CELL ...]
+# VDD, TEMP, RES_SCALE, CAP_SCALE and WIRE_SCALE in the environment override the corner's own values.
 corner_env() {
   local corner=$1 folder=$2 models vdd temp res cap cell
   shift 2
@@ -10,7 +11,10 @@ corner_env() {
     ff) models=7nm_FF.pm vdd=0.735 temp=-20 res=0.8 cap=0.8 ;;
     *) echo "corner_env: unknown corner '$corner'" >&2; return 2 ;;
   esac
+  vdd=${VDD:-$vdd}
   temp=${TEMP:-$temp}
+  res=${RES_SCALE:-$res}
+  cap=${CAP_SCALE:-$cap}
   mkdir -p "$folder"
   folder=$(cd "$folder" && pwd)
   printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi %s\n' \

@@ -2,6 +2,7 @@
 # Runs one ngspice deck outside signoff, with the header that signoff would give at that corner.
 # Usage: tools/spice_run.sh CORNER DECK RUN_FOLDER [param=value ...]
 # The deck names the project root as @ROOT@ and the corner header as @HEADER@.
+# VDD, TEMP, RES_SCALE, CAP_SCALE and WIRE_SCALE in the environment override the corner's own values.
 set -euo pipefail
 
 [ $# -ge 3 ] || { echo "usage: tools/spice_run.sh tt|ss|ff DECK RUN_FOLDER [param=value ...]" >&2; exit 2; }
