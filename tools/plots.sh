@@ -1,12 +1,14 @@
 #!/usr/bin/env bash
 # Draws the committed plots in doc/plots from the last sign-off simulation runs at tt.
-# Usage: tools/plots.sh [RING_RUN_FOLDER] [LOOP_RUN_FOLDER]
+# Usage: tools/plots.sh [RING_RUN_FOLDER] [LOOP_RUN_FOLDER] [RUN_NAME]
+# RUN_NAME names the runs in the titles (for example "ring and loop benches of 2026-12-21").
 # The folders default to those that `signoff sim signoff/ashvel.toml ring|loop --corner tt` leaves.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 ring=${1:-build/signoff/ashvel.sim.ring/spec/ring}
 loop=${2:-build/signoff/ashvel.sim.loop/spec/loop/tt}
+run_name=${3:-last sign-off simulation runs}
 measure=build/bin/ashvel_measure
 out=doc/plots
 command -v gnuplot > /dev/null || { echo "plots: gnuplot not found (apt-get install gnuplot-nox)" >&2; exit 1; }
@@ -25,7 +27,7 @@ done
 gnuplot <<PLOT
 set terminal pngcairo size 720,480 font ",10"
 set output "$out/tuning.png"
-set title "Ring tuning at tt, every band (ring bench, schematic)"
+set title "Ring tuning at tt, every band run (ring bench, schematic, $run_name)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (GHz)"
 set grid
@@ -46,11 +48,11 @@ done
 gnuplot <<PLOT
 set terminal pngcairo size 960,420 font ",10"
 set output "$out/lock.png"
-set multiplot layout 1,2 title "Detector-input phase error, tt, N = 24 (loop bench, schematic)"
+set multiplot layout 1,2 title "Detector-input phase error, tt, N = 24 (loop bench, schematic, $run_name)"
 set grid
 set xlabel "reference cycle"
 set ylabel "phase error (ps)"
-set title "Settling runs, 20 ps start, bias from zero"
+set title "Settling runs: phase model, 20 ps start, bias from zero"
 plot "build/plots/settle_fallback.phase" using 1:2 with lines lw 2 title "fallback", \
      "build/plots/settle_injection.phase" using 1:2 with lines lw 2 title "injection"
 set title "Transistor runs from the settled state"

@@ -25,38 +25,43 @@ subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
 ## Results
 
 Figures from the schematic, with the run that made each. "Open" rows stand in `signoff/pending`.
+The loop rows use the specification's two-run form: a settling run with a phase model of the ring,
+divider and retimer fitted at the corner and every other block as transistors, then transistor runs
+of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
 
 | Row of the specification | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| Two-band cover, low end | at most 4.0 GHz | 3.56 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-20 (`runs/ring.md`) | met |
-| Two-band cover, high end | at least 7.5 GHz | 9.79 GHz, worst of six (ss, 105 C) | ring bench, as above | met |
-| Lock on transistors at tt, fallback | locked | locked (mean 10.2 ps, span 1.5 ps over the last 16 cycles) | loop bench, tt, run 2 of 2026-12-20 (`runs/loop_tt.md`) | met |
-| Lock on transistors at tt, injection | locked | locked (mean 3.8 ps, span 0.11 ps); injection acts (first-cycle shrink 0.365 against -0.100) | loop bench, as above | met |
-| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.68 mW | loop bench, as above | met |
-| Reference spur, N = 24, injection | at most -30 dBc | -33.4 dBc at tt, settled | loop bench, as above | open at ss and ff |
-| Lock at every corner | locked | transistor legs at tt only | loop bench stops after its search at ss and ff | open |
+| Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-20 (`runs/ring.md`) | met |
+| Two-band cover, high end | at least 7.5 GHz | 8.22 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
+| Lock on transistors, fallback, tt | locked | locked: settling run settled at 0.57 ps (halves 0.71 and 0.57 ps); transistor runs of a +-20 ps step, 24 output cycles in every reference cycle, 40.0 ps apart at first and 12.0 ps after ten cycles | loop bench, tt, run 5 of 2026-12-21 (`runs/loop_corners.md`) | met |
+| Lock on transistors, injection, tt | locked | locked: settling run settled at 1.74 ps; transistor step run, 24 cycles each, removes 0.41 of the step in the first cycle, 11.7 ps to -0.1 ps | loop bench, as above | met |
+| Lock on transistors at ss and ff | locked | see `runs/ci.md` and `runs/loop_corners.md` | loop bench in the fresh-clone CI of 2026-12-21 | in CI |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc (drift D 2.29 and 2.23 ps in the two halves) at tt | spur run of the loop bench, as above | met at tt |
+| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
+| Static phase error over mismatch | at most 10 ps | 9.01 ps at tt, 11.05 ps at ss, 7.98 ps at ff | pump bench, 20 seeds a corner, 2026-12-21 (`runs/pump_bench.md`) | open at ss |
+| Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
-| Static phase error over mismatch | at most 10 ps | not measured | pump bench not built | open |
-| Duty cycle at 7.5 GHz, ss, over mismatch | 50 +- 4% | 49.65% at 7.40 GHz with no mismatch | buffer_check deck, ss, 2026-12-20 | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
 | Hop time | at most 2.5 us | not computed | loop model and logic not built | open |
 | Model against transistors | within 20% | no model | loop model not built | open |
 | Logic bench, reset test, flow slack | | not built | logic not built | open |
 
-First-cut block figures against the budgets of the plan, from the ring bench (`runs/ring.md`) and the
-plain block decks (`runs/blocks.md`), at tt, ss and ff, 2026-12-20:
+Block figures against the budgets of the plan at tt, ss and ff. The ring, ref_delay, tspc23 and
+retimer rows are from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of
+2026-12-20; the pfd, charge_pump and cp_bias rows from the balance sweep and the power-up check of
+2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`) on the kept pump.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| ring_vco | fine range, least over the bands and both temperatures | 19.1% | not kept | 17.8% |
-| ring_vco | top step, both temperatures | 7.45 to 7.52% | not kept | 7.39 to 7.42% |
-| injector | pulse width | 26.7 ps | 31.4 ps | 21.2 ps |
-| injector | beta near 6 GHz | 0.305 | 0.276 | 0.331 |
+| ring_vco | fine range, least over the serving bands and both temperatures | 21.67% | 21.72% | 21.48% |
+| injector | pulse width (80-fin pull-down, before the change to 140) | 26.7 ps | 31.4 ps | 21.2 ps |
 | ref_delay | path mismatch m near N = 24 | -1.1 ps | -1.1 ps | -2.8 ps |
-| charge_pump | Icp at trim 8 | 22.3 uA | 18.5 uA | 28.4 uA |
-| charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.15% | 1.49% | 0.07% |
-| cp_bias | Icp R1 | 111.5 mV | 111.1 mV | 113.6 mV |
-| pfd | reset pulse | 33.3 ps | 44.5 ps | 26.7 ps |
+| charge_pump | Icp at trim 8, 0.325 V | 21.75 uA | 17.98 uA | 27.66 uA |
+| charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.24% | 1.20% | 0.09% |
+| charge_pump, pfd | worst balance point, 0.20 to 0.45 V | -0.35 ps | -1.16 ps | 0.46 ps |
+| cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
+| cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
+| pfd | reset pulse | 32.9 ps | 43.7 ps | 26.5 ps |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
 
@@ -90,6 +95,10 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make tables` | the gm/ID and inverter delay tables at tt |
 | `make ring-spread` | the ring bench at the six corner and temperature conditions, and the spread s |
 | `make swaps` | the behavioural loop and the block-by-block swap to transistors at tt |
+| `make loop-full` | the whole transistor legs of 100 and 72 reference cycles at one corner (`CORNER=tt`) |
+| `make pump-balance` | the detector and pump balance point over 0.20 to 0.45 V at tt, ss and ff (`runs/pump_balance.md`) |
+| `make powerup` | the power-up of cp_bias and the pump at every corner and both temperature ends (`runs/powerup.md`) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files
@@ -97,7 +106,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | Path | Holds |
 |---|---|
 | `spice/` | one subcircuit a block, `divider` and `ashvel_core` as parents |
-| `benches/ring`, `benches/loop` | the command benches that signoff runs |
+| `benches/ring`, `benches/loop`, `benches/pump`, `benches/buffer` | the command benches that signoff runs |
 | `benches/*.sp` | plain ngspice decks of the block checks (`tools/spice_run.sh CORNER DECK FOLDER`) |
 | `benches/swaps`, `benches/stand_ins.sp` | the swap bench and its behavioural stand-ins, never in the product |
 | `measure/` | the C++ measurement library, its command-line tool and its Catch2 tests |
@@ -105,11 +114,15 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `doc/` | design review, design failures, port list, device tables and plots |
 | `runs/` | recorded runs: swap steps, CPU time of the loop legs, CI time |
 | `tests/cases/` | small inputs that the tests read |
+| `tests/faults/` | deliberate test bugs, each a patch that signoff applies to a copy |
+| `tools/` | sweeps and records outside CI: tables, balance, power-up, crossings, plots |
 
 ## Plots
 
-`tools/plots.sh` draws these from the last tt runs of the ring and loop benches.
+`tools/plots.sh` draws these, here from `signoff sim signoff/ashvel.toml ring --corner tt` and the loop bench's
+run 5 at tt, both of 2026-12-21 (`runs/loop_corners.md`). The lock plot shows both runs of the
+two-run form: the settling runs on the left, the transistor runs from their settled state on the right.
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
-![Lock transient of both legs at tt](doc/plots/lock.png)
+![Lock transient of both runs at tt](doc/plots/lock.png)

@@ -1,0 +1,93 @@
+# Loop bench at every corner, two-run form
+
+The whole transistor loop takes 30 to 40 CPU minutes a leg (`runs/loop_tt.md`), so the loop bench uses
+the specification's two-run form at tt, ss and ff. Every figure is from the schematic.
+
+## How the bench runs
+
+- **Ring law.** The in-situ search of the whole transistor core (pump and injector off) finds the band
+  nearest 6 GHz at the mid preset and the vctrl that gives 6 GHz within 0.05%. Every run of the
+  chosen band (five to eight, 0.20 V to 0.45 V) gives a point of the ring law, frequency against the
+  mean vctrl of the ten periods measured.
+- **Injection probe.** A transistor run of 7 reference cycles with the pump held and injection on, from
+  a 20 ps error, gives the injection strength and the injection-locked detector error by a geometric
+  fit (`ashvel_measure injection`).
+- **Phase model.** The settling run replaces ring_vco, the divider and the retimer by one phase model
+  (`ring_phase_stand_in` in `benches/stand_ins.sp`, bench use only): its frequency follows the ring law,
+  and each pulse of the transistor injector pulls its phase towards a whole cycle, sensed by the
+  injector's own pull-down current. Two passes fit its correction and the phase of its retimed edge to
+  the injection probe. Every other block is transistors.
+- **Settling runs.** From the band and vctrl of the search, a 20 ps error, and the pump and bias after
+  64 reference cycles of power-up from zero, the fallback run takes 200 reference cycles and the
+  injection run 64. Each must meet the settling rule (means of the two halves of the last 32 cycles
+  within 0.5 ps) and the 5 ps lock window (`ashvel_measure settle`).
+- **Transistor runs.** From each settled vctrl, with the pump and bias at their operating point, the
+  whole transistor core runs 10 reference cycles with the reference placed for the settled error plus
+  20 ps, and the same without the step (injection: the spur run) or with -20 ps (fallback). Every
+  reference cycle must hold exactly 24 output cycles, and the difference of the two runs must shrink
+  without passing its mirror (`ashvel_measure step`). Injection must also remove 0.3 more of the step in
+  the first reference cycle than the pump alone.
+- **Spur run.** The whole transistor core runs 36 reference cycles in injection mode from the settled
+  state with no step. The spur is the DFT at fref of the output edge deviation over the last 32 periods,
+  printed only if the drift D of the two halves differs by less than 10%. Power comes from the last 16.
+
+`locked_fallback` and `locked_injection` are 1 only when the settling run and the transistor runs
+both hold, and the bench prints each run's figures under its own prefix (settle_, step_) with notes
+that name the runs.
+
+## Attempts
+
+| Run | Circuit | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | first-cut pump; single-run step check | fallback settled at 6.71 ps; its +20 ps transistor run rose from 24.5 to 26.0 ps and came back to 24.7 ps, so no correction was seen; injection locked, spur -32.1 dBc (D 3.15 ps) | all rows met, spur -37.3 dBc | not run |
+| 2 | balanced switch drive; step judged against the opposite step | the pump's leg gates started 0.7 V high under uic, and the loop first went 20 ps further out (stopped, not recorded) | as tt | as tt |
+| 3 | supply in the initial conditions | every row met: fallback settled at 0.52 ps, spur -37.0 dBc | fallback not settled in 150 cycles (halves -7.10 and -6.59 ps); first-cycle shrink 0.26 against 0.3; spur not settled (D 0.292 and 0.254 ps) | every row met, spur -40.7 dBc (D 1.18 ps) |
+| 4 | injector pull-down 140 fins; ring law on the held vctrl; fallback settling 200 cycles; shrink read against the applied step | fallback settled at 0.54 ps, injection at 1.85 ps; rest not kept | fallback settled at -5.02 ps, injection at -4.67 ps; rest not kept | not kept |
+| 5 | pump matching changes, cp_bias mirrors at l160, rvt l40 preset switches; up to five fit passes | every row met: fallback settled at 0.57 ps, injection at 1.74 ps, spur -35.0 dBc (D 2.29 ps) | fallback settling run settled at -0.55 ps and injection at -2.77 ps (run stopped after them); whole bench in CI | injection settling run settled at 3.62 ps (run stopped after it); whole bench in CI |
+
+Runs 1 to 4 were made on 2026-12-20 and 2026-12-21: `signoff sim signoff/ashvel.toml loop --corner tt`
+for tt, and the bench under `tools/corner_env.sh` at ss and ff. The run folders of run 4 did not
+survive the machine's build tree; the settled errors above were read from them while it ran. Run 5 is
+the bench under `tools/corner_env.sh` at tt on 2026-12-21, and the fresh-clone CI of that day at every
+corner (`runs/ci.md`).
+
+- In run 1 the transistor ring ran about 0.04% slower than the phase model's law at the same vctrl.
+  Power-up lifts vctrl about 0.3 mV above its preset while the search measures the ring, and the
+  ring's floating bank nodes slow it by another 0.009% over 20 ns. The law now takes the mean vctrl of
+  the periods it measures, and the step is judged against a second run, so a drift common to both
+  cancels.
+- In run 3 the -20 ps fallback run at tt moved by 28 ps in ten cycles and the +20 ps run by 0.2 ps,
+  which is the drift of the previous point plus a correction of about 1.5 ps a cycle each way.
+- Up to run 4 the fallback loop settled near -5 to -6 ps at ss, against a balance point of -0.4 ps in
+  the open-loop sweep at 0.35 V, and the closed-loop pump bench gave -5.6 ps too. The cause was 23 nA
+  of leakage from the off preset switches into vcp at ss and 105 C (doc/failures.rst). With rvt l40
+  switches the fallback settling run at ss settled at -0.55 ps (a run of run 5's code at ss that was
+  stopped by an edit of the bench after its settling runs; its injection settling run settled at
+  -2.77 ps).
+- At tt the fit of the phase model to the transistor's injection strength swung across it in three
+  passes (0.71, 0.85, 0.42 against 0.554), so the bench now takes up to two more passes from a secant
+  in log-log and keeps the pass nearest the transistor's beta.
+
+## Results of run 5
+
+The bench at tt under `tools/corner_env.sh`, 2026-12-21, on commit "Loop bench: up to five fit passes
+of the phase model, secant after the third" (12 to 16 ngspice processes on 8 cores for most of it, so
+the CPU figures are high).
+
+| Figure | tt |
+|---|---|
+| Band, start vctrl, free-running frequency | 11, 0.32239 V, 5.99818 GHz |
+| Injection beta, transistor probe / phase model (fit pass 3) | 0.554 / 0.573 |
+| Fallback settling run, 200 cycles: mean of the last 16, halves of the last 32 | 0.565 ps; 0.714 and 0.565 ps |
+| Fallback transistor runs, +-20 ps: counts, deviation first and last | 24 to 24; 39.99 and 12.00 ps |
+| Injection settling run, 64 cycles: mean, halves | 1.742 ps; 1.770 and 1.742 ps |
+| Injection transistor step run: counts, deviation first and last, first-cycle shrink | 24 to 24; 11.72 and -0.12 ps; 0.414 (fallback 0.000) |
+| Spur run, 36 cycles: drift D in the two halves, spur | 2.29 and 2.23 ps; -35.0 dBc |
+| Power, last 16 cycles | 3.71 mW |
+| locked_fallback, locked_injection | 1, 1 |
+| CPU: search and biases, settling runs, fits, transistor runs, spur, whole bench | see below; 5696 s |
+
+CPU of each run (s): settle_fallback 1802, settle_injection 568, injection probe 268, fits 93 + 76 + 89 +
+79, step runs 334 + 344 + 339, spur 877. The rest (search, bias runs) is about 1000 s.
+
+The ss and ff figures of run 5 are those of the fresh-clone CI, in `runs/ci.md`.
