@@ -1,0 +1,281 @@
+# Crossings of the specification's ranges
+
+The corners pair slow models with a low supply, heat and high passives, and fast models with a high
+supply, cold and low passives. The specification's ranges also allow the crossings in between, so
+each block's shortest bench is run once at four of them before the corners count as closed. These
+runs are outside CI and are recorded here, misses included.
+
+| Condition | Models | Supply | Temperature | res_scale, cap_scale |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | -20 C | 1.2 |
+| ff_hot_low_vdd | ff | 0.665 V | 105 C | 0.8 |
+| ss_low_passives | ss | 0.665 V | 105 C | 0.8 |
+| ff_high_passives | ff | 0.735 V | -20 C | 1.2 |
+
+wire_scale is 1 throughout. Every figure below is from the schematic.
+
+## How the runs are made
+
+`make crossings` calls `tools/crossings.sh build/crossings`, which writes each run into
+`build/crossings/CONDITION/BLOCK`. The corner header comes from `tools/corner_env.sh`, whose corner
+values are overridden through VDD, TEMP, RES_SCALE and CAP_SCALE. Two conditions run side by side,
+each one bench at a time, and the balance sweep and the power-up script, which run two ngspice
+processes of their own, follow one at a time.
+
+| Block | Bench | Figures and budget |
+|---|---|---|
+| ring_vco | `benches/ring` | two_band_low_ghz at most 4.0, two_band_high_ghz at least 7.5, fine range at least 2.5 band steps |
+| ring_vco | band 0 at 0.45 V, the ring bench's circuit | the ring's highest frequency, for the divider |
+| injector | `benches/injector.sp` near 6 GHz | pulse width 20 to 35 ps, beta 0.2 to 0.4 |
+| ref_buffer, out_buffer | `benches/buffer_check.sp` near 7.5 GHz | edges 15 to 30 ps, duty at clk_out 50 +- 4% |
+| ref_delay | both decks above | path mismatch m (replica delay less the real path at e = 0) within +-4 ps |
+| tspc23, divider, retimer | `benches/divider.sp` | ratio right for N = 16, 24, 25, 30, 31, cell 1 toggles to 1.2 times the ring's highest frequency, setup margin at least 20% of 133.3 ps |
+| pfd | `benches/pump_check.sp` | reset pulse 25 to 45 ps, vcp rises with div late and falls with div early |
+| loop_filter | `benches/kick_check.sp` | the kick raises vctrl |
+| charge_pump, pfd | `tools/pump_balance.sh` at 0.20, 0.325 and 0.45 V | balance point under 2 ps, up/down mismatch at most 2%, leakage at most 10 nA at 105 C, reset pulse as above |
+| cp_bias | DC sweep of the balance script, `tools/powerup.sh` at 0.45 V and the slow ramp | Icp R1 within +-10% of 110 mV, Icp within 2% of its final value within 256 ns of bias_en |
+| vctrl_preset | `benches/preset_check.sp` | high minus low within +-5% of 0.15 V times vdd/0.7 |
+
+- The injector and buffer decks take the band and vctrl of the tuning row nearest 6.0 GHz (among the
+  three presets) and 7.5 GHz (any point) from the same condition's ring bench run.
+- The ring's highest frequency is band 0 at 0.45 V. It is taken from one ten-period run of the ring
+  bench's circuit at a 1 ps step.
+- The kick is also given as a frequency offset, from the chord of the 6 GHz band between the mid
+  and high presets. The injection test expects about 0.1%. This is recorded, not judged.
+- `tools/powerup.sh` is called once for each supply and passive spread, with `POWERUP_CASES` naming the
+  models and temperatures of the crossings that share it, at vcp 0.45 V (where the down current settles
+  last) and with the slow ramp at 0.325 V.
+- A run that fails or stops early is reported as failed, and the figures it did print are kept.
+  The script exits with 2 after such a run, and with 1 when a figure misses its budget.
+  `JUDGE_ONLY=1` prints the table again from the run folder, and `BLOCKS` reruns a subset.
+
+## Results
+
+Runs of 2026-12-21 on the circuits of commit "Pump matching: 8-unit replica, 4-fin l160 sources, 8-unit
+dump follower, slew aid; l160 bias mirrors; rvt l40 preset switches against leakage". They were made in
+parts: `BLOCKS="ring_vco ring_top injector ref_buffer divider vctrl_preset" tools/crossings.sh
+build/crossings`, then `BLOCKS="pfd kick charge_pump cp_bias" tools/crossings.sh build/crossings_b`,
+and ss_cold's chain once more after a run of one block had removed its other folders (fixed in the
+script). The block below is the script's own judgement (`JUDGE_ONLY=1`) over the two folders merged.
+Earlier crossing runs of 2026-12-20, on the pump before its matching changes, were not kept.
+
+```
+ss_cold            ref_buffer    run                                  none  finishes                   failed
+ss_cold            ring_vco      two_band_low_ghz                 3.437500  at most 4.0                met
+ss_cold            ring_vco      two_band_high_ghz                8.307800  at least 7.5               met
+ss_cold            ring_vco      fine_range_steps_min                 3.51  at least 2.5               met
+ss_cold            injector      ring_frequency_ghz                6.05418  near 6.0                   band 8, 0.30875 V
+ss_cold            injector      pulse_width_ps                    68.8331  20 to 35                   missed
+ss_cold            injector      beta                               0.6878  0.2 to 0.4                 missed
+ss_cold            ref_buffer    inj_rise_ps                         55.21  15 to 30                   missed
+ss_cold            ref_buffer    inj_fall_ps                          none  15 to 30                   failed
+ss_cold            ref_buffer    pfd_rise_ps                         58.65  15 to 30                   missed
+ss_cold            ref_buffer    pfd_fall_ps                          none  15 to 30                   failed
+ss_cold            ref_delay     path_mismatch_ps                    33.22  within +-4                 missed
+ss_cold            out_buffer    ring_frequency_ghz           7.506437e+00  near 7.5                   band 7, 0.45000 V
+ss_cold            out_buffer    duty_pct                     5.037420e+01  46 to 54                   met
+ss_cold            divider       divide_ratio_16                        16  exactly 16                 met
+ss_cold            divider       divide_ratio_24                        24  exactly 24                 met
+ss_cold            divider       divide_ratio_25                        25  exactly 25                 met
+ss_cold            divider       divide_ratio_30                        30  exactly 30                 met
+ss_cold            divider       divide_ratio_31                        31  exactly 31                 met
+ss_cold            divider       divide_ratio_31_at_4ghz                31  exactly 31                 met
+ss_cold            tspc23        cell1_fmax_ghz                       20.5  at least 13.51             met
+ss_cold            retimer       setup_margin_pct                  36.4583  at least 20                met
+ss_cold            pfd           reset_pulse_ps                      38.71  25 to 45                   met
+ss_cold            pfd           vcp_step_late                 1.58768e-04  rises                      met
+ss_cold            pfd           vcp_step_early               -1.62196e-04  falls                      met
+ss_cold            loop_filter   kick_step_mv                       0.9515  rises                      met
+ss_cold            loop_filter   kick_peak_over_final_mv            0.0221  no overshoot               recorded
+ss_cold            loop_filter   kick_offset_pct                     0.108  about 0.1                  band 8, mid to high
+ss_cold            vctrl_preset  preset_low_v                     0.235295  ratio of vdd               error -0.928421%
+ss_cold            vctrl_preset  preset_mid_v                     0.307141  ratio of vdd               error -0.521134%
+ss_cold            vctrl_preset  preset_high_v                    0.378986  ratio of vdd               error -0.266842%
+ss_cold            vctrl_preset  span_error_pct                   0.835789  within +-5                 met
+ss_cold            charge_pump   balance_worst_ps                     0.43  under 2                    met
+ss_cold            pfd           reset_pulse_balance_low_ps           38.9  25 to 45                   met
+ss_cold            pfd           reset_pulse_balance_high_ps          38.9  25 to 45                   met
+ss_cold            charge_pump   mismatch_pct                         0.13  at most 2                  met
+ss_cold            charge_pump   leakage_105c_na                     0.022  at most 10                 met
+ss_cold            cp_bias       icp_r1_mv                           108.4  99 to 121                  met
+ss_cold            cp_bias       powerup_settle_ns                  153.00  0 to 256                   met
+ss_cold            cp_bias       powerup_complaints                      0  none                       met
+ff_hot_low_vdd     ring_vco      two_band_low_ghz                 3.394300  at most 4.0                met
+ff_hot_low_vdd     ring_vco      two_band_high_ghz                8.601700  at least 7.5               met
+ff_hot_low_vdd     ring_vco      fine_range_steps_min                 3.59  at least 2.5               met
+ff_hot_low_vdd     injector      ring_frequency_ghz                6.02072  near 6.0                   band 12, 0.38000 V
+ff_hot_low_vdd     injector      pulse_width_ps                    14.1154  20 to 35                   missed
+ff_hot_low_vdd     injector      beta                               0.3507  0.2 to 0.4                 met
+ff_hot_low_vdd     ref_buffer    inj_rise_ps                         11.33  15 to 30                   missed
+ff_hot_low_vdd     ref_buffer    inj_fall_ps                         10.76  15 to 30                   missed
+ff_hot_low_vdd     ref_buffer    pfd_rise_ps                         11.65  15 to 30                   missed
+ff_hot_low_vdd     ref_buffer    pfd_fall_ps                         10.64  15 to 30                   missed
+ff_hot_low_vdd     ref_delay     path_mismatch_ps                    -7.98  within +-4                 missed
+ff_hot_low_vdd     out_buffer    ring_frequency_ghz           7.486935e+00  near 7.5                   band 5, 0.23750 V
+ff_hot_low_vdd     out_buffer    duty_pct                     4.992214e+01  46 to 54                   met
+ff_hot_low_vdd     divider       divide_ratio_16                        16  exactly 16                 met
+ff_hot_low_vdd     divider       divide_ratio_24                        24  exactly 24                 met
+ff_hot_low_vdd     divider       divide_ratio_25                        25  exactly 25                 met
+ff_hot_low_vdd     divider       divide_ratio_30                        30  exactly 30                 met
+ff_hot_low_vdd     divider       divide_ratio_31                        31  exactly 31                 met
+ff_hot_low_vdd     divider       divide_ratio_31_at_4ghz                31  exactly 31                 met
+ff_hot_low_vdd     tspc23        cell1_fmax_ghz                       32.5  at least 14.88             met
+ff_hot_low_vdd     retimer       setup_margin_pct                   46.875  at least 20                met
+ff_hot_low_vdd     pfd           reset_pulse_ps                      31.18  25 to 45                   met
+ff_hot_low_vdd     pfd           vcp_step_late                 2.15606e-04  rises                      met
+ff_hot_low_vdd     pfd           vcp_step_early               -2.07399e-04  falls                      met
+ff_hot_low_vdd     loop_filter   kick_step_mv                        1.145  rises                      met
+ff_hot_low_vdd     loop_filter   kick_peak_over_final_mv             0.002  no overshoot               recorded
+ff_hot_low_vdd     loop_filter   kick_offset_pct                     0.124  about 0.1                  band 12, mid to high
+ff_hot_low_vdd     vctrl_preset  preset_low_v                     0.238302  ratio of vdd               error 0.337684%
+ff_hot_low_vdd     vctrl_preset  preset_mid_v                     0.308633  ratio of vdd               error -0.0378947%
+ff_hot_low_vdd     vctrl_preset  preset_high_v                    0.378963  ratio of vdd               error -0.272895%
+ff_hot_low_vdd     vctrl_preset  span_error_pct                   -1.29053  within +-5                 met
+ff_hot_low_vdd     charge_pump   balance_worst_ps                     0.57  under 2                    met
+ff_hot_low_vdd     pfd           reset_pulse_balance_low_ps           31.4  25 to 45                   met
+ff_hot_low_vdd     pfd           reset_pulse_balance_high_ps          31.4  25 to 45                   met
+ff_hot_low_vdd     charge_pump   mismatch_pct                         0.77  at most 2                  met
+ff_hot_low_vdd     charge_pump   leakage_105c_na                     0.018  at most 10                 met
+ff_hot_low_vdd     cp_bias       icp_r1_mv                           103.8  99 to 121                  met
+ff_hot_low_vdd     cp_bias       powerup_settle_ns                   30.00  0 to 256                   met
+ff_hot_low_vdd     cp_bias       powerup_complaints                      2  none                       missed
+ss_low_passives    ring_vco      two_band_low_ghz                 3.456900  at most 4.0                met
+ss_low_passives    ring_vco      two_band_high_ghz                8.300700  at least 7.5               met
+ss_low_passives    ring_vco      fine_range_steps_min                 3.20  at least 2.5               met
+ss_low_passives    injector      ring_frequency_ghz                5.94651  near 6.0                   band 8, 0.38000 V
+ss_low_passives    injector      pulse_width_ps                    25.2097  20 to 35                   met
+ss_low_passives    injector      beta                               0.3513  0.2 to 0.4                 met
+ss_low_passives    ref_buffer    inj_rise_ps                         16.21  15 to 30                   met
+ss_low_passives    ref_buffer    inj_fall_ps                         17.65  15 to 30                   met
+ss_low_passives    ref_buffer    pfd_rise_ps                         16.72  15 to 30                   met
+ss_low_passives    ref_buffer    pfd_fall_ps                         17.48  15 to 30                   met
+ss_low_passives    ref_delay     path_mismatch_ps                    -5.88  within +-4                 missed
+ss_low_passives    out_buffer    ring_frequency_ghz           7.413393e+00  near 7.5                   band 5, 0.45000 V
+ss_low_passives    out_buffer    duty_pct                     4.935022e+01  46 to 54                   met
+ss_low_passives    divider       divide_ratio_16                        16  exactly 16                 met
+ss_low_passives    divider       divide_ratio_24                        24  exactly 24                 met
+ss_low_passives    divider       divide_ratio_25                        25  exactly 25                 met
+ss_low_passives    divider       divide_ratio_30                        30  exactly 30                 met
+ss_low_passives    divider       divide_ratio_31                        31  exactly 31                 met
+ss_low_passives    divider       divide_ratio_31_at_4ghz                31  exactly 31                 met
+ss_low_passives    tspc23        cell1_fmax_ghz                      23.25  at least 12.03             met
+ss_low_passives    retimer       setup_margin_pct                  38.5417  at least 20                met
+ss_low_passives    pfd           reset_pulse_ps                      40.24  25 to 45                   met
+ss_low_passives    pfd           vcp_step_late                 2.19014e-04  rises                      met
+ss_low_passives    pfd           vcp_step_early               -2.33210e-04  falls                      met
+ss_low_passives    loop_filter   kick_step_mv                       1.1276  rises                      met
+ss_low_passives    loop_filter   kick_peak_over_final_mv            0.0044  no overshoot               recorded
+ss_low_passives    loop_filter   kick_offset_pct                     0.121  about 0.1                  band 8, mid to high
+ss_low_passives    vctrl_preset  preset_low_v                     0.241785  ratio of vdd               error 1.80421%
+ss_low_passives    vctrl_preset  preset_mid_v                      0.30817  ratio of vdd               error -0.187854%
+ss_low_passives    vctrl_preset  preset_high_v                    0.374553  ratio of vdd               error -1.43342%
+ss_low_passives    vctrl_preset  span_error_pct                   -6.82947  within +-5                 missed
+ss_low_passives    charge_pump   balance_worst_ps                     1.09  under 2                    met
+ss_low_passives    pfd           reset_pulse_balance_low_ps           40.5  25 to 45                   met
+ss_low_passives    pfd           reset_pulse_balance_high_ps          40.5  25 to 45                   met
+ss_low_passives    charge_pump   mismatch_pct                         2.24  at most 2                  missed
+ss_low_passives    charge_pump   leakage_105c_na                     0.056  at most 10                 met
+ss_low_passives    cp_bias       icp_r1_mv                           110.3  99 to 121                  met
+ss_low_passives    cp_bias       powerup_settle_ns                   65.80  0 to 256                   met
+ss_low_passives    cp_bias       powerup_complaints                      1  none                       missed
+ff_high_passives   ring_vco      two_band_low_ghz                 3.495800  at most 4.0                met
+ff_high_passives   ring_vco      two_band_high_ghz                8.515800  at least 7.5               met
+ff_high_passives   ring_vco      fine_range_steps_min                 3.97  at least 2.5               met
+ff_high_passives   injector      ring_frequency_ghz                6.03027  near 6.0                   band 15, 0.34125 V
+ff_high_passives   injector      pulse_width_ps                    25.3508  20 to 35                   met
+ff_high_passives   injector      beta                               0.4490  0.2 to 0.4                 missed
+ff_high_passives   ref_buffer    inj_rise_ps                         22.68  15 to 30                   met
+ff_high_passives   ref_buffer    inj_fall_ps                         26.16  15 to 30                   met
+ff_high_passives   ref_buffer    pfd_rise_ps                         24.29  15 to 30                   met
+ff_high_passives   ref_buffer    pfd_fall_ps                         25.90  15 to 30                   met
+ff_high_passives   ref_delay     path_mismatch_ps                     2.99  within +-4                 met
+ff_high_passives   out_buffer    ring_frequency_ghz           7.526493e+00  near 7.5                   band 12, 0.42000 V
+ff_high_passives   out_buffer    duty_pct                     5.207882e+01  46 to 54                   met
+ff_high_passives   divider       divide_ratio_16                        16  exactly 16                 met
+ff_high_passives   divider       divide_ratio_24                        24  exactly 24                 met
+ff_high_passives   divider       divide_ratio_25                        25  exactly 25                 met
+ff_high_passives   divider       divide_ratio_30                        30  exactly 30                 met
+ff_high_passives   divider       divide_ratio_31                        31  exactly 31                 met
+ff_high_passives   divider       divide_ratio_31_at_4ghz                31  exactly 31                 met
+ff_high_passives   tspc23        cell1_fmax_ghz                      33.25  at least 18.33             met
+ff_high_passives   retimer       setup_margin_pct                  47.9167  at least 20                met
+ff_high_passives   pfd           reset_pulse_ps                      27.79  25 to 45                   met
+ff_high_passives   pfd           vcp_step_late                 1.63995e-04  rises                      met
+ff_high_passives   pfd           vcp_step_early               -1.50248e-04  falls                      met
+ff_high_passives   loop_filter   kick_step_mv                       1.2216  rises                      met
+ff_high_passives   loop_filter   kick_peak_over_final_mv            0.0339  no overshoot               recorded
+ff_high_passives   loop_filter   kick_offset_pct                     0.148  about 0.1                  band 15, mid to high
+ff_high_passives   vctrl_preset  preset_low_v                      0.25693  ratio of vdd               error -2.1219%
+ff_high_passives   vctrl_preset  preset_mid_v                     0.339094  ratio of vdd               error -0.631795%
+ff_high_passives   vctrl_preset  preset_high_v                    0.421258  ratio of vdd               error 0.299524%
+ff_high_passives   vctrl_preset  span_error_pct                    4.33524  within +-5                 met
+ff_high_passives   charge_pump   balance_worst_ps                     0.34  under 2                    met
+ff_high_passives   pfd           reset_pulse_balance_low_ps           28.1  25 to 45                   met
+ff_high_passives   pfd           reset_pulse_balance_high_ps          28.1  25 to 45                   met
+ff_high_passives   charge_pump   mismatch_pct                         0.05  at most 2                  met
+ff_high_passives   charge_pump   leakage_105c_na                     0.027  at most 10                 met
+ff_high_passives   cp_bias       icp_r1_mv                           106.7  99 to 121                  met
+ff_high_passives   cp_bias       powerup_settle_ns                   33.00  0 to 256                   met
+ff_high_passives   cp_bias       powerup_complaints                      0  none                       met
+```
+
+## Misses
+
+Every miss below stands in `signoff/pending` under the row named; none was mended in this session.
+
+| Condition | Block | Figure | Budget | Row in pending |
+|---|---|---|---|---|
+| ss_cold | ref_buffer | edges 55 to 59 ps, falling edge not measured | 15 to 30 ps | crossing_ref_buffer |
+| ss_cold | injector | pulse 68.8 ps, beta 0.688 | 20 to 35 ps, 0.2 to 0.4 | crossing_ref_buffer |
+| ss_cold | ref_delay | path mismatch m 33.2 ps | within +-4 ps | crossing_ref_buffer |
+| ff_hot_low_vdd | ref_buffer | edges 10.6 to 11.7 ps | 15 to 30 ps | crossing_ref_buffer |
+| ff_hot_low_vdd | injector | pulse 14.1 ps | 20 to 35 ps | crossing_ref_buffer |
+| ff_hot_low_vdd | ref_delay | path mismatch m -8.0 ps | within +-4 ps | crossing_ref_buffer |
+| ss_low_passives | ref_delay | path mismatch m -5.9 ps | within +-4 ps | crossing_ref_buffer |
+| ff_high_passives | injector | beta 0.449 | 0.2 to 0.4 | crossing_ref_buffer |
+| ss_low_passives | vctrl_preset | span error -6.8% | within +-5% | crossing_preset_span |
+| ss_low_passives | charge_pump | up/down mismatch 2.24% | at most 2% | crossing_pump_mismatch |
+| ff_hot_low_vdd | cp_bias | Icp R1 97.4 mV at vcp 0.45 V (up and down), power-up | 99 to 121 mV | crossing_pump_mismatch |
+| ss_low_passives | cp_bias | Icp R1 98.8 mV at vcp 0.45 V (down), power-up | 99 to 121 mV | crossing_pump_mismatch |
+
+- The reference buffer's starved sources are biased by resistor dividers of the supply, so their
+  current follows the threshold: at ss and -20 C with 0.665 V the gate drive sits near the slvt
+  threshold and the edges slow to 55 ps, at ff and 105 C they speed to 11 ps. The injector's pulse and
+  the path mismatch m follow those edges. A bias from a constant current (as cp_bias gives the pump)
+  is the fix this needs; it changes ref_buffer, the injector's timing and ref_delay together.
+- The preset string's end switches (lvt, about 210 and 240 Ohm) do not scale with res_scale, so with
+  the string at 0.8 and ss at 105 C the taps move towards the middle.
+- The pump's sources lose headroom at the window's ends at 0.665 V and 105 C: the down legs at vcp
+  0.20 V (mismatch 2.24% at ss with res_scale 0.8), and the up and down legs at 0.45 V, where Icp R1
+  falls to 97.4 mV at ff and 98.8 mV at ss with res_scale 0.8. Power-up settling met 256 ns at every
+  crossing (worst 153.0 ns at ss_cold), and the slow ramp reached the fast ramp's currents.
+
+## Runs that failed
+
+- ss_cold, ref_buffer: the deck stopped on its falling-edge measures, because the falling edges at the
+  injector and detector outputs did not cross within the window (the rising edges took 55 and 59 ps).
+  Its other figures were kept. Listed under crossing_ref_buffer.
+- ss_cold, vctrl_preset, first run: no operating point. The deck solved one with no preset code set,
+  where vcp hangs on leakage alone, which with the rvt l40 switches did not solve at ss and -20 C. The
+  deck now reads the supply from its parameter, and the rerun met its budget (span error 0.84%).
+
+## CPU time
+
+CPU seconds of each block run, from the script (12 to 16 ngspice processes on 8 cores):
+
+```
+condition              ring_vco     ring_top     injector   ref_buffer      divider          pfd         kick vctrl_preset  charge_pump
+ss_cold                   369.5         10.8        181.4         21.2       1019.4         97.4         76.5          3.5        605.1
+ff_hot_low_vdd            450.4         10.2        222.5         35.7       1528.0         96.1         68.2          3.0        599.5
+ss_low_passives           376.4         11.1        286.9         32.6       1477.1         99.4         75.1          4.2        526.7
+ff_high_passives          516.6         12.9        289.7         32.8       1738.1         94.0         75.5          5.1        499.9
+powerup_0.665V_res0.8       4143.1
+powerup_0.665V_res1.2       1576.3
+powerup_0.735V_res1.2       1698.2
+```
+
+## Not run
+
+- Mismatch seeds, double wire load and the loop bench at the crossings.
+- tt models at the crossings, and ss or ff models at 0.7 V.
+- The balance sweep at 0.25, 0.30 and 0.40 V, and the power-up at vcp 0.20 V, at the crossings.
