@@ -35,10 +35,10 @@ of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
 | Two-band cover, high end | at least 7.5 GHz | 8.22 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
 | Lock on transistors, fallback, tt | locked | locked: settling run settled at 0.57 ps (halves 0.71 and 0.57 ps); transistor runs of a +-20 ps step, 24 output cycles in every reference cycle, 40.0 ps apart at first and 12.0 ps after ten cycles | loop bench, tt, run 5 of 2026-12-21 (`runs/loop_corners.md`) | met |
 | Lock on transistors, injection, tt | locked | locked: settling run settled at 1.74 ps; transistor step run, 24 cycles each, removes 0.41 of the step in the first cycle, 11.7 ps to -0.1 ps | loop bench, as above | met |
-| Lock on transistors at ss and ff | locked | see `runs/ci.md` and `runs/loop_corners.md` | loop bench in the fresh-clone CI of 2026-12-21 | in CI |
-| Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc (drift D 2.29 and 2.23 ps in the two halves) at tt | spur run of the loop bench, as above | met at tt |
+| Lock on transistors at ss and ff | locked | ss: settled at -0.55 ps (fallback) and -2.77 ps (injection), both steps corrected with 24 cycles each; ff: not read when this was written | loop bench in the fresh-clone CI of 2026-12-21 (`runs/ci.md`) | met at ss |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc at tt, -44.0 dBc at ss (D 2.29 and 0.85 ps) | spur run of the loop bench, tt run 5 and the CI of 2026-12-21 | met at tt and ss |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 9.01 ps at tt, 11.05 ps at ss, 7.98 ps at ff | pump bench, 20 seeds a corner, 2026-12-21 (`runs/pump_bench.md`) | open at ss |
+| Static phase error over mismatch | at most 10 ps | 9.02 ps at tt, 11.05 ps at ss, 8.05 ps at ff | pump bench, 20 seeds a corner, fresh-clone CI of 2026-12-21 (`runs/pump_bench.md`, `runs/ci.md`) | open at ss |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. Today the run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
+off. The last whole run's verdict is in `runs/ci.md`. Until every row stands, the run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
 reason, and `make test` prints that list.
 
 ## Use

@@ -2,6 +2,7 @@
 
 | Date | Commit | Where | Wall time | CPU (user) | Verdict |
 |---|---|---|---|---|---|
+| 2026-12-21 | "Sign-off configuration: time-outs of the loop and pump benches for a loaded two-core machine" | fresh clone, `bash .ci/run`, empty HOME, 8 cores shared with the crossing runs for its first 67 minutes | more than 99 min (still running at 08:45) | not summed | not read: the ff loop bench was still in its spur run when this was written |
 | 2026-12-20 | "Loop bench: take the reference path delay after the biases settle; ring and swap records" | fresh clone, `bash .ci/run`, empty HOME, 8 cores | 51 min 24 s | 140 min | SIGNOFF FAIL: lock_typical_injection measured 0 at tt; every other failing item was on the pending list |
 
 In that run 4 of 25 items passed (range_low, range_high, power, lock_typical_fallback) and the
@@ -16,3 +17,25 @@ bias from their operating point; both legs lock at tt". It takes about 52 minute
 before this session's time ran out, so its verdict was not read. The last commit after it only moves
 the start-time arithmetic into the timing probe; a probe run at tt gave the same reference delay
 (7.894505 ns) and pump enable time (6.522012 ns) as the verified loop run.
+
+## 2026-12-21
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) bash .ci/run`, started at 07:06 on
+8 cores that the crossing runs and the end of the loop pre-run at tt shared until about 08:13. signoff
+ran every bench at every corner side by side, so the CPU figures below, which each bench prints for
+itself (user plus system of its shells and ngspice runs), are those of a loaded machine.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring (per temperature end, -20 / 105 C) | 364 / 456 s | 398 / 315 s | 432 / 360 s |
+| loop | 6212 s | 5996 s | not finished s |
+| pump | 2688 s | 2549 s | 3202 s |
+| buffer | not run (ss only) | 402 s | not run |
+
+The ring bench runs over the 4 CPU minutes asked for it, and the loop and pump benches alone take about
+more than 360 (tt and ss loop, every pump bench) CPU minutes, against the budget of well under 200: the CI budget stands in `signoff/pending`
+(ci_budget). The loop bench's fallback settling run of 200 cycles took about 1800 CPU s at each corner,
+and its spur run of 36 transistor cycles about 900 s.
+
+Figures of the run: see `runs/loop_corners.md` (loop), `runs/pump_bench.md` (pump: 9.02, 11.05 and
+8.05 ps at tt, ss and ff) and `runs/buffer_bench.md` (duty 47.59% and 51.36% at ss).
