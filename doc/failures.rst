@@ -142,3 +142,11 @@ Whole loop
   vctrl_preset (lvt, l20, 12 fins, facing a floating string) let 23 nA into vcp, which the loop cancels
   with 23 nA times 4 ns over Icp, 5 ps. rvt gates at l40 leak 3.4 nA there (0.7 ps); an operating-point
   deck of pump, bias and preset with vcp held at 0.35 V gave both figures.
+- **Fallback step run counted 23 at ff.** In the fresh-clone CI of 2026-12-21 the fallback lock failed
+  at ff on its count alone. The run with the -20 ps step moved the output edge nearest each reference
+  edge from 5.6 ps before it to 16.5 ps after it over ten cycles, and the bench counted output edges
+  over windows that opened on the reference edges, so the cycle in which that edge crossed held 23.
+  The output made no slip (its phase moved 22 ps in all). This is the fault that the design review
+  found in the logic's counter, met in the bench. The windows now close half an output period from
+  the output edges. Read again from the CI's own ff waveforms, the count is 24 in every cycle of both
+  runs, with the same correction (40.0 to 8.1 ps).

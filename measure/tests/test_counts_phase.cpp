@@ -36,10 +36,31 @@ TEST_CASE("counts per reference cycle with one missing edge", "[counts]")
     CHECK(ashvel::counts_per_cycle(reference, support::edges(output_edges(4, 48))) ==
           std::vector<int>{48, 48, 48, 48});
 
-    // Reference and output exchanged
+    // Reference and output exchanged: the windows move back by 1.86 ns, so the edge at 0 is taken too
     const auto swapped = ashvel::counts_per_cycle(support::edges(output_edges(4, 24)), reference);
-    CHECK(std::count(swapped.begin(), swapped.end(), 1) == 3);
-    CHECK(std::count(swapped.begin(), swapped.end(), 0) == static_cast<long>(swapped.size()) - 3);
+    CHECK(std::count(swapped.begin(), swapped.end(), 1) == 4);
+    CHECK(std::count(swapped.begin(), swapped.end(), 0) == static_cast<long>(swapped.size()) - 4);
+}
+
+TEST_CASE("an output edge that drifts across the reference edge is counted once", "[counts]")
+{
+    // As after a phase step in fallback: the output edge nearest each reference edge moves from
+    // 6 ps before it to 17 ps after it over ten cycles
+    const auto reference = support::edges(support::train(1 * ns, reference_period, 11));
+    std::vector<double> output;
+    for (std::size_t cycle = 0; cycle < 11; ++cycle) {
+        const double drift = (-6.0 + 2.3 * static_cast<double>(cycle)) * ps;
+        for (int k = -12; k < 12; ++k)
+            output.push_back(reference.time[cycle] + drift + k * reference_period / 24.0);
+    }
+    std::sort(output.begin(), output.end());
+    CHECK(ashvel::counts_per_cycle(reference, support::edges(output)) == std::vector<int>(10, 24));
+
+    // A slip still shows
+    output.erase(output.begin() + 5 * 24 + 3);
+    const std::vector<int> slipped = ashvel::counts_per_cycle(reference, support::edges(output));
+    CHECK(std::count(slipped.begin(), slipped.end(), 23) == 1);
+    CHECK(std::count(slipped.begin(), slipped.end(), 24) == 9);
 }
 
 TEST_CASE("counts need two reference edges", "[counts][input]")

@@ -65,7 +65,8 @@ double duty_cycle_pct(const EdgeList& rising, const EdgeList& falling, std::size
 
 // CYCLE COUNTS AND PHASE ERROR
 
-// Output rising edges in each interval [ref_k, ref_k+1).
+// Output rising edges in each reference cycle, counted over [ref_k, ref_k+1) moved back by up to one
+// output period so that its ends fall midway between output edges.
 std::vector<int> counts_per_cycle(const EdgeList& reference, const EdgeList& output);
 
 // Nearest divider edge minus each reference edge, in ps. Positive means the divider is late.

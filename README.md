@@ -35,8 +35,8 @@ of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
 | Two-band cover, high end | at least 7.5 GHz | 8.22 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
 | Lock on transistors, fallback, tt | locked | locked: settling run settled at 0.57 ps (halves 0.71 and 0.57 ps); transistor runs of a +-20 ps step, 24 output cycles in every reference cycle, 40.0 ps apart at first and 12.0 ps after ten cycles | loop bench, tt, run 5 of 2026-12-21 (`runs/loop_corners.md`) | met |
 | Lock on transistors, injection, tt | locked | locked: settling run settled at 1.74 ps; transistor step run, 24 cycles each, removes 0.41 of the step in the first cycle, 11.7 ps to -0.1 ps | loop bench, as above | met |
-| Lock on transistors at ss and ff | locked | ss: settled at -0.55 ps (fallback) and -2.77 ps (injection), both steps corrected with 24 cycles each; ff: not read when this was written | loop bench in the fresh-clone CI of 2026-12-21 (`runs/ci.md`) | met at ss |
-| Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc at tt, -44.0 dBc at ss (D 2.29 and 0.85 ps) | spur run of the loop bench, tt run 5 and the CI of 2026-12-21 | met at tt and ss |
+| Lock on transistors at ss and ff | locked | ss: settled at -0.55 ps (fallback) and -2.77 ps (injection); ff: settled at 0.23 ps and 3.62 ps; every step corrected with 24 output cycles in every reference cycle | loop bench in the fresh-clone CI of 2026-12-21 (`runs/ci.md`); the ff fallback count failed in that CI and was read again from its waveforms after the fix in doc/failures.rst | met at ss; ff fallback on the second reading |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc at tt, -44.0 dBc at ss, -35.0 dBc at ff (D 2.29, 0.85 and 2.29 ps) | spur run of the loop bench, tt run 5 and the CI of 2026-12-21 | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
 | Static phase error over mismatch | at most 10 ps | 9.02 ps at tt, 11.05 ps at ss, 8.05 ps at ff | pump bench, 20 seeds a corner, fresh-clone CI of 2026-12-21 (`runs/pump_bench.md`, `runs/ci.md`) | open at ss |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |

@@ -2,7 +2,7 @@
 
 | Date | Commit | Where | Wall time | CPU (user) | Verdict |
 |---|---|---|---|---|---|
-| 2026-12-21 | "Sign-off configuration: time-outs of the loop and pump benches for a loaded two-core machine" | fresh clone, `bash .ci/run`, empty HOME, 8 cores shared with the crossing runs for its first 67 minutes | more than 99 min (still running at 08:45) | not summed | not read: the ff loop bench was still in its spur run when this was written |
+| 2026-12-21 | "Sign-off configuration: time-outs of the loop and pump benches for a loaded two-core machine" | fresh clone, `bash .ci/run`, empty HOME, 8 cores shared with the crossing runs for its first 67 minutes | more than 113 min (cut off at 08:59) | not summed | none: the session ended during the fault checks, after signoff had printed "FAIL spec, 9 of 25 items passed, 6722 s" |
 | 2026-12-20 | "Loop bench: take the reference path delay after the biases settle; ring and swap records" | fresh clone, `bash .ci/run`, empty HOME, 8 cores | 51 min 24 s | 140 min | SIGNOFF FAIL: lock_typical_injection measured 0 at tt; every other failing item was on the pending list |
 
 In that run 4 of 25 items passed (range_low, range_high, power, lock_typical_fallback) and the
@@ -28,14 +28,23 @@ itself (user plus system of its shells and ngspice runs), are those of a loaded 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | ring (per temperature end, -20 / 105 C) | 364 / 456 s | 398 / 315 s | 432 / 360 s |
-| loop | 6212 s | 5996 s | not finished s |
+| loop | 6212 s | 5996 s | 8168 s |
 | pump | 2688 s | 2549 s | 3202 s |
 | buffer | not run (ss only) | 402 s | not run |
 
 The ring bench runs over the 4 CPU minutes asked for it, and the loop and pump benches alone take about
-more than 360 (tt and ss loop, every pump bench) CPU minutes, against the budget of well under 200: the CI budget stands in `signoff/pending`
+480 CPU minutes, against the budget of well under 200: the CI budget stands in `signoff/pending`
 (ci_budget). The loop bench's fallback settling run of 200 cycles took about 1800 CPU s at each corner,
 and its spur run of 36 transistor cycles about 900 s.
 
 Figures of the run: see `runs/loop_corners.md` (loop), `runs/pump_bench.md` (pump: 9.02, 11.05 and
 8.05 ps at tt, ss and ff) and `runs/buffer_bench.md` (duty 47.59% and 51.36% at ss).
+
+The spec step failed on lock_fallback at ff and on the items of `signoff/pending`. At ff the fallback
+settling run settled at 0.23 ps, but the run with the -20 ps step counted 23 output edges in one
+reference cycle: the output edge nearest the reference edge moved from -5.6 to +16.5 ps across it, and
+the bench's count windows opened on the reference edges (doc/failures.rst). With the count windows
+moved to midway between output edges, `ashvel_measure step` on the CI's own two ff waveforms gives 24
+in every cycle of both runs, the same correction (40.0 to 8.1 ps) and step_ok 1; the tt and ss runs
+read the same as before. The fault checks had not printed when the session ended, so their result was
+not read.

@@ -43,7 +43,7 @@ that name the runs.
 | 2 | balanced switch drive; step judged against the opposite step | the pump's leg gates started 0.7 V high under uic, and the loop first went 20 ps further out (stopped, not recorded) | as tt | as tt |
 | 3 | supply in the initial conditions | every row met: fallback settled at 0.52 ps, spur -37.0 dBc | fallback not settled in 150 cycles (halves -7.10 and -6.59 ps); first-cycle shrink 0.26 against 0.3; spur not settled (D 0.292 and 0.254 ps) | every row met, spur -40.7 dBc (D 1.18 ps) |
 | 4 | injector pull-down 140 fins; ring law on the held vctrl; fallback settling 200 cycles; shrink read against the applied step | fallback settled at 0.54 ps, injection at 1.85 ps; rest not kept | fallback settled at -5.02 ps, injection at -4.67 ps; rest not kept | not kept |
-| 5 | pump matching changes, cp_bias mirrors at l160, rvt l40 preset switches; up to five fit passes | every row met: fallback settled at 0.57 ps, injection at 1.74 ps, spur -35.0 dBc (D 2.29 ps) | CI: every row met: fallback settled at -0.55 ps, injection at -2.77 ps, first-cycle shrink 0.356, spur -44.0 dBc (D 0.85 ps), 2.47 mW; CPU 5996 s | injection settling run settled at 3.62 ps in an earlier run of the same code; the CI run had not ended when this was written |
+| 5 | pump matching changes, cp_bias mirrors at l160, rvt l40 preset switches; up to five fit passes | every row met: fallback settled at 0.57 ps, injection at 1.74 ps, spur -35.0 dBc (D 2.29 ps) | CI: every row met: fallback settled at -0.55 ps, injection at -2.77 ps, first-cycle shrink 0.356, spur -44.0 dBc (D 0.85 ps), 2.47 mW; CPU 5996 s | CI: fallback settled at 0.23 ps, injection at 3.62 ps, first-cycle shrink 0.346, spur -35.0 dBc (D 2.29 ps), 5.88 mW; CPU 8168 s; the -20 ps fallback run counted 23 in one cycle, which was the bench's count window (doc/failures.rst), and reads 24 throughout after the fix |
 
 Runs 1 to 4 were made on 2026-12-20 and 2026-12-21: `signoff sim signoff/ashvel.toml loop --corner tt`
 for tt, and the bench under `tools/corner_env.sh` at ss and ff. The run folders of run 4 did not
