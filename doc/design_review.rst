@@ -171,3 +171,10 @@ row names it and the case stands on the pending list.
      - medium
      - rvt l40 transmission gates.
      - Operating-point leakage deck (``runs/pump_bench.md``); loop bench at ss.
+   * - 24
+     - The pump's sources ran at a gm/ID near 20, so a leg against the replica differed by about 10% in
+       one seed, and the static phase error at ss was 11.05 ps against 10 ps.
+     - medium
+     - Sources, replica and the pbias diode at 8 fins and l320 a unit, four times the area at the
+       same W/L.
+     - Pump bench at every corner (``runs/pump_bench.md``, run 3); power-up at 0.45 V.

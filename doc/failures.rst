@@ -150,3 +150,12 @@ Whole loop
   found in the logic's counter, met in the bench. The windows now close half an output period from
   the output edges. Read again from the CI's own ff waveforms, the count is 24 in every cycle of both
   runs, with the same correction (40.0 to 8.1 ps).
+- **Static phase error at ss, 11.05 ps.** With 4-fin l160 sources the pump bench gave 11.05 ps at ss
+  (sigma 3.25 ps over 20 seeds). Open-loop balance runs at ss with the offsets on one cell at a time
+  gave a sigma of 1.5 ps from the detector and 2.6 ps from the pump, and in the worst seed (13) the
+  pump's offsets on everything but the switches left 5.7 ps with 10% between the up and down currents.
+  The sources run near 0.7 uA a fin, where gm/ID is about 20, so the 5.7 mV between a leg and the
+  replica in that seed was 10% of current. A follower of four times the area (9.2 against 10.6 mV of
+  dump offset in seed 4) or of twice the tail (7.0 mV) moved the error by 0.5 ps at most. Sources,
+  replica and the pbias diode at 8 fins and l320 a unit (four times the area, same W/L) brought the
+  pump bench at ss to 7.75 ps (sigma 2.14 ps).

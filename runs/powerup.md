@@ -123,3 +123,23 @@ Settling times in ns from bias_en, reference cycles in parentheses. The script p
 153.0 ns (38.3 cycles) at ss, -20 C, within the sequencer's 64 cycles. The replica is eight times
 larger than in the matrix above, so its gate node takes longer to slew at ss and cold (153.0 against
 122.0 ns).
+
+## Sources at four times the area
+
+Run of 2026-12-21, `POWERUP_JOBS=3 POWERUP_SLOW=0 tools/powerup.sh build/sp3/powerup_c3 0.45`, after the
+pump's sources, replica, amplifier tail and loads and the pbias diode of cp_bias moved from 4 fins at
+l160 a unit to 8 fins at l320 (the third matching attempt in the pump bench record). Run beside the pump
+and loop benches at ss, so the machine was loaded.
+
+| Corner | Temp | Up settles | Down settles | Up | Down | Up minus down | Icp R1 |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 23.8 (5.9) | 54.8 (13.7) | 21.27 uA | 21.26 uA | 0.02% | 106.3 mV |
+| tt | 105 C | 23.2 (5.8) | 38.8 (9.7) | 20.78 uA | 20.77 uA | 0.06% | 103.9 mV |
+| ss | -20 C | 37.0 (9.2) | 152.5 (38.1) | 17.45 uA | 17.44 uA | 0.04% | 104.7 mV |
+| ss | 105 C | 34.8 (8.7) | 85.5 (21.4) | 16.92 uA | 16.90 uA | 0.12% | 101.5 mV |
+| ff | -20 C | 25.2 (6.3) | 25.2 (6.3) | 26.99 uA | 26.98 uA | 0.02% | 107.9 mV |
+| ff | 105 C | 15.2 (3.8) | 19.2 (4.8) | 26.48 uA | 26.47 uA | 0.03% | 105.9 mV |
+
+The script passes: the worst is 152.5 ns (38.1 cycles) at ss, -20 C. The up current settles 3 to 13 ns
+later than before, because pbias carries four times the gate area, and the currents moved by less than
+1%.

@@ -135,3 +135,34 @@ The CPU figures were taken with 12 to 16 ngspice processes sharing 8 cores, whic
 - The row is missed at ss by 1.05 ps. Two attempts are recorded (run 1, and the matching changes of
   run 2 with the preset leakage fix). What is left: a reset pulse that holds near 30 ps at ss (its
   delay spreads from 26.5 to 43.7 ps over the corners), or sources of larger area at the same W/L.
+
+## Run 3: sources at four times the area (third attempt at ss)
+
+Before run 3 the offsets were split by cell with the open-loop balance at ss and vcp 0.35 V
+(`PUMP_SEEDS=... PUMP_MISMATCH_CELLS=CELL tools/pump_balance.sh RUN ss`, 2026-12-21, seeds 1 to 20 for
+the detector and 1 to 14 for the pump):
+
+| Offsets on | Mean | Sigma | Range |
+|---|---|---|---|
+| pfd alone (20 seeds) | -0.57 ps | 1.49 ps | -3.72 to +1.65 ps |
+| charge_pump alone (14 seeds) | -0.49 ps | 2.6 ps | -3.74 to +5.68 ps |
+| cp_bias alone (6 seeds) | -0.44 ps | 0.13 ps | -0.65 to -0.27 ps |
+
+With the charge_pump offsets of seed 13 on its four default-trim switches alone the balance stayed at
+the nominal -0.54 ps, and on every other device it went to +5.70 ps, with the up and down legs 10%
+apart (17.96 against 19.86 uA). Two follower changes were tried first on the pump's offsets alone,
+and moved the worst seeds by 0.5 ps at most (doc/failures.rst). The sources, replica, amplifier tail and
+loads, and the pbias diode of cp_bias then went from 4 fins at l160 a unit to 8 fins at l320: the
+open-loop sweep at ss gave 18.03 uA, 0.91% up/down mismatch, and a balance of -1.46 / +0.91 ps at 0.20
+/ 0.45 V.
+
+The bench at ss under `tools/corner_env.sh`, 2026-12-21, beside the loop bench at ss and the power-up
+script:
+
+| Corner | Band, lock vctrl, Kvco | Nominal error | Mean | Sigma | static_phase_error_ps | Worst seed | CPU |
+|---|---|---|---|---|---|---|---|
+| ss, 0.665 V, 105 C | 7, 0.3481 V, 6.35 GHz/V | -1.40 ps | -1.34 ps | 2.14 ps | 7.75 ps, met | 4 at -5.36 ps | 2915 s |
+
+Every seed settled in the run of 36 cycles after its probe. Seed 13 went from +6.89 to +3.71 ps and
+seed 4 from -6.88 to -5.36 ps; seed 4 is the detector's worst seed as well. The tt and ff figures of
+this pump come from the CI run recorded in `runs/ci.md`.
