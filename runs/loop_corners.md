@@ -44,6 +44,7 @@ that name the runs.
 | 3 | supply in the initial conditions | every row met: fallback settled at 0.52 ps, spur -37.0 dBc | fallback not settled in 150 cycles (halves -7.10 and -6.59 ps); first-cycle shrink 0.26 against 0.3; spur not settled (D 0.292 and 0.254 ps) | every row met, spur -40.7 dBc (D 1.18 ps) |
 | 4 | injector pull-down 140 fins; ring law on the held vctrl; fallback settling 200 cycles; shrink read against the applied step | fallback settled at 0.54 ps, injection at 1.85 ps; rest not kept | fallback settled at -5.02 ps, injection at -4.67 ps; rest not kept | not kept |
 | 5 | pump matching changes, cp_bias mirrors at l160, rvt l40 preset switches; up to five fit passes | every row met: fallback settled at 0.57 ps, injection at 1.74 ps, spur -35.0 dBc (D 2.29 ps) | CI: every row met: fallback settled at -0.55 ps, injection at -2.77 ps, first-cycle shrink 0.356, spur -44.0 dBc (D 0.85 ps), 2.47 mW; CPU 5996 s | CI: fallback settled at 0.23 ps, injection at 3.62 ps, first-cycle shrink 0.346, spur -35.0 dBc (D 2.29 ps), 5.88 mW; CPU 8168 s; the -20 ps fallback run counted 23 in one cycle, which was the bench's count window (doc/failures.rst), and reads 24 throughout after the fix |
+| 6 | pump sources, replica and pbias diode at 8 fins and l320 a unit | not run | every row met: fallback settled at -0.63 ps, injection at -3.04 ps, first-cycle shrink 0.353, spur -44.1 dBc (D 0.84 ps), 2.47 mW; CPU 6752 s | not run |
 
 Runs 1 to 4 were made on 2026-12-20 and 2026-12-21: `signoff sim signoff/ashvel.toml loop --corner tt`
 for tt, and the bench under `tools/corner_env.sh` at ss and ff. The run folders of run 4 did not
@@ -91,3 +92,25 @@ CPU of each run (s): settle_fallback 1802, settle_injection 568, injection probe
 79, step runs 334 + 344 + 339, spur 877. The rest (search, bias runs) is about 1000 s.
 
 The ss and ff figures of run 5 are those of the fresh-clone CI, in `runs/ci.md`.
+
+## Run 6 at ss
+
+The bench at ss under `tools/corner_env.sh`, 2026-12-21 (`build/me/run_bench.sh loop ss`), with the
+pump of the third matching attempt (sources at l320), beside the pump bench at ss, the power-up script
+and the pump crossings, so the CPU figures are those of a loaded machine. tt and ff of this pump come
+from the CI run in `runs/ci.md`.
+
+| Figure | ss |
+|---|---|
+| Band, start vctrl, free-running frequency | 7, 0.34817 V, 6.00062 GHz |
+| Injection beta, transistor probe / phase model (fit pass 2) | 0.374 / 0.371 |
+| Fallback settling run, 200 cycles: mean of the last 16, halves of the last 32 | -0.628 ps; -0.450 and -0.628 ps |
+| Fallback transistor runs, +-20 ps: counts, deviation first and last | 24 to 24; 39.98 and 13.56 ps |
+| Injection settling run, 64 cycles: mean, halves | -3.042 ps; -3.109 and -3.042 ps |
+| Injection transistor step run: counts, deviation first and last, first-cycle shrink | 24 to 24; 12.93 and -0.28 ps; 0.353 (fallback 0.000) |
+| Spur run, 36 cycles: drift D in the two halves, spur | 0.84 and 0.80 ps; -44.1 dBc |
+| Power, last 16 cycles | 2.47 mW |
+| locked_fallback, locked_injection | 1, 1 |
+
+CPU of each run (s): settle_fallback 2279, settle_injection 755, injection probe 289, fits 112 + 110 +
+104, step runs 380 + 373 + 365, spur 1148; whole bench 6752 s, wall 69 min.
