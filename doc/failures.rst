@@ -159,3 +159,7 @@ Whole loop
   dump offset in seed 4) or of twice the tail (7.0 mV) moved the error by 0.5 ps at most. Sources,
   replica and the pbias diode at 8 fins and l320 a unit (four times the area, same W/L) brought the
   pump bench at ss to 7.75 ps (sigma 2.14 ps).
+- **A pump bench seed had not settled at ff.** In the fresh-clone CI of 2026-12-21 seed 8 at ff ended
+  its second run of 36 cycles with the halves of its last 32 cycles 0.50 ps apart, so the bench failed.
+  The fits that place each run alternated about its steady state, and each run started about 1 ps off.
+  A seed that has not settled now gets a third run of 72 cycles; seed 8 then settled at -0.51 ps.

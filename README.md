@@ -38,7 +38,7 @@ of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
 | Lock on transistors at ss and ff | locked | ss: settled at -0.55 ps (fallback) and -2.77 ps (injection); ff: settled at 0.23 ps and 3.62 ps; every step corrected with 24 output cycles in every reference cycle | loop bench in the fresh-clone CI of 2026-12-21 (`runs/ci.md`); the ff fallback count failed in that CI and was read again from its waveforms after the fix in doc/failures.rst | met at ss; ff fallback on the second reading |
 | Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc at tt, -44.0 dBc at ss, -35.0 dBc at ff (D 2.29, 0.85 and 2.29 ps) | spur run of the loop bench, tt run 5 and the CI of 2026-12-21 | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 7.75 ps at ss (mean -1.34 ps, sigma 2.14 ps); tt and ff in `runs/ci.md` | pump bench, 20 seeds, ss, run 3 of 2026-12-21 (`runs/pump_bench.md`) | met at ss |
+| Static phase error over mismatch | at most 10 ps | 5.73 ps at tt, 7.76 ps at ss, 4.84 ps at ff | pump bench, 20 seeds a corner: tt and ss in the fresh-clone CI of 2026-12-21, ff in its rerun of that day with the third seed run (`runs/pump_bench.md`, run 3) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |

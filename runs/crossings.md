@@ -250,6 +250,27 @@ Every miss below stands in `signoff/pending` under the row named; none was mende
   falls to 97.4 mV at ff and 98.8 mV at ss with res_scale 0.8. Power-up settling met 256 ns at every
   crossing (worst 153.0 ns at ss_cold), and the slow ramp reached the fast ramp's currents.
 
+## The pump with its sources at l320
+
+After the pump's sources, replica and the pbias diode moved to 8 fins at l320 a unit (the third
+matching attempt of the pump bench record), the pump and bias runs were made again, on 2026-12-21
+beside a fresh-clone CI run: `BLOCKS="charge_pump cp_bias" tools/crossings.sh build/crossings_e`. The
+script ends with "at least one run failed or stopped early", because the blocks left out count as not
+run. The pump and bias figures:
+
+| Condition | Balance worst | Up/down mismatch | Leakage at 105 C | Icp R1, worst | Power-up settling | Power-up complaints |
+|---|---|---|---|---|---|---|
+| ss_cold | 0.37 ps | 0.09% | 0.023 nA | 108.6 mV | 152.5 ns | none |
+| ff_hot_low_vdd | 0.74 ps | 0.59% | 0.019 nA | 104.0 mV at 0.325 V; 98.1 mV at 0.45 V | 30.0 ns | 2 |
+| ss_low_passives | 1.54 ps | 1.78% | 0.058 nA | 111.2 mV | 65.5 ns | none |
+| ff_high_passives | 0.35 ps | 0.04% | 0.027 nA | 106.9 mV | 36.0 ns | none |
+
+The up/down mismatch at ss_low_passives is now met (1.78% against 2.24%), and so is Icp R1 there. At
+ff_hot_low_vdd the up and down currents at vcp 0.45 V give Icp R1 98.1 and 98.0 mV against 99 mV (97.4
+mV before), which are the script's two complaints. That case stays in `signoff/pending`
+(crossing_pump_mismatch). CPU: 640 to 716 s a condition for the pump, 2230 to 4474 s a supply and
+passive setting for the power-up runs, on the loaded machine.
+
 ## Runs that failed
 
 - ss_cold, ref_buffer: the deck stopped on its falling-edge measures, because the falling edges at the

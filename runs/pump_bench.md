@@ -164,5 +164,25 @@ script:
 | ss, 0.665 V, 105 C | 7, 0.3481 V, 6.35 GHz/V | -1.40 ps | -1.34 ps | 2.14 ps | 7.75 ps, met | 4 at -5.36 ps | 2915 s |
 
 Every seed settled in the run of 36 cycles after its probe. Seed 13 went from +6.89 to +3.71 ps and
-seed 4 from -6.88 to -5.36 ps; seed 4 is the detector's worst seed as well. The tt and ff figures of
-this pump come from the CI run recorded in `runs/ci.md`.
+seed 4 from -6.88 to -5.36 ps; seed 4 is the detector's worst seed as well.
+
+The fresh-clone CI of 2026-12-21 on this pump (`runs/ci.md`) gave:
+
+| Corner | Band, lock vctrl, Kvco | Nominal error | Mean | Sigma | static_phase_error_ps | CPU |
+|---|---|---|---|---|---|---|
+| tt, 0.70 V, 25 C | 11, 0.3227 V, 5.81 GHz/V | -0.53 ps | -0.60 ps | 1.71 ps | 5.73 ps, met | 2838 s |
+| ss, 0.665 V, 105 C | 7, 0.3481 V, 6.35 GHz/V | -1.40 ps | -1.35 ps | 2.14 ps | 7.76 ps, met | 2687 s |
+| ff, 0.735 V, -20 C | 15, 0.3389 V, 6.30 GHz/V | -0.49 ps | | | none: the bench failed | 3616 s |
+
+At ff seed 8 had not settled after its probe and two runs of 36 cycles: the halves of its last 32
+cycles were -1.13 and -0.63 ps, 0.50 ps apart against at most 0.5. Its fitted starts alternated
+(+1.89, then -1.22 ps), so each run began about 1 ps off its steady state and the slow mode had not
+died out in 36 cycles. The bench now gives such a seed a third run of 72 cycles from a fit to the
+second. Run again at ff under `tools/corner_env.sh` (2026-12-21, beside the CI):
+
+| Corner | Nominal error | Mean | Sigma | static_phase_error_ps | Worst seed | CPU |
+|---|---|---|---|---|---|---|
+| ff, 0.735 V, -20 C | -0.49 ps | -0.65 ps | 1.40 ps | 4.84 ps, met | 13 at +2.37 ps | 3490 s |
+
+Seed 8 settled in its third run, which started at +2.13 ps, at -0.51 ps (halves -0.87 and -0.51 ps).
+No other seed needed it.
