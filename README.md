@@ -33,10 +33,10 @@ of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
 |---|---|---|---|---|
 | Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-20 (`runs/ring.md`) | met |
 | Two-band cover, high end | at least 7.5 GHz | 8.22 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
-| Lock on transistors, fallback, tt | locked | locked: settling run settled at 0.57 ps (halves 0.71 and 0.57 ps); transistor runs of a +-20 ps step, 24 output cycles in every reference cycle, 40.0 ps apart at first and 12.0 ps after ten cycles | loop bench, tt, run 5 of 2026-12-21 (`runs/loop_corners.md`) | met |
-| Lock on transistors, injection, tt | locked | locked: settling run settled at 1.74 ps; transistor step run, 24 cycles each, removes 0.41 of the step in the first cycle, 11.7 ps to -0.1 ps | loop bench, as above | met |
-| Lock on transistors at ss and ff | locked | ss: settled at -0.55 ps (fallback) and -2.77 ps (injection); ff: settled at 0.23 ps and 3.62 ps; every step corrected with 24 output cycles in every reference cycle | loop bench in the fresh-clone CI of 2026-12-21 (`runs/ci.md`); the ff fallback count failed in that CI and was read again from its waveforms after the fix in doc/failures.rst | met at ss; ff fallback on the second reading |
-| Reference spur, N = 24, injection | at most -30 dBc | -35.0 dBc at tt, -44.0 dBc at ss, -35.0 dBc at ff (D 2.29, 0.85 and 2.29 ps) | spur run of the loop bench, tt run 5 and the CI of 2026-12-21 | met |
+| Lock on transistors, fallback, tt | locked | locked: settling run settled at 0.47 ps; transistor runs of a +-20 ps step, 24 output cycles in every reference cycle, 12.4 ps apart after ten cycles | loop bench, tt, second fresh-clone CI of 2026-12-21 (`runs/ci.md`, `runs/loop_corners.md` run 6) | met |
+| Lock on transistors, injection, tt | locked | locked: settling run settled at 1.70 ps; transistor step run, 24 cycles each, removes 0.414 of the step in the first cycle, -0.11 ps after ten cycles | loop bench, as above | met |
+| Lock on transistors at ss and ff | locked | ss: settled at -0.63 ps (fallback) and -3.04 ps (injection); ff: settled at 0.22 ps and 3.55 ps; every step corrected with 24 output cycles in every reference cycle | loop bench in the second fresh-clone CI of 2026-12-21 (`runs/ci.md`) | met |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.2 dBc at tt, -44.1 dBc at ss, -35.1 dBc at ff (D 2.25, 0.84 and 2.25 ps) | spur run of the loop bench, second fresh-clone CI of 2026-12-21 | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
 | Static phase error over mismatch | at most 10 ps | 5.73 ps at tt, 7.76 ps at ss, 4.84 ps at ff | pump bench, 20 seeds a corner: tt and ss in the fresh-clone CI of 2026-12-21, ff in its rerun of that day with the third seed run (`runs/pump_bench.md`, run 3) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |

@@ -2,6 +2,7 @@
 
 | Date | Commit | Where | Wall time | CPU (user) | Verdict |
 |---|---|---|---|---|---|
+| 2026-12-21 | "Loop bench at ss with the l320 pump sources: both modes lock, spur -44.1 dBc" | fresh clone, `bash .ci/run`, empty HOME, 8 cores shared with the pump bench at ff and the pump crossings | 130 min 0 s | not summed | SIGNOFF FAIL: static_phase_error gave no value at ff (a pump bench seed not settled, since fixed in the bench); every other failing item was on the pending list; faults 1 of 1 passed |
 | 2026-12-21 | "Sign-off configuration: time-outs of the loop and pump benches for a loaded two-core machine" | fresh clone, `bash .ci/run`, empty HOME, 8 cores shared with the crossing runs for its first 67 minutes | more than 113 min (cut off at 08:59) | not summed | none: the session ended during the fault checks, after signoff had printed "FAIL spec, 9 of 25 items passed, 6722 s" |
 | 2026-12-20 | "Loop bench: take the reference path delay after the biases settle; ring and swap records" | fresh clone, `bash .ci/run`, empty HOME, 8 cores | 51 min 24 s | 140 min | SIGNOFF FAIL: lock_typical_injection measured 0 at tt; every other failing item was on the pending list |
 
@@ -48,3 +49,38 @@ moved to midway between output edges, `ashvel_measure step` on the CI's own two 
 in every cycle of both runs, the same correction (40.0 to 8.1 ps) and step_ok 1; the tt and ss runs
 read the same as before. The fault checks had not printed when the session ended, so their result was
 not read.
+
+## 2026-12-21, second run
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) bash .ci/run`, started at 12:53
+on commit "Loop bench at ss with the l320 pump sources: both modes lock, spur -44.1 dBc", ended at 15:03
+(130 min). The pump crossings and, from 14:16, the pump bench at ff shared the 8 cores with it.
+
+signoff's last line: `SIGNOFF FAIL ashvel (not signed off): 1 passed; failed: spec`. The spec step
+passed 10 of 25 items in 7376 s and ended in ERROR on one item outside the pending list:
+static_phase_error gave no value at ff, because the pump bench failed there on seed 8, which had not
+settled after its probe and two runs of 36 cycles (halves -1.13 and -0.63 ps). The bench now gives such
+a seed a third run of 72 cycles, and the pump bench at ff alone, rerun on that change the same
+afternoon, gave 4.84 ps with every seed settled (`runs/pump_bench.md`, run 3). A whole CI run on that
+change was not made, because it would not have ended within the session. Every other failing item
+stands in `signoff/pending`. The faults step passed 1 of 1 (the buffer's output pmos fault caught) in
+286 s.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring (per temperature end, -20 / 105 C) | 498 / 442 s | 444 / 384 s | 532 / 468 s |
+| loop | 7040 s | 6586 s | 9586 s |
+| pump | 2838 s | 2687 s | 3616 s (failed) |
+| buffer | not run (ss only) | 462 s | not run |
+
+Figures of the run:
+
+- Loop: locked_fallback and locked_injection 1 at tt, ss and ff. Fallback settled at 0.47, -0.63 and
+  0.22 ps, injection at 1.70, -3.04 and 3.55 ps; first-cycle shrink with injection 0.414, 0.353 and
+  0.360; spur -35.2, -44.1 and -35.1 dBc (D 2.25, 0.84 and 2.25 ps); power 3.71, 2.47 and 5.88 mW.
+- Pump: static_phase_error 5.73 ps at tt and 7.76 ps at ss; no value at ff (see above).
+- Buffer at ss: duty 47.59% and 51.36%.
+- Ring: low end worst 3.4975 GHz (ff, -20 C), high end worst 8.2145 GHz (tt, 105 C).
+
+The loop and pump benches took about 680 CPU minutes, far over the budget of well under 200, and the
+whole run took 130 minutes on 8 cores against about 30: ci_budget stays in `signoff/pending`.

@@ -44,7 +44,7 @@ that name the runs.
 | 3 | supply in the initial conditions | every row met: fallback settled at 0.52 ps, spur -37.0 dBc | fallback not settled in 150 cycles (halves -7.10 and -6.59 ps); first-cycle shrink 0.26 against 0.3; spur not settled (D 0.292 and 0.254 ps) | every row met, spur -40.7 dBc (D 1.18 ps) |
 | 4 | injector pull-down 140 fins; ring law on the held vctrl; fallback settling 200 cycles; shrink read against the applied step | fallback settled at 0.54 ps, injection at 1.85 ps; rest not kept | fallback settled at -5.02 ps, injection at -4.67 ps; rest not kept | not kept |
 | 5 | pump matching changes, cp_bias mirrors at l160, rvt l40 preset switches; up to five fit passes | every row met: fallback settled at 0.57 ps, injection at 1.74 ps, spur -35.0 dBc (D 2.29 ps) | CI: every row met: fallback settled at -0.55 ps, injection at -2.77 ps, first-cycle shrink 0.356, spur -44.0 dBc (D 0.85 ps), 2.47 mW; CPU 5996 s | CI: fallback settled at 0.23 ps, injection at 3.62 ps, first-cycle shrink 0.346, spur -35.0 dBc (D 2.29 ps), 5.88 mW; CPU 8168 s; the -20 ps fallback run counted 23 in one cycle, which was the bench's count window (doc/failures.rst), and reads 24 throughout after the fix |
-| 6 | pump sources, replica and pbias diode at 8 fins and l320 a unit | not run | every row met: fallback settled at -0.63 ps, injection at -3.04 ps, first-cycle shrink 0.353, spur -44.1 dBc (D 0.84 ps), 2.47 mW; CPU 6752 s | not run |
+| 6 | pump sources, replica and pbias diode at 8 fins and l320 a unit | CI: every row met: fallback settled at 0.47 ps, injection at 1.70 ps, shrink 0.414, spur -35.2 dBc (D 2.25 ps), 3.71 mW; CPU 7040 s | every row met: fallback settled at -0.63 ps, injection at -3.04 ps, first-cycle shrink 0.353, spur -44.1 dBc (D 0.84 ps), 2.47 mW; CPU 6752 s (the CI at ss gave the same figures, CPU 6586 s) | CI: every row met: fallback settled at 0.22 ps, injection at 3.55 ps, shrink 0.360, spur -35.1 dBc (D 2.25 ps), 5.88 mW; CPU 9586 s |
 
 Runs 1 to 4 were made on 2026-12-20 and 2026-12-21: `signoff sim signoff/ashvel.toml loop --corner tt`
 for tt, and the bench under `tools/corner_env.sh` at ss and ff. The run folders of run 4 did not
@@ -98,7 +98,7 @@ The ss and ff figures of run 5 are those of the fresh-clone CI, in `runs/ci.md`.
 The bench at ss under `tools/corner_env.sh`, 2026-12-21 (`build/me/run_bench.sh loop ss`), with the
 pump of the third matching attempt (sources at l320), beside the pump bench at ss, the power-up script
 and the pump crossings, so the CPU figures are those of a loaded machine. tt and ff of this pump come
-from the CI run in `runs/ci.md`.
+from the second fresh-clone CI run of 2026-12-21 in `runs/ci.md`.
 
 | Figure | ss |
 |---|---|
