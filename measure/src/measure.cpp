@@ -120,25 +120,17 @@ std::vector<int> counts_per_cycle(const EdgeList& reference, const EdgeList& out
 
     // A window edge on the reference edge itself miscounts whenever an output edge drifts across
     // it, as after a phase step. Every window is moved back to half an output period from the
-    // output edge nearest the last reference edge, and never past that reference edge.
+    // output edges near the last reference edge, and never past that reference edge.
     double shift = 0.0;
     if (o.size() >= 2) {
-        std::vector<double> spacing(o.size() - 1);
-        for (std::size_t i = 0; i + 1 < o.size(); ++i)
-            spacing[i] = o[i + 1] - o[i];
+        std::vector<double> spacing = periods(output, 0);
         const auto middle = spacing.begin() + static_cast<std::ptrdiff_t>(spacing.size() / 2);
         std::nth_element(spacing.begin(), middle, spacing.end());
         const double period = *middle;
         const auto after = std::lower_bound(o.begin(), o.end(), r.back());
-        double nearest = (after == o.end()) ? o.back() : *after;
-        if (after != o.begin() && after != o.end() && r.back() - *(after - 1) < *after - r.back())
-            nearest = *(after - 1);
-        if (period > 0.0) {
-            const double boundary = nearest - period / 2;
-            shift = boundary - r.back() - period * std::ceil((boundary - r.back()) / period);
-            if (shift >= 0.0)
-                shift -= period;
-        }
+        const double offset = ((after == o.end()) ? o.back() : *after) - period / 2 - r.back();
+        if (period > 0.0)
+            shift = offset - period * (std::floor(offset / period) + 1.0);
     }
 
     std::vector<int> counts;
