@@ -84,3 +84,9 @@ Figures of the run:
 
 The loop and pump benches took about 680 CPU minutes, far over the budget of well under 200, and the
 whole run took 130 minutes on 8 cores against about 30: ci_budget stays in `signoff/pending`.
+
+## 2026-12-21, third run
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && bash .ci/run`, started at 15:11 on commit
+"Cycle counts take the output period from periods() and place the windows in one step; pump bench seed loop keeps its cycle count local", which holds the pump bench's third seed run. A whole run takes about 130 minutes here, so it
+could not end before this session did, and its verdict was not read.
