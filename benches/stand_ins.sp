@@ -129,16 +129,19 @@ r1 out_a clk_out 300
 * has set correction to beta over the pulse charge. The retimed divider edge comes divider_phase cycles
 * after a whole cycle, every ratio cycles, through two kit-sized inverters. The deck must start it with
 * uic and an initial phase.
+* The node holds the phase less center times time, so that it stays within some tens of cycles. Held
+* whole, it grew to thousands of volts over a settling run, and the solver's tolerances, which are relative,
+* loosened with it.
 .subckt ring_phase_stand_in vctrl band0 band1 band2 band3 band4 n1 n2 n3 div_pfd div_clk vdd vss
-+ ratio=24 correction=0 divider_phase=0.4
++ ratio=24 correction=0 divider_phase=0.4 center=6e9
 vhold n1_held vss {vdd/2}
 vsense n1 n1_held 0
 rn2 n2 vss 100k
 rn3 n3 vss 100k
 cphase phase vss 1e-9
-bfree vss phase i = 1e-9 * ring_law(v(vctrl,vss))
-binject vss phase i = 1e-9 * correction * i(vsense) * sin(2 * pi * v(phase,vss)) / (2 * pi)
-bedge edge vss v = vdd * (0.5 + 0.5 * tanh(300 * sin(2 * pi * (v(phase,vss) - divider_phase) / ratio)))
+bfree vss phase i = 1e-9 * (ring_law(v(vctrl,vss)) - center)
+binject vss phase i = 1e-9 * correction * i(vsense) * sin(2 * pi * (v(phase,vss) + center * time)) / (2 * pi)
+bedge edge vss v = vdd * (0.5 + 0.5 * tanh(300 * sin(2 * pi * (v(phase,vss) + center * time - divider_phase) / ratio)))
 Nd1_n edge_b edge vss vss nmos_rvt l=20n nfin=3
 Nd1_p edge_b edge vdd vdd pmos_rvt l=20n nfin=3
 Nd2_n div_pfd edge_b vss vss nmos_lvt l=20n nfin=2

@@ -58,7 +58,7 @@ DECK
 # The ring slows by about 1% over its first 2 ns from power-up, so ten periods are taken after 3 ns.
 # Power-up lifts vctrl by about 0.3 mV over the preset for the first ns (tt), so the mean vctrl of
 # the same ten periods is recorded with the frequency for the ring law.
-ring_frequency() {
+core_frequency() {
   local band=$1 vctrl=$2 name deck log half
   name=search_b${band}_v${vctrl}
   deck=$SIGNOFF_DIR/$name.sp
@@ -90,12 +90,12 @@ find_operating_point() {
   local low=0 high=31 middle f f_low f_high v v_next f_v f_a v_a step
   while [ $((high - low)) -gt 1 ]; do
     middle=$(( (low + high) / 2 ))
-    f=$(ring_frequency $middle 0.325)
+    f=$(core_frequency $middle 0.325)
     echo "search: band $middle at 0.325 V gives $f GHz" >&2
     if awk -v f="$f" -v t=$target_ghz 'BEGIN { exit !(f > t) }'; then low=$middle; else high=$middle; fi
   done
-  f_low=$(ring_frequency $low 0.325)
-  f_high=$(ring_frequency $high 0.325)
+  f_low=$(core_frequency $low 0.325)
+  f_high=$(core_frequency $high 0.325)
   if awk -v a="$f_low" -v b="$f_high" -v t=$target_ghz 'BEGIN { exit !((a - t) < (t - b)) }'; then
     band=$low
   else
@@ -103,9 +103,9 @@ find_operating_point() {
   fi
 
   v_a=0.20
-  f_a=$(ring_frequency $band 0.20)
+  f_a=$(core_frequency $band 0.20)
   v=0.45
-  f_v=$(ring_frequency $band 0.45)
+  f_v=$(core_frequency $band 0.45)
   echo "search: band $band spans $f_a to $f_v GHz over 0.20 to 0.45 V" >&2
   awk -v a="$f_a" -v b="$f_v" -v t=$target_ghz 'BEGIN { exit !((a - t) * (b - t) <= 0) }' \
     || fail "no band reaches $target_ghz GHz inside the vctrl window (band $band: $f_a to $f_v GHz)"
@@ -115,7 +115,7 @@ find_operating_point() {
       'BEGIN { x = va + (t - fa) * (vb - va) / (fb - fa); if (x < 0.2) x = 0.2; if (x > 0.45) x = 0.45; printf "%.5f", x }')
     v_a=$v f_a=$f_v
     v=$v_next
-    f_v=$(ring_frequency $band "$v")
+    f_v=$(core_frequency $band "$v")
     echo "search: step $step, $v V gives $f_v GHz" >&2
     awk -v f="$f_v" -v t=$target_ghz 'BEGIN { exit !((f - t) ^ 2 < (0.0005 * t) ^ 2) }' && break
   done

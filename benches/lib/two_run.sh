@@ -60,7 +60,7 @@ powerup_bias() {
 phase_core() {
   local name=$1 correction=$2 divider_phase=$3 file=$SIGNOFF_DIR/$1.sp
   sed -e "s/^\.subckt ashvel_core /.subckt $name /" -e "s/^\.ends ashvel_core/.ends $name/" \
-    -e "s/^xring_vco \(.*\) vdd vss ring_vco\$/xring_vco \1 div_pfd div_clk vdd vss ring_phase_stand_in correction=$correction divider_phase=$divider_phase/" \
+    -e "s/^xring_vco \(.*\) vdd vss ring_vco\$/xring_vco \1 div_pfd div_clk vdd vss ring_phase_stand_in correction=$correction divider_phase=$divider_phase center=${phase_center:-6e9}/" \
     -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
   grep -q "ring_phase_stand_in" "$file" || fail "the ring instance of ashvel_core was not replaced in $file"
   ! grep -Eq '^x(divider|retimer) ' "$file" || fail "the divider or retimer is still in $file"

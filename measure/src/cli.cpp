@@ -6,7 +6,9 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
+#include <optional>
 #include <ostream>
 #include <utility>
 
@@ -34,7 +36,16 @@ const std::vector<CommandSpec>& command_specs()
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
         {"settle", {"ref", "div", "ref-in", "threshold"},
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
-        {"step", {"ref", "div", "ref-in", "out", "n", "threshold", "step-ps"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"step", {"ref", "div", "ref-in", "out", "n", "threshold", "step-ps"}, {{"model-removed", "none"}}, 2,
+         "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"removed", {"ref", "div", "threshold"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"law", {"target-ghz", "band"}, {}, 2, "SHAPE CORE_POINTS"},
+        {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold", "fit-from"}, {{"window-ps", "30"}, {"settle-ps", "0.3"}},
+         1, "WAVE"},
+        {"settled", {"ref", "div", "ref-in", "vctrl", "threshold"},
+         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"fallback-ps", "none"},
+          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}},
+         1, "WAVE"},
         {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
         {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
@@ -284,13 +295,17 @@ LoopRun loop_run(const Options& options, const std::string& path)
 
 Figures run_step(const Options& options)
 {
+    std::optional<double> model_removed;
+    if (options.text("model-removed") != "none")
+        model_removed = options.number("model-removed");
     const StepResult result =
         decide_step(loop_run(options, options.files[0]), loop_run(options, options.files[1]), divider_ratio(options),
-                    options.number("step-ps"));
+                    options.number("step-ps"), model_removed);
     return {
         {"step_ok", integer(result.counts_ok && result.corrected)},
         {"counts_ok", integer(result.counts_ok)},
         {"corrected", integer(result.corrected)},
+        {"removed", real(result.removed)},
         {"cycles", integer(static_cast<long long>(result.cycles))},
         {"count_least", integer(result.count_least)},
         {"count_most", integer(result.count_most)},
@@ -298,6 +313,136 @@ Figures run_step(const Options& options)
         {"last_deviation_ps", real(result.last_deviation_ps)},
         {"first_shrink", real(result.first_shrink)},
     };
+}
+
+Figures run_removed(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform step = read_waveform(options.files[0]);
+    const Waveform base = read_waveform(options.files[1]);
+    const Deviation result = step_deviation(find_edges(step.trace(options.text("ref")), threshold, Slope::rising),
+                                            find_edges(step.trace(options.text("div")), threshold, Slope::rising),
+                                            find_edges(base.trace(options.text("ref")), threshold, Slope::rising),
+                                            find_edges(base.trace(options.text("div")), threshold, Slope::rising));
+    return {{"removed", real(result.removed)},
+            {"first_deviation_ps", real(result.first_ps)},
+            {"last_deviation_ps", real(result.last_ps)},
+            {"cycles", integer(static_cast<long long>(result.cycles))}};
+}
+
+// Rows of whitespace-separated numbers, each with at least `columns` fields
+std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t columns)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw InputError("cannot open " + path);
+    std::vector<std::vector<double>> rows;
+    std::string text;
+    for (int line = 1; std::getline(input, text); ++line) {
+        const std::vector<std::string> fields = split_fields(text);
+        if (fields.empty())
+            continue;
+        if (fields.size() < columns)
+            throw InputError(path + ":" + std::to_string(line) + ": expected " + std::to_string(columns) +
+                             " numbers, got " + std::to_string(fields.size()));
+        std::vector<double> row(fields.size());
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            if (!parse_number(fields[i], row[i]))
+                throw InputError(path + ":" + std::to_string(line) + ": '" + fields[i] + "' is not a number");
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw InputError(path + ": no rows");
+    return rows;
+}
+
+Figures run_law(const Options& options)
+{
+    // Shape rows: vctrl ghz. Core rows: vctrl_set vctrl_held ghz, the law taking the held vctrl.
+    std::vector<LawPoint> shape;
+    for (const auto& row : read_rows(options.files[0], 2))
+        shape.push_back({row[0], row[1]});
+    std::vector<LawPoint> core;
+    for (const auto& row : read_rows(options.files[1], 3))
+        core.push_back({row[1], row[2]});
+    std::sort(core.begin(), core.end(), [](const LawPoint& a, const LawPoint& b) { return a.vctrl < b.vctrl; });
+    const RingLaw law = ring_law(shape, core, options.number("target-ghz"));
+    const long long band = static_cast<long long>(options.count("band"));
+    Figures figures = {{"scale", real(law.scale)}, {"lock_vctrl_v", real(law.lock_vctrl)},
+                       {"lock_ghz", real(law_ghz(law.points, law.lock_vctrl))}};
+    for (const LawPoint& point : law.points)
+        figures.emplace_back("point", integer(band) + "," + real(point.vctrl) + "," + real(point.ghz) + "," +
+                                          real(point.vctrl));
+    return figures;
+}
+
+Figures run_slow_mode(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform wave = read_waveform(options.files[0]);
+    const EdgeList reference_in = find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising);
+    const std::vector<double> errors =
+        phase_errors_ps(find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+                        find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
+    const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
+    const std::size_t from = options.count("fit-from");
+    const SlowModeFit fit = fit_slow_mode(errors, vctrl, from);
+
+    // Inside the window over the fitted cycles, and the cycle from which the fitted mode is under settle-ps
+    const double window = options.number("window-ps");
+    const std::size_t count = std::min(errors.size(), vctrl.size());
+    bool inside = true;
+    for (std::size_t k = from; k < count; ++k)
+        inside = inside && std::abs(errors[k]) <= window;
+    const double left = std::abs(errors[from] - fit.final_error_ps);
+    const double settle = options.number("settle-ps");
+    const double settle_cycle =
+        static_cast<double>(from) + (left > settle ? fit.tau_cycles * std::log(left / settle) : 0.0);
+    return {{"final_error_ps", real(fit.final_error_ps)},
+            {"final_vctrl_v", real(fit.final_vctrl)},
+            {"tau_cycles", real(fit.tau_cycles)},
+            {"inside_window", integer(inside)},
+            {"settle_cycle", real(settle_cycle)},
+            {"cycles", integer(static_cast<long long>(count))}};
+}
+
+Figures run_settled(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    const Waveform wave = read_waveform(options.files[0]);
+    const EdgeList reference_in = find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising);
+    const EdgeList reference = find_edges(wave.trace(options.text("ref")), threshold, Slope::rising);
+    const EdgeList divider = find_edges(wave.trace(options.text("div")), threshold, Slope::rising);
+    const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
+    // Without a fallback error the run is a fallback run, and the error gap does not apply
+    const bool injection = options.text("fallback-ps") != "none";
+    std::optional<double> fallback_ps;
+    if (injection)
+        fallback_ps = options.number("fallback-ps");
+    const InjectionSettling result =
+        decide_injection_settled(reference_in, reference, divider, vctrl, lock_options(options), fallback_ps,
+                                 options.number("error-ps"), options.number("rate-uv") * 1e-6);
+    Figures figures = {{"settled", integer(result.settled)},
+                       {"error_gap_ps", injection ? real(result.error_gap_ps) : std::string("none")},
+                       {"vctrl_rate_uv", real(result.vctrl_rate * 1e6)},
+                       {"vctrl_end_v", real(vctrl.back())}};
+    for (const auto& figure : settling_figures(result.halves))
+        figures.push_back(figure);
+    if (options.text("fit-from") != "none") {
+        // Errors one a reference cycle, aligned with the vctrl means. A settled run may show no mode to
+        // fit, so a failed fit prints none, which a bench that needs the fit must refuse.
+        const std::vector<double> errors = phase_errors_ps(reference, divider);
+        try {
+            const SlowModeFit fit = fit_slow_mode(errors, vctrl, options.count("fit-from"));
+            figures.emplace_back("final_error_ps", real(fit.final_error_ps));
+            figures.emplace_back("final_vctrl_v", real(fit.final_vctrl));
+            figures.emplace_back("tau_cycles", real(fit.tau_cycles));
+        } catch (const InputError& error) {
+            for (const char* name : {"final_error_ps", "final_vctrl_v", "tau_cycles"})
+                figures.emplace_back(name, "none");
+        }
+    }
+    return figures;
 }
 
 Figures run_injection(const Options& options)
@@ -392,6 +537,14 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = run_settle(options);
         else if (spec->name == "step")
             figures = run_step(options);
+        else if (spec->name == "removed")
+            figures = run_removed(options);
+        else if (spec->name == "law")
+            figures = run_law(options);
+        else if (spec->name == "slow-mode")
+            figures = run_slow_mode(options);
+        else if (spec->name == "settled")
+            figures = run_settled(options);
         else if (spec->name == "injection")
             figures = run_injection(options);
         else if (spec->name == "acting")

@@ -232,7 +232,8 @@ LockResult decide_lock(const EdgeList& reference_in, const EdgeList& output,
 
 // PHASE STEP FROM LOCK
 
-StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, double applied_ps)
+StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, double applied_ps,
+                       std::optional<double> model_removed)
 {
     if (!(std::abs(applied_ps) >= 0.01))
         throw InputError("the applied step must be at least 0.01 ps in size");
@@ -264,8 +265,14 @@ StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, do
         throw InputError(stepped.reference.origin + ": the first error is within 0.01 ps of the run without the step, "
                          "so no step was applied");
     result.first_shrink = (applied_ps - deviation[0]) / applied_ps;
-    const double removed = (deviation.front() - deviation.back()) / deviation.front();
-    result.corrected = removed > 0.0 && removed < 2.0;
+    result.removed = (deviation.front() - deviation.back()) / deviation.front();
+    result.corrected = result.removed > 0.0 && result.removed < 2.0;
+    if (model_removed) {
+        if (!(*model_removed > 0.0))
+            throw InputError("the phase model removes " + format_value(*model_removed) +
+                             " of the step, so no correction can be asked of the transistors");
+        result.corrected = result.corrected && result.removed >= 0.5 * *model_removed;
+    }
     return result;
 }
 

@@ -275,7 +275,7 @@ TEST_CASE("command line settle, step and injection on written runs", "[cli][sett
     arguments.insert(arguments.end(), {"24", stepped, settled});
     outcome = run(arguments);
     CHECK(outcome.status == 0);
-    CHECK_THAT(outcome.out, StartsWith("step_ok = 1\ncounts_ok = 1\ncorrected = 1\ncycles = 36\n"));
+    CHECK_THAT(outcome.out, StartsWith("step_ok = 1\ncounts_ok = 1\ncorrected = 1\nremoved = 1.000000\ncycles = 36\n"));
     CHECK_THAT(outcome.out, ContainsSubstring("first_deviation_ps = 16.000000\nlast_deviation_ps = 0.000000\n"
                                               "first_shrink = 0.200000\n"));
 

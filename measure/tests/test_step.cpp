@@ -108,6 +108,66 @@ TEST_CASE("a step that grows or swings past its mirror is not corrected", "[step
     CHECK_FALSE(decide(StepRun(errors), settled_run).corrected);
 }
 
+TEST_CASE("a correction weaker than half of the phase model's fails", "[step]")
+{
+    // Over ten cycles the model removes 1 - 0.88^10 = 0.72 of the step
+    const double model = 1.0 - std::pow(0.88, 10);
+    for (double step : {20.0, -20.0}) {
+        // A pump at a tenth of its current removes about 0.12
+        const ashvel::StepResult weak =
+            ashvel::decide_step(StepRun(decaying(4.0, step, 0.987, 11)).edges(), settled_run.edges(), 24, step, model);
+        CHECK(weak.counts_ok);
+        CHECK(weak.removed == Approx(1.0 - std::pow(0.987, 10)).margin(1e-6));
+        CHECK_FALSE(weak.corrected);
+
+        // The same run passes the sign-only rule, so the model's share is what catches it
+        CHECK(decide(StepRun(decaying(4.0, step, 0.987, 11)), settled_run, 24, step).corrected);
+
+        // Removing 0.40 is more than half of 0.72
+        const ashvel::StepResult strong =
+            ashvel::decide_step(StepRun(decaying(4.0, step, 0.95, 11)).edges(), settled_run.edges(), 24, step, model);
+        CHECK(strong.removed == Approx(1.0 - std::pow(0.95, 10)).margin(1e-6));
+        CHECK(strong.corrected);
+    }
+
+    // Just under and just over half of the model's share
+    const StepRun stepped(decaying(4.0, 20.0, 0.95, 11));
+    const double removed = 1.0 - std::pow(0.95, 10);
+    CHECK(ashvel::decide_step(stepped.edges(), settled_run.edges(), 24, 20.0, 2.0 * removed * 0.999).corrected);
+    CHECK_FALSE(ashvel::decide_step(stepped.edges(), settled_run.edges(), 24, 20.0, 2.0 * removed * 1.001).corrected);
+}
+
+TEST_CASE("a model that removes nothing leaves no correction to ask for", "[step][input]")
+{
+    const StepRun stepped(decaying(4.0, 20.0, 0.95, 11));
+    CHECK_THROWS_WITH(ashvel::decide_step(stepped.edges(), settled_run.edges(), 24, 20.0, 0.0),
+                      ContainsSubstring("phase model removes"));
+    CHECK_THROWS_WITH(ashvel::decide_step(stepped.edges(), settled_run.edges(), 24, 20.0, -0.3),
+                      ContainsSubstring("phase model removes"));
+}
+
+TEST_CASE("the deviation of two detector-only runs gives the model's share", "[step]")
+{
+    const StepRun stepped(decaying(4.0, 20.0, 0.88, 11));
+    const ashvel::Deviation model =
+        ashvel::step_deviation(support::edges(stepped.reference), support::edges(stepped.divider),
+                               support::edges(settled_run.reference), support::edges(settled_run.divider));
+    CHECK(model.cycles == 11);
+    CHECK(model.first_ps == Approx(20.0).margin(1e-6));
+    CHECK(model.removed == Approx(1.0 - std::pow(0.88, 10)).margin(1e-6));
+
+    // Read the other way round the deviation changes sign and the share does not
+    const ashvel::Deviation mirrored =
+        ashvel::step_deviation(support::edges(settled_run.reference), support::edges(settled_run.divider),
+                               support::edges(stepped.reference), support::edges(stepped.divider));
+    CHECK(mirrored.first_ps == Approx(-20.0).margin(1e-6));
+    CHECK(mirrored.removed == Approx(model.removed).margin(1e-9));
+
+    CHECK_THROWS_WITH(ashvel::step_deviation(support::edges(settled_run.reference), support::edges(settled_run.divider),
+                                             support::edges(settled_run.reference), support::edges(settled_run.divider)),
+                      ContainsSubstring("no step"));
+}
+
 TEST_CASE("a step check needs exactly N output edges in every cycle of both runs", "[step]")
 {
     const StepRun stepped(decaying(4.0, 20.0, 0.7, 11));

@@ -2,6 +2,7 @@
 
 #include <cstddef>
 #include <iosfwd>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -118,11 +119,12 @@ struct LoopRun {
 
 struct StepResult {
     bool counts_ok = false;   // every whole reference cycle of both runs holds exactly n output edges
-    bool corrected = false;   // the step moves back without passing its mirror
+    bool corrected = false;   // the step moves back without passing its mirror, by at least half of the model's share
     std::size_t cycles = 0;   // detector edges compared
     double first_deviation_ps = 0.0;
     double last_deviation_ps = 0.0;
     double first_shrink = 0.0;  // share of the applied step removed by the first detector edge
+    double removed = 0.0;       // share of the first deviation removed by the last detector edge
     int count_least = 0;
     int count_most = 0;
 };
@@ -131,7 +133,55 @@ struct StepResult {
 // with the phase step and one without it (or with the opposite step), edge by edge, so that a slow
 // drift common to both cancels. applied_ps is the difference of the two starts. Injection acts before
 // the retimer passes the first divider edge, so the first-cycle shrink is read against applied_ps.
-StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, double applied_ps);
+// With model_removed, the share that the phase model removes from the same start and step, a correction
+// must remove at least half of it; without it, any share between 0 and 2 counts.
+StepResult decide_step(const LoopRun& stepped, const LoopRun& against, int n, double applied_ps,
+                       std::optional<double> model_removed = std::nullopt);
+
+// Share of the first deviation of two runs' detector errors removed by their last common edge
+struct Deviation {
+    std::size_t cycles = 0;
+    double first_ps = 0.0;
+    double last_ps = 0.0;
+    double removed = 0.0;
+};
+
+Deviation step_deviation(const EdgeList& step_reference, const EdgeList& step_divider,
+                         const EdgeList& base_reference, const EdgeList& base_divider);
+
+// SETTLING OF THE INJECTION MODE
+
+// Mean of a trace over each reference cycle [ref_k, ref_k+1), by the trapezoid rule
+std::vector<double> cycle_means(const Trace& trace, const EdgeList& reference_in);
+
+// Least-squares slope of values against their index
+double slope_per_cycle(const std::vector<double>& values);
+
+// e_k = e_final + a r^k and v_k = v_final + b r^k with one r, taken from the vctrl means, where the slow
+// mode is clean. Fitted from cycle `from` on.
+struct SlowModeFit {
+    double final_error_ps = 0.0;
+    double final_vctrl = 0.0;
+    double ratio = 0.0;       // per reference cycle
+    double tau_cycles = 0.0;
+    std::size_t cycles = 0;
+};
+
+SlowModeFit fit_slow_mode(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from);
+
+// Settled: the halves rule, the phase window and vctrl moving by less than rate_v a cycle over the
+// settling cycles; in injection mode (with the fallback run's error) also the error within error_ps of it.
+struct InjectionSettling {
+    LockResult halves;
+    double error_gap_ps = 0.0;
+    double vctrl_rate = 0.0;  // volts per reference cycle
+    bool settled = false;
+};
+
+InjectionSettling decide_injection_settled(const EdgeList& reference_in, const EdgeList& reference,
+                                           const EdgeList& divider, const std::vector<double>& vctrl_means,
+                                           const LockOptions& options, std::optional<double> fallback_ps,
+                                           double error_ps, double rate_v);
 
 // INJECTION STRENGTH
 
@@ -172,6 +222,27 @@ struct SpurResult {
 
 SpurResult measure_spur(const EdgeList& reference_in, const EdgeList& output,
                         double fref, std::size_t window_periods = 32);
+
+// RING LAW OF THE PHASE MODEL
+
+struct LawPoint {
+    double vctrl = 0.0;
+    double ghz = 0.0;
+};
+
+// The shape of the ring with its loads, scaled by the mean ratio of the core's own runs to it, with the
+// core's points standing in place of the shape's within `near` volts of them. Strictly rising in both.
+struct RingLaw {
+    std::vector<LawPoint> points;
+    double scale = 1.0;
+    double lock_vctrl = 0.0;  // where the law meets the target
+};
+
+RingLaw ring_law(const std::vector<LawPoint>& shape, const std::vector<LawPoint>& core, double target_ghz,
+                 double near = 0.015);
+
+// Straight-line interpolation of a law that rises with vctrl; throws outside its span.
+double law_ghz(const std::vector<LawPoint>& law, double vctrl);
 
 // TWO-BAND COVER
 
