@@ -39,6 +39,8 @@ const std::vector<CommandSpec>& command_specs()
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
         {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
         {"mismatch", {"seed", "cells", "output"}, {{"sigma-mv", "25"}}, 1, "NETLIST"},
+        {"table-shift", {}, {}, 2, "BEFORE.csv AFTER.csv"},
+        {"window-error", {"start", "end", "reference-start", "reference-end"}, {}, 1, "CROSSINGS.csv"},
     };
     return specs;
 }
@@ -356,6 +358,37 @@ Figures run_spur(const Options& options)
     return figures;
 }
 
+Figures run_table_shift(const Options& options)
+{
+    const TableShift shift = table_shift(read_tuning_table(options.files[0]), read_tuning_table(options.files[1]));
+    return {{"points_compared", integer(static_cast<long long>(shift.rows))},
+            {"shift_largest_pct", real(shift.largest_pct)},
+            {"shift_largest_band", shift.band},
+            {"shift_largest_vctrl_v", real(shift.vctrl)},
+            {"shift_mean_pct", real(shift.mean_pct)}};
+}
+
+Figures run_window_error(const Options& options)
+{
+    const std::size_t start = options.count("start");
+    const std::size_t end = options.count("end");
+    const std::size_t reference_start = options.count("reference-start");
+    const std::size_t reference_end = options.count("reference-end");
+    const std::vector<CrossingRun> runs = read_crossings(options.files[0]);
+
+    Figures figures;
+    for (const CrossingRun& run : runs) {
+        char name[96];
+        std::snprintf(name, sizeof name, "window_error_b%s_v%03.0f_pct", run.band.c_str(), run.vctrl * 1000.0);
+        figures.emplace_back(name, real(window_error(run, start, end, reference_start, reference_end) * 100.0));
+    }
+    const WorstWindow worst = worst_window_error(runs, start, end, reference_start, reference_end);
+    figures.emplace_back("window_error_worst_pct", real(worst.error * 100.0));
+    figures.emplace_back("window_error_worst_band", runs[worst.run].band);
+    figures.emplace_back("window_error_worst_vctrl_v", real(runs[worst.run].vctrl));
+    return figures;
+}
+
 }  // namespace
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -399,6 +432,10 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
         else if (spec->name == "mismatch")
             figures = write_mismatch(options.files[0], options.text("output"), options.count("seed"),
                                      options.text("cells"), options.number("sigma-mv"));
+        else if (spec->name == "table-shift")
+            figures = run_table_shift(options);
+        else if (spec->name == "window-error")
+            figures = run_window_error(options);
         else
             figures = run_spur(options);
     } catch (const UsageError& error) {

@@ -193,4 +193,41 @@ struct TwoBandCover {
 
 TwoBandCover two_band_cover(const std::vector<Band>& bands, double low_ghz, double high_ghz);
 
+// TUNING TABLE CHANGE
+
+struct TableShift {
+    std::size_t rows = 0;
+    double largest_pct = 0.0;  // signed, the row of largest magnitude
+    std::string band;
+    double vctrl = 0.0;
+    double mean_pct = 0.0;
+};
+
+// Frequency change from before to after at every band and vctrl point. Both tables must hold the same points.
+TableShift table_shift(const std::vector<Band>& before, const std::vector<Band>& after);
+
+// RING SETTLING
+
+struct CrossingRun {
+    std::string band;
+    double vctrl = 0.0;
+    std::vector<double> time;  // rising crossings in order, the first is crossing 1
+};
+
+std::vector<CrossingRun> read_crossings(const std::string& path);
+std::vector<CrossingRun> parse_crossings(std::istream& input, const std::string& path);
+
+// Frequency from crossing start to crossing end, relative to the one from reference_start to reference_end,
+// less one.
+double window_error(const CrossingRun& run, std::size_t start, std::size_t end, std::size_t reference_start,
+                    std::size_t reference_end);
+
+struct WorstWindow {
+    double error = 0.0;  // signed, the run of largest magnitude
+    std::size_t run = 0;
+};
+
+WorstWindow worst_window_error(const std::vector<CrossingRun>& runs, std::size_t start, std::size_t end,
+                               std::size_t reference_start, std::size_t reference_end);
+
 }  // namespace ashvel
