@@ -14,8 +14,8 @@ mkdir -p "$run"
 run=$(cd "$run" && pwd)
 cells="ring_vco injector tspc23 retimer out_buffer"
 
-# Spread deck: the ring bench's circuit with three fixed runs of ten periods. The 1.2 ps step gives 50
-# steps a cycle up to 16 GHz.
+# Spread deck: the ring bench's circuit with three fixed runs, measured over the bench's window (4th to
+# 7th rising crossing). The 1.2 ps step gives 50 steps a cycle up to 16 GHz.
 spread_deck() {
   local band bit level
   sed -n '1,/^\.control/p' benches/ring_tuning.sp | sed -e '$d' -e '/@NODESET@/d' -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|"
@@ -26,7 +26,7 @@ spread_deck() {
   echo "let threshold = v(vdd)/2"
   echo "set threshold = \"\$&threshold\""
   echo "alter vcontrol dc = 0.325"
-  for band in 0:1.2e-9 16:2.8e-9 31:4.4e-9; do
+  for band in 0:0.9e-9 16:2.0e-9 31:3.2e-9; do
     for bit in 0 1 2 3 4; do
       level=$(( (${band%%:*} >> bit) & 1 ))
       echo "alter vband$bit dc = $(awk -v l=$level -v v="$SIGNOFF_VDD" 'BEGIN { print l * v }')"
@@ -34,12 +34,12 @@ spread_deck() {
     echo "tran 1.2p ${band#*:} 0 1.2p"
     echo "let first = -1"
     echo "let final = -1"
-    echo "meas tran first when v(n1)=\$threshold rise=3"
-    echo "meas tran final when v(n1)=\$threshold rise=10"
+    echo "meas tran first when v(n1)=\$threshold rise=4"
+    echo "meas tran final when v(n1)=\$threshold rise=7"
     echo "let reached = time[length(time)-1]"
     echo "let frequency = -1"
     echo "if (first gt 0) and (final gt first)"
-    echo "  let frequency = 7/(final - first)"
+    echo "  let frequency = 3/(final - first)"
     echo "end"
     echo "echo \"ROW ${band%%:*},0.325,\$&frequency,0,\$&reached,${band#*:}\""
     echo "destroy all"
