@@ -17,7 +17,8 @@ folder=$SIGNOFF_DIR
 crossings=30
 
 # DECK
-# The bench's circuit and start, 30 rising crossings of n1 at a 1.8 ps step (55 steps a cycle at 10 GHz).
+# The bench's circuit and start, 30 rising crossings of n1 within 13 ns at a 1.8 ps step (55 steps a
+# cycle at 10 GHz).
 # Each run starts from its own operating point, as in the bench.
 {
   sed -n '1,/^\.control/p' benches/ring_tuning.sp | sed -e '$d' -e '/@NODESET@/d' -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|"
@@ -33,7 +34,7 @@ crossings=30
         echo "alter vband$bit dc = $(awk -v l=$(( (band >> bit) & 1 )) -v v="$SIGNOFF_VDD" 'BEGIN { print l * v }')"
       done
       echo "alter vcontrol dc = $vctrl"
-      echo "tran 1.8p 10n 0 1.8p"
+      echo "tran 1.8p 13n 0 1.8p"
       line="echo \"CROSSINGS $band,$vctrl"
       for k in $(seq 1 $crossings); do
         echo "let c$k = -1"

@@ -16,9 +16,9 @@ takes the rows range_low and range_high from the two-band cover of its tuning ta
   code at every point. Every kind of carry of the binary bank met among the codes left out (the trailing
   ones of the code) must also be met, with a lower frequency, among the codes that were run. A band left
   out therefore cannot reach back into the range.
-- Each run lasts ten periods at 50 steps a cycle or more, which the bench checks on every row. The
-  frequency is taken from the 3rd to the 10th rising crossing of n1. Against the 12th to 22nd crossings
-  this reads 0.17% high at 0.20 V and 0.21% high at 0.45 V (band 12, tt, 25 C, plain deck at 0.5 ps).
+- Each run lasts seven periods at 50 steps a cycle or more, which the bench checks on every row. The
+  frequency is taken from the 4th to the 7th rising crossing of n1, which read at most 0.44% high
+  against the 20th to 30th crossings in the settling runs (see Shorter runs).
 - Steps of 3 ps and more stopped many ff runs with a time step too small, and tighter tolerances did not
   help. A 0.2 fF shunt on every node (cshunt), the devices' inner nodes included, lets steps up to 5 ps
   run. It slows the ring by 0.15 to 0.2%, since each 0.1 fF took 0.07 to 0.1% off on average. A run that
@@ -160,3 +160,109 @@ without fewer bands or vctrl points.
 
 Not run: the whole `signoff run`, the crossings of the specification's ranges, and double wire load. The
 tuning plot was not drawn again.
+
+## Shorter runs
+
+We cut each run of the walk from about nine simulated periods to about six. The frequency is now taken
+from the 4th to the 7th rising crossing of n1 instead of the 3rd to the 10th, and the run ends 0.2 to
+0.35 periods after the 7th crossing. The walk, the five vctrl points, the step rule (50 steps a cycle or
+more, 5 ps at most), the loads, the checks and the printed figures are unchanged. The bench made 92 to
+116 runs a condition, and no run was repeated at any condition.
+
+### Where the time went
+
+In the bench's run at ff, -20 C before the change (2026-12-21, `benches/ring` through
+`tools/corner_env.sh`, fast build), the walk made 116 runs (115 rows and one excluded band) with 230,474
+Newton iterations. A run is about 51 time points a cycle at about 4 iterations a point, and each run's
+own operating point takes about ten iterations. The first run (band 16 at 0.45 V, wide period bounds)
+costs about two ordinary runs. The gmin-stepped operating point in the shell took 0.65 s (stock build).
+The simulated periods therefore set the time, and with 50 steps a cycle and every serving band at five
+points they were the only large saving left.
+
+### Settling
+
+A plain deck of the bench's circuit and start (its own operating point, the 20 fC kick) ran 7 runs of 31
+periods at 50 steps a cycle at ff, -20 C (band 16 at 0.20, 0.341 and 0.45 V, bands 11 and 30 at 0.20 and
+0.45 V, fast build). From the 12th to the 20th crossing the frequency agrees with the 20th to 30th
+within 0.007%, so the later window is taken as settled. The early periods are short. At band 11, 0.20 V
+the periods from the 3rd crossing on read 1.05, 0.32, 0.14, 0.06 and 0.05% short, as the floating bank
+nodes and pbias settle. `tools/ring_settling.sh` repeats the comparison at bands 8, 16, 24 and 31, 0.20
+and 0.45 V, for 30 rising crossings at 1.8 ps, and `ashvel_measure window-error` gives the frequency of
+a crossing window against crossings 20 to 30. Its runs of 2026-12-21 (fast build):
+
+| Condition | Window | Band 8 | Band 16 | Band 24 | Band 31 | Largest |
+|---|---|---|---|---|---|---|
+| ff -20 C, 0.20 V | 3rd to 10th | +0.419% | +0.080% | +0.018% | +0.007% | |
+| ff -20 C, 0.45 V | 3rd to 10th | +0.510% | +0.116% | +0.041% | +0.028% | +0.510% |
+| ff -20 C, 0.20 V | 4th to 7th | +0.332% | +0.044% | +0.008% | 0.000% | |
+| ff -20 C, 0.45 V | 4th to 7th | +0.440% | +0.072% | +0.033% | +0.025% | +0.440% |
+| ss 105 C, 0.20 V | 3rd to 10th | +0.357% | +0.088% | +0.020% | -0.002% | |
+| ss 105 C, 0.45 V | 3rd to 10th | +0.372% | +0.086% | +0.018% | -0.002% | +0.372% |
+| ss 105 C, 0.20 V | 4th to 7th | +0.329% | +0.075% | +0.017% | -0.006% | |
+| ss 105 C, 0.45 V | 4th to 7th | +0.344% | +0.067% | +0.013% | -0.005% | +0.344% |
+
+Leaving out one more period removes more of the start than the shorter window loses, so the new window
+reads closer to the settled frequency than the old one in every run but band 31 at ss, 105 C, where both
+are within 0.006%. Starting at the 2nd crossing instead would read 0.6 to 1.4% high (ff, -20 C, the same
+7 runs), so the number of settling periods could not be cut. Band 8 is the deciding band at ff, -20 C.
+In the plain-deck runs band 11 at 0.45 V, two bands from the fastest that serves there, read 0.25% high
+with the new window and 0.31% with the old one.
+
+### Tuning table before and after
+
+`ashvel_measure table-shift` compares the 115 points of the tuning table at ff, -20 C from the bench
+before the change and after it (2026-12-21, `benches/ring` through `tools/corner_env.sh`, fast build).
+The largest change is -0.097% (band 9, 0.341 V) and the mean -0.034%. The stock run of the same
+condition through signoff gave exactly the table of the fast run. Changes of the printed figures:
+
+| Figure | Before | After |
+|---|---|---|
+| two_band_low_ghz | 3.4975 | 3.4976 |
+| two_band_high_ghz | 8.5279 | 8.5221 |
+| fine_range_min_pct | 21.48 | 21.50 |
+| band_step_max_pct | 5.14 | 5.13 |
+| ring_power_b16_mid_mw | 5.643 | 5.634 |
+| kvco_f_min_per_v | 0.1568 | 0.1549 |
+| kvco_f_max_per_v | 1.2149 | 1.2171 |
+| slope_ratio_max | 8.657 | 8.720 |
+
+The frequencies move by less than 0.1%. The slopes between the window end and the low preset take the
+difference of two frequencies less than 1% apart, so they move by up to 1.8% (slope_min_b29_ghz_per_v).
+
+### Results
+
+Stock ngspice, 2026-12-21, `make build && FARM_NGSPICE=0 signoff sim signoff/ashvel.toml ring --corner
+X` for X = tt, ss and ff. signoff runs the two temperatures of one corner at once, so each call ran two
+ngspice processes, while the other worktrees ran their own benches (load average 2.7 to 4.0 on 8 cores).
+CPU is the bench's bench_cpu_s, and the wall time is that of the bench's own run folder.
+
+| Condition | Bands run | two_band_low_ghz | two_band_high_ghz | Newton iterations | Before (2026-12-20) | CPU | Wall |
+|---|---|---|---|---|---|---|---|
+| tt -20 C | 7 to 28 (22) | 3.4595 | 8.3740 | 144,986 | 215,097 | 158.8 s | about 159 s |
+| tt 105 C | 5 to 24 (20) | 3.4114 | 8.2113 | 126,634 | 187,953 | 136.9 s | about 137 s |
+| ss -20 C | 4 to 23 (20) | 3.4371 | 8.3079 | 129,307 | 191,753 | 139.1 s | 139 s |
+| ss 105 C | 2 to 19 (18) | 3.4520 | 8.2775 | 111,682 | 165,704 | 122.7 s | 122 s |
+| ff -20 C | 9 to 31 (23) | 3.4976 | 8.5221 | 154,982 | 230,436 | 146.9 s | 147 s |
+| ff 105 C | 7 to 27 (21) | 3.4314 | 8.2801 | 136,985 | 202,935 | 133.0 s | 133 s |
+
+Both range rows are met at all six conditions, with the same bands as before. The Newton iterations fell
+by 32.5 to 32.8% at every condition. The CPU time per iteration was 0.95 to 1.10 ms, and at the 1.35 ms
+of the most loaded run on record the slowest condition (ff, -20 C) would take 209 s. The tt folder was
+copied before its file times were kept, so its wall times are the CPU times of runs that each had a core
+to themselves, and the sim call at tt took 160 s.
+
+| Condition | Fine range, least | Band step, largest | Fine range in band steps, least | Ring power, band 16, mid preset |
+|---|---|---|---|---|
+| tt -20 C | 21.69% | 5.57% | 3.65 | 3.612 mW |
+| tt 105 C | 22.06% | 5.83% | 3.52 | 3.499 mW |
+| ss -20 C | 21.76% | 5.77% | 3.51 | 2.276 mW |
+| ss 105 C | 21.81% | 6.34% | 3.22 | 2.217 mW |
+| ff -20 C | 21.50% | 5.13% | 3.97 | 5.634 mW |
+| ff 105 C | 21.78% | 5.76% | 3.54 | 5.415 mW |
+
+The spread s from `tools/ring_spread.sh build/ring_spread` (bands 0, 16 and 31 at 0.325 V, now over the
+same 4th to 7th crossings, fast build, 2026-12-21) is 1.5175 at band 0, 1.4182 at band 16 and 1.3761 at
+band 31, against 1.517, 1.419 and 1.376 with the old window.
+
+Not run: the whole `signoff run`, `make ring-spread` with its bench runs, double wire load and the
+crossings of the ranges.
