@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, by reviewers who had only
 the requirements and the plan. A second reading of the plan and the specification added cases 12 to
 15. Nothing in either reading was simulated. Cases 16 to 21 come from a review of the first transistor
-loop, which read its netlists, benches and recorded runs and ran short decks of the detector and pump. The table keeps each fault, how serious it is, the fix
+loop, which read its netlists, benches and recorded runs and ran short decks of the detector and pump.
+Cases 25 to 30 come from a review of the loop closed at every corner, which read the benches' code and
+the recorded runs, and cases 31 to 35 from a review of the plan for the logic, which worked hops, cold
+starts and mode changes by hand; one of its claims was checked with a transistor run. The table keeps each fault, how serious it is, the fix
 now in the design, and the test or run that covers it. Where the covering part is not built yet, the
 row names it and the case stands on the pending list.
 
@@ -178,3 +181,90 @@ row names it and the case stands on the pending list.
      - Sources, replica and the pbias diode at 8 fins and l320 a unit, four times the area at the
        same W/L.
      - Pump bench at every corner (``runs/pump_bench.md``, run 3); power-up at 0.45 V.
+   * - 25
+     - The injection settling run ended inside its slow mode. It ran 64 cycles and settled at 1.70,
+       -3.04 and 3.55 ps against 0.47, -0.63 and 0.22 ps in fallback (tt, ss, ff), although the loop
+       puts the detector at the pump's balance point in both modes, and the halves rule passed at a
+       drift of 0.005 ps a cycle.
+     - high
+     - An injection run is settled only when its error is within 0.3 ps of the fallback run's and vctrl
+       moves by less than 1 uV a cycle. The slow mode is fitted over a first injection run, and a
+       second run starts at its final state. The spur run starts from that state.
+     - Loop bench at every corner (``settle_injection``); measurement tests of the rule and the fit.
+   * - 26
+     - The settling runs started at the lock point, so frequency acquisition was never run. At ss the
+       lock point was 0.348 V against a mid preset of 0.309 V.
+     - high
+     - The fallback run starts from the band of the sequencer's rule, vctrl at the mid preset as the
+       supply scales it, the bias from zero and a 20 ps error, and must end inside the 30 ps enable
+       window. Injection is enabled from the settled fallback state.
+     - Loop bench at every corner (``acquire_fallback``, ``fallback_window_cycles``).
+   * - 27
+     - The transistor step check passed any correction of the right sign, so a pump at 1% of its
+       current would pass.
+     - high
+     - The difference of the stepped and reference runs must shrink over ten cycles by at least half of
+       what the phase model removes from the same start and step.
+     - Loop bench at every corner (``model_removed_*``); a measurement test with a weak correction
+       that must fail.
+   * - 28
+     - The reference path fails at a legal crossing. At ss, -20 C, 0.665 V with passives at 1.2 the
+       ref_buffer edges take 55 to 59 ps and the injector pulse 68.8 ps, with beta 0.688 and a path
+       mismatch of 33.2 ps, so D is about 73 ps.
+     - high
+     - ref_buffer's sources take a current from cp_bias, and the injector's pulse, beta and the path
+       mismatch are held to their budgets at every corner and crossing.
+     - The reference path work (pending, ``crossing_ref_buffer``); the loop's spur at that crossing,
+       outside CI.
+   * - 29
+     - The injection-acting rule asked for a first-cycle shrink 0.3 above the pump alone, which forced
+       beta to 0.55 at tt and 0.67 at ff, past its budget of 0.4.
+     - medium
+     - The rule is a probe beta of at least 0.2 and a first-cycle shrink at least 0.15 above the pump
+       alone. The injector returns to beta 0.2 to 0.4 with the reference path work.
+     - Loop bench at every corner (``injection_acting``); the injector's beta (pending,
+       ``injector_beta``).
+   * - 30
+     - A swing from 105 to -20 C at a fixed band at ff puts the lock point in the knee of the tuning
+       curve, where the loop gives about 1.8 MHz and 40 degrees, and the counts cannot see it.
+     - medium
+     - Hops re-pick the band, the model records the bandwidth at lock points reached by drift, and a
+       tuning-voltage window monitor is the first addition after the specification.
+     - The loop model (pending, ``loop_model``), rows bandwidth_low, bandwidth_high, phase_margin.
+   * - 31
+     - The logic sees only div_clk counts and inj_seen, so it can declare lock with the divider edge
+       one ring period off, and injection can then capture the neighbouring ring edge.
+     - high
+     - A phase-lock flag of the pfd, set when the two edges fall within about 30 ps and read on the
+       falling reference edge. The sequencer needs 16 clean cycles of it before injection and again
+       before inj_lock.
+     - The detector work (pending, ``phase_lock_flag``); a logic bench case with a hop one ring
+       period off (pending, ``ashvel_ctrl``).
+   * - 32
+     - The injection test's kick drives the ring early, to the injector's weak side. A transistor run
+       at tt from the settled state showed a ring 12 ps late losing 0.50 of its error in the first
+       cycle and one 18 ps early only 0.14.
+     - medium
+     - The kick moves the ring late, about 0.1% of frequency, and an equal kick undoes it after the
+       test. The injector bench measures beta against lag of both signs over +-30 ps for the model.
+     - The detector and pump work (pending, ``injection_test_kick``) and the injector bench (pending,
+       ``injector_beta``).
+   * - 33
+     - The preset drives vcp alone, so C1 follows through R1 in about 290 ns at tt and 420 ns at ss,
+       and a count taken on it reads about one count high.
+     - medium
+     - The preset drives vc1 as well, so vctrl settles to half a count within 0.1 us.
+     - The preset work (pending, ``preset_vc1``); the model's hop rows.
+   * - 34
+     - The upper-half band rule had a gap. At tt, N = 24, band 11 reads 64 and band 12 reads 60, so
+       neither qualified and the calibration failed at 6 GHz.
+     - high
+     - Band b is chosen when its count is at most the target less one and its faster neighbour's is at
+       least the target. The loop bench's band search picks the same band.
+     - Loop bench band search; logic bench cases at every N and corner (pending, ``ashvel_ctrl``).
+   * - 35
+     - An NCODE write during cold start hops on a band table or slope not yet counted, so the trim
+       saturates.
+     - high
+     - A write during cold start is latched and served after the slope count.
+     - A logic bench case with a write during each cold-start step (pending, ``ashvel_ctrl``).

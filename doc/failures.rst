@@ -20,8 +20,8 @@ Ring
 - **Operating point did not converge at 105 C.** The open bank units and the latches of the loads
   have no DC path, and OSDI devices add no gmin. The ring bench adds a 1 GOhm shunt on every node
   (10 GOhm still failed at tt, 105 C, band 12 at 0.20 V).
-- **Time step too small at ff.** A 4 ps step limit stopped on the slow bands. The ring bench holds
-  1.5 ps.
+- **Time step too small at ff.** A 4 ps step limit stopped on the slow bands. The ring bench held
+  1.5 ps then, and now holds 5 ps with a 0.2 fF shunt capacitance on every node (``cshunt``).
 
 Divider and retimer
 -------------------
@@ -163,3 +163,27 @@ Whole loop
   its second run of 36 cycles with the halves of its last 32 cycles 0.50 ps apart, so the bench failed.
   The fits that place each run alternated about its steady state, and each run started about 1 ps off.
   A seed that has not settled now gets a third run of 72 cycles; seed 8 then settled at -0.51 ps.
+- **Phase model at large steps, second attempt.** The settling runs carry no 6 GHz node, so they were
+  to run with breakpoints around each reference and divider edge and large steps between (tt, ss and ff,
+  60-cycle runs, 2026-12-21, CPU with the session's faster ngspice build). The model's phase node held
+  the whole phase, thousands of volts after 200 cycles, where the solver's relative tolerances are
+  loose, so it now holds the phase less 6 GHz times time. With that alone, limits of 10 to 200 ps still
+  stopped with a time step too small, at the reference edges and at every divider edge. PWL guard
+  corners every 20 ps from 60 ps before to 300 ps after each reference edge still stopped inside the
+  guarded window; corners every 10 ps ran at tt with 444 time points a cycle against 1230, but only 1.8
+  times faster, since each corner cuts the next step to a tenth. A 1 pF capacitor across a sine inside
+  windows opened at breakpoints held the step near 2 ps there and ran at tt in lock (0.6 against 1.07 s
+  a cycle) but stopped at ss and ff. For divider edges that move during acquisition, a sine whose
+  phase advances with the distance to the model's next divider edge ran at every corner when its chirp
+  was gentle, but then no faster than the 3.3 ps limit (1.03 s a cycle at tt, 1.04 s at ss), and stopped
+  at ss and ff when it was steep. At 5 ps the detector errors scattered by 1.5 ps from cycle to cycle.
+  The phase model stays at 3.3 ps (2.5 ps at ff), and the settling runs' CPU stays pending
+  (``phase_model_step``).
+- **Acquisition from the mid preset is slow.** Started from the mid preset with the band of the
+  sequencer's rule (4.2% below the target at ss, 4.3% at tt), the fallback loop's error rose to about
+  1.4 ns within 18 cycles at ss and then fell with a time constant of about 61 cycles (75 ps after 200
+  cycles, phase model, 2026-12-21), because C1 must take about 2 pC through a pump that is on for a
+  fraction of each cycle, and the loop's zero is slow. Settled to 0.3 ps it takes about 540 cycles, so
+  the settling runs show the pull-in into the 30 ps enable window from the presets and then settle
+  from the law's lock point. The hop time of the specification includes this pull-in, and the model
+  must show it (pending, ``hop``).

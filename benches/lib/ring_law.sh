@@ -3,9 +3,11 @@
 # ring_runs.sh and core_frequency from loop_legs.sh.
 
 # BAND
-# The band nearest the target at the mid preset, from the ring with its real loads alone. Its period is
-# nearly linear in the band code, so each guess steps by the period slope of the last two runs (7.3 ps a
-# code before the second run). Sets band and appends every run to ring_law.csv (band,vctrl,ghz).
+# The sequencer's choice, from the ring with its real loads alone: the band below the target at the mid
+# preset whose faster neighbour (one code lower) reaches it, which puts the lock point in the upper half
+# of the vctrl window. The period is nearly linear in the band code, so each guess steps by the period
+# slope of the last two runs (7.3 ps a code before the second run). Sets band and appends every run to
+# ring_law.csv (band,vctrl,ghz).
 search_band() {
   local vctrl=$1 runs=0 previous="" neighbour next
   declare -A ghz
@@ -19,8 +21,7 @@ search_band() {
     fi
     if awk -v f="${ghz[$band]}" -v t=$target_ghz 'BEGIN { exit !(f > t) }'; then neighbour=$((band + 1)); else neighbour=$((band - 1)); fi
     if [ -n "${ghz[$neighbour]:-}" ]; then
-      band=$(awk -v a=$band -v fa="${ghz[$band]}" -v b=$neighbour -v fb="${ghz[$neighbour]}" -v t=$target_ghz \
-        'BEGIN { da = fa - t; db = fb - t; print (da * da <= db * db ? a : b) }')
+      [ $neighbour -gt $band ] && band=$neighbour
       return 0
     fi
     [ $runs -lt 8 ] || fail "no pair of bands brackets $target_ghz GHz after $runs ring runs"

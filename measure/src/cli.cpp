@@ -40,11 +40,12 @@ const std::vector<CommandSpec>& command_specs()
          "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"removed", {"ref", "div", "threshold"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"law", {"target-ghz", "band"}, {}, 2, "SHAPE CORE_POINTS"},
-        {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold", "fit-from"}, {{"window-ps", "30"}, {"settle-ps", "0.3"}},
+        {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold", "fit-from"},
+         {{"window-ps", "30"}, {"settle-ps", "0.3"}, {"signal", "errors"}},
          1, "WAVE"},
         {"settled", {"ref", "div", "ref-in", "vctrl", "threshold"},
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"fallback-ps", "none"},
-          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}},
+          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}, {"signal", "errors"}, {"left-ps", "0.3"}},
          1, "WAVE"},
         {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
@@ -378,6 +379,16 @@ Figures run_law(const Options& options)
     return figures;
 }
 
+ModeSignal mode_signal(const Options& options)
+{
+    const std::string name = options.text("signal");
+    if (name == "errors")
+        return ModeSignal::errors;
+    if (name == "vctrl")
+        return ModeSignal::vctrl;
+    throw UsageError(options.command() + ": --signal must be errors or vctrl, not '" + name + "'");
+}
+
 Figures run_slow_mode(const Options& options)
 {
     const double threshold = options.number("threshold");
@@ -388,7 +399,7 @@ Figures run_slow_mode(const Options& options)
                         find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
     const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
     const std::size_t from = options.count("fit-from");
-    const SlowModeFit fit = fit_slow_mode(errors, vctrl, from);
+    const SlowModeFit fit = fit_slow_mode(errors, vctrl, from, mode_signal(options));
 
     // Inside the window over the fitted cycles, and the cycle from which the fitted mode is under settle-ps
     const double window = options.number("window-ps");
@@ -400,10 +411,16 @@ Figures run_slow_mode(const Options& options)
     const double settle = options.number("settle-ps");
     const double settle_cycle =
         static_cast<double>(from) + (left > settle ? fit.tau_cycles * std::log(left / settle) : 0.0);
+
+    // First cycle from which every error stays inside the window
+    std::size_t window_cycle = count;
+    while (window_cycle > 0 && std::abs(errors[window_cycle - 1]) <= window)
+        --window_cycle;
     return {{"final_error_ps", real(fit.final_error_ps)},
             {"final_vctrl_v", real(fit.final_vctrl)},
             {"tau_cycles", real(fit.tau_cycles)},
             {"inside_window", integer(inside)},
+            {"window_cycle", integer(static_cast<long long>(window_cycle))},
             {"settle_cycle", real(settle_cycle)},
             {"cycles", integer(static_cast<long long>(count))}};
 }
@@ -424,26 +441,43 @@ Figures run_settled(const Options& options)
     const InjectionSettling result =
         decide_injection_settled(reference_in, reference, divider, vctrl, lock_options(options), fallback_ps,
                                  options.number("error-ps"), options.number("rate-uv") * 1e-6);
-    Figures figures = {{"settled", integer(result.settled)},
+    bool settled = result.settled;
+    Figures fit_figures;
+    if (options.text("fit-from") != "none") {
+        // Errors one a reference cycle, aligned with the vctrl means. A run whose signal does not move
+        // has nothing left of its slow mode, and prints none for the fit, which a bench that needs the
+        // fit must refuse. One that moves without converging is not settled.
+        const std::vector<double> errors = phase_errors_ps(reference, divider);
+        const ModeSignal signal = mode_signal(options);
+        std::string left = "none";
+        try {
+            const SlowModeFit fit = fit_slow_mode(errors, vctrl, options.count("fit-from"), signal);
+            fit_figures = {{"final_error_ps", real(fit.final_error_ps)},
+                           {"final_vctrl_v", real(fit.final_vctrl)},
+                           {"tau_cycles", real(fit.tau_cycles)}};
+            const double mode_left = std::abs(result.halves.mean_ps - fit.final_error_ps);
+            left = real(mode_left);
+            // In fallback what is left of the slow mode must be under left-ps
+            if (!injection)
+                settled = settled && mode_left <= options.number("left-ps");
+        } catch (const InputError& error) {
+            const bool still = std::string(error.what()).find("not move") != std::string::npos;
+            if (still)
+                left = real(0.0);
+            else
+                settled = false;
+            for (const char* name : {"final_error_ps", "final_vctrl_v", "tau_cycles"})
+                fit_figures.emplace_back(name, "none");
+        }
+        fit_figures.emplace_back("mode_left_ps", left);
+    }
+    Figures figures = {{"settled", integer(settled)},
                        {"error_gap_ps", injection ? real(result.error_gap_ps) : std::string("none")},
                        {"vctrl_rate_uv", real(result.vctrl_rate * 1e6)},
                        {"vctrl_end_v", real(vctrl.back())}};
-    for (const auto& figure : settling_figures(result.halves))
-        figures.push_back(figure);
-    if (options.text("fit-from") != "none") {
-        // Errors one a reference cycle, aligned with the vctrl means. A settled run may show no mode to
-        // fit, so a failed fit prints none, which a bench that needs the fit must refuse.
-        const std::vector<double> errors = phase_errors_ps(reference, divider);
-        try {
-            const SlowModeFit fit = fit_slow_mode(errors, vctrl, options.count("fit-from"));
-            figures.emplace_back("final_error_ps", real(fit.final_error_ps));
-            figures.emplace_back("final_vctrl_v", real(fit.final_vctrl));
-            figures.emplace_back("tau_cycles", real(fit.tau_cycles));
-        } catch (const InputError& error) {
-            for (const char* name : {"final_error_ps", "final_vctrl_v", "tau_cycles"})
-                figures.emplace_back(name, "none");
-        }
-    }
+    for (const auto& [name, value] : settling_figures(result.halves))
+        figures.emplace_back(name == "settled" ? "halves_agree" : name, value);
+    figures.insert(figures.end(), fit_figures.begin(), fit_figures.end());
     return figures;
 }
 

@@ -100,46 +100,50 @@ double slope_per_cycle(const std::vector<double>& values)
     return b;
 }
 
-SlowModeFit fit_slow_mode(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from)
+SlowModeFit fit_slow_mode(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from,
+                          ModeSignal signal)
 {
     const std::size_t count = std::min(errors_ps.size(), vctrl.size());
     if (count < from + 8)
         throw InputError("the slow-mode fit needs at least 8 cycles from cycle " + std::to_string(from) + ", got " +
                          std::to_string(count > from ? count - from : 0));
+    const std::vector<double> e(errors_ps.begin() + static_cast<std::ptrdiff_t>(from),
+                                errors_ps.begin() + static_cast<std::ptrdiff_t>(count));
+    const std::vector<double> v(vctrl.begin() + static_cast<std::ptrdiff_t>(from),
+                                vctrl.begin() + static_cast<std::ptrdiff_t>(count));
 
-    // Ratio a cycle from the vctrl means, over a grid fine in the time constant
-    std::vector<double> v(vctrl.begin() + static_cast<std::ptrdiff_t>(from), vctrl.begin() + static_cast<std::ptrdiff_t>(count));
-    std::vector<double> e(errors_ps.begin() + static_cast<std::ptrdiff_t>(from),
-                          errors_ps.begin() + static_cast<std::ptrdiff_t>(count));
+    // The ratio a cycle comes from one signal, over a grid fine in the time constant, and the other
+    // takes the same ratio. In fallback the errors carry the mode cleanly while vctrl hardly moves, and
+    // with injection on vctrl carries it.
+    const std::vector<double>& carrier = signal == ModeSignal::errors ? e : v;
+    const double carrier_mean = std::accumulate(carrier.begin(), carrier.end(), 0.0) / static_cast<double>(carrier.size());
+    if (std::all_of(carrier.begin(), carrier.end(), [&](double value) { return value == carrier_mean; }))
+        throw InputError(std::string(signal == ModeSignal::errors ? "the errors do" : "vctrl does") +
+                         " not move, so there is no slow mode to fit");
+
     SlowModeFit best;
     double best_residual = std::numeric_limits<double>::infinity();
     for (double tau = 2.0; tau <= 20000.0; tau *= 1.01) {
         const double ratio = std::exp(-1.0 / tau);
-        std::vector<double> z(v.size());
+        std::vector<double> z(e.size());
         for (std::size_t k = 0; k < z.size(); ++k)
             z[k] = std::pow(ratio, static_cast<double>(k));
-        double a;
-        double b;
-        double residual;
-        fit_line(z, v, a, b, residual);
+        double a_e, b_e, residual_e, a_v, b_v, residual_v;
+        fit_line(z, e, a_e, b_e, residual_e);
+        fit_line(z, v, a_v, b_v, residual_v);
+        const double residual = signal == ModeSignal::errors ? residual_e : residual_v;
         if (residual < best_residual) {
             best_residual = residual;
-            best.final_vctrl = a;
+            best.final_error_ps = a_e;
+            best.final_vctrl = a_v;
             best.ratio = ratio;
             best.tau_cycles = tau;
         }
     }
     if (best.tau_cycles >= 19000.0)
-        throw InputError("the vctrl means show no slow mode within 20000 cycles");
-    std::vector<double> z(e.size());
-    for (std::size_t k = 0; k < z.size(); ++k)
-        z[k] = std::pow(best.ratio, static_cast<double>(k));
-    double a;
-    double b;
-    double residual;
-    fit_line(z, e, a, b, residual);
-    best.final_error_ps = a;
-    best.cycles = v.size();
+        throw InputError(std::string(signal == ModeSignal::errors ? "the errors show" : "vctrl shows") +
+                         " no slow mode within 20000 cycles");
+    best.cycles = e.size();
     return best;
 }
 

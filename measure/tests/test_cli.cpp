@@ -293,3 +293,101 @@ TEST_CASE("command line settle, step and injection on written runs", "[cli][sett
     CHECK(outcome.status == 0);
     CHECK_THAT(outcome.out, StartsWith("beta = 0.700000\nsteady_error_ps = 4.000000\n"));
 }
+
+TEST_CASE("command line step against the model, removed, settled and law", "[cli][step][settling][law]")
+{
+    const double period = 4e-9;
+    const std::vector<double> reference_in = support::train(1e-9, period, 41);
+    std::vector<double> output;
+    for (std::size_t cycle = 0; cycle + 1 < reference_in.size(); ++cycle)
+        for (std::size_t k = 0; k < 24; ++k)
+            output.push_back(reference_in[cycle] + 30 * ps + static_cast<double>(k) * period / 24);
+    ashvel::Trace vctrl;
+    vctrl.path = "synthetic";
+    vctrl.column = "v(vctrl)";
+    for (std::size_t k = 0; k < 50; ++k) {
+        vctrl.time.push_back(static_cast<double>(k) * period);
+        vctrl.value.push_back(0.3231);
+        vctrl.line.push_back(static_cast<int>(k) + 2);
+    }
+    auto write = [&](const std::string& name, double step, double ratio) {
+        std::vector<double> reference;
+        std::vector<double> divider;
+        for (std::size_t i = 0; i < reference_in.size(); ++i) {
+            reference.push_back(reference_in[i] + 50 * ps);
+            divider.push_back(reference_in[i] + 50 * ps + (0.4 + step * std::pow(ratio, static_cast<double>(i))) * ps);
+        }
+        return support::write_wave(name, {support::pulse_trace(reference_in, 0.5, "v(ref_in)"),
+                                           support::pulse_trace(output, 0.5, "v(out)"),
+                                           support::pulse_trace(reference, 0.5, "v(ref_pfd)"),
+                                           support::pulse_trace(divider, 0.5, "v(div_pfd)"), vctrl});
+    };
+    const std::string weak = write("weak.txt", 20.0, 0.99);
+    const std::string model = write("model.txt", 20.0, 0.88);
+    const std::string still = write("still.txt", 0.0, 1.0);
+
+    // The model removes 1 - 0.88^40 of the step over the common edges, the weak run 1 - 0.99^40 = 0.33
+    Outcome outcome = run({"removed", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--threshold", "0.35", model, still});
+    CHECK(outcome.status == 0);
+    const double model_removed = parse_figures(outcome.out)["removed"];
+    CHECK(model_removed == Approx(1.0 - std::pow(0.88, 40)).margin(1e-4));
+
+    const std::vector<std::string> step = {"step", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--ref-in",
+                                           "v(ref_in)", "--out", "v(out)", "--threshold", "0.35", "--step-ps",
+                                           "20", "--n", "24"};
+    auto arguments = step;
+    arguments.insert(arguments.end(), {"--model-removed", std::to_string(model_removed), weak, still});
+    CHECK_THAT(run(arguments).out, StartsWith("step_ok = 0\ncounts_ok = 1\ncorrected = 0\n"));
+    arguments = step;
+    arguments.insert(arguments.end(), {"--model-removed", std::to_string(model_removed), model, still});
+    CHECK_THAT(run(arguments).out, StartsWith("step_ok = 1\n"));
+    arguments = step;
+    arguments.insert(arguments.end(), {"--model-removed", "none", weak, still});
+    CHECK_THAT(run(arguments).out, StartsWith("step_ok = 1\n"));
+
+    // Settled: still run at rest, as fallback and against a fallback error 0.2 ps or 0.5 ps away
+    const std::vector<std::string> settled = {"settled", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--ref-in",
+                                              "v(ref_in)", "--vctrl", "v(vctrl)", "--threshold", "0.35"};
+    arguments = settled;
+    arguments.insert(arguments.end(), {"--fit-from", "4", still});
+    outcome = run(arguments);
+    CHECK(outcome.status == 0);
+    CHECK_THAT(outcome.out, StartsWith("settled = 1\nerror_gap_ps = none\nvctrl_rate_uv = 0.000000\n"));
+    CHECK_THAT(outcome.out, ContainsSubstring("halves_agree = 1\n"));
+    CHECK_THAT(outcome.out, ContainsSubstring("final_error_ps = 0.400000\n"));
+    CHECK_THAT(outcome.out, ContainsSubstring("mode_left_ps = 0.000000\n"));
+    CHECK(outcome.out.find("\nsettled = ") == std::string::npos);
+    arguments = settled;
+    arguments.insert(arguments.end(), {"--fallback-ps", "0.2", still});
+    CHECK_THAT(run(arguments).out, StartsWith("settled = 1\nerror_gap_ps = 0.200000\n"));
+    arguments = settled;
+    arguments.insert(arguments.end(), {"--fallback-ps", "0.9", still});
+    CHECK_THAT(run(arguments).out, StartsWith("settled = 0\nerror_gap_ps = -0.500000\n"));
+
+    // A run still decaying with a slow mode is not settled in fallback, though its halves agree
+    const std::string slow = write("slow.txt", 1.0, 0.99);
+    arguments = settled;
+    arguments.insert(arguments.end(), {"--fit-from", "4", slow});
+    outcome = run(arguments);
+    auto figure = [](const std::string& text, const std::string& name) {
+        const auto at = text.find("\n" + name + " = ");
+        REQUIRE(at != std::string::npos);
+        return std::stod(text.substr(at + name.size() + 4));
+    };
+    CHECK(figure(outcome.out, "settle_first_half_ps") - figure(outcome.out, "settle_second_half_ps") < 0.5);
+    CHECK_THAT(outcome.out, StartsWith("settled = 0\n"));
+    CHECK(figure(outcome.out, "mode_left_ps") > 0.3);
+
+    // Missing vctrl column, unknown signal, garbled law rows
+    arguments = {"settled", "--ref", "v(ref_pfd)", "--div", "v(div_pfd)", "--ref-in", "v(ref_in)", "--vctrl", "v(vc)",
+                 "--threshold", "0.35", still};
+    outcome = run(arguments);
+    CHECK(outcome.status == 2);
+    CHECK(outcome.out.empty());
+    arguments = settled;
+    arguments.insert(arguments.end(), {"--fit-from", "4", "--signal", "phase", still});
+    CHECK(run(arguments).status == 2);
+    outcome = run({"law", "--target-ghz", "6", "--band", "12", support::case_file("bands_garbled.csv"), still});
+    CHECK(outcome.status == 2);
+    CHECK(outcome.out.empty());
+}

@@ -83,7 +83,7 @@ TEST_CASE("the slow-mode fit finds the final error, vctrl and time constant", "[
         const std::vector<double> errors = slow_errors(final_e, start_e, tau, 90);
         for (std::size_t k = 0; k < 90; ++k)
             vctrl.push_back(final_v + (start_v - final_v) * std::exp(-static_cast<double>(k) / tau));
-        const ashvel::SlowModeFit fit = ashvel::fit_slow_mode(errors, vctrl, 10);
+        const ashvel::SlowModeFit fit = ashvel::fit_slow_mode(errors, vctrl, 10, ashvel::ModeSignal::vctrl);
         CHECK(fit.tau_cycles == Approx(tau).epsilon(0.01));
         CHECK(fit.final_vctrl == Approx(final_v).margin(2e-6));
         CHECK(fit.final_error_ps == Approx(final_e).margin(0.02));
@@ -91,16 +91,37 @@ TEST_CASE("the slow-mode fit finds the final error, vctrl and time constant", "[
     }
 }
 
+TEST_CASE("the slow-mode fit takes the mode from the errors when vctrl hardly moves", "[settling]")
+{
+    // Fallback at tt from the mid preset: the error decays from -50 ps with tau 40, vctrl sits still
+    // but for a ripple of 10 uV
+    const std::vector<double> errors = slow_errors(0.5, -50.0, 40.0, 80);
+    std::vector<double> vctrl;
+    for (std::size_t k = 0; k < 80; ++k)
+        vctrl.push_back(0.3231 + (k % 2 ? 1e-5 : -1e-5));
+    const ashvel::SlowModeFit fit = ashvel::fit_slow_mode(errors, vctrl, 30, ashvel::ModeSignal::errors);
+    CHECK(fit.tau_cycles == Approx(40.0).epsilon(0.01));
+    CHECK(fit.final_error_ps == Approx(0.5).margin(0.01));
+    CHECK(fit.final_vctrl == Approx(0.3231).margin(2e-6));
+}
+
 TEST_CASE("the slow-mode fit refuses too few cycles or no mode", "[settling][input]")
 {
     const std::vector<double> errors = slow_errors(0.5, 2.0, 100.0, 12);
     const std::vector<double> vctrl(12, 0.35);
-    CHECK_THROWS_WITH(ashvel::fit_slow_mode(errors, vctrl, 10), ContainsSubstring("at least 8"));
+    CHECK_THROWS_WITH(ashvel::fit_slow_mode(errors, vctrl, 10, ashvel::ModeSignal::vctrl), ContainsSubstring("at least 8"));
     std::vector<double> straight;
     for (std::size_t k = 0; k < 60; ++k)
         straight.push_back(0.35 + 1e-6 * static_cast<double>(k));
-    CHECK_THROWS_WITH(ashvel::fit_slow_mode(slow_errors(0.5, 2.0, 100.0, 60), straight, 0),
+    std::vector<double> steady_errors;
+    for (std::size_t k = 0; k < 60; ++k)
+        steady_errors.push_back(0.5 + 0.01 * static_cast<double>(k));
+    CHECK_THROWS_WITH(ashvel::fit_slow_mode(steady_errors, straight, 0, ashvel::ModeSignal::errors),
                       ContainsSubstring("no slow mode"));
+    CHECK_THROWS_WITH(ashvel::fit_slow_mode(slow_errors(0.5, 2.0, 100.0, 60), straight, 0, ashvel::ModeSignal::vctrl),
+                      ContainsSubstring("no slow mode"));
+    CHECK_THROWS_WITH(ashvel::fit_slow_mode(std::vector<double>(60, 0.5), straight, 0, ashvel::ModeSignal::errors),
+                      ContainsSubstring("do not move"));
 }
 
 TEST_CASE("an injection run is settled only near the fallback error with vctrl at rest", "[settling]")

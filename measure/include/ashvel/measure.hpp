@@ -157,8 +157,10 @@ std::vector<double> cycle_means(const Trace& trace, const EdgeList& reference_in
 // Least-squares slope of values against their index
 double slope_per_cycle(const std::vector<double>& values);
 
-// e_k = e_final + a r^k and v_k = v_final + b r^k with one r, taken from the vctrl means, where the slow
-// mode is clean. Fitted from cycle `from` on.
+// e_k = e_final + a r^k and v_k = v_final + b r^k with one r, taken from the signal that carries the slow
+// mode cleanly. Fitted from cycle `from` on.
+enum class ModeSignal { errors, vctrl };
+
 struct SlowModeFit {
     double final_error_ps = 0.0;
     double final_vctrl = 0.0;
@@ -167,7 +169,8 @@ struct SlowModeFit {
     std::size_t cycles = 0;
 };
 
-SlowModeFit fit_slow_mode(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from);
+SlowModeFit fit_slow_mode(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from,
+                          ModeSignal signal);
 
 // Settled: the halves rule, the phase window and vctrl moving by less than rate_v a cycle over the
 // settling cycles; in injection mode (with the fallback run's error) also the error within error_ps of it.
