@@ -399,30 +399,40 @@ Figures run_slow_mode(const Options& options)
                         find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
     const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
     const std::size_t from = options.count("fit-from");
-    const SlowModeFit fit = fit_slow_mode(errors, vctrl, from, mode_signal(options));
 
-    // Inside the window over the fitted cycles, and the cycle from which the fitted mode is under settle-ps
+    // Inside the window from cycle `from` on, and the first cycle from which every error stays inside
     const double window = options.number("window-ps");
     const std::size_t count = std::min(errors.size(), vctrl.size());
+    if (from >= count)
+        throw InputError(options.files[0] + ": --fit-from " + options.text("fit-from") + " leaves none of its " +
+                         std::to_string(count) + " cycles");
     bool inside = true;
     for (std::size_t k = from; k < count; ++k)
         inside = inside && std::abs(errors[k]) <= window;
-    const double left = std::abs(errors[from] - fit.final_error_ps);
-    const double settle = options.number("settle-ps");
-    const double settle_cycle =
-        static_cast<double>(from) + (left > settle ? fit.tau_cycles * std::log(left / settle) : 0.0);
-
-    // First cycle from which every error stays inside the window
     std::size_t window_cycle = count;
     while (window_cycle > 0 && std::abs(errors[window_cycle - 1]) <= window)
         --window_cycle;
-    return {{"final_error_ps", real(fit.final_error_ps)},
-            {"final_vctrl_v", real(fit.final_vctrl)},
-            {"tau_cycles", real(fit.tau_cycles)},
-            {"inside_window", integer(inside)},
-            {"window_cycle", integer(static_cast<long long>(window_cycle))},
-            {"settle_cycle", real(settle_cycle)},
-            {"cycles", integer(static_cast<long long>(count))}};
+    Figures figures = {{"inside_window", integer(inside)},
+                       {"window_cycle", integer(static_cast<long long>(window_cycle))},
+                       {"cycles", integer(static_cast<long long>(count))}};
+
+    // The slow mode over the same cycles, and where it falls under settle-ps. Early in a pull-in two
+    // modes still overlap and the fit may find none, which prints none.
+    try {
+        const SlowModeFit fit = fit_slow_mode(errors, vctrl, from, mode_signal(options));
+        const double left = std::abs(errors[from] - fit.final_error_ps);
+        const double settle = options.number("settle-ps");
+        const double settle_cycle =
+            static_cast<double>(from) + (left > settle ? fit.tau_cycles * std::log(left / settle) : 0.0);
+        figures.insert(figures.end(), {{"final_error_ps", real(fit.final_error_ps)},
+                                       {"final_vctrl_v", real(fit.final_vctrl)},
+                                       {"tau_cycles", real(fit.tau_cycles)},
+                                       {"settle_cycle", real(settle_cycle)}});
+    } catch (const InputError&) {
+        for (const char* name : {"final_error_ps", "final_vctrl_v", "tau_cycles", "settle_cycle"})
+            figures.emplace_back(name, "none");
+    }
+    return figures;
 }
 
 Figures run_settled(const Options& options)
