@@ -38,7 +38,7 @@ of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
 | Lock on transistors at ss and ff | locked | ss: settled at -0.63 ps (fallback) and -3.04 ps (injection); ff: settled at 0.22 ps and 3.55 ps; every step corrected with 24 output cycles in every reference cycle | loop bench in the second fresh-clone CI of 2026-12-21 (`runs/ci.md`) | met |
 | Reference spur, N = 24, injection | at most -30 dBc | -35.2 dBc at tt, -44.1 dBc at ss, -35.1 dBc at ff (D 2.25, 0.84 and 2.25 ps) | spur run of the loop bench, second fresh-clone CI of 2026-12-21 | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 5.73 ps at tt, 7.76 ps at ss, 4.84 ps at ff | pump bench, 20 seeds a corner: tt and ss in the fresh-clone CI of 2026-12-21, ff in its rerun of that day with the third seed run (`runs/pump_bench.md`, run 3) | met |
+| Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, `signoff sim` at each corner on 2026-12-21 with the stock ngspice (`runs/pump_bench.md`, run 4) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |

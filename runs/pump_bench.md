@@ -13,18 +13,20 @@ At each corner the bench:
   more vctrl points 80 mV apart (ten periods after 3 ns, no mismatch), and fits a quadratic law;
 - solves the pump and bias operating point, then the whole deck's, with the filter at the lock point of
   the law;
-- runs the nominal loop for 48 cycles from a zero detector error, and takes its settled error;
-- runs each of seeds 1 to 20 for a 30-cycle probe from that error, fits a + b r^k to the probe's last
-  18 detector errors, and runs the seed again for 36 cycles from the fitted final error with the
-  filter at the lock point, which is the seed's steady state if the fit is right; a seed whose second
-  run has not settled gets one more run of 36 cycles from a fit to it. (The first run below used one
-  run of 36 cycles from the nominal error, and 96 for a seed that had not settled.)
+- measures each seed's open-loop balance point in the charge deck (`benches/pump_charge.sp`), and runs
+  the seed closed-loop for 33 reference cycles from that detector error with the filter at the lock
+  point; a seed that has not settled gets one more run of 48 cycles from a fit to the first (run 4).
+
+Runs 1 to 3 used a nominal loop run of 48 cycles and, for each seed, a 30-cycle probe from the nominal
+error, a fit a + b r^k to the probe's last 18 errors, and runs of 36 cycles (then 36 and 72) from the
+fitted final error. The first run used one run of 36 cycles from the nominal error, and 96 for a seed
+that had not settled.
 
 A run is settled when the means of the two halves of its last 32 cycles differ by at most 0.5 ps, and its
 static error is the mean detector error (divider edge minus reference edge) over the last 16 cycles.
 static_phase_error_ps is |mean| + 3 sigma over the 20 seeds. A seed that stops, or has not settled,
 fails the bench. The step is limited to 1 ns between edges, with chgtol 3e-16 and guard breakpoints
-around every reference edge, and ngspice lowers trtol to 1 because of the XSPICE device.
+around every reference and falling edge, and ngspice lowers trtol to 1 because of the XSPICE device.
 
 All runs are schematic, made with `signoff sim` on a copy of the configuration that adds the bench,
 on 2026-12-20, with the detector and pump of "Detector and pump: equal-depth switch drive and bypassed
@@ -186,3 +188,107 @@ second. Run again at ff under `tools/corner_env.sh` (2026-12-21, beside the CI):
 
 Seed 8 settled in its third run, which started at +2.13 ps, at -0.51 ps (halves -0.87 and -0.51 ps).
 No other seed needed it.
+
+## Run 4: balance-point starts (2026-12-21)
+
+The bench took 1280, 1195 and 1691 CPU s at tt, ss and ff with the stock ngspice, against 8 CPU minutes
+a corner, because every seed ran a probe and at least one run of 36 cycles after it. Each seed now
+starts where it settles, so that one closed-loop run of the length the settling rule needs is enough.
+
+- The charge deck (`benches/pump_charge.sp`, a template filled by sed) holds vcp, vc1 and vctrl as one
+  node at the lock point of the law, and places two copies of the seed's detector, pump, cp_bias and
+  preset switches, with the ring's gate load, at divider offsets of -6 and +6 ps for one reference
+  cycle. The source that holds each copy takes its net charge, leakage included.
+  `ashvel_measure balance` gives the offset of zero charge by linear interpolation. A seed whose
+  balance lies outside the pair is measured once more at 3 ps either side of the estimate.
+- The closed-loop run starts with the detector error at that balance point and the filter at the lock
+  point, and runs 33 reference cycles, the fewest that the settling rule can judge. A seed that has not
+  settled runs once more for 48 cycles from a fit a + b r^k to its first run (`ashvel_measure tail`),
+  and one that stops or has still not settled fails the bench. The rule and the figure are unchanged.
+- The nominal loop run and the probes are gone.
+- The closed-loop deck's step guard has corners at -60, -30, +40, +80 and +120 ps around each
+  reference edge and 40 ps either side of each falling edge, in place of 17 corners. On seed 1 at tt
+  (36 cycles from -1.27 ps, FARM build) it took 22909 Newton iterations against 25366 and moved the
+  static error from -1.113 to -1.118 ps. Three other layouts moved it by up to 0.09 ps and were not
+  kept. The deck saves only the detector inputs and vctrl.
+- The band search starts at each corner's band of the earlier runs (11, 7 and 15).
+- The tail fit and the statistics over the seeds moved from awk into the measurement tool
+  (`ashvel_measure tail` and `seeds`).
+
+The charge deck runs at trtol 1 and chgtol 3e-16, as the closed-loop deck does. The charge of the first
+cycle is the steady one, because the deck starts from the seed's own operating point: over the 20 seeds
+at tt the balance from the first cycle and from the second differed by at most 0.016 ps (FARM build).
+
+Every run below is `FARM_NGSPICE=0 signoff sim signoff/ashvel.toml pump --corner CORNER` from the
+branch's worktree, commit "Pump bench: band search starts at each corner's recorded band; charge offsets
+named once", 2026-12-21, stock ngspice, three ngspice processes at a time, on 8 cores shared with two
+other workers.
+
+| Corner | Band, lock vctrl | Mean | Sigma | static_phase_error_ps | Worst seed | Second runs | CPU | Wall |
+|---|---|---|---|---|---|---|---|---|
+| tt, 0.70 V, 25 C | 11, 0.3227 V | -0.63 ps | 1.74 ps | 5.86 ps, met | 13 at +3.34 ps | none | 526 s | 198 s |
+| ss, 0.665 V, 105 C | 7, 0.3481 V | -1.32 ps | 2.15 ps | 7.78 ps, met | 13 at +3.81 ps | none | 627 s | 234 s |
+| ff, 0.735 V, -20 C | 15, 0.3389 V | -0.72 ps | 1.41 ps | 4.94 ps, met | 13 at +2.34 ps | none | 778 s | 304 s |
+
+Every seed settled in its first closed-loop run at every corner, with the halves of its last 32 cycles
+at most 0.26, 0.35 and 0.38 ps apart at tt, ss and ff. The ring runs took 28, 33 and 55 s of the CPU.
+
+Per-seed static error at tt beside the bench before this change, whose values come from one run of it
+at tt with the FARM build (commit "CI record: third fresh-clone run started, verdict not read",
+2026-12-21, static_phase_error_ps 5.73, 290.8 CPU s). The balance point is the charge deck's.
+
+| Seed | Balance point | Static error, run 4 | Static error, before | Difference |
+|---|---|---|---|---|
+| 1 | -0.85 ps | -1.16 ps | -1.11 ps | -0.05 ps |
+| 2 | -1.11 ps | -1.43 ps | -1.41 ps | -0.02 ps |
+| 3 | -1.31 ps | -1.63 ps | -1.58 ps | -0.05 ps |
+| 4 | -3.65 ps | -3.97 ps | -3.81 ps | -0.16 ps |
+| 5 | -2.43 ps | -2.68 ps | -2.64 ps | -0.04 ps |
+| 6 | -0.62 ps | -0.97 ps | -0.96 ps | -0.01 ps |
+| 7 | -0.30 ps | -0.56 ps | -0.62 ps | +0.06 ps |
+| 8 | -0.10 ps | -0.63 ps | -0.59 ps | -0.04 ps |
+| 9 | 1.30 ps | 0.85 ps | 0.89 ps | -0.04 ps |
+| 10 | -0.45 ps | -0.65 ps | -0.57 ps | -0.08 ps |
+| 11 | 1.88 ps | 1.50 ps | 1.48 ps | +0.02 ps |
+| 12 | -0.31 ps | -0.72 ps | -0.69 ps | -0.03 ps |
+| 13 | 3.65 ps | 3.34 ps | 3.32 ps | +0.02 ps |
+| 14 | 0.04 ps | -0.31 ps | -0.29 ps | -0.02 ps |
+| 15 | -2.74 ps | -3.08 ps | -2.96 ps | -0.12 ps |
+| 16 | -0.93 ps | -1.24 ps | -1.21 ps | -0.03 ps |
+| 17 | 2.05 ps | 1.61 ps | 1.59 ps | +0.02 ps |
+| 18 | -0.20 ps | -0.58 ps | -0.63 ps | +0.05 ps |
+| 19 | -1.65 ps | -1.89 ps | -1.83 ps | -0.06 ps |
+| 20 | 1.95 ps | 1.56 ps | 1.57 ps | -0.01 ps |
+
+The seeds keep their order, and the static errors moved by -0.16 to +0.06 ps. Both benches end a run
+once its halves agree within 0.5 ps, so each static error keeps part of the slow mode left from where
+the run started. The earlier bench started from a fit to a probe, and this one from the open-loop
+balance, which lies 0.20 to 0.53 ps above the closed-loop error at tt, 0.02 to 0.49 ps below it at ss
+and 0.38 to 0.96 ps above it at ff. The charge deck holds the filter nodes still, while in the loop
+vcp carries the pump's pulses through R1. In a check run at tt (FARM build) seeds 1 and 2 were started
+4 ps above their balance, did not settle in 33 cycles, and settled in their 48-cycle second runs at
+-0.88 and -1.24 ps, against -1.16 and -1.43 ps from the balance. The figure therefore carries about
+0.3 ps of uncertainty a seed from the settling rule itself.
+
+### CPU against the budget
+
+The row is met at every corner, but the bench does not reach the 400 s aimed for, and misses the budget
+of 480 s a corner at every corner. It now takes 41%, 52% and 46% of the CPU it took before.
+
+- The 20 closed-loop runs are the floor. A run of 33 cycles is the shortest the settling rule can judge,
+  and a cycle of the closed-loop deck costs about 620 Newton iterations at tt and 770 at ff (seed 1,
+  20565 and 25411 iterations in 33 cycles, FARM build), each evaluating all 217 transistors, since
+  ngspice evaluates every OSDI instance at every iteration. Seed 1's run at tt took 36.4 CPU s and its
+  charge deck 3.5 CPU s with the stock build, run alone after the bench on the shared machine.
+- The CPU seconds of one deck moved by up to 45% from run to run with the load of the other workers,
+  so the figures above hold to about that. The stock build took 4.3 times the FARM build's CPU on
+  one deck, and 3.5 times on the bench at tt, whose FARM run under `tools/corner_env.sh` on the
+  commit before took 148.5 CPU s and gave 5.863 ps.
+- Settings that would cut the steps change the figure: trtol 7 (`set xtrtol=7`) moved seed 1 by
+  0.37 ps and then stopped with a time step too small, and chgtol 1e-15 took 20% fewer time points
+  and moved it by 0.28 ps. Newton tolerances (abstol 1e-11, vntol 1e-5) and a longer print step saved
+  less than 2%. A pulse source in place of the XSPICE oscillator gave as many rejected steps, so the
+  rejections (about 34 a cycle) come from the truncation error, not the oscillator's breakpoints.
+- What is left is the deck itself, with 150 to 170 time points a cycle at 1 to 2 ps steps around the
+  reference edge and the falling edge, which chgtol 3e-16 and trtol 1 ask for. Meeting 400 s needs
+  about a third fewer iterations a cycle at the same figure, or fewer transistors evaluated a cycle.
