@@ -230,6 +230,10 @@ other workers.
 | ss, 0.665 V, 105 C | 7, 0.3481 V | -1.32 ps | 2.15 ps | 7.78 ps, met | 13 at +3.81 ps | none | 627 s | 234 s |
 | ff, 0.735 V, -20 C | 15, 0.3389 V | -0.72 ps | 1.41 ps | 4.94 ps, met | 13 at +2.34 ps | none | 778 s | 304 s |
 
+The bench was run at tt a second time from 19:58 on commit "Pump bench: balance comment gives the
+spread seen at every corner", which changed a comment alone. It gave the same figure and the same
+error for every seed with 806 CPU s and 300 s of wall time, against 526 and 198 s in the first run.
+
 Every seed settled in its first closed-loop run at every corner, with the halves of its last 32 cycles
 at most 0.26, 0.35 and 0.38 ps apart at tt, ss and ff. The ring runs took 28, 33 and 55 s of the CPU.
 
@@ -281,7 +285,7 @@ of 480 s a corner at every corner. It now takes 41%, 52% and 46% of the CPU it t
   ngspice evaluates every OSDI instance at every iteration. Seed 1's run at tt took 36.4 CPU s and its
   charge deck 3.5 CPU s with the stock build, run alone after the bench on the shared machine.
 - The CPU seconds of one deck moved by up to 45% from run to run with the load of the other workers,
-  so the figures above hold to about that. The stock build took 4.3 times the FARM build's CPU on
+  and the whole bench at tt by half between its two runs, so the figures above hold to about that. The stock build took 4.3 times the FARM build's CPU on
   one deck, and 3.5 times on the bench at tt, whose FARM run under `tools/corner_env.sh` on the
   commit before took 148.5 CPU s and gave 5.863 ps.
 - Settings that would cut the steps change the figure: trtol 7 (`set xtrtol=7`) moved seed 1 by
