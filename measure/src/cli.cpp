@@ -40,7 +40,7 @@ const std::vector<CommandSpec>& command_specs()
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
         {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
         {"mismatch", {"seed", "cells", "output"}, {{"sigma-mv", "25"}}, 1, "NETLIST"},
-        {"balance", {}, {{"from", "2"}}, 1, "LOG"},
+        {"balance", {}, {{"from", "2"}, {"around-ps", "3"}}, 1, "LOG"},
         {"tail", {"ref", "div", "threshold"}, {{"from", "0"}}, 1, "WAVE"},
         {"seeds", {"count"}, {}, 1, "TABLE"},
     };
@@ -404,7 +404,7 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = write_mismatch(options.files[0], options.text("output"), options.count("seed"),
                                      options.text("cells"), options.number("sigma-mv"));
         else if (spec->name == "balance")
-            figures = balance_figures(options.files[0], options.count("from"));
+            figures = balance_figures(options.files[0], options.count("from"), options.number("around-ps"));
         else if (spec->name == "tail")
             figures = tail_figures(options.files[0], options.text("ref"), options.text("div"),
                                    options.number("threshold"), options.count("from"));

@@ -223,8 +223,10 @@ SeedSummary summarize_seeds(const std::vector<SeedValue>& values)
 
 // COMMANDS
 
-PumpFigures balance_figures(const std::string& log, std::size_t from)
+PumpFigures balance_figures(const std::string& log, std::size_t from, double around_ps)
 {
+    if (!(around_ps > 0.0))
+        throw InputError("the offsets around the balance need a positive distance");
     std::ifstream input = open_input(log);
     const std::vector<ChargePoint> points = parse_charge_points(input, log);
     const Balance balance = balance_point(points, from);
@@ -232,6 +234,8 @@ PumpFigures balance_figures(const std::string& log, std::size_t from)
         {"balance_ps", fixed(balance.balance_ps)},
         {"charge_slope_ua", fixed(balance.slope_ua)},
         {"bracketed", std::to_string(balance.bracketed ? 1 : 0)},
+        {"around_low_ps", fixed(balance.balance_ps - around_ps)},
+        {"around_high_ps", fixed(balance.balance_ps + around_ps)},
     };
     for (const ChargePoint& point : points) {
         figures.emplace_back("offset_" + point.label + "_ps", fixed(point.error_ps));

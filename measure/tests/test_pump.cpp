@@ -210,6 +210,9 @@ TEST_CASE("the balance, tail and seeds commands print their figures or fail", "[
     CHECK_THAT(balance.out, ContainsSubstring("balance_ps = -1.000000\n"));
     CHECK_THAT(balance.out, ContainsSubstring("charge_slope_ua = 22.000000\n"));
     CHECK_THAT(balance.out, ContainsSubstring("bracketed = 1\n"));
+    CHECK_THAT(balance.out, ContainsSubstring("around_low_ps = -4.000000\n"));
+    CHECK_THAT(balance.out, ContainsSubstring("around_high_ps = 2.000000\n"));
+    CHECK(run({"balance", "--around-ps", "0", log}).status == 2);
 
     const Outcome missing = run({"balance", support::scratch_file("no_such.log")});
     CHECK(missing.status == 2);

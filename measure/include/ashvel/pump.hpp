@@ -63,7 +63,8 @@ SeedSummary summarize_seeds(const std::vector<SeedValue>& values);
 
 using PumpFigures = std::vector<std::pair<std::string, std::string>>;
 
-PumpFigures balance_figures(const std::string& log, std::size_t from);
+// Also gives the pair of offsets `around_ps` either side of the balance, for a measurement around it
+PumpFigures balance_figures(const std::string& log, std::size_t from, double around_ps);
 PumpFigures tail_figures(const std::string& wave, const std::string& reference, const std::string& divider,
                          double threshold, std::size_t from);
 // Fails unless the table holds exactly `count` seeds

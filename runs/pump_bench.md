@@ -200,7 +200,8 @@ starts where it settles, so that one closed-loop run of the length the settling 
   preset switches, with the ring's gate load, at divider offsets of -6 and +6 ps for one reference
   cycle. The source that holds each copy takes its net charge, leakage included.
   `ashvel_measure balance` gives the offset of zero charge by linear interpolation. A seed whose
-  balance lies outside the pair is measured once more at 3 ps either side of the estimate.
+  balance lies outside the pair is measured once more at 3 ps either side of the estimate, which the
+  same command gives.
 - The closed-loop run starts with the detector error at that balance point and the filter at the lock
   point, and runs 33 reference cycles, the fewest that the settling rule can judge. A seed that has not
   settled runs once more for 48 cycles from a fit a + b r^k to its first run (`ashvel_measure tail`),
@@ -296,3 +297,6 @@ of 480 s a corner at every corner. It now takes 41%, 52% and 46% of the CPU it t
 - What is left is the deck itself, with 150 to 170 time points a cycle at 1 to 2 ps steps around the
   reference edge and the falling edge, which chgtol 3e-16 and trtol 1 ask for. Meeting 400 s needs
   about a third fewer iterations a cycle at the same figure, or fewer transistors evaluated a cycle.
+  The preset switches carry no offsets and hold static gates, and are 36 of the 217 transistors. A
+  current source set to their leakage at the lock point would take about a sixth off every iteration,
+  but the bench would then no longer hold them as transistors, and this was not done.
