@@ -191,9 +191,11 @@ No other seed needed it.
 
 ## Run 4: balance-point starts (2026-12-21)
 
-The bench took 1280, 1195 and 1691 CPU s at tt, ss and ff with the stock ngspice, against 8 CPU minutes
-a corner, because every seed ran a probe and at least one run of 36 cycles after it. Each seed now
-starts where it settles, so that one closed-loop run of the length the settling rule needs is enough.
+The bench took 1280, 1195 and 1691 CPU s at tt, ss and ff with the stock ngspice on an idle machine
+(runs not recorded in this folder), and 290.8 CPU s at tt with the FARM build in the run named below,
+against 8 CPU minutes a corner, because every seed ran a probe and at least one run of 36 cycles after
+it. Each seed now starts where it settles, so that one closed-loop run of the length the settling rule
+needs is enough.
 
 - The charge deck (`benches/pump_charge.sp`, a template filled by sed) holds vcp, vc1 and vctrl as one
   node at the lock point of the law, and places two copies of the seed's detector, pump, cp_bias and
@@ -221,26 +223,35 @@ cycle is the steady one, because the deck starts from the seed's own operating p
 at tt the balance from the first cycle and from the second differed by at most 0.016 ps (FARM build).
 
 Every run below is `FARM_NGSPICE=0 signoff sim signoff/ashvel.toml pump --corner CORNER` from the
-branch's worktree, commit "Pump bench: band search starts at each corner's recorded band; charge offsets
-named once", 2026-12-21, stock ngspice, three ngspice processes at a time, on 8 cores shared with two
-other workers.
+branch's worktree, 2026-12-21, stock ngspice, three ngspice processes at a time, on 8 cores shared with
+two other workers. The final runs are on commit "Measurement: the balance command gives the offsets
+for a measurement around the balance; the pump bench takes them from it", started at 20:06.
 
 | Corner | Band, lock vctrl | Mean | Sigma | static_phase_error_ps | Worst seed | Second runs | CPU | Wall |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 11, 0.3227 V | -0.63 ps | 1.74 ps | 5.86 ps, met | 13 at +3.34 ps | none | 526 s | 198 s |
-| ss, 0.665 V, 105 C | 7, 0.3481 V | -1.32 ps | 2.15 ps | 7.78 ps, met | 13 at +3.81 ps | none | 627 s | 234 s |
-| ff, 0.735 V, -20 C | 15, 0.3389 V | -0.72 ps | 1.41 ps | 4.94 ps, met | 13 at +2.34 ps | none | 778 s | 304 s |
+| tt, 0.70 V, 25 C | 11, 0.3227 V | -0.63 ps | 1.74 ps | 5.86 ps, met | 13 at +3.34 ps | none | 522 s | 197 s |
+| ss, 0.665 V, 105 C | 7, 0.3481 V | -1.32 ps | 2.15 ps | 7.78 ps, met | 13 at +3.81 ps | none | 434 s | 162 s |
+| ff, 0.735 V, -20 C | 15, 0.3389 V | -0.72 ps | 1.41 ps | 4.94 ps, met | 13 at +2.34 ps | none | 615 s | 234 s |
 
-The bench was run at tt a second time from 19:58 on commit "Pump bench: balance comment gives the
-spread seen at every corner", which changed a comment alone. It gave the same figure and the same
-error for every seed with 806 CPU s and 300 s of wall time, against 526 and 198 s in the first run.
+The same bench ran four times before on the two commits ahead of it, which differ from it in a
+comment and in the path of a seed whose balance lies outside -6 to 6 ps, which no seed took. Every run
+gave the same figure and the same error for every seed.
+
+| Corner | Commit | Started | CPU | Wall |
+|---|---|---|---|---|
+| tt | "Pump bench: band search starts at each corner's recorded band; charge offsets named once" | 19:42 | 526 s | 198 s |
+| ss | as above | 19:46 | 627 s | 234 s |
+| ff | as above | 19:50 | 778 s | 304 s |
+| tt | "Pump bench: balance comment gives the spread seen at every corner" | 19:58 | 806 s | 300 s |
 
 Every seed settled in its first closed-loop run at every corner, with the halves of its last 32 cycles
-at most 0.26, 0.35 and 0.38 ps apart at tt, ss and ff. The ring runs took 28, 33 and 55 s of the CPU.
+at most 0.26, 0.35 and 0.38 ps apart at tt, ss and ff. The ring runs took 31, 23 and 42 s of the CPU
+in the final runs.
 
 Per-seed static error at tt beside the bench before this change, whose values come from one run of it
-at tt with the FARM build (commit "CI record: third fresh-clone run started, verdict not read",
-2026-12-21, static_phase_error_ps 5.73, 290.8 CPU s). The balance point is the charge deck's.
+at tt, `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml pump --corner tt` at 19:22 on commit "CI record:
+third fresh-clone run started, verdict not read" (2026-12-21, static_phase_error_ps 5.73, 290.8 CPU s).
+The run 4 values are those of every stock run at tt, and the balance point is the charge deck's.
 
 | Seed | Balance point | Static error, run 4 | Static error, before | Difference |
 |---|---|---|---|---|
@@ -277,8 +288,9 @@ vcp carries the pump's pulses through R1. In a check run at tt (FARM build) seed
 
 ### CPU against the budget
 
-The row is met at every corner, but the bench does not reach the 400 s aimed for, and misses the budget
-of 480 s a corner at every corner. It now takes 41%, 52% and 46% of the CPU it took before.
+The row is met at every corner, but the bench does not reach the 400 s aimed for at any corner. In
+the final runs it meets the budget of 480 s a corner at ss alone, and takes 41%, 36% and 36% of the CPU
+it took before at tt, ss and ff. Over the five runs one corner took 434 to 806 CPU s.
 
 - The 20 closed-loop runs are the floor. A run of 33 cycles is the shortest the settling rule can judge,
   and a cycle of the closed-loop deck costs about 620 Newton iterations at tt and 770 at ff (seed 1,
@@ -286,9 +298,10 @@ of 480 s a corner at every corner. It now takes 41%, 52% and 46% of the CPU it t
   ngspice evaluates every OSDI instance at every iteration. Seed 1's run at tt took 36.4 CPU s and its
   charge deck 3.5 CPU s with the stock build, run alone after the bench on the shared machine.
 - The CPU seconds of one deck moved by up to 45% from run to run with the load of the other workers,
-  and the whole bench at tt by half between its two runs, so the figures above hold to about that. The stock build took 4.3 times the FARM build's CPU on
-  one deck, and 3.5 times on the bench at tt, whose FARM run under `tools/corner_env.sh` on the
-  commit before took 148.5 CPU s and gave 5.863 ps.
+  and the whole bench at tt from 522 to 806 s over its three runs, so the figures above hold to about
+  that. The stock build took 4.3 times the FARM build's CPU on one deck. A FARM run of the bench at tt
+  under `tools/corner_env.sh`, on commit "Pump bench: each seed starts closed-loop at its open-loop
+  balance point ...", took 148.5 CPU s and gave 5.863 ps, half of the 290.8 s of the bench before.
 - Settings that would cut the steps change the figure: trtol 7 (`set xtrtol=7`) moved seed 1 by
   0.37 ps and then stopped with a time step too small, and chgtol 1e-15 took 20% fewer time points
   and moved it by 0.28 ps. Newton tolerances (abstol 1e-11, vntol 1e-5) and a longer print step saved
