@@ -212,8 +212,8 @@ needs is enough.
 - The closed-loop deck's step guard has corners at -60, -30, +40, +80 and +120 ps around each
   reference edge and 40 ps either side of each falling edge, in place of 17 corners. On seed 1 at tt
   (36 cycles from -1.27 ps, FARM build) it took 22909 Newton iterations against 25366 and moved the
-  static error from -1.113 to -1.118 ps. Three other layouts moved it by up to 0.09 ps and were not
-  kept. The deck saves only the detector inputs and vctrl.
+  static error from -1.113 to -1.118 ps. Six other layouts came within 3% of its iterations and moved
+  the static error by up to 0.09 ps. The deck saves only the detector inputs and vctrl.
 - The band search starts at each corner's band of the earlier runs (11, 7 and 15).
 - The tail fit and the statistics over the seeds moved from awk into the measurement tool
   (`ashvel_measure tail` and `seeds`).
@@ -233,8 +233,8 @@ for a measurement around the balance; the pump bench takes them from it", starte
 | ss, 0.665 V, 105 C | 7, 0.3481 V | -1.32 ps | 2.15 ps | 7.78 ps, met | 13 at +3.81 ps | none | 434 s | 162 s |
 | ff, 0.735 V, -20 C | 15, 0.3389 V | -0.72 ps | 1.41 ps | 4.94 ps, met | 13 at +2.34 ps | none | 615 s | 234 s |
 
-The same bench ran four times before on the two commits ahead of it, which differ from it in a
-comment and in the path of a seed whose balance lies outside -6 to 6 ps, which no seed took. Every run
+The same bench ran four times before on two earlier commits, which differ from it in a comment and
+in the path of a seed whose balance lies outside -6 to 6 ps, which no seed took. Every run
 gave the same figure and the same error for every seed.
 
 | Corner | Commit | Started | CPU | Wall |
