@@ -212,7 +212,7 @@ needs is enough.
 - The closed-loop deck's step guard has corners at -60, -30, +40, +80 and +120 ps around each
   reference edge and 40 ps either side of each falling edge, in place of 17 corners. On seed 1 at tt
   (36 cycles from -1.27 ps, FARM build) it took 22909 Newton iterations against 25366 and moved the
-  static error from -1.113 to -1.118 ps. Six other layouts came within 3% of its iterations and moved
+  static error from -1.113 to -1.118 ps. Six other layouts came within 5% of its iterations and moved
   the static error by up to 0.09 ps. The deck saves only the detector inputs and vctrl.
 - The band search starts at each corner's band of the earlier runs (11, 7 and 15).
 - The tail fit and the statistics over the seeds moved from awk into the measurement tool
