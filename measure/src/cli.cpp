@@ -2,6 +2,7 @@
 
 #include "ashvel/measure.hpp"
 #include "ashvel/mismatch.hpp"
+#include "ashvel/pump.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -53,6 +54,9 @@ const std::vector<CommandSpec>& command_specs()
         {"mismatch", {"seed", "cells", "output"}, {{"sigma-mv", "25"}}, 1, "NETLIST"},
         {"table-shift", {}, {}, 2, "BEFORE.csv AFTER.csv"},
         {"window-error", {"start", "end", "reference-start", "reference-end"}, {}, 1, "CROSSINGS.csv"},
+        {"balance", {}, {{"from", "2"}, {"around-ps", "3"}}, 1, "LOG"},
+        {"tail", {"ref", "div", "threshold"}, {{"from", "0"}}, 1, "WAVE"},
+        {"seeds", {"count"}, {}, 1, "TABLE"},
     };
     return specs;
 }
@@ -633,6 +637,13 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = run_table_shift(options);
         else if (spec->name == "window-error")
             figures = run_window_error(options);
+        else if (spec->name == "balance")
+            figures = balance_figures(options.files[0], options.count("from"), options.number("around-ps"));
+        else if (spec->name == "tail")
+            figures = tail_figures(options.files[0], options.text("ref"), options.text("div"),
+                                   options.number("threshold"), options.count("from"));
+        else if (spec->name == "seeds")
+            figures = seed_figures(options.files[0], options.count("count"));
         else
             figures = run_spur(options);
     } catch (const UsageError& error) {
