@@ -46,7 +46,7 @@ const std::vector<CommandSpec>& command_specs()
          1, "WAVE"},
         {"settled", {"ref", "div", "ref-in", "vctrl", "threshold"},
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"fallback-ps", "none"},
-          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}, {"signal", "errors"}, {"left-ps", "0.3"}},
+          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}, {"left-ps", "0.3"}},
          1, "WAVE"},
         {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
@@ -458,27 +458,32 @@ Figures run_settled(const Options& options)
     bool settled = result.settled;
     Figures fit_figures;
     if (options.text("fit-from") != "none") {
-        // Errors one a reference cycle, aligned with the vctrl means. A run whose signal does not move
-        // has nothing left of its slow mode, and prints none for the fit, which a bench that needs the
-        // fit must refuse. One that moves without converging is not settled.
+        // Errors one a reference cycle, aligned with the vctrl means. What is left of the slow mode is
+        // the distance of the last errors from the fitted fixed point. A run that shows none, because
+        // its states hardly move or its dynamics do not converge, prints none for the fit, which a
+        // bench that needs the fit must refuse, and in fallback is not settled.
         const std::vector<double> errors = phase_errors_ps(reference, divider);
-        const ModeSignal signal = mode_signal(options);
         std::string left = "none";
         try {
-            const SlowModeFit fit = fit_slow_mode(errors, vctrl, options.count("fit-from"), signal);
-            fit_figures = {{"final_error_ps", real(fit.final_error_ps)},
-                           {"final_vctrl_v", real(fit.final_vctrl)},
-                           {"tau_cycles", real(fit.tau_cycles)}};
-            const double mode_left = std::abs(result.halves.mean_ps - fit.final_error_ps);
+            const FixedPoint point = fit_fixed_point(errors, vctrl, options.count("fit-from"));
+            fit_figures = {{"final_error_ps", real(point.error_ps)},
+                           {"final_vctrl_v", real(point.vctrl)},
+                           {"tau_cycles", real(point.tau_cycles)}};
+            const double mode_left = std::abs(result.halves.mean_ps - point.error_ps);
             left = real(mode_left);
-            // In fallback what is left of the slow mode must be under left-ps
             if (!injection)
                 settled = settled && mode_left <= options.number("left-ps");
-        } catch (const InputError& error) {
-            const bool still = std::string(error.what()).find("not move") != std::string::npos;
-            if (still)
+        } catch (const InputError&) {
+            // States that stay within 0.01 ps and 1 uV have nothing left to move
+            const std::size_t from = std::min(options.count("fit-from"), std::min(errors.size(), vctrl.size()));
+            const auto span = [&](const std::vector<double>& values) {
+                const auto [low, high] = std::minmax_element(values.begin() + static_cast<std::ptrdiff_t>(from),
+                                                             values.end());
+                return low == values.end() ? 0.0 : *high - *low;
+            };
+            if (span(errors) < 0.01 && span(vctrl) < 1e-6)
                 left = real(0.0);
-            else
+            else if (!injection)
                 settled = false;
             for (const char* name : {"final_error_ps", "final_vctrl_v", "tau_cycles"})
                 fit_figures.emplace_back(name, "none");

@@ -223,4 +223,127 @@ RingLaw ring_law(const std::vector<LawPoint>& shape, const std::vector<LawPoint>
                      number_text(law.points.front().ghz) + " and " + number_text(law.points.back().ghz) + " GHz");
 }
 
+FixedPoint fit_fixed_point(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from)
+{
+    const std::size_t count = std::min(errors_ps.size(), vctrl.size());
+    if (count < from + 8)
+        throw InputError("the fixed-point fit needs at least 8 cycles from cycle " + std::to_string(from) + ", got " +
+                         std::to_string(count > from ? count - from : 0));
+
+    // States in ps and mV about their means, for a well-conditioned solve
+    double e_mean = 0.0;
+    double v_mean = 0.0;
+    for (std::size_t k = from; k < count; ++k) {
+        e_mean += errors_ps[k];
+        v_mean += vctrl[k];
+    }
+    e_mean /= static_cast<double>(count - from);
+    v_mean /= static_cast<double>(count - from);
+    const auto e = [&](std::size_t k) { return errors_ps[k] - e_mean; };
+    const auto v = [&](std::size_t k) { return (vctrl[k] - v_mean) * 1e3; };
+
+    // A state that hardly moves (0.1 uV, 1 fs) carries no dynamics, and the other is fitted alone
+    const auto [e_low, e_high] = std::minmax_element(errors_ps.begin() + static_cast<std::ptrdiff_t>(from),
+                                                     errors_ps.begin() + static_cast<std::ptrdiff_t>(count));
+    const auto [v_low, v_high] = std::minmax_element(vctrl.begin() + static_cast<std::ptrdiff_t>(from),
+                                                     vctrl.begin() + static_cast<std::ptrdiff_t>(count));
+    const bool e_still = *e_high - *e_low < 1e-3;
+    const bool v_still = *v_high - *v_low < 1e-7;
+    if (e_still && v_still)
+        throw InputError("the errors and vctrl do not move, so no fixed point can be fitted");
+    if (e_still || v_still) {
+        const auto state = [&](std::size_t k) { return v_still ? e(k) : v(k); };
+        double sx = 0.0, sy = 0.0, sxx = 0.0, sxy = 0.0;
+        const double n = static_cast<double>(count - from - 1);
+        for (std::size_t k = from; k + 1 < count; ++k) {
+            sx += state(k);
+            sy += state(k + 1);
+            sxx += state(k) * state(k);
+            sxy += state(k) * state(k + 1);
+        }
+        const double a = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+        const double b = (sy - a * sx) / n;
+        if (!(std::abs(a) < 1.0))
+            throw InputError("the fitted dynamics grow (ratio " + number_text(a) + "), so the run shows no fixed point");
+        FixedPoint point;
+        point.error_ps = e_mean + (v_still ? b / (1.0 - a) : 0.0);
+        point.vctrl = v_mean + (v_still ? 0.0 : b / (1.0 - a) * 1e-3);
+        point.slowest = std::abs(a);
+        point.tau_cycles = -1.0 / std::log(point.slowest);
+        point.cycles = count - from;
+        return point;
+    }
+
+    // Normal equations for [e_k, v_k, 1] -> e_k+1 and v_k+1
+    double m[3][3] = {};
+    double r_e[3] = {};
+    double r_v[3] = {};
+    for (std::size_t k = from; k + 1 < count; ++k) {
+        const double x[3] = {e(k), v(k), 1.0};
+        for (int i = 0; i < 3; ++i) {
+            for (int j = 0; j < 3; ++j)
+                m[i][j] += x[i] * x[j];
+            r_e[i] += x[i] * e(k + 1);
+            r_v[i] += x[i] * v(k + 1);
+        }
+    }
+    const auto solve3 = [&](const double rhs[3], double out[3]) {
+        double a[3][4];
+        for (int i = 0; i < 3; ++i) {
+            for (int j = 0; j < 3; ++j)
+                a[i][j] = m[i][j];
+            a[i][3] = rhs[i];
+        }
+        for (int column = 0; column < 3; ++column) {
+            int pivot = column;
+            for (int row = column + 1; row < 3; ++row)
+                if (std::abs(a[row][column]) > std::abs(a[pivot][column]))
+                    pivot = row;
+            if (!(std::abs(a[pivot][column]) > 1e-18))
+                throw InputError("the errors and vctrl do not move independently, so no fixed point can be fitted");
+            for (int j = 0; j < 4; ++j)
+                std::swap(a[column][j], a[pivot][j]);
+            for (int row = 0; row < 3; ++row) {
+                if (row == column)
+                    continue;
+                const double factor = a[row][column] / a[column][column];
+                for (int j = column; j < 4; ++j)
+                    a[row][j] -= factor * a[column][j];
+            }
+        }
+        for (int i = 0; i < 3; ++i)
+            out[i] = a[i][3] / a[i][i];
+    };
+    double row_e[3];
+    double row_v[3];
+    solve3(r_e, row_e);
+    solve3(r_v, row_v);
+
+    // (I - A) x = b
+    const double a11 = 1.0 - row_e[0];
+    const double a12 = -row_e[1];
+    const double a21 = -row_v[0];
+    const double a22 = 1.0 - row_v[1];
+    const double determinant = a11 * a22 - a12 * a21;
+    if (!(std::abs(determinant) > 1e-12))
+        throw InputError("the fitted dynamics have a pole at one, so the run shows no fixed point");
+    FixedPoint point;
+    point.error_ps = e_mean + (row_e[2] * a22 - a12 * row_v[2]) / determinant;
+    point.vctrl = v_mean + (a11 * row_v[2] - a21 * row_e[2]) / determinant * 1e-3;
+
+    // Eigenvalues of A
+    const double trace = row_e[0] + row_v[1];
+    const double product = row_e[0] * row_v[1] - row_e[1] * row_v[0];
+    const double discriminant = trace * trace / 4.0 - product;
+    point.slowest = discriminant >= 0.0 ? std::max(std::abs(trace / 2.0 + std::sqrt(discriminant)),
+                                                   std::abs(trace / 2.0 - std::sqrt(discriminant)))
+                                        : std::sqrt(product);
+    if (!(point.slowest < 1.0))
+        throw InputError("the fitted dynamics grow (largest eigenvalue " + number_text(point.slowest) +
+                         "), so the run shows no fixed point");
+    point.tau_cycles = -1.0 / std::log(point.slowest);
+    point.cycles = count - from;
+    return point;
+}
+
 }  // namespace ashvel

@@ -354,7 +354,7 @@ TEST_CASE("command line step against the model, removed, settled and law", "[cli
     CHECK(outcome.status == 0);
     CHECK_THAT(outcome.out, StartsWith("settled = 1\nerror_gap_ps = none\nvctrl_rate_uv = 0.000000\n"));
     CHECK_THAT(outcome.out, ContainsSubstring("halves_agree = 1\n"));
-    CHECK_THAT(outcome.out, ContainsSubstring("final_error_ps = 0.400000\n"));
+    CHECK_THAT(outcome.out, ContainsSubstring("final_error_ps = none\n"));
     CHECK_THAT(outcome.out, ContainsSubstring("mode_left_ps = 0.000000\n"));
     CHECK(outcome.out.find("\nsettled = ") == std::string::npos);
     arguments = settled;

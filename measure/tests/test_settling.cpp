@@ -217,3 +217,47 @@ TEST_CASE("the ring law refuses a falling shape, a missed target or too few poin
     CHECK_THROWS_WITH(ashvel::ring_law({{0.2, 5.6}, {0.3, 5.9}}, {{0.32, 5.97}}, 6.0), ContainsSubstring("at least 3"));
     CHECK_THROWS_WITH(ashvel::law_ghz(shape, 0.5), ContainsSubstring("outside"));
 }
+
+TEST_CASE("the fixed-point fit finds where a two-state loop settles", "[settling]")
+{
+    // A slow spiral and a plain decay, each about its own fixed point
+    for (const auto& [a11, a12, a21, a22, e_star, v_star] :
+         {std::tuple{0.95, 0.8, -0.0004, 0.99, 0.81, 0.371109}, std::tuple{0.6, 0.0, 0.0, 0.97, -1.17, 0.348342}}) {
+        std::vector<double> errors = {-0.27};
+        std::vector<double> vctrl = {v_star - 0.00002};
+        for (int k = 0; k < 40; ++k) {
+            const double de = errors.back() - e_star;
+            const double dv = (vctrl.back() - v_star) * 1e3;
+            errors.push_back(e_star + a11 * de + a12 * dv);
+            vctrl.push_back(v_star + (a21 * de + a22 * dv) * 1e-3);
+        }
+        const ashvel::FixedPoint point = ashvel::fit_fixed_point(errors, vctrl, 4);
+        CHECK(point.error_ps == Approx(e_star).margin(1e-6));
+        CHECK(point.vctrl == Approx(v_star).margin(1e-9));
+        CHECK(point.slowest < 1.0);
+        CHECK(point.cycles == 37);
+    }
+}
+
+TEST_CASE("the fixed-point fit refuses growing, frozen or short runs", "[settling][input]")
+{
+    std::vector<double> errors = {1.0};
+    std::vector<double> vctrl = {0.35};
+    for (int k = 0; k < 30; ++k) {
+        errors.push_back(1.1 * errors.back() + 0.2 * (vctrl.back() - 0.35) * 1e3);
+        vctrl.push_back(0.35 + 0.9 * (vctrl.back() - 0.35) + 1e-5 * errors.back());
+    }
+    CHECK_THROWS_WITH(ashvel::fit_fixed_point(errors, vctrl, 0), ContainsSubstring("grow"));
+    CHECK_THROWS_WITH(ashvel::fit_fixed_point(std::vector<double>(30, 0.5), std::vector<double>(30, 0.35), 0),
+                      ContainsSubstring("do not move"));
+
+    // vctrl still: the errors alone, a decay towards 0.4 ps
+    std::vector<double> decay;
+    for (int k = 0; k < 30; ++k)
+        decay.push_back(0.4 + 1.0 * std::pow(0.9, k));
+    const ashvel::FixedPoint alone = ashvel::fit_fixed_point(decay, std::vector<double>(30, 0.35), 0);
+    CHECK(alone.error_ps == Approx(0.4).margin(1e-6));
+    CHECK(alone.slowest == Approx(0.9).margin(1e-6));
+    CHECK_THROWS_WITH(ashvel::fit_fixed_point(std::vector<double>(10, 0.5), std::vector<double>(10, 0.35), 4),
+                      ContainsSubstring("at least 8"));
+}

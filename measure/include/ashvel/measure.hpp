@@ -172,6 +172,19 @@ struct SlowModeFit {
 SlowModeFit fit_slow_mode(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from,
                           ModeSignal signal);
 
+// Fixed point of e_k+1 = a11 e_k + a12 v_k + b1, v_k+1 = a21 e_k + a22 v_k + b2, fitted by least squares
+// from cycle `from` on. Near lock the loop's slow dynamics are these two states, so the fixed point is
+// where a run would settle and its larger eigenvalue gives the slowest mode.
+struct FixedPoint {
+    double error_ps = 0.0;
+    double vctrl = 0.0;
+    double slowest = 0.0;  // larger eigenvalue modulus a cycle
+    double tau_cycles = 0.0;
+    std::size_t cycles = 0;
+};
+
+FixedPoint fit_fixed_point(const std::vector<double>& errors_ps, const std::vector<double>& vctrl, std::size_t from);
+
 // Settled: the halves rule, the phase window and vctrl moving by less than rate_v a cycle over the
 // settling cycles; in injection mode (with the fallback run's error) also the error within error_ps of it.
 struct InjectionSettling {
