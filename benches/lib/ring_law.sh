@@ -65,10 +65,12 @@ measure_law() {
     { v = $1; f = $2 }' "$SIGNOFF_DIR/shape.txt")
   [ -n "$v_lock" ] || fail "band $band does not reach $target_ghz GHz inside the vctrl window (ring with loads: $(tr '\n' ' ' < "$SIGNOFF_DIR/shape.txt"))"
 
-  # Core runs 5 mV either side of the lock point, moved out until they bracket the target
+  # Core runs 5 mV either side of the lock point, moved out until they bracket the target, and one
+  # 10 mV above it, where the injection-locked state lay at ff (5.5 mV above the fallback's)
   : > "$SIGNOFF_DIR/core_points.txt"
   v_low=$(awk -v v="$v_lock" 'BEGIN { printf "%.5f", v - 0.005 }')
   v_high=$(awk -v v="$v_lock" 'BEGIN { printf "%.5f", v + 0.005 }')
+  core_point "$(awk -v v="$v_lock" 'BEGIN { printf "%.5f", v + 0.010 }')" & local far_job=$!
   for attempt in 1 2 3; do
     core_point "$v_low" & local low_job=$!
     core_point "$v_high" & local high_job=$!
@@ -81,6 +83,8 @@ measure_law() {
     read -r v_low v_high < <(awk -v a="$f_low" -v b="$f_high" -v vl="$v_low" -v vh="$v_high" -v t=$target_ghz 'BEGIN {
       if (a > t) printf "%.5f %.5f\n", vl - 0.015, vl; else printf "%.5f %.5f\n", vh, vh + 0.015 }')
   done
+
+  wait $far_job || fail "the core run 10 mV above the lock point failed"
 
   # Scaled shape and the core's points
   "$measure" law --target-ghz $target_ghz --band $band "$SIGNOFF_DIR/shape.txt" "$SIGNOFF_DIR/core_points.txt" \
