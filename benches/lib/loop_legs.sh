@@ -55,23 +55,23 @@ DECK
 }
 
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter.
-# The ring slows by about 1% over its first 2 ns from power-up, so ten periods are taken after 3 ns.
-# Power-up lifts vctrl by about 0.3 mV over the preset for the first ns (tt), so the mean vctrl of
-# the same ten periods is recorded with the frequency for the ring law.
+# The ring slows by about 1% over its first 2 ns from power-up, and at ff and -20 C its floating bank
+# nodes slow it by another 0.35% until about 15 ns (band 16, 2026-12-21), so ten periods are taken after
+# 15 ns. The mean vctrl of the same ten periods is recorded with the frequency for the ring law.
 core_frequency() {
   local band=$1 vctrl=$2 name deck log half
   name=search_b${band}_v${vctrl}
   deck=$SIGNOFF_DIR/$name.sp
   log=$SIGNOFF_DIR/$name.log
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 5.8n $max_step off off 0 "$core"
+  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 17.8n $max_step off off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.n1) v(xcore.vctrl)
 .control
 set noaskquit
 run
-meas tran t_first when v(xcore.n1)=$half rise=1 td=3n
-meas tran t_last when v(xcore.n1)=$half rise=11 td=3n
+meas tran t_first when v(xcore.n1)=$half rise=1 td=15n
+meas tran t_last when v(xcore.n1)=$half rise=11 td=15n
 let frequency = 10/(t_last-t_first)/1e9
 echo "frequency_ghz = \$&frequency"
 meas tran vctrl_held avg v(xcore.vctrl) from=\$&t_first to=\$&t_last
@@ -80,7 +80,7 @@ $(end_time_lines)
 .endc
 .end
 DECK
-  run_core_deck "$deck" "$log" 5.8e-9
+  run_core_deck "$deck" "$log" 17.8e-9
   echo "$band,$vctrl,$(value_of frequency_ghz "$log"),$(value_of vctrl_held_v "$log")" >> "$SIGNOFF_DIR/search.csv"
   value_of frequency_ghz "$log"
 }
