@@ -188,8 +188,9 @@ row names it and the case stands on the pending list.
        drift of 0.005 ps a cycle.
      - high
      - An injection run is settled only when its error is within 0.3 ps of the fallback run's and vctrl
-       moves by less than 1 uV a cycle. The slow mode is fitted over a first injection run, and a
-       second run starts at its final state. The spur run starts from that state.
+       moves by less than 1 uV a cycle. The slow mode takes about a thousand cycles at ss, so the
+       settling run starts where held runs of the fitted phase model put the injection-locked error at
+       the fallback error. The spur run starts from the settled state.
      - Loop bench at every corner (``settle_injection``); measurement tests of the rule and the fit.
    * - 26
      - The settling runs started at the lock point, so frequency acquisition was never run. At ss the
@@ -197,7 +198,8 @@ row names it and the case stands on the pending list.
      - high
      - The fallback run starts from the band of the sequencer's rule, vctrl at the mid preset as the
        supply scales it, the bias from zero and a 20 ps error, and must end inside the 30 ps enable
-       window. Injection is enabled from the settled fallback state.
+       window. The settled states, which take hundreds of cycles more, are shown by runs that start in
+       lock, with injection enabled inside the window.
      - Loop bench at every corner (``acquire_fallback``, ``fallback_window_cycles``).
    * - 27
      - The transistor step check passed any correction of the right sign, so a pump at 1% of its

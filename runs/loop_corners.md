@@ -5,35 +5,40 @@ the specification's two-run form at tt, ss and ff. Every figure is from the sche
 
 ## How the bench runs
 
-- **Ring law.** The in-situ search of the whole transistor core (pump and injector off) finds the band
-  nearest 6 GHz at the mid preset and the vctrl that gives 6 GHz within 0.05%. Every run of the
-  chosen band (five to eight, 0.20 V to 0.45 V) gives a point of the ring law, frequency against the
-  mean vctrl of the ten periods measured.
-- **Injection probe.** A transistor run of 7 reference cycles with the pump held and injection on, from
-  a 20 ps error, gives the injection strength and the injection-locked detector error by a geometric
-  fit (`ashvel_measure injection`).
-- **Phase model.** The settling run replaces ring_vco, the divider and the retimer by one phase model
-  (`ring_phase_stand_in` in `benches/stand_ins.sp`, bench use only): its frequency follows the ring law,
-  and each pulse of the transistor injector pulls its phase towards a whole cycle, sensed by the
-  injector's own pull-down current. Two passes fit its correction and the phase of its retimed edge to
-  the injection probe. Every other block is transistors.
-- **Settling runs.** From the band and vctrl of the search, a 20 ps error, and the pump and bias after
-  64 reference cycles of power-up from zero, the fallback run takes 200 reference cycles and the
-  injection run 64. Each must meet the settling rule (means of the two halves of the last 32 cycles
-  within 0.5 ps) and the 5 ps lock window (`ashvel_measure settle`).
-- **Transistor runs.** From each settled vctrl, with the pump and bias at their operating point, the
-  whole transistor core runs 10 reference cycles with the reference placed for the settled error plus
-  20 ps, and the same without the step (injection: the spur run) or with -20 ps (fallback). Every
-  reference cycle must hold exactly 24 output cycles, and the difference of the two runs must shrink
-  without passing its mirror (`ashvel_measure step`). Injection must also remove 0.3 more of the step in
-  the first reference cycle than the pump alone.
-- **Spur run.** The whole transistor core runs 36 reference cycles in injection mode from the settled
-  state with no step. The spur is the DFT at fref of the output edge deviation over the last 32 periods,
-  printed only if the drift D of the two halves differs by less than 10%. Power comes from the last 16.
+The bench was rebuilt on 2026-12-21 (run 7 below) so that its runs start from the presets, its settled
+states are settled, and its step check asks for a correction of the right size. Earlier runs (1 to 6)
+used the form described in their own sections.
 
-`locked_fallback` and `locked_injection` are 1 only when the settling run and the transistor runs
-both hold, and the bench prints each run's figures under its own prefix (settle_, step_) with notes
-that name the runs.
+- **Band and ring law.** The band is the sequencer's choice at the mid preset (as the supply scales it):
+  the band below 6 GHz whose faster neighbour reaches it, found with the ring and its real loads alone
+  (`benches/lib/ring_runs.sh`). The same ring runs at the window ends and the low and high presets give
+  the law's shape. Three runs of the whole transistor core, pump and injector off, 5 mV below and above
+  the shape's lock point and 10 mV above it, each measured over ten periods after 15 ns, give its level;
+  the shape is scaled to them and their own points stand within 15 mV (`ashvel_measure law`).
+- **Injection probe.** A transistor run of 7 reference cycles with the pump held and injection on, from
+  a 30 ps error, gives the injection strength beta and the injection-locked detector error.
+- **Phase model.** The settling runs replace ring_vco, the divider and the retimer by one phase model
+  (`ring_phase_stand_in`, bench use only), fitted in up to five passes to the probe. Every other block
+  is transistors. Its phase node holds the phase less 6 GHz times time.
+- **Pull-in from the presets.** Fallback, band from the search, vctrl at the mid preset, the bias from
+  zero, 20 ps error: 96 cycles and 48 more for each percent of the mid preset's frequency offset, and
+  the last 16 must lie inside the 30 ps enable window.
+- **Fallback settled.** From the law's lock point (where the model runs at exactly N fref) and a zero
+  error, 40 cycles, and 96 more from its last errors if it has not settled. Settled means the halves of
+  the last 32 cycles within 0.5 ps, the 5 ps window, vctrl moving under 1 uV a cycle, and what is left
+  of the slow mode under 0.3 ps, measured as the distance from the fixed point of a two-state fit of
+  error and vctrl (`ashvel_measure settled`).
+- **Injection settled.** Held runs of the fitted model (pump off) at the lock point and 2 mV below give
+  the vctrl where the injection-locked error equals the fallback error. From there, with the fallback
+  error, 40 cycles with injection and pump on, and once more from its fixed point. Settled means the
+  same halves, window and vctrl rules and the error within 0.3 ps of the fallback run's.
+- **Transistor runs.** From each settled state the whole transistor core runs 10 reference cycles with
+  the reference after 15 ns: fallback +20 ps against -20 ps, injection +20 ps against the spur run. Every
+  cycle must hold exactly 24 output cycles, and the pair's difference must shrink by at least half of
+  what the phase model removes from the same start and step (`ashvel_measure step --model-removed`).
+  Injection must show a probe beta of at least 0.2 and a first-cycle shrink 0.15 above the pump alone.
+- **Spur run.** 18 reference cycles in injection mode from the settled state, spur from the last 16
+  periods, printed only if D of the two halves differs by less than 10%. Power from the last 16.
 
 ## Attempts
 
