@@ -25,19 +25,23 @@ subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
 ## Results
 
 Figures from the schematic, with the run that made each. "Open" rows stand in `signoff/pending`.
-The loop rows use the specification's two-run form: a settling run with a phase model of the ring,
-divider and retimer fitted at the corner and every other block as transistors, then transistor runs
-of 10 and 36 reference cycles from its settled state (`runs/loop_corners.md`).
+The loop rows use the specification's two-run form (`runs/loop_corners.md`, run 7). Settling runs use a
+phase model of the ring, divider and retimer fitted at the corner, with every other block as
+transistors: a pull-in from the mid preset with the band of the sequencer's rule and the bias from zero
+into the 30 ps enable window, then settled states in both modes, injection held to within 0.3 ps of the
+fallback error. Transistor runs of 10 reference cycles from those states must hold 24 output cycles in
+every cycle and remove at least half of what the phase model removes from the same step, and an 18-cycle
+transistor run gives the spur and power.
 
 | Row of the specification | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-20 (`runs/ring.md`) | met |
-| Two-band cover, high end | at least 7.5 GHz | 8.22 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
-| Lock on transistors, fallback, tt | locked | locked: settling run settled at 0.47 ps; transistor runs of a +-20 ps step, 24 output cycles in every reference cycle, 12.4 ps apart after ten cycles | loop bench, tt, second fresh-clone CI of 2026-12-21 (`runs/ci.md`, `runs/loop_corners.md` run 6) | met |
-| Lock on transistors, injection, tt | locked | locked: settling run settled at 1.70 ps; transistor step run, 24 cycles each, removes 0.414 of the step in the first cycle, -0.11 ps after ten cycles | loop bench, as above | met |
-| Lock on transistors at ss and ff | locked | ss: settled at -0.63 ps (fallback) and -3.04 ps (injection); ff: settled at 0.22 ps and 3.55 ps; every step corrected with 24 output cycles in every reference cycle | loop bench in the second fresh-clone CI of 2026-12-21 (`runs/ci.md`) | met |
-| Reference spur, N = 24, injection | at most -30 dBc | -35.2 dBc at tt, -44.1 dBc at ss, -35.1 dBc at ff (D 2.25, 0.84 and 2.25 ps) | spur run of the loop bench, second fresh-clone CI of 2026-12-21 | met |
-| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.71 mW | spur run of the loop bench, as above | met |
+| Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-21 with the stock ngspice (`runs/ring.md`, shorter runs) | met |
+| Two-band cover, high end | at least 7.5 GHz | 8.21 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
+| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 174; settled at -0.31 ps; +-20 ps transistor pair removes 0.78 of its difference in ten cycles (model 0.78), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-21 at 21:04 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 7) | met |
+| Lock on transistors, injection, tt | locked | settled at -0.33 ps, 0.02 ps from the fallback error; +20 ps transistor step removed 1.01 (model 1.02), first cycle 0.39 against 0.00 for the pump alone; probe beta 0.37 | loop bench, fresh-clone CI of 2026-12-21 at 21:04 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 7) | met |
+| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 257, settled at -1.08 ps (fallback) and -0.97 ps (injection); ff: by cycle 99, settled at 0.24 and 0.19 ps; every step corrected by more than half of the model's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-21 at 21:04 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 7) | met |
+| Reference spur, N = 24, injection | at most -30 dBc | -30.8 dBc at tt, -39.1 dBc at ss, -32.7 dBc at ff (D 3.7, 1.4 and 2.9 ps) from settled injection states | spur run of the loop bench, same CI | met |
+| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.87 mW | spur run of the loop bench, as above | met |
 | Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, `signoff sim` at each corner on 2026-12-21 with the stock ngspice (`runs/pump_bench.md`, run 4) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |

@@ -90,3 +90,44 @@ whole run took 130 minutes on 8 cores against about 30: ci_budget stays in `sign
 `d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && bash .ci/run`, started at 15:11 on commit
 "Cycle counts take the output period from periods() and place the windows in one step; pump bench seed loop keeps its cycle count local", which holds the pump bench's third seed run. A whole run takes about 130 minutes here, so it
 could not end before this session did, and its verdict was not read.
+
+## 2026-12-21, fourth run
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`, started
+at 21:04 on commit "Loop bench: second injection run moved by the held runs' slope; records and pending
+rows of the rebuilt bench", on 8 cores with nothing else running (the stock ngspice, checked on the
+running processes). It ended at 21:43 after 2320 s (38.7 minutes) with
+`SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec step passed 11 of 25 items in
+2172 s, every failing item on the pending list, and the faults step passed 1 of 1 (the buffer's output
+pmos fault caught) in 87 s. The measurement tests gave 108 passed, 0 failed.
+
+signoff ran every bench at every corner side by side, up to 15 ngspice processes on the 8 cores, so the
+CPU figures, which each bench prints for itself (user plus system of its shells and ngspice runs), are
+those of a loaded machine. Wall times are from the first to the last file of each run's folder.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 119 / 101 s | 161 / 133 s | 240 s a run |
+| ring | ss -20 / 105 C | 104 / 91 s | 132 / 117 s | 240 s a run |
+| ring | ff -20 / 105 C | 127 / 112 s | 187 / 151 s | 240 s a run |
+| loop | tt | 3332 s | 1663 s | 1500 s, 900 s wall |
+| loop | ss | 3322 s | 1665 s | 1500 s, 900 s wall |
+| loop | ff | 4742 s | 2171 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 438 / 392 / 536 s | 361 / 327 / 401 s | 480 s |
+| buffer | ss | 150 s | 215 s | 480 s |
+| fault (buffer at ss) | ss | 142 s | 86 s | 300 s |
+| whole `bash .ci/run` | | about 13,700 s (228 min) | 2320 s | 190 min, 40 min wall |
+
+The whole run met its 40 minutes on 8 cores (62 minutes in the first fresh-clone run of the day), but
+not its 190 CPU minutes, and the loop bench took 55 to 79 CPU minutes a corner against 25 and 28 to 36
+minutes of wall time against 15: its pull-in from the mid preset alone is 282 to 303 cycles of the
+phase model at 3.3 ps, and its transistor runs start after 15 ns. ci_budget stays in `signoff/pending`.
+
+Figures of the run, the same to the digits printed as the runs of `runs/loop_corners.md` run 7 and
+`runs/pump_bench.md` run 4:
+
+- Loop: locked_fallback and locked_injection 1 at tt, ss and ff; spur -30.82, -39.08 and -32.74 dBc;
+  power 3.87 mW at tt; probe beta 0.374, 0.351 and 0.410.
+- Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
+- Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz (ff, -20 C), high end worst
+  8.2113 GHz (tt, 105 C).

@@ -119,3 +119,42 @@ from the second fresh-clone CI run of 2026-12-21 in `runs/ci.md`.
 
 CPU of each run (s): settle_fallback 2279, settle_injection 755, injection probe 289, fits 112 + 110 +
 104, step runs 380 + 373 + 365, spur 1148; whole bench 6752 s, wall 69 min.
+
+## Run 7: pull-in from the presets, settled states, correction against the model
+
+The rebuilt bench (see "How the bench runs") at tt, ss and ff, outside signoff under
+`tools/corner_env.sh` with the session's faster ngspice build, 2026-12-21, on commit "Loop bench: second
+injection run moved by the held runs' slope" (tt and ss on the commit before it, whose code differs only
+in a second injection run that neither corner needed). Three corners ran side by side on 8 cores, so the
+CPU figures are of a loaded machine and of the faster build. A `signoff sim` of the bench at tt on the
+same code gave the same figures.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band (sequencer's rule), law's lock point | 12, 0.36338 V | 7, 0.34834 V | 16, 0.37341 V |
+| Mid preset below the target | 4.32% | 4.18% | 3.88% |
+| Pull-in: cycles run, cycle from which the error stays inside 30 ps | 303, 174 | 297, 257 | 282, 99 |
+| Injection beta, transistor probe / phase model | 0.374 / 0.389 | 0.351 / 0.341 | 0.410 / 0.417 |
+| Fallback settled error (runs) | -0.311 ps (40 cycles) | -1.076 ps (40) | 0.241 ps (40 + 96) |
+| Fallback +-20 ps transistor pair: removed over ten cycles / model | 0.781 / 0.775 | 0.684 / 0.663 | 0.970 / 0.851 |
+| Injection settled error, gap to fallback, vctrl rate (runs) | -0.333 ps, -0.022 ps, 0.012 uV (40) | -0.965 ps, 0.111 ps, 0.147 uV (40) | 0.188 ps, -0.053 ps, -0.019 uV (40 + 40) |
+| Injection +20 ps step against the spur run: removed / model, first-cycle shrink | 1.008 / 1.016, 0.394 | 1.024 / 1.016, 0.383 | 1.010 / 1.012, 0.409 |
+| First-cycle shrink in fallback | 0.000 | 0.001 | 0.101 |
+| Spur run: D in the two halves, spur | 3.80 / 3.58 ps, -30.8 dBc | 1.48 / 1.38 ps, -39.1 dBc | 2.97 / 2.89 ps, -32.7 dBc |
+| Power, last 16 cycles | 3.87 mW | 2.47 mW | 6.11 mW |
+| locked_fallback, locked_injection | 1, 1 | 1, 1 | 1, 1 |
+| Bench CPU (faster build, loaded), wall | 661 s, 350 s | 664 s, 354 s | 1072 s, 390 s |
+
+What the rebuilt bench showed:
+
+- The injection runs of runs 1 to 6 were not settled. With the settled rule the injection error sits
+  within 0.3 ps of the fallback's at every corner (it was 1.2 to 3.3 ps away before), and the spur moved
+  from -35.2, -44.1 and -35.1 dBc to -30.8, -39.1 and -32.7 dBc. The margin at tt is 0.8 dB.
+- The pull-in from the mid preset takes 99 to 257 cycles into the enable window, and the fallback's slow
+  mode needs hundreds of cycles more (doc/failures.rst, acquisition from the mid preset).
+- The transistor ring's floating bank nodes slow it by 0.35% until about 15 ns at ff and -20 C. With the
+  core's frequency taken over 3 to 5.8 ns, the ff transistor runs drifted 5 ps a cycle from the phase
+  model's settled state, a fallback step run counted 23 in one cycle, and the injection probe read beta
+  0.80 instead of 0.41. The core's own runs and every transistor run now start after 15 ns.
+- A slow injection mode of about 240 cycles was fitted at tt from a 64-cycle run with injection enabled
+  at the lock point (an earlier build of this bench, same date); at ss the same run gave about 1000.
