@@ -146,14 +146,31 @@ echo \"power_mw = \$&power_mw\""
   else
     output_lines="let output = v(ref_in)"
   fi
+  # PULL-IN MONITOR
+  # With pull_in_monitor set, a bench-only node follows the mean of |up - dn| over about 8 reference
+  # cycles in units of the reference period, and the run stops once it falls under that level, after at
+  # least 32 cycles. It starts at 1 V, so it cannot stop a run that has not been near lock for a while.
+  local monitor_lines="" stop_line="" expected=$tstop vctrl_end_lines
+  vctrl_end_lines="meas tran vctrl_end avg v(xcore.vctrl) from=$(awk -v t="$window_stop" -v p=$reference_period 'BEGIN { printf "%.6e", t - p }') to=$window_stop
+echo \"vctrl_end_v = \$&vctrl_end\""
+  if [ -n "${pull_in_monitor:-}" ]; then
+    monitor_lines="bmonitor 0 monitor i = {1/32k} * abs(v(xcore.up) - v(xcore.dn)) / {vdd}
+rmonitor monitor 0 32k
+cmonitor monitor 0 1p
+.ic v(monitor)=1"
+    stop_line="stop when v(monitor) < $pull_in_monitor"
+    expected=$(awk -v t="$ref_at" -v p=$reference_period 'BEGIN { printf "%.6e", t + 32 * p }')
+    vctrl_end_lines=""
+  fi
   cat >> "$deck" <<DECK
+$monitor_lines
 .save v(ref_in) v(xcore.ref_pfd) v(xcore.div_pfd) v(xcore.vctrl) v(xcore.vc1) $output_save
 .control
 set noaskquit
+$stop_line
 run
 $output_lines
-meas tran vctrl_end avg v(xcore.vctrl) from=$(awk -v t="$window_stop" -v p=$reference_period 'BEGIN { printf "%.6e", t - p }') to=$window_stop
-echo "vctrl_end_v = \$&vctrl_end"
+$vctrl_end_lines
 let ref_pfd = v(xcore.ref_pfd)
 let div_pfd = v(xcore.div_pfd)
 let vctrl = v(xcore.vctrl)
@@ -166,7 +183,7 @@ $(end_time_lines)
 .endc
 .end
 DECK
-  ( TIMEFORMAT='cpu %U %S'; { time run_core_deck "$deck" "$log" "$tstop" ; } 2> "$SIGNOFF_DIR/$name.cpu" ) || {
+  ( TIMEFORMAT='cpu %U %S'; { time run_core_deck "$deck" "$log" "$expected" ; } 2> "$SIGNOFF_DIR/$name.cpu" ) || {
     grep -v '^cpu ' "$SIGNOFF_DIR/$name.cpu" >&2; fail "run $name failed"; }
   grep -v '^cpu ' "$SIGNOFF_DIR/$name.cpu" >&2 || true
   awk '$1 == "cpu" { printf "%.1f\n", $2 + $3 }' "$SIGNOFF_DIR/$name.cpu" > "$SIGNOFF_DIR/$name.cpu_s"

@@ -41,8 +41,8 @@ const std::vector<CommandSpec>& command_specs()
          "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"removed", {"ref", "div", "threshold"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"law", {"target-ghz", "band"}, {}, 2, "SHAPE CORE_POINTS"},
-        {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold", "fit-from"},
-         {{"window-ps", "30"}, {"settle-ps", "0.3"}, {"signal", "errors"}},
+        {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold"},
+         {{"fit-from", "none"}, {"last", "none"}, {"window-ps", "30"}, {"settle-ps", "0.3"}, {"signal", "errors"}},
          1, "WAVE"},
         {"settled", {"ref", "div", "ref-in", "vctrl", "threshold"},
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"fallback-ps", "none"},
@@ -402,11 +402,19 @@ Figures run_slow_mode(const Options& options)
         phase_errors_ps(find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
                         find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
     const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
-    const std::size_t from = options.count("fit-from");
-
-    // Inside the window from cycle `from` on, and the first cycle from which every error stays inside
+    // From cycle fit-from, or over the last `last` cycles, exactly one of the two
     const double window = options.number("window-ps");
     const std::size_t count = std::min(errors.size(), vctrl.size());
+    const bool by_last = options.text("last") != "none";
+    if (by_last == (options.text("fit-from") != "none"))
+        throw UsageError("slow-mode: give exactly one of --fit-from and --last");
+    const std::size_t last = by_last ? options.count("last") : 0;
+    if (by_last && last > count)
+        throw InputError(options.files[0] + ": --last " + options.text("last") + " is more than its " +
+                         std::to_string(count) + " cycles");
+    const std::size_t from = by_last ? count - last : options.count("fit-from");
+
+    // Inside the window from cycle `from` on, and the first cycle from which every error stays inside
     if (from >= count)
         throw InputError(options.files[0] + ": --fit-from " + options.text("fit-from") + " leaves none of its " +
                          std::to_string(count) + " cycles");
