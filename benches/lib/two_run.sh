@@ -158,6 +158,7 @@ echo \"vctrl_end_v = \$&vctrl_end\""
 rmonitor monitor 0 32k
 cmonitor monitor 0 1p
 .ic v(monitor)=1"
+    output_save="$output_save v(monitor)"
     stop_line="stop when v(monitor) < $pull_in_monitor"
     expected=$(awk -v t="$ref_at" -v p=$reference_period 'BEGIN { printf "%.6e", t + 32 * p }')
     vctrl_end_lines=""
