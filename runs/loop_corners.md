@@ -21,8 +21,9 @@ used the form described in their own sections.
   (`ring_phase_stand_in`, bench use only), fitted in up to five passes to the probe. Every other block
   is transistors. Its phase node holds the phase less 6 GHz times time.
 - **Pull-in from the presets.** Fallback, band from the search, vctrl at the mid preset, the bias from
-  zero, 20 ps error: 96 cycles and 48 more for each percent of the mid preset's frequency offset, and
-  the last 16 must lie inside the 30 ps enable window.
+  zero, 20 ps error: at most 96 cycles and 48 more for each percent of the mid preset's frequency offset,
+  stopped earlier by a bench-only monitor once the mean of |up - dn| over about 8 cycles is under 10 ps
+  of each reference period, and the last 16 cycles must lie inside the 30 ps enable window.
 - **Fallback settled.** From the law's lock point (where the model runs at exactly N fref) and a zero
   error, 40 cycles, and 96 more from its last errors if it has not settled. Settled means the halves of
   the last 32 cycles within 0.5 ps, the 5 ps window, vctrl moving under 1 uV a cycle, and what is left
@@ -158,3 +159,9 @@ What the rebuilt bench showed:
   0.80 instead of 0.41. The core's own runs and every transistor run now start after 15 ns.
 - A slow injection mode of about 240 cycles was fitted at tt from a 64-cycle run with injection enabled
   at the lock point (an earlier build of this bench, same date); at ss the same run gave about 1000.
+
+A later commit of the same day ("Loop bench: the pull-in run stops once a monitor of the detector error
+falls under about 10 ps") stops the pull-in run early. Run at all three corners with the faster build
+(side by side), it gave the same figures as above to every digit printed, with pull-in runs of 223, 297
+(not stopped) and 130 detector edges, bench CPU of 601, 660 and 826 s and wall times of 242, 292 and
+388 s.
