@@ -7,7 +7,8 @@ the requirements and the plan. A second reading of the plan and the specificatio
 loop, which read its netlists, benches and recorded runs and ran short decks of the detector and pump.
 Cases 25 to 30 come from a review of the loop closed at every corner, which read the benches' code and
 the recorded runs, and cases 31 to 35 from a review of the plan for the logic, which worked hops, cold
-starts and mode changes by hand; one of its claims was checked with a transistor run. The table keeps each fault, how serious it is, the fix
+starts and mode changes by hand; one of its claims was checked with a transistor run. Case 36 was found
+in the transistor runs of the rebuilt loop bench. The table keeps each fault, how serious it is, the fix
 now in the design, and the test or run that covers it. Where the covering part is not built yet, the
 row names it and the case stands on the pending list.
 
@@ -270,3 +271,17 @@ row names it and the case stands on the pending list.
      - high
      - A write during cold start is latched and served after the slope count.
      - A logic bench case with a write during each cold-start step (pending, ``ashvel_ctrl``).
+   * - 36
+     - The transistor spur run starts from the phase model's settled injection state, but on the
+       transistors the injection-locked error relaxes within five cycles to 3.7, 0.45 and 2.5 ps (tt,
+       ss, ff) against fallback errors of -0.31, -1.08 and 0.24 ps, and then moves by about 0.02 ps a
+       cycle, so the transistors' own slow mode is not settled in the spur window and D may still move.
+       The model was fitted on beta, and its injection-locked error differs from the transistors' at
+       the settled vctrl.
+     - medium
+     - Two short transistor runs, the first from the model's state and the second with vctrl moved by
+       the held runs' slope for the transistors' own error gap, and a secant through them, place the
+       step and spur runs. Their errors then sit -0.11, 0.14 and 0.76 ps from the fallback's, and the
+       spur is -37.8, -41.7 and -35.1 dBc; ff is still outside 0.3 ps.
+     - Loop bench (``injection_check``, ``spur_error_gap_ps``); ff pending
+       (``spur_transistor_state``).

@@ -13,7 +13,8 @@ measure=build/bin/ashvel_measure
 out=doc/plots
 command -v gnuplot > /dev/null || { echo "plots: gnuplot not found (apt-get install gnuplot-nox)" >&2; exit 1; }
 [ -x "$measure" ] || { echo "plots: $measure missing (make build)" >&2; exit 1; }
-for file in "$ring/tt_temp_-20/tuning.csv" "$ring/tt_temp_105/tuning.csv" "$loop/settle_fallback.txt" "$loop/settle_injection.txt" \
+for file in "$ring/tt_temp_-20/tuning.csv" "$ring/tt_temp_105/tuning.csv" "$loop/acquire_fallback.txt" \
+  "$loop/settle_fallback.txt" "$loop/settle_injection.txt" \
   "$loop/step_fallback.txt" "$loop/step_fallback_opposite.txt" "$loop/step_injection.txt" "$loop/spur.txt"; do
   [ -f "$file" ] || { echo "plots: no $file" >&2; exit 1; }
 done
@@ -39,23 +40,28 @@ plot "build/plots/tuning_-20.dat" using 2:3 with lines lc rgb "#1f77b4" title "-
 PLOT
 
 # LOCK TRANSIENTS
-# Left: the settling runs (phase model of ring and dividers). Right: the transistor runs from the settled state.
+# Left: the pull-in from the presets. Middle: the settled runs. Right: the transistor runs from the
+# settled states. The first two are the phase model of ring and dividers with every other block as
+# transistors.
 half=$(sed -n 's/^\.param vdd=//p' "$loop/header.spice" | awk '{ print $1 / 2 }')
-for run in settle_fallback settle_injection step_fallback step_fallback_opposite step_injection spur; do
+for run in acquire_fallback settle_fallback settle_injection step_fallback step_fallback_opposite step_injection spur; do
   "$measure" phase --ref ref_pfd --div div_pfd --threshold "$half" "$loop/$run.txt" |
     sed -n 's/^phase_error_\([0-9]*\)_ps = \(.*\)/\1 \2/p' > "build/plots/$run.phase"
 done
 gnuplot <<PLOT
-set terminal pngcairo size 960,420 font ",10"
+set terminal pngcairo size 1200,420 font ",10"
 set output "$out/lock.png"
-set multiplot layout 1,2 title "Detector-input phase error, tt, N = 24 (loop bench, schematic, $run_name)"
+set multiplot layout 1,3 title "Detector-input phase error, tt, N = 24 (loop bench, schematic, $run_name)"
 set grid
 set xlabel "reference cycle"
 set ylabel "phase error (ps)"
-set title "Settling runs: phase model, 20 ps start, bias from zero"
+set title "Pull-in from the mid preset, fallback"
+plot "build/plots/acquire_fallback.phase" using 1:2 with lines lw 2 title "fallback", \
+     30 with lines dt 2 lc rgb "#888888" title "enable window", -30 with lines dt 2 lc rgb "#888888" notitle
+set title "Settled runs from the lock point"
 plot "build/plots/settle_fallback.phase" using 1:2 with lines lw 2 title "fallback", \
      "build/plots/settle_injection.phase" using 1:2 with lines lw 2 title "injection"
-set title "Transistor runs from the settled state"
+set title "Transistor runs from the settled states"
 plot "build/plots/step_fallback.phase" using 1:2 with linespoints pt 7 ps 0.5 title "fallback, +20 ps", \
      "build/plots/step_fallback_opposite.phase" using 1:2 with linespoints pt 7 ps 0.5 title "fallback, -20 ps", \
      "build/plots/step_injection.phase" using 1:2 with linespoints pt 7 ps 0.5 title "injection, +20 ps", \

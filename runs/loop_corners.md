@@ -165,3 +165,31 @@ falls under about 10 ps") stops the pull-in run early. Run at all three corners 
 (side by side), it gave the same figures as above to every digit printed, with pull-in runs of 223, 297
 (not stopped) and 130 detector edges, bench CPU of 601, 660 and 826 s and wall times of 242, 292 and
 388 s.
+
+
+On the transistors the spur runs do not sit at the phase model's settled error. The detector error of the
+spur run (no step) in the fresh-clone CI of 2026-12-21 at 21:04 went from -1.92 to 3.94 ps within six
+cycles at tt and then fell to 3.73 ps by cycle 18 (ss: -2.16 to 0.49, then 0.44; ff: -1.44 to 2.63, then
+2.46), against fallback errors of -0.31, -1.08 and 0.24 ps. The transistors' injection-locked error thus
+differs from the model's by 1.4 to 4.1 ps at the settled vctrl, and their own slow mode is still moving in
+the spur window, so D (3.7, 1.4 and 2.9 ps) may move once it settles. This is case 36 of the design review
+and stands in `signoff/pending` (spur_transistor_state).
+
+The bench now places the transistor step and spur runs itself (commit "Loop bench: transistor checks
+of the injection-locked error place the spur run"). A first transistor run of eight cycles from the
+model's settled state gives the transistors' injection-locked error (mean of its last three cycles), a
+second one with vctrl moved by the held runs' slope for its gap to the fallback error gives a secant,
+and the step and spur runs start there. Run at all three corners with the faster build, side by side
+(2026-12-21, from 22:09):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Transistor check errors, first / second (fallback error) | 3.92 / 0.03 ps (-0.31) | 0.16 / -1.22 ps (-1.08) | 2.59 / -0.54 ps (0.24) |
+| Spur run's error less the fallback's | -0.11 ps | 0.14 ps | 0.76 ps |
+| Spur run: D in the two halves, spur | 1.69 / 1.63 ps, -37.8 dBc | 1.09 / 1.05 ps, -41.7 dBc | 2.30 / 2.21 ps, -35.1 dBc |
+| Power | 3.87 mW | 2.47 mW | 6.11 mW |
+| locked_fallback, locked_injection | 1, 1 | 1, 1 | 1, 1 |
+| Bench CPU (faster build, loaded), wall | 720 s, 330 s | 789 s, 343 s | 977 s, 507 s |
+
+Two checks side by side 0.5 mV either side of the model's state were tried too, to save wall time; they
+left -0.54 and 1.00 ps at tt and ss, so the checks stay one after the other.
