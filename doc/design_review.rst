@@ -281,7 +281,7 @@ row names it and the case stands on the pending list.
      - medium
      - Two short transistor runs, the first from the model's state and the second with vctrl moved by
        the held runs' slope for the transistors' own error gap, and a secant through them, place the
-       step and spur runs. Their errors then sit -0.11, 0.14 and 0.76 ps from the fallback's, and the
+       step and spur runs. Their errors then sit -0.11, 0.14 and 0.75 ps from the fallback's, and the
        spur is -37.8, -41.7 and -35.1 dBc; ff is still outside 0.3 ps.
      - Loop bench (``injection_check``, ``spur_error_gap_ps``); ff pending
        (``spur_transistor_state``).

@@ -131,3 +131,50 @@ Figures of the run, the same to the digits printed as the runs of `runs/loop_cor
 - Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
 - Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz (ff, -20 C), high end worst
   8.2113 GHz (tt, 105 C).
+
+## 2026-12-21, fifth run
+
+A fresh-clone run of commit "Loop bench: the pull-in run stops once a monitor ..." was started at 21:55
+and stopped by hand a minute later, before signoff had run a bench, to add the transistor checks of the
+injection-locked error (design review case 36).
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`, started
+at 22:26 on commit "Loop bench: transistor checks of the injection-locked error place the spur run; lock
+plot with the pull-in; records", on 8 cores with nothing else running. It ended at 23:15 after 2940 s
+(49.0 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec step passed 11
+of 25 items in 2755 s with every failing item on the pending list, and the faults step passed 1 of 1 (the
+buffer's output pmos fault caught) in 103 s. The measurement tests gave 108 passed, 0 failed.
+
+As in the fourth run, every bench ran at every corner side by side, so the CPU figures are those of a
+loaded machine.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 112 / 96 s | 144 / 130 s | 240 s a run |
+| ring | ss -20 / 105 C | 101 / 85 s | 123 / 115 s | 240 s a run |
+| ring | ff -20 / 105 C | 118 / 108 s | 158 / 136 s | 240 s a run |
+| loop | tt | 3667 s | 1878 s | 1500 s, 900 s wall |
+| loop | ss | 3993 s | 1912 s | 1500 s, 900 s wall |
+| loop | ff | 4757 s | 2640 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 464 / 421 / 555 s | 369 / 350 / 418 s | 480 s |
+| buffer | ss | 168 s | 250 s | 480 s |
+| fault (buffer at ss) | ss | 166 s | 103 s | 300 s |
+| whole `bash .ci/run` | | about 14,800 s (247 min) | 2940 s | 190 min, 40 min wall |
+
+The ring, buffer and fault benches are within their budgets, the pump bench is within it at tt and ss
+only, and the loop bench and the whole run are not: ci_budget stays in `signoff/pending`. Against the
+fourth run, the pull-in monitor saved the loop's pull-in cycles at tt and ff, and the two transistor
+checks added about ten transistor cycles to each corner's longest chain, so ff, which also needs a
+second fallback and a second injection settling run, now sets the whole run's length.
+
+Figures of the run:
+
+- Loop: locked_fallback and locked_injection 1 at tt, ss and ff. Pull-in into the enable window by cycle
+  174, 257 and 99 (runs of 223, 297 and 130 cycles). Settled errors, fallback / injection: -0.311 /
+  -0.333, -1.076 / -0.965 and 0.241 / 0.188 ps. Transistor checks of the injection-locked error, first /
+  second: 3.92 / 0.03, 0.16 / -1.22 and 2.62 / -0.57 ps; the spur run's error sits -0.11, 0.14 and 0.75 ps
+  from the fallback error. Spur -37.78, -41.67 and -35.07 dBc (D 1.69 / 1.63, 1.09 / 1.05 and 2.30 / 2.21
+  ps); power 3.87 mW at tt; probe beta 0.374, 0.351 and 0.410.
+- Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
+- Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz (ff, -20 C), high end worst
+  8.2113 GHz (tt, 105 C).
