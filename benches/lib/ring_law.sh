@@ -46,10 +46,10 @@ search_band() {
 
 # LAW
 # The law's shape over the vctrl window comes from the ring with its loads at the window ends and the
-# three presets. Its level near the lock point comes from two runs of the whole core, since the ring in
-# the core runs about 0.08% slower than with the ring bench's loads (tt, band 11), which a settled
-# injection run would see as 3 ps of drift a reference cycle. The shape is scaled to the core's runs,
-# and within 15 mV of them the core's own points stand. Sets vctrl (the law's lock point) and writes
+# three presets. Its level near the lock point comes from runs of the whole core, since the ring in the
+# core runs 0.2 to 0.3% slower than with the ring bench's loads (scale 0.9973 at tt, band 12), which a
+# settled injection run would see as about 10 ps of drift a reference cycle. The shape is scaled to the
+# core's runs, and within 15 mV of them the core's own points stand. Sets vctrl (the law's lock point) and writes
 # search.csv (band,vctrl,ghz,vctrl_held) for write_ring_law.
 measure_law() {
   local controls=$1 point jobs=() v_lock v_low v_high f_low f_high attempt
