@@ -1,10 +1,12 @@
 #pragma once
 
+#include "ashvel/cli.hpp"
 #include "ashvel/measure.hpp"
 
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -16,6 +18,21 @@ constexpr double ns = 1e-9;
 constexpr double vdd = 0.7;
 constexpr double threshold = 0.35;
 constexpr double edge_time = 20 * ps;
+
+// One command of the tool, run in process
+struct Outcome {
+    int status;
+    std::string out;
+    std::string err;
+};
+
+inline Outcome run(const std::vector<std::string>& arguments)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    const int status = ashvel::run_command(arguments, out, err);
+    return {status, out.str(), err.str()};
+}
 
 inline std::string case_file(const std::string& name)
 {

@@ -19,19 +19,8 @@ using support::ps;
 
 namespace {
 
-struct Outcome {
-    int status;
-    std::string out;
-    std::string err;
-};
-
-Outcome run(const std::vector<std::string>& arguments)
-{
-    std::ostringstream out;
-    std::ostringstream err;
-    const int status = ashvel::run_command(arguments, out, err);
-    return {status, out.str(), err.str()};
-}
+using support::Outcome;
+using support::run;
 
 const std::string clock_file = support::case_file("clock40.txt");
 

@@ -49,19 +49,8 @@ std::string write_file(const std::string& name, const std::string& text)
     return path;
 }
 
-struct Outcome {
-    int status;
-    std::string out;
-    std::string err;
-};
-
-Outcome run(const std::vector<std::string>& arguments)
-{
-    std::ostringstream out;
-    std::ostringstream err;
-    const int status = ashvel::run_command(arguments, out, err);
-    return {status, out.str(), err.str()};
-}
+using support::Outcome;
+using support::run;
 
 }  // namespace
 
