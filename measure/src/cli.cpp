@@ -2,6 +2,7 @@
 
 #include "ashvel/measure.hpp"
 #include "ashvel/mismatch.hpp"
+#include "ashvel/placement.hpp"
 #include "ashvel/pump.hpp"
 
 #include <algorithm>
@@ -11,6 +12,7 @@
 #include <map>
 #include <optional>
 #include <ostream>
+#include <sstream>
 #include <utility>
 
 namespace ashvel {
@@ -57,6 +59,12 @@ const std::vector<CommandSpec>& command_specs()
         {"balance", {}, {{"from", "2"}, {"around-ps", "3"}}, 1, "LOG"},
         {"tail", {"ref", "div", "threshold"}, {{"from", "0"}}, 1, "WAVE"},
         {"seeds", {"count"}, {}, 1, "TABLE"},
+        {"secant", {"target"}, {}, 1, "POINTS"},
+        {"held", {"lock-v", "lock-error-ps", "below-v", "below-error-ps", "fallback-ps"}, {}, 0, ""},
+        {"fit-next", {"beta", "steady-ps", "frequency-hz"}, {}, 1, "PASSES"},
+        {"edge-scale", {"edge-s", "from-hz", "to-hz"}, {}, 0, ""},
+        {"band-guess", {"band", "ghz", "target-ghz", "neighbour"}, {{"previous", "none"}, {"previous-ghz", "none"}}, 0,
+         ""},
     };
     return specs;
 }
@@ -70,7 +78,9 @@ std::string usage()
             text += " --" + option + " X";
         for (const auto& [option, fallback] : spec.optional)
             text += " [--" + option + " " + fallback + "]";
-        text += " " + spec.files_usage + "\n";
+        if (!spec.files_usage.empty())
+            text += " " + spec.files_usage;
+        text += "\n";
     }
     return text;
 }
@@ -112,8 +122,8 @@ public:
             if (values_.count(name) == 0)
                 throw UsageError(spec.name + ": missing option --" + name);
         if (files.size() != spec.files)
-            throw UsageError(spec.name + ": expected " + spec.files_usage + ", got " + std::to_string(files.size()) +
-                             " file names");
+            throw UsageError(spec.name + ": expected " + (spec.files == 0 ? "no file" : spec.files_usage) + ", got " +
+                             std::to_string(files.size()) + " file names");
     }
 
     std::string text(const std::string& name) const
@@ -140,6 +150,14 @@ public:
         return static_cast<std::size_t>(value);
     }
 
+    long long whole(const std::string& name) const
+    {
+        const double value = number(name);
+        if (value != std::floor(value) || std::abs(value) > 1e9)
+            throw UsageError(spec_.name + ": --" + name + " '" + text(name) + "' is not a whole number");
+        return static_cast<long long>(value);
+    }
+
     std::vector<std::string> files;
 
 private:
@@ -161,6 +179,23 @@ std::string real(double value)
 std::string integer(long long value)
 {
     return std::to_string(value);
+}
+
+std::string scientific(double value)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "%.6e", value);
+    return text;
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw InputError("cannot open " + path);
+    std::ostringstream text;
+    text << input.rdbuf();
+    return text.str();
 }
 
 Figures run_cover(const Options& options, std::ostream& err)
@@ -595,6 +630,58 @@ Figures run_window_error(const Options& options)
     return figures;
 }
 
+Figures run_secant(const Options& options, std::ostream& err)
+{
+    const double target = options.number("target");
+    const std::vector<SecantPoint> points = parse_secant_points(read_text(options.files[0]), options.files[0]);
+    const Secant secant = secant_vctrl(points[0], points[1], target);
+    if (secant.flat)
+        err << "note: both points of " << options.files[0] << " have the error " << points[1].error
+            << ", so vctrl stays at the second point's\n";
+    return {{"vctrl_v", real(secant.vctrl)}};
+}
+
+Figures run_held(const Options& options)
+{
+    const HeldStart start =
+        held_start(options.number("lock-v"), options.number("lock-error-ps"), options.number("below-v"),
+                   options.number("below-error-ps"), options.number("fallback-ps"));
+    return {{"held_slope_v_per_ps", scientific(start.slope_v_per_ps)}, {"start_vctrl_v", real(start.start_vctrl)}};
+}
+
+Figures run_fit_next(const Options& options)
+{
+    const FitTarget target{options.number("beta"), options.number("steady-ps"), options.number("frequency-hz")};
+    const std::vector<FitPass> passes = parse_fit_passes(read_text(options.files[0]), options.files[0]);
+    const FitStep step = next_fit_step(passes, target);
+    const FitPass& best = passes[step.best];
+    return {{"close", integer(step.close)},
+            {"next_correction", scientific(step.next_correction)},
+            {"next_divider_phase", real(step.next_divider_phase)},
+            {"best_pass", integer(best.pass)},
+            {"best_beta", real(best.beta)},
+            {"best_steady_ps", real(best.steady_ps)}};
+}
+
+Figures run_edge_scale(const Options& options)
+{
+    return {{"edge_s", scientific(scaled_edge_s(options.number("edge-s"), options.number("from-hz"),
+                                                options.number("to-hz")))}};
+}
+
+Figures run_band_guess(const Options& options)
+{
+    const bool has_band = options.text("previous") != "none";
+    if (has_band != (options.text("previous-ghz") != "none"))
+        throw UsageError("band-guess: give both of --previous and --previous-ghz, or neither");
+    std::optional<BandRun> previous;
+    if (has_band)
+        previous = BandRun{static_cast<int>(options.whole("previous")), options.number("previous-ghz")};
+    const BandRun current{static_cast<int>(options.whole("band")), options.number("ghz")};
+    return {{"band", integer(next_band(current, options.number("target-ghz"),
+                                       static_cast<int>(options.whole("neighbour")), previous))}};
+}
+
 }  // namespace
 
 int run_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -657,6 +744,16 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
                                    options.number("threshold"), options.count("from"));
         else if (spec->name == "seeds")
             figures = seed_figures(options.files[0], options.count("count"));
+        else if (spec->name == "secant")
+            figures = run_secant(options, err);
+        else if (spec->name == "held")
+            figures = run_held(options);
+        else if (spec->name == "fit-next")
+            figures = run_fit_next(options);
+        else if (spec->name == "edge-scale")
+            figures = run_edge_scale(options);
+        else if (spec->name == "band-guess")
+            figures = run_band_guess(options);
         else
             figures = run_spur(options);
     } catch (const UsageError& error) {
