@@ -150,3 +150,64 @@ Nd3_n div_clk edge_b vss vss nmos_lvt l=20n nfin=2
 Nd3_p div_clk edge_b vdd vdd pmos_lvt l=20n nfin=2
 cedge_b edge_b vss {0.15f*cap_scale}
 .ends ring_phase_stand_in
+
+* RING, DIVIDER AND RETIMER AS ONE OSCILLATOR AT THE REFERENCE RATE
+* For the fallback runs of the loop bench, where no injection acts and the ring reaches the loop only
+* through the retimed divider edge. An XSPICE square oscillator runs at the ring's law over the ratio
+* (the model ring_divided_law, which the bench writes from the law's points); its edges are breakpoints,
+* so between the edges of a cycle the solver takes large steps instead of fifty a ring period. The edge
+* reaches div_pfd and div_clk through the phase model's kit-sized inverters, n1 is held at half supply
+* as in the phase model, and vctrl carries the ring's gate load: three footers of 180 fins and the 8-fin
+* bias replica. The oscillator's edges are temporary breakpoints, after which the step is not cut, and a
+* step of tens of ps met at an edge stopped the run with a time step too small (tt), so guard oscillators
+* on the same law put breakpoints 5 to 160 ps after each rising and falling edge (ring_guard_* models).
+.subckt ring_divided_stand_in vctrl band0 band1 band2 band3 band4 n1 n2 n3 div_pfd div_clk vdd vss
+aoscillator vctrl edge ring_divided_law
+aguard_rise1 vctrl guard_rise1 ring_guard_rise1
+aguard_rise2 vctrl guard_rise2 ring_guard_rise2
+aguard_rise3 vctrl guard_rise3 ring_guard_rise3
+aguard_rise4 vctrl guard_rise4 ring_guard_rise4
+aguard_rise5 vctrl guard_rise5 ring_guard_rise5
+aguard_rise6 vctrl guard_rise6 ring_guard_rise6
+aguard_rise7 vctrl guard_rise7 ring_guard_rise7
+aguard_rise8 vctrl guard_rise8 ring_guard_rise8
+aguard_rise9 vctrl guard_rise9 ring_guard_rise9
+aguard_fall1 vctrl guard_fall1 ring_guard_fall1
+aguard_fall2 vctrl guard_fall2 ring_guard_fall2
+aguard_fall3 vctrl guard_fall3 ring_guard_fall3
+aguard_fall4 vctrl guard_fall4 ring_guard_fall4
+aguard_fall5 vctrl guard_fall5 ring_guard_fall5
+aguard_fall6 vctrl guard_fall6 ring_guard_fall6
+aguard_fall7 vctrl guard_fall7 ring_guard_fall7
+aguard_fall8 vctrl guard_fall8 ring_guard_fall8
+aguard_fall9 vctrl guard_fall9 ring_guard_fall9
+rguard_rise1 guard_rise1 vss 1meg
+rguard_rise2 guard_rise2 vss 1meg
+rguard_rise3 guard_rise3 vss 1meg
+rguard_rise4 guard_rise4 vss 1meg
+rguard_rise5 guard_rise5 vss 1meg
+rguard_rise6 guard_rise6 vss 1meg
+rguard_rise7 guard_rise7 vss 1meg
+rguard_rise8 guard_rise8 vss 1meg
+rguard_rise9 guard_rise9 vss 1meg
+rguard_fall1 guard_fall1 vss 1meg
+rguard_fall2 guard_fall2 vss 1meg
+rguard_fall3 guard_fall3 vss 1meg
+rguard_fall4 guard_fall4 vss 1meg
+rguard_fall5 guard_fall5 vss 1meg
+rguard_fall6 guard_fall6 vss 1meg
+rguard_fall7 guard_fall7 vss 1meg
+rguard_fall8 guard_fall8 vss 1meg
+rguard_fall9 guard_fall9 vss 1meg
+Nvctrl_load vss vctrl vss vss nmos_lvt l=40n nfin=548
+vhold n1 vss {vdd/2}
+rn2 n2 vss 100k
+rn3 n3 vss 100k
+Nd1_n edge_b edge vss vss nmos_rvt l=20n nfin=3
+Nd1_p edge_b edge vdd vdd pmos_rvt l=20n nfin=3
+Nd2_n div_pfd edge_b vss vss nmos_lvt l=20n nfin=2
+Nd2_p div_pfd edge_b vdd vdd pmos_lvt l=20n nfin=2
+Nd3_n div_clk edge_b vss vss nmos_lvt l=20n nfin=2
+Nd3_p div_clk edge_b vdd vdd pmos_lvt l=20n nfin=2
+cedge_b edge_b vss {0.15f*cap_scale}
+.ends ring_divided_stand_in

@@ -84,6 +84,14 @@ Whole loop
   2 ns after power-up, while the ring still slowed by about 0.8% as its floating bank nodes settled.
   The swap step with the transistor ring then started with 33 ps of drift per reference cycle and
   had not locked after 100 cycles. The search now measures ten periods after 3 ns.
+- **The slowing was the static inputs, not the bank nodes.** The slowing after power-up above, and
+  0.3% more until about 15 ns at ff and -20 C, was put down to the bank's floating nodes, and every
+  transistor run of the loop bench waited 15 ns. Starting the floating nodes at their settled values
+  changed nothing (ff, band 16, 2026-12-22). The decks start with uic, so a control input at 1 started
+  at zero and charged the band switches' gates through its 10 kOhm for nanoseconds. With the core
+  decks' static inputs started at their levels the ring ran 5.8392 GHz from 3 ns and 5.8360 GHz from
+  15 ns, against 5.8535 and 5.8359 GHz before, and the rest follows the 0.5 mV that vctrl moves as the
+  filter takes up the ring's start. The transistor runs start at 3.3 ns again.
 - **Time step too small at 5 ps.** A 5 ps step limit stopped the whole-core decks at about 1.25 ns
   on the divider's edges (tt). The loop bench holds 3.3 ps.
 - **Equal time stamps in the waveforms.** ngspice wrote times with nine digits, so steps shorter
@@ -179,6 +187,23 @@ Whole loop
   at ss and ff when it was steep. At 5 ps the detector errors scattered by 1.5 ps from cycle to cycle.
   The phase model stays at 3.3 ps (2.5 ps at ff), and the settling runs' CPU stays pending
   (``phase_model_step``).
+- **Phase model at large steps, third attempt.** The fallback runs from the law's lock point now take
+  the ring, divider and retimer as an XSPICE square oscillator at the reference rate on the law, as the
+  pump bench does, whose edges are breakpoints (``ring_divided_stand_in``; tt, 40 cycles from the lock
+  point, 2026-12-22, CPU with the faster ngspice build on a loaded machine). With no guard it stopped
+  with a time step too small at its first edge, and with the default charge tolerance at the first
+  reference edge; guard oscillators on the same law that put breakpoints 5 to 160 ps after each of its
+  edges, the pump bench's guard corners around the reference edges and its charge tolerance made it
+  run: 560 time points a cycle against 1290 for the phase model at 3.3 ps, 89 against 141 CPU s, the
+  settled error +0.02 ps against -0.08 ps (+0.05 ps at a 1.1 ps limit) and vctrl within 1 uV. A comb of
+  square oscillators at the reference rate for a 3.3 ps limit in windows took more points (740 a
+  cycle), since each breakpoint starts the integration again at first order. The square oscillator
+  could not serve the pull-in: its edges fall anywhere while the pump moves vctrl, the model places its
+  next breakpoint from the frequency at the last time point, and every pull-in run stopped at an edge
+  with a step of 1e-21 s, at limits of 10 ps to 1 ns, with or without the guards. The pull-in stays on
+  the phase model, at a 4 ps limit (3.3 ps at ff) with the reference path shortened to the deck's
+  driver: 427 against 769 CPU s at tt for the same 227 cycles. With the reference path shortened the
+  detector's balance point moved by 1.1 ps, so only the pull-in, judged by a 30 ps window, uses it.
 - **Acquisition from the mid preset is slow.** Started from the mid preset with the band of the
   sequencer's rule (4.2% below the target at ss, 4.3% at tt), the fallback loop's error rose to about
   1.4 ns within 18 cycles at ss and then fell with a time constant of about 61 cycles (75 ps after 200

@@ -16,6 +16,15 @@ static_input() {
   echo "r_$1 $1_src $1 10k"
 }
 
+# The same, starting at its level, for the core decks. They start with uic, and an input at 1 that
+# started at zero charged its gates through the 10 kOhm for nanoseconds: the band bits' switches slowed
+# the ring by 0.25% between 3 and 15 ns (ff, -20 C, band 16, 2026-12-22), which the transistor runs had
+# waited out by starting after 15 ns. Usage: core_input NAME LEVEL(0|1)
+core_input() {
+  static_input "$1" "$2"
+  echo ".ic v($1)={$2*vdd}"
+}
+
 # Usage: core_deck FILE TITLE BAND VCTRL TSTOP MAX_STEP REF_MODE PUMP_EN_AT INJ_EN CORE
 #   REF_MODE: off, or the delay of the first reference edge at the source in seconds
 #   PUMP_EN_AT: off, or the time at which pump_en rises
@@ -46,16 +55,16 @@ core_deck() {
     echo "cw_ref_in ref_in 0 {1f*cap_scale}"
 
     echo "* CONTROLS"
-    for bit in 0 1 2 3 4; do static_input band$bit $(( (band >> bit) & 1 )); done
-    for bit in 0 1 2 3; do static_input mc$bit $(( (mcode >> bit) & 1 )); done
-    for bit in 0 1 2 3; do static_input trim$bit $(( (trim >> bit) & 1 )); done
-    static_input inj_en "$inj"
-    static_input bias_en 1
-    static_input pump_kick 0
-    static_input preset0 0
-    static_input preset1 0
+    for bit in 0 1 2 3 4; do core_input band$bit $(( (band >> bit) & 1 )); done
+    for bit in 0 1 2 3; do core_input mc$bit $(( (mcode >> bit) & 1 )); done
+    for bit in 0 1 2 3; do core_input trim$bit $(( (trim >> bit) & 1 )); done
+    core_input inj_en "$inj"
+    core_input bias_en 1
+    core_input pump_kick 0
+    core_input preset0 0
+    core_input preset1 0
     if [ "$pump_at" = off ]; then
-      static_input pump_en 0
+      core_input pump_en 0
     else
       echo "v_pump_en pump_en_src 0 pwl(0 0 $pump_at 0 {$pump_at+20p} {vdd})"
       echo "r_pump_en pump_en_src pump_en 10k"
@@ -77,9 +86,46 @@ core_deck() {
     [ "${ring_kick:-yes}" = no ] || echo ".ic v(xcore.n1)=0 v(xcore.n2)={vdd}"
     [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
     [ -z "${bias_ic:-}" ] || echo "$bias_ic"
-    echo ".options method=trap klu rshunt=1e10"
-    echo ".tran $step $tstop 0 $step uic"
+    if [ "$step" = guard ]; then
+      guard_source "$ref" "$tstop"
+      echo "* The default chgtol lets the step reach 8 ps inside the detector reset, where the pump bench's"
+      echo "* runs stopped with a time step too small; 3e-16 holds it near 1 ps there, as in that bench."
+      echo ".options method=trap klu rshunt=1e10 chgtol=3e-16"
+      echo ".tran 1p $tstop 0 1n uic"
+    else
+      echo ".options method=trap klu rshunt=1e10"
+      echo ".tran $step $tstop 0 $step uic"
+    fi
   } > "$file"
+}
+
+# STEP GUARD
+# Decks whose ring is the oscillator at the reference rate (ring_divided_stand_in) take large steps
+# between edges. The oscillator's edges are temporary breakpoints, after which the step is not cut as it
+# is after a source corner, so a source of corners cuts it around each reference edge: every 40 ps from
+# 60 ps before the source's rising edge to 300 ps after it, which holds the reference path (121 ps at tt)
+# and the detector's reset, and the same around the falling edge.
+# Usage: guard_source REF_MODE TSTOP
+guard_source() {
+  local ref=$1 tstop=$2
+  echo "* STEP GUARD"
+  if [ "$ref" = off ]; then
+    echo "vguard guard 0 0"
+  else
+    awk -v t="$ref" -v stop="$tstop" 'BEGIN {
+      printf "vguard guard 0 pwl(0 0"
+      for (k = 0; t + k * 4e-9 < stop; k++)
+        for (edge = 0; edge <= 2000; edge += 2000)
+          for (offset = -60; offset <= 300; offset += 40) {
+            at = t + k * 4e-9 + (edge + offset) * 1e-12
+            if (at <= last || at >= stop) continue
+            if (++corners % 6 == 0) printf "\n+"
+            printf " %.6e %d", at, corners % 2
+            last = at
+          }
+      print ")" }'
+  fi
+  echo "rguard guard 0 1k"
 }
 
 # Control lines that print the end time reached
@@ -96,7 +142,8 @@ run_core_deck() {
   ( run_deck "$deck" "$log" "$end" ) 2> "$log.stderr" && return 0
   grep -q 'Timestep too small' "$log" || { cat "$log.stderr" >&2; fail "ngspice failed on $deck, see $log"; }
   mv "$log" "$log.first"
-  awk '/^\.tran / { sub(/p$/, "", $2); sub(/p$/, "", $5); $2 = sprintf("%.4gp", $2 * 0.9); $5 = sprintf("%.4gp", $5 * 0.9) } { print }' \
+  awk '/^\.tran / { $5 = scaled($5) } /^\.tran / && $5 !~ /n$/ { $2 = scaled($2) } { print }
+    function scaled(x,  unit) { unit = substr(x, length(x)); sub(/[pn]$/, "", x); return sprintf("%.4g%s", x * 0.9, unit) }' \
     "$deck" > "$deck.retry" && mv "$deck.retry" "$deck"
   echo "note: $(basename "$deck") stopped with a time step too small and was repeated at 0.9 of its step limit" >&2
   run_deck "$deck" "$log" "$end"

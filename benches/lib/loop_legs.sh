@@ -35,6 +35,9 @@ rupb high upb 10k
 rdn 0 dn 10k
 rdnb high dnb 10k
 xcp_bias bias_en pbias nbias vdd 0 cp_bias
+rpreset0 0 preset0 10k
+rpreset1 0 preset1 10k
+xvctrl_preset preset0 preset1 vcp vdd 0 vctrl_preset
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
 vvcp vcp 0 $vctrl
 vvc1 vc1 0 $vctrl
@@ -50,28 +53,29 @@ DECK
   if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small' "$log"; then
     fail "pump and bias operating point failed, see $log"
   fi
-  bias_ic=$(awk '/^(xcp_bias|xcharge_pump)\.[a-z0-9_]+ = / || /^(pbias|nbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
+  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
   [ -n "$bias_ic" ] || fail "no node voltages in $log"
 }
 
-# Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter.
-# The ring slows by about 1% over its first 2 ns from power-up, and at ff and -20 C its floating bank
-# nodes slow it by another 0.35% until about 15 ns (band 16, 2026-12-21), so ten periods are taken after
-# 15 ns. The mean vctrl of the same ten periods is recorded with the frequency for the ring law.
+# Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter. Ten
+# periods are taken after 4 ns. The start moves vctrl by some tenths of a mV over the first tens of ns
+# (0.5 mV, ff, -20 C), so the mean vctrl of the same ten periods is recorded with the frequency for the
+# ring law; with the static inputs started at their levels the pairs from 3 and 15 ns lie on one slope
+# (ff, band 16, 2026-12-22).
 core_frequency() {
   local band=$1 vctrl=$2 name deck log half
   name=search_b${band}_v${vctrl}
   deck=$SIGNOFF_DIR/$name.sp
   log=$SIGNOFF_DIR/$name.log
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 17.8n $max_step off off 0 "$core"
+  core_deck "$deck" "ring search band $band vctrl $vctrl" "$band" "$vctrl" 6.5n $max_step off off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.n1) v(xcore.vctrl)
 .control
 set noaskquit
 run
-meas tran t_first when v(xcore.n1)=$half rise=1 td=15n
-meas tran t_last when v(xcore.n1)=$half rise=11 td=15n
+meas tran t_first when v(xcore.n1)=$half rise=1 td=4n
+meas tran t_last when v(xcore.n1)=$half rise=11 td=4n
 let frequency = 10/(t_last-t_first)/1e9
 echo "frequency_ghz = \$&frequency"
 meas tran vctrl_held avg v(xcore.vctrl) from=\$&t_first to=\$&t_last
@@ -80,7 +84,7 @@ $(end_time_lines)
 .endc
 .end
 DECK
-  run_core_deck "$deck" "$log" 17.8e-9
+  run_core_deck "$deck" "$log" 6.5e-9
   echo "$band,$vctrl,$(value_of frequency_ghz "$log"),$(value_of vctrl_held_v "$log")" >> "$SIGNOFF_DIR/search.csv"
   value_of frequency_ghz "$log"
 }

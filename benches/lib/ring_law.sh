@@ -25,17 +25,10 @@ search_band() {
       return 0
     fi
     [ $runs -lt 8 ] || fail "no pair of bands brackets $target_ghz GHz after $runs ring runs"
-    next=$(awk -v b=$band -v f="${ghz[$band]}" -v p="$previous" -v fp="${previous:+${ghz[$previous]:-}}" -v t=$target_ghz \
-        -v n=$neighbour 'BEGIN {
-      slope = 0.0073
-      if (p != "" && p != b) slope = (1 / fp - 1 / f) / (p - b)
-      if (slope <= 0) slope = 0.0073
-      guess = b + (1 / t - 1 / f) / slope
-      guess = int(guess + (guess >= 0 ? 0.5 : -0.5))
-      if (guess == b) guess = n
-      if (guess < 0) guess = 0
-      if (guess > 31) guess = 31
-      print guess }')
+    "$measure" band-guess --band $band --ghz "${ghz[$band]}" --target-ghz $target_ghz --neighbour $neighbour \
+      ${previous:+--previous $previous --previous-ghz "${ghz[$previous]}"} > "$SIGNOFF_DIR/band_guess.figures" ||
+      fail "no band guess from band $band"
+    next=$(value_of band "$SIGNOFF_DIR/band_guess.figures")
     [ -z "${ghz[$next]:-}" ] || next=$neighbour
     [ "$next" -ge 0 ] && [ "$next" -le 31 ] && [ "$next" != "$band" ] ||
       fail "no band reaches $target_ghz GHz at $vctrl V (band $band gives ${ghz[$band]} GHz)"

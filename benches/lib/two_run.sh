@@ -16,6 +16,21 @@ write_ring_law() {
   echo "$points" | awk 'BEGIN { printf ".func ring_law(v) {pwl(v" } { printf ", %s, %s", $1, $2 } END { print ")}" }' \
     > "$SIGNOFF_DIR/ring_law.sp"
   echo "$points" > "$SIGNOFF_DIR/ring_law.txt"
+  # The same points over the ratio for the oscillator core (the model extends the end segments
+  # linearly), and the guard oscillators of ring_divided_stand_in on the same law. A square model rises
+  # at 1 - duty of its period and falls at the period's end, so a duty of 0.5 - d puts a guard edge d
+  # periods after the divider's rising edge and a duty of 1 - d the same after its falling edge.
+  echo "$points" | awk -v n=$ratio -v vdd="$SIGNOFF_VDD" -v p=$reference_period '
+    { c = c sprintf(" %.6f", $1); f = f sprintf(" %.9e", $2 / n) }
+    END {
+      law = "cntl_array=[" c "] freq_array=[" f "] out_low=0 out_high=" vdd " rise_time=20e-12 fall_time=20e-12"
+      print ".model ring_divided_law square(" law " duty_cycle=0.5)"
+      count = split("5 10 20 30 40 60 80 120 160", after, " ")
+      for (i = 1; i <= count; i++) {
+        print ".model ring_guard_rise" i " square(" law " duty_cycle=" sprintf("%.6f", 0.5 - after[i] * 1e-12 / p) ")"
+        print ".model ring_guard_fall" i " square(" law " duty_cycle=" sprintf("%.6f", 1 - after[i] * 1e-12 / p) ")"
+      }
+    }' >> "$SIGNOFF_DIR/ring_law.sp"
 }
 
 # Law's frequency in Hz at a vctrl
@@ -32,7 +47,7 @@ law_at() {
 powerup_bias() {
   local vctrl=$1 deck=$SIGNOFF_DIR/bias_powerup.sp log=$SIGNOFF_DIR/bias_powerup.log tstop nodes
   tstop=$(awk -v n=$reference_cycles_bias -v p=$reference_period 'BEGIN { printf "%.6e", n * p }')
-  nodes=$(awk '/^(xcp_bias|xcharge_pump)\.[a-z0-9_]+ = / || /^(pbias|nbias) = / { print $1 }' "$SIGNOFF_DIR/bias_op.log")
+  nodes=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias) = / { print $1 }' "$SIGNOFF_DIR/bias_op.log")
   [ -n "$nodes" ] || fail "no node list in $SIGNOFF_DIR/bias_op.log"
   {
     sed -n '1,/^vvc1 /p' "$SIGNOFF_DIR/bias_op.sp" | sed -e "1s/.*/pump and bias power-up/" -e "s/^vvcp vcp 0 .*/vvcp vcp 0 $vctrl/" \
@@ -56,16 +71,57 @@ powerup_bias() {
 }
 
 # PHASE-MODEL CORE
-# Usage: phase_core NAME CORRECTION DIVIDER_PHASE
+# Usage: phase_core NAME CORRECTION DIVIDER_PHASE [short]
+# With short, the reference path is shortened as in oscillator_core, for the pull-in alone.
 phase_core() {
-  local name=$1 correction=$2 divider_phase=$3 file=$SIGNOFF_DIR/$1.sp
+  local name=$1 correction=$2 divider_phase=$3 file=$SIGNOFF_DIR/$1.sp path=${4:-whole}
+  local short=()
+  [ "$path" = whole ] || short=("${short_path[@]}")
   sed -e "s/^\.subckt ashvel_core /.subckt $name /" -e "s/^\.ends ashvel_core/.ends $name/" \
     -e "s/^xring_vco \(.*\) vdd vss ring_vco\$/xring_vco \1 div_pfd div_clk vdd vss ring_phase_stand_in correction=$correction divider_phase=$divider_phase center=${phase_center:-6e9}/" \
-    -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
+    "${short[@]}" -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
   grep -q "ring_phase_stand_in" "$file" || fail "the ring instance of ashvel_core was not replaced in $file"
   ! grep -Eq '^x(divider|retimer) ' "$file" || fail "the divider or retimer is still in $file"
+  [ "$path" = whole ] || ! grep -Eq '^x(ref_buffer|ref_delay|injector) ' "$file" || fail "the reference path is still in $file"
   echo ".include $root/benches/stand_ins.sp" >> "$file"
   echo ".include $SIGNOFF_DIR/ring_law.sp" >> "$file"
+}
+
+# The shortened reference path: the deck's kit-inverter driver straight to the detector, no injector
+short_path=(-e "s/^xref_buffer .*/vref_path ref_in ref_pfd 0/" -e "s/^xinjector .*/rinj_seen inj_seen vss 1meg/"
+  -e "/^xref_delay /d")
+
+# OSCILLATOR CORE
+# The fallback runs' core: the ring, divider and retimer as one oscillator at the reference rate on the
+# law (ring_divided_stand_in), every other block as transistors. Its decks take the step guard.
+# With PATH set to short, the reference reaches the detector from the deck's kit-inverter driver and the
+# injector, off in fallback, is left out: with injection off the reference path only delays the edge,
+# and the runs place the reference by the path delay that their own timing run measures. The detector's
+# balance point moves with the edge it sees, by 1.1 ps at tt (2026-12-22), so the short path serves the
+# pull-in, which is judged by a 30 ps window, and nothing that is judged by its balance point.
+# Usage: oscillator_core NAME [short]
+oscillator_core() {
+  local name=$1 file=$SIGNOFF_DIR/$1.sp path=${2:-whole}
+  local short=()
+  [ "$path" = whole ] || short=("${short_path[@]}")
+  sed -e "s/^\.subckt ashvel_core /.subckt $name /" -e "s/^\.ends ashvel_core/.ends $name/" \
+    -e "s/^xring_vco \(.*\) vdd vss ring_vco\$/xring_vco \1 div_pfd div_clk vdd vss ring_divided_stand_in/" \
+    "${short[@]}" -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
+  grep -q "ring_divided_stand_in" "$file" || fail "the ring instance of ashvel_core was not replaced in $file"
+  ! grep -Eq '^x(divider|retimer) ' "$file" || fail "the divider or retimer is still in $file"
+  [ "$path" = whole ] || ! grep -Eq '^x(ref_buffer|ref_delay|injector) ' "$file" || fail "the reference path is still in $file"
+  echo ".include $root/benches/stand_ins.sp" >> "$file"
+  echo ".include $SIGNOFF_DIR/ring_law.sp" >> "$file"
+}
+
+# Step limit of a core's decks: the guard for the oscillator core, pull_step for the pull-in's core,
+# the transistor decks' limit otherwise
+step_of() {
+  case $1 in
+    osc_*) echo guard ;;
+    pull_*) echo "${pull_step:-$max_step}" ;;
+    *) echo "$max_step" ;;
+  esac
 }
 
 # TIMING
@@ -80,7 +136,7 @@ timing() {
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
   tstop=$(awk -v t="$ref_at" 'BEGIN { printf "%.6e", t + 8.7e-9 }')
   set_start "$core"
-  core_deck "$deck" "loop timing $tag" "$band" "$vctrl" "$tstop" $max_step "$ref_at" off 0 "$core"
+  core_deck "$deck" "loop timing $tag" "$band" "$vctrl" "$tstop" "$(step_of "$core")" "$ref_at" off 0 "$core"
   cat >> "$deck" <<DECK
 .save v(xcore.div_pfd) v(xcore.ref_pfd)
 .control
@@ -106,13 +162,14 @@ DECK
   [ -n "$div_edge" ] || fail "no divider edge after the reference in $log"
 }
 
-# Start of the ring: a kick for the transistor ring, a phase for the phase model
+# Start of the ring: a kick for the transistor ring, a phase for the phase model, and nothing for the
+# oscillator, whose phase starts at zero
 set_start() {
-  if [ "$1" = ashvel_core ]; then
-    extra_ic="" ring_kick=yes
-  else
-    extra_ic="v(xcore.xring_vco.phase)=0" ring_kick=no
-  fi
+  case $1 in
+    ashvel_core) extra_ic="" ring_kick=yes ;;
+    osc_*) extra_ic="" ring_kick=no ;;
+    *) extra_ic="v(xcore.xring_vco.phase)=0" ring_kick=no ;;
+  esac
 }
 
 # ONE RUN
@@ -131,7 +188,7 @@ loop_run() {
   set_start "$core"
   local saved_bias_ic=$bias_ic
   bias_ic=$bias
-  core_deck "$deck" "loop $name" "$band" "$start_vctrl" "$tstop" $max_step "$ref_at" "$pump_at" "$inj" "$core"
+  core_deck "$deck" "loop $name" "$band" "$start_vctrl" "$tstop" "$(step_of "$core")" "$ref_at" "$pump_at" "$inj" "$core"
   bias_ic=$saved_bias_ic
   local window_start window_stop
   window_stop=$(awk -v t="$tstop" 'BEGIN { printf "%.6e", t - 0.5e-9 }')
