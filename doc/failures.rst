@@ -92,6 +92,15 @@ Whole loop
   decks' static inputs started at their levels the ring ran 5.8392 GHz from 3 ns and 5.8360 GHz from
   15 ns, against 5.8535 and 5.8359 GHz before, and the rest follows the 0.5 mV that vctrl moves as the
   filter takes up the ring's start. The transistor runs start at 3.3 ns again.
+- **The ring's start moved vctrl.** With the transistor runs starting at 3.3 ns, the spur run at ff sat
+  -1.17 ps from the fallback error in the fresh-clone CI of 2026-12-22 at 02:21, after the two checks had
+  placed it. The ring's start from the kicked state couples about 2 fC into vctrl through the footers'
+  gates: 1.1 mV above the start value at 1 ns at ff, 0.14 mV still at 14 ns (pump off, band 16,
+  0.37345 V), which at the law's slope is a start error of several ps that the pump integrates into C1
+  and that the injection mode's slow mode carries through every short run. Starting the ring's foot,
+  head and bias nodes at their running values did not change it. The core decks now hold vcp, vc1 and
+  vctrl at the start value through ideal switches until 2.5 ns; after the release vctrl moves by at most
+  0.22 mV and is within 0.02 mV by 14 ns.
 - **Time step too small at 5 ps.** A 5 ps step limit stopped the whole-core decks at about 1.25 ns
   on the divider's edges (tt). The loop bench holds 3.3 ps.
 - **Equal time stamps in the waveforms.** ngspice wrote times with nine digits, so steps shorter

@@ -32,7 +32,7 @@ core_input() {
 # The caller appends its own .control block.
 core_deck() {
   local file=$1 title=$2 band=$3 vctrl=$4 tstop=$5 step=$6 ref=$7 pump_at=$8 inj=$9 core=${10}
-  local bit mcode=8 trim=8
+  local bit node mcode=8 trim=8
   {
     echo "$title"
     echo ".include $SIGNOFF_HEADER"
@@ -84,10 +84,21 @@ core_deck() {
     echo ".ic v(vdd)={vdd} v(xcore.vc1)=$vctrl v(xcore.vcp)=$vctrl v(xcore.vctrl)=$vctrl"
     # The phase model holds n1 itself, so only a transistor ring is kicked
     [ "${ring_kick:-yes}" = no ] || echo ".ic v(xcore.n1)=0 v(xcore.n2)={vdd}"
+    echo ".ic v(ref_mid)={vdd} v(ref_in)=0"
     [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
     [ -z "${bias_ic:-}" ] || echo "$bias_ic"
+    if [ "$core" = ashvel_core ]; then
+      echo "* FILTER HELD THROUGH THE START"
+      echo "* The ring's start couples about 2 fC into vctrl (ff: 1.1 mV at 1 ns, 0.14 mV still at 14 ns), which"
+      echo "* the loop would take as a start error of several ps and integrate into C1, so the filter nodes are"
+      echo "* held at the start vctrl until 2.5 ns, before the pump is enabled and the first reference edge."
+      echo "vfilter_hold filter_hold 0 $vctrl"
+      echo "vfilter_release filter_release 0 pwl(0 1 2.5n 1 2.52n 0)"
+      for node in vctrl vcp vc1; do echo "sfilter_$node xcore.$node filter_hold filter_release 0 filter_switch"; done
+      echo ".model filter_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)"
+    fi
     if [ "$step" = guard ]; then
-      guard_source "$ref" "$tstop"
+      guard_source "$ref" "$tstop" "$([ "$pump_at" = off ] && law_at "$vctrl" || echo none)"
       echo "* The default chgtol lets the step reach 8 ps inside the detector reset, where the pump bench's"
       echo "* runs stopped with a time step too small; 3e-16 holds it near 1 ps there, as in that bench."
       echo ".options method=trap klu rshunt=1e10 chgtol=3e-16"
@@ -104,25 +115,39 @@ core_deck() {
 # between edges. The oscillator's edges are temporary breakpoints, after which the step is not cut as it
 # is after a source corner, so a source of corners cuts it around each reference edge: every 40 ps from
 # 60 ps before the source's rising edge to 300 ps after it, which holds the reference path (121 ps at tt)
-# and the detector's reset, and the same around the falling edge.
-# Usage: guard_source REF_MODE TSTOP
+# and the detector's reset, and the same around the falling edge. Corners every 40 ps through the first
+# 1.2 ns hold the power-up of the latches and the reference path, where a run at ss stopped with a time
+# step too small at 0.38 ns.
+# With the pump off, vctrl stands still and the oscillator's edges come at whole half periods of the law
+# over 24 from zero; a timing run at ff stopped with a time step too small at its first falling edge, so
+# corners from 80 ps before to 120 ps after each of them are added.
+# Usage: guard_source REF_MODE TSTOP RING_HZ|none
 guard_source() {
-  local ref=$1 tstop=$2
+  local ref=$1 tstop=$2 ring=${3:-none}
   echo "* STEP GUARD"
   if [ "$ref" = off ]; then
     echo "vguard guard 0 0"
   else
-    awk -v t="$ref" -v stop="$tstop" 'BEGIN {
+    awk -v t="$ref" -v stop="$tstop" -v ring="$ring" 'BEGIN {
       printf "vguard guard 0 pwl(0 0"
+      for (at = 40e-12; at < 1.2e-9; at += 40e-12) times[++n] = at
       for (k = 0; t + k * 4e-9 < stop; k++)
         for (edge = 0; edge <= 2000; edge += 2000)
-          for (offset = -60; offset <= 300; offset += 40) {
-            at = t + k * 4e-9 + (edge + offset) * 1e-12
-            if (at <= last || at >= stop) continue
-            if (++corners % 6 == 0) printf "\n+"
-            printf " %.6e %d", at, corners % 2
-            last = at
-          }
+          for (offset = -60; offset <= 300; offset += 40) times[++n] = t + k * 4e-9 + (edge + offset) * 1e-12
+      if (ring != "none")
+        for (k = 1; k * 12 / ring < stop; k++)
+          for (offset = -80; offset <= 120; offset += 40) times[++n] = k * 12 / ring + offset * 1e-12
+      for (i = 2; i <= n; i++) {
+        x = times[i]
+        for (j = i - 1; j >= 1 && times[j] > x; j--) times[j + 1] = times[j]
+        times[j + 1] = x
+      }
+      for (i = 1; i <= n; i++) {
+        if (times[i] - last < 5e-12 || times[i] >= stop) continue
+        if (++corners % 6 == 0) printf "\n+"
+        printf " %.6e %d", times[i], corners % 2
+        last = times[i]
+      }
       print ")" }'
   fi
   echo "rguard guard 0 1k"

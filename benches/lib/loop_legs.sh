@@ -58,10 +58,8 @@ DECK
 }
 
 # Free-running frequency in situ: whole core, pump off, injector off, vctrl held by the filter. Ten
-# periods are taken after 4 ns. The start moves vctrl by some tenths of a mV over the first tens of ns
-# (0.5 mV, ff, -20 C), so the mean vctrl of the same ten periods is recorded with the frequency for the
-# ring law; with the static inputs started at their levels the pairs from 3 and 15 ns lie on one slope
-# (ff, band 16, 2026-12-22).
+# periods are taken after 4 ns. After the filter's release at 2.5 ns vctrl still moves by up to 0.2 mV
+# (ff, -20 C), so the mean vctrl of the same ten periods is recorded with the frequency for the ring law.
 core_frequency() {
   local band=$1 vctrl=$2 name deck log half
   name=search_b${band}_v${vctrl}

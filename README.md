@@ -25,14 +25,16 @@ subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
 ## Results
 
 Figures from the schematic, with the run that made each. "Open" rows stand in `signoff/pending`.
-The loop rows use the specification's two-run form (`runs/loop_corners.md`, run 7). Settling runs use a
-phase model of the ring, divider and retimer fitted at the corner, with every other block as
-transistors: a pull-in from the mid preset with the band of the sequencer's rule and the bias from zero
-into the 30 ps enable window, then settled states in both modes, injection held to within 0.3 ps of the
-fallback error. Transistor runs of 10 reference cycles from those states must hold 24 output cycles in
-every cycle and remove at least half of what the phase model removes from the same step. Two short
-transistor runs place the injection runs where the transistors' own injection-locked error meets the
-fallback error, and an 18-cycle transistor run from there gives the spur and power.
+The loop rows use the specification's two-run form (`runs/loop_corners.md`, runs 7 and 8). Settling
+runs replace the ring, divider and retimer by stand-ins on the ring's law at the corner, with every
+other block as transistors: a pull-in from the mid preset with the band of the sequencer's rule and the
+bias from zero into the 30 ps enable window (phase model), a settled fallback state (an oscillator at
+the reference rate whose edges are breakpoints) and a settled injection state held to within 0.3 ps of
+the fallback error (phase model fitted to the transistors' injection probe). Transistor runs of 10
+reference cycles from those states must hold 24 output cycles in every cycle and remove at least half
+of what the stand-in removes from the same step. Two short transistor runs place the injection runs
+where the transistors' own injection-locked error meets the fallback error, and an 18-cycle transistor
+run from there gives the spur and power.
 
 | Row of the specification | Limit | Figure | Run | State |
 |---|---|---|---|---|

@@ -178,3 +178,51 @@ Figures of the run:
 - Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
 - Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz (ff, -20 C), high end worst
   8.2113 GHz (tt, 105 C).
+
+## 2026-12-22
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`, started
+at 02:21 on commit "Loop bench within a smaller CPU budget: fallback runs on an oscillator core, static
+inputs started at their levels so transistor runs start at 3.3 ns, one transistor timing run, checks
+beside the model runs, placement arithmetic in the measurement tool", on 8 cores with nothing else
+running. It ended at 02:55 after 1978 s (33.0 minutes) with
+`SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec step passed 11 of 25 items in
+1802 s with every failing item on the pending list, and the faults step passed 1 of 1 (the buffer's
+output pmos fault caught) in 102 s. The measurement tests gave 123 passed, 0 failed.
+
+As before, every bench ran at every corner side by side (up to 18 processes on the 8 cores), so the CPU
+figures are those of a loaded machine.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 125 / 111 s | 167 / 151 s | 240 s a run |
+| ring | ss -20 / 105 C | 114 / 95 s | 162 / 119 s | 240 s a run |
+| ring | ff -20 / 105 C | 131 / 112 s | 201 / 134 s | 240 s a run |
+| loop | tt | 2859 s | 1367 s | 1500 s, 900 s wall |
+| loop | ss | 3087 s | 1510 s | 1500 s, 900 s wall |
+| loop | ff | 3728 s | 1683 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 535 / 483 / 638 s | 459 / 436 / 518 s | 480 s |
+| buffer | ss | 184 s | 272 s | 480 s |
+| fault (buffer at ss) | ss | 165 s | 102 s | 300 s |
+| whole `bash .ci/run` | | about 12,400 s (206 min) | 1978 s | 190 min, 40 min wall |
+
+The whole run met its 40 minutes on 8 cores, with 7 minutes to spare, and took 8% more than its 190
+CPU minutes. The loop bench took 22 to 23% less CPU at every corner than in the fifth run of 2026-12-21, but still 48 to 62 CPU minutes a corner against 25, and 23 to 28 minutes of wall time against
+15. At tt its runs took 518 s for the pull-in (196 cycles of the phase model), 1172 s for the transistor
+runs (probe, two checks, the fallback pair, the injection step and the spur run, 14 to 15 s a reference
+cycle), 468 s for the fitted injection model (three fit passes, the held run, the settling run and its
+step pair), 204 s for the oscillator core's settling run and step pair, and about 500 s for the ring and
+core runs of the band search and the law, the timing run and the operating points. At ff five transistor
+runs stopped once with a time step too small at the reference driver and were repeated at 0.9 of the
+step limit, which cost about 800 CPU s. ci_budget stays in `signoff/pending`.
+
+Figures of the run:
+
+- Loop: locked_fallback and locked_injection 1 at tt, ss and ff. Pull-in into the enable window by cycle
+  176, 262 and 100 (runs of 196, 285 and 116 cycles). Settled errors, fallback / injection: -0.084 /
+  -0.000, -1.349 / -1.586 and -0.103 / -0.096 ps. Transistor checks, first / second: -0.32 / -0.084,
+  -1.32 / -1.35 and 1.20 / 0.19 ps; the spur run's error sits 0.03, 0.19 and -1.17 ps from the fallback
+  error. Spur -36.97, -42.09 and -39.12 dBc (D 1.86 / 1.77, 1.04 / 1.01 and 1.45 / 1.39 ps); power 3.87
+  mW at tt; probe beta 0.386, 0.349 and 0.370.
+- Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
+- Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz, high end worst 8.2113 GHz.

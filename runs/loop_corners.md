@@ -6,38 +6,52 @@ the specification's two-run form at tt, ss and ff. Every figure is from the sche
 ## How the bench runs
 
 The bench was rebuilt on 2026-12-21 (run 7 below) so that its runs start from the presets, its settled
-states are settled, and its step check asks for a correction of the right size. Earlier runs (1 to 6)
-used the form described in their own sections.
+states are settled, and its step check asks for a correction of the right size, and its runs were made
+cheaper on 2026-12-22 (run 8). Earlier runs (1 to 6) used the form described in their own sections.
 
 - **Band and ring law.** The band is the sequencer's choice at the mid preset (as the supply scales it):
   the band below 6 GHz whose faster neighbour reaches it, found with the ring and its real loads alone
   (`benches/lib/ring_runs.sh`). The same ring runs at the window ends and the low and high presets give
   the law's shape. Three runs of the whole transistor core, pump and injector off, 5 mV below and above
-  the shape's lock point and 10 mV above it, each measured over ten periods after 15 ns, give its level;
-  the shape is scaled to them and their own points stand within 15 mV (`ashvel_measure law`).
+  the shape's lock point and 10 mV above it, each measured over ten periods after 4 ns, give its level;
+  the shape is scaled to them and their own points stand within 15 mV (`ashvel_measure law`). Every core
+  deck starts its static inputs at their levels.
 - **Injection probe.** A transistor run of 7 reference cycles with the pump held and injection on, from
   a 30 ps error, gives the injection strength beta and the injection-locked detector error.
-- **Phase model.** The settling runs replace ring_vco, the divider and the retimer by one phase model
-  (`ring_phase_stand_in`, bench use only), fitted in up to five passes to the probe. Every other block
-  is transistors. Its phase node holds the phase less 6 GHz times time.
+- **Phase model.** The injection runs of the model replace ring_vco, the divider and the retimer by one
+  phase model (`ring_phase_stand_in`, bench use only), fitted in up to three passes to the probe
+  (`ashvel_measure fit-next`). Every other block is transistors. Its phase node holds the phase less
+  6 GHz times time, and it runs at the transistor decks' step limit.
+- **Oscillator core.** The fallback runs from the lock point replace the same three blocks by an XSPICE
+  square oscillator at the law over 24 (`ring_divided_stand_in`), whose edges are breakpoints, with guard
+  oscillators and guard corners around the edges and large steps between.
 - **Pull-in from the presets.** Fallback, band from the search, vctrl at the mid preset, the bias from
-  zero, 20 ps error: at most 96 cycles and 48 more for each percent of the mid preset's frequency offset,
-  stopped earlier by a bench-only monitor once the mean of |up - dn| over about 8 cycles is under 10 ps
-  of each reference period, and the last 16 cycles must lie inside the 30 ps enable window.
-- **Fallback settled.** From the law's lock point (where the model runs at exactly N fref) and a zero
-  error, 40 cycles, and 96 more from its last errors if it has not settled. Settled means the halves of
-  the last 32 cycles within 0.5 ps, the 5 ps window, vctrl moving under 1 uV a cycle, and what is left
-  of the slow mode under 0.3 ps, measured as the distance from the fixed point of a two-state fit of
-  error and vctrl (`ashvel_measure settled`).
+  zero, 20 ps error, on the phase model with the reference path shortened to the deck's driver at a
+  4 ps limit (3.3 ps at ff): at most 96 cycles and 48 more for each percent of the mid preset's frequency
+  offset, stopped earlier by a bench-only monitor once the mean of |up - dn| over about 8 cycles is
+  under 20 ps of each reference period, and the last 16 cycles must lie inside the 30 ps enable window.
+- **Fallback settled.** On the oscillator core, from the law's lock point (where the law runs at exactly
+  N fref) and a zero error, 64 cycles, and 96 more from its last errors if it has not settled. Settled
+  means the halves of the last 32 cycles within 0.5 ps, the 5 ps window, vctrl moving under 1 uV a
+  cycle, and what is left of the slow mode under 0.3 ps, measured as the distance from the fixed point
+  of a two-state fit of error and vctrl (`ashvel_measure settled`).
 - **Injection settled.** Held runs of the fitted model (pump off) at the lock point and 2 mV below give
-  the vctrl where the injection-locked error equals the fallback error. From there, with the fallback
-  error, 40 cycles with injection and pump on, and once more from its fixed point. Settled means the
-  same halves, window and vctrl rules and the error within 0.3 ps of the fallback run's.
+  the vctrl where the injection-locked error equals the fallback error (`ashvel_measure held`). From
+  there, with the fallback error, 40 cycles with injection and pump on, and once more from its fixed
+  point. Settled means the same halves, window and vctrl rules and the error within 0.3 ps of the
+  fallback run's.
+- **Transistor checks.** Two transistor runs of 8 cycles with injection and pump on give the
+  transistors' own injection-locked error: the first near where the probe's error, moved by the law's
+  slope over the probe's beta, meets the fallback error, the second moved by the held runs' slope for
+  the first one's gap. A secant through them places the injection step and spur runs
+  (`ashvel_measure secant`). The first runs beside the model's fits.
 - **Transistor runs.** From each settled state the whole transistor core runs 10 reference cycles with
-  the reference after 15 ns: fallback +20 ps against -20 ps, injection +20 ps against the spur run. Every
-  cycle must hold exactly 24 output cycles, and the pair's difference must shrink by at least half of
-  what the phase model removes from the same start and step (`ashvel_measure step --model-removed`).
+  the reference after 3.3 ns: fallback +20 ps against -20 ps, injection +20 ps against the spur run.
+  Every cycle must hold exactly 24 output cycles, and the pair's difference must shrink by at least
+  half of what the model removes from the same start and step (`ashvel_measure step --model-removed`).
   Injection must show a probe beta of at least 0.2 and a first-cycle shrink 0.15 above the pump alone.
+  The transistor divider timing is run once, at the law's lock point, and scaled by the law's frequency
+  ratio for the other start points (`ashvel_measure edge-scale`).
 - **Spur run.** 18 reference cycles in injection mode from the settled state, spur from the last 16
   periods, printed only if D of the two halves differs by less than 10%. Power from the last 16.
 
@@ -193,3 +207,50 @@ and the step and spur runs start there. Run at all three corners with the faster
 
 Two checks side by side 0.5 mV either side of the model's state were tried too, to save wall time; they
 left -0.54 and 1.00 ps at tt and ss, so the checks stay one after the other.
+
+## Run 8: the same checks at a smaller CPU cost
+
+The bench of run 7 took 3667, 3993 and 4757 CPU s at tt, ss and ff in the fresh-clone CI of 2026-12-21
+at 22:26, against 1500 s a corner. Its pull-in, its fallback settling run and every fit or held run of
+the phase model ran at the transistor decks' step limit, its transistor runs waited 15 ns for the ring
+to stop slowing, every transistor start had its own 24 ns timing run, and its checks, settling runs and
+spur run ran one after the other. The changes, each in the bench's comments and in doc/failures.rst:
+
+- The core decks start their static inputs at their levels. The slowing after power-up was the band
+  bits charging their switches' gates through 10 kOhm, not the bank's floating nodes, so the transistor
+  runs and the core's frequency runs start at 3.3 and 4 ns again.
+- The fallback settling run and the model's fallback step runs take the oscillator core. At tt, from
+  the law's lock point over 40 cycles (2026-12-22, faster build, loaded machine): settled error +0.012 ps
+  and vctrl 0.363382 V on the oscillator core, -0.129 ps and 0.363381 V on the phase model at 3.3 ps, a
+  gap of 0.14 ps and 1 uV, in 22183 against 51555 time points and 108 against 167 CPU s.
+- The pull-in runs the phase model with the reference path shortened, at 4 ps (3.3 ps at ff), and its
+  monitor stops it under 20 ps instead of 10 ps.
+- The transistor timing runs once, at the lock point; the first fit pass runs beside the probe, the
+  checks beside the model's fits and settling run, and the fallback step runs as soon as the fallback
+  has settled. Fit passes stop at three.
+
+Run at all three corners side by side with the faster build (`signoff sim`, 2026-12-22 from 01:55), with
+the first check at the law's lock point itself:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, lock point, mid preset below the target | 12, 0.3634 V, 4.32% | 7, 0.3484 V, 4.18% | 16, 0.3735 V, 3.89% |
+| Pull-in into the enable window, run length | cycle 176, 196 cycles | cycle 262, 285 cycles | cycle 100, 116 cycles |
+| Fallback settled error | -0.084 ps | -1.349 ps | -0.103 ps |
+| Injection settled error (gap to the fallback) | -0.000 ps (0.084) | -1.586 ps (-0.237) | -0.096 ps (0.007) |
+| Fallback pair removed, transistors / model | 0.770 / 0.756 | 0.661 / 0.655 | 0.845 / 0.844 |
+| Injection step removed, transistors / model | 1.015 / 1.021 | 1.022 / 1.021 | 1.011 / 1.012 |
+| Probe beta, first-cycle shrink | 0.386, 0.395 | 0.349, 0.369 | 0.370, 0.384 |
+| Transistor checks, first / second | -5.78 / 0.93 ps | -5.91 / 0.18 ps | -5.00 / -0.69 ps |
+| Spur run's error less the fallback's | 0.29 ps | 0.42 ps | 0.95 ps |
+| Spur run: D in the two halves, spur | 1.96 / 1.87 ps, -36.5 dBc | 1.12 / 1.06 ps, -41.5 dBc | 2.29 / 2.17 ps, -35.2 dBc |
+| Power | 3.87 mW | 2.47 mW | 6.11 mW |
+| locked_fallback, locked_injection | 1, 1 | 1, 1 | 1, 1 |
+| Bench CPU (faster build, heavily loaded), wall | 2420 s, 1127 s | 2622 s, 1252 s | 3326 s, 1487 s |
+
+The CPU and wall figures are of a machine with 12 to 18 processes on its 8 cores, and are not comparable
+with the earlier runs' faster-build figures. The first check at the lock point starts 5 to 6 ps from the
+fallback error, and the secant then left the spur run 0.29 to 0.95 ps from it, against -0.11, 0.14 and
+0.75 ps in run 7, so the first check now starts where the probe's error, moved by the law's slope over
+the probe's beta, meets the fallback error (0.362874 V at tt from this run's probe, against 0.362809 V
+from the secant).
