@@ -207,7 +207,8 @@ row names it and the case stands on the pending list.
        current would pass.
      - high
      - The difference of the stepped and reference runs must shrink over ten cycles by at least half of
-       what the phase model removes from the same start and step.
+       what the bench's stand-in removes from the same start and step (the oscillator core in fallback,
+       the fitted phase model with injection).
      - Loop bench at every corner (``model_removed_*``); a measurement test with a weak correction
        that must fail.
    * - 28
@@ -279,9 +280,9 @@ row names it and the case stands on the pending list.
        The model was fitted on beta, and its injection-locked error differs from the transistors' at
        the settled vctrl.
      - medium
-     - Two short transistor runs, the first from the model's state and the second with vctrl moved by
-       the held runs' slope for the transistors' own error gap, and a secant through them, place the
-       step and spur runs. Their errors then sit -0.11, 0.14 and 0.75 ps from the fallback's, and the
-       spur is -37.8, -41.7 and -35.1 dBc; ff is still outside 0.3 ps.
-     - Loop bench (``injection_check``, ``spur_error_gap_ps``); ff pending
-       (``spur_transistor_state``).
+     - Two short transistor runs, the first where the probe's error moved by the law's slope over the
+       probe's beta meets the fallback error and the second with vctrl moved by the held runs' slope
+       for the first one's gap, and a secant through them, place the step and spur runs. With the
+       filter held through the ring's start, the spur runs sit -0.08, -0.11 and -0.02 ps from the
+       fallback error (fresh-clone CI of 2026-12-22 at 03:34).
+     - Loop bench (``injection_check``, ``spur_error_gap_ps``).

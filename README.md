@@ -40,12 +40,12 @@ run from there gives the spur and power.
 |---|---|---|---|---|
 | Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-21 with the stock ngspice (`runs/ring.md`, shorter runs) | met |
 | Two-band cover, high end | at least 7.5 GHz | 8.21 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
-| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 174; settled at -0.31 ps; +-20 ps transistor pair removes 0.78 of its difference in ten cycles (model 0.78), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-21 at 22:26 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 7) | met |
-| Lock on transistors, injection, tt | locked | settled at -0.33 ps, 0.02 ps from the fallback error; +20 ps transistor step removed 1.02 (model 1.02), first cycle 0.39 against 0.00 for the pump alone; probe beta 0.37 | loop bench, fresh-clone CI of 2026-12-21 at 22:26 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 7) | met |
-| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 257, settled at -1.08 ps (fallback) and -0.97 ps (injection); ff: by cycle 99, settled at 0.24 and 0.19 ps; every step corrected by more than half of the model's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-21 at 22:26 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 7) | met |
-| Reference spur, N = 24, injection | at most -30 dBc | -37.8 dBc at tt, -41.7 dBc at ss, -35.1 dBc at ff (D 1.7, 1.1 and 2.3 ps); the spur run sits 0.75 ps from the fallback error at ff (`signoff/pending`, spur_transistor_state) | spur run of the loop bench, fresh-clone CI of 2026-12-21 at 22:26 with the stock ngspice | met |
+| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 176; settled at -0.08 ps; +-20 ps transistor pair removes 0.77 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
+| Lock on transistors, injection, tt | locked | settled at -0.04 ps, 0.04 ps from the fallback error; +20 ps transistor step removed 1.02 (phase model 1.02), first cycle 0.39 against 0.00 for the pump alone; probe beta 0.37 | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
+| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 262, settled at -1.36 ps (fallback) and -1.26 ps (injection); ff: by cycle 100, settled at -0.05 and -0.21 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
+| Reference spur, N = 24, injection | at most -30 dBc | -37.3 dBc at tt, -42.9 dBc at ss, -37.1 dBc at ff (D 1.8, 0.9 and 1.8 ps), the spur runs within 0.11 ps of the fallback error | spur run of the loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.87 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, `signoff sim` at each corner on 2026-12-21 with the stock ngspice (`runs/pump_bench.md`, run 4) | met |
+| Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`; `runs/pump_bench.md`, run 4) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
@@ -84,9 +84,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 49 minutes on 8 cores (fresh
-clone, stock ngspice, 2026-12-21 at 22:26), against the 40 minutes and 190 CPU minutes the CI is held to. Until every row stands, the run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
-reason, and `make test` prints that list.
+off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 31.9 minutes and about 196 CPU
+minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 03:34), against the 40 minutes and 190
+CPU minutes the CI is held to. Until every row stands, the run ends in SIGNOFF OPEN: every item that
+fails stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Use
 
@@ -127,9 +128,10 @@ make test   # unit tests of the measurement code, then signoff run, whole
 
 ## Plots
 
-`tools/plots.sh` draws these, here from the ring and loop benches at tt in fresh-clone CI of 2026-12-21 at 22:26 with the stock ngspice. The lock plot shows
-the pull-in from the mid preset, the settled runs of the phase model and the transistor runs from the
-settled states.
+`tools/plots.sh` draws these, here from the ring and loop benches at tt in the fresh-clone CI of
+2026-12-22 at 03:34 with the stock ngspice. The lock plot shows the pull-in from the mid preset, the
+settled runs (oscillator core in fallback, fitted phase model with injection) and the transistor runs
+from the settled states.
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 

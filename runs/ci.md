@@ -226,3 +226,51 @@ Figures of the run:
   mW at tt; probe beta 0.386, 0.349 and 0.370.
 - Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
 - Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz, high end worst 8.2113 GHz.
+
+## 2026-12-22, second run
+
+`d=$(mktemp -d) && git clone -q . "$d" && cd "$d" && HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`, started
+at 03:34 on commit "Loop bench: filter held through the ring's start, guard corners for power-up and the
+oscillator's free-running edges, a 64-cycle fallback settling run, a first fit pass near where the passes
+end; records of the fresh-clone CI of 02:21", on 8 cores with nothing else running. It ended at 04:06
+after 1911 s (31.9 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec
+step passed 11 of 25 items in 1734 s with every failing item on the pending list, and the faults step
+passed 1 of 1 (the buffer's output pmos fault caught) in 109 s. The measurement tests gave 123 passed,
+0 failed. The commit after it only merges the bench's two stand-in core writers into one; the decks
+they write were compared line by line with the run's own and differ only in the folder they name.
+
+Every bench ran at every corner side by side, so the CPU figures are those of a loaded machine.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 126 / 111 s | 168 / 137 s | 240 s a run |
+| ring | ss -20 / 105 C | 116 / 101 s | 145 / 116 s | 240 s a run |
+| ring | ff -20 / 105 C | 134 / 121 s | 188 / 163 s | 240 s a run |
+| loop | tt | 2841 s | 1395 s | 1500 s, 900 s wall |
+| loop | ss | 2991 s | 1366 s | 1500 s, 900 s wall |
+| loop | ff | 3282 s | 1618 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 517 / 471 / 622 s | 424 / 390 / 520 s | 480 s |
+| buffer | ss | 181 s | 265 s | 480 s |
+| fault (buffer at ss) | ss | 171 s | 109 s | 300 s |
+| whole `bash .ci/run` | | about 11,800 s (196 min) | 1911 s | 190 min, 40 min wall |
+
+The whole run met its 40 minutes on 8 cores and took 3% more than its 190 CPU minutes. The loop bench
+took 47 to 55 CPU minutes a corner against 25, and 23 to 27 minutes of wall time against 15, so
+ci_budget stays in `signoff/pending`. At ff four transistor runs and the transistor timing run stopped once
+with a time step too small and were repeated at 0.9 of the step limit. Where the loop's CPU went at tt:
+502 s for the pull-in (196 cycles of the phase model), 1128 s for the transistor runs (probe, two
+checks, the fallback pair, the injection step and the spur run), 438 s for the fitted injection model
+(three fit passes, the held run, the settling run and its step pair), 274 s for the oscillator core's
+64-cycle settling run and step pair, and about 500 s for the band search and law, the timing run and
+the operating points.
+
+Figures of the run:
+
+- Loop: locked_fallback and locked_injection 1 at tt, ss and ff. Pull-in into the enable window by cycle
+  176, 262 and 100 (runs of 196, 285 and 116 cycles). Settled errors, fallback / injection: -0.081 /
+  -0.041, -1.356 / -1.258 and -0.051 / -0.212 ps. Transistor checks, first / second: -0.34 / -0.09,
+  -1.25 / -1.39 and 0.92 / 0.08 ps; the spur run's error sits -0.08, -0.11 and -0.02 ps from the
+  fallback error. Spur -37.32, -42.92 and -37.12 dBc (D 1.78 / 1.71, 0.97 / 0.89 and 1.77 / 1.75 ps);
+  power 3.87 mW at tt; probe beta 0.374, 0.340 and 0.370.
+- Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
+- Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz, high end worst 8.2113 GHz.

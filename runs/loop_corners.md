@@ -51,7 +51,8 @@ cheaper on 2026-12-22 (run 8). Earlier runs (1 to 6) used the form described in 
   half of what the model removes from the same start and step (`ashvel_measure step --model-removed`).
   Injection must show a probe beta of at least 0.2 and a first-cycle shrink 0.15 above the pump alone.
   The transistor divider timing is run once, at the law's lock point, and scaled by the law's frequency
-  ratio for the other start points (`ashvel_measure edge-scale`).
+  ratio for the other start points (`ashvel_measure edge-scale`). The transistor decks hold vcp, vc1
+  and vctrl at the start vctrl until 2.5 ns, so that the ring's start leaves no charge on the filter.
 - **Spur run.** 18 reference cycles in injection mode from the settled state, spur from the last 16
   periods, printed only if D of the two halves differs by less than 10%. Power from the last 16.
 
@@ -187,7 +188,7 @@ cycles at tt and then fell to 3.73 ps by cycle 18 (ss: -2.16 to 0.49, then 0.44;
 2.46), against fallback errors of -0.31, -1.08 and 0.24 ps. The transistors' injection-locked error thus
 differs from the model's by 1.4 to 4.1 ps at the settled vctrl, and their own slow mode is still moving in
 the spur window, so D (3.7, 1.4 and 2.9 ps) may move once it settles. This is case 36 of the design review
-and stands in `signoff/pending` (spur_transistor_state).
+and stood in `signoff/pending` (spur_transistor_state) until run 8.
 
 The bench now places the transistor step and spur runs itself (commit "Loop bench: transistor checks
 of the injection-locked error place the spur run"). A first transistor run of eight cycles from the
@@ -254,3 +255,30 @@ fallback error, and the secant then left the spur run 0.29 to 0.95 ps from it, a
 0.75 ps in run 7, so the first check now starts where the probe's error, moved by the law's slope over
 the probe's beta, meets the fallback error (0.362874 V at tt from this run's probe, against 0.362809 V
 from the secant).
+
+The fresh-clone CI of 2026-12-22 at 02:21 (stock ngspice, `runs/ci.md`) ran the bench with that first
+check: the spur run then sat 0.03, 0.19 and -1.17 ps from the fallback error. At ff the ring's start
+still moved vctrl by about 1 mV over the first nanoseconds (doc/failures.rst, the ring's start moved
+vctrl), so the core decks now hold the filter through the start, and the fallback settling run is 64
+cycles long (at ss 40 cycles never settled and a second run of 96 followed). The fresh-clone CI of
+2026-12-22 at 03:34 (stock ngspice, commit "Loop bench: filter held through the ring's start, ..."):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, lock point, mid preset below the target | 12, 0.3634 V, 4.33% | 7, 0.3484 V, 4.18% | 16, 0.3734 V, 3.89% |
+| Pull-in into the enable window, run length | cycle 176, 196 cycles | cycle 262, 285 cycles | cycle 100, 116 cycles |
+| Fallback settled error (oscillator core, 64 cycles) | -0.081 ps | -1.356 ps | -0.051 ps |
+| Injection settled error (gap to the fallback) | -0.041 ps (0.040) | -1.258 ps (0.098) | -0.212 ps (-0.160) |
+| Fallback pair removed, transistors / oscillator core | 0.769 / 0.758 | 0.661 / 0.654 | 0.849 / 0.843 |
+| Injection step removed, transistors / phase model | 1.016 / 1.019 | 1.023 / 1.018 | 1.102 / 1.010 |
+| Probe beta, first-cycle shrink | 0.374, 0.394 | 0.340, 0.369 | 0.370, 0.429 |
+| Transistor checks, first / second | -0.34 / -0.09 ps | -1.25 / -1.39 ps | 0.92 / 0.08 ps |
+| Spur run's error less the fallback's | -0.08 ps | -0.11 ps | -0.02 ps |
+| Spur run: D in the two halves, spur | 1.78 / 1.71 ps, -37.3 dBc | 0.97 / 0.89 ps, -42.9 dBc | 1.77 / 1.75 ps, -37.1 dBc |
+| Power | 3.87 mW | 2.47 mW | 6.11 mW |
+| locked_fallback, locked_injection | 1, 1 | 1, 1 | 1, 1 |
+| Bench CPU (stock build, loaded), wall | 2841 s, 1395 s | 2991 s, 1366 s | 3282 s, 1618 s |
+
+Every spur run now sits within 0.3 ps of the fallback error, so its slow mode is settled in the spur
+window at every corner (design review, case 36). The bench still takes about twice its CPU budget a
+corner (`runs/ci.md`).
