@@ -84,9 +84,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 31.9 minutes and about 196 CPU
-minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 03:34), against the 40 minutes and 190
-CPU minutes the CI is held to. Until every row stands, the run ends in SIGNOFF OPEN: every item that
+off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 28.4 minutes and about 175 CPU
+minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 04:07), against the 40 minutes and 190
+CPU minutes the CI is held to; the loop bench is still about twice its own budget a corner. Until every row stands, the run ends in SIGNOFF OPEN: every item that
 fails stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Use

@@ -274,3 +274,32 @@ Figures of the run:
   power 3.87 mW at tt; probe beta 0.374, 0.340 and 0.370.
 - Pump: static_phase_error 5.86, 7.78 and 4.94 ps.
 - Buffer at ss: duty 47.59% and 51.36%. Ring: low end worst 3.4976 GHz, high end worst 8.2113 GHz.
+
+## 2026-12-22, third run
+
+The same command, started at 04:07 on commit "Loop bench: one writer for the stand-in cores; records of
+the fresh-clone CI of 03:34, plots from it, pending rows of the budget, the phase model's step and the
+bench's form", on 8 cores with nothing else running. It ended at 04:36 after 1702 s (28.4 minutes) with
+`SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec step passed 11 of 25 items in
+1532 s with every failing item on the pending list, and the faults step passed 1 of 1 in 97 s. The
+measurement tests gave 123 passed, 0 failed. Every figure of the report and every figure the loop bench
+printed is the same to the digits printed as in the second run, and the same five runs at ff stopped once
+and ran again.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 111 / 97 s | 149 / 122 s | 240 s a run |
+| ring | ss -20 / 105 C | 102 / 84 s | 136 / 99 s | 240 s a run |
+| ring | ff -20 / 105 C | 120 / 104 s | 173 / 145 s | 240 s a run |
+| loop | tt | 2500 s | 1266 s | 1500 s, 900 s wall |
+| loop | ss | 2634 s | 1217 s | 1500 s, 900 s wall |
+| loop | ff | 2927 s | 1432 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 478 / 434 / 587 s | 382 / 365 / 491 s | 480 s |
+| buffer | ss | 173 s | 260 s | 480 s |
+| fault (buffer at ss) | ss | 157 s | 97 s | 300 s |
+| whole `bash .ci/run` | | about 10,500 s (175 min) | 1702 s | 190 min, 40 min wall |
+
+The same work took 11% less CPU than in the second run, which shows how far the loaded machine moves
+these figures. The whole run met both its 40 minutes and its 190 CPU minutes here; the loop bench took
+42 to 49 CPU minutes a corner against 25 and 20 to 24 minutes of wall time against 15, and the pump
+bench 587 CPU s at ff against 480, so ci_budget stays in `signoff/pending`.
