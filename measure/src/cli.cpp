@@ -378,21 +378,7 @@ std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t 
     std::ifstream input(path);
     if (!input)
         throw InputError("cannot open " + path);
-    std::vector<std::vector<double>> rows;
-    std::string text;
-    for (int line = 1; std::getline(input, text); ++line) {
-        const std::vector<std::string> fields = split_fields(text);
-        if (fields.empty())
-            continue;
-        if (fields.size() < columns)
-            throw InputError(path + ":" + std::to_string(line) + ": expected " + std::to_string(columns) +
-                             " numbers, got " + std::to_string(fields.size()));
-        std::vector<double> row(fields.size());
-        for (std::size_t i = 0; i < fields.size(); ++i)
-            if (!parse_number(fields[i], row[i]))
-                throw InputError(path + ":" + std::to_string(line) + ": '" + fields[i] + "' is not a number");
-        rows.push_back(row);
-    }
+    std::vector<std::vector<double>> rows = parse_rows(input, path, columns);
     if (rows.empty())
         throw InputError(path + ": no rows");
     return rows;

@@ -11,26 +11,10 @@ namespace ashvel {
 namespace {
 
 // Rows of exactly `columns` numbers
-std::vector<std::vector<double>> number_rows(const std::string& text, const std::string& path, std::size_t columns,
-                                             const std::string& layout)
+std::vector<std::vector<double>> number_rows(const std::string& text, const std::string& path, std::size_t columns)
 {
-    std::vector<std::vector<double>> rows;
     std::istringstream input(text);
-    std::string content;
-    for (int line = 1; std::getline(input, content); ++line) {
-        const std::vector<std::string> fields = split_fields(content);
-        if (fields.empty())
-            continue;
-        std::vector<double> row(fields.size());
-        bool numbers = fields.size() == columns;
-        for (std::size_t i = 0; numbers && i < fields.size(); ++i)
-            numbers = parse_number(fields[i], row[i]);
-        if (!numbers)
-            throw InputError(path + ":" + std::to_string(line) + ": expected '" + layout + "', found '" + content +
-                             "'");
-        rows.push_back(row);
-    }
-    return rows;
+    return parse_rows(input, path, columns, true);
 }
 
 std::string number_text(double value)
@@ -47,7 +31,7 @@ std::string number_text(double value)
 std::vector<SecantPoint> parse_secant_points(const std::string& text, const std::string& path)
 {
     std::vector<SecantPoint> points;
-    for (const auto& row : number_rows(text, path, 2, "V E"))
+    for (const auto& row : number_rows(text, path, 2))
         points.push_back({row[0], row[1]});
     if (points.size() != 2)
         throw InputError(path + ": expected two points, found " + std::to_string(points.size()));
@@ -81,7 +65,7 @@ HeldStart held_start(double lock_vctrl, double lock_error_ps, double below_vctrl
 std::vector<FitPass> parse_fit_passes(const std::string& text, const std::string& path)
 {
     std::vector<FitPass> passes;
-    for (const auto& row : number_rows(text, path, 5, "PASS CORRECTION DIVIDER_PHASE BETA STEADY_PS")) {
+    for (const auto& row : number_rows(text, path, 5)) {
         if (row[0] != std::floor(row[0]) || std::abs(row[0]) > 1e9)
             throw InputError(path + ": pass " + number_text(row[0]) + " is not a whole number");
         passes.push_back({static_cast<long long>(row[0]), row[1], row[2], row[3], row[4]});

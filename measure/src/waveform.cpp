@@ -28,6 +28,27 @@ std::vector<std::string> split_fields(const std::string& text)
     return fields;
 }
 
+std::vector<std::vector<double>> parse_rows(std::istream& input, const std::string& path, std::size_t columns,
+                                            bool exact)
+{
+    std::vector<std::vector<double>> rows;
+    std::string text;
+    for (int line = 1; std::getline(input, text); ++line) {
+        const std::vector<std::string> fields = split_fields(text);
+        if (fields.empty())
+            continue;
+        if (fields.size() < columns || (exact && fields.size() != columns))
+            throw InputError(path + ":" + std::to_string(line) + ": expected " + (exact ? "" : "at least ") +
+                             std::to_string(columns) + " numbers, got " + std::to_string(fields.size()));
+        std::vector<double> row(fields.size());
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            if (!parse_number(fields[i], row[i]))
+                throw InputError(path + ":" + std::to_string(line) + ": '" + fields[i] + "' is not a number");
+        rows.push_back(row);
+    }
+    return rows;
+}
+
 bool parse_number(const std::string& text, double& value)
 {
     if (text.empty())

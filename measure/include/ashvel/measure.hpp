@@ -21,6 +21,11 @@ bool parse_number(const std::string& text, double& value);
 // Whitespace-separated fields of one line.
 std::vector<std::string> split_fields(const std::string& text);
 
+// Rows of whitespace-separated numbers, blank lines skipped. Each row has at least `columns` numbers,
+// or exactly that many when `exact`; a bad line throws with the file and line.
+std::vector<std::vector<double>> parse_rows(std::istream& input, const std::string& path, std::size_t columns,
+                                            bool exact = false);
+
 // WAVEFORMS
 
 struct Trace {
