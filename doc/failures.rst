@@ -210,11 +210,11 @@ Whole loop
   could not serve the pull-in: its edges fall anywhere while the pump moves vctrl, the model places its
   next breakpoint from the frequency at the last time point, and every pull-in run stopped at an edge
   with a step of 1e-21 s, at limits of 10 ps to 1 ns, with or without the guards. The pull-in stays on
-  the phase model with the reference path shortened to the deck's driver: at tt 527 CPU s at 3.3 ps and
-  427 CPU s at 4.5 ps (after a first attempt at 5 ps had stopped) for 223 and 227 cycles, against 769 CPU
-  s for the whole path at 3.3 ps; the window was reached at cycle 176 on the shortened path and 174 on
-  the whole one. The bench takes 4 ps (3.3 ps at ff). With the reference path shortened the detector's
-  balance point moved by 1.1 ps, so only the pull-in, judged by a 30 ps window, uses it.
+  the phase model with every other block as transistors, at a 4 ps limit (3.3 ps at ff). Shortening its
+  reference path to the deck's driver took a further third off its CPU at tt (427 against 615 CPU s at
+  4.5 ps), but it put an ideal connection in place of ref_buffer and ref_delay, which the specification
+  does not allow between the IP's blocks, and moved the detector's balance point by 1.1 ps, so it was
+  dropped.
 - **Acquisition from the mid preset is slow.** Started from the mid preset with the band of the
   sequencer's rule (4.2% below the target at ss, 4.3% at tt), the fallback loop's error rose to about
   1.4 ns within 18 cycles at ss and then fell with a time constant of about 61 cycles (75 ps after 200

@@ -72,30 +72,21 @@ powerup_bias() {
 
 # STAND-IN CORES
 # A copy of ashvel_core named NAME whose ring, divider and retimer are one stand-in instance, every
-# other block as transistors. With short, the reference reaches the detector from the deck's
-# kit-inverter driver and the injector, off in fallback, is left out: with injection off the reference
-# path only delays the edge, and the runs place the reference by the path delay that their own timing
-# run measures. The detector's balance point moves with the edge it sees, by 1.1 ps at tt (2026-12-22),
-# so the short path serves the pull-in alone, which is judged by a 30 ps window.
-# Usage: stand_in_core NAME "SUBCIRCUIT [PARAMETERS]" [short]
+# other block as transistors. Usage: stand_in_core NAME "SUBCIRCUIT [PARAMETERS]"
 stand_in_core() {
-  local name=$1 instance=$2 file=$SIGNOFF_DIR/$1.sp path=${3:-whole}
-  local short=()
-  [ "$path" = whole ] || short=(-e "s/^xref_buffer .*/vref_path ref_in ref_pfd 0/"
-    -e "s/^xinjector .*/rinj_seen inj_seen vss 1meg/" -e "/^xref_delay /d")
+  local name=$1 instance=$2 file=$SIGNOFF_DIR/$1.sp
   sed -e "s/^\.subckt ashvel_core /.subckt $name /" -e "s/^\.ends ashvel_core/.ends $name/" \
     -e "s/^xring_vco \(.*\) vdd vss ring_vco\$/xring_vco \1 div_pfd div_clk vdd vss $instance/" \
-    "${short[@]}" -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
+    -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
   grep -q "${instance%% *}" "$file" || fail "the ring instance of ashvel_core was not replaced in $file"
   ! grep -Eq '^x(divider|retimer) ' "$file" || fail "the divider or retimer is still in $file"
-  [ "$path" = whole ] || ! grep -Eq '^x(ref_buffer|ref_delay|injector) ' "$file" || fail "the reference path is still in $file"
   echo ".include $root/benches/stand_ins.sp" >> "$file"
   echo ".include $SIGNOFF_DIR/ring_law.sp" >> "$file"
 }
 
-# The phase model of the injection runs and the pull-in. Usage: phase_core NAME CORRECTION DIVIDER_PHASE [short]
+# The phase model of the injection runs and the pull-in. Usage: phase_core NAME CORRECTION DIVIDER_PHASE
 phase_core() {
-  stand_in_core "$1" "ring_phase_stand_in correction=$2 divider_phase=$3 center=${phase_center:-6e9}" "${4:-whole}"
+  stand_in_core "$1" "ring_phase_stand_in correction=$2 divider_phase=$3 center=${phase_center:-6e9}"
 }
 
 # The fallback runs' oscillator at the reference rate (ring_divided_stand_in), whose decks take the step

@@ -26,10 +26,10 @@ cheaper on 2026-12-22 (run 8). Earlier runs (1 to 6) used the form described in 
   square oscillator at the law over 24 (`ring_divided_stand_in`), whose edges are breakpoints, with guard
   oscillators and guard corners around the edges and large steps between.
 - **Pull-in from the presets.** Fallback, band from the search, vctrl at the mid preset, the bias from
-  zero, 20 ps error, on the phase model with the reference path shortened to the deck's driver at a
-  4 ps limit (3.3 ps at ff): at most 96 cycles and 48 more for each percent of the mid preset's frequency
-  offset, stopped earlier by a bench-only monitor once the mean of |up - dn| over about 8 cycles is
-  under 20 ps of each reference period, and the last 16 cycles must lie inside the 30 ps enable window.
+  zero, 20 ps error, on the phase model at a 4 ps limit (3.3 ps at ff): at most 96 cycles and 48 more
+  for each percent of the mid preset's frequency offset, stopped earlier by a bench-only monitor once
+  the mean of |up - dn| over about 8 cycles is under 20 ps of each reference period, and the last 16
+  cycles must lie inside the 30 ps enable window.
 - **Fallback settled.** On the oscillator core, from the law's lock point (where the law runs at exactly
   N fref) and a zero error, 64 cycles, and 96 more from its last errors if it has not settled. Settled
   means the halves of the last 32 cycles within 0.5 ps, the 5 ps window, vctrl moving under 1 uV a
@@ -224,8 +224,10 @@ spur run ran one after the other. The changes, each in the bench's comments and 
   the law's lock point over 40 cycles (2026-12-22, faster build, loaded machine): settled error +0.012 ps
   and vctrl 0.363382 V on the oscillator core, -0.129 ps and 0.363381 V on the phase model at 3.3 ps, a
   gap of 0.14 ps and 1 uV, in 22183 against 51555 time points and 108 against 167 CPU s.
-- The pull-in runs the phase model with the reference path shortened, at 4 ps (3.3 ps at ff), and its
-  monitor stops it under 20 ps instead of 10 ps.
+- The pull-in runs the phase model at 4 ps (3.3 ps at ff), and its monitor stops it under 20 ps instead
+  of 10 ps. In this run and in the fresh-clone CIs below its reference path was also shortened to the
+  deck's driver; that was dropped afterwards, since it put an ideal connection in place of ref_buffer
+  and ref_delay (doc/failures.rst, third attempt).
 - The transistor timing runs once, at the lock point; the first fit pass runs beside the probe, the
   checks beside the model's fits and settling run, and the fallback step runs as soon as the fallback
   has settled. Fit passes stop at three.
