@@ -40,9 +40,9 @@ run from there gives the spur and power.
 |---|---|---|---|---|
 | Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-21 with the stock ngspice (`runs/ring.md`, shorter runs) | met |
 | Two-band cover, high end | at least 7.5 GHz | 8.21 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
-| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 176; settled at -0.08 ps; +-20 ps transistor pair removes 0.77 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
+| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 173 (fresh-clone CI of 2026-12-22 at 04:59); settled at -0.08 ps; +-20 ps transistor pair removes 0.77 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
 | Lock on transistors, injection, tt | locked | settled at -0.04 ps, 0.04 ps from the fallback error; +20 ps transistor step removed 1.02 (phase model 1.02), first cycle 0.39 against 0.00 for the pump alone; probe beta 0.37 | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
-| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 262, settled at -1.36 ps (fallback) and -1.26 ps (injection); ff: by cycle 100, settled at -0.05 and -0.21 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
+| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 258 (CI of 04:59), settled at -1.36 ps (fallback) and -1.26 ps (injection); ff: by cycle 100, settled at -0.05 and -0.21 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
 | Reference spur, N = 24, injection | at most -30 dBc | -37.3 dBc at tt, -42.9 dBc at ss, -37.1 dBc at ff (D 1.8, 0.9 and 1.8 ps), the spur runs within 0.11 ps of the fallback error | spur run of the loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.87 mW | spur run of the loop bench, as above | met |
 | Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`; `runs/pump_bench.md`, run 4) | met |
@@ -84,9 +84,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 28.4 minutes and about 175 CPU
-minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 04:07), against the 40 minutes and 190
-CPU minutes the CI is held to; the loop bench is still about twice its own budget a corner. Until every row stands, the run ends in SIGNOFF OPEN: every item that
+off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 36.7 minutes and about 241 CPU
+minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 04:59), against the 40 minutes and 190
+CPU minutes the CI is held to; the loop bench is still more than twice its own budget a corner. Until every row stands, the run ends in SIGNOFF OPEN: every item that
 fails stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Use

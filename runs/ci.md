@@ -303,3 +303,32 @@ The same work took 11% less CPU than in the second run, which shows how far the 
 these figures. The whole run met both its 40 minutes and its 190 CPU minutes here; the loop bench took
 42 to 49 CPU minutes a corner against 25 and 20 to 24 minutes of wall time against 15, and the pump
 bench 587 CPU s at ff against 480, so ci_budget stays in `signoff/pending`.
+
+## 2026-12-22, fourth run
+
+The same command, started at 04:59 on commit "Loop bench: the pull-in keeps the whole reference path,
+since a shortened one put an ideal connection between the IP's blocks; probe beta in the pending row",
+on 8 cores with nothing else running. It ended at 05:36 after 2201 s (36.7 minutes) with
+`SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec step passed 11 of 25 items in
+2012 s with every failing item on the pending list, and the faults step passed 1 of 1 in 102 s. The
+measurement tests gave 123 passed, 0 failed. Every figure of the report is the same as in the runs
+before; the pull-in from the presets, now with the whole reference path, reaches the enable window by
+cycle 173, 258 and 100 (runs of 196, 286 and 116 cycles) and took 884, 1221 and 607 CPU s.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 147 / 139 s | 210 / 194 s | 240 s a run |
+| ring | ss -20 / 105 C | 134 / 110 s | 176 / 129 s | 240 s a run |
+| ring | ff -20 / 105 C | 151 / 138 s | 221 / 188 s | 240 s a run |
+| loop | tt | 3587 s | 1684 s | 1500 s, 900 s wall |
+| loop | ss | 3814 s | 1977 s | 1500 s, 900 s wall |
+| loop | ff | 3954 s | 1883 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 613 / 557 / 740 s | 508 / 466 / 635 s | 480 s |
+| buffer | ss | 222 s | 316 s | 480 s |
+| fault (buffer at ss) | ss | 165 s | 102 s | 300 s |
+| whole `bash .ci/run` | | about 14,500 s (241 min) | 2201 s | 190 min, 40 min wall |
+
+The whole run met its 40 minutes but not its 190 CPU minutes. The pump and ring benches, unchanged,
+took about a quarter more CPU than in the third run, so this run's machine was slower, and the whole
+pull-in path added about 380, 500 and 260 CPU s to the loop at tt, ss and ff. ci_budget stays in
+`signoff/pending`.

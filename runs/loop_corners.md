@@ -284,3 +284,7 @@ cycles long (at ss 40 cycles never settled and a second run of 96 followed). The
 Every spur run now sits within 0.3 ps of the fallback error, so its slow mode is settled in the spur
 window at every corner (design review, case 36). The bench still takes about twice its CPU budget a
 corner (`runs/ci.md`).
+
+In the fresh-clone CI of 2026-12-22 at 04:59 the pull-in ran with the whole reference path again (its
+shortened form put an ideal connection between the IP's blocks): the window was reached by cycle 173,
+258 and 100 and the run lasted 196, 286 and 116 cycles; every other figure above was the same.
