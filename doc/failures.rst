@@ -72,6 +72,41 @@ Reference path, injector and output buffer
 - **Replica path 200 to 350 ps.** A 1/8-scale ring copy was far too slow. It is a 1/128 copy.
 - **Replica delay moved with its load.** The delay rose 8 ps (tt) and 16 ps (ss) once it drove the
   detector. The two replica node capacitors and the header were trimmed again.
+- **Reference path collapsed at a legal crossing (attempt reverted).** The starved sources of ref_buffer and the injector's
+  delay stage hung on resistor dividers that set their gate at a fixed fraction of vdd near the zero
+  temperature coefficient point. At ss, -20 C, 0.665 V with passives at 1.2 that gate sat below the
+  threshold, and the edges took 55 to 59 ps (one not found), the pulse 68.8 ps, beta 0.688 and the path
+  mismatch m 33.2 ps (crossings, 2026-12-21). Every starved source of the reference path now mirrors a
+  2.75 uA leg of cp_bias (``refbias``), so its current follows Vgs/R. With that alone the edges spread
+  2.2 times from ff to ss (buffer bench, 2026-12-22), since the 1 fF wire between blocks scales with
+  cap_scale and the current with 1/res_scale. A 30-fin gate load on each output, which cap_scale does
+  not move, wider switches and a 6-fin input stage bring them to 16.5 to 27 ps at the corners, both
+  temperature ends and the four crossings (runs/crossings.md).
+- **Pulse width spread 1.85 times on the cp_bias current.** With the injector's delay stage on the
+  cp_bias rail the pulse took 19.4 to 35.8 ps (injector bench, 2026-12-22), about a fixed 15 ps of logic
+  plus a part in proportion to res_scale. A low-threshold inverter after the starved node (6-fin n,
+  1-fin p), so that the node falls further when vdd is high, lvt logic in the pulse path and a 4-fin
+  lvt switch bring it to 20.7 to 33 ps. The pull-down went from 140 to 100 fins for beta 0.32 to 0.39.
+- **Replica could not follow the ring.** The 1/128 replica's stage 2 was a fixed starved copy, so m was
+  -1.1 ps at tt, N = 24, but about 13 ps at N = 16 and 33 ps at the crossing above. The replica is now
+  a 1/32 copy of ring stages 1 and 2 with their footers on vctrl, the header bias and the band bank on
+  the band code, so it takes the ring's own stage delay. Its stage 1 copy is held on by a copy of the
+  pulse gate without its delayed input, because the pulse alone left the replica node part way down at
+  ff. A pull-down of 76 fins, stronger than 1/32 of the injector's since the ring's own edge has started
+  at e = 0, and a stage 3 load of 11 fins set m near zero: -1.1 to 1.4 ps at N = 24 over corners and
+  crossings, -1.2 ps at 3.7 GHz and 0.1 ps at 8.0 GHz at tt (injector bench, 2026-12-22).
+- **Block benches lost their operating point.** With cp_bias in the injector and buffer benches the
+  operating point failed at some corners with a singular matrix at the ring's open bank nodes, and
+  source stepping failed at others. The benches now set all three ring nodes and the kit driver by
+  .ic, take a 100 MOhm shunt on every node and go to source stepping directly.
+- **The reference path attempt broke the loop's step run at ss.** The changes above (commit
+  c9ff8b0, 2026-12-22) met every block budget at the corners, both temperature ends and the four
+  crossings, and the loop bench gave a spur of -36.71 dBc at tt and -36.96 dBc at ss, -20 C (faster
+  ngspice build). In the fresh-clone CI of that commit (stock ngspice, started 10:21) the loop bench
+  stopped at ss, and outside CI at ff, 105 C, 0.665 V. In both, the phase-model run of the fallback
+  step pair applied no step, since its first error was within 0.01 ps of the run without the step.
+  The cause is not found, so both commits were reverted and the design above is not in the blocks.
+  The reference path still hangs on resistor dividers (pending, ``crossing_ref_buffer``).
 - **Output duty 47.1% at ss, 7.9 GHz.** The output pmos was weak. It is 10 and 64 fins.
 
 Whole loop

@@ -300,3 +300,158 @@ powerup_0.735V_res1.2       1698.2
 - Mismatch seeds, double wire load and the loop bench at the crossings.
 - tt models at the crossings, and ss or ff models at 0.7 V.
 - The balance sweep at 0.25, 0.30 and 0.40 V, and the power-up at vcp 0.20 V, at the crossings.
+
+## Reference path on a cp_bias rail, attempt of 2026-12-22 (reverted)
+
+These runs are of commit c9ff8b0. In it, the starved sources of ref_buffer and the injector's delay
+stage mirror a cp_bias leg, the injector has 100 fins, and ref_delay is a 1/32 copy of ring stages 1
+and 2 on vctrl and the band code. That commit was reverted, because its fresh-clone CI stopped in the
+loop bench at ss (doc/failures.rst). The blocks in the design are therefore still the ones judged
+above, and these figures show only what the attempt reached. They were made with
+`FARM_NGSPICE=1 CROSSINGS_JOBS=5 BLOCKS="ring_vco injector ref_buffer" tools/crossings.sh build/crossings`
+on the four crossings and on tt, ss, ff, tt_cold, tt_hot and ff_hot (the corners and their other
+temperature end), and judged with `JUDGE_ONLY=1`. m comes from the injector bench, as the replica's
+output against div_pfd at e = 0 in the same run, near 6.0 GHz (N = 24) and at the tuning points
+nearest 4.0 and 7.5 GHz (N = 16 and 30). Blocks that were not run are left out.
+
+```
+ss_cold            ring_vco      two_band_low_ghz                 3.438100  at most 4.0                met
+ss_cold            ring_vco      two_band_high_ghz                8.313200  at least 7.5               met
+ss_cold            ring_vco      fine_range_steps_min                 3.51  at least 2.5               met
+ss_cold            injector      ring_frequency_ghz                6.05741  near 6.0                   band 8, 0.30875 V
+ss_cold            injector      pulse_width_ps                    31.5824  20 to 35                   met
+ss_cold            injector      beta                               0.3260  0.2 to 0.4                 met
+ss_cold            ref_buffer    inj_rise_ps                         23.16  15 to 30                   met
+ss_cold            ref_buffer    inj_fall_ps                         23.14  15 to 30                   met
+ss_cold            ref_buffer    pfd_rise_ps                         25.41  15 to 30                   met
+ss_cold            ref_buffer    pfd_fall_ps                         24.90  15 to 30                   met
+ss_cold            ref_delay     path_mismatch_ps                     1.44  within +-4                 met
+ss_cold            ref_delay     path_mismatch_n16_ps                -0.99  recorded                   at 3.99162 GHz
+ss_cold            ref_delay     path_mismatch_n30_ps                 0.39  recorded                   at 7.50176 GHz
+ff_hot_low_vdd     ring_vco      two_band_low_ghz                 3.394700  at most 4.0                met
+ff_hot_low_vdd     ring_vco      two_band_high_ghz                8.603300  at least 7.5               met
+ff_hot_low_vdd     ring_vco      fine_range_steps_min                 3.59  at least 2.5               met
+ff_hot_low_vdd     injector      ring_frequency_ghz                6.02312  near 6.0                   band 12, 0.38000 V
+ff_hot_low_vdd     injector      pulse_width_ps                    21.9989  20 to 35                   met
+ff_hot_low_vdd     injector      beta                               0.3554  0.2 to 0.4                 met
+ff_hot_low_vdd     ref_buffer    inj_rise_ps                         18.82  15 to 30                   met
+ff_hot_low_vdd     ref_buffer    inj_fall_ps                         19.80  15 to 30                   met
+ff_hot_low_vdd     ref_buffer    pfd_rise_ps                         20.92  15 to 30                   met
+ff_hot_low_vdd     ref_buffer    pfd_fall_ps                         21.48  15 to 30                   met
+ff_hot_low_vdd     ref_delay     path_mismatch_ps                    -0.12  within +-4                 met
+ff_hot_low_vdd     ref_delay     path_mismatch_n16_ps                -1.01  recorded                   at 3.99883 GHz
+ff_hot_low_vdd     ref_delay     path_mismatch_n30_ps                 0.75  recorded                   at 7.48352 GHz
+ss_low_passives    ring_vco      two_band_low_ghz                 3.457500  at most 4.0                met
+ss_low_passives    ring_vco      two_band_high_ghz                8.306000  at least 7.5               met
+ss_low_passives    ring_vco      fine_range_steps_min                 3.19  at least 2.5               met
+ss_low_passives    injector      ring_frequency_ghz                5.94955  near 6.0                   band 8, 0.38000 V
+ss_low_passives    injector      pulse_width_ps                    24.7904  20 to 35                   met
+ss_low_passives    injector      beta                               0.3161  0.2 to 0.4                 met
+ss_low_passives    ref_buffer    inj_rise_ps                         20.01  15 to 30                   met
+ss_low_passives    ref_buffer    inj_fall_ps                         19.60  15 to 30                   met
+ss_low_passives    ref_buffer    pfd_rise_ps                         21.85  15 to 30                   met
+ss_low_passives    ref_buffer    pfd_fall_ps                         20.85  15 to 30                   met
+ss_low_passives    ref_delay     path_mismatch_ps                     1.03  within +-4                 met
+ss_low_passives    ref_delay     path_mismatch_n16_ps                 0.68  recorded                   at 4.00258 GHz
+ss_low_passives    ref_delay     path_mismatch_n30_ps                 0.64  recorded                   at 7.40845 GHz
+ff_high_passives   ring_vco      two_band_low_ghz                 3.496400  at most 4.0                met
+ff_high_passives   ring_vco      two_band_high_ghz                8.513400  at least 7.5               met
+ff_high_passives   ring_vco      fine_range_steps_min                 3.97  at least 2.5               met
+ff_high_passives   injector      ring_frequency_ghz                6.03227  near 6.0                   band 15, 0.34125 V
+ff_high_passives   injector      pulse_width_ps                     28.236  20 to 35                   met
+ff_high_passives   injector      beta                               0.3810  0.2 to 0.4                 met
+ff_high_passives   ref_buffer    inj_rise_ps                         24.21  15 to 30                   met
+ff_high_passives   ref_buffer    inj_fall_ps                         25.54  15 to 30                   met
+ff_high_passives   ref_buffer    pfd_rise_ps                         27.44  15 to 30                   met
+ff_high_passives   ref_buffer    pfd_fall_ps                         28.33  15 to 30                   met
+ff_high_passives   ref_delay     path_mismatch_ps                    -0.89  within +-4                 met
+ff_high_passives   ref_delay     path_mismatch_n16_ps                -1.47  recorded                   at 4.00969 GHz
+ff_high_passives   ref_delay     path_mismatch_n30_ps                -0.47  recorded                   at 7.53052 GHz
+tt                 ring_vco      two_band_low_ghz                 3.372100  at most 4.0                met
+tt                 ring_vco      two_band_high_ghz                8.382200  at least 7.5               met
+tt                 ring_vco      fine_range_steps_min                 3.69  at least 2.5               met
+tt                 injector      ring_frequency_ghz                6.03744  near 6.0                   band 13, 0.40000 V
+tt                 injector      pulse_width_ps                    25.5666  20 to 35                   met
+tt                 injector      beta                               0.3417  0.2 to 0.4                 met
+tt                 ref_buffer    inj_rise_ps                         20.56  15 to 30                   met
+tt                 ref_buffer    inj_fall_ps                         21.10  15 to 30                   met
+tt                 ref_buffer    pfd_rise_ps                         22.83  15 to 30                   met
+tt                 ref_buffer    pfd_fall_ps                         22.91  15 to 30                   met
+tt                 ref_delay     path_mismatch_ps                    -0.37  within +-4                 met
+tt                 ref_delay     path_mismatch_n16_ps                -1.97  recorded                   at 4.01907 GHz
+tt                 ref_delay     path_mismatch_n30_ps                 0.43  recorded                   at 7.5679 GHz
+ss                 ring_vco      two_band_low_ghz                 3.453200  at most 4.0                met
+ss                 ring_vco      two_band_high_ghz                8.283100  at least 7.5               met
+ss                 ring_vco      fine_range_steps_min                 3.21  at least 2.5               met
+ss                 injector      ring_frequency_ghz                6.08784  near 6.0                   band 6, 0.30875 V
+ss                 injector      pulse_width_ps                    33.0144  20 to 35                   met
+ss                 injector      beta                               0.3224  0.2 to 0.4                 met
+ss                 ref_buffer    inj_rise_ps                         26.37  15 to 30                   met
+ss                 ref_buffer    inj_fall_ps                         27.21  15 to 30                   met
+ss                 ref_buffer    pfd_rise_ps                         28.84  15 to 30                   met
+ss                 ref_buffer    pfd_fall_ps                         29.11  15 to 30                   met
+ss                 ref_delay     path_mismatch_ps                     1.91  within +-4                 met
+ss                 ref_delay     path_mismatch_n16_ps                 1.37  recorded                   at 3.99691 GHz
+ss                 ref_delay     path_mismatch_n30_ps                 1.26  recorded                   at 7.39055 GHz
+ff                 ring_vco      two_band_low_ghz                 3.498200  at most 4.0                met
+ff                 ring_vco      two_band_high_ghz                8.525600  at least 7.5               met
+ff                 ring_vco      fine_range_steps_min                 3.97  at least 2.5               met
+ff                 injector      ring_frequency_ghz                6.03755  near 6.0                   band 15, 0.34125 V
+ff                 injector      pulse_width_ps                     20.714  20 to 35                   met
+ff                 injector      beta                               0.3821  0.2 to 0.4                 met
+ff                 ref_buffer    inj_rise_ps                         16.39  15 to 30                   met
+ff                 ref_buffer    inj_fall_ps                         16.80  15 to 30                   met
+ff                 ref_buffer    pfd_rise_ps                         18.51  15 to 30                   met
+ff                 ref_buffer    pfd_fall_ps                         18.52  15 to 30                   met
+ff                 ref_delay     path_mismatch_ps                    -1.15  within +-4                 met
+ff                 ref_delay     path_mismatch_n16_ps                -1.94  recorded                   at 4.01247 GHz
+ff                 ref_delay     path_mismatch_n30_ps                -0.88  recorded                   at 7.54011 GHz
+tt_cold            ring_vco      two_band_low_ghz                 3.460400  at most 4.0                met
+tt_cold            ring_vco      two_band_high_ghz                8.378200  at least 7.5               met
+tt_cold            ring_vco      fine_range_steps_min                 3.65  at least 2.5               met
+tt_cold            injector      ring_frequency_ghz                6.02199  near 6.0                   band 11, 0.25000 V
+tt_cold            injector      pulse_width_ps                    25.1576  20 to 35                   met
+tt_cold            injector      beta                               0.3659  0.2 to 0.4                 met
+tt_cold            ref_buffer    inj_rise_ps                         19.49  15 to 30                   met
+tt_cold            ref_buffer    inj_fall_ps                         19.75  15 to 30                   met
+tt_cold            ref_buffer    pfd_rise_ps                         21.69  15 to 30                   met
+tt_cold            ref_buffer    pfd_fall_ps                         21.52  15 to 30                   met
+tt_cold            ref_delay     path_mismatch_ps                     0.14  within +-4                 met
+tt_cold            ref_delay     path_mismatch_n16_ps                -1.16  recorded                   at 4.01996 GHz
+tt_cold            ref_delay     path_mismatch_n30_ps                -0.07  recorded                   at 7.56607 GHz
+tt_hot             ring_vco      two_band_low_ghz                 3.412300  at most 4.0                met
+tt_hot             ring_vco      two_band_high_ghz                8.215700  at least 7.5               met
+tt_hot             ring_vco      fine_range_steps_min                 3.52  at least 2.5               met
+tt_hot             injector      ring_frequency_ghz                5.95238  near 6.0                   band 10, 0.32500 V
+tt_hot             injector      pulse_width_ps                     26.163  20 to 35                   met
+tt_hot             injector      beta                               0.3552  0.2 to 0.4                 met
+tt_hot             ref_buffer    inj_rise_ps                         22.20  15 to 30                   met
+tt_hot             ref_buffer    inj_fall_ps                         23.49  15 to 30                   met
+tt_hot             ref_buffer    pfd_rise_ps                         24.57  15 to 30                   met
+tt_hot             ref_buffer    pfd_fall_ps                         25.38  15 to 30                   met
+tt_hot             ref_delay     path_mismatch_ps                     0.76  within +-4                 met
+tt_hot             ref_delay     path_mismatch_n16_ps                 0.43  recorded                   at 4.00704 GHz
+tt_hot             ref_delay     path_mismatch_n30_ps                 0.25  recorded                   at 7.45712 GHz
+ff_hot             ring_vco      two_band_low_ghz                 3.432100  at most 4.0                met
+ff_hot             ring_vco      two_band_high_ghz                8.283700  at least 7.5               met
+ff_hot             ring_vco      fine_range_steps_min                 3.54  at least 2.5               met
+ff_hot             injector      ring_frequency_ghz                6.01453  near 6.0                   band 11, 0.26250 V
+ff_hot             injector      pulse_width_ps                    21.3754  20 to 35                   met
+ff_hot             injector      beta                               0.3890  0.2 to 0.4                 met
+ff_hot             ref_buffer    inj_rise_ps                         18.69  15 to 30                   met
+ff_hot             ref_buffer    inj_fall_ps                         20.04  15 to 30                   met
+ff_hot             ref_buffer    pfd_rise_ps                         20.91  15 to 30                   met
+ff_hot             ref_buffer    pfd_fall_ps                         21.89  15 to 30                   met
+ff_hot             ref_delay     path_mismatch_ps                     0.12  within +-4                 met
+ff_hot             ref_delay     path_mismatch_n16_ps                -0.71  recorded                   at 3.99509 GHz
+ff_hot             ref_delay     path_mismatch_n30_ps                -0.24  recorded                   at 7.51823 GHz
+condition              ring_vco     ring_top     injector   ref_buffer      divider          pfd         kick vctrl_preset  charge_pump
+```
+
+Loop bench runs on the same commit, outside CI, with the faster ngspice build on a loaded machine:
+
+| Condition | Spur | Drift D | Probe beta | First-cycle shrink | Outcome |
+|---|---|---|---|---|---|
+| tt | -36.71 dBc | 1.91 ps | 0.383 | 0.348 (pump alone 0.000) | lock rows met |
+| ss, -20 C, 0.665 V, passives 1.2 | -36.96 dBc | 1.88 ps | 0.377 | 0.366 (pump alone 0.000) | spur and acting rule met |
+| ff, 105 C, 0.665 V, passives 0.8 | not measured | | 0.461 | | stopped at the fallback step pair, whose phase-model run applied no step |
