@@ -1,5 +1,6 @@
 buffer bench: reference buffer edges, replica delay, output buffer duty and power
 .include @HEADER@
+.include @ROOT@/spice/cp_bias.sp
 .include @ROOT@/spice/ref_buffer.sp
 .include @ROOT@/spice/injector.sp
 .include @ROOT@/spice/ref_delay.sp
@@ -16,13 +17,18 @@ Nk1n k1 src 0 0 nmos_rvt l=20n nfin=3
 Nk1p k1 src vdd vdd pmos_rvt l=20n nfin=3
 Nk2n ref_in k1 0 0 nmos_rvt l=20n nfin=3
 Nk2p ref_in k1 vdd vdd pmos_rvt l=20n nfin=3
-xref_buffer ref_in ref_inj ref_pfd vdd 0 ref_buffer
+rbias_en vdd bias_en 10k
+xbias bias_en pbias nbias refbias vdd 0 cp_bias
+cw_pbias pbias 0 {1f*cap_scale}
+cw_nbias nbias 0 {1f*cap_scale}
+cw_refbias refbias 0 {1f*cap_scale}
+xref_buffer ref_in refbias ref_inj ref_pfd vdd 0 ref_buffer
 cw_ref_inj ref_inj 0 {1f*cap_scale*wire_scale}
 cw_ref_pfd ref_pfd 0 {1f*cap_scale}
 ren 0 inj_en 10k
-xinjector ref_inj inj_en ring_dummy inj_seen vdd 0 injector
+xinjector ref_inj inj_en refbias ring_dummy inj_seen vdd 0 injector
 cring_dummy ring_dummy 0 {400f*cap_scale}
-xref_delay ref_pfd ref_delayed vdd 0 ref_delay
+xref_delay ref_pfd refbias vctrl band0 band1 band2 band3 band4 ref_delayed vdd 0 ref_delay
 cw_ref_delayed ref_delayed 0 {1f*cap_scale}
 Npfdn pfd_in ref_delayed 0 0 nmos_lvt l=20n nfin=2
 Npfdp pfd_in ref_delayed vdd vdd pmos_lvt l=20n nfin=2
@@ -48,10 +54,11 @@ vdd_out vdd_out 0 {vdd}
 xout_buffer n3 clk_out vdd_out 0 out_buffer
 cw_clk_out clk_out 0 {1f*cap_scale}
 cload clk_out 0 {20f*cap_scale}
-.ic v(n1)=0
+.ic v(n1)=0 v(n2)={vdd} v(n3)=0
 
-.options method=trap rshunt=1e12
-.nodeset v(k1)={vdd} v(ref_in)=0
+.options method=trap rshunt=1e8 gminsteps=0
+.ic v(k1)={vdd} v(ref_in)=0
+.nodeset v(xbias.core_p)=0.5 v(xbias.core_g)=0.32 v(xbias.core_d)=0.49 v(nbias)=0.28 v(pbias)=0.36 v(refbias)=0.18 v(xref_buffer.pmir)=0.48
 .tran 0.5p 2.4n
 
 .control

@@ -1,9 +1,11 @@
 injector bench: pulse, sampler and injection strength on the ring
 .include @HEADER@
+.include @ROOT@/spice/cp_bias.sp
 .include @ROOT@/spice/ref_buffer.sp
 .include @ROOT@/spice/injector.sp
 .include @ROOT@/spice/ring_vco.sp
 .include @ROOT@/spice/retimer.sp
+.include @ROOT@/spice/ref_delay.sp
 
 * Run with code= (band code) and vc= (vctrl) chosen for the frequency under test, for example
 * tools/spice_run.sh tt benches/injector.sp RUN code=11 vc=0.325
@@ -15,16 +17,25 @@ Nk1n k1 src 0 0 nmos_rvt l=20n nfin=3
 Nk1p k1 src vdd vdd pmos_rvt l=20n nfin=3
 Nk2n ref_in k1 0 0 nmos_rvt l=20n nfin=3
 Nk2p ref_in k1 vdd vdd pmos_rvt l=20n nfin=3
-xref_buffer ref_in ref_inj ref_pfd vdd 0 ref_buffer
+rbias_en vdd bias_en 10k
+xbias bias_en pbias nbias refbias vdd 0 cp_bias
+cw_pbias pbias 0 {1f*cap_scale}
+cw_nbias nbias 0 {1f*cap_scale}
+cw_refbias refbias 0 {1f*cap_scale}
+xref_buffer ref_in refbias ref_inj ref_pfd vdd 0 ref_buffer
 cw_ref_inj ref_inj 0 {1f*cap_scale*wire_scale}
 cw_ref_pfd ref_pfd 0 {1f*cap_scale}
-Nlpn lpfd ref_pfd 0 0 nmos_rvt l=20n nfin=2
-Nlpp lpfd ref_pfd vdd vdd pmos_rvt l=20n nfin=2
+
+* REPLICA PATH
+xref_delay ref_pfd refbias vctrl band0 band1 band2 band3 band4 ref_delayed vdd 0 ref_delay
+cw_ref_delayed ref_delayed 0 {1f*cap_scale}
+Nrpn rpfd ref_delayed 0 0 nmos_lvt l=20n nfin=2
+Nrpp rpfd ref_delayed vdd vdd pmos_lvt l=20n nfin=2
 
 * INJECTOR AND RING
 ven en_src 0 {vdd}
 ren en_src inj_en 10k
-xinjector ref_inj inj_en n1 inj_seen vdd 0 injector
+xinjector ref_inj inj_en refbias n1 inj_seen vdd 0 injector
 cw_inj_seen inj_seen 0 {1f*cap_scale*wire_scale}
 vctrl vctrl_src 0 {vc}
 rctrl vctrl_src vctrl 10k
@@ -55,10 +66,11 @@ cw_div_pfd div_pfd 0 {1f*cap_scale}
 cw_div_clk div_clk 0 {1f*cap_scale}
 Npfdn pfd_in div_pfd 0 0 nmos_lvt l=20n nfin=2
 Npfdp pfd_in div_pfd vdd vdd pmos_lvt l=20n nfin=2
-.ic v(n1)=0
+.ic v(n1)=0 v(n2)={vdd} v(n3)=0
 
-.options method=trap rshunt=1e12
-.nodeset v(k1)={vdd} v(ref_in)=0
+.options method=trap rshunt=1e8 gminsteps=0
+.ic v(k1)={vdd} v(ref_in)=0
+.nodeset v(xbias.core_p)=0.5 v(xbias.core_g)=0.32 v(xbias.core_d)=0.49 v(nbias)=0.28 v(pbias)=0.36 v(refbias)=0.18 v(xref_buffer.pmir)=0.48
 .tran 0.5p 5.2n
 
 .control
@@ -103,8 +115,9 @@ set delay_gate = "$&delay_gate"
 
 * PHASE RESPONSE
 * e is the lag of the free-running n1 fall behind the pulse gate rise. The advance of an edge twelve
-* cycles on gives the correction, and its slope against e gives beta.
-foreach e -5 0 5
+* cycles on gives the correction, and its slope against e gives beta. The replica's output against
+* div_pfd in the same run gives the path mismatch m.
+foreach e -30 -20 -10 -5 0 5 10 20 30
   let tref = $t_nat - $delay_gate - $e*1e-12 - 10e-12
   set tref = "$&tref"
   alter @vsrc[pulse] = [ 0 $vsup $tref 20p 20p 2n 8n ]
@@ -114,9 +127,11 @@ foreach e -5 0 5
   meas tran t_ref when v(ref_inj)=$half rise=1
   meas tran t_div when v(div_pfd)=$half rise=1 td=$tref
   let path_ps = (t_div - t_ref)*1e12
+  meas tran t_rep when v(ref_delayed)=$half rise=1 td=$tref
+  let mismatch_ps = (t_rep - t_div)*1e12
   let t_seen = $tref + 300e-12
   meas tran seen find v(inj_seen) at=$&t_seen
-  echo "prc e_ps $e advance_ps $&advance_ps path_ps $&path_ps inj_seen $&seen"
+  echo "prc e_ps $e advance_ps $&advance_ps path_ps $&path_ps mismatch_ps $&mismatch_ps inj_seen $&seen"
 end
 .endc
 .end

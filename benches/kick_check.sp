@@ -17,7 +17,7 @@ rup 0 up 10k
 rupb high upb 10k
 rdn 0 dn 10k
 rdnb high dnb 10k
-xbias bias_en pbias nbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias vdd 0 cp_bias
 
 * KICK PULSE
 * One 2 ns pulse at 20 ns, through a kit-sized inverter pair as the logic would drive it. The peak of

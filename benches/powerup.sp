@@ -1,4 +1,4 @@
-power-up of cp_bias and the pump: supply ramp, bias_en later, up and down currents into a held output
+power-up of cp_bias, the pump and the reference path's source: supply ramp, bias_en later, currents into held outputs
 .include @HEADER@
 .include @ROOT@/spice/pfd.sp
 .include @ROOT@/spice/charge_pump.sp
@@ -41,14 +41,21 @@ xlow2 low_mid low vdd 0 kit_inv
 
 * UP COPY
 * Each copy has its own bias, so that every bias drives one pump as in the core.
-xbias_up bias_en pbias_up nbias_up vdd 0 cp_bias
+xbias_up bias_en pbias_up nbias_up refbias_up vdd 0 cp_bias
 xpfd_up edge low pump_en up_u upb_u dn_u dnb_u vdd 0 pfd
 xpump_up up_u upb_u dn_u dnb_u pump_en pump_kick trim0 trim1 trim2 trim3 pbias_up nbias_up out_up kick vdd 0 charge_pump
 
 * DOWN COPY
-xbias_dn bias_en pbias_dn nbias_dn vdd 0 cp_bias
+xbias_dn bias_en pbias_dn nbias_dn refbias_dn vdd 0 cp_bias
 xpfd_dn low edge pump_en up_d upb_d dn_d dnb_d vdd 0 pfd
 xpump_dn up_d upb_d dn_d dnb_d pump_en pump_kick trim0 trim1 trim2 trim3 pbias_dn nbias_dn out_dn kick vdd 0 charge_pump
+
+* REFERENCE PATH SOURCE
+* One copy of ref_buffer's n source on the up copy's rail, its drain held at half supply.
+vref_probe ref_probe 0 pwl(0 0 {ramp} {vdd/2})
+Nref_probe ref_probe refbias_up 0 0 nmos_slvt l=20n nfin=154
+cw17 refbias_up 0 {1f*cap_scale}
+cw18 refbias_dn 0 {1f*cap_scale}
 
 * WIRE LOADS BETWEEN BLOCKS
 cw1 pbias_up 0 {1f*cap_scale}
@@ -80,8 +87,9 @@ let time_end = time[length(time)-1]
 echo "end_time_reached = $&time_end"
 let i_up = i(vout_up)
 let i_dn = -i(vout_dn)
+let i_ref = -i(vref_probe)
 set wr_singlescale
 set wr_vecnames
-wrdata currents.txt i_up i_dn v(xpump_dn.nb_adj) v(xbias_up.start) v(pbias_up) v(nbias_up)
+wrdata currents.txt i_up i_dn v(xpump_dn.nb_adj) v(xbias_up.start) v(pbias_up) v(nbias_up) i_ref
 .endc
 .end

@@ -15,7 +15,7 @@ rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
 rtrim2 0 trim2 10k
 rtrim3 high trim3 10k
-xbias bias_en pbias nbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias vdd 0 cp_bias
 
 * CLOCKS
 * Reference edges at 1 ns plus 4 ns steps. The divider edge of cycle k comes offset_k after it.

@@ -15,7 +15,7 @@ Rtrim0 0 trim0 10k
 Rtrim1 0 trim1 10k
 Rtrim2 0 trim2 10k
 Rtrim3 high trim3 10k
-Xbias bias_en pbias nbias vdd 0 cp_bias
+Xbias bias_en pbias nbias refbias vdd 0 cp_bias
 
 * CLOCKS
 * One rising edge on each input. Path a sees div 20 ps after ref, path b 20 ps before it.

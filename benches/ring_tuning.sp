@@ -25,6 +25,7 @@ vlow low_source 0 0
 vhigh high_source 0 {vdd}
 rref low_source ref 10k
 rinj_en low_source inj_en 10k
+rrefbias low_source refbias 10k
 rp1 low_source p1 10k
 rp2 high_source p2 10k
 rmodin1 high_source modin1 10k
@@ -38,7 +39,7 @@ cwire2 n2 vss {1f*cap_scale*wire_scale}
 cwire3 n3 vss {1f*cap_scale*wire_scale}
 
 * LOADS ON N1
-xinjector ref inj_en n1 inj_seen vdd vss injector
+xinjector ref inj_en refbias n1 inj_seen vdd vss injector
 cinj_seen inj_seen vss {1f*cap_scale}
 xdivide1 n1 p1 modin1 fo1 modout1 vdd vss tspc23
 cmodout1 modout1 vss {0.5f*cap_scale}

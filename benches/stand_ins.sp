@@ -84,9 +84,10 @@ bpump vss out i = (v(pump_en,vss) > vdd/2 ? 1 : 0) * 2.75e-6 * v(code) * (v(up,v
 rkick kick vss 1e12
 .ends charge_pump_stand_in
 
-.subckt cp_bias_stand_in bias_en pbias nbias vdd vss
+.subckt cp_bias_stand_in bias_en pbias nbias refbias vdd vss
 rp pbias vss 1e12
 rn nbias vss 1e12
+rr refbias vss 1e12
 .ends cp_bias_stand_in
 
 .subckt vctrl_preset_stand_in preset0 preset1 vcp vdd vss
@@ -94,7 +95,7 @@ rvcp vcp vss 1e12
 .ends vctrl_preset_stand_in
 
 * REFERENCE PATH
-.subckt ref_buffer_stand_in ref_in ref_inj ref_pfd vdd vss
+.subckt ref_buffer_stand_in ref_in refbias ref_inj ref_pfd vdd vss
 cin ref_in vss 0.5f
 b1 inj_a vss v = vdd * (0.5 + 0.5 * tanh(20 * (v(ref_in,vss) - vdd/2)))
 b2 pfd_a vss v = vdd * (0.5 + 0.5 * tanh(20 * (v(ref_in,vss) - vdd/2)))
@@ -102,7 +103,7 @@ r1 inj_a ref_inj 1k
 r2 pfd_a ref_pfd 1k
 .ends ref_buffer_stand_in
 
-.subckt ref_delay_stand_in in out vdd vss
+.subckt ref_delay_stand_in in refbias vctrl band0 band1 band2 band3 band4 out vdd vss
 cin in vss 0.5f
 tline in vss late vss z0=1k td=40p
 rterm late vss 1k
@@ -110,7 +111,7 @@ b1 out_a vss v = vdd * (0.5 + 0.5 * tanh(20 * (2 * v(late,vss) - vdd/2)))
 r1 out_a out 500
 .ends ref_delay_stand_in
 
-.subckt injector_stand_in ref inj_en ring inj_seen vdd vss
+.subckt injector_stand_in ref inj_en refbias ring inj_seen vdd vss
 cin ref vss 0.5f
 rseen inj_seen vss 10k
 .ends injector_stand_in

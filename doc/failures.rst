@@ -72,7 +72,7 @@ Reference path, injector and output buffer
 - **Replica path 200 to 350 ps.** A 1/8-scale ring copy was far too slow. It is a 1/128 copy.
 - **Replica delay moved with its load.** The delay rose 8 ps (tt) and 16 ps (ss) once it drove the
   detector. The two replica node capacitors and the header were trimmed again.
-- **Reference path collapsed at a legal crossing (attempt reverted).** The starved sources of ref_buffer and the injector's
+- **Reference path collapsed at a legal crossing.** The starved sources of ref_buffer and the injector's
   delay stage hung on resistor dividers that set their gate at a fixed fraction of vdd near the zero
   temperature coefficient point. At ss, -20 C, 0.665 V with passives at 1.2 that gate sat below the
   threshold, and the edges took 55 to 59 ps (one not found), the pulse 68.8 ps, beta 0.688 and the path
@@ -99,14 +99,18 @@ Reference path, injector and output buffer
   operating point failed at some corners with a singular matrix at the ring's open bank nodes, and
   source stepping failed at others. The benches now set all three ring nodes and the kit driver by
   .ic, take a 100 MOhm shunt on every node and go to source stepping directly.
-- **The reference path attempt broke the loop's step run at ss.** The changes above (commit
-  c9ff8b0, 2026-12-22) met every block budget at the corners, both temperature ends and the four
-  crossings, and the loop bench gave a spur of -36.71 dBc at tt and -36.96 dBc at ss, -20 C (faster
-  ngspice build). In the fresh-clone CI of that commit (stock ngspice, started 10:21) the loop bench
-  stopped at ss, and outside CI at ff, 105 C, 0.665 V. In both, the phase-model run of the fallback
-  step pair applied no step, since its first error was within 0.01 ps of the run without the step.
-  The cause is not found, so both commits were reverted and the design above is not in the blocks.
-  The reference path still hangs on resistor dividers (pending, ``crossing_ref_buffer``).
+- **A start-up pulse of the replica was counted as a reference edge.** The changes above met every
+  block budget, but in the fresh-clone CI of 2026-12-22 at 10:21 the loop bench stopped at ss, and
+  outside CI at ff, 105 C, 0.665 V, because the phase-model run of the fallback step pair showed no step.
+  Both commits were reverted and the cause was then found in that commit's decks cut at 0.3 ns. From a
+  zero start the replica's held-gate taper rises while its stage 2 output is still high, and ref_pfd
+  peaks 30 ps into every deck at 0.377 V at ss and 0.401 V at ff, 105 C, 0.665 V, over the 0.33 V
+  threshold (0.303 V at tt). The detector is held in reset until pump_en, so the loop never saw the
+  pulse, but the measurement took it as the first reference edge. Both runs of a step pair then gave
+  the same first error, and the probe's skip of one cycle skipped the pulse instead, which read beta
+  0.476 at ss against 0.348. Detector errors are now taken only from reference edges after the start
+  of the pump's window (or, with the pump held, after the reference source's first edge), and a
+  missing edge inside the window fails the measurement. The reference path is back in the blocks.
 - **Output duty 47.1% at ss, 7.9 GHz.** The output pmos was weak. It is 10 and 64 fins.
 
 Whole loop

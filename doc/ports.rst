@@ -14,14 +14,14 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - vctrl band0 band1 band2 band3 band4 n1 n2 n3 vdd vss
      - n1 is stage 1 (injected), n2 clocks the retimer, n3 feeds out_buffer. Band 0 is the fastest.
    * - injector
-     - ref inj_en ring inj_seen vdd vss
-     - ``ring`` is n1. The pulse NMOS pulls n1 low. inj_seen samples n1 about 40 ps after the injection instant.
+     - ref inj_en refbias ring inj_seen vdd vss
+     - ``ring`` is n1. The pulse NMOS pulls n1 low. inj_seen samples n1 about 40 ps after the injection instant. The pulse width is set by a source on ``refbias``.
    * - ref_buffer
-     - ref_in ref_inj ref_pfd vdd vss
-     - Two outputs, so that the injector and the detector path load each other only through the input stage.
+     - ref_in refbias ref_inj ref_pfd vdd vss
+     - Two outputs, so that the injector and the detector path load each other only through the input stage. The starved sources mirror ``refbias``.
    * - ref_delay
-     - in out vdd vss
-     - Replica of the injection delay, the retimer clock to output and the pfd-side buffer.
+     - in refbias vctrl band0 band1 band2 band3 band4 out vdd vss
+     - Replica of the injection delay, ring stages 1 and 2 at 1/32 on the ring's own vctrl and band code, the retimer clock to output and the pfd-side buffer.
    * - pfd
      - ref div pump_en up upb dn dnb vdd vss
      - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset.
@@ -29,8 +29,8 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
      - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1.
    * - cp_bias
-     - bias_en pbias nbias vdd vss
-     - Gate voltages for one pump unit of 2.75 uA.
+     - bias_en pbias nbias refbias vdd vss
+     - Gate voltages for one pump unit of 2.75 uA, and ``refbias``, the gate of a 4-fin slvt diode at 2.75 uA for the reference path's starved sources.
    * - loop_filter
      - vcp vc1 vctrl vss
      - vcp is the pump node (R1 and C2), vc1 the node between R1 and C1, vctrl the ring input after R2 and C3.

@@ -2,13 +2,13 @@
 + pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen vdd vss
 
 * REFERENCE PATH
-xref_buffer ref_in ref_inj ref_buf vdd vss ref_buffer
-xref_delay ref_buf ref_pfd vdd vss ref_delay
-xinjector ref_inj inj_en n1 inj_seen vdd vss injector
+xref_buffer ref_in refbias ref_inj ref_buf vdd vss ref_buffer
+xref_delay ref_buf refbias vctrl band0 band1 band2 band3 band4 ref_pfd vdd vss ref_delay
+xinjector ref_inj inj_en refbias n1 inj_seen vdd vss injector
 
 * DETECTOR, PUMP AND FILTER
 xpfd ref_pfd div_pfd pump_en up upb dn dnb vdd vss pfd
-xcp_bias bias_en pbias nbias vdd vss cp_bias
+xcp_bias bias_en pbias nbias refbias vdd vss cp_bias
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd vss charge_pump
 xloop_filter vcp vc1 vctrl vss loop_filter
 xvctrl_preset preset0 preset1 vcp vdd vss vctrl_preset

@@ -1,4 +1,4 @@
-.subckt cp_bias bias_en pbias nbias vdd vss
+.subckt cp_bias bias_en pbias nbias refbias vdd vss
 
 * ENABLE
 Nen_p en_b bias_en vdd vdd pmos_lvt l=20n nfin=1 $ static
@@ -22,6 +22,13 @@ Nnb nbias nbias vss vss nmos_lvt l=160n nfin=8 $ pump down unit, the W/L of 2 fi
 Npb_n pbias nbias vss vss nmos_lvt l=160n nfin=8 $ copies the unit into the pbias diode
 Npb pbias pbias vdd vdd pmos_lvt l=320n nfin=8 $ pump up unit, the length of the pump's sources
 
+* REFERENCE PATH BIAS
+* The starved sources of ref_buffer, injector and ref_delay mirror this diode, so their edges follow
+* Vgs/R and not a fraction of vdd, which left them in weak inversion at ss, -20 C and 0.665 V.
+Npc_3 refbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ 2.75 uA, as the other core mirrors
+Nrb refbias refbias vss vss nmos_slvt l=20n nfin=4 $ diode of the starved sources, their own type and length
+Crb refbias vss {20f*cap_scale} $ holds the rail against the sources' drain coupling
+
 * START-UP
 * The stack pulls start high only while nbias is low, and Nsu_inj then pulls the core mirror on.
 Nsu_p1 su_1 en_b vdd vdd pmos_rvt l=160n nfin=1 $ weak pull-up, stack of three
@@ -36,6 +43,7 @@ Noff_pb pbias bias_en vdd vdd pmos_lvt l=20n nfin=1 $ up sources off
 Noff_nb nbias en_b vss vss nmos_lvt l=20n nfin=1 $ down sources off
 Noff_d core_d en_b vss vss nmos_lvt l=20n nfin=1 $ feedback follower off
 Noff_s start en_b vss vss nmos_lvt l=20n nfin=1 $ no injection while off
+Noff_rb refbias en_b vss vss nmos_lvt l=20n nfin=1 $ reference path sources off
 
 * WIRE LOAD
 Cw1 en_b vss {0.15f*cap_scale}

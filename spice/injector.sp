@@ -1,47 +1,44 @@
 * Injection pulse generator on ring node n1, with a lock sampler on the same node
-.subckt injector ref inj_en ring inj_seen vdd vss
+.subckt injector ref inj_en refbias ring inj_seen vdd vss
 
 * PULSE DELAY CHAIN
-* The falling edge of d1 sets the pulse width. Its current is set near the zero temperature
-* coefficient point of slvt, so that the slow-hot and fast-cold corners give about the same width.
-Nd1 d1 ref x1 vss nmos_rvt l=20n nfin=2 $ switch, wider than the source below
-Nx1 x1 nbias vss vss nmos_slvt l=20n nfin=20 $ starved source near the zero-TC point
+* The falling edge of d1 sets the pulse width. Its source mirrors cp_bias, so the width follows
+* Vgs/R rather than the corner's threshold.
+Nd1 d1 ref x1 vss nmos_lvt l=20n nfin=4 $ switch, wider than the source below
+Nx1 x1 refbias vss vss nmos_slvt l=20n nfin=26 $ 6.5 times the rail, pulse 20.7 to 33 ps over corners and crossings (injector bench)
 Npd1 d1 ref vdd vdd pmos_rvt l=20n nfin=1 $ restores d1 while ref is low
 Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
 Cw_x1 x1 vss {0.15f*cap_scale*wire_scale}
-Rtop vdd nbias {77k*res_scale}
-Rbot nbias vss {23k*res_scale}
-Cbias nbias vss {20f*cap_scale}
-Nd2 d2 d1 vss vss nmos_rvt l=20n nfin=1 $ sharpens the slow d1 edge, 3 ps FO1 (inverter table)
+Nd2 d2 d1 vss vss nmos_rvt l=20n nfin=6 $ low threshold, so d1 falls further at high vdd and the width spreads 1.6 times, not 1.85
 Npd2 d2 d1 vdd vdd pmos_rvt l=20n nfin=1 $ equal to the n side
 Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
-Nd3 d3 d2 vss vss nmos_rvt l=20n nfin=2 $ drives the nand and the sampler chain, FO3
-Npd3 d3 d2 vdd vdd pmos_rvt l=20n nfin=2 $ equal to the n side
+Nd3 d3 d2 vss vss nmos_lvt l=20n nfin=2 $ drives the nand and the sampler chain, FO3
+Npd3 d3 d2 vdd vdd pmos_lvt l=20n nfin=2 $ equal to the n side
 Cw_d3 d3 vss {0.15f*cap_scale*wire_scale}
 
 * PULSE GATE
 * nand3 of ref, delayed ref inverted and inj_en; ref sits next to the output so the pulse starts fast
-Npg1 gb ref vdd vdd pmos_rvt l=20n nfin=1 $ pull-up only restores gb, 1 fin (rvt l20 table)
-Npg2 gb d3 vdd vdd pmos_rvt l=20n nfin=2 $ ends the pulse, 2 fins for a fast end
-Npg3 gb inj_en vdd vdd pmos_rvt l=20n nfin=1 $ holds gb high while injection is off
-Ng1 gb ref s1 vss nmos_rvt l=20n nfin=3 $ three-high stack, 3 fins each to match a 1-fin inverter
-Ng2 s1 d3 s2 vss nmos_rvt l=20n nfin=3 $ stack
-Ng3 s2 inj_en vss vss nmos_rvt l=20n nfin=3 $ stack, static input at the bottom
+Npg1 gb ref vdd vdd pmos_lvt l=20n nfin=1 $ pull-up only restores gb, 1 fin (rvt l20 table)
+Npg2 gb d3 vdd vdd pmos_lvt l=20n nfin=2 $ ends the pulse, 2 fins for a fast end
+Npg3 gb inj_en vdd vdd pmos_lvt l=20n nfin=1 $ holds gb high while injection is off
+Ng1 gb ref s1 vss nmos_lvt l=20n nfin=3 $ three-high stack, 3 fins each to match a 1-fin inverter
+Ng2 s1 d3 s2 vss nmos_lvt l=20n nfin=3 $ stack
+Ng3 s2 inj_en vss vss nmos_lvt l=20n nfin=3 $ stack, static input at the bottom
 Cw_gb gb vss {0.15f*cap_scale*wire_scale}
 Cw_s1 s1 vss {0.15f*cap_scale*wire_scale}
 Cw_s2 s2 vss {0.15f*cap_scale*wire_scale}
-Ndrv1 g1 gb vss vss nmos_rvt l=20n nfin=3 $ taper to the pull-down gate, FO3 steps
-Npdrv1 g1 gb vdd vdd pmos_rvt l=20n nfin=3 $ taper
+Ndrv1 g1 gb vss vss nmos_lvt l=20n nfin=3 $ taper to the pull-down gate, FO3 steps
+Npdrv1 g1 gb vdd vdd pmos_lvt l=20n nfin=3 $ taper
 Cw_g1 g1 vss {0.15f*cap_scale*wire_scale}
-Ndrv2 g2 g1 vss vss nmos_rvt l=20n nfin=9 $ taper
-Npdrv2 g2 g1 vdd vdd pmos_rvt l=20n nfin=9 $ taper
+Ndrv2 g2 g1 vss vss nmos_lvt l=20n nfin=9 $ taper
+Npdrv2 g2 g1 vdd vdd pmos_lvt l=20n nfin=9 $ taper
 Cw_g2 g2 vss {0.15f*cap_scale*wire_scale}
-Ndrv3 gate g2 vss vss nmos_rvt l=20n nfin=27 $ ends the pulse
-Npdrv3 gate g2 vdd vdd pmos_rvt l=20n nfin=27 $ turns the pull-down on
+Ndrv3 gate g2 vss vss nmos_lvt l=20n nfin=27 $ ends the pulse
+Npdrv3 gate g2 vdd vdd pmos_lvt l=20n nfin=27 $ turns the pull-down on
 Cw_gate gate vss {0.15f*cap_scale*wire_scale}
 
 * PULL-DOWN ON N1
-Npull ring gate vss vss nmos_lvt l=20n nfin=140 $ beta 0.36 at 6 GHz ss, 0.41 tt, 0.45 ff (injector bench), since 80 fins left the loop's first-cycle shrink at 0.26 at ss
+Npull ring gate vss vss nmos_lvt l=20n nfin=100 $ beta 0.32 to 0.39 near 6 GHz over corners and crossings (injector bench)
 
 * SAMPLER CLOCK
 Nd4 d4 d3 vss vss nmos_rvt l=40n nfin=1 $ chain continued to about 40 ps past the injection instant

@@ -7,7 +7,7 @@
 # Exits 1 when a figure misses its budget and 2 when a run failed, stopped early or was not run.
 set -euo pipefail
 
-[ $# -ge 1 ] || { echo "usage: tools/crossings.sh RUN_FOLDER [ss_cold ff_hot_low_vdd ss_low_passives ff_high_passives]" >&2; exit 2; }
+[ $# -ge 1 ] || { echo "usage: tools/crossings.sh RUN_FOLDER [CONDITION ...] (the four crossings unless named; tt, ss, ff, tt_cold, tt_hot and ff_hot add the corners and their other temperature)" >&2; exit 2; }
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 mkdir -p "$1"
@@ -24,6 +24,12 @@ declare -A setting=(
   [ff_hot_low_vdd]="ff 0.665 105 0.8 0.8"
   [ss_low_passives]="ss 0.665 105 0.8 0.8"
   [ff_high_passives]="ff 0.735 -20 1.2 1.2"
+  [tt]="tt 0.70 25 1.0 1.0"
+  [ss]="ss 0.665 105 1.2 1.2"
+  [ff]="ff 0.735 -20 0.8 0.8"
+  [tt_cold]="tt 0.70 -20 1.0 1.0"
+  [tt_hot]="tt 0.70 105 1.0 1.0"
+  [ff_hot]="ff 0.735 105 0.8 0.8"
 )
 conditions=${*:-ss_cold ff_hot_low_vdd ss_low_passives ff_high_passives}
 all_blocks="ring_vco ring_top injector ref_buffer divider pfd kick vctrl_preset charge_pump cp_bias"
@@ -151,25 +157,34 @@ run_ring_top() {
 }
 
 run_injector() {
-  local folder=$1 tuning=$2 pick failed=0
+  local folder=$1 tuning=$2 pick failed=0 target tag
   [ -s "$tuning" ] || { echo "crossings: no tuning table from the ring run" >&2; return 1; }
-  pick=$(nearest_row "$tuning" 6.0 presets) || { echo "crossings: no tuning row near 6 GHz" >&2; return 1; }
-  set -- $pick
-  echo "band = $1"
-  echo "vctrl_v = $2"
-  echo "ring_bench_ghz = $3"
-  deck benches/injector.sp "$folder" '^prc e_ps 5 ' "code=$1" "vc=$2" || failed=1
-  awk '
-    $1 == "free_f_ghz" { printf "free_f_ghz = %s\n", $2 }
-    $1 == "pulse_width_ps" { printf "pulse_width_ps = %s\n", $2 }
-    $1 == "sample_after_gate_ps" { printf "sample_after_gate_ps = %s\n", $2 }
-    $1 == "ref_rise" { printf "ref_inj_rise_ps = %.2f\n", $3 * 1e12 }
-    $1 == "prc" { advance[$3] = $5; path[$3] = $7 }
-    END {
-      if (!(-5 in advance) || !(5 in advance) || !(0 in path)) exit 1
-      printf "beta = %.4f\n", (advance[5] - advance[-5]) / 10
-      printf "path_ps = %s\n", path[0]
-    }' "$folder/run/run.log" || failed=1
+  # Near 6 GHz among the presets (N = 24), then the nearest points to 4.0 and 7.5 GHz (N = 16, 30).
+  for target in 6.0 4.0 7.5; do
+    case $target in
+      6.0) tag="" pick=$(nearest_row "$tuning" 6.0 presets) ;;
+      4.0) tag=_n16 pick=$(nearest_row "$tuning" 4.0 all) ;;
+      7.5) tag=_n30 pick=$(nearest_row "$tuning" 7.5 all) ;;
+    esac
+    [ -n "$pick" ] || { echo "crossings: no tuning row near $target GHz" >&2; return 1; }
+    set -- $pick
+    echo "band$tag = $1"
+    echo "vctrl${tag}_v = $2"
+    echo "ring_bench${tag}_ghz = $3"
+    deck benches/injector.sp "$folder/case$tag" '^prc e_ps 30 ' "code=$1" "vc=$2" || failed=1
+    awk -v tag="$tag" '
+      $1 == "free_f_ghz" { printf "free_f%s_ghz = %s\n", tag, $2 }
+      $1 == "pulse_width_ps" { printf "pulse_width%s_ps = %s\n", tag, $2 }
+      $1 == "sample_after_gate_ps" && tag == "" { printf "sample_after_gate_ps = %s\n", $2 }
+      $1 == "prc" { advance[$3] = $5; path[$3] = $7; mismatch[$3] = $9; seen[$3] = 1 }
+      END {
+        if (!(-5 in advance) || !(5 in advance) || !(0 in path) || mismatch[0] == "") exit 1
+        printf "beta%s = %.4f\n", tag, (advance[5] - advance[-5]) / 10
+        printf "path%s_ps = %s\n", tag, path[0]
+        printf "path_mismatch%s_ps = %.2f\n", tag, mismatch[0]
+        for (e = -30; e <= 30; e++) if (e in seen) printf "advance%s_at_%s_ps = %s\n", tag, (e < 0 ? "minus" (-e) : e), advance[e]
+      }' "$folder/case$tag/run/run.log" || failed=1
+  done
   return $failed
 }
 
@@ -267,21 +282,19 @@ run_powerup() {
 }
 
 run_all() {
-  # TWO CONDITIONS AT A TIME
-  # Each chain runs one ngspice process at a time.
-  set -- $conditions
-  while [ $# -gt 0 ]; do
-    chain "$1" &
-    first=$!
-    second=
-    if [ $# -gt 1 ]; then
-      chain "$2" &
-      second=$!
+  # CONDITIONS SIDE BY SIDE
+  # Each chain runs one ngspice process at a time, and CROSSINGS_JOBS chains (2 unless given) run at once.
+  local jobs=${CROSSINGS_JOBS:-2} running=0
+  [[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "crossings: CROSSINGS_JOBS '$jobs' is not a count" >&2; exit 2; }
+  for condition in $conditions; do
+    if [ $running -ge $jobs ]; then
+      wait -n || true
+      running=$((running - 1))
     fi
-    wait $first || true
-    [ -z "$second" ] || wait $second || true
-    shift $(( $# > 1 ? 2 : 1 ))
+    chain "$condition" &
+    running=$((running + 1))
   done
+  wait || true
 
   # BALANCE SWEEPS, ONE CONDITION AT A TIME
   for condition in $conditions; do
@@ -373,16 +386,16 @@ for condition in $conditions; do
   note "$condition" injector ring_frequency_ghz "$(value free_f_ghz "$f")" "near 6.0" "band $(value band "$f"), $(value vctrl_v "$f") V"
   record "$condition" injector pulse_width_ps "$(value pulse_width_ps "$f")" "20 to 35" "x >= 20 && x <= 35"
   record "$condition" injector beta "$(value beta "$f")" "0.2 to 0.4" "x >= 0.2 && x <= 0.4"
-  path=$(value path_ps "$f")
 
   f=$base/ref_buffer/figures.txt
   for edge in inj_rise inj_fall pfd_rise pfd_fall; do
     record "$condition" ref_buffer "${edge}_ps" "$(value "${edge}_ps" "$f")" "15 to 30" "x >= 15 && x <= 30"
   done
-  replica=$(value replica_delay_ps "$f")
-  mismatch=""
-  [ -z "$path" ] || [ -z "$replica" ] || mismatch=$(awk -v a="$replica" -v b="$path" 'BEGIN { printf "%.2f", a - b }')
-  record "$condition" ref_delay path_mismatch_ps "$mismatch" "within +-4" "x >= -4 && x <= 4"
+  f=$base/injector/figures.txt
+  record "$condition" ref_delay path_mismatch_ps "$(value path_mismatch_ps "$f")" "within +-4" "x >= -4 && x <= 4"
+  note "$condition" ref_delay path_mismatch_n16_ps "$(value path_mismatch_n16_ps "$f")" "recorded" "at $(value free_f_n16_ghz "$f") GHz"
+  note "$condition" ref_delay path_mismatch_n30_ps "$(value path_mismatch_n30_ps "$f")" "recorded" "at $(value free_f_n30_ghz "$f") GHz"
+  f=$base/ref_buffer/figures.txt
   note "$condition" out_buffer ring_frequency_ghz "$(value f_ghz "$f")" "near 7.5" "band $(value band "$f"), $(value vctrl_v "$f") V"
   record "$condition" out_buffer duty_pct "$(value duty_out "$f")" "46 to 54" "x >= 46 && x <= 54"
 

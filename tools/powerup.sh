@@ -58,10 +58,10 @@ condition() {
   awk -v name="$name" -v start="$start" -v stop="$tstop" -v band="$band" \
       -v res="$SIGNOFF_RES_SCALE" '
     NR == 1 { next }
-    NF < 7 || $1 !~ /^[-+0-9.eE]+$/ { bad = 1; exit }
+    NF < 8 || $1 !~ /^[-+0-9.eE]+$/ { bad = 1; exit }
     {
       n++
-      t[n] = $1; up[n] = $2; dn[n] = $3; adj[n] = $4; su[n] = $5
+      t[n] = $1; up[n] = $2; dn[n] = $3; adj[n] = $4; su[n] = $5; ref[n] = $8
     }
     function window_mean(values, from, to,   k, sum, span) {
       sum = 0; span = 0
@@ -94,7 +94,9 @@ condition() {
       dn_final = window_mean(dn, stop - 50e-9, stop)
       up_before = window_mean(up, stop - 100e-9, stop - 50e-9)
       dn_before = window_mean(dn, stop - 100e-9, stop - 50e-9)
-      if (up_final == "nan" || dn_final == "nan") { print "powerup: no final window for " name > "/dev/stderr"; exit 1 }
+      ref_final = window_mean(ref, stop - 50e-9, stop)
+      ref_before = window_mean(ref, stop - 100e-9, stop - 50e-9)
+      if (up_final == "nan" || dn_final == "nan" || ref_final == "nan") { print "powerup: no final window for " name > "/dev/stderr"; exit 1 }
       printf "%s_up_final_ua = %.3f\n", name, up_final * 1e6
       printf "%s_dn_final_ua = %.3f\n", name, dn_final * 1e6
       printf "%s_mismatch_pct = %.2f\n", name, (up_final - dn_final) / ((up_final + dn_final) / 2) * 100
@@ -102,6 +104,9 @@ condition() {
       printf "%s_dn_drift_pct = %.3f\n", name, (dn_final - dn_before) / dn_final * 100
       printf "%s_up_settle_ns = %.1f\n", name, (up_final > 0) ? settle(up, up_final) : -1
       printf "%s_dn_settle_ns = %.1f\n", name, (dn_final > 0) ? settle(dn, dn_final) : -1
+      printf "%s_ref_final_ua = %.3f\n", name, ref_final * 1e6
+      printf "%s_ref_drift_pct = %.3f\n", name, (ref_final - ref_before) / ref_final * 100
+      printf "%s_ref_settle_ns = %.1f\n", name, (ref_final > 0) ? settle(ref, ref_final) : -1
       printf "%s_icp_r1_up_mv = %.1f\n", name, up_final * 5e3 * res * 1e3
       printf "%s_icp_r1_dn_mv = %.1f\n", name, dn_final * 5e3 * res * 1e3
       printf "%s_nb_adj_final_v = %.4f\n", name, adj[n]
@@ -182,7 +187,7 @@ awk -v limit="$limit_ns" -v target="$icp_r1_mv" -v tolerance="$icp_r1_tolerance"
   }
   END {
     for (key in value) {
-      if (key !~ /_slow_(up|dn)_final_ua$/) continue
+      if (key !~ /_slow_(up|dn|ref)_final_ua$/) continue
       step = key
       sub(/_slow_/, "_", step)
       if (!(step in value)) { complain("no step run to compare with " key); continue }

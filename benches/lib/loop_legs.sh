@@ -34,7 +34,7 @@ rup 0 up 10k
 rupb high upb 10k
 rdn 0 dn 10k
 rdnb high dnb 10k
-xcp_bias bias_en pbias nbias vdd 0 cp_bias
+xcp_bias bias_en pbias nbias refbias vdd 0 cp_bias
 rpreset0 0 preset0 10k
 rpreset1 0 preset1 10k
 xvctrl_preset preset0 preset1 vcp vdd 0 vctrl_preset
@@ -53,7 +53,7 @@ DECK
   if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small' "$log"; then
     fail "pump and bias operating point failed, see $log"
   fi
-  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
+  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
   [ -n "$bias_ic" ] || fail "no node voltages in $log"
 }
 

@@ -24,6 +24,7 @@ ring_deck() {
     echo "vhigh high_source 0 {vdd}"
     echo "rref low_source ref 10k"
     echo "rinj_en low_source inj_en 10k"
+    echo "rrefbias low_source refbias 10k"
     echo "rp1 low_source p1 10k"
     echo "rp2 high_source p2 10k"
     echo "rmodin1 high_source modin1 10k"
@@ -38,7 +39,7 @@ ring_deck() {
     echo "cwire_vctrl vctrl vss {1f*cap_scale*wire_scale}"
 
     echo "* LOADS"
-    echo "xinjector ref inj_en n1 inj_seen vdd vss injector"
+    echo "xinjector ref inj_en refbias n1 inj_seen vdd vss injector"
     echo "cinj_seen inj_seen vss {1f*cap_scale}"
     echo "xdivide1 n1 p1 modin1 fo1 modout1 vdd vss tspc23"
     echo "cmodout1 modout1 vss {0.5f*cap_scale}"
