@@ -45,7 +45,9 @@ PLOT
 # transistors.
 half=$(sed -n 's/^\.param vdd=//p' "$loop/header.spice" | awk '{ print $1 / 2 }')
 for run in acquire_fallback settle_fallback settle_injection step_fallback step_fallback_opposite step_injection spur; do
-  "$measure" phase --ref ref_pfd --div div_pfd --threshold "$half" "$loop/$run.txt" |
+  from=$(sed -n 's/^detector_from_s = //p' "$loop/$run.window")
+  [ -n "$from" ] || { echo "plots: no detector window in $loop/$run.window" >&2; exit 1; }
+  "$measure" phase --ref ref_pfd --div div_pfd --threshold "$half" --from-s "$from" "$loop/$run.txt" |
     sed -n 's/^phase_error_\([0-9]*\)_ps = \(.*\)/\1 \2/p' > "build/plots/$run.phase"
 done
 gnuplot <<PLOT

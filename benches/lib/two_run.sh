@@ -222,6 +222,10 @@ $(end_time_lines)
 .endc
 .end
 DECK
+  # Detector edges count from the pump's enable, or with the pump held from the reference's first edge.
+  # From a zero start the reference path can put a pulse on ref_pfd within the first 50 ps, which the
+  # detector's held reset hides from the loop but not from a measurement.
+  echo "detector_from_s = $([ "$pump_at" = off ] && echo "$ref_at" || echo "$pump_at")" > "$SIGNOFF_DIR/$name.window"
   ( TIMEFORMAT='cpu %U %S'; { time run_core_deck "$deck" "$log" "$expected" ; } 2> "$SIGNOFF_DIR/$name.cpu" ) || {
     grep -v '^cpu ' "$SIGNOFF_DIR/$name.cpu" >&2; fail "run $name failed"; }
   grep -v '^cpu ' "$SIGNOFF_DIR/$name.cpu" >&2 || true

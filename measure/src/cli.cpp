@@ -34,24 +34,24 @@ const std::vector<CommandSpec>& command_specs()
         {"frequency", {"column", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"duty", {"column", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
         {"counts", {"ref", "out", "threshold"}, {}, 1, "WAVE"},
-        {"phase", {"ref", "div", "threshold"}, {}, 1, "WAVE"},
+        {"phase", {"ref", "div", "threshold"}, {{"from-s", "0"}}, 1, "WAVE"},
         {"lock", {"ref", "div", "ref-in", "out", "n", "threshold"},
-         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
+         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"from-s", "0"}}, 1, "WAVE"},
         {"settle", {"ref", "div", "ref-in", "threshold"},
-         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}}, 1, "WAVE"},
-        {"step", {"ref", "div", "ref-in", "out", "n", "threshold", "step-ps"}, {{"model-removed", "none"}}, 2,
+         {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"from-s", "0"}}, 1, "WAVE"},
+        {"step", {"ref", "div", "ref-in", "out", "n", "threshold", "step-ps"}, {{"model-removed", "none"}, {"from-s", "0"}}, 2,
          "STEP_WAVE WAVE_WITHOUT_STEP"},
-        {"removed", {"ref", "div", "threshold"}, {}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"removed", {"ref", "div", "threshold"}, {{"from-s", "0"}}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"law", {"target-ghz", "band"}, {}, 2, "SHAPE CORE_POINTS"},
         {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold"},
-         {{"fit-from", "none"}, {"last", "none"}, {"window-ps", "30"}, {"settle-ps", "0.3"}, {"signal", "errors"}},
+         {{"fit-from", "none"}, {"last", "none"}, {"window-ps", "30"}, {"settle-ps", "0.3"}, {"signal", "errors"}, {"from-s", "0"}},
          1, "WAVE"},
         {"settled", {"ref", "div", "ref-in", "vctrl", "threshold"},
          {{"cycles", "16"}, {"window-ps", "5"}, {"settle-cycles", "32"}, {"settle-ps", "0.5"}, {"fallback-ps", "none"},
-          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}, {"left-ps", "0.3"}},
+          {"error-ps", "0.3"}, {"rate-uv", "1"}, {"fit-from", "none"}, {"left-ps", "0.3"}, {"from-s", "0"}},
          1, "WAVE"},
-        {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}}, 1, "WAVE"},
-        {"acting", {"ref", "div", "threshold"}, {}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
+        {"injection", {"ref", "div", "threshold"}, {{"skip", "0"}, {"from-s", "0"}}, 1, "WAVE"},
+        {"acting", {"ref", "div", "threshold"}, {{"from-s", "0"}}, 2, "INJECTION_WAVE PUMP_ONLY_WAVE"},
         {"spur", {"ref-in", "out", "threshold", "fref"}, {{"periods", "32"}}, 1, "WAVE"},
         {"mismatch", {"seed", "cells", "output"}, {{"sigma-mv", "25"}}, 1, "NETLIST"},
         {"table-shift", {}, {}, 2, "BEFORE.csv AFTER.csv"},
@@ -198,6 +198,13 @@ std::string read_text(const std::string& path)
     return text.str();
 }
 
+// Detector reference edges from the start of the pump's window (--from-s)
+EdgeList reference_edges(const Options& options, const Waveform& wave)
+{
+    return window_edges(find_edges(wave.trace(options.text("ref")), options.number("threshold"), Slope::rising),
+                        options.number("from-s"));
+}
+
 Figures run_cover(const Options& options, std::ostream& err)
 {
     const double low = options.number("low");
@@ -247,7 +254,7 @@ Figures run_phase(const Options& options)
 {
     const double threshold = options.number("threshold");
     const Waveform wave = read_waveform(options.files[0]);
-    const EdgeList reference = find_edges(wave.trace(options.text("ref")), threshold, Slope::rising);
+    const EdgeList reference = reference_edges(options, wave);
     const EdgeList divider = find_edges(wave.trace(options.text("div")), threshold, Slope::rising);
     Figures figures;
     const std::vector<double> errors = phase_errors_ps(reference, divider);
@@ -300,7 +307,7 @@ Figures run_lock(const Options& options)
     const LockResult result = decide_lock(
         find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
         find_edges(wave.trace(options.text("out")), threshold, Slope::rising),
-        find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+        reference_edges(options, wave),
         find_edges(wave.trace(options.text("div")), threshold, Slope::rising), lock);
 
     Figures figures = {{"locked", integer(result.locked)}};
@@ -317,7 +324,7 @@ Figures run_settle(const Options& options)
     const Waveform wave = read_waveform(options.files[0]);
     const LockResult result = decide_settling(
         find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
-        find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+        reference_edges(options, wave),
         find_edges(wave.trace(options.text("div")), threshold, Slope::rising), lock_options(options));
     Figures figures = {{"phase_locked", integer(result.phase_ok && result.settled)}};
     for (const auto& figure : settling_figures(result))
@@ -331,7 +338,7 @@ LoopRun loop_run(const Options& options, const std::string& path)
     const Waveform wave = read_waveform(path);
     return {find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising),
             find_edges(wave.trace(options.text("out")), threshold, Slope::rising),
-            find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+            reference_edges(options, wave),
             find_edges(wave.trace(options.text("div")), threshold, Slope::rising)};
 }
 
@@ -362,9 +369,9 @@ Figures run_removed(const Options& options)
     const double threshold = options.number("threshold");
     const Waveform step = read_waveform(options.files[0]);
     const Waveform base = read_waveform(options.files[1]);
-    const Deviation result = step_deviation(find_edges(step.trace(options.text("ref")), threshold, Slope::rising),
+    const Deviation result = step_deviation(reference_edges(options, step),
                                             find_edges(step.trace(options.text("div")), threshold, Slope::rising),
-                                            find_edges(base.trace(options.text("ref")), threshold, Slope::rising),
+                                            reference_edges(options, base),
                                             find_edges(base.trace(options.text("div")), threshold, Slope::rising));
     return {{"removed", real(result.removed)},
             {"first_deviation_ps", real(result.first_ps)},
@@ -420,7 +427,7 @@ Figures run_slow_mode(const Options& options)
     const Waveform wave = read_waveform(options.files[0]);
     const EdgeList reference_in = find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising);
     const std::vector<double> errors =
-        phase_errors_ps(find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+        phase_errors_ps(reference_edges(options, wave),
                         find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
     const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
     // From cycle fit-from, or over the last `last` cycles, exactly one of the two
@@ -473,7 +480,7 @@ Figures run_settled(const Options& options)
     const double threshold = options.number("threshold");
     const Waveform wave = read_waveform(options.files[0]);
     const EdgeList reference_in = find_edges(wave.trace(options.text("ref-in")), threshold, Slope::rising);
-    const EdgeList reference = find_edges(wave.trace(options.text("ref")), threshold, Slope::rising);
+    const EdgeList reference = reference_edges(options, wave);
     const EdgeList divider = find_edges(wave.trace(options.text("div")), threshold, Slope::rising);
     const std::vector<double> vctrl = cycle_means(wave.trace(options.text("vctrl")), reference_in);
     // Without a fallback error the run is a fallback run, and the error gap does not apply
@@ -534,7 +541,7 @@ Figures run_injection(const Options& options)
     const double threshold = options.number("threshold");
     const std::size_t skip = options.count("skip");
     const Waveform wave = read_waveform(options.files[0]);
-    std::vector<double> errors = phase_errors_ps(find_edges(wave.trace(options.text("ref")), threshold, Slope::rising),
+    std::vector<double> errors = phase_errors_ps(reference_edges(options, wave),
                                                  find_edges(wave.trace(options.text("div")), threshold, Slope::rising));
     if (skip >= errors.size())
         throw UsageError("injection: --skip " + options.text("skip") + " leaves no detector error");
@@ -551,9 +558,9 @@ Figures run_acting(const Options& options)
     const Waveform injection = read_waveform(options.files[0]);
     const Waveform pump = read_waveform(options.files[1]);
     const ActingResult result = injection_acting(
-        find_edges(injection.trace(options.text("ref")), threshold, Slope::rising),
+        reference_edges(options, injection),
         find_edges(injection.trace(options.text("div")), threshold, Slope::rising),
-        find_edges(pump.trace(options.text("ref")), threshold, Slope::rising),
+        reference_edges(options, pump),
         find_edges(pump.trace(options.text("div")), threshold, Slope::rising));
     return {{"shrink_injection", real(result.shrink_injection)},
             {"shrink_pump", real(result.shrink_pump)},

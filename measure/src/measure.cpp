@@ -4,6 +4,7 @@
 #include <cmath>
 #include <complex>
 #include <cstdio>
+#include <iterator>
 #include <numeric>
 
 namespace ashvel {
@@ -74,6 +75,32 @@ void require_edges(const EdgeList& edges, std::size_t count, const std::string& 
     if (edges.time.size() < count)
         throw InputError(edges.origin + ": found " + std::to_string(edges.time.size()) + ", " + purpose +
                          " needs at least " + std::to_string(count));
+}
+
+// DETECTOR WINDOW
+
+EdgeList window_edges(const EdgeList& reference, double from)
+{
+    EdgeList window{{}, reference.origin + " from " + format_value(from) + " s"};
+    std::copy_if(reference.time.begin(), reference.time.end(), std::back_inserter(window.time),
+                 [&](double edge) { return edge >= from; });
+    if (window.time.size() < 3)
+        return window;
+
+    std::vector<double> gaps;
+    for (std::size_t i = 1; i < window.time.size(); ++i)
+        gaps.push_back(window.time[i] - window.time[i - 1]);
+    std::vector<double> sorted = gaps;
+    std::nth_element(sorted.begin(), sorted.begin() + static_cast<std::ptrdiff_t>(sorted.size() / 2), sorted.end());
+    const double period = sorted[sorted.size() / 2];
+    for (std::size_t i = 0; i < gaps.size(); ++i) {
+        if (gaps[i] >= 1.5 * period || gaps[i] <= 0.5 * period)
+            throw InputError(window.origin + ": edges at " + format_value(window.time[i]) + " and " +
+                             format_value(window.time[i + 1]) + " s are " + format_value(gaps[i] / period) +
+                             " periods apart, so an edge is " + (gaps[i] >= 1.5 * period ? "missing" : "extra") +
+                             " inside the window");
+    }
+    return window;
 }
 
 // PERIOD, FREQUENCY AND DUTY

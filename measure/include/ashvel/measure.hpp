@@ -63,6 +63,14 @@ EdgeList find_edges(const Trace& trace, double threshold, Slope slope);
 // Throws unless edges holds at least count entries.
 void require_edges(const EdgeList& edges, std::size_t count, const std::string& purpose);
 
+// DETECTOR WINDOW
+
+// The detector's reference edges from `from` on. The detector is held in reset until the pump is
+// enabled, so an edge before then (a start-up pulse of the reference path) is none of the loop's.
+// Inside the window the edges must come one a reference period: a gap of 1.5 median periods or more
+// is a missing edge, and one of half a period or less an extra edge, and either throws.
+EdgeList window_edges(const EdgeList& reference, double from);
+
 // PERIOD, FREQUENCY AND DUTY
 
 std::vector<double> periods(const EdgeList& rising, std::size_t skip);
