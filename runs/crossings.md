@@ -301,13 +301,16 @@ powerup_0.735V_res1.2       1698.2
 - tt models at the crossings, and ss or ff models at 0.7 V.
 - The balance sweep at 0.25, 0.30 and 0.40 V, and the power-up at vcp 0.20 V, at the crossings.
 
-## Reference path on a cp_bias rail, attempt of 2026-12-22 (reverted)
+## Reference path on a cp_bias rail (2026-12-22)
 
 These runs are of commit c9ff8b0. In it, the starved sources of ref_buffer and the injector's delay
 stage mirror a cp_bias leg, the injector has 100 fins, and ref_delay is a 1/32 copy of ring stages 1
-and 2 on vctrl and the band code. That commit was reverted, because its fresh-clone CI stopped in the
-loop bench at ss (doc/failures.rst). The blocks in the design are therefore still the ones judged
-above, and these figures show only what the attempt reached. They were made with
+and 2 on vctrl and the band code. That commit was first reverted, because its fresh-clone CI stopped in
+the loop bench at ss, and was then brought back unchanged once the cause was found in the measurement
+(a start-up pulse on ref_pfd counted as a reference edge, doc/failures.rst). The reference path in the
+design is that commit's, so these figures are the design's. The figures of the sections above, for
+ref_buffer, the injector and ref_delay, are of the path that hung on resistor dividers and stand only
+as its record. They were made with
 `FARM_NGSPICE=1 CROSSINGS_JOBS=5 BLOCKS="ring_vco injector ref_buffer" tools/crossings.sh build/crossings`
 on the four crossings and on tt, ss, ff, tt_cold, tt_hot and ff_hot (the corners and their other
 temperature end), and judged with `JUDGE_ONLY=1`. m comes from the injector bench, as the replica's
