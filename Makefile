@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings preset-settle plots clean
 
 all: build loop
 
@@ -46,6 +46,11 @@ powerup:
 # Each block's shortest bench at the crossings of the ranges, outside CI (runs/crossings.md)
 crossings: build
 	tools/crossings.sh build/crossings
+
+# The preset block alone at the corners, both temperature ends and the crossings (runs/preset.md)
+preset-settle: build
+	BLOCKS=vctrl_preset tools/crossings.sh build/preset_settle tt ss ff tt_cold tt_hot ss_cold ff_hot \
+	  ff_hot_low_vdd ss_low_passives ff_high_passives
 
 plots:
 	tools/plots.sh

@@ -23,7 +23,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 xb bias_en pbias nbias refbias vdd 0 cp_bias
 xcp up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp kick vdd 0 charge_pump
-xpre preset0 preset1 vcp vdd 0 vctrl_preset
+xpre preset0 preset1 vcp kick vdd 0 vctrl_preset
 vkick_hold kick 0 0.35
 vhold_cp vcp 0 0.35
 vhold_ctl vctrl 0 0.35

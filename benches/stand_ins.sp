@@ -90,7 +90,8 @@ rn nbias vss 1e12
 rr refbias vss 1e12
 .ends cp_bias_stand_in
 
-.subckt vctrl_preset_stand_in preset0 preset1 vcp vdd vss
+.subckt vctrl_preset_stand_in preset0 preset1 vcp vc1 vdd vss
+rvc1 vc1 vss 1e12
 rvcp vcp vss 1e12
 .ends vctrl_preset_stand_in
 

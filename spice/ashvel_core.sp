@@ -11,7 +11,7 @@ xpfd ref_pfd div_pfd pump_en up upb dn dnb vdd vss pfd
 xcp_bias bias_en pbias nbias refbias vdd vss cp_bias
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd vss charge_pump
 xloop_filter vcp vc1 vctrl vss loop_filter
-xvctrl_preset preset0 preset1 vcp vdd vss vctrl_preset
+xvctrl_preset preset0 preset1 vcp vc1 vdd vss vctrl_preset
 
 * OSCILLATOR AND OUTPUT
 xring_vco vctrl band0 band1 band2 band3 band4 n1 n2 n3 vdd vss ring_vco

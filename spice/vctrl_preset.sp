@@ -1,4 +1,4 @@
-.subckt vctrl_preset preset0 preset1 vcp vdd vss
+.subckt vctrl_preset preset0 preset1 vcp vc1 vdd vss
 
 * DECODE
 Ni0_p p0b preset0 vdd vdd pmos_lvt l=20n nfin=1 $ static
@@ -35,26 +35,40 @@ Nhii_p high_b high vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nhii_n high_b high vss vss nmos_lvt l=20n nfin=1 $ static
 
 * DIVIDER
-* The string only draws current while a code is set. Its switches carry about 160 uA and are
-* wide so that their resistance, a few percent of the string, moves the tap spacing by well under 5%.
-Nd_top d_top on_b vdd vdd pmos_lvt l=20n nfin=36 $ about 210 Ohm at 156 uA
+* The string draws about 410 uA while a code is set, so that its mid tap (about 420 Ohm) can charge
+* C1 within 0.1 us. The end switches are a 3% share of the string, because their resistance does not
+* follow res_scale and a 10% share moved the span by 6.8% at ss, 105 C, with res_scale 0.8.
+Nd_top d_top on_b vdd vdd pmos_lvt l=20n nfin=480 $ about 17 Ohm, a 1.5% share
 Rd3 d_top tap_high {RD3*res_scale}
 Rd2 tap_high tap_mid {RD2*res_scale}
 Rd1 tap_mid tap_low {RD1*res_scale}
 Rd0 tap_low d_bot {RD0*res_scale}
-Nd_bot d_bot on vss vss nmos_lvt l=20n nfin=24 $ about 240 Ohm at 156 uA
-.param RD0=1364 RD1=482 RD2=482 RD3=1720
+Nd_bot d_bot on vss vss nmos_lvt l=20n nfin=360 $ about 17 Ohm, a 1.5% share
+.param RD0=388 RD1=121.3 RD2=121.3 RD3=469
 
-* OUTPUT SWITCHES
-* Off, the switches face a floating string, and lvt l20 gates let 23 nA into vcp at ss and 105 C, which
-* the loop answers with 5 ps of static phase error. rvt l40 leaks 3.4 nA there (0.7 ps). On, about
-* 1.2 kOhm adds a fifth to the 6 kOhm that charges C1 through R1.
-Nsl_n tap_low low vcp vss nmos_rvt l=40n nfin=12 $ transmission gate, rvt l40 against leakage
-Nsl_p tap_low low_b vcp vdd pmos_rvt l=40n nfin=12 $ transmission gate
-Nsm_n tap_mid mid vcp vss nmos_rvt l=40n nfin=12 $ transmission gate
-Nsm_p tap_mid mid_b vcp vdd pmos_rvt l=40n nfin=12 $ transmission gate
-Nsh_n tap_high high vcp vss nmos_rvt l=40n nfin=12 $ transmission gate
-Nsh_p tap_high high_b vcp vdd pmos_rvt l=40n nfin=12 $ transmission gate
+* OFF-STATE HOLD
+* With no code set, these hold the string near half supply instead of letting the end switches' leakage
+* float it to a rail. The output switches then see their gates reverse biased and little drain voltage,
+* so their leakage into the filter falls by orders of magnitude at 105 C. On, they are 0.003% of the string.
+Rk_top d_top vdd {1meg*res_scale}
+Rk_bot d_bot vss {1meg*res_scale}
+
+* OUTPUT SWITCHES TO VCP
+Nsl_n tap_low low vcp vss nmos_rvt l=40n nfin=12 $ rvt l40 against leakage
+Nsl_p tap_low low_b vcp vdd pmos_rvt l=40n nfin=12 $ rvt l40 against leakage
+Nsm_n tap_mid mid vcp vss nmos_rvt l=40n nfin=12 $ about 1.2 kOhm with its pair
+Nsm_p tap_mid mid_b vcp vdd pmos_rvt l=40n nfin=12 $ about 1.2 kOhm with its pair
+Nsh_n tap_high high vcp vss nmos_rvt l=40n nfin=12 $ rvt l40 against leakage
+Nsh_p tap_high high_b vcp vdd pmos_rvt l=40n nfin=12 $ rvt l40 against leakage
+
+* OUTPUT SWITCHES TO VC1
+* C1 settles through these, so they are four times the vcp switches.
+Ncl_n tap_low low vc1 vss nmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
+Ncl_p tap_low low_b vc1 vdd pmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
+Ncm_n tap_mid mid vc1 vss nmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
+Ncm_p tap_mid mid_b vc1 vdd pmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
+Nch_n tap_high high vc1 vss nmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
+Nch_p tap_high high_b vc1 vdd pmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
 
 * WIRE LOAD
 Cw1 p0b vss {0.15f*cap_scale}

@@ -225,10 +225,20 @@ run_kick() {
   return $failed
 }
 
+# Settling to the mid preset from lock points 65 mV above and below it, and from the low to the high preset
 run_preset() {
-  local folder=$1 failed=0
+  local folder=$1 failed=0 name codes
   deck benches/preset_check.sp "$folder" '^preset_done = 1' || failed=1
   grep -E '^(supply_v|preset_[a-z_]+) = ' "$folder/run/run.log" 2> /dev/null
+  for name in above below low_high; do
+    case $name in
+      above) codes="start_code=0 final_code=2 start_offset=0.065" ;;
+      below) codes="start_code=0 final_code=2 start_offset=-0.065" ;;
+      low_high) codes="start_code=1 final_code=3 start_offset=0" ;;
+    esac
+    deck benches/preset_settle.sp "$folder/settle_$name" '^settle_done = 1' $codes || failed=1
+    sed -n -E "s/^(settle_ns|tap_sag_mv|end_error_mv) = /\1_$name = /p" "$folder/settle_$name/run/run.log" 2> /dev/null
+  done
   return $failed
 }
 
@@ -442,6 +452,10 @@ for condition in $conditions; do
     note "$condition" vctrl_preset "preset_${level}_v" "$(value "preset_${level}_v" "$f")" "ratio of vdd" "error $(value "preset_${level}_error_pct" "$f")%"
   done
   record "$condition" vctrl_preset span_error_pct "$(value preset_span_error_pct "$f")" "within +-5" "x >= -5 && x <= 5"
+  for name in above below low_high; do
+    record "$condition" vctrl_preset "settle_ns_$name" "$(value "settle_ns_$name" "$f")" "at most 100" "x <= 100"
+    note "$condition" vctrl_preset "tap_sag_mv_$name" "$(value "tap_sag_mv_$name" "$f")" "recorded" "largest tap move"
+  done
 
   f=$base/charge_pump/figures.txt
   record "$condition" charge_pump balance_worst_ps "$(value balance_worst_ps "$f")" "under 2" "x < 2"

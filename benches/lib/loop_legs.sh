@@ -37,7 +37,7 @@ rdnb high dnb 10k
 xcp_bias bias_en pbias nbias refbias vdd 0 cp_bias
 rpreset0 0 preset0 10k
 rpreset1 0 preset1 10k
-xvctrl_preset preset0 preset1 vcp vdd 0 vctrl_preset
+xvctrl_preset preset0 preset1 vcp vc1 vdd 0 vctrl_preset
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
 vvcp vcp 0 $vctrl
 vvc1 vc1 0 $vctrl
