@@ -55,6 +55,16 @@ cw_vc1 vc1 0 {1f*cap_scale}
 cw_vctrl vctrl 0 {1f*cap_scale}
 cw_pbias pbias 0 {1f*cap_scale}
 cw_nbias nbias 0 {1f*cap_scale}
+cw_pump_en pump_en 0 {1f*cap_scale}
+cw_pump_kick pump_kick 0 {1f*cap_scale}
+cw_trim0 trim0 0 {1f*cap_scale}
+cw_trim1 trim1 0 {1f*cap_scale}
+cw_trim2 trim2 0 {1f*cap_scale}
+cw_trim3 trim3 0 {1f*cap_scale}
+cw_up up 0 {1f*cap_scale}
+cw_upb upb 0 {1f*cap_scale}
+cw_dn dn 0 {1f*cap_scale}
+cw_dnb dnb 0 {1f*cap_scale}
 cw_bias_en bias_en 0 {1f*cap_scale}
 cw_preset0 preset0 0 {1f*cap_scale}
 cw_preset1 preset1 0 {1f*cap_scale}
@@ -68,12 +78,21 @@ shold_vcp vcp hold_value release 0 hold_switch
 shold_vc1 vc1 hold_value release 0 hold_switch
 shold_vctrl vctrl hold_value release 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+
+* STEP GUARD
+* Runs stopped with a time step too small 7.5 ps after the code edge at tt and ff, at step limits of
+* 50 ps to 0.5 ns, before any node had moved by 15 mV. Corners of this source around the edge let them
+* run, as the pump bench's guard does around its reference edges.
+vguard guard 0 pwl(0 0 {code_at-20p} 0 {code_at-10p} 1 {code_at} 0 {code_at+5p} 1 {code_at+10p} 0
++ {code_at+20p} 1 {code_at+40p} 0 {code_at+70p} 1 {code_at+100p} 0 {code_at+150p} 1 {code_at+250p} 0
++ {code_at+500p} 1 {code_at+1n} 0)
+rguard guard 0 1k
 .options rshunt=1e12
 
 .control
 set noaskquit
 set numdgt=15
-tran 0.1n 420n 0 0.5n
+tran 1p 420n 0 50p
 
 * FIGURES
 * Half a count is 1/128 of the frequency. At the steepest Kvco/f above the mid preset, 1.29 per volt

@@ -35,8 +35,8 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - vcp vc1 vctrl vss
      - vcp is the pump node (R1 and C2), vc1 the node between R1 and C1, vctrl the ring input after R2 and C3.
    * - vctrl_preset
-     - preset0 preset1 vcp vdd vss
-     - Code 0 off, 1 low, 2 mid, 3 high.
+     - preset0 preset1 vcp vc1 vdd vss
+     - Code 0 off, 1 low, 2 mid, 3 high. A code drives both vcp and vc1 from the same tap, so C1 is charged directly.
    * - tspc23
      - fin p modin fo modout vdd vss
      - Divides by 3 once in each cycle of modin when p is high, else by 2.
