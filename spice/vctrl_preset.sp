@@ -35,23 +35,24 @@ Nhii_p high_b high vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nhii_n high_b high vss vss nmos_lvt l=20n nfin=1 $ static
 
 * DIVIDER
-* The string draws about 410 uA while a code is set, so that its mid tap (about 420 Ohm) can charge
+* The string draws about 600 uA while a code is set, so that its mid tap (about 420 Ohm) can charge
 * C1 within 0.1 us. The end switches are a 3% share of the string, because their resistance does not
 * follow res_scale and a 10% share moved the span by 6.8% at ss, 105 C, with res_scale 0.8.
-Nd_top d_top on_b vdd vdd pmos_lvt l=20n nfin=480 $ about 17 Ohm, a 1.5% share
+Nd_top d_top on_b vdd vdd pmos_lvt l=20n nfin=480 $ about 16 Ohm, scaled from 210 Ohm at 36 fins
 Rd3 d_top tap_high {RD3*res_scale}
 Rd2 tap_high tap_mid {RD2*res_scale}
 Rd1 tap_mid tap_low {RD1*res_scale}
 Rd0 tap_low d_bot {RD0*res_scale}
-Nd_bot d_bot on vss vss nmos_lvt l=20n nfin=360 $ about 17 Ohm, a 1.5% share
+Nd_bot d_bot on vss vss nmos_lvt l=20n nfin=360 $ about 16 Ohm, scaled from 240 Ohm at 24 fins
 .param RD0=388 RD1=121.3 RD2=121.3 RD3=469
 
 * OFF-STATE HOLD
 * With no code set, these hold the string near half supply instead of letting the end switches' leakage
 * float it to a rail. The output switches then see their gates reverse biased and little drain voltage,
-* so their leakage into the filter falls by orders of magnitude at 105 C. On, they are 0.003% of the string.
-Rk_top d_top vdd {1meg*res_scale}
-Rk_bot d_bot vss {1meg*res_scale}
+* which keeps the lvt vc1 switches' leakage into the filter near zero at 105 C. At 1 MOhm the end
+* switches still pulled the string to 0.59 V at ss and the filter took 29 nA. They draw 3.5 uA always.
+Rk_top d_top vdd {100k*res_scale}
+Rk_bot d_bot vss {100k*res_scale}
 
 * OUTPUT SWITCHES TO VCP
 Nsl_n tap_low low vcp vss nmos_rvt l=40n nfin=12 $ rvt l40 against leakage
@@ -62,13 +63,14 @@ Nsh_n tap_high high vcp vss nmos_rvt l=40n nfin=12 $ rvt l40 against leakage
 Nsh_p tap_high high_b vcp vdd pmos_rvt l=40n nfin=12 $ rvt l40 against leakage
 
 * OUTPUT SWITCHES TO VC1
-* C1 settles through these, so they are four times the vcp switches.
-Ncl_n tap_low low vc1 vss nmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
-Ncl_p tap_low low_b vc1 vdd pmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
-Ncm_n tap_mid mid vc1 vss nmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
-Ncm_p tap_mid mid_b vc1 vdd pmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
-Nch_n tap_high high vc1 vss nmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
-Nch_p tap_high high_b vc1 vdd pmos_lvt l=20n nfin=48 $ about 300 Ohm with its pair
+* C1 settles through these. rvt l40 at 96 fins took 132 ns at ss, -20 C from the low to the high
+* preset, so they are lvt l20.
+Ncl_n tap_low low vc1 vss nmos_lvt l=20n nfin=48 $ settling at ss, -20 C
+Ncl_p tap_low low_b vc1 vdd pmos_lvt l=20n nfin=48 $ settling at ss, -20 C
+Ncm_n tap_mid mid vc1 vss nmos_lvt l=20n nfin=48 $ settling at ss, -20 C
+Ncm_p tap_mid mid_b vc1 vdd pmos_lvt l=20n nfin=48 $ settling at ss, -20 C
+Nch_n tap_high high vc1 vss nmos_lvt l=20n nfin=48 $ settling at ss, -20 C
+Nch_p tap_high high_b vc1 vdd pmos_lvt l=20n nfin=48 $ settling at ss, -20 C
 
 * WIRE LOAD
 Cw1 p0b vss {0.15f*cap_scale}
