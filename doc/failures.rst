@@ -198,6 +198,23 @@ Whole loop
   vctrl_preset (lvt, l20, 12 fins, facing a floating string) let 23 nA into vcp, which the loop cancels
   with 23 nA times 4 ns over Icp, 5 ps. rvt gates at l40 leak 3.4 nA there (0.7 ps); an operating-point
   deck of pump, bias and preset with vcp held at 0.35 V gave both figures.
+- **Preset settled through R1.** The preset drove vcp alone, and C1 followed through R1 in about
+  290 ns at tt and 420 ns at ss. With vc1 switches of rvt l40 and a 1.7 kOhm string the filter still
+  took 118 ns at ss and 160 ns at ss, -20 C to come within half a count (6.06 mV) of the mid preset
+  from 65 mV above it, and 96-fin rvt l40 switches with a 1.1 kOhm string took 132 ns from the low to
+  the high preset at ss, -20 C. The string is now 1.1 kOhm and the vc1 switches lvt l20 of 48 fins,
+  which settle within 94 ns at every corner, temperature end and crossing (``runs/preset.md``).
+- **Preset span 6.8% short at ss, 105 C, res_scale 0.8.** The string's end switches were about 10% of
+  the string and do not follow res_scale. They are now about 3%, and the span is within 1.8% there.
+- **lvt vc1 switches leaked 29 nA.** With no code set the end switches' leakage floated the string to
+  0.59 V at ss, 105 C, and the lvt vc1 switches let 29 nA into vc1. Resistors of 1 MOhm from each end
+  of the string to its rail did not hold it against the 480-fin end switch. At 100 kOhm the string sits
+  at 0.38 V, and the preset adds nearly nothing to the filter's leakage (2.0 nA in all at ss, 3.2 nA
+  at ff and 105 C, with vcp at 0.35 V).
+- **Preset settling deck stopped at the code edge.** Most runs at tt and ff stopped with a time step
+  too small 7.5 ps after the code edge, before any node had moved by 15 mV, at step limits of 50 ps to
+  0.5 ns, with gear integration, KLU or the sparse solver alike. Corners of a guard source around the
+  edge, as in the pump bench, let every run through.
 - **Fallback step run counted 23 at ff.** In the fresh-clone CI of 2026-12-21 the fallback lock failed
   at ff on its count alone. The run with the -20 ps step moved the output edge nearest each reference
   edge from 5.6 ps before it to 16.5 ps after it over ten cycles, and the bench counted output edges

@@ -35,7 +35,7 @@ Nhii_p high_b high vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nhii_n high_b high vss vss nmos_lvt l=20n nfin=1 $ static
 
 * DIVIDER
-* The string draws about 600 uA while a code is set, so that its mid tap (about 420 Ohm) can charge
+* The string draws about 620 uA while a code is set, so that its mid tap (about 280 Ohm) can charge
 * C1 within 0.1 us. The end switches are a 3% share of the string, because their resistance does not
 * follow res_scale and a 10% share moved the span by 6.8% at ss, 105 C, with res_scale 0.8.
 Nd_top d_top on_b vdd vdd pmos_lvt l=20n nfin=480 $ about 16 Ohm, scaled from 210 Ohm at 36 fins
