@@ -258,7 +258,8 @@ row names it and the case stands on the pending list.
        and a count taken on it reads about one count high.
      - medium
      - The preset drives vc1 as well, so vctrl settles to half a count within 0.1 us.
-     - The preset work (pending, ``preset_vc1``); the model's hop rows.
+     - The preset settling deck at every corner, temperature end and crossing (``runs/preset.md``);
+       the model's hop rows.
    * - 34
      - The upper-half band rule had a gap. At tt, N = 24, band 11 reads 64 and band 12 reads 60, so
        neither qualified and the calibration failed at 6 GHz.

@@ -34,7 +34,7 @@ processes of their own, follow one at a time.
 | loop_filter | `benches/kick_check.sp` | the kick raises vctrl |
 | charge_pump, pfd | `tools/pump_balance.sh` at 0.20, 0.325 and 0.45 V | balance point under 2 ps, up/down mismatch at most 2%, leakage at most 10 nA at 105 C, reset pulse as above |
 | cp_bias | DC sweep of the balance script, `tools/powerup.sh` at 0.45 V and the slow ramp | Icp R1 within +-10% of 110 mV, Icp within 2% of its final value within 256 ns of bias_en |
-| vctrl_preset | `benches/preset_check.sp` | high minus low within +-5% of 0.15 V times vdd/0.7 |
+| vctrl_preset | `benches/preset_check.sp`, `benches/preset_settle.sp` | high minus low within +-5% of 0.15 V times vdd/0.7, vctrl within half a count (6.06 mV) of the final value within 100 ns of a preset change |
 
 - The injector and buffer decks take the band and vctrl of the tuning row nearest 6.0 GHz (among the
   three presets) and 7.5 GHz (any point) from the same condition's ring bench run.
@@ -455,3 +455,25 @@ Loop bench runs on the same commit, outside CI, with the faster ngspice build on
 | tt | -36.71 dBc | 1.91 ps | 0.383 | 0.348 (pump alone 0.000) | lock rows met |
 | ss, -20 C, 0.665 V, passives 1.2 | -36.96 dBc | 1.88 ps | 0.377 | 0.366 (pump alone 0.000) | spur and acting rule met |
 | ff, 105 C, 0.665 V, passives 0.8 | not measured | | 0.461 | | stopped at the fallback step pair, whose phase-model run applied no step |
+
+## The preset on vc1, 2026-12-22
+
+vctrl_preset drives vc1 as well as vcp, with a 1.1 kOhm string, end switches at about 3% of it and an
+off-state hold at half supply (`runs/preset.md`). The block's runs now add the settling deck's three
+cases (65 mV above and below the mid preset, and the low to the high preset). Run with FARM_NGSPICE=1
+through `make preset-settle`, which calls `BLOCKS=vctrl_preset tools/crossings.sh build/preset_settle`
+with the four crossings and the corners at both temperature ends. The script ends with "at least one
+run failed or stopped early" because the other blocks were left out.
+
+| Condition | Span error | Settle above | Settle below | Settle low to high |
+|---|---|---|---|---|
+| ss_cold | 0.34% | 70.0 ns | 68.0 ns | 93.7 ns |
+| ff_hot_low_vdd | -0.25% | 27.9 ns | 28.8 ns | 38.2 ns |
+| ss_low_passives | -1.80% | 34.0 ns | 34.7 ns | 47.3 ns |
+| ff_high_passives | 1.26% | 53.5 ns | 54.1 ns | 73.5 ns |
+
+The span at ss_low_passives is met (-1.80% against -6.83%), so crossing_preset_span is closed. Every
+settling time is within 100 ns. The corners and temperature ends are in `runs/preset.md`. CPU: 49 to
+67 s a condition for the check and the three settling runs, two conditions at a time on the shared
+machine.
+
