@@ -90,6 +90,19 @@ copy of the deck. Currents into the held nodes in nA.
 The current into vc1 is the pump's own kick path with the preset's part near zero. The total stays
 under the 10 nA budget. With the code off the string sat at 0.378 V (ss) and 0.406 V (ff).
 
+## Pump bench
+
+`signoff sim signoff/ashvel.toml pump --corner tt` on 2026-12-22, FARM_NGSPICE=1, after `make build`,
+with the committed block. The preset switches' leakage is part of the static error.
+
+| Figure | Before (fresh-clone CI of 2026-12-22 at 03:34) | Now |
+|---|---|---|
+| static_phase_error_ps | 5.86 | 5.93 |
+| phase_error_mean_ps | | -0.69 |
+| phase_error_sigma_ps | | 1.75 |
+
+The static error moved by 0.07 ps. The run took 538 CPU s on the shared machine. ss and ff were not run.
+
 ## Not run
 
 - Mismatch seeds on the string, and double wire load.
