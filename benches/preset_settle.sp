@@ -6,7 +6,7 @@ vctrl preset settling: filter from a lock point to the mid preset, and from the 
 .include @ROOT@/spice/loop_filter.sp
 
 * CASE
-* The script gives start_code and final_code (preset[1:0] as 0 to 3) and start_offset on the command
+* tools/crossings.sh gives start_code and final_code (preset[1:0] as 0 to 3) and start_offset on the command
 * line. The filter starts at the start code's preset plus the offset (code 0 at the mid preset plus the
 * offset), and the code changes at 20 ns.
 .param code_at=20n
@@ -105,6 +105,10 @@ meas tran last_out when error=tolerance cross=last
 let settle = last_out - 20e-9
 let settle_ns = settle*1e9
 let end_error_mv = 1e3*(v(vctrl)[length(v(vctrl)) - 1] - final)
+* A run that ends outside the band reads 1000 ns, since its last crossing is where it left.
+if abs(end_error_mv) >= 1e3*tolerance
+  let settle_ns = 1000
+end
 * Tap sag, the largest move of a tap from its final value while C1 charges
 let sag_mv = 0
 foreach tap tap_low tap_mid tap_high
