@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings injection-test plots clean
 
 all: build loop
 
@@ -46,6 +46,10 @@ powerup:
 # Each block's shortest bench at the crossings of the ranges, outside CI (runs/crossings.md)
 crossings: build
 	tools/crossings.sh build/crossings
+
+# Injection test on the whole transistor core, working and disabled injector (runs/kick.md)
+injection-test: build
+	tools/injection_test.sh $(CORNER)
 
 plots:
 	tools/plots.sh

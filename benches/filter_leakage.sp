@@ -2,7 +2,7 @@ filter leakage: current into vcp and the kick node at the lock point with the pu
 * Run with tools/spice_run.sh CORNER benches/filter_leakage.sp FOLDER. The pump is enabled at trim 8
 * with up and dn low, the preset code is 00, and vcp, the kick node and vctrl are held at 0.35 V by
 * sources. A current into vcp is answered in lock by a static phase error of the current times the
-* reference period over Icp.
+* reference period over Icp. The kick node is read with pump_kick released and asserted.
 .include @HEADER@
 .include @ROOT@/spice/charge_pump.sp
 .include @ROOT@/spice/cp_bias.sp
@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 vpump_en pump_en 0 {vdd}
 vkick pump_kick 0 0
+vlevel vdd_level 0 {vdd}
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
@@ -31,13 +32,19 @@ vhold_ctl vctrl 0 0.35
 Nvctrl_load 0 vctrl 0 0 nmos_lvt l=40n nfin=548
 .options rshunt=1e12
 .control
-op
 * Positive: the circuit drives current into the held node.
+op
 let into_vcp_na = i(vhold_cp)*1e9
 let into_kick_na = i(vkick_hold)*1e9
 let into_vctrl_na = i(vhold_ctl)*1e9
 echo "into_vcp_na = $&into_vcp_na"
 echo "into_kick_na = $&into_kick_na"
 echo "into_vctrl_na = $&into_vctrl_na"
+alter vkick dc = $&vdd_level
+op
+let into_kick_asserted_na = i(vkick_hold)*1e9
+let into_vcp_asserted_na = i(vhold_cp)*1e9
+echo "into_kick_asserted_na = $&into_kick_asserted_na"
+echo "into_vcp_asserted_na = $&into_vcp_asserted_na"
 .endc
 .end

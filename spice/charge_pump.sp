@@ -128,29 +128,19 @@ Nfo_l2 dump fo_x vdd vdd pmos_lvt l=80n nfin=16 $ mirror load
 Cdump dump vss {100f*cap_scale}
 
 * KICK
-Nkd1_p kd1 pump_kick vdd vdd pmos_rvt l=40n nfin=1 $ non-overlap delay
-Nkd1_n kd1 pump_kick vss vss nmos_rvt l=40n nfin=1 $ non-overlap delay
-Nkd2_p kd kd1 vdd vdd pmos_rvt l=40n nfin=1 $ non-overlap delay
-Nkd2_n kd kd1 vss vss nmos_rvt l=40n nfin=1 $ non-overlap delay
-* share = and(pump_kick, kd), charge_b = or(pump_kick, kd)
-Nks_p1 share_b pump_kick vdd vdd pmos_lvt l=20n nfin=1 $ nand
-Nks_p2 share_b kd vdd vdd pmos_lvt l=20n nfin=1 $ nand
-Nks_n1 share_b pump_kick ks_n vss nmos_lvt l=20n nfin=1 $ nand
-Nks_n2 ks_n kd vss vss nmos_lvt l=20n nfin=1 $ nand
-Nksi_p share share_b vdd vdd pmos_lvt l=20n nfin=1 $ inverter
-Nksi_n share share_b vss vss nmos_lvt l=20n nfin=1 $ inverter
-Nkc_p1 kc_p pump_kick vdd vdd pmos_lvt l=20n nfin=2 $ nor
-Nkc_p2 charge kd kc_p vdd pmos_lvt l=20n nfin=2 $ nor
-Nkc_n1 charge pump_kick vss vss nmos_lvt l=20n nfin=1 $ nor
-Nkc_n2 charge kd vss vss nmos_lvt l=20n nfin=1 $ nor
-Nkci_p charge_b charge vdd vdd pmos_lvt l=20n nfin=1 $ inverter
-Nkci_n charge_b charge vss vss nmos_lvt l=20n nfin=1 $ inverter
-Nk_chg ck charge_b vdd vdd pmos_lvt l=20n nfin=4 $ recharges the capacitor to vdd within 5 time constants of the 2 ns low phase at ss
-* The sharing gate is rvt to keep its off leakage into the filter in the pA range.
-Nk_sn ck share kick vss nmos_rvt l=40n nfin=12 $ l40 against leakage, 12 fins for about 0.35 ns into the capacitor at ss
-Nk_sp ck share_b kick vdd pmos_rvt l=40n nfin=12 $ passes the upper part of the swing
-* 57 fC is the capacitor times vdd less about 0.3 V on the kick node.
-Ck ck vss {142f*cap_scale}
+* A capacitor from the kick node (vc1) to a static inverter output. Asserting pump_kick pulls the
+* bottom plate from vdd to 0 and takes Ck*vdd out of vc1, so vctrl falls and the ring slows.
+* Releasing it puts the same charge back, wherever vc1 sits, and no switch touches the filter.
+Nki1_p kick_b pump_kick vdd vdd pmos_rvt l=20n nfin=1 $ input buffer, one logic load
+Nki1_n kick_b pump_kick vss vss nmos_rvt l=20n nfin=1 $ input buffer
+Nki2_p kick_drive kick_b vdd vdd pmos_rvt l=20n nfin=2 $ drives Ck in about 0.1 ns at ss, full rail when static
+Nki2_n kick_drive kick_b vss vss nmos_rvt l=20n nfin=2 $ drives Ck, full rail when static
+Nki3_p kick_plate kick_drive vdd vdd pmos_rvt l=20n nfin=2 $ bottom plate at vdd while idle
+Nki3_n kick_plate kick_drive vss vss nmos_rvt l=20n nfin=2 $ bottom plate at 0 during the test
+* Ck scales with cap_scale as C1 does, so the step Ck*vdd/(C1+C2+C3) only follows the supply. 56 fF
+* gives 0.94 mV at 0.7 V, about 0.1% of frequency at the chord slope of the 6 GHz band.
+* Supply ripple on the idle plate reaches vc1 at Ck/C1, 0.14%, well under the ring's own supply pushing.
+Ck kick kick_plate {56f*cap_scale}
 
 * WIRE LOAD
 Cw1 trim_b0 vss {0.15f*cap_scale}
@@ -182,13 +172,7 @@ Cw26 ma_t vss {0.15f*cap_scale}
 Cw27 ma_x vss {0.15f*cap_scale}
 Cw28 fo_t vss {0.15f*cap_scale}
 Cw29 fo_x vss {0.15f*cap_scale}
-Cw30 kd1 vss {0.15f*cap_scale}
-Cw31 kd vss {0.15f*cap_scale}
-Cw32 share_b vss {0.15f*cap_scale}
-Cw33 ks_n vss {0.15f*cap_scale}
-Cw34 share vss {0.15f*cap_scale}
-Cw35 kc_p vss {0.15f*cap_scale}
-Cw36 charge vss {0.15f*cap_scale}
-Cw37 charge_b vss {0.15f*cap_scale}
-Cw38 ck vss {0.15f*cap_scale}
+Cw30 kick_b vss {0.15f*cap_scale}
+Cw31 kick_drive vss {0.15f*cap_scale}
+Cw32 kick_plate vss {0.15f*cap_scale}
 .ends

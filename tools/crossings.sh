@@ -218,10 +218,31 @@ run_pump_check() {
   return $failed
 }
 
+# The kick deck runs from vctrl 0.20, 0.325 and 0.45 V. The step at 0.325 V gives the frequency
+# offset, and the other two show that the charge does not depend on where vc1 sits.
 run_kick() {
   local folder=$1 failed=0
-  deck benches/kick_check.sp "$folder" '^vctrl_peak_over_final_mv' || failed=1
-  grep -E '^vctrl_(step|peak_over_final)_mv = ' "$folder/run/run.log" 2> /dev/null
+  deck benches/kick_check.sp "$folder" '^back_overshoot_mv' || failed=1
+  awk '
+    $1 == "start_v" { start = $3 }
+    $1 == "vctrl_kick_mv" { kick = $3 + 0; if (start == "0.325") { printf "kick_step_mv = %s\n", $3 } }
+    $1 == "vctrl_back_mv" { back = $3 + 0; if (start == "0.325") { printf "back_step_mv = %s\n", $3 } }
+    $1 == "back_ratio" {
+      r = $3 + 0; n++
+      if (n == 1 || r < ratio_low) ratio_low = r
+      if (n == 1 || r > ratio_high) ratio_high = r
+      if (n == 1 || kick < kick_low) kick_low = kick
+      if (n == 1 || kick > kick_high) kick_high = kick
+    }
+    $1 ~ /_overshoot_mv$/ { o = $3 + 0; if (o > overshoot) overshoot = o }
+    END {
+      if (n == 0) exit
+      printf "kick_step_low_mv = %.4f\nkick_step_high_mv = %.4f\n", kick_low, kick_high
+      printf "back_ratio_low = %.4f\nback_ratio_high = %.4f\n", ratio_low, ratio_high
+      printf "overshoot_worst_mv = %.4f\nwindow_points = %d\n", overshoot, n
+    }' "$folder/run/run.log" 2> /dev/null
+  deck benches/filter_leakage.sp "$folder/leakage" '^into_vcp_asserted_na' || failed=1
+  grep -E '^into_(vcp|kick|kick_asserted|vcp_asserted)_na = ' "$folder/leakage/run/run.log" 2> /dev/null
   return $failed
 }
 
@@ -422,12 +443,25 @@ for condition in $conditions; do
   record "$condition" pfd vcp_step_early "$(value step_b "$f")" "falls" "x < 0"
 
   f=$base/kick/figures.txt
-  step=$(value vctrl_step_mv "$f")
-  record "$condition" loop_filter kick_step_mv "$step" "rises" "x > 0"
-  note "$condition" loop_filter kick_peak_over_final_mv "$(value vctrl_peak_over_final_mv "$f")" "no overshoot" "recorded"
+  step=$(value kick_step_mv "$f")
+  record "$condition" loop_filter kick_step_mv "$step" "falls" "x < 0"
+  note "$condition" loop_filter back_step_mv "$(value back_step_mv "$f")" "rises" "at 0.325 V"
+  note "$condition" loop_filter kick_step_range_mv "$(value kick_step_low_mv "$f")" "0.20 to 0.45 V" "to $(value kick_step_high_mv "$f")"
+  record "$condition" loop_filter back_ratio_low "$(value back_ratio_low "$f")" "0.9 to 1.1" "x >= 0.9 && x <= 1.1"
+  record "$condition" loop_filter back_ratio_high "$(value back_ratio_high "$f")" "0.9 to 1.1" "x >= 0.9 && x <= 1.1"
+  # No overshoot is taken as under 1% of the step, the settling residue of the read window.
+  over_limit=""
+  [ -z "$step" ] || over_limit=$(awk -v s="$step" 'BEGIN { if (s < 0) s = -s; printf "%.4f", 0.01 * s }')
+  record "$condition" loop_filter overshoot_worst_mv "$(value overshoot_worst_mv "$f")" "under ${over_limit:-1% of step}" "x < ${over_limit:-0}"
+  kick_leak=$(value into_kick_asserted_na "$f")
+  note "$condition" charge_pump kick_leakage_na "$(value into_kick_na "$f")" "released" "asserted $kick_leak nA"
+  total=""
+  vcp_leak=$(value into_vcp_na "$f")
+  [ -z "$vcp_leak" ] || [ -z "$kick_leak" ] || total=$(awk -v a="$vcp_leak" -v b="$kick_leak" 'BEGIN { a = a < 0 ? -a : a; b = b < 0 ? -b : b; printf "%.3f", a + b }')
+  record "$condition" charge_pump filter_leakage_na "$total" "at most 10" "x <= 10"
 
   # Frequency offset of the kick, from the chord between the mid and high presets of the band used
-  # near 6 GHz. The injection test expects about 0.1%.
+  # near 6 GHz. Negative is a slower ring.
   band=$(value band "$base/injector/figures.txt")
   offset=""
   if [ -n "$step" ] && [ -n "$band" ] && [ -s "$base/ring_vco/tuning.csv" ]; then
@@ -435,7 +469,7 @@ for condition in $conditions; do
       NR > 1 && $1 == band { n++; v[n] = $2; f[n] = $3 }
       END { if (n != 5) exit 1; printf "%.3f", step * 1e-3 * (f[4] - f[3]) / (v[4] - v[3]) / ((f[4] + f[3]) / 2) * 100 }' "$base/ring_vco/tuning.csv") || offset=""
   fi
-  note "$condition" loop_filter kick_offset_pct "$offset" "about 0.1" "band $band, mid to high"
+  record "$condition" loop_filter kick_offset_pct "$offset" "-0.15 to -0.07" "x >= -0.15 && x <= -0.07"
 
   f=$base/vctrl_preset/figures.txt
   for level in low mid high; do

@@ -85,6 +85,9 @@ core_deck() {
     # The phase model holds n1 itself, so only a transistor ring is kicked
     [ "${ring_kick:-yes}" = no ] || echo ".ic v(xcore.n1)=0 v(xcore.n2)={vdd}"
     echo ".ic v(ref_mid)={vdd} v(ref_in)=0"
+    echo "* The kick capacitor's plate starts at vdd with pump_kick low, because a plate rising from zero"
+    echo "* would put the whole kick charge into vc1 at power-up."
+    echo ".ic v(xcore.xcharge_pump.kick_plate)={vdd} v(xcore.xcharge_pump.kick_drive)=0 v(xcore.xcharge_pump.kick_b)={vdd}"
     [ -z "${extra_ic:-}" ] || echo ".ic $extra_ic"
     [ -z "${bias_ic:-}" ] || echo "$bias_ic"
     if [ "$core" = ashvel_core ]; then
