@@ -56,6 +56,20 @@ Detector, pump and bias
   reset loop reads the internal nodes, and the delay is eight slvt inverters of 4 fins.
 - **Kick charge 39 fC at ss.** The sharing switches were too slow. They are wider, with the sharing
   gate at rvt and 40 nm against leakage.
+- **Kick towards the injector's weak side.** The first injection-test kick shared 142 fF, precharged to
+  vdd, into vc1. That raised vctrl, so the ring ran fast and drifted early, where the injector is weak
+  (at tt it removes 0.50 of a 12 ps late error in the first cycle and 0.14 of an 18 ps early one). Its
+  charge also followed the level of vc1 and the corner (59 fC at ss, 49 fC at ff against 57 fC), and its
+  switches leaked 2.2 nA (ss) and 3.3 nA (ff, 105 C) into the filter. The kick is now a 56 fF capacitor
+  from vc1 to a static inverter output that sits at vdd while pump_kick is low. Asserting pump_kick
+  takes Ck times vdd out of vc1 and releasing it gives the same charge back, with no switch on the
+  filter (runs/kick.md).
+- **Kick read 5 to 14% off by the kick deck.** Read 30 ns after each step, the new kick gave -0.81 to
+  -0.84 mV and +0.87 mV back from a start with uic, and -0.90 and +0.86 mV from an operating point (tt,
+  2026-12-22, FARM_NGSPICE=1), against Ck vdd/(C1+C2+C3) = 0.94 mV. The pump output node with C2
+  settles through R1 with a time constant of about 12 ns, not 5 ns, so the reads came before the end of
+  the step, and with uic the bias was still powering up. The deck now starts from its operating point
+  and holds each level for 120 ns, and reads 0.944 and 0.942 mV.
 - **Preset taps 45 mV off.** The enable switches were about 730 Ohm. They were widened and the tap
   resistors corrected.
 

@@ -27,7 +27,7 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset.
    * - charge_pump
      - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
-     - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1.
+     - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1. pump_kick is a level. Asserted while the pump is held off, it takes Ck times vdd (56 fF) out of ``kick``, so vctrl falls by about 0.94 mV and the ring slows by about 0.1%. Released it puts exactly that charge back. Nothing but the capacitor touches the filter, so the kick adds no leakage.
    * - cp_bias
      - bias_en pbias nbias refbias vdd vss
      - Gate voltages for one pump unit of 2.75 uA, and ``refbias``, the gate of a 4-fin slvt diode at 2.75 uA for the reference path's starved sources.

@@ -137,9 +137,10 @@ Nki2_p kick_drive kick_b vdd vdd pmos_rvt l=20n nfin=2 $ drives Ck in about 0.1 
 Nki2_n kick_drive kick_b vss vss nmos_rvt l=20n nfin=2 $ drives Ck, full rail when static
 Nki3_p kick_plate kick_drive vdd vdd pmos_rvt l=20n nfin=2 $ bottom plate at vdd while idle
 Nki3_n kick_plate kick_drive vss vss nmos_rvt l=20n nfin=2 $ bottom plate at 0 during the test
-* Ck scales with cap_scale as C1 does, so the step Ck*vdd/(C1+C2+C3) only follows the supply. 56 fF
-* gives 0.94 mV at 0.7 V, about 0.1% of frequency at the chord slope of the 6 GHz band.
-* Supply ripple on the idle plate reaches vc1 at Ck/C1, 0.14%, well under the ring's own supply pushing.
+* Ck scales with cap_scale as C1 does, so the step Ck*vdd/(C1+C2+C3) follows only the supply. 56 fF
+* gives -0.944 mV at tt and -0.095 to -0.120% of frequency over the corners and crossings (kick deck
+* and the ring's chord, 2026-12-22, runs/kick.md).
+* The idle plate sits on vdd, so supply ripple reaches vc1 at Ck/C1 (0.14%).
 Ck kick kick_plate {56f*cap_scale}
 
 * WIRE LOAD

@@ -460,9 +460,10 @@ for condition in $conditions; do
   [ -z "$vcp_leak" ] || [ -z "$kick_leak" ] || total=$(awk -v a="$vcp_leak" -v b="$kick_leak" 'BEGIN { a = a < 0 ? -a : a; b = b < 0 ? -b : b; printf "%.3f", a + b }')
   record "$condition" charge_pump filter_leakage_na "$total" "at most 10" "x <= 10"
 
-  # Frequency offset of the kick, from the chord between the mid and high presets of the band used
-  # near 6 GHz. Negative is a slower ring.
-  band=$(value band "$base/injector/figures.txt")
+  # Frequency offset of the kick, from the chord between the mid and high presets of the band that the
+  # injector deck takes near 6 GHz. Negative is a slower ring.
+  band=""
+  [ ! -s "$base/ring_vco/tuning.csv" ] || band=$(nearest_row "$base/ring_vco/tuning.csv" 6.0 presets | awk '{ print $1 }') || band=""
   offset=""
   if [ -n "$step" ] && [ -n "$band" ] && [ -s "$base/ring_vco/tuning.csv" ]; then
     offset=$(awk -F, -v band="$band" -v step="$step" '

@@ -31,7 +31,8 @@ processes of their own, follow one at a time.
 | ref_delay | both decks above | path mismatch m (replica delay less the real path at e = 0) within +-4 ps |
 | tspc23, divider, retimer | `benches/divider.sp` | ratio right for N = 16, 24, 25, 30, 31, cell 1 toggles to 1.2 times the ring's highest frequency, setup margin at least 20% of 133.3 ps |
 | pfd | `benches/pump_check.sp` | reset pulse 25 to 45 ps, vcp rises with div late and falls with div early |
-| loop_filter | `benches/kick_check.sp` | the kick raises vctrl |
+| loop_filter | `benches/kick_check.sp` from vctrl 0.20, 0.325 and 0.45 V | the kick lowers vctrl, the release gives back 0.9 to 1.1 of it, no overshoot, offset -0.07 to -0.15% |
+| charge_pump | `benches/filter_leakage.sp` at the condition's temperature | current into vcp and the kick node at most 10 nA |
 | charge_pump, pfd | `tools/pump_balance.sh` at 0.20, 0.325 and 0.45 V | balance point under 2 ps, up/down mismatch at most 2%, leakage at most 10 nA at 105 C, reset pulse as above |
 | cp_bias | DC sweep of the balance script, `tools/powerup.sh` at 0.45 V and the slow ramp | Icp R1 within +-10% of 110 mV, Icp within 2% of its final value within 256 ns of bias_en |
 | vctrl_preset | `benches/preset_check.sp` | high minus low within +-5% of 0.15 V times vdd/0.7 |
@@ -40,8 +41,9 @@ processes of their own, follow one at a time.
   three presets) and 7.5 GHz (any point) from the same condition's ring bench run.
 - The ring's highest frequency is band 0 at 0.45 V. It is taken from one ten-period run of the ring
   bench's circuit at a 1 ps step.
-- The kick is also given as a frequency offset, from the chord of the 6 GHz band between the mid
-  and high presets. The injection test expects about 0.1%. This is recorded, not judged.
+- The kick is also given as a frequency offset, from its step at 0.325 V and the chord of the 6 GHz
+  band between the mid and high presets. Negative is a slower ring. The band is the tuning row that the
+  injector deck takes, so the kick needs the same condition's ring run but not the injector's.
 - `tools/powerup.sh` is called once for each supply and passive spread, with `POWERUP_CASES` naming the
   models and temperatures of the crossings that share it, at vcp 0.45 V (where the down current settles
   last) and with the slow ramp at 0.325 V.
@@ -455,3 +457,102 @@ Loop bench runs on the same commit, outside CI, with the faster ngspice build on
 | tt | -36.71 dBc | 1.91 ps | 0.383 | 0.348 (pump alone 0.000) | lock rows met |
 | ss, -20 C, 0.665 V, passives 1.2 | -36.96 dBc | 1.88 ps | 0.377 | 0.366 (pump alone 0.000) | spur and acting rule met |
 | ff, 105 C, 0.665 V, passives 0.8 | not measured | | 0.461 | | stopped at the fallback step pair, whose phase-model run applied no step |
+
+## Kick as a capacitor on vc1, 2026-12-22
+
+The kick is now a 56 fF capacitor from vc1 to a static inverter output, and pump_kick is a level that
+slows the ring while it is asserted (doc/ports.rst). These runs are of the branch's commit that brought
+it in, made with `FARM_NGSPICE=1 CROSSINGS_JOBS=2 BLOCKS="ring_vco kick" tools/crossings.sh
+build/crossings` on the four crossings and tt, ss and ff (the ring runs for ss_cold and ff_hot_low_vdd
+came from a first call that also ran the injector and was stopped, since the kick needs only the
+ring's tuning table), and judged with `JUDGE_ONLY=1 BLOCKS=kick`. The other blocks were not run, and
+the script reports them as not run. The kick lines of the judgement:
+
+```
+ss_cold            loop_filter   kick_step_mv                      -0.8973  falls                      met
+ss_cold            loop_filter   back_step_mv                        0.895  rises                      at 0.325 V
+ss_cold            loop_filter   kick_step_range_mv                -0.8980  0.20 to 0.45 V             to -0.8968
+ss_cold            loop_filter   back_ratio_low                     0.9963  0.9 to 1.1                 met
+ss_cold            loop_filter   back_ratio_high                    0.9984  0.9 to 1.1                 met
+ss_cold            loop_filter   overshoot_worst_mv                 0.0001  under 0.0090               met
+ss_cold            charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+ss_cold            charge_pump   filter_leakage_na                   0.025  at most 10                 met
+ss_cold            loop_filter   kick_offset_pct                    -0.102  -0.15 to -0.07             met
+ff_hot_low_vdd     loop_filter   kick_step_mv                      -0.8973  falls                      met
+ff_hot_low_vdd     loop_filter   back_step_mv                       0.8947  rises                      at 0.325 V
+ff_hot_low_vdd     loop_filter   kick_step_range_mv                -0.8978  0.20 to 0.45 V             to -0.8969
+ff_hot_low_vdd     loop_filter   back_ratio_low                     0.9962  0.9 to 1.1                 met
+ff_hot_low_vdd     loop_filter   back_ratio_high                    0.9981  0.9 to 1.1                 met
+ff_hot_low_vdd     loop_filter   overshoot_worst_mv                 0.0008  under 0.0090               met
+ff_hot_low_vdd     charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+ff_hot_low_vdd     charge_pump   filter_leakage_na                   2.884  at most 10                 met
+ff_hot_low_vdd     loop_filter   kick_offset_pct                    -0.097  -0.15 to -0.07             met
+ss_low_passives    loop_filter   kick_step_mv                      -0.8974  falls                      met
+ss_low_passives    loop_filter   back_step_mv                       0.8948  rises                      at 0.325 V
+ss_low_passives    loop_filter   kick_step_range_mv                -0.8976  0.20 to 0.45 V             to -0.8969
+ss_low_passives    loop_filter   back_ratio_low                     0.9965  0.9 to 1.1                 met
+ss_low_passives    loop_filter   back_ratio_high                    0.9981  0.9 to 1.1                 met
+ss_low_passives    loop_filter   overshoot_worst_mv                 0.0007  under 0.0090               met
+ss_low_passives    charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+ss_low_passives    charge_pump   filter_leakage_na                   3.394  at most 10                 met
+ss_low_passives    loop_filter   kick_offset_pct                    -0.096  -0.15 to -0.07             met
+ff_high_passives   loop_filter   kick_step_mv                      -0.9917  falls                      met
+ff_high_passives   loop_filter   back_step_mv                       0.9894  rises                      at 0.325 V
+ff_high_passives   loop_filter   kick_step_range_mv                -0.9923  0.20 to 0.45 V             to -0.9911
+ff_high_passives   loop_filter   back_ratio_low                     0.9967  0.9 to 1.1                 met
+ff_high_passives   loop_filter   back_ratio_high                    0.9986  0.9 to 1.1                 met
+ff_high_passives   loop_filter   overshoot_worst_mv                 0.0001  under 0.0099               met
+ff_high_passives   charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+ff_high_passives   charge_pump   filter_leakage_na                   0.043  at most 10                 met
+ff_high_passives   loop_filter   kick_offset_pct                    -0.120  -0.15 to -0.07             met
+tt                 loop_filter   kick_step_mv                      -0.9444  falls                      met
+tt                 loop_filter   back_step_mv                       0.9421  rises                      at 0.325 V
+tt                 loop_filter   kick_step_range_mv                -0.9450  0.20 to 0.45 V             to -0.9439
+tt                 loop_filter   back_ratio_low                     0.9965  0.9 to 1.1                 met
+tt                 loop_filter   back_ratio_high                    0.9986  0.9 to 1.1                 met
+tt                 loop_filter   overshoot_worst_mv                 0.0004  under 0.0094               met
+tt                 charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+tt                 charge_pump   filter_leakage_na                   0.030  at most 10                 met
+tt                 loop_filter   kick_offset_pct                    -0.107  -0.15 to -0.07             met
+ss                 loop_filter   kick_step_mv                      -0.8973  falls                      met
+ss                 loop_filter   back_step_mv                        0.895  rises                      at 0.325 V
+ss                 loop_filter   kick_step_range_mv                -0.8977  0.20 to 0.45 V             to -0.8968
+ss                 loop_filter   back_ratio_low                     0.9967  0.9 to 1.1                 met
+ss                 loop_filter   back_ratio_high                    0.9984  0.9 to 1.1                 met
+ss                 loop_filter   overshoot_worst_mv                 0.0001  under 0.0090               met
+ss                 charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+ss                 charge_pump   filter_leakage_na                   3.385  at most 10                 met
+ss                 loop_filter   kick_offset_pct                    -0.095  -0.15 to -0.07             met
+ff                 loop_filter   kick_step_mv                      -0.9917  falls                      met
+ff                 loop_filter   back_step_mv                       0.9891  rises                      at 0.325 V
+ff                 loop_filter   kick_step_range_mv                -0.9923  0.20 to 0.45 V             to -0.9911
+ff                 loop_filter   back_ratio_low                     0.9962  0.9 to 1.1                 met
+ff                 loop_filter   back_ratio_high                    0.9984  0.9 to 1.1                 met
+ff                 loop_filter   overshoot_worst_mv                 0.0009  under 0.0099               met
+ff                 charge_pump   kick_leakage_na                  -0.00035  released                   asserted -0.00035 nA
+ff                 charge_pump   filter_leakage_na                   0.043  at most 10                 met
+ff                 loop_filter   kick_offset_pct                    -0.120  -0.15 to -0.07             met
+```
+
+- Every kick figure is met at every condition. The offset is -0.095 to -0.120%, the release gives back
+  0.996 to 0.999 of the kick over 0.20 to 0.45 V, and vctrl passes its settled value by at most
+  0.9 uV.
+- The step does not depend on where vc1 sits: it moves by at most 1.2 uV over the window. It follows
+  only the supply (-0.897 mV at 0.665 V, -0.944 mV at 0.70 V, -0.992 mV at 0.735 V).
+- The kick node's -0.00035 nA is the deck's 1 TOhm shunt at 0.35 V. The kick adds no device on the
+  filter, so the leakage into the filter is the pump and preset at vcp alone: 2.9 to 3.4 nA at 105 C
+  (ss, ss_low_passives, ff_hot_low_vdd), and 2.66 nA at ff, 105 C from a separate run of the same deck
+  (`TEMP=105 tools/spice_run.sh ff benches/filter_leakage.sp`, same day, FARM_NGSPICE=1).
+
+CPU seconds of each block run (the faster build on a loaded machine):
+
+```
+condition              ring_vco     ring_top     injector   ref_buffer      divider          pfd         kick vctrl_preset  charge_pump
+ss_cold                    89.7         none         none         none         none         none         83.2         none         none
+ff_hot_low_vdd             94.4         none         none         none         none         none         84.3         none         none
+ss_low_passives           103.2         none         none         none         none         none         81.6         none         none
+ff_high_passives          137.7         none         none         none         none         none         84.2         none         none
+tt                        143.0         none         none         none         none         none         80.0         none         none
+ss                        115.8         none         none         none         none         none         85.0         none         none
+ff                        120.9         none         none         none         none         none         97.6         none         none
+```
