@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Injection test on the whole transistor core, outside signoff: a working and a disabled injector.
 # Usage: tools/injection_test.sh [CORNER]   (default tt, run folder build/injection_test/CORNER)
+# FIGURES_ONLY=1 reads the figures again from the waveforms already in the run folder.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bench_name=injection_test
@@ -19,6 +20,8 @@ half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 lead_cycles=8
 kick_cycles=36
 after_cycles=4
+
+if [ -z "${FIGURES_ONLY:-}" ]; then
 
 # OPERATING POINT
 # The search stops within 0.05% of 6 GHz, half the kick's offset, so two more secant steps bring the
@@ -53,6 +56,7 @@ tstop=$(awk -v t="$release_at" -v n=$after_cycles -v p=$reference_period 'BEGIN 
 echo "reference_path_ps = $(awk -v p="$ref_path" 'BEGIN { printf "%.2f", p * 1e12 }')"
 echo "kick_at_ns = $(awk -v t="$kick_at" 'BEGIN { printf "%.3f", t * 1e9 }')"
 echo "release_at_ns = $(awk -v t="$release_at" 'BEGIN { printf "%.3f", t * 1e9 }')"
+printf 'kick_at = %s\nrelease_at = %s\n' "$kick_at" "$release_at" > "$SIGNOFF_DIR/test_timing.txt"
 
 # One run of the test. Usage: run_test NAME INJ_EN
 # pump_en falls and pump_kick rises together midway between reference edges, away from the detector.
@@ -99,18 +103,30 @@ disabled_job=$!
 wait $working_job || fail "working injector run failed"
 wait $disabled_job || fail "disabled injector run failed"
 
+else
+  kick_at=$(value_of kick_at "$SIGNOFF_DIR/test_timing.txt")
+  release_at=$(value_of release_at "$SIGNOFF_DIR/test_timing.txt")
+fi
+
 # CYCLE TABLE
 # One row a reference cycle: inj_seen read at the rising edge of ref_in, the detector error (divider
-# edge less reference edge at the pfd inputs) and vctrl. Cycle 0 is the first reference edge after the kick.
+# edge less reference edge at the pfd inputs) and vctrl averaged over the cycle that the edge ends.
+# The ring's ripple on vctrl is about 0.5 mV, so a sample at the edge moves with the ring's phase.
+# Cycle 0 is the first reference edge after the kick.
 cycle_table() {
   awk -v half="$half" -v kick="$kick_at" -v release="$release_at" -v p=$reference_period '
     NR == 1 { next }
     NR > 2 {
-      if (ref < half && $2 >= half) { t = pt + (half - ref) * ($1 - pt) / ($2 - ref); edge[++n] = t; seen[n] = $3 > half ? 1 : 0; level[n] = $6 }
+      area += (pv + $6) / 2 * ($1 - pt)
+      if (ref < half && $2 >= half) {
+        t = pt + (half - ref) * ($1 - pt) / ($2 - ref); edge[++n] = t; seen[n] = $3 > half ? 1 : 0
+        level[n] = n > 1 ? area / ($1 - start) : $6
+        area = 0; start = $1
+      }
       if (rp < half && $4 >= half) rpe[++nr] = pt + (half - rp) * ($1 - pt) / ($4 - rp)
       if (dp < half && $5 >= half) dpe[++nd] = pt + (half - dp) * ($1 - pt) / ($5 - dp)
     }
-    { pt = $1; ref = $2; rp = $4; dp = $5 }
+    { pt = $1; ref = $2; rp = $4; dp = $5; pv = $6 }
     END {
       first = 0
       for (i = 1; i <= n; i++) if (edge[i] > kick) { first = i; break }
@@ -132,9 +148,10 @@ cycle_table() {
 }
 
 # FIGURES OF ONE RUN
-# Changed is the first kick cycle whose inj_seen differs from its value at cycle 0, drift the mean error
-# step a cycle over the kick cycles up to that one (all 36 when it never changes), and the offset that
-# drift as a fraction of the reference period.
+# Changed is the first kick cycle whose inj_seen differs from its value at cycle 0, and drift the mean
+# error step a cycle over the kick cycles up to that one (all 36 when it never changes). The steady
+# drift is taken from cycle 8 to the last kick cycle, after the filter has settled (about 12 ns), and
+# the offset is that drift as a fraction of the reference period.
 figures() {
   local name=$1 table=$SIGNOFF_DIR/$1.cycles.csv
   cycle_table "$SIGNOFF_DIR/$name.txt" > "$table"
@@ -145,15 +162,21 @@ figures() {
       if (changed == "" && $3 != seen0) changed = $1
       if (changed == "" || $1 <= changed) { last = $1; elast = $4 }
       held_end = $4
+      if ($1 == 8) e8 = $4
+      if ($1 == 0) v0 = $5
+      end_cycle = $1; vend = $5
     }
-    $6 == "lead" { elead = $4 }
+    $6 == "lead" { elead = $4; vlead = $5 }
     $6 == "after" { after[++na] = $4 }
     END {
       printf "%s_inj_seen_at_kick = %d\n", name, seen0
       printf "%s_inj_seen_changed_cycle = %s\n", name, changed == "" ? "none" : changed
       drift = last > 0 ? (elast - e0) / last : 0
       printf "%s_drift_ps_per_cycle = %.3f\n", name, drift
-      printf "%s_offset_pct = %.4f\n", name, drift * 1e-12 / p * 100
+      steady = (held_end - e8) / (end_cycle - 8)
+      printf "%s_steady_drift_ps_per_cycle = %.3f\n", name, steady
+      printf "%s_offset_pct = %.4f\n", name, steady * 1e-12 / p * 100
+      printf "%s_vctrl_step_mv = %.3f\n", name, (vend - vlead) * 1e3
       printf "%s_error_before_kick_ps = %.3f\n", name, elead
       printf "%s_error_end_of_kick_ps = %.3f\n", name, held_end
       if (na >= 2) printf "%s_drift_after_release_ps_per_cycle = %.3f\n", name, (after[na] - after[1]) / (na - 1)

@@ -108,6 +108,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make pump-balance` | the detector and pump balance point over 0.20 to 0.45 V at tt, ss and ff (`runs/pump_balance.md`) |
 | `make powerup` | the power-up of cp_bias and the pump at every corner and both temperature ends (`runs/powerup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
+| `make injection-test` | the injection test on the whole transistor core at one corner (`CORNER=tt`), with a working and a disabled injector (`runs/kick.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files

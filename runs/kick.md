@@ -48,3 +48,47 @@ What reaches the filter comes through vcp from the pump and the preset switches:
 
 All are within the pump's 10 nA. The old kick's switches added 2.2 nA (ss) and 3.3 nA (ff, 105 C).
 
+## Injection test on transistors
+
+`tools/injection_test.sh tt` (`make injection-test`) runs the whole core (ashvel_core, every block as
+transistors) at N = 24 near 6 GHz. It searches the band and vctrl as the loop bench does (band 11,
+vctrl 0.32301 V, 5.99997 GHz free running), starts the pump and bias from their operating point and
+the reference edge on the divider edge, and runs 9 reference cycles with the pump enabled. Midway
+between two reference edges pump_en falls and pump_kick rises, 36 cycles later pump_kick is released,
+and 4 more cycles follow with the pump still held. inj_seen is read at every rising edge of ref_in, and
+the error is the divider edge less the reference edge at the detector inputs. The two runs differ only
+in inj_en. Both ran at tt on 2026-12-22 with FARM_NGSPICE=1, side by side on a loaded machine, and the
+figures were read once more from the same waveforms with `FIGURES_ONLY=1` after the cycle's mean vctrl
+replaced the sample at the edge.
+
+| Figure | Working injector (inj_en high) | Disabled injector (inj_en low) |
+|---|---|---|
+| inj_seen at the kick | 0 | 0 |
+| First kick cycle at which inj_seen changes | none in 36 cycles | 12 |
+| Error before the kick | -6.94 ps | -2.39 ps |
+| Error at the last kick cycle | 1.68 ps | 106.79 ps |
+| Mean drift, cycle 0 to the change (or 36) | 0.25 ps a cycle | 2.72 ps a cycle |
+| Steady drift, cycles 8 to 35 | 0.03 ps a cycle | 3.33 ps a cycle |
+| Offset from the steady drift | 0.001% | 0.083% |
+| Mean vctrl, last kick cycle less last lead cycle | -0.79 mV | -0.90 mV |
+| Drift in the 4 cycles after the release | -0.94 ps a cycle | 1.55 ps a cycle |
+| CPU, wall time | 756 s, 1059 s | 774 s, 1061 s |
+
+- With the injector working, the kick moves the ring 8.6 ps later and injection holds it there. The
+  error settles within about 15 cycles and stays within 0.01 ps from cycle 18 to 35, so inj_seen stays
+  constant for the whole test.
+- With the injector disabled, the ring walks late at 3.33 ps a cycle and inj_seen changes at cycle 12,
+  30 ps after the kick's start.
+- The offset on transistors (0.083%) is below the kick deck's 0.107% at tt, because the deck's figure
+  takes the chord from the mid to the high preset, while the lock point sits at 0.323 V, where the band's
+  slope is lower (5.5 to 6.2 GHz/V between the search points at 0.308, 0.323 and 0.328 V). It is inside
+  0.07 to 0.15%.
+- After the release the error turns back (working) or slows (disabled) as vctrl returns through R1,
+  so the back kick acts in the same way as the kick. Four cycles do not show it settled.
+- The drift before the kick in the working run is the tracking loop with injection still pulling in
+  from the start, and the slow mode of the injection-locked loop is not settled in 9 cycles. The test
+  starts 16 cycles after injection in the architecture, and the runs were not repeated with a longer
+  lead.
+
+Not run: the injection test at ss, ff or the crossings, over mismatch seeds, or with the logic's
+sequencer (not built).
