@@ -131,12 +131,12 @@ Cdump dump vss {100f*cap_scale}
 * A capacitor from the kick node (vc1) to a static inverter output. Asserting pump_kick pulls the
 * bottom plate from vdd to 0 and takes Ck*vdd out of vc1, so vctrl falls and the ring slows.
 * Releasing it puts the same charge back, wherever vc1 sits, and no switch touches the filter.
-Nki1_p kick_b pump_kick vdd vdd pmos_rvt l=20n nfin=1 $ input buffer, one logic load
-Nki1_n kick_b pump_kick vss vss nmos_rvt l=20n nfin=1 $ input buffer
-Nki2_p kick_drive kick_b vdd vdd pmos_rvt l=20n nfin=2 $ drives Ck in about 0.1 ns at ss, full rail when static
-Nki2_n kick_drive kick_b vss vss nmos_rvt l=20n nfin=2 $ drives Ck, full rail when static
-Nki3_p kick_plate kick_drive vdd vdd pmos_rvt l=20n nfin=2 $ bottom plate at vdd while idle
-Nki3_n kick_plate kick_drive vss vss nmos_rvt l=20n nfin=2 $ bottom plate at 0 during the test
+Nki1_p kick_b pump_kick vdd vdd pmos_rvt l=20n nfin=1 $ one small load on pump_kick
+Nki1_n kick_b pump_kick vss vss nmos_rvt l=20n nfin=1 $ one small load on pump_kick
+Nki2_p kick_drive kick_b vdd vdd pmos_rvt l=20n nfin=2 $ taper to the plate driver
+Nki2_n kick_drive kick_b vss vss nmos_rvt l=20n nfin=2 $ taper to the plate driver
+Nki3_p kick_plate kick_drive vdd vdd pmos_rvt l=20n nfin=2 $ plate at vdd while idle, static so the full rail is reached; the filter's 12 ns sets the step, not this edge
+Nki3_n kick_plate kick_drive vss vss nmos_rvt l=20n nfin=2 $ plate at 0 during the test
 * Ck scales with cap_scale as C1 does, so the step Ck*vdd/(C1+C2+C3) follows only the supply. 56 fF
 * gives -0.944 mV at tt and -0.095 to -0.120% of frequency over the corners and crossings (kick deck
 * and the ring's chord, 2026-12-22, runs/kick.md).

@@ -78,7 +78,7 @@ replaced the sample at the edge.
   error settles within about 15 cycles and stays within 0.01 ps from cycle 18 to 35, so inj_seen stays
   constant for the whole test.
 - With the injector disabled, the ring walks late at 3.33 ps a cycle and inj_seen changes at cycle 12,
-  30 ps after the kick's start.
+  when the error had reached 30.1 ps.
 - The offset on transistors (0.083%) is below the kick deck's 0.107% at tt, because the deck's figure
   takes the chord from the mid to the high preset, while the lock point sits at 0.323 V, where the band's
   slope is lower (5.5 to 6.2 GHz/V between the search points at 0.308, 0.323 and 0.328 V). It is inside
