@@ -92,3 +92,12 @@ replaced the sample at the edge.
 
 Not run: the injection test at ss, ff or the crossings, over mismatch seeds, or with the logic's
 sequencer (not built).
+
+## Other decks with the pump
+
+The port list of charge_pump is unchanged, so no deck's instance line changed. The core decks now
+start the kick capacitor's plate at vdd (`benches/lib/core_deck.sh`), because with uic a plate rising
+from zero would put the kick's charge into vc1 at power-up. At tt on 2026-12-22 (FARM_NGSPICE=1),
+`benches/pump_check.sp` gave a reset pulse of 32.7 ps and vcp steps of +0.189 and -0.187 mV, and
+`benches/preset_check.sp` gave presets of 0.2484, 0.3238 and 0.3993 V. The pump, loop and buffer
+benches, `benches/powerup.sp` and the balance sweep were not run with the new kick.
