@@ -2,7 +2,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings preset-settle plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings preset-settle injection-test \
+        plots clean
 
 all: build loop
 
@@ -51,6 +52,9 @@ crossings: build
 preset-settle: build
 	BLOCKS=vctrl_preset tools/crossings.sh build/preset_settle tt ss ff tt_cold tt_hot ss_cold ff_hot \
 	  ff_hot_low_vdd ss_low_passives ff_high_passives
+# Injection test on the whole transistor core, working and disabled injector (runs/kick.md)
+injection-test: build
+	tools/injection_test.sh $(CORNER)
 
 plots:
 	tools/plots.sh
