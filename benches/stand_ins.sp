@@ -50,7 +50,7 @@ rclk clk_a div_clk 500
 
 * PHASE DETECTOR
 * Reset 30 ps after both flops are set, and held while pump_en is low.
-.subckt pfd_stand_in ref div pump_en up upb dn dnb vdd vss
+.subckt pfd_stand_in ref div pump_en up upb dn dnb phase_lock vdd vss
 cin_ref ref vss 0.3f
 cin_div div vss 0.3f
 a_in [ref div pump_en] [ref_d div_d enable_d] pfd_adc
@@ -66,6 +66,7 @@ rup up_a up 300
 rupb upb_a upb 300
 rdn dn_a dn 300
 rdnb dnb_a dnb 300
+rphase_lock phase_lock vss 10k
 .model pfd_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model pfd_flop d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 data_load=0 clk_load=0)
 .model pfd_and d_and(rise_delay=30e-12 fall_delay=30e-12)

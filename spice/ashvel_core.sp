@@ -1,5 +1,5 @@
 .subckt ashvel_core ref_in clk_out band0 band1 band2 band3 band4 mc0 mc1 mc2 mc3 trim0 trim1 trim2 trim3
-+ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen vdd vss
++ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock vdd vss
 
 * REFERENCE PATH
 xref_buffer ref_in refbias ref_inj ref_buf vdd vss ref_buffer
@@ -7,7 +7,7 @@ xref_delay ref_buf refbias vctrl band0 band1 band2 band3 band4 ref_pfd vdd vss r
 xinjector ref_inj inj_en refbias n1 inj_seen vdd vss injector
 
 * DETECTOR, PUMP AND FILTER
-xpfd ref_pfd div_pfd pump_en up upb dn dnb vdd vss pfd
+xpfd ref_pfd div_pfd pump_en up upb dn dnb phase_lock vdd vss pfd
 xcp_bias bias_en pbias nbias refbias vdd vss cp_bias
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd vss charge_pump
 xloop_filter vcp vc1 vctrl vss loop_filter
@@ -34,6 +34,7 @@ cw_ref_pfd ref_pfd vss {1f*cap_scale}
 cw_div div vss {1f*cap_scale}
 cw_div_pfd div_pfd vss {1f*cap_scale}
 cw_div_clk div_clk vss {1f*cap_scale}
+cw_phase_lock phase_lock vss {1f*cap_scale}
 cw_up up vss {1f*cap_scale}
 cw_upb upb vss {1f*cap_scale}
 cw_dn dn vss {1f*cap_scale}

@@ -1,4 +1,4 @@
-.subckt pfd ref div pump_en up upb dn dnb vdd vss
+.subckt pfd ref div pump_en up upb dn dnb phase_lock vdd vss
 
 * REF SIDE
 * arm node, precharged while ref is low, cleared by rst
@@ -106,4 +106,103 @@ Cw24 up_pass vss {0.15f*cap_scale}
 Cw25 up_split vss {0.15f*cap_scale}
 Cw26 dn_pass vss {0.15f*cap_scale}
 Cw27 dn_split vss {0.15f*cap_scale}
+
+* PHASE-LOCK FLAG
+* Flop A samples the leading edge, delayed by the threshold, on the lagging edge. It is clocked from
+* the reset chain and fed from rb and db through one small gate each, so neither input nor the pump
+* path sees a load. Flop B hands its result to phase_lock on the precharge of ra, which follows the
+* falling reference edge. In a cycle without a reset (a missing divider edge) the flag keeps its value.
+* leading edge
+Nfl_p1 lead rb vdd vdd pmos_slvt l=20n nfin=1 $ nand of rb and db, one fin so that rb and db gain one gate each
+Nfl_p2 lead db vdd vdd pmos_slvt l=20n nfin=1 $ nand of rb and db
+Nfl_n1 lead rb fl_n vss nmos_slvt l=20n nfin=1 $ nand of rb and db
+Nfl_n2 fl_n db vss vss nmos_slvt l=20n nfin=1 $ nand of rb and db
+* threshold delay
+Nft1_p ft1 lead vdd vdd pmos_slvt l=40n nfin=1 $ delay stage, slvt for the least spread over corners
+Nft1_n ft1 lead vss vss nmos_slvt l=40n nfin=1 $ delay stage
+Nft2_p ft2 ft1 vdd vdd pmos_slvt l=40n nfin=1 $ delay stage
+Nft2_n ft2 ft1 vss vss nmos_slvt l=40n nfin=1 $ delay stage
+Nft3_p ft3 ft2 vdd vdd pmos_slvt l=40n nfin=1 $ delay stage
+Nft3_n ft3 ft2 vss vss nmos_slvt l=40n nfin=1 $ delay stage
+Nft4_p lead_late ft3 vdd vdd pmos_slvt l=40n nfin=1 $ delay stage
+Nft4_n lead_late ft3 vss vss nmos_slvt l=40n nfin=1 $ delay stage
+* lagging edge clock, from the reset chain
+Nfk1_p lag_ck dl1 vdd vdd pmos_slvt l=20n nfin=1 $ one fin on dl1, so the reset pulse hardly moves
+Nfk1_n lag_ck dl1 vss vss nmos_slvt l=20n nfin=1 $ one fin on dl1
+Nfk2_p lag_ckb lag_ck vdd vdd pmos_slvt l=20n nfin=1 $ clock complement
+Nfk2_n lag_ckb lag_ck vss vss nmos_slvt l=20n nfin=1 $ clock complement
+* flop A master, open while lag_ck is low
+Nfam_n lead_late lag_ckb am vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfam_p lead_late lag_ck am vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfai_p amb am vdd vdd pmos_lvt l=20n nfin=1 $ master inverter, minimum
+Nfai_n amb am vss vss nmos_lvt l=20n nfin=1 $ master inverter, minimum
+Nfaf_p1 afp amb vdd vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+Nfaf_p2 am lag_ckb afp vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+Nfaf_n2 am lag_ck afn vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+Nfaf_n1 afn amb vss vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+* flop A slave, near is high when the lagging edge came first
+Nfas_n amb lag_ck near vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfas_p amb lag_ckb near vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfsi_p nearb near vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter, minimum
+Nfsi_n nearb near vss vss nmos_lvt l=20n nfin=1 $ slave inverter, minimum
+Nfsf_p1 sfp nearb vdd vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfsf_p2 near lag_ck sfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfsf_n2 near lag_ckb sfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfsf_n1 sfn nearb vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+* falling reference clock, from the precharge of ra
+Nfr1_p ra_ckb ra vdd vdd pmos_lvt l=20n nfin=1 $ one fin on ra
+Nfr1_n ra_ckb ra vss vss nmos_lvt l=20n nfin=1 $ one fin on ra
+Nfd1_p da_tap da vdd vdd pmos_lvt l=20n nfin=1 $ same load on da as on ra, to keep the two sides' reset equal
+Nfd1_n da_tap da vss vss nmos_lvt l=20n nfin=1 $ same load on da as on ra
+Nfr2_p ra_ck ra_ckb vdd vdd pmos_lvt l=20n nfin=1 $ clock of flop B
+Nfr2_n ra_ck ra_ckb vss vss nmos_lvt l=20n nfin=1 $ clock of flop B
+* flop B master, open while ra is low
+Nfbm_n near ra_ckb bm vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfbm_p near ra_ck bm vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfbi_p bmb bm vdd vdd pmos_lvt l=20n nfin=1 $ master inverter, minimum
+Nfbi_n bmb bm vss vss nmos_lvt l=20n nfin=1 $ master inverter, minimum
+Nfbf_p1 bfp bmb vdd vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+Nfbf_p2 bm ra_ckb bfp vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+Nfbf_n2 bm ra_ck bfn vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+Nfbf_n1 bfn bmb vss vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+* flop B slave and output
+Nfbs_n bmb ra_ck flag_b vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfbs_p bmb ra_ckb flag_b vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfti_p flag_hold flag_b vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter, minimum
+Nfti_n flag_hold flag_b vss vss nmos_lvt l=20n nfin=1 $ slave inverter, minimum
+Nftf_p1 tfp flag_hold vdd vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nftf_p2 flag_b ra_ck tfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nftf_n2 flag_b ra_ckb tfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nftf_n1 tfn flag_hold vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfo_p phase_lock flag_b vdd vdd pmos_lvt l=20n nfin=2 $ 1 fF of logic input plus 1 fF of wire
+Nfo_n phase_lock flag_b vss vss nmos_lvt l=20n nfin=2 $ 1 fF of logic input plus 1 fF of wire
+
+* FLAG WIRE LOAD
+Cw28 lead vss {0.15f*cap_scale}
+Cw29 fl_n vss {0.15f*cap_scale}
+Cw30 ft1 vss {0.15f*cap_scale}
+Cw31 ft2 vss {0.15f*cap_scale}
+Cw32 ft3 vss {0.15f*cap_scale}
+Cw33 lead_late vss {0.15f*cap_scale}
+Cw34 lag_ck vss {0.15f*cap_scale}
+Cw35 lag_ckb vss {0.15f*cap_scale}
+Cw36 am vss {0.15f*cap_scale}
+Cw37 amb vss {0.15f*cap_scale}
+Cw38 afp vss {0.15f*cap_scale}
+Cw39 afn vss {0.15f*cap_scale}
+Cw40 near vss {0.15f*cap_scale}
+Cw41 nearb vss {0.15f*cap_scale}
+Cw42 sfp vss {0.15f*cap_scale}
+Cw43 sfn vss {0.15f*cap_scale}
+Cw44 ra_ckb vss {0.15f*cap_scale}
+Cw45 da_tap vss {0.15f*cap_scale}
+Cw46 ra_ck vss {0.15f*cap_scale}
+Cw47 bm vss {0.15f*cap_scale}
+Cw48 bmb vss {0.15f*cap_scale}
+Cw49 bfp vss {0.15f*cap_scale}
+Cw50 bfn vss {0.15f*cap_scale}
+Cw51 flag_b vss {0.15f*cap_scale}
+Cw52 flag_hold vss {0.15f*cap_scale}
+Cw53 tfp vss {0.15f*cap_scale}
+Cw54 tfn vss {0.15f*cap_scale}
 .ends
