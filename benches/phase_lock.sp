@@ -114,7 +114,7 @@ rguard guard 0 1k
 .nodeset v(xpfd.lag_ck)=0 v(xpfd.lag_ckb)={vdd} v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.near)={vdd}
 .nodeset v(xpfd.nearb)=0 v(xpfd.ra_ckb)=0 v(xpfd.ra_ck)={vdd} v(xpfd.da_tap)=0 v(xpfd.bm)={vdd}
 .nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
-.options method=trap reltol=1e-4 rshunt=1e12 chgtol=3e-16
+.options method=trap reltol=1e-4 rshunt=1e10 chgtol=3e-16
 
 .control
 set noaskquit

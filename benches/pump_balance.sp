@@ -85,7 +85,8 @@ cw9 phase_lock 0 {1f*cap_scale}
 .nodeset v(xpfd.lag_ck)=0 v(xpfd.lag_ckb)={vdd} v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.near)={vdd}
 .nodeset v(xpfd.nearb)=0 v(xpfd.ra_ckb)=0 v(xpfd.ra_ck)={vdd} v(xpfd.da_tap)=0 v(xpfd.bm)={vdd}
 .nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
-.options method=trap reltol=1e-4 rshunt=1e12
+* rshunt 1e10, as in the core decks, because with the phase-lock flag the operating point failed at ff with 1e12.
+.options method=trap reltol=1e-4 rshunt=1e10
 
 .control
 set noaskquit
