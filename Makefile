@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings plots clean
 
 all: build loop
 
@@ -39,6 +39,9 @@ loop-full: build
 
 pump-balance:
 	tools/pump_balance.sh build/pump_balance
+
+phase-lock: build
+	tools/phase_lock.sh build/phase_lock
 
 powerup:
 	tools/powerup.sh build/powerup

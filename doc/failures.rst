@@ -58,6 +58,25 @@ Detector, pump and bias
   gate at rvt and 40 nm against leakage.
 - **Preset taps 45 mV off.** The enable switches were about 730 Ohm. They were widened and the tap
   resistors corrected.
+- **Phase-lock flag threshold too long, then too spread.** With six slvt l40 inverters after the
+  leading-edge nand the flag changed between 40 and 50 ps at tt (flag deck, 2026-12-22). Four stages
+  put it at 29.1 and 28.4 ps at tt, but at 45.8 and 40.6 ps at ss, 105 C and 20.3 and 19.4 ps at ff,
+  -20 C, a spread of 2.4 against the 2.0 of the 20 to 40 ps budget (``runs/phase_lock.md``). Two rvt
+  l40 stages in the lagging clock path with four more slvt stages in the delay brought ss to 30 to
+  35 ps but ff, -20 C to 10 to 20 ps, because rvt slows at the cold end. With slvt flops, six slvt
+  l40 stages of two fins read 20 to 25 ps at ff, -20 C and 40 to 50 ps at ss, and twelve slvt l20
+  stages of two fins 25 to 30 ps and over 50 ps (the coarse offsets alone). The four-stage flag is
+  kept and the spread is pending (``phase_lock_flag``).
+- **Operating point lost with the flag's flops.** The flag deck found no operating point at tt, -20 C,
+  and the balance deck none at ff. The flops' nodes now have start values at a locked reading in both
+  decks and in the pump bench, and the balance and flag decks take rshunt 1e10, as the core decks do.
+- **A tap shorted the evaluate stack.** A trial with one inverter on each of rb and db named its
+  outputs rb_n and db_n, which are the evaluate stacks' inner nodes, so the flag never cleared at tt
+  and the balance point moved. Every flag net now has a name of its own.
+- **The flag moved the balance point at ff.** The one-fin taps on rb, db, dl1, ra and da lengthen the
+  reset pulse by 0.9 to 1.2 ps and move the balance point at 0.325 V by +0.57 ps at ff (+0.07 ps at
+  tt, +0.17 ps at ss), against 0.3 ps. Equal inverters on rb and db in place of the nand moved it by
+  +0.49 ps. This is not fixed.
 
 Reference path, injector and output buffer
 ------------------------------------------

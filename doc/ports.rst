@@ -23,8 +23,8 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - in refbias vctrl band0 band1 band2 band3 band4 out vdd vss
      - Replica of the injection delay, ring stages 1 and 2 at 1/32 on the ring's own vctrl and band code, the retimer clock to output and the pfd-side buffer.
    * - pfd
-     - ref div pump_en up upb dn dnb vdd vss
-     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset.
+     - ref div pump_en up upb dn dnb phase_lock vdd vss
+     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset. phase_lock is high when the last rising edges of ref and div fell within about 30 ps of each other. It changes only after the falling edge of ref and is not valid while pump_en is low.
    * - charge_pump
      - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
      - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1.
@@ -50,5 +50,5 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - fin mc0 mc1 mc2 mc3 out vdd vss
      - N = 16 + 8 mc3 + 4 mc2 + 2 mc1 + mc0. Parent of four tspc23 cells.
    * - ashvel_core
-     - ref_in clk_out band0..band4 mc0..mc3 trim0..trim3 pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen vdd vss
-     - Parent of every block.
+     - ref_in clk_out band0..band4 mc0..mc3 trim0..trim3 pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock vdd vss
+     - Parent of every block. phase_lock is the pfd's flag.

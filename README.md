@@ -106,6 +106,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make swaps` | the behavioural loop and the block-by-block swap to transistors at tt |
 | `make loop-full` | the whole transistor legs of 100 and 72 reference cycles at one corner (`CORNER=tt`) |
 | `make pump-balance` | the detector and pump balance point over 0.20 to 0.45 V at tt, ss and ff (`runs/pump_balance.md`) |
+| `make phase-lock` | the threshold of the detector's phase-lock flag at the corners, both temperature ends and 20 seeds at tt and ss (`runs/phase_lock.md`) |
 | `make powerup` | the power-up of cp_bias and the pump at every corner and both temperature ends (`runs/powerup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
