@@ -109,9 +109,9 @@ Cw27 dn_split vss {0.15f*cap_scale}
 
 * PHASE-LOCK FLAG
 * Flop A samples the leading edge, delayed by the threshold, on the lagging edge. It is clocked from
-* the reset chain and fed from rb and db through one small gate each, so neither input nor the pump
-* path sees a load. Flop B hands its result to phase_lock on the precharge of ra, which follows the
-* falling reference edge. In a cycle without a reset (a missing divider edge) the flag keeps its value.
+* the reset chain and fed from rb and db through one-fin gates, so that ref and div carry no extra
+* load. Flop B hands its result to phase_lock on the precharge of ra, which follows the falling
+* reference edge. In a cycle without a reset (a missing divider edge) the flag keeps its value.
 * leading edge
 Nfl_p1 lead rb vdd vdd pmos_slvt l=20n nfin=1 $ nand of rb and db, one fin so that rb and db gain one gate each
 Nfl_p2 lead db vdd vdd pmos_slvt l=20n nfin=1 $ nand of rb and db
