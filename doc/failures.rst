@@ -77,6 +77,10 @@ Detector, pump and bias
   reset pulse by 0.9 to 1.2 ps and move the balance point at 0.325 V by +0.57 ps at ff (+0.07 ps at
   tt, +0.17 ps at ss), against 0.3 ps. Equal inverters on rb and db in place of the nand moved it by
   +0.49 ps. This is not fixed.
+- **The flag deck's step limit moved the late side.** At a 20 ps limit with guard corners the late
+  threshold at tt read 28.43 ps, and 25.27 ps with a different shunt conductance. At a 1 ps limit it lies
+  between 24.95 and 25.62 ps, while the early side is unchanged. The deck still runs at 20 ps, so its
+  late-side figures can be about 3 ps high (``runs/phase_lock.md``).
 
 Reference path, injector and output buffer
 ------------------------------------------

@@ -69,7 +69,7 @@ retimer rows are from the ring bench (`runs/ring.md`) and the plain block decks 
 | cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
 | cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
 | pfd | reset pulse, with the phase-lock flag (`runs/phase_lock.md`, 2026-12-22) | 33.9 ps | 44.9 ps | 27.4 ps |
-| pfd | phase-lock flag threshold, early and late side (`runs/phase_lock.md`) | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
+| pfd | phase-lock flag threshold, early and late side, late side at a 20 ps step limit (`runs/phase_lock.md`) | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
 

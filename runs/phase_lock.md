@@ -27,10 +27,11 @@ the falling reference edge and again 3.9 ns after it, just before the next falli
 `tools/phase_lock.sh` runs the deck at the offsets 0, +-10, +-20, +-25, +-30, +-35, +-40 and +-50 ps,
 then again at seven evenly spaced offsets inside the bracket on each side. The threshold of a side is
 the midpoint of the largest edge difference read as locked and the smallest read as unlocked below
-it, so it is resolved to about 0.3 ps. A reading counts only if it is within 10% of a rail and equal at
+it, so it is resolved to 0.3 ps (brackets of 5 ps) or 0.6 ps (brackets of 10 ps). A reading counts only if it is within 10% of a rail and equal at
 both reads, and the flag must change once on each side. Mismatch seeds put a threshold offset of
 25 mV/sqrt(nfin*L/20 nm) on every pfd device (`ashvel_measure mismatch`, seeds 1 to 20, the same
-draw at tt and ss). Steps are limited to 20 ps, with PWL guard corners around every reference edge.
+draw at tt and ss). Steps are limited to 20 ps (`max_step`), with PWL guard corners around every
+reference edge, which makes a run about seven times faster than at 1 ps.
 
 ## Threshold
 
@@ -50,9 +51,24 @@ The threshold spreads 2.4 times from ff, -20 C to ss, 105 C, against the 2.0 tha
 so no centring of the delay meets both ends. The delay chain, the nand and the flop's setup all scale
 with the device speed and with cap_scale, which multiply. See `doc/failures.rst` for the attempts.
 
-The late side moved with the shunt conductance. With `rshunt=1e12` the same design read 25.27 ps on
-the late side at tt (29.12 ps early), and 28.43 ps with `rshunt=1e10`, which the deck now uses
-because the balance deck's operating point failed at ff with 1e12. The cause was not found.
+Over 20 mismatch seeds (same runs):
+
+| Corner | Side | Seeds | Mean | Sigma | Least | Largest | Met |
+|---|---|---|---|---|---|---|---|
+| tt | early | 19 | 29.08 ps | 1.30 ps | 26.62 ps | 31.69 ps | yes |
+| tt | late | 19 | 27.56 ps | 2.08 ps | 25.24 ps | 30.32 ps | yes |
+| ss | early | 20 | 44.65 ps | 1.91 ps | 40.67 ps | 48.23 ps | no |
+| ss | late | 20 | 41.21 ps | 2.58 ps | 35.17 ps | 46.88 ps | no |
+
+Seed 13 at tt stopped with a time step too small at 0.18 ns, before the first reference edge, and was
+not run again. Every other seed at ss lies above 40 ps on at least one side.
+
+The late side depends on the step limit. The tt fine run repeated at a 1 ps limit read the early
+side as before (locked at 28.76 ps, unlocked at 29.38 ps) but the late side unlocked from 25.62 ps, so
+its threshold lies between 24.95 and 25.62 ps, against 28.43 ps at 20 ps. The same deck at 20 ps with
+`rshunt=1e12` also read 25.27 ps. The late-side figures above can therefore be up to about 3 ps high,
+and they cluster on a few values (25.27, 28.43, 29.05 and 40.6 ps) for the same reason. The ss fine
+run at a 1 ps limit stopped and gave no figure. The step limit of the deck was not changed.
 
 ## Detector and pump with the flag
 
