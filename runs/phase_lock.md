@@ -13,7 +13,8 @@ detector's devices as they were.
 - The taps are one fin each: the nand on rb and db, one inverter on dl1, and one inverter on ra with an
   equal inverter on da so that both sides see the same load.
 - In a cycle without a detector reset (a missing divider edge) flop B gets no clock, and the flag keeps
-  the previous cycle's value. While pump_en is low the flag is held and nothing in the detector moves.
+  the previous cycle's value. While pump_en is low, rst holds ra low and rb and db high, so neither
+  flop is clocked (not simulated).
 
 ## Bench
 
