@@ -2,8 +2,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings preset-settle injection-test \
-        plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
+        injection-test plots clean
 
 all: build loop
 
@@ -40,6 +40,9 @@ loop-full: build
 
 pump-balance:
 	tools/pump_balance.sh build/pump_balance
+
+phase-lock: build
+	tools/phase_lock.sh build/phase_lock
 
 powerup:
 	tools/powerup.sh build/powerup

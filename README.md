@@ -68,7 +68,8 @@ retimer rows are from the ring bench (`runs/ring.md`) and the plain block decks 
 | charge_pump, pfd | worst balance point, 0.20 to 0.45 V | -0.35 ps | -1.16 ps | 0.46 ps |
 | cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
 | cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
-| pfd | reset pulse | 32.9 ps | 43.7 ps | 26.5 ps |
+| pfd | reset pulse, with the phase-lock flag (`runs/phase_lock.md`, 2026-12-22) | 33.9 ps | 44.9 ps | 27.4 ps |
+| pfd | phase-lock flag threshold, early and late side, late side at a 20 ps step limit (`runs/phase_lock.md`) | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
 
@@ -106,6 +107,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make swaps` | the behavioural loop and the block-by-block swap to transistors at tt |
 | `make loop-full` | the whole transistor legs of 100 and 72 reference cycles at one corner (`CORNER=tt`) |
 | `make pump-balance` | the detector and pump balance point over 0.20 to 0.45 V at tt, ss and ff (`runs/pump_balance.md`) |
+| `make phase-lock` | the threshold of the detector's phase-lock flag at the corners, both temperature ends and 20 seeds at tt and ss (`runs/phase_lock.md`) |
 | `make powerup` | the power-up of cp_bias and the pump at every corner and both temperature ends (`runs/powerup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
 | `make preset-settle` | the preset span and settling at every corner, both temperature ends and the crossings (`runs/preset.md`) |
