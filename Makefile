@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
-.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings plots clean
+.PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance powerup crossings path-mismatch plots clean
 
 all: build loop
 
@@ -46,6 +46,10 @@ powerup:
 # Each block's shortest bench at the crossings of the ranges, outside CI (runs/crossings.md)
 crossings: build
 	tools/crossings.sh build/crossings
+
+# m and beta of the injection path over the mismatch seeds at ss and tt, outside CI (runs/path_mismatch.md)
+path-mismatch: build
+	tools/path_mismatch.sh build/path_mismatch
 
 plots:
 	tools/plots.sh

@@ -108,6 +108,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make pump-balance` | the detector and pump balance point over 0.20 to 0.45 V at tt, ss and ff (`runs/pump_balance.md`) |
 | `make powerup` | the power-up of cp_bias and the pump at every corner and both temperature ends (`runs/powerup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
+| `make path-mismatch` | the path mismatch m and beta of the injector bench over 20 mismatch seeds at ss and tt (`runs/path_mismatch.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files
