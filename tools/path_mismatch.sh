@@ -4,7 +4,7 @@
 # PATH_MISMATCH_CORNERS (ss tt unless given), PATH_MISMATCH_SEEDS (1 to 20), PATH_MISMATCH_CELLS and
 # PATH_MISMATCH_KEEP (a regular expression on cell.device whose offsets are kept) select the draw, and
 # PATH_MISMATCH_LAGS the lags of the phase response (ps). PATH_MISMATCH_NOMINAL=0 leaves out the run
-# without mismatch.
+# without mismatch, and PATH_MISMATCH_JUDGE_ONLY=1 prints the figures again from the run folder.
 set -euo pipefail
 
 [ $# -eq 1 ] || { echo "usage: tools/path_mismatch.sh RUN_FOLDER" >&2; exit 2; }
@@ -93,22 +93,25 @@ run_seed() {
 
 # CORNERS
 # Two ngspice processes run at once. Every seed runs before a failure is reported.
+status=0
 for corner in $corners; do
   base=$run/$corner
-  mkdir -p "$base"
-  corner_env "$corner" "$base" $deck_cells
-  times > "$base/times_before.txt"
-  running=0
-  for seed in $first $seeds; do
-    if [ $running -ge 2 ]; then
-      wait -n || true
-      running=$((running - 1))
-    fi
-    (run_seed "$corner" "$seed" "$base/seed_$seed" > "$base/seed_$seed.result") 2> "$base/seed_$seed.messages" &
-    running=$((running + 1))
-  done
-  wait || true
-  times > "$base/times_after.txt"
+  if [ -z "${PATH_MISMATCH_JUDGE_ONLY:-}" ]; then
+    mkdir -p "$base"
+    corner_env "$corner" "$base" $deck_cells
+    times > "$base/times_before.txt"
+    running=0
+    for seed in $first $seeds; do
+      if [ $running -ge 2 ]; then
+        wait -n || true
+        running=$((running - 1))
+      fi
+      (run_seed "$corner" "$seed" "$base/seed_$seed" > "$base/seed_$seed.result") 2> "$base/seed_$seed.messages" &
+      running=$((running + 1))
+    done
+    wait || true
+    times > "$base/times_after.txt"
+  fi
 
   failed=""
   : > "$base/seeds.txt"
@@ -116,7 +119,9 @@ for corner in $corners; do
     if [ -s "$base/seed_$seed.result" ]; then cat "$base/seed_$seed.result" >> "$base/seeds.txt"; else failed="$failed $seed"; fi
   done
   [ "$nominal" = 0 ] || [ -s "$base/seed_0.result" ] || failed="$failed 0"
-  [ -z "$failed" ] || { cat "$base"/seed_*.messages >&2; fail "$corner: seeds that failed:$failed"; }
+  # A seed that failed is reported and left out of the statistics.
+  for seed in $failed; do sed "s/^/$corner seed $seed: /" "$base/seed_$seed.messages" | tail -n 3 >&2; done
+  [ -z "$failed" ] || status=1
 
   # STATISTICS
   awk '{ print $1, $2 }' "$base/seeds.txt" > "$base/m.txt"
@@ -127,7 +132,7 @@ for corner in $corners; do
     read -r _ beta_mean beta_sigma _ _ <<< "$(seed_statistics "$base/beta.txt")"
   fi
   m_nominal=none beta_nominal=none f_nominal=none
-  [ "$nominal" = 0 ] || read -r _ m_nominal beta_nominal _ f_nominal < "$base/seed_0.result"
+  [ "$nominal" = 0 ] || [ ! -s "$base/seed_0.result" ] || read -r _ m_nominal beta_nominal _ f_nominal < "$base/seed_0.result"
   cpu=$(awk 'FNR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); t += part[1] * 60 + part[2] } if (NR == FNR) before = t; else after = t }
     END { printf "%.1f", after - before }' "$base/times_before.txt" "$base/times_after.txt")
   {
@@ -138,7 +143,7 @@ for corner in $corners; do
     cat "$base/seeds.txt"
     echo "m_nominal_ps = $m_nominal"
     echo "beta_nominal = $beta_nominal"
-    echo "seeds = $count"
+    echo "seeds = $count${failed:+, failed:$failed}"
     printf 'm_mean_ps = %.3f\nm_sigma_ps = %.3f\n' "$m_mean" "$m_sigma"
     awk -v m="$m_mean" -v s="$m_sigma" 'BEGIN { if (m < 0) m = -m; printf "m_3sigma_ps = %.3f\n", m + 3 * s }'
     echo "m_worst_seed = $worst_seed at $worst_m ps"
@@ -150,3 +155,4 @@ for corner in $corners; do
   } | tee "$base/figures.txt"
   echo
 done
+[ $status -eq 0 ] || fail "seeds failed, see above"
