@@ -111,6 +111,13 @@ Reference path, injector and output buffer
   0.476 at ss against 0.348. Detector errors are now taken only from reference edges after the start
   of the pump's window (or, with the pump held, after the reference source's first edge), and a
   missing edge inside the window fails the measurement. The reference path is back in the blocks.
+- **Path mismatch of 9 ps at 3 sigma.** Over 20 seeds of threshold offset on every device of
+  ref_buffer, ref_delay, injector, ring_vco and retimer (injector bench, N = 24, 2026-12-22) m spread
+  2.88 ps a sigma at ss and 2.45 ps at tt, against +-2 ps without mismatch, and abs(mean) + 3 sigma
+  reached 9.2 and 9.0 ps. With beta 0.32 and 0.34 that is a drift D of 4.4 and 4.7 ps, over the 3 ps
+  budget before the detector's balance point is added. Runs with the offsets of one group at a time
+  put most of it on the retimer and its copy in ref_delay (1 to 3 fins at 20 nm), and less than 0.8 ps
+  on the replica's trimmed devices. No fix is in the design yet (``runs/path_mismatch.md``).
 - **Output duty 47.1% at ss, 7.9 GHz.** The output pmos was weak. It is 10 and 64 fins.
 
 Whole loop

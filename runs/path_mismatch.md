@@ -74,13 +74,44 @@ not run again.
 
 ## Where the spread comes from
 
-@SPLIT@
+The two seeds farthest from the nominal m at ss (6 and 8) were run again at ss with the offsets of one
+group of devices kept and the rest removed, at e = 0 alone
+(`PATH_MISMATCH_CORNERS=ss PATH_MISMATCH_SEEDS="6 8" PATH_MISMATCH_LAGS=0 PATH_MISMATCH_NOMINAL=0
+PATH_MISMATCH_KEEP=REGEX tools/path_mismatch.sh FOLDER`, seven groups). The shift is m less the
+nominal 1.914 ps.
+
+| Offsets on | Seed 6 shift | Seed 8 shift |
+|---|---|---|
+| ref_buffer | -1.35 ps | -0.54 ps |
+| injector | +0.01 ps | -1.16 ps |
+| ring_vco and retimer | -4.03 ps | -2.02 ps |
+| ref_delay pulse and held gates (Nd*, Nx1, Npd*, Npg*, Ng*, N*drv*, Nh*, dummies) | -0.09 ps | +0.37 ps |
+| ref_delay replica n1, stage 2, header bias and stage 3 load | -0.72 ps | +0.04 ps |
+| ref_delay band banks | +0.04 ps | 0.00 ps |
+| ref_delay retimer copy (Nx2*, Nrc_*, Np4, Nn4, Nn5, Npp, Npn, Ncp, Ncn) | -2.35 ps | -2.08 ps |
+| Sum of the groups | -8.49 ps | -5.39 ps |
+| Every device (seed run above) | -8.45 ps | -5.16 ps |
+
+The groups add up to the full draw within 0.25 ps, so m is close to linear in the offsets. In both
+seeds the retimer and its copy in the replica carry most of the shift. Their devices are 1 to 3 fins
+at 20 nm (14 to 25 mV a sigma). The ring's own devices
+are 180 to 1024 fins at 40 nm, so in the ring_vco and retimer group it is most likely the retimer that
+moves m, but the two were not run apart. The replica's trimmed devices (the 76-fin pull-down, the
+11-fin stage 3 load, the single-fin header bias and band switches) move m by less than 0.8 ps in these
+seeds. The injector's pulse width spread 24.6 to 37.6 ps over the seeds at ss, but m follows it weakly
+(correlation 0.24 over the 20 seeds).
 
 ## Not met
 
 The spur budget with m at 3 sigma is missed at ss (5.53 ps against 3 ps) and at tt (5.01 ps). The replica was
 not resized in this session, so the seeds were not run again, and the nominal m, the crossings and the
-ff corner were not rerun either. @FIX@
+ff corner were not rerun either.
+
+The split points at the retimer and its copy rather than at the trimmed replica devices. Growing the
+copy alone would leave the real retimer's own spread, so the next step is a larger retimer output stage
+and detector buffer (qb stack, x2 and the div_pfd inverter) with the replica's copy grown to match,
+about 16 times the area for a quarter of the sigma, and a check of the retimer's setup margin and the
+divider's load after it.
 
 ## Not run
 
