@@ -28,7 +28,7 @@ seeds 1 to 20).
   offsets of a group of devices alone, for the split below.
 
 Every run below was made on 2026-12-22 with FARM_NGSPICE=1, two ngspice processes at a time, on a
-machine that ran 12 to 14 other ngspice processes (load 13 on 8 cores). CPU seconds are from the
+machine shared with other ngspice runs (load average 13 on 8 cores at one reading). CPU seconds are from the
 script, for 21 decks a corner.
 
 ## Results
@@ -94,22 +94,22 @@ nominal 1.914 ps.
 
 The groups add up to the full draw within 0.25 ps, so m is close to linear in the offsets. In both
 seeds the retimer and its copy in the replica carry most of the shift. Their devices are 1 to 3 fins
-at 20 nm (14 to 25 mV a sigma). The ring's own devices
-are 180 to 1024 fins at 40 nm, so in the ring_vco and retimer group it is most likely the retimer that
-moves m, but the two were not run apart. The replica's trimmed devices (the 76-fin pull-down, the
+at 20 nm (14 to 25 mV a sigma). Most of the ring's devices are 180 fins or more at 40 nm, so in the
+ring_vco and retimer group it is most likely the retimer that moves m, but the ring's 8-fin header
+bias replica can move it too, and the two were not run apart. The replica's trimmed devices (the 76-fin pull-down, the
 11-fin stage 3 load, the single-fin header bias and band switches) move m by less than 0.8 ps in these
 seeds. The injector's pulse width spread 24.6 to 37.6 ps over the seeds at ss, but m follows it weakly
 (correlation 0.24 over the 20 seeds).
 
 ## Not met
 
-The spur budget with m at 3 sigma is missed at ss (5.53 ps against 3 ps) and at tt (5.01 ps). The replica was
-not resized in this session, so the seeds were not run again, and the nominal m, the crossings and the
-ff corner were not rerun either.
+The spur budget with m at 3 sigma is missed at ss (5.53 ps against 3 ps) and at tt (5.01 ps).
+ref_delay was not resized, so the seeds were not run again, and the nominal m at ff and the crossings
+were not rerun either.
 
 The split points at the retimer and its copy rather than at the trimmed replica devices. Growing the
 copy alone would leave the real retimer's own spread, so the next step is a larger retimer output stage
-and detector buffer (qb stack, x2 and the div_pfd inverter) with the replica's copy grown to match,
+(Np4, Nn4, Nn5) and detector buffer (Npp, Npn) with the replica's copy grown to match,
 about 16 times the area for a quarter of the sigma, and a check of the retimer's setup margin and the
 divider's load after it.
 
