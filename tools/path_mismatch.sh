@@ -9,9 +9,9 @@ set -euo pipefail
 
 [ $# -eq 1 ] || { echo "usage: tools/path_mismatch.sh RUN_FOLDER" >&2; exit 2; }
 root=$(cd "$(dirname "$0")/.." && pwd)
-cd "$root"
 mkdir -p "$1"
 run=$(cd "$1" && pwd)
+cd "$root"
 bench_name=path_mismatch
 fail() { echo "$bench_name: $*" >&2; exit 1; }
 measure=$root/build/bin/ashvel_measure
