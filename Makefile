@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test plots clean
+        injection-test path-mismatch loop-crossings plots clean
 
 all: build loop
 
@@ -55,9 +55,19 @@ crossings: build
 preset-settle: build
 	BLOCKS=vctrl_preset tools/crossings.sh build/preset_settle tt ss ff tt_cold tt_hot ss_cold ff_hot \
 	  ff_hot_low_vdd ss_low_passives ff_high_passives
+
 # Injection test on the whole transistor core, working and disabled injector (runs/kick.md)
 injection-test: build
 	tools/injection_test.sh $(CORNER)
+
+# m and beta of the injection path over the mismatch seeds at ss and tt, outside CI (runs/path_mismatch.md)
+path-mismatch: build
+	tools/path_mismatch.sh build/path_mismatch
+
+# The loop bench at the two crossings where the reference path once failed, outside CI (runs/crossings.md)
+loop-crossings: build
+	tools/loop_crossing.sh ss_cold
+	tools/loop_crossing.sh ff_hot_low_vdd
 
 plots:
 	tools/plots.sh

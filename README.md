@@ -112,6 +112,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
 | `make preset-settle` | the preset span and settling at every corner, both temperature ends and the crossings (`runs/preset.md`) |
 | `make injection-test` | the injection test on the whole transistor core at one corner (`CORNER=tt`), with a working and a disabled injector (`runs/kick.md`) |
+| `make path-mismatch` | the path mismatch m and beta of the injector bench over 20 mismatch seeds at ss and tt (`runs/path_mismatch.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files
