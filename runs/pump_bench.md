@@ -391,3 +391,23 @@ Static error of each seed at ss (ps):
   budget. The closed-loop decks keep their size and the seed runs their time points (5642 data rows in
   33 cycles for seed 1 at ff, about 171 a cycle, as in run 4). The bench was not timed with the stock
   ngspice on an idle machine, and 40 seeds were not tried.
+
+### Block budgets after the change
+
+`FARM_NGSPICE=1 PUMP_VCP="0.20 0.45" tools/pump_balance.sh build/balance tt ss ff`, 2026-12-22 at
+20:57 on the same commit. Only the ends of the vcp window were run, where the balance was furthest out
+in every earlier sweep, and the DC sweep covers 0.20 to 0.45 V in 10 mV steps.
+
+| Corner | Balance at 0.20 / 0.45 V | Icp at trim 8, 0.325 V | Worst up/down mismatch (at) | Leakage, disabled, 105 C | Reset pulse |
+|---|---|---|---|---|---|
+| tt | -0.43 / +0.57 ps | 21.78 uA | 0.12% (0.20 V) | 0.009 nA | 32.9 ps |
+| ss | -1.85 / +1.42 ps | 18.05 uA | 0.72% (0.20 V) | 0.023 nA | 43.7 ps |
+| ff | 0.00 / +0.37 ps | 27.68 uA | 0.05% (0.20 V) | 0.023 nA | 26.5 ps |
+
+- The balance stays under 2 ps at both ends at every corner, but at ss it moved out from -1.46 /
+  +0.91 ps (run 3) to -1.85 / +1.42 ps, so 0.15 ps is left at 0.20 V. The cause was not split. The
+  source drain nodes now carry twice the fins, and their charge at each switch-over with them.
+- Icp, the up/down mismatch and the leakage are within their budgets, and the reset pulse is the
+  detector's own and did not move.
+- Power-up at vcp 0.45 V (`runs/powerup.md`) settles within 158.8 ns (39.7 cycles) at ss, -20 C, and
+  Icp R1 is 101.9 to 107.9 mV over the four conditions run, within 110 mV +-10%.
