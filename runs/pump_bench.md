@@ -320,14 +320,16 @@ The row was met on the bench's own seeds (run 4, and the CI of 2026-12-22: 5.86,
 tt, ss and ff), but seeds 101 to 120 at ss gave 10.13 ps (mean -1.55 ps, sigma 2.86 ps, worst seed at
 -8.08 ps). We aimed for at most 7.5 ps on the bench's seeds at every corner.
 
-`PUMP_SEEDS` gives the bench another seed set, and `PUMP_MISMATCH_DEVICES` (an extended regular
+`PUMP_BENCH_SEEDS` gives the bench another seed set, and `PUMP_BENCH_DEVICES` (an extended regular
 expression on device names) keeps the offsets on those devices alone. Both default to what signoff
-runs. `tools/pump_balance.sh` takes the same device filter.
+runs, and neither may be set for a signoff run. The runs below were made while they were still named
+`PUMP_SEEDS` and `PUMP_MISMATCH_DEVICES`, with the same code. `tools/pump_balance.sh` takes the same
+device filter as `PUMP_MISMATCH_DEVICES`.
 
 ### Contributors at ss
 
 Closed-loop bench at ss on the pump of run 4, 20 seeds (1 to 20), offsets on one group of devices at a
-time, `FARM_NGSPICE=1 PUMP_MISMATCH_DEVICES=... signoff sim signoff/ashvel.toml pump --corner ss`,
+time, `FARM_NGSPICE=1 PUMP_BENCH_DEVICES=... signoff sim signoff/ashvel.toml pump --corner ss`,
 2026-12-22 from 20:00, on a machine shared with other workers (8 or more ngspice processes on 8 cores).
 
 | Offsets on | Mean | Sigma | abs(mean) + 3 sigma | CPU |
@@ -347,8 +349,11 @@ time, `FARM_NGSPICE=1 PUMP_MISMATCH_DEVICES=... signoff sim signoff/ashvel.toml 
 - The pfd's two groups add about 1.3 ps between them. cp_bias alone gave 0.13 ps in run 3.
 - The four groups above sum in quadrature to 2.40 ps against 2.15 ps with every device at once, which
   is within what 20 seeds can tell.
-- The pump switches and the pfd reset path were not run alone, for time. Their share is at most what is
-  left over by the groups above.
+- The pump switches and the pfd reset path were run alone after the change below, on the new pump,
+  the same way from 21:16: the default leg's and the replica's switches (`Nsu3`, `Nud3`, `Nsd3`,
+  `Ndd3`, `Nrep_su`, `Nrep_sd`) gave -0.99 ps, 0.50 ps of sigma and 2.48 ps (428 CPU s), and the reset
+  path (`Nrs_*`, `Nd1_*` to `Nd8_*`) -1.04 ps, 0.01 ps and 1.07 ps (391 CPU s). The reset is common to
+  both sides, so its offsets only move the pulse width.
 
 ### Change
 
@@ -371,7 +376,7 @@ cycles at every corner.
 | ss, 0.665 V, 105 C | 1 to 20 | 7, 0.3476 V | -1.15 ps | 1.75 ps | 6.39 ps, met | 13 at +2.63 ps | 519 s | 400 s |
 | tt, 0.70 V, 25 C | 1 to 20 | 11, 0.3223 V | -0.73 ps | 1.23 ps | 4.43 ps, met | 13 at +1.95 ps | 532 s | 340 s |
 | ff, 0.735 V, -20 C | 1 to 20 | 15, 0.3386 V | -0.82 ps | 0.95 ps | 3.66 ps, met | 13 at +1.18 ps | 799 s | 512 s |
-| ss, 0.665 V, 105 C | 101 to 120 (`PUMP_SEEDS`) | 7, 0.3476 V | -1.32 ps | 2.46 ps | 8.69 ps, over 7.5 | 107 at -6.96 ps | 499 s | 367 s |
+| ss, 0.665 V, 105 C | 101 to 120 (`PUMP_BENCH_SEEDS`) | 7, 0.3476 V | -1.32 ps | 2.46 ps | 8.69 ps, over 7.5 | 107 at -6.96 ps | 499 s | 367 s |
 
 Static error of each seed at ss (ps):
 
