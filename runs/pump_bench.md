@@ -397,6 +397,19 @@ Static error of each seed at ss (ps):
   33 cycles for seed 1 at ff, about 171 a cycle, as in run 4). The bench was not timed with the stock
   ngspice on an idle machine, and 40 seeds were not tried.
 
+The two changed groups were run alone again on the new pump (ss, seeds 1 to 20, FARM build, from
+21:22, with `PUMP_BENCH_DEVICES`):
+
+| Offsets on | Sigma before | Sigma after | abs(mean) + 3 sigma after | CPU | Wall |
+|---|---|---|---|---|---|
+| default leg and replica sources | 1.74 ps | 1.04 ps | 4.12 ps | 408 s | 153 s |
+| dump follower | 0.95 ps | 0.78 ps | 3.38 ps | 369 s | 139 s |
+
+Four times the area halves the threshold spread, but the sources' share fell by 0.60 and the
+follower's by 0.82. The follower's offset now works on source drain nodes of twice the fins, which
+takes back part of its gain. The detector (about 1.3 ps) is now the largest part at ss, and sizing
+its arm, evaluate and output stages is the next step for the second seed set. It was not tried here.
+
 ### Block budgets after the change
 
 `FARM_NGSPICE=1 PUMP_VCP="0.20 0.45" tools/pump_balance.sh build/balance tt ss ff`, 2026-12-22 at
