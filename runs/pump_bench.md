@@ -406,8 +406,8 @@ The two changed groups were run alone again on the new pump (ss, seeds 1 to 20, 
 | dump follower | 0.95 ps | 0.78 ps | 3.38 ps | 369 s | 139 s |
 
 Four times the area halves the threshold spread, but the sources' share fell by 0.60 and the
-follower's by 0.82. The follower's offset now works on source drain nodes of twice the fins, which
-takes back part of its gain. The detector (about 1.3 ps) is now the largest part at ss, and sizing
+follower's by 0.82. A likely reason, not checked, is that the follower's offset now works on source
+drain nodes of twice the fins. The detector (about 1.3 ps) is now the largest part at ss, and sizing
 its arm, evaluate and output stages is the next step for the second seed set. It was not tried here.
 
 ### Block budgets after the change
