@@ -8,7 +8,9 @@ loop, which read its netlists, benches and recorded runs and ran short decks of 
 Cases 25 to 30 come from a review of the loop closed at every corner, which read the benches' code and
 the recorded runs, and cases 31 to 35 from a review of the plan for the logic, which worked hops, cold
 starts and mode changes by hand; one of its claims was checked with a transistor run. Case 36 was found
-in the transistor runs of the rebuilt loop bench. The table keeps each fault, how serious it is, the fix
+in the transistor runs of the rebuilt loop bench. Cases 37 to 39 come from a review of the reverted
+reference path, which reran that commit's loop bench at ss with its decks cut at 0.3 ns and compared
+the step pairs line by line, and from a second seed set run on the pump bench. The table keeps each fault, how serious it is, the fix
 now in the design, and the test or run that covers it. Where the covering part is not built yet, the
 row names it and the case stands on the pending list.
 
@@ -286,3 +288,31 @@ row names it and the case stands on the pending list.
        filter held through the ring's start, the spur runs sit -0.08, -0.11 and -0.02 ps from the
        fallback error (fresh-clone CI of 2026-12-22 at 03:34).
      - Loop bench (``injection_check``, ``spur_error_gap_ps``).
+   * - 37
+     - From a zero start the replica path puts a pulse on ref_pfd about 30 ps into every deck (0.377 V
+       at ss and 0.401 V at ff, 105 C, 0.665 V, over the 0.33 V threshold). The detector is held in
+       reset until pump_en, so the loop ignores it, but the measurement counted it as the first
+       reference edge. Both runs of a step pair then reported the same first error, and the probe's
+       skip of one cycle read beta 0.476 at ss instead of 0.348.
+     - high
+     - Detector errors are taken from reference edges after the start of the pump's window (with the
+       pump held, after the reference's first edge), and a missing or extra edge inside the window
+       fails the measurement. The logic must ignore the phase-lock flag while pump_en is low.
+     - Measurement tests with a start-up edge and with a missing edge (``[window]``); loop bench at
+       every corner (probe beta 0.348 at ss, signoff sim of 2026-12-22); logic bench (pending,
+       ``ashvel_ctrl``).
+   * - 38
+     - ref_delay is matched by trimming (a 76-fin pull-down where a 1/32 copy of the injector would
+       have about 3, an 11-fin stage 3 load) and had never been run over seeds, while the spur budget
+       rests on m through D = beta m/(1 - beta).
+     - medium
+     - m is run over the pump bench's 20 seeds at tt and ss and the spur budget is held with m at 3
+       sigma.
+     - ``make path-mismatch`` (``runs/path_mismatch.md``).
+   * - 39
+     - The static phase error row is met by the luck of the seed set. Seeds 101 to 120 at ss give
+       10.13 ps (mean -1.55 ps, sigma 2.86 ps) against 7.78 ps on the bench's seeds 1 to 20.
+     - medium
+     - The largest contributors to sigma at ss are sized down, and |mean| + 3 sigma is held to 7.5 ps
+       on the bench's seeds.
+     - Pump bench at every corner; the second seed set outside CI (``runs/pump_bench.md``).
