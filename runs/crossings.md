@@ -580,3 +580,28 @@ tt                        143.0         none         none         none         n
 ss                        115.8         none         none         none         none         none         85.0         none         none
 ff                        120.9         none         none         none         none         none         97.6         none         none
 ```
+
+## Loop bench at two crossings, with the detector window (2026-12-22)
+
+The loop bench was run outside signoff with `tools/loop_crossing.sh` (`make loop-crossings`), which
+runs `benches/loop` at the crossing through `tools/corner_env.sh`. Both runs take detector edges only
+from each run's pump window, so the start-up pulse on ref_pfd is no longer counted. The ss_cold run is of
+commit "Loop bench at a crossing outside signoff ...", which holds the reference path on the cp_bias rail
+and the measurement's window, but not yet the phase-lock flag, the kick on a capacitor, the preset on vc1
+or the pump sources at l640. It ran with the faster ngspice build (FARM_NGSPICE=1) on a machine shared
+with other runs. m is the injector bench's figure at the same condition (table above, no mismatch).
+
+| Figure | ss, -20 C, 0.665 V, passives 1.2 |
+|---|---|
+| Band, lock point, mid preset below the target | 9, 0.3488 V, 4.50% |
+| Pull-in into the enable window, run length | cycle 265, 294 cycles |
+| Fallback settled error | -0.07 ps |
+| Injection settled error | -0.37 ps |
+| Fallback pair removed, transistors / oscillator core | 0.712 / 0.696 |
+| Injection step removed, transistors / phase model | 1.020 / 1.008 |
+| Probe beta, first-cycle shrink | 0.377, 0.366 |
+| m (injector bench) | 1.44 ps |
+| Spur run's error less the fallback's | -0.19 ps |
+| Spur run: D in the two halves, spur | 1.88 / 1.76 ps, -36.96 dBc |
+| locked_fallback, locked_injection, injection_acting | 1, 1, 1 |
+| Bench CPU (faster build, loaded) | 3329 s |
