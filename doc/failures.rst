@@ -95,12 +95,6 @@ Detector, pump and bias
   threshold at tt read 28.43 ps, and 25.27 ps with a different shunt conductance. At a 1 ps limit it lies
   between 24.95 and 25.62 ps, while the early side is unchanged. The deck still runs at 20 ps, so its
   late-side figures can be about 3 ps high (``runs/phase_lock.md``).
-- **Static phase error over 10 ps on a second seed set.** The pump bench gave 7.78 ps at ss on its own
-  seeds 1 to 20 but 10.13 ps on seeds 101 to 120 (2026-12-22). Runs with the offsets on one device group
-  at a time put 1.74 ps of the 2.15 ps sigma on the default leg and replica sources, 0.95 ps on the dump
-  follower and about 1.3 ps on the detector. The source units, replica, amplifier tail and loads and the
-  pbias diode are now 16 fins at l640, and the follower pair and loads 32 fins at l160. The bench gives
-  6.39 ps at ss on seeds 1 to 20 and 8.69 ps on seeds 101 to 120 (``runs/pump_bench.md``, run 5).
 
 Reference path, injector and output buffer
 ------------------------------------------

@@ -20,7 +20,7 @@ Npc_2 nbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ mirror into the nbias diod
 * loop's bandwidth with it. Every mirror device is now at l160 with the same W/L.
 Nnb nbias nbias vss vss nmos_lvt l=160n nfin=8 $ pump down unit, the W/L of 2 fins at l40
 Npb_n pbias nbias vss vss nmos_lvt l=160n nfin=8 $ copies the unit into the pbias diode
-Npb pbias pbias vdd vdd pmos_lvt l=640n nfin=16 $ pump up unit, the length of the pump's sources
+Npb pbias pbias vdd vdd pmos_lvt l=320n nfin=8 $ pump up unit, the length of the pump's sources
 
 * REFERENCE PATH BIAS
 * The starved sources of ref_buffer, injector and ref_delay mirror this diode, so their edges follow

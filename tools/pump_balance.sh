@@ -6,8 +6,7 @@
 # PUMP_SEEDS (a list of seeds) replaces the sweep by the balance point of each mismatch seed at one vcp
 # near the lock point (0.32, 0.35 and 0.34 V at tt, ss and ff unless PUMP_VCP is given), and prints
 # |mean| + 3 sigma over the seeds. PUMP_MISMATCH_CELLS narrows the cells that take the threshold offset
-# (pfd charge_pump cp_bias by default), and PUMP_MISMATCH_DEVICES (an extended regular expression on
-# the device name) narrows the devices within them.
+# (pfd charge_pump cp_bias by default).
 set -euo pipefail
 
 [ $# -ge 1 ] || { echo "usage: tools/pump_balance.sh RUN_FOLDER [tt|ss|ff ...]" >&2; exit 2; }
@@ -104,11 +103,6 @@ for seed in $seeds; do
     "$measure" mismatch --seed "$seed" --cells "$cell" --sigma-mv $seed_threshold_sigma_mv \
       --output "$run/cells_seed_$seed/$cell.sp" "$cells/$cell.sp" > "$run/cells_seed_$seed/$cell.figures" ||
       fail "mismatch draw of $cell for seed $seed failed"
-    if [ -n "${PUMP_MISMATCH_DEVICES:-}" ]; then
-      awk -v keep="^(${PUMP_MISMATCH_DEVICES})$" '$1 ~ /^N/ && $1 !~ keep { sub(/ delvtrand=[^ ]*/, "") } { print }' \
-        "$run/cells_seed_$seed/$cell.sp" > "$run/cells_seed_$seed/$cell.tmp"
-      mv "$run/cells_seed_$seed/$cell.tmp" "$run/cells_seed_$seed/$cell.sp"
-    fi
   done
 done
 

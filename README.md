@@ -45,7 +45,7 @@ run from there gives the spur and power.
 | Lock on transistors at ss and ff | locked | ss: pulled in by cycle 258 (CI of 04:59), settled at -1.36 ps (fallback) and -1.26 ps (injection); ff: by cycle 100, settled at -0.05 and -0.21 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
 | Reference spur, N = 24, injection | at most -30 dBc | -37.3 dBc at tt, -42.9 dBc at ss, -37.1 dBc at ff (D 1.8, 0.9 and 1.8 ps), the spur runs within 0.11 ps of the fallback error | spur run of the loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.87 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 4.43 ps at tt, 6.39 ps at ss, 3.66 ps at ff; 8.69 ps at ss on seeds 101 to 120 | pump bench, 20 seeds a corner, each from its balance point, 2026-12-22 with the FARM build, not yet in a CI (`runs/pump_bench.md`, run 5) | met |
+| Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`; `runs/pump_bench.md`, run 4) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
@@ -55,20 +55,19 @@ run from there gives the spur and power.
 
 Block figures against the budgets of the plan at tt, ss and ff. The ring, ref_delay, tspc23 and
 retimer rows are from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of
-2026-12-20; the pfd, charge_pump and cp_bias rows from the balance sweep at the window's ends and the
-power-up check of 2026-12-22 (`runs/pump_bench.md` run 5, `runs/powerup.md`), where tt and ff ran at
--20 C alone.
+2026-12-20; the pfd, charge_pump and cp_bias rows from the balance sweep and the power-up check of
+2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`) on the kept pump.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | ring_vco | fine range, least over the serving bands and both temperatures | 21.67% | 21.72% | 21.48% |
 | injector | pulse width (80-fin pull-down, before the change to 140) | 26.7 ps | 31.4 ps | 21.2 ps |
 | ref_delay | path mismatch m near N = 24 | -1.1 ps | -1.1 ps | -2.8 ps |
-| charge_pump | Icp at trim 8, 0.325 V | 21.78 uA | 18.05 uA | 27.68 uA |
-| charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.12% | 0.72% | 0.05% |
-| charge_pump, pfd | worst balance point, 0.20 and 0.45 V | 0.57 ps | -1.85 ps | 0.37 ps |
-| cp_bias | Icp R1 at 0.45 V, worst temperature end run | 106.4 mV | 101.9 mV | 107.9 mV |
-| cp_bias | power-up to 2% of Icp, worst temperature end run | 66.2 ns | 158.8 ns | 29.2 ns |
+| charge_pump | Icp at trim 8, 0.325 V | 21.75 uA | 17.98 uA | 27.66 uA |
+| charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.24% | 1.20% | 0.09% |
+| charge_pump, pfd | worst balance point, 0.20 to 0.45 V | -0.35 ps | -1.16 ps | 0.46 ps |
+| cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
+| cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
 | pfd | reset pulse, with the phase-lock flag (`runs/phase_lock.md`, 2026-12-22) | 33.9 ps | 44.9 ps | 27.4 ps |
 | pfd | phase-lock flag threshold, early and late side, late side at a 20 ps step limit (`runs/phase_lock.md`) | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |

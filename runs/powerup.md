@@ -143,22 +143,3 @@ and loop benches at ss, so the machine was loaded.
 The script passes: the worst is 152.5 ns (38.1 cycles) at ss, -20 C. The up current settles 3 to 13 ns
 later than before, because pbias carries four times the gate area, and the currents moved by less than
 1%.
-
-## Sources at 16 fins and l640 a unit
-
-Run of 2026-12-22 at 21:05, `FARM_NGSPICE=1 POWERUP_SLOW=0 POWERUP_CASES="ss:-20 ss:105 tt:-20 ff:-20"
-tools/powerup.sh build/powerup 0.45`, after the pump's sources, replica, amplifier tail and loads and the
-pbias diode moved to 16 fins at l640 a unit and the dump follower's pair and loads to 32 fins at l160
-(`runs/pump_bench.md`, run 5). Only the conditions that settled last or had the lowest Icp R1 above were
-run, for time, on a loaded machine.
-
-| Corner | Temp | Up settles | Down settles | Up | Down | Up minus down | Icp R1 |
-|---|---|---|---|---|---|---|---|
-| tt | -20 C | 66.2 (16.6) | 64.5 (16.1) | 21.29 uA | 21.28 uA | 0.01% | 106.4 mV |
-| ss | -20 C | 55.2 (13.8) | 158.8 (39.7) | 17.50 uA | 17.50 uA | 0.02% | 105.0 mV |
-| ss | 105 C | 91.5 (22.9) | 88.8 (22.2) | 16.99 uA | 16.98 uA | 0.08% | 101.9 mV |
-| ff | -20 C | 29.2 (7.3) | 27.2 (6.8) | 26.98 uA | 26.97 uA | 0.01% | 107.9 mV |
-
-The script passes: the worst is 158.8 ns (39.7 cycles) at ss, -20 C, within 64 cycles. The up current
-now settles later (up to 91.5 ns against 37.0 ns), because pbias carries four times the gate area
-again. tt and ff at 105 C were not run.
