@@ -307,13 +307,16 @@ row names it and the case stands on the pending list.
        have about 3, an 11-fin stage 3 load) and had never been run over seeds, while the spur budget
        rests on m through D = beta m/(1 - beta).
      - medium
-     - m is run over the pump bench's 20 seeds at tt and ss and the spur budget is held with m at 3
-       sigma.
-     - ``make path-mismatch`` (``runs/path_mismatch.md``).
+     - m is run over the pump bench's 20 seeds at tt and ss: 9.2 and 9.0 ps at 3 sigma, so the spur
+       budget does not hold with m at 3 sigma. The retimer and its copy in ref_delay carry most of it
+       and are to be sized up together.
+     - ``make path-mismatch`` (``runs/path_mismatch.md``); pending, ``path_mismatch_seeds``.
    * - 39
      - The static phase error row is met by the luck of the seed set. Seeds 101 to 120 at ss give
        10.13 ps (mean -1.55 ps, sigma 2.86 ps) against 7.78 ps on the bench's seeds 1 to 20.
      - medium
-     - The largest contributors to sigma at ss are sized down, and |mean| + 3 sigma is held to 7.5 ps
-       on the bench's seeds.
-     - Pump bench at every corner; the second seed set outside CI (``runs/pump_bench.md``).
+     - The largest contributors to sigma at ss are to be sized down so that |mean| + 3 sigma holds
+       7.5 ps on the bench's seeds. A first sizing met it but disturbed the loop at every pump enable
+       and was taken back out.
+     - Pump bench at every corner; the second seed set outside CI (``runs/pump_bench.md``, run 5);
+       pending, ``static_phase_error_margin``.

@@ -99,6 +99,19 @@ Detector, pump and bias
 Reference path, injector and output buffer
 ------------------------------------------
 
+- **Static phase error met by the luck of the seed set (first attempt reverted).** The pump bench gave
+  7.78 ps at ss on its seeds 1 to 20 but 10.13 ps on seeds 101 to 120. Runs with the offsets on one
+  device group at a time put 1.74 ps of the 2.15 ps sigma on the default leg and replica sources, 0.95
+  ps on the dump follower and about 1.3 ps on the detector. With the sources, replica, amplifier and
+  pbias diode at 16 fins and l640 and the follower at 32 fins and l160, the bench gave 4.43, 6.39 and
+  3.66 ps at tt, ss and ff and 8.69 ps on seeds 101 to 120 (``runs/pump_bench.md``, run 5). But every
+  loop run that enables the pump from the idle operating point then lost 0.5 to 0.7 mV of vctrl over
+  its first three to five cycles (ss, fresh-clone CI of 2026-12-22 at 21:33), against under 0.1 mV
+  before, so the short transistor checks read errors still moving and the spur run at ss landed 1.19
+  ps from the fallback error, and at tt the fitted model's injection settling missed 0.3 ps by 0.06
+  ps. A loop bench at ss with that pump alone taken out showed no such drop, so the change was taken
+  back out and kept on its branch. It needs the loop runs to start from a pump that has been switching,
+  or a follower and replica loop that settle within a cycle of the enable.
 - **Injection pulse 29 to 64 ps over corners.** A plain inverter chain spread 2.2 times. The first
   stage is a starved slvt inverter biased near its zero temperature coefficient point (21 to 31 ps).
 - **Reference edges 12 to 33 ps.** Fixed the same way in ref_buffer.

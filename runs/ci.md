@@ -332,3 +332,34 @@ The whole run met its 40 minutes but not its 190 CPU minutes. The pump and ring 
 took about a quarter more CPU than in the third run, so this run's machine was slower, and the whole
 pull-in path added about 380, 500 and 260 CPU s to the loop at tt, ss and ff. ci_budget stays in
 `signoff/pending`.
+
+## 2026-12-22, fifth run (failed)
+
+A fresh clone of the branch that brought in the phase-lock flag, the kick on a capacitor, the preset on
+vc1, the pump sources at l640 and the path mismatch script on top of the reference path and the
+detector window (commit "Merge branch 'main' into integrate"), with the stock ngspice
+(`FARM_NGSPICE=0 bash .ci/run`), started at 21:33 on 8 cores. Two pump benches of the faster build ran
+beside it from about 21:58 on. It ended at 22:10 after 2212 s with `SIGNOFF FAIL`: the spec step passed
+7 of 25 items in 2031 s, the faults step 1 of 1 in 99 s, and the measurement tests 126 of 126.
+
+- The pump bench found no operating point at tt and ss: KLU stopped with a time step too small in the
+  whole deck's `op`, once the detector carried the flag's flops. The default sparse solver finds it, so
+  the bench's operating point no longer takes KLU (pump bench of the faster build, afterwards: 4.40 ps
+  at tt and 5.78 ps at ss). At ff the bench ran: 3.53 ps (mean -0.67 ps, sigma 0.95 ps).
+- The loop bench locked in fallback at every corner, but at tt the fitted model's injection settling
+  run ended 0.36 ps from the fallback error against 0.3 ps, so locked_injection was 0 (spur -36.63 dBc,
+  D 1.98 / 1.79 ps), and at ss the spur run sat -1.19 ps from the fallback error with D 1.94 / 1.40 ps in
+  its halves, so no spur was reported. ff locked in both modes with a spur of -35.55 dBc. Every
+  transistor run from a settled state now starts with an excursion: at ss vctrl falls by about 0.45 mV
+  over cycles 2 to 5 and the error rises by about 4 ps before it turns back, where the runs of the
+  reference path alone settled from -2.65 to -1.3 ps without one, so the two checks that place the spur
+  run read errors still moving (doc/failures.rst).
+
+| Bench | Condition | CPU | Wall |
+|---|---|---|---|
+| ring | tt -20 / 105 C | 133 / 111 s | |
+| ring | ss -20 / 105 C | 114 / 98 s | |
+| ring | ff -20 / 105 C | 138 / 125 s | |
+| loop | tt / ss / ff | 3964 / 3985 / 4466 s | about 1800 / 2120 / 2080 s |
+| pump | ff | 747 s | |
+| buffer | ss | 176 s | |

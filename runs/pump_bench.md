@@ -313,3 +313,125 @@ it took before at tt, ss and ff. Over the five runs one corner took 434 to 806 C
   The preset switches carry no offsets and hold static gates, and are 36 of the 217 transistors. A
   current source set to their leakage at the lock point would take about a sixth off every iteration,
   but the bench would then no longer hold them as transistors, and this was not done.
+
+## Run 5: sources and dump follower against mismatch (2026-12-22, not in the design)
+
+This run's pump is on the branch `static` and was taken back out of the design before it landed: with
+its larger sources and follower, every loop run that enables the pump from the idle operating point
+lost about 0.5 to 0.7 mV of vctrl over its first cycles, which threw off the loop bench's injection
+placement (doc/failures.rst, runs/ci.md fifth run). The bench's seed and device variables below are on
+that branch only.
+
+The row was met on the bench's own seeds (run 4, and the CI of 2026-12-22: 5.86, 7.78 and 4.94 ps at
+tt, ss and ff), but seeds 101 to 120 at ss gave 10.13 ps (mean -1.55 ps, sigma 2.86 ps, worst seed at
+-8.08 ps). We aimed for at most 7.5 ps on the bench's seeds at every corner.
+
+`PUMP_BENCH_SEEDS` gives the bench another seed set, and `PUMP_BENCH_DEVICES` (an extended regular
+expression on device names) keeps the offsets on those devices alone. Both default to what signoff
+runs, and neither may be set for a signoff run. The runs below were made while they were still named
+`PUMP_SEEDS` and `PUMP_MISMATCH_DEVICES`, with the same code. `tools/pump_balance.sh` takes the same
+device filter as `PUMP_MISMATCH_DEVICES`.
+
+### Contributors at ss
+
+Closed-loop bench at ss on the pump of run 4, 20 seeds (1 to 20), offsets on one group of devices at a
+time, `FARM_NGSPICE=1 PUMP_BENCH_DEVICES=... signoff sim signoff/ashvel.toml pump --corner ss`,
+2026-12-22 from 20:00, on a machine shared with other workers (8 or more ngspice processes on 8 cores).
+
+| Offsets on | Mean | Sigma | abs(mean) + 3 sigma | CPU |
+|---|---|---|---|---|
+| pfd, arm and evaluate stages of both sides (`N[rd]pa1`, `N[rd]pa`, `N[rd]na`, keepers, `N[rd]pb`, `N[rd]nb1`, `N[rd]nb2`) | -0.96 ps | 0.87 ps | 3.56 ps | 358 s |
+| pfd, output stages of both sides (`Nrup` to `Nruo`, `Ndn` to `Ndno`) | -1.38 ps | 1.00 ps | 4.37 ps | 360 s |
+| charge_pump, default leg and replica sources (`Nup3`, `Ndn3`, `Nrep_up`, `Nrep_dn`) | -1.08 ps | 1.74 ps | 6.30 ps | 376 s |
+| charge_pump, dump follower (`Nfo_*`) | -1.10 ps | 0.95 ps | 3.96 ps | 477 s |
+| charge_pump, matching amplifier (`Nma_*`) | -1.08 ps | 0.22 ps | 1.73 ps | 478 s |
+| every device (run 4) | -1.32 ps | 2.15 ps | 7.78 ps | |
+
+- The default leg and replica sources are the largest part. Each of the four carries 0.78 mV of
+  threshold spread at 64 fins and l320, near 1.6% of current at gm/ID 20, and the reset pulse (43.7 ps
+  at ss) turns the up to down difference into static error.
+- The dump follower's own offsets come next. Its offset from out times the charge of a leg's drain node
+  enters out at every switch-over.
+- The pfd's two groups add about 1.3 ps between them. cp_bias alone gave 0.13 ps in run 3.
+- The four groups above sum in quadrature to 2.40 ps against 2.15 ps with every device at once, which
+  is within what 20 seeds can tell.
+- The pump switches and the pfd reset path were run alone after the change below, on the new pump,
+  the same way from 21:16: the default leg's and the replica's switches (`Nsu3`, `Nud3`, `Nsd3`,
+  `Ndd3`, `Nrep_su`, `Nrep_sd`) gave -0.99 ps, 0.50 ps of sigma and 2.48 ps (428 CPU s), and the reset
+  path (`Nrs_*`, `Nd1_*` to `Nd8_*`) -1.04 ps, 0.01 ps and 1.07 ps (391 CPU s). The reset is common to
+  both sides, so its offsets only move the pulse width.
+
+### Change
+
+- charge_pump: every up and down source unit, the replica pair, the amplifier's tail and its mirror
+  loads from 8 fins at l320 to 16 fins at l640 (four times the area at the same W/L). cp_bias: the pbias
+  diode `Npb` to match.
+- charge_pump: the dump follower's pair and mirror loads from 16 fins at l80 to 32 fins at l160. The
+  tail is unchanged.
+- No device was added, no mirror ratio changed, and the detector is unchanged.
+
+### Bench runs
+
+`FARM_NGSPICE=1 signoff sim signoff/ashvel.toml pump --corner CORNER`, 2026-12-22 from 20:27, on the
+commit "Pump sources, replica and amplifier tail and loads at 16 fins and l640 ...", three ngspice
+processes at a time beside eight or more of other workers. Every seed settled in its first run of 33
+cycles at every corner.
+
+| Corner | Seeds | Band, lock vctrl | Mean | Sigma | static_phase_error_ps | Worst seed | CPU | Wall |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0.665 V, 105 C | 1 to 20 | 7, 0.3476 V | -1.15 ps | 1.75 ps | 6.39 ps, met | 13 at +2.63 ps | 519 s | 400 s |
+| tt, 0.70 V, 25 C | 1 to 20 | 11, 0.3223 V | -0.73 ps | 1.23 ps | 4.43 ps, met | 13 at +1.95 ps | 532 s | 340 s |
+| ff, 0.735 V, -20 C | 1 to 20 | 15, 0.3386 V | -0.82 ps | 0.95 ps | 3.66 ps, met | 13 at +1.18 ps | 799 s | 512 s |
+| ss, 0.665 V, 105 C | 101 to 120 (`PUMP_BENCH_SEEDS`) | 7, 0.3476 V | -1.32 ps | 2.46 ps | 8.69 ps, over 7.5 | 107 at -6.96 ps | 499 s | 367 s |
+
+Static error of each seed at ss (ps):
+
+| Seeds | Static error |
+|---|---|
+| 1 to 10 | -0.94, -2.98, -2.01, -4.13, -2.06, -3.22, -1.43, -1.48, -0.17, -0.38 |
+| 11 to 20 | 2.16, -1.68, 2.63, -0.31, -3.77, -1.21, 0.37, -1.38, -1.48, 0.39 |
+| 101 to 110 | -0.07, -3.46, -0.78, -3.29, -4.38, -2.37, -6.96, -3.09, 1.34, -1.67 |
+| 111 to 120 | 0.29, -0.62, 3.26, -1.79, -2.62, 0.96, -1.45, 3.16, -1.01, -1.83 |
+
+- The aim of 7.5 ps is met on the bench's seeds at tt, ss and ff, with 1.1 ps to spare at ss.
+- On seeds 101 to 120 at ss the figure fell from 10.13 to 8.69 ps, within the 10 ps row but over the
+  7.5 ps aim. Seed 107 sits at -6.96 ps (it was -8.08 ps), and the other 19 seeds give -1.02 ps and
+  2.12 ps of sigma (7.39 ps). Its share by group was not split, for time. The pfd, at about 1.3 ps of sigma,
+  is now the larger part, and its devices are 1 to 4 fins at l20.
+- The CPU figures were taken on a loaded machine with the FARM build and cannot be compared with the
+  budget. The closed-loop decks keep their size and the seed runs their time points (5642 data rows in
+  33 cycles for seed 1 at ff, about 171 a cycle, as in run 4). The bench was not timed with the stock
+  ngspice on an idle machine, and 40 seeds were not tried.
+
+The two changed groups were run alone again on the new pump (ss, seeds 1 to 20, FARM build, from
+21:22, with `PUMP_BENCH_DEVICES`):
+
+| Offsets on | Sigma before | Sigma after | abs(mean) + 3 sigma after | CPU | Wall |
+|---|---|---|---|---|---|
+| default leg and replica sources | 1.74 ps | 1.04 ps | 4.12 ps | 408 s | 153 s |
+| dump follower | 0.95 ps | 0.78 ps | 3.38 ps | 369 s | 139 s |
+
+Four times the area halves the threshold spread, but the sources' share fell by 0.60 and the
+follower's by 0.82. A likely reason, not checked, is that the follower's offset now works on source
+drain nodes of twice the fins. The detector (about 1.3 ps) is now the largest part at ss, and sizing
+its arm, evaluate and output stages is the next step for the second seed set. It was not tried here.
+
+### Block budgets after the change
+
+`FARM_NGSPICE=1 PUMP_VCP="0.20 0.45" tools/pump_balance.sh build/balance tt ss ff`, 2026-12-22 at
+20:57 on the same commit. Only the ends of the vcp window were run, where the balance was furthest out
+in every earlier sweep, and the DC sweep covers 0.20 to 0.45 V in 10 mV steps.
+
+| Corner | Balance at 0.20 / 0.45 V | Icp at trim 8, 0.325 V | Worst up/down mismatch (at) | Leakage, disabled, 105 C | Reset pulse |
+|---|---|---|---|---|---|
+| tt | -0.43 / +0.57 ps | 21.78 uA | 0.12% (0.20 V) | 0.009 nA | 32.9 ps |
+| ss | -1.85 / +1.42 ps | 18.05 uA | 0.72% (0.20 V) | 0.023 nA | 43.7 ps |
+| ff | 0.00 / +0.37 ps | 27.68 uA | 0.05% (0.20 V) | 0.023 nA | 26.5 ps |
+
+- The balance stays under 2 ps at both ends at every corner, but at ss it moved out from -1.46 /
+  +0.91 ps (run 3) to -1.85 / +1.42 ps, so 0.15 ps is left at 0.20 V. The cause was not split. The
+  source drain nodes now carry twice the fins, and their charge at each switch-over with them.
+- Icp, the up/down mismatch and the leakage are within their budgets, and the reset pulse is the
+  detector's own and did not move.
+- Power-up at vcp 0.45 V (`runs/powerup.md`) settles within 158.8 ns (39.7 cycles) at ss, -20 C, and
+  Icp R1 is 101.9 to 107.9 mV over the four conditions run, within 110 mV +-10%.
