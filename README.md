@@ -16,16 +16,16 @@ subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
                        │                                                                  ▼
                        └─▶ ref_delay ─▶ pfd ─up/dn─▶ charge_pump ─▶ loop_filter ─vctrl─▶ ring_vco ─▶ out_buffer ─▶ clk_out
                                         ▲   ▲         ▲    ▲   ▲ kick     ▲                │ n1 │ n2    (20 fF)
-                                        │ pump_en   trim cp_bias        vctrl_preset       │    │
+                                        │ pump_en   trim cp_bias   vctrl_preset (vcp, vc1) │    │
                                         └─── retimer (div_pfd) ◀── divider (4 x tspc23) ◀──┘    │
                                                ▲ clocked by n2 ──────────────────────────────────┘
-                                               └─▶ div_clk (own buffer), inj_seen ─▶ logic (not built)
+                                               └─▶ div_clk (own buffer), inj_seen, phase_lock (pfd) ─▶ logic (not built)
 ```
 
 ## Results
 
 Figures from the schematic, with the run that made each. "Open" rows stand in `signoff/pending`.
-The loop rows use the specification's two-run form (`runs/loop_corners.md`, runs 7 and 8). Settling
+The loop rows use the specification's two-run form (`runs/loop_corners.md`, runs 7 to 9). Settling
 runs replace the ring, divider and retimer by stand-ins on the ring's law at the corner, with every
 other block as transistors: a pull-in from the mid preset with the band of the sequencer's rule and the
 bias from zero into the 30 ps enable window (phase model), a settled fallback state (an oscillator at
@@ -40,12 +40,12 @@ run from there gives the spur and power.
 |---|---|---|---|---|
 | Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-21 with the stock ngspice (`runs/ring.md`, shorter runs) | met |
 | Two-band cover, high end | at least 7.5 GHz | 8.21 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
-| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 173 (fresh-clone CI of 2026-12-22 at 04:59); settled at -0.08 ps; +-20 ps transistor pair removes 0.77 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
-| Lock on transistors, injection, tt | locked | settled at -0.04 ps, 0.04 ps from the fallback error; +20 ps transistor step removed 1.02 (phase model 1.02), first cycle 0.39 against 0.00 for the pump alone; probe beta 0.37 | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
-| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 258 (CI of 04:59), settled at -1.36 ps (fallback) and -1.26 ps (injection); ff: by cycle 100, settled at -0.05 and -0.21 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`, `runs/loop_corners.md` run 8) | met |
-| Reference spur, N = 24, injection | at most -30 dBc | -37.3 dBc at tt, -42.9 dBc at ss, -37.1 dBc at ff (D 1.8, 0.9 and 1.8 ps), the spur runs within 0.11 ps of the fallback error | spur run of the loop bench, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice | met |
-| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.87 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 5.86 ps at tt, 7.78 ps at ss, 4.94 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 03:34 with the stock ngspice (`runs/ci.md`; `runs/pump_bench.md`, run 4) | met |
+| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 174; settled at 0.48 ps; +-20 ps transistor pair removes 0.76 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 22:27 with the stock ngspice (`runs/ci.md` sixth run, `runs/loop_corners.md` run 9) | met |
+| Lock on transistors, injection, tt | locked | settled at 0.75 ps, 0.26 ps from the fallback error; +20 ps transistor step removed 1.02 (phase model 1.03), first cycle 0.35 against 0.00 for the pump alone; probe beta 0.38 | loop bench, as above | met |
+| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 260, settled at 0.29 ps (fallback) and 0.05 ps (injection); ff: by cycle 100, settled at 0.34 and 0.60 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, as above | met |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.9 dBc at tt, -36.1 dBc at ss, -34.3 dBc at ff (D 2.0, 2.0 and 2.4 ps); -37.0 dBc at ss, -20 C, 0.665 V, passives 1.2 (FARM_NGSPICE=1, `runs/crossings.md`); m over mismatch seeds not yet within its budget (pending) | spur run of the loop bench, as above | met |
+| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.86 mW | spur run of the loop bench, as above | met |
+| Static phase error over mismatch | at most 10 ps | 5.92 ps at tt, 7.05 ps at ss, 5.00 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 22:27 with the stock ngspice (`runs/ci.md` sixth run, `runs/pump_bench.md`) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
@@ -53,23 +53,33 @@ run from there gives the spur and power.
 | Model against transistors | within 20% | no model | loop model not built | open |
 | Logic bench, reset test, flow slack | | not built | logic not built | open |
 
-Block figures against the budgets of the plan at tt, ss and ff. The ring, ref_delay, tspc23 and
-retimer rows are from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of
-2026-12-20; the pfd, charge_pump and cp_bias rows from the balance sweep and the power-up check of
-2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`) on the kept pump.
+Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23 and retimer rows are
+from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of 2026-12-20, the
+reference path rows from the injector and buffer decks of the crossings script on the reference path
+of the cp_bias rail (`runs/crossings.md`, 2026-12-22), and the pump rows from the balance sweep and the
+power-up check of 2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`). The flag, kick and preset
+rows are from their own decks of 2026-12-22 (`runs/phase_lock.md`, `runs/kick.md`, `runs/preset.md`).
+Every run named here used the faster ngspice build. The same figures at both temperature ends and the
+four crossings are in those records.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | ring_vco | fine range, least over the serving bands and both temperatures | 21.67% | 21.72% | 21.48% |
-| injector | pulse width (80-fin pull-down, before the change to 140) | 26.7 ps | 31.4 ps | 21.2 ps |
-| ref_delay | path mismatch m near N = 24 | -1.1 ps | -1.1 ps | -2.8 ps |
+| ref_buffer | edges, slowest of the four | 22.9 ps | 29.1 ps | 18.5 ps |
+| injector | pulse width | 25.6 ps | 33.0 ps | 20.7 ps |
+| injector | beta at the lock point | 0.342 | 0.322 | 0.382 |
+| ref_delay | path mismatch m near N = 24 (near 4.0 and 7.5 GHz) | -0.37 (-1.97, 0.43) ps | 1.91 (1.37, 1.26) ps | -1.15 (-1.94, -0.88) ps |
+| ref_delay | m over 20 mismatch seeds, abs(mean) + 3 sigma (`runs/path_mismatch.md`) | 9.04 ps | 9.20 ps | not run |
 | charge_pump | Icp at trim 8, 0.325 V | 21.75 uA | 17.98 uA | 27.66 uA |
 | charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.24% | 1.20% | 0.09% |
-| charge_pump, pfd | worst balance point, 0.20 to 0.45 V | -0.35 ps | -1.16 ps | 0.46 ps |
+| charge_pump, pfd | worst balance point, 0.20 to 0.45 V, before the flag | -0.35 ps | -1.16 ps | 0.46 ps |
+| charge_pump, pfd | balance point at 0.325 V, with the flag | -0.23 ps | -0.49 ps | 0.18 ps |
+| charge_pump | kick, vctrl step and offset of the ring (release within 0.4% of the kick) | -0.944 mV, -0.107% | -0.897 mV | -0.992 mV |
 | cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
 | cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
-| pfd | reset pulse, with the phase-lock flag (`runs/phase_lock.md`, 2026-12-22) | 33.9 ps | 44.9 ps | 27.4 ps |
-| pfd | phase-lock flag threshold, early and late side, late side at a 20 ps step limit (`runs/phase_lock.md`) | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
+| pfd | reset pulse, with the phase-lock flag | 33.9 ps | 44.9 ps | 27.4 ps |
+| pfd | phase-lock flag threshold, early and late side, late side at a 20 ps step limit | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
+| vctrl_preset | settled to half a count after a change, worst of three cases and both temperature ends | 59.5 ns | 93.7 ns | 36.7 ns |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
 
@@ -85,9 +95,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 36.7 minutes and about 241 CPU
-minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 04:59), against the 40 minutes and 190
-CPU minutes the CI is held to; the loop bench is still more than twice its own budget a corner. Until every row stands, the run ends in SIGNOFF OPEN: every item that
+off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 36.3 minutes and about 245 CPU
+minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 22:27), against the 40 minutes and 190
+CPU minutes the CI is held to. The loop bench is still more than twice its own budget a corner. Until
+every row stands, the run ends in SIGNOFF OPEN: every item that
 fails stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Use
@@ -113,6 +124,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make preset-settle` | the preset span and settling at every corner, both temperature ends and the crossings (`runs/preset.md`) |
 | `make injection-test` | the injection test on the whole transistor core at one corner (`CORNER=tt`), with a working and a disabled injector (`runs/kick.md`) |
 | `make path-mismatch` | the path mismatch m and beta of the injector bench over 20 mismatch seeds at ss and tt (`runs/path_mismatch.md`) |
+| `make loop-crossings` | the loop bench outside signoff at ss, -20 C, 0.665 V (passives 1.2) and ff, 105 C, 0.665 V (passives 0.8) (`runs/crossings.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files

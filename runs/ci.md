@@ -363,3 +363,27 @@ beside it from about 21:58 on. It ended at 22:10 after 2212 s with `SIGNOFF FAIL
 | loop | tt / ss / ff | 3964 / 3985 / 4466 s | about 1800 / 2120 / 2080 s |
 | pump | ff | 747 s | |
 | buffer | ss | 176 s | |
+
+## 2026-12-22, sixth run
+
+The same branch with the pump sources of run 4 again (the sizing of the fifth run taken back out,
+commit "Revert \"Merge branch 'static' into integrate\""), in a fresh clone with the stock ngspice
+(`FARM_NGSPICE=0 bash .ci/run`), started at 22:27 on 8 cores with nothing else running. It ended at
+23:04 after 2175 s (36.3 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`:
+the spec step passed 11 of 25 items in 2011 s with every failing item on the pending list, the faults
+step 1 of 1 in 94 s, and the measurement tests 126 of 126. Wall times are from the run folders' file
+times and are approximate.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 109 / 94 s | about 220 / 190 s | 240 s a run |
+| ring | ss -20 / 105 C | 97 / 83 s | about 200 / 170 s | 240 s a run |
+| ring | ff -20 / 105 C | 119 / 103 s | about 250 / 200 s | 240 s a run |
+| loop | tt / ss / ff | 3647 / 3738 / 4284 s | about 1740 / 2080 / 2020 s | 1500 s, 900 s wall |
+| pump | tt / ss / ff | 620 / 573 / 775 s | about 450 / 440 / 550 s | 480 s |
+| buffer | ss | 163 s | | 480 s |
+| fault (buffer at ss) | ss | 151 s | 94 s | 300 s |
+| whole `bash .ci/run` | | about 14,700 s (245 min) | 2175 s | 190 min, 40 min wall |
+
+The whole run met its 40 minutes but not its 190 CPU minutes, and ci_budget stays in
+`signoff/pending`.

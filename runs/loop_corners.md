@@ -288,3 +288,39 @@ corner (`runs/ci.md`).
 In the fresh-clone CI of 2026-12-22 at 04:59 the pull-in ran with the whole reference path again (its
 shortened form put an ideal connection between the IP's blocks): the window was reached by cycle 173,
 258 and 100 and the run lasted 196, 286 and 116 cycles; every other figure above was the same.
+
+## Run 9: the reference path on the cp_bias rail, with the detector window
+
+The reference path of the cp_bias rail is back, the detector error takes reference edges only from each
+run's pump window (the replica's start-up pulse on ref_pfd is no longer the first edge), and the blocks
+carry the phase-lock flag, the kick on a capacitor and the preset on vc1. A first loop bench at ss on the
+reference path alone (`FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --corner ss`, 2026-12-22,
+commit "Measurement: detector edges from the pump's window ...") locked in both modes with probe beta
+0.348, fallback error -1.30 ps, spur -38.91 dBc and D 1.49 / 1.43 ps. The fresh-clone CI of 2026-12-22 at
+22:27 (stock ngspice, `runs/ci.md`, sixth run):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, lock point, mid preset below the target | 12, 0.3630 V, 4.29% | 7, 0.3479 V, 4.13% | 16, 0.3732 V, 3.86% |
+| Pull-in into the enable window, run length | cycle 174, 196 cycles | cycle 260, 289 cycles | cycle 100, 116 cycles |
+| Fallback settled error (oscillator core, 64 cycles) | 0.484 ps | 0.295 ps | 0.336 ps |
+| Injection settled error (gap to the fallback) | 0.748 ps (0.264) | 0.050 ps (-0.245) | 0.596 ps (0.260) |
+| Fallback pair removed, transistors / oscillator core | 0.761 / 0.759 | 0.666 / 0.655 | 0.957 / 0.843 |
+| Injection step removed, transistors / phase model | 1.017 / 1.025 | 1.019 / 1.016 | 1.073 / 1.011 |
+| Probe beta, first-cycle shrink | 0.383, 0.351 | 0.351, 0.378 | 0.405, 0.351 |
+| Transistor checks, first / second | 0.05 / 0.42 ps | -0.21 / 0.25 ps | -0.99 / 0.17 ps |
+| Spur run's error less the fallback's | -0.07 ps | -0.11 ps | 0.68 ps |
+| Spur run: D in the two halves, spur | 2.09 / 2.01 ps, -35.88 dBc | 2.05 / 1.97 ps, -36.06 dBc | 2.50 / 2.39 ps, -34.32 dBc |
+| Power | 3.86 mW | 2.47 mW | 6.10 mW |
+| locked_fallback, locked_injection | 1, 1 | 1, 1 | 1, 1 |
+| Bench CPU (stock build), wall | 3647 s, about 1740 s | 3738 s, about 2080 s | 4284 s, about 2020 s |
+
+The fallback errors moved by +0.4 to +1.6 ps against run 8, with the flag's taps on the detector and
+the preset's switches on vc1, and the spur by +1.4 to +6.9 dB with D near 2 ps at every corner. At ff the
+spur run sits 0.68 ps from the fallback error (pending, ``spur_transistor_state``), and the probe's beta,
+read from 30 ps late on the injector's strong side, is 0.405 against the injector bench's 0.382 at the
+lock point.
+
+An earlier CI of the same branch with the pump sources at l640 (fifth run) showed that a pump which
+moves vctrl at its enable throws off these placements (doc/failures.rst).
+
