@@ -99,6 +99,10 @@ Detector, pump and bias
 Reference path, injector and output buffer
 ------------------------------------------
 
+- **Pump bench lost its operating point.** With the flag's flops in the detector and the pump sources
+  at l640, KLU stopped in the whole deck's operating point at tt and ss (fresh-clone CI of 2026-12-22 at
+  21:33). The default sparse solver finds it, so the bench's operating point no longer takes KLU, and
+  its runs still do.
 - **Static phase error met by the luck of the seed set (first attempt reverted).** The pump bench gave
   7.78 ps at ss on its seeds 1 to 20 but 10.13 ps on seeds 101 to 120. Runs with the offsets on one
   device group at a time put 1.74 ps of the 2.15 ps sigma on the default leg and replica sources, 0.95
