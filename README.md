@@ -83,6 +83,12 @@ four crossings are in those records.
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
 
+The ports of every block and of `ashvel_core` are in `doc/ports.rst`. The logic reads `phase_lock`,
+the detector's flag that the reference and divider edges fell within about 30 ps of each other, read on
+the falling reference edge and not valid while pump_en is low. `pump_kick` is a level that slows the
+ring by about 0.1% while it is asserted and gives the charge back when released, and the preset drives
+vc1 as well as vcp.
+
 Nothing analog is drawn on ASAP7, so every figure is from the schematic with estimated wire loads.
 The loop bench holds every block as transistors from ref_in to clk_out: ref_buffer, ref_delay,
 injector, pfd, charge_pump, cp_bias, loop_filter, vctrl_preset, ring_vco, out_buffer, the divider
