@@ -152,7 +152,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 ## Plots
 
 `tools/plots.sh` draws these, here from the ring and loop benches at tt in the fresh-clone CI of
-2026-12-22 at 03:34 with the stock ngspice. The lock plot shows the pull-in from the mid preset, the
+2026-12-22 at 22:27 with the stock ngspice. The lock plot shows the pull-in from the mid preset, the
 settled runs (oscillator core in fallback, fitted phase model with injection) and the transistor runs
 from the settled states.
 
