@@ -584,24 +584,30 @@ ff                        120.9         none         none         none         n
 ## Loop bench at two crossings, with the detector window (2026-12-22)
 
 The loop bench was run outside signoff with `tools/loop_crossing.sh` (`make loop-crossings`), which
-runs `benches/loop` at the crossing through `tools/corner_env.sh`. Both runs take detector edges only
-from each run's pump window, so the start-up pulse on ref_pfd is no longer counted. The ss_cold run is of
-commit "Loop bench at a crossing outside signoff ...", which holds the reference path on the cp_bias rail
-and the measurement's window, but not yet the phase-lock flag, the kick on a capacitor, the preset on vc1
-or the pump sources at l640. It ran with the faster ngspice build (FARM_NGSPICE=1) on a machine shared
-with other runs. m is the injector bench's figure at the same condition (table above, no mismatch).
+runs `benches/loop` at the crossing through `tools/corner_env.sh`, with the faster ngspice build
+(FARM_NGSPICE=1). Both runs take detector edges only from each run's pump window, so the start-up pulse
+on ref_pfd is no longer counted. The ss, -20 C run is of commit "Loop bench at a crossing outside
+signoff ...", which holds the reference path on the cp_bias rail and the measurement's window but not
+yet the phase-lock flag, the kick on a capacitor or the preset on vc1, on a machine shared with other
+runs. The ff, 105 C run is of commit e435348, the blocks as they landed, run beside a fresh-clone CI. m
+is the injector bench's figure at the same condition (table above, no mismatch).
 
-| Figure | ss, -20 C, 0.665 V, passives 1.2 |
-|---|---|
-| Band, lock point, mid preset below the target | 9, 0.3488 V, 4.50% |
-| Pull-in into the enable window, run length | cycle 265, 294 cycles |
-| Fallback settled error | -0.07 ps |
-| Injection settled error | -0.37 ps |
-| Fallback pair removed, transistors / oscillator core | 0.712 / 0.696 |
-| Injection step removed, transistors / phase model | 1.020 / 1.008 |
-| Probe beta, first-cycle shrink | 0.377, 0.366 |
-| m (injector bench) | 1.44 ps |
-| Spur run's error less the fallback's | -0.19 ps |
-| Spur run: D in the two halves, spur | 1.88 / 1.76 ps, -36.96 dBc |
-| locked_fallback, locked_injection, injection_acting | 1, 1, 1 |
-| Bench CPU (faster build, loaded) | 3329 s |
+| Figure | ss, -20 C, 0.665 V, passives 1.2 | ff, 105 C, 0.665 V, passives 0.8 |
+|---|---|---|
+| Band, lock point, mid preset below the target | 9, 0.3488 V, 4.50% | 11, 0.3401 V, 3.39% |
+| Pull-in into the enable window, run length | cycle 265, 294 cycles | cycle 95, 111 cycles |
+| Fallback settled error | -0.07 ps | 0.25 ps |
+| Injection settled error | -0.37 ps | 0.41 ps |
+| Fallback pair removed, transistors / oscillator core | 0.712 / 0.696 | 0.766 / 0.754 |
+| Injection step removed, transistors / phase model | 1.020 / 1.008 | 1.014 / 1.015 |
+| Probe beta, first-cycle shrink | 0.377, 0.366 | 0.387, 0.346 |
+| m (injector bench) | 1.44 ps | -0.12 ps |
+| Spur run's error less the fallback's | -0.19 ps | -0.06 ps |
+| Spur run: D in the two halves, spur | 1.88 / 1.76 ps, -36.96 dBc | 2.15 / 2.08 ps, -35.59 dBc |
+| Power | 2.54 mW | 4.06 mW |
+| locked_fallback, locked_injection, injection_acting | 1, 1, 1 | 1, 1, 1 |
+| Bench CPU (faster build, loaded) | 3329 s | 4087 s |
+
+The run at ff, 105 C, 0.665 V that stopped at its fallback step pair before the reference path was
+reverted now locks in both modes, with a probe beta of 0.387 against the 0.461 that the counted
+start-up pulse gave.
