@@ -43,7 +43,7 @@ run from there gives the spur and power.
 | Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 174; settled at 0.48 ps; +-20 ps transistor pair removes 0.76 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 22:27 with the stock ngspice (`runs/ci.md` sixth run, `runs/loop_corners.md` run 9) | met |
 | Lock on transistors, injection, tt | locked | settled at 0.75 ps, 0.26 ps from the fallback error; +20 ps transistor step removed 1.02 (phase model 1.03), first cycle 0.35 against 0.00 for the pump alone; probe beta 0.38 | loop bench, as above | met |
 | Lock on transistors at ss and ff | locked | ss: pulled in by cycle 260, settled at 0.29 ps (fallback) and 0.05 ps (injection); ff: by cycle 100, settled at 0.34 and 0.60 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, as above | met |
-| Reference spur, N = 24, injection | at most -30 dBc | -35.9 dBc at tt, -36.1 dBc at ss, -34.3 dBc at ff (D 2.0, 2.0 and 2.4 ps); -37.0 dBc at ss, -20 C, 0.665 V, passives 1.2 (FARM_NGSPICE=1, `runs/crossings.md`); m over mismatch seeds not yet within its budget (pending) | spur run of the loop bench, as above | met |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.9 dBc at tt, -36.1 dBc at ss, -34.3 dBc at ff (D 2.0, 2.0 and 2.4 ps); -37.0 dBc at ss, -20 C, 0.665 V, passives 1.2 and -35.6 dBc at ff, 105 C, 0.665 V, passives 0.8 (FARM_NGSPICE=1, `runs/crossings.md`); m over mismatch seeds not yet within its budget (pending) | spur run of the loop bench, as above | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.86 mW | spur run of the loop bench, as above | met |
 | Static phase error over mismatch | at most 10 ps | 5.92 ps at tt, 7.05 ps at ss, 5.00 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 22:27 with the stock ngspice (`runs/ci.md` sixth run, `runs/pump_bench.md`) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
