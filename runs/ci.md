@@ -387,3 +387,13 @@ times and are approximate.
 
 The whole run met its 40 minutes but not its 190 CPU minutes, and ci_budget stays in
 `signoff/pending`.
+
+## 2026-12-22, seventh run
+
+A fresh clone of commit fa733c0 ("Plots from the fresh-clone CI of 22:27"), which differs from the
+sixth run's in records, the pending list, plots and one line and comment of the pump bench, with the
+stock ngspice, started at 23:08 on 8 cores beside the loop bench of the faster build at ff, 105 C,
+0.665 V. It ended after 2766 s (46.1 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed;
+open: spec`: the spec step passed 11 of 25 items in 2575 s with every failing item on the pending list,
+the faults step 1 of 1 in 119 s, and the measurement tests 126 of 126. Every figure read was the same
+as in the sixth run. Its times are not budget figures, because the machine was shared.
