@@ -336,7 +336,7 @@ device filter as `PUMP_MISMATCH_DEVICES`.
 
 Closed-loop bench at ss on the pump of run 4, 20 seeds (1 to 20), offsets on one group of devices at a
 time, `FARM_NGSPICE=1 PUMP_BENCH_DEVICES=... signoff sim signoff/ashvel.toml pump --corner ss`,
-2026-12-22 from 20:00, on a machine shared with other workers (8 or more ngspice processes on 8 cores).
+2026-12-22 from 20:00, on a machine shared with other runs (8 or more ngspice processes on 8 cores).
 
 | Offsets on | Mean | Sigma | abs(mean) + 3 sigma | CPU |
 |---|---|---|---|---|
@@ -374,7 +374,7 @@ time, `FARM_NGSPICE=1 PUMP_BENCH_DEVICES=... signoff sim signoff/ashvel.toml pum
 
 `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml pump --corner CORNER`, 2026-12-22 from 20:27, on the
 commit "Pump sources, replica and amplifier tail and loads at 16 fins and l640 ...", three ngspice
-processes at a time beside eight or more of other workers. Every seed settled in its first run of 33
+processes at a time beside eight or more of other runs. Every seed settled in its first run of 33
 cycles at every corner.
 
 | Corner | Seeds | Band, lock vctrl | Mean | Sigma | static_phase_error_ps | Worst seed | CPU | Wall |
