@@ -21,8 +21,10 @@ Ngp1_off gp1 trim1 vdd vdd pmos_rvt l=20n nfin=1 $ parks the leg off
 Ngp2_n pbias trim2 gp2 vss nmos_rvt l=20n nfin=1 $ static gate
 Ngp2_p pbias trim_b2 gp2 vdd pmos_rvt l=20n nfin=1 $ static gate
 Ngp2_off gp2 trim2 vdd vdd pmos_rvt l=20n nfin=1 $ parks the leg off
-Ngp3_n pbias trim3 gp3 vss nmos_rvt l=20n nfin=1 $ static gate
-Ngp3_p pbias trim_b3 gp3 vdd pmos_rvt l=20n nfin=1 $ static gate
+* The default trim's leg gates take 4-fin lvt switches. At one rvt fin the gate of the 128-fin source
+* lagged pbias by 30 mV at 4.5 ns into a run started as the loop bench starts (pump enable deck, ss).
+Ngp3_n pbias trim3 gp3 vss nmos_lvt l=20n nfin=4 $ static gate, settles with the leg's gate load
+Ngp3_p pbias trim_b3 gp3 vdd pmos_lvt l=20n nfin=4 $ static gate
 Ngp3_off gp3 trim3 vdd vdd pmos_rvt l=20n nfin=1 $ parks the leg off
 Ngn0_n nb_adj trim0 gn0 vss nmos_rvt l=20n nfin=1 $ static gate
 Ngn0_p nb_adj trim_b0 gn0 vdd pmos_rvt l=20n nfin=1 $ static gate
@@ -33,8 +35,8 @@ Ngn1_off gn1 trim_b1 vss vss nmos_rvt l=20n nfin=1 $ parks the leg off
 Ngn2_n nb_adj trim2 gn2 vss nmos_rvt l=20n nfin=1 $ static gate
 Ngn2_p nb_adj trim_b2 gn2 vdd pmos_rvt l=20n nfin=1 $ static gate
 Ngn2_off gn2 trim_b2 vss vss nmos_rvt l=20n nfin=1 $ parks the leg off
-Ngn3_n nb_adj trim3 gn3 vss nmos_rvt l=20n nfin=1 $ static gate
-Ngn3_p nb_adj trim_b3 gn3 vdd pmos_rvt l=20n nfin=1 $ static gate
+Ngn3_n nb_adj trim3 gn3 vss nmos_lvt l=20n nfin=4 $ static gate, as the up side
+Ngn3_p nb_adj trim_b3 gn3 vdd pmos_lvt l=20n nfin=4 $ static gate
 Ngn3_off gn3 trim_b3 vss vss nmos_rvt l=20n nfin=1 $ parks the leg off
 
 * LEG GATE BYPASS
@@ -52,19 +54,19 @@ Cbn3 gn3 vss {64f*cap_scale}
 * UP SOURCES
 * The detector drives the switch gates directly, and holds up and dn low while pump_en is low, so
 * every source then runs into the dump node. pump_en is not used here.
-* One unit is 2.75 uA in 8 fins at l320, the W/L of the first cut's 2 fins at l40, so Vdsat stays near
+* One unit is 2.75 uA in 16 fins at l640, the W/L of the first cut's 2 fins at l40, so Vdsat stays near
 * 0.1 V and the switch keeps its drop at vcp 0.45 V and 0.665 V. The threshold spread falls as one over
-* the root of fins times length, 2.2 mV a unit against 12.5 mV at l40, and a leg's current error is
+* the root of fins times length, 1.1 mV a unit against 12.5 mV at l40, and a leg's current error is
 * gm/ID times it, about 20 per volt at this density. A leg against the replica sets the up to down
-* mismatch, and the reset pulse times it is static phase error, so the sources take four times the
-* area of 4 fins at l160, which left 5.7 ps in one seed at ss. At 2 fins and l160 the up current fell
-* by 10% at 0.45 V and ss.
+* mismatch, and the reset pulse times it is static phase error. At 8 fins and l320 the default leg
+* and the replica alone gave 1.74 ps of sigma at ss over 20 seeds, so the sources take four times that
+* area. At 2 fins and l160 the up current fell by 10% at 0.45 V and ss.
 * Every leg has its own switch pair at one fin a unit, exactly as the replica, so the switch drop
 * tracks the replica at every trim code.
-Nup0 xu0 gp0 vdd vdd pmos_lvt l=320n nfin=8 $ 1 unit
-Nup1 xu1 gp1 vdd vdd pmos_lvt l=320n nfin=16 $ 2 units
-Nup2 xu2 gp2 vdd vdd pmos_lvt l=320n nfin=32 $ 4 units
-Nup3 xu3 gp3 vdd vdd pmos_lvt l=320n nfin=64 $ 8 units
+Nup0 xu0 gp0 vdd vdd pmos_lvt l=640n nfin=16 $ 1 unit
+Nup1 xu1 gp1 vdd vdd pmos_lvt l=640n nfin=32 $ 2 units
+Nup2 xu2 gp2 vdd vdd pmos_lvt l=640n nfin=64 $ 4 units
+Nup3 xu3 gp3 vdd vdd pmos_lvt l=640n nfin=128 $ 8 units
 Nsu0 out upb xu0 vdd pmos_lvt l=20n nfin=1 $ one fin a unit, about 15 mV drop
 Nsu1 out upb xu1 vdd pmos_lvt l=20n nfin=2 $ one fin a unit
 Nsu2 out upb xu2 vdd pmos_lvt l=20n nfin=4 $ one fin a unit
@@ -75,11 +77,11 @@ Nud2 dump up xu2 vdd pmos_lvt l=20n nfin=4 $ as the output switch
 Nud3 dump up xu3 vdd pmos_lvt l=20n nfin=8 $ as the output switch
 
 * DOWN SOURCES
-* One unit is 2.75 uA in 8 fins at l320, as the up unit.
-Ndn0 xd0 gn0 vss vss nmos_lvt l=320n nfin=8 $ 1 unit
-Ndn1 xd1 gn1 vss vss nmos_lvt l=320n nfin=16 $ 2 units
-Ndn2 xd2 gn2 vss vss nmos_lvt l=320n nfin=32 $ 4 units
-Ndn3 xd3 gn3 vss vss nmos_lvt l=320n nfin=64 $ 8 units
+* One unit is 2.75 uA in 16 fins at l640, as the up unit.
+Ndn0 xd0 gn0 vss vss nmos_lvt l=640n nfin=16 $ 1 unit
+Ndn1 xd1 gn1 vss vss nmos_lvt l=640n nfin=32 $ 2 units
+Ndn2 xd2 gn2 vss vss nmos_lvt l=640n nfin=64 $ 4 units
+Ndn3 xd3 gn3 vss vss nmos_lvt l=640n nfin=128 $ 8 units
 Nsd0 out dn xd0 vss nmos_lvt l=20n nfin=1 $ one fin a unit
 Nsd1 out dn xd1 vss nmos_lvt l=20n nfin=2 $ one fin a unit
 Nsd2 out dn xd2 vss nmos_lvt l=20n nfin=4 $ one fin a unit
@@ -94,19 +96,19 @@ Ndd3 dump dnb xd3 vss nmos_lvt l=20n nfin=8 $ as the output switch
 * amplifier below moves the down gates until the replica midpoint equals out, so up and down match at
 * whatever voltage out sits. A leg's up and down currents each copy the replica through a mirror, so
 * the replica's own spread enters every leg, and at one unit it was a quarter of the current a sigma.
-Nrep_up rep_u pbias vdd vdd pmos_lvt l=320n nfin=64 $ eight units, as the default trim's up leg
+Nrep_up rep_u pbias vdd vdd pmos_lvt l=640n nfin=128 $ eight units, as the default trim's up leg
 Nrep_su rep vss rep_u vdd pmos_lvt l=20n nfin=8 $ one fin a unit, as the leg switches
 Nrep_sd rep vdd rep_d vss nmos_lvt l=20n nfin=8 $ one fin a unit
-Nrep_dn rep_d nb_adj vss vss nmos_lvt l=320n nfin=64 $ eight units, as the default trim's down leg
+Nrep_dn rep_d nb_adj vss vss nmos_lvt l=640n nfin=128 $ eight units, as the default trim's down leg
 
 * MATCHING AMPLIFIER
 * A pmos input pair leaves nb_adj near the gate voltage of a unit down source at every input level.
 * Input pair in weak inversion so that the common mode reaches 0.45 V at 0.665 V supply, 0.34 uA a fin (pmos slvt l40 table).
-Nma_t ma_t pbias vdd vdd pmos_lvt l=320n nfin=8 $ unit tail, 2.75 uA
+Nma_t ma_t pbias vdd vdd pmos_lvt l=640n nfin=16 $ unit tail, 2.75 uA
 Nma_1 ma_x rep ma_t vdd pmos_slvt l=80n nfin=8 $ weak inversion pair, Vsg about 0.2 V leaves the drain headroom at 0.20 V in; l80 and 8 fins for offset
 Nma_2 nb_adj out ma_t vdd pmos_slvt l=80n nfin=8 $ weak inversion pair
-Nma_l1 ma_x ma_x vss vss nmos_lvt l=320n nfin=8 $ 1.4 uA, same device as a down unit
-Nma_l2 nb_adj ma_x vss vss nmos_lvt l=320n nfin=8 $ mirror load
+Nma_l1 ma_x ma_x vss vss nmos_lvt l=640n nfin=16 $ 1.4 uA, same device as a down unit
+Nma_l2 nb_adj ma_x vss vss nmos_lvt l=640n nfin=16 $ mirror load
 * The gates of every down leg sit on nb_adj. Cc sets the dominant pole well below the replica node.
 Cma nb_adj vss {1p*cap_scale}
 * At power-up nb_adj starts at 0 V with rep near vdd, and the tail alone charged Cma too slowly at ss and
@@ -117,9 +119,11 @@ Nma_sb vdd rep nb_adj vss nmos_rvt l=40n nfin=1 $ slew aid, off in operation
 * While the pump idles every up source feeds the dump node and every down source drains it, so the
 * follower takes up the difference, the leg mismatch. The dump node then sits that current over the
 * follower's gm away from out, and each switch-over moves the charge of the leg's drain node times that
-* offset into out, in the same direction for both legs. Eight units of tail in a weak-inversion pair
-* give about 0.4 mS, so 2 uA of mismatch leaves 5 mV.
-Nfo_t fo_t nbias vss vss nmos_lvt l=40n nfin=16 $ eight units of tail, 22 uA
+* offset into out, in the same direction for both legs. Sixteen units of tail in a weak-inversion pair
+* give about 0.8 mS, so 2 uA of mismatch leaves 2.5 mV. At eight units the follower could not hold the
+* dump node while pbias recovered from the loop bench's start, and the node sat 70 mV below out when
+* the pump was enabled (pump enable deck, ss).
+Nfo_t fo_t nbias vss vss nmos_lvt l=40n nfin=32 $ sixteen units of tail, 44 uA
 Nfo_1 fo_x out fo_t vss nmos_slvt l=80n nfin=16 $ weak inversion pair, l80 for its own offset
 Nfo_2 dump dump fo_t vss nmos_slvt l=80n nfin=16 $ weak inversion pair
 Nfo_l1 fo_x fo_x vdd vdd pmos_lvt l=80n nfin=16 $ mirror load

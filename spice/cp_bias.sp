@@ -19,8 +19,11 @@ Npc_2 nbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ mirror into the nbias diod
 * l40 lvt they spread Icp by about a third a sigma over mismatch seeds (4 to 45 uA at trim 8, tt), and the
 * loop's bandwidth with it. Every mirror device is now at l160 with the same W/L.
 Nnb nbias nbias vss vss nmos_lvt l=160n nfin=8 $ pump down unit, the W/L of 2 fins at l40
-Npb_n pbias nbias vss vss nmos_lvt l=160n nfin=8 $ copies the unit into the pbias diode
-Npb pbias pbias vdd vdd pmos_lvt l=320n nfin=8 $ pump up unit, the length of the pump's sources
+* The pbias diode runs four units, so that pbias settles within the loop bench's 4.5 ns after its
+* uic start, which kicks every pmos gate towards vdd. At one unit pbias was still 49 mV high there
+* with the pump's sources at l640 (pump enable deck, ss).
+Npb_n pbias nbias vss vss nmos_lvt l=160n nfin=32 $ four units into the pbias diode
+Npb pbias pbias vdd vdd pmos_lvt l=640n nfin=64 $ four up units, the length of the pump's sources
 
 * REFERENCE PATH BIAS
 * The starved sources of ref_buffer, injector and ref_delay mirror this diode, so their edges follow
