@@ -74,6 +74,17 @@ cw14 vctrl 0 {1f*cap_scale*wire_scale}
 .ic v(bias_en)={vdd} v(trim3)={vdd} v(trim0)=0 v(trim1)=0 v(trim2)=0 v(pump_kick)=0 v(pump_en)=0
 .ic v(ref_mid)={vdd} v(div_mid)={vdd} v(ref)=0 v(div)=0
 .include bias_ic.sp
+
+* FILTER HELD THROUGH THE START
+* As the loop bench does, the filter nodes are held at the lock point until 2.5 ns, which takes up the
+* charge that the uic start puts on vcp. Without the hold, that charge spreading from vcp into C1 read
+* as a drop of up to 0.46 mV after the enable at ff.
+vfilter_hold filter_hold 0 {vlock}
+vfilter_release filter_release 0 pwl(0 1 2.5n 1 2.52n 0)
+sfilter_vcp vcp filter_hold filter_release 0 filter_switch
+sfilter_vc1 vc1 filter_hold filter_release 0 filter_switch
+sfilter_vctrl vctrl filter_hold filter_release 0 filter_switch
+.model filter_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 * trtol 1 and this chgtol as in the pump bench. At the default trtol the run at ff stopped with a time step
 * too small in the detector reset of the first enabled cycle.
 .options method=trap rshunt=1e10 chgtol=3e-16 trtol=1

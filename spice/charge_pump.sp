@@ -121,13 +121,14 @@ Nma_sb vdd rep nb_adj vss nmos_rvt l=40n nfin=1 $ slew aid, off in operation
 * follower's gm away from out, and each switch-over moves the charge of the leg's drain node times that
 * offset into out, in the same direction for both legs. Sixteen units of tail in a weak-inversion pair
 * give about 0.8 mS, so 2 uA of mismatch leaves 2.5 mV. At eight units the follower could not hold the
-* dump node while pbias recovered from the loop bench's start, and the node sat 70 mV below out when
-* the pump was enabled (pump enable deck, ss).
+* dump node while pbias recovered from the loop bench's start, and the node sat 155 mV below out when
+* the pump was enabled (pump enable deck, ss). The pair and loads take four times the area of 16 fins
+* at l80, because the offset works on source drain nodes of 128 fins.
 Nfo_t fo_t nbias vss vss nmos_lvt l=40n nfin=32 $ sixteen units of tail, 44 uA
-Nfo_1 fo_x out fo_t vss nmos_slvt l=80n nfin=16 $ weak inversion pair, l80 for its own offset
-Nfo_2 dump dump fo_t vss nmos_slvt l=80n nfin=16 $ weak inversion pair
-Nfo_l1 fo_x fo_x vdd vdd pmos_lvt l=80n nfin=16 $ mirror load
-Nfo_l2 dump fo_x vdd vdd pmos_lvt l=80n nfin=16 $ mirror load
+Nfo_1 fo_x out fo_t vss nmos_slvt l=160n nfin=32 $ weak inversion pair, l160 and 32 fins for its own offset
+Nfo_2 dump dump fo_t vss nmos_slvt l=160n nfin=32 $ weak inversion pair
+Nfo_l1 fo_x fo_x vdd vdd pmos_lvt l=160n nfin=32 $ mirror load, as the pair
+Nfo_l2 dump fo_x vdd vdd pmos_lvt l=160n nfin=32 $ mirror load
 * The follower sources only its tail current, so the dump node holds the charge of a lone up or down pulse.
 Cdump dump vss {100f*cap_scale}
 
