@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test path-mismatch loop-crossings plots clean
+        injection-test path-mismatch loop-crossings pump-enable plots clean
 
 all: build loop
 
@@ -68,6 +68,10 @@ path-mismatch: build
 loop-crossings: build
 	tools/loop_crossing.sh ss_cold
 	tools/loop_crossing.sh ff_hot_low_vdd
+
+# vctrl over the first cycles after the pump's enable, started as the loop bench starts (runs/pump_bench.md)
+pump-enable:
+	tools/pump_enable.sh build/pump_enable
 
 plots:
 	tools/plots.sh

@@ -131,6 +131,7 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make injection-test` | the injection test on the whole transistor core at one corner (`CORNER=tt`), with a working and a disabled injector (`runs/kick.md`) |
 | `make path-mismatch` | the path mismatch m and beta of the injector bench over 20 mismatch seeds at ss and tt (`runs/path_mismatch.md`) |
 | `make loop-crossings` | the loop bench outside signoff at ss, -20 C, 0.665 V (passives 1.2) and ff, 105 C, 0.665 V (passives 0.8) (`runs/crossings.md`) |
+| `make pump-enable` | the change of vctrl over the first five reference cycles after the pump's enable, started as the loop bench starts, at tt, ss and ff (`runs/pump_bench.md`) |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files
