@@ -98,14 +98,21 @@ tran 1p 42n 0 5p uic
 * R2 has died out, against the same average before the enable.
 meas tran before avg v(vctrl) from=3.5n to=4.5n
 let cycle = 1
+let largest_mv = 0
 while cycle <= 9
   let edge = 2n + (cycle + 1)*4n
   let window = edge - 1n
   meas tran after avg v(vctrl) from=$&window to=$&edge
   let change_mv = (after - before)*1e3
   echo "vctrl_change_mv_$&cycle = $&change_mv"
+  if cycle <= 5
+    if abs(change_mv) > abs(largest_mv)
+      let largest_mv = change_mv
+    end
+  end
   if cycle = 5
     echo "enable_drop_mv = $&change_mv"
+    echo "enable_drop_largest_mv = $&largest_mv"
   end
   let cycle = cycle + 1
 end

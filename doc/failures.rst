@@ -95,6 +95,16 @@ Detector, pump and bias
   threshold at tt read 28.43 ps, and 25.27 ps with a different shunt conductance. At a 1 ps limit it lies
   between 24.95 and 25.62 ps, while the early side is unchanged. The deck still runs at 20 ps, so its
   late-side figures can be about 3 ps high (``runs/phase_lock.md``).
+- **Larger pump sources lost vctrl after the enable.** The first attempt at the static phase error
+  (sources at 16 fins and l640) made every loop run lose 0.5 to 0.7 mV of vctrl after the enable. A
+  plain deck started as the loop bench starts its transistor runs (``benches/pump_enable.sp``, 2026-12-23)
+  lost up to 0.55, 0.66 and 0.50 mV over the first five cycles at tt, ss and ff, against at most
+  0.08 mV for the pump before. The uic start leaves every device's internal nodes at zero, and at t = 0
+  they kick the pmos gates towards vdd (pbias from 0.34 to 0.68 V at ss). With four times the gate area
+  on one unit of diode current, pbias was still 49 mV high at the enable, the 22 uA dump follower let
+  the dump node sit 155 mV below out, and every switch-over moved the source drain nodes' charge times
+  that offset into out. The pbias diode now runs four units, the default leg's gate switches are 4-fin
+  lvt and the follower tail sixteen units, which leaves at most 0.043 mV (``runs/pump_bench.md``, run 6).
 
 Reference path, injector and output buffer
 ------------------------------------------

@@ -36,6 +36,6 @@ for corner in $corners; do
   "$root/tools/spice_run.sh" "$corner" "$run/pump_enable.sp" "$run/$corner" > /dev/null
   reached=$(sed -n 's/^end_time_reached = //p' "$run/$corner/run.log")
   awk -v r="${reached:-0}" 'BEGIN { exit !(r >= 41.99e-9) }' || fail "$corner stopped at ${reached:-an unknown time}"
-  grep -E '^(vctrl_change_mv_[0-9]+|enable_drop_mv|dump_offset_(before|after)_mv|nb_adj_change_mv|pbias_change_mv) = ' \
+  grep -E '^(vctrl_change_mv_[0-9]+|enable_drop_mv|enable_drop_largest_mv|dump_offset_(before|after)_mv|nb_adj_change_mv|pbias_change_mv) = ' \
     "$run/$corner/run.log" | sed "s/^/$corner /"
 done
