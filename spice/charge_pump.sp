@@ -119,16 +119,16 @@ Nma_sb vdd rep nb_adj vss nmos_rvt l=40n nfin=1 $ slew aid, off in operation
 * While the pump idles every up source feeds the dump node and every down source drains it, so the
 * follower takes up the difference, the leg mismatch. The dump node then sits that current over the
 * follower's gm away from out, and each switch-over moves the charge of the leg's drain node times that
-* offset into out, in the same direction for both legs. Eight units of tail in a weak-inversion pair
-* give about 0.4 mS, so 2 uA of mismatch leaves 5 mV. The pair and loads take four times the area of
-* 16 fins at l80, because the offset works on source drain nodes of 128 fins.
-* Sixteen units of tail held the dump node better after the loop bench's start, but the loads then ran
-* short of headroom at vcp 0.45 V, and the balance point at ss moved from 1.67 to 3.04 ps.
-Nfo_t fo_t nbias vss vss nmos_lvt l=40n nfin=16 $ eight units of tail, 22 uA
+* offset into out, in the same direction for both legs. Sixteen units of tail in a weak-inversion pair
+* give about 0.8 mS, so 2 uA of mismatch leaves 2.5 mV. The pair takes four times the area of 16 fins
+* at l80, because the offset works on source drain nodes of 128 fins.
+* The loads carry 22 uA each and keep the current density of 32 fins at 11 uA. At 32 fins they ran short
+* of headroom at vcp 0.45 V, and the balance point at ss moved from 1.67 to 3.04 ps.
+Nfo_t fo_t nbias vss vss nmos_lvt l=40n nfin=32 $ sixteen units of tail, 44 uA
 Nfo_1 fo_x out fo_t vss nmos_slvt l=160n nfin=32 $ weak inversion pair, l160 and 32 fins for its own offset
 Nfo_2 dump dump fo_t vss nmos_slvt l=160n nfin=32 $ weak inversion pair
-Nfo_l1 fo_x fo_x vdd vdd pmos_lvt l=160n nfin=32 $ mirror load, as the pair
-Nfo_l2 dump fo_x vdd vdd pmos_lvt l=160n nfin=32 $ mirror load
+Nfo_l1 fo_x fo_x vdd vdd pmos_lvt l=160n nfin=64 $ mirror load, Vsg as at half the tail
+Nfo_l2 dump fo_x vdd vdd pmos_lvt l=160n nfin=64 $ mirror load
 * The follower sources only its tail current, so the dump node holds the charge of a lone up or down pulse.
 Cdump dump vss {100f*cap_scale}
 
