@@ -85,6 +85,7 @@ sfilter_vcp vcp filter_hold filter_release 0 filter_switch
 sfilter_vc1 vc1 filter_hold filter_release 0 filter_switch
 sfilter_vctrl vctrl filter_hold filter_release 0 filter_switch
 .model filter_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+
 * trtol 1 and this chgtol as in the pump bench. At the default trtol the run at ff stopped with a time step
 * too small in the detector reset of the first enabled cycle.
 .options method=trap rshunt=1e10 chgtol=3e-16 trtol=1

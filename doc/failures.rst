@@ -103,8 +103,14 @@ Detector, pump and bias
   they kick the pmos gates towards vdd (pbias from 0.34 to 0.68 V at ss). With four times the gate area
   on one unit of diode current, pbias was still 49 mV high at the enable, the 22 uA dump follower let
   the dump node sit 155 mV below out, and every switch-over moved the source drain nodes' charge times
-  that offset into out. The pbias diode now runs four units, the default leg's gate switches are 4-fin
-  lvt and the follower tail sixteen units, which leaves at most 0.043 mV (``runs/pump_bench.md``, run 6).
+  that offset into out. From the whole deck's operating point the same pump lost at most 0.010 mV. The
+  pbias diode now runs four units, the default leg's gate switches are 4-fin lvt and the follower tail
+  sixteen units, which leaves at most 0.040 mV (``runs/pump_bench.md``, run 6).
+- **Follower loads out of headroom at 0.45 V.** With the dump follower's tail doubled to 44 uA and its
+  mirror loads at 32 fins and l160, the balance point at ss and vcp 0.45 V went from 1.67 to 3.04 ps
+  (``tools/pump_balance.sh``, 2026-12-23), over the 2 ps budget. The loads need more Vsg at twice the
+  current, and the dump node sits at out. At 64 fins they keep the density of 22 uA in 32 fins, and the
+  balance point is 1.75 ps.
 
 Reference path, injector and output buffer
 ------------------------------------------
