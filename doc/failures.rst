@@ -111,6 +111,9 @@ Detector, pump and bias
   (``tools/pump_balance.sh``, 2026-12-23), over the 2 ps budget. The loads need more Vsg at twice the
   current, and the dump node sits at out. At 64 fins they keep the density of 22 uA in 32 fins, and the
   balance point is 1.75 ps.
+- **Pump bench operating point at ff with the larger follower loads.** The whole deck's operating point
+  stopped on a singular matrix at the detector's div side at ff (2026-12-23). The bench now solves it
+  again with a 1 GOhm shunt after a failure, which found it. The runs keep 10 GOhm.
 
 Reference path, injector and output buffer
 ------------------------------------------

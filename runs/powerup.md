@@ -143,3 +143,22 @@ and loop benches at ss, so the machine was loaded.
 The script passes: the worst is 152.5 ns (38.1 cycles) at ss, -20 C. The up current settles 3 to 13 ns
 later than before, because pbias carries four times the gate area, and the currents moved by less than
 1%.
+
+## Second attempt at the static phase error
+
+Run of 2026-12-23 from 02:05, `FARM_NGSPICE=1 POWERUP_JOBS=3 POWERUP_SLOW=0 POWERUP_CASES="ss:-20 ss:105
+tt:-20 ff:-20" tools/powerup.sh build/powerup 0.45`, on the pump of run 6 in the pump bench record:
+sources, replica and amplifier at 16 fins and l640 a unit, the pbias diode at four units, the default
+leg's gate switches at 4 lvt fins and the dump follower at sixteen units of tail. The conditions are
+those of the run above, for time.
+
+| Corner | Temp | Up settles | Down settles | Up | Down | Up minus down | Icp R1 |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 10.5 (2.6) | 52.0 (13.0) | 21.29 uA | 21.29 uA | 0.02% | 106.5 mV |
+| ss | -20 C | 12.8 (3.2) | 148.5 (37.1) | 17.51 uA | 17.50 uA | 0.03% | 105.0 mV |
+| ss | 105 C | 15.0 (3.8) | 82.8 (20.7) | 17.03 uA | 17.01 uA | 0.11% | 102.2 mV |
+| ff | -20 C | 23.5 (5.9) | 24.0 (6.0) | 26.98 uA | 26.98 uA | 0.02% | 107.9 mV |
+
+The script passes: the worst is 148.5 ns (37.1 cycles) at ss, -20 C, within 64 cycles. The up current
+settles in at most 23.5 ns, against 91.5 ns above, because pbias now has four units of diode current.
+tt and ff at 105 C were not run.

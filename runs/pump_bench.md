@@ -435,3 +435,164 @@ in every earlier sweep, and the DC sweep covers 0.20 to 0.45 V in 10 mV steps.
   detector's own and did not move.
 - Power-up at vcp 0.45 V (`runs/powerup.md`) settles within 158.8 ns (39.7 cycles) at ss, -20 C, and
   Icp R1 is 101.9 to 107.9 mV over the four conditions run, within 110 mV +-10%.
+
+## Run 6: second attempt, with the bias settled at the enable (2026-12-23)
+
+The pump of run 5 was taken back out because loop runs lost 0.5 to 0.7 mV of vctrl after the pump's
+enable. A plain deck reproduces that loss and shows that it comes from how the loop bench starts its
+transistor runs. The second attempt keeps run 5's source area, settles the bias faster and makes the
+dump follower stronger. `PUMP_BENCH_SEEDS` and `PUMP_BENCH_DEVICES` are back on the bench, as in run 5,
+and a run with either set prints `static_phase_error_record_ps` in place of the row's figure.
+
+### Enable deck
+
+`benches/pump_enable.sp` holds the detector, the pump, cp_bias, the loop filter and the ring's gate load
+on vctrl. Reference and divider are 250 MHz clocks with equal phase, each from a 20 ps source edge
+through two kit-sized inverters, and pump_en rises at 4.5 ns through 10 kOhm. The run starts as the loop
+bench starts its transistor runs: with uic, the static inputs at their levels, the filter nodes held at
+0.33 V until 2.5 ns, and the pump and bias nodes at the idle operating point of
+`benches/pump_enable_op.sp`, taken through the loop bench's node filter. Every other node, the
+detector's and every device's internal nodes among them, starts at zero. The figure is vctrl averaged
+over the last nanosecond before each reference edge, less its average over 3.5 to 4.5 ns.
+`tools/pump_enable.sh FOLDER` (`make pump-enable`) runs it at tt, ss and ff, `PUMP_CELLS` points it at
+other cells, and `PUMP_ENABLE_START=op` starts it from the whole deck's operating point instead.
+
+Change of vctrl after each of the first five reference cycles after the enable, in mV, and the dump
+node's offset from out at the enable. Runs of 2026-12-23 with `FARM_NGSPICE=1`, the deck of commit
+"Pump enable deck prints the largest change over the first five cycles ...", on copies of the cells
+named.
+
+| Pump | Corner | Cycles 1 to 5 | Dump node at the enable |
+|---|---|---|---|
+| run 4 (main) | tt | -0.013, -0.008, -0.003, -0.001, +0.001 | -27.6 mV |
+| run 4 (main) | ss | -0.075, -0.077, -0.053, -0.032, -0.018 | -44.2 mV |
+| run 4 (main) | ff | +0.010, +0.002, -0.002, -0.003, -0.004 | -10.7 mV |
+| run 5 | tt | -0.511, -0.550, -0.404, -0.277, -0.191 | -185.6 mV |
+| run 5 | ss | -0.440, -0.654, -0.661, -0.553, -0.424 | -155.3 mV |
+| run 5 | ff | -0.497, -0.337, -0.194, -0.119, -0.079 | -208.1 mV |
+| second attempt | tt | +0.018, +0.012, +0.009, +0.007, +0.005 | -15.0 mV |
+| second attempt | ss | -0.040, -0.020, -0.006, -0.000, +0.003 | -30.1 mV |
+| second attempt | ff | +0.034, +0.016, +0.006, +0.001, -0.001 | -5.5 mV |
+
+Run 5's pump is main's cells with the device sizes of commit "Pump sources, replica and amplifier tail
+and loads at 16 fins and l640 ...", which is what the failed CI of 2026-12-22 at 21:33 merged. The
+branch's own cell file still carries the kick circuit of before that merge and was not run.
+
+- The deck reproduces the loss: 0.55, 0.66 and 0.50 mV at the worst cycle at tt, ss and ff with run 5's
+  pump, against at most 0.077 mV with run 4's. The second attempt moves vctrl by at most 0.040 mV (ss,
+  first cycle), with the deck of its own commit (`tools/pump_enable.sh build/pump_enable_final`).
+- Started from the whole deck's operating point (`PUMP_ENABLE_START=op`), run 5's pump moved vctrl by
+  at most 0.005, 0.010 and 0.002 mV at tt, ss and ff, so the loss is not the enable itself.
+- The uic start leaves every device's internal nodes at zero, because the loop bench's node filter
+  keeps only named nodes. At t = 0 they kick every pmos gate towards vdd: in run 5's pump at ss pbias
+  went from 0.344 to 0.681 V within the first 10 fs. pbias then recovers on one unit of diode current
+  into four times the gate area of run 4, and at the enable it still sat 49 mV above its final value
+  (20 mV with run 4's pump). The up sources ran short, the 22 uA follower could not hold the dump
+  node, which sat 155 mV below out, and every switch-over moved the source drain nodes' charge times
+  that offset into out.
+- Without the filter held to 2.5 ns, the charge that the uic start puts on vcp spreads into C1 after
+  the enable and reads as a loss of its own: 0.16 mV at ff for run 4's pump and 0.46 mV for the
+  second attempt's first follower change (deck before the hold, same date). The loop bench holds the
+  filter, so the deck does too.
+
+### Change
+
+- charge_pump: every up and down source unit, the replica pair, the amplifier's tail and its mirror
+  loads at 16 fins and l640, and the dump follower's pair at 32 fins and l160, as in run 5.
+- charge_pump: the follower tail from 16 to 32 fins (44 uA) and its mirror loads at 64 fins and l160,
+  so the loads keep the current density, and the headroom, of 32 fins at 22 uA.
+- charge_pump: the default trim's leg gate switches (`Ngp3_*`, `Ngn3_*`) from one rvt fin to four lvt
+  fins. At one fin the 128-fin source's gate lagged pbias by about 30 mV at the enable at ss.
+- cp_bias: the pbias diode at four units, `Npb` at 64 fins and l640 and `Npb_n` at 32 fins, which
+  keeps the up unit at 2.75 uA. At the enable pbias now sits 13, 27 and 6 mV above its final value at
+  tt, ss and ff, against 42, 49 and 38 mV with run 5's pump.
+- The bias and follower draw 30 uA more than in run 4, about 21 uW at tt. The detector is unchanged.
+
+Steps on the way, each at ss with `FARM_NGSPICE=1`:
+
+| Commit | Change against the one above | Largest change in five cycles after the enable | Balance at 0.45 V | Seeds 101 to 120 |
+|---|---|---|---|---|
+| "Pump sources, replica and amplifier at 16 fins and l640 a unit; dump follower tail at sixteen units ..." | run 5's sources, follower pair and loads at 16 fins and l80, tail of sixteen units, pbias diode and leg gate switches as above | -0.057 mV | not run | 8.77 ps (mean +0.25, sigma 2.84 ps) |
+| "Dump follower pair and loads at 32 fins and l160 ..." | follower pair and loads at 32 fins and l160 | -0.043 mV | +3.04 ps | 7.14 ps (mean +0.07, sigma 2.36 ps) |
+| "Dump follower tail back at eight units ..." | tail of eight units | -0.067 mV | +1.67 ps | 7.63 ps (mean -0.34, sigma 2.43 ps) |
+| "Dump follower tail at sixteen units with loads of 64 fins ..." | tail of sixteen units, loads at 64 fins | -0.040 mV | +1.75 ps | 7.48 ps (mean -0.46, sigma 2.34 ps) |
+
+- The larger follower pair took 0.48 ps off sigma on the second seed set, since its offset now works on
+  drain nodes of 128 fins.
+- A tail of sixteen units gave 0.07 ps less sigma than one of eight, but with 32-fin loads it left them short of
+  headroom at vcp 0.45 V, and the balance point there reached 3.04 ps against the 2 ps budget. The
+  seeds 1 to 20 of that commit gave 4.05, 5.52 and 3.28 ps at tt, ss and ff.
+- The run of 7.14 ps was made on the commit's devices before the commit itself, whose comments differ.
+  The enable figures of the first row are from a copy of its cells with the final deck.
+
+### Bench runs
+
+`FARM_NGSPICE=1 signoff sim signoff/ashvel.toml pump --corner CORNER --out build/pump_CORNER`, 2026-12-23
+from 01:44, on the commit "Dump follower tail at sixteen units with loads of 64 fins ...", one bench at a
+time (three ngspice processes) beside the runs of other workers. The second seed set was run with
+`PUMP_BENCH_SEEDS="101 ... 120"`. Every seed settled in its first run of 33 cycles. The first run at ff
+found no operating point of the whole deck (a singular matrix at the detector's div side), so the bench
+now solves it again with a 1 GOhm shunt after a failure, and ff was run on that commit ("Pump bench: the
+operating point is solved again ...") from 02:16. The other corners did not need it.
+
+| Corner | Seeds | Band, lock vctrl | Mean | Sigma | static_phase_error_ps | Worst seed | CPU | Wall |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0.665 V, 105 C | 101 to 120 | 7, 0.3476 V | -0.46 ps | 2.34 ps | 7.48 ps (record figure), met | 107 at -5.83 ps | 478 s | 179 s |
+| ss, 0.665 V, 105 C | 1 to 20 | 7, 0.3476 V | -0.38 ps | 1.74 ps | 5.62 ps, met | 13 at +3.30 ps | 523 s | 193 s |
+| tt, 0.70 V, 25 C | 1 to 20 | 11, 0.3223 V | -0.68 ps | 1.18 ps | 4.22 ps, met | 13 at +1.83 ps | 611 s | 227 s |
+| ff, 0.735 V, -20 C | 1 to 20 | 15, 0.3386 V | -0.72 ps | 0.89 ps | 3.39 ps, met | 13 at +1.18 ps | 728 s | 297 s |
+
+Static error of each seed at ss (ps):
+
+| Seeds | Static error |
+|---|---|
+| 1 to 10 | 0.31, -2.17, -1.18, -3.47, -1.24, -2.73, -0.67, -0.46, 0.24, 0.53 |
+| 11 to 20 | 3.21, -1.05, 3.30, 0.35, -2.63, -0.52, 1.01, -0.85, -0.57, 0.91 |
+| 101 to 110 | 1.20, -2.28, -0.08, -2.05, -3.32, -1.71, -5.83, -1.98, 1.72, -1.08 |
+| 111 to 120 | 1.36, -0.06, 3.86, -0.99, -1.93, 2.01, -1.01, 3.82, -0.26, -0.60 |
+
+- The aim of 7.5 ps is met at every corner on seeds 1 to 20 and at ss on seeds 101 to 120, there with
+  0.02 ps to spare, which is well inside what 20 seeds can tell (about 16% on sigma). Seed 107 is still
+  the worst at -5.83 ps (-6.96 ps in run 5); without it the other 19 seeds give -0.18 ps and 2.02 ps of sigma (6.25 ps).
+- Against run 5 the mean moved from -1.32 to -0.46 ps on the second set and from -1.15 to -0.38 ps on
+  the first, and sigma from 2.46 to 2.34 ps and from 1.75 to 1.74 ps.
+- The detector, about 1.3 ps of sigma at ss in run 5's split, is now the largest part and was not
+  touched. The split by device group was not run again on this pump.
+- The CPU figures are those of a shared machine with the FARM build and cannot be held to the budget.
+  The stock build on an idle machine was not run.
+
+### Block budgets after the change
+
+`FARM_NGSPICE=1 PUMP_VCP="0.20 0.45" tools/pump_balance.sh build/balance_final tt ss ff`, 2026-12-23 from
+02:01 on the same commit, beside the enable deck. As in run 5, only the ends of the vcp window were run,
+and the DC sweep covers 0.20 to 0.45 V in 10 mV steps.
+
+| Corner | Balance at 0.20 / 0.45 V | Icp at trim 8, 0.325 V | Worst up/down mismatch (at) | Leakage, disabled, 105 C | Reset pulse |
+|---|---|---|---|---|---|
+| tt | -0.32 / +0.80 ps | 21.79 uA | 0.13% (0.20 V) | 0.010 nA | 33.9 ps |
+| ss | -1.75 / +1.75 ps | 18.09 uA | 0.75% (0.20 V) | 0.022 nA | 44.9 ps |
+| ff | 0.00 / +0.33 ps | 27.69 uA | 0.05% (0.20 V) | 0.023 nA | 27.4 ps |
+
+- The balance stays under 2 ps at both ends at every corner, with 0.25 ps left at ss. Run 4's pump with
+  today's detector gave -1.27 / +1.16 ps at ss (`PUMP_CELLS`, same date), so the change moved both ends
+  out by about 0.5 ps there. The cause was not split.
+- Icp, the up/down mismatch and the leakage are within their budgets. The reset pulse is the
+  detector's own, with the phase-lock flag, and did not move.
+
+Power-up at vcp 0.45 V, `FARM_NGSPICE=1 POWERUP_JOBS=3 POWERUP_SLOW=0 POWERUP_CASES="ss:-20 ss:105
+tt:-20 ff:-20" tools/powerup.sh build/powerup 0.45`, 2026-12-23 from 02:05 on the same commit
+(`runs/powerup.md`):
+
+| Corner | Temp | Up settles | Down settles | Up | Down | Icp R1 |
+|---|---|---|---|---|---|---|
+| tt | -20 C | 10.5 (2.6) | 52.0 (13.0) | 21.29 uA | 21.29 uA | 106.5 mV |
+| ss | -20 C | 12.8 (3.2) | 148.5 (37.1) | 17.51 uA | 17.50 uA | 105.0 mV |
+| ss | 105 C | 15.0 (3.8) | 82.8 (20.7) | 17.03 uA | 17.01 uA | 102.2 mV |
+| ff | -20 C | 23.5 (5.9) | 24.0 (6.0) | 26.98 uA | 26.98 uA | 107.9 mV |
+
+The script passes: the worst is 148.5 ns (37.1 cycles) at ss, -20 C, within 64 cycles, and Icp R1 is
+within 110 mV +-10%. The up current settles in 10.5 to 23.5 ns against up to 91.5 ns in run 5, because
+the pbias diode runs four units. tt and ff at 105 C and the slow ramp were not run.
+
+Not run: the loop bench (any corner), the crossings, the split by device group on this pump, and the
+pump bench with the stock ngspice.
