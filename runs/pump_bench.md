@@ -492,7 +492,7 @@ branch's own cell file still carries the kick circuit of before that merge and w
   that offset into out.
 - Without the filter held to 2.5 ns, the charge that the uic start puts on vcp spreads into C1 after
   the enable and reads as a loss of its own: 0.16 mV at ff for run 4's pump and 0.46 mV for the
-  second attempt's first follower change (deck before the hold, same date). The loop bench holds the
+  second of the steps below (deck before the hold, same date). The loop bench holds the
   filter, so the deck does too.
 
 ### Change
@@ -517,13 +517,14 @@ Steps on the way, each at ss with `FARM_NGSPICE=1`:
 | "Dump follower tail back at eight units ..." | tail of eight units | -0.067 mV | +1.67 ps | 7.63 ps (mean -0.34, sigma 2.43 ps) |
 | "Dump follower tail at sixteen units with loads of 64 fins ..." | tail of sixteen units, loads at 64 fins | -0.040 mV | +1.75 ps | 7.48 ps (mean -0.46, sigma 2.34 ps) |
 
-- The larger follower pair took 0.48 ps off sigma on the second seed set, since its offset now works on
-  drain nodes of 128 fins.
-- A tail of sixteen units gave 0.07 ps less sigma than one of eight, but with 32-fin loads it left them short of
-  headroom at vcp 0.45 V, and the balance point there reached 3.04 ps against the 2 ps budget. The
+- The larger follower pair took 0.48 ps off sigma on the second seed set. A likely reason, not checked,
+  is that its offset now works on drain nodes of 128 fins.
+- A tail of sixteen units gave 0.07 ps less sigma than one of eight, but with 32-fin loads it left
+  them short of headroom at vcp 0.45 V, and the balance point there reached 3.04 ps against the 2 ps budget. The
   seeds 1 to 20 of that commit gave 4.05, 5.52 and 3.28 ps at tt, ss and ff.
 - The run of 7.14 ps was made on the commit's devices before the commit itself, whose comments differ.
-  The enable figures of the first row are from a copy of its cells with the final deck.
+  The enable figures of the first two rows are from copies of their cells with the deck that holds
+  the filter.
 
 ### Bench runs
 
