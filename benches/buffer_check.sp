@@ -18,7 +18,7 @@ Nk1p k1 src vdd vdd pmos_rvt l=20n nfin=3
 Nk2n ref_in k1 0 0 nmos_rvt l=20n nfin=3
 Nk2p ref_in k1 vdd vdd pmos_rvt l=20n nfin=3
 rbias_en vdd bias_en 10k
-xbias bias_en pbias nbias refbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 cw_pbias pbias 0 {1f*cap_scale}
 cw_nbias nbias 0 {1f*cap_scale}
 cw_refbias refbias 0 {1f*cap_scale}

@@ -22,7 +22,7 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xb bias_en pbias nbias refbias vdd 0 cp_bias
+xb bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 xcp up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp kick vdd 0 charge_pump
 xpre preset0 preset1 vcp kick vdd 0 vctrl_preset
 vkick_hold kick 0 0.35

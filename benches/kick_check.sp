@@ -18,7 +18,7 @@ rup 0 up 10k
 rupb high upb 10k
 rdn 0 dn 10k
 rdnb high dnb 10k
-xbias bias_en pbias nbias refbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 
 * KICK LEVEL
 * Asserted at 20 ns and released at 140 ns, through a kit-sized inverter pair as the logic would drive it.

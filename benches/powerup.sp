@@ -41,13 +41,13 @@ xlow2 low_mid low vdd 0 kit_inv
 
 * UP COPY
 * Each copy has its own bias, so that every bias drives one pump as in the core.
-xbias_up bias_en pbias_up nbias_up refbias_up vdd 0 cp_bias
-xpfd_up edge low pump_en up_u upb_u dn_u dnb_u phase_lock_u vdd 0 pfd
+xbias_up bias_en pbias_up nbias_up refbias_up flagbias_up vdd 0 cp_bias
+xpfd_up edge low pump_en up_u upb_u dn_u dnb_u phase_lock_u flagbias_up vdd 0 pfd
 xpump_up up_u upb_u dn_u dnb_u pump_en pump_kick trim0 trim1 trim2 trim3 pbias_up nbias_up out_up kick vdd 0 charge_pump
 
 * DOWN COPY
-xbias_dn bias_en pbias_dn nbias_dn refbias_dn vdd 0 cp_bias
-xpfd_dn low edge pump_en up_d upb_d dn_d dnb_d phase_lock_d vdd 0 pfd
+xbias_dn bias_en pbias_dn nbias_dn refbias_dn flagbias_dn vdd 0 cp_bias
+xpfd_dn low edge pump_en up_d upb_d dn_d dnb_d phase_lock_d flagbias_dn vdd 0 pfd
 xpump_dn up_d upb_d dn_d dnb_d pump_en pump_kick trim0 trim1 trim2 trim3 pbias_dn nbias_dn out_dn kick vdd 0 charge_pump
 
 * REFERENCE PATH SOURCE

@@ -35,7 +35,7 @@ rpreset0 preset0_src preset0 10k
 rpreset1 preset1_src preset1 10k
 
 * BLOCKS
-xbias bias_en pbias nbias refbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 xpump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
 xpreset preset0 preset1 vcp vc1 vdd 0 vctrl_preset
 xfilter vcp vc1 vctrl 0 loop_filter

@@ -15,7 +15,7 @@ rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
 rtrim2 0 trim2 10k
 rtrim3 high trim3 10k
-xbias bias_en pbias nbias refbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 
 * CLOCKS
 * Reference edges at 1 ns plus 4 ns steps. The divider edge of cycle k comes offset_k after it.
@@ -55,7 +55,7 @@ nd2_n div div1 0 0 nmos_rvt l=20n nfin=3
 * DETECTOR AND PUMP
 * The pump output and kick node sit on sources at vcp, so the replica amplifier and the dump
 * follower settle to it, and the net charge of a cycle is the integral of the output source current.
-xpfd ref div pump_en up upb dn dnb phase_lock vdd 0 pfd
+xpfd ref div pump_en up upb dn dnb phase_lock flagbias vdd 0 pfd
 cphase_lock phase_lock 0 1f
 xpump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd 0 charge_pump
 vout out 0 {vcp}
@@ -71,6 +71,7 @@ cw6 dnb 0 {1f*cap_scale}
 cw7 pbias 0 {1f*cap_scale}
 cw8 nbias 0 {1f*cap_scale}
 cw9 phase_lock 0 {1f*cap_scale}
+cw10 flagbias 0 {1f*cap_scale}
 
 * START FROM THE OPERATING POINT
 * Inputs low and the pump enabled is the idle state of the loop, so the transient starts from the
@@ -81,9 +82,9 @@ cw9 phase_lock 0 {1f*cap_scale}
 .nodeset v(xpfd.rak)=0 v(xpfd.dak)=0 v(xpfd.ra_p)={vdd} v(xpfd.da_p)={vdd} v(upb)={vdd} v(dnb)={vdd}
 .nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd}
 .nodeset v(xpfd.dl6)=0 v(xpfd.dl7)={vdd} v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0
-.nodeset v(xpfd.lead)=0 v(xpfd.ft1)={vdd} v(xpfd.ft2)=0 v(xpfd.ft3)={vdd} v(xpfd.lead_late)=0
-.nodeset v(xpfd.lag_ck)=0 v(xpfd.lag_ckb)={vdd} v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.near)={vdd}
-.nodeset v(xpfd.nearb)=0 v(xpfd.ra_ckb)=0 v(xpfd.ra_ck)={vdd} v(xpfd.da_tap)=0 v(xpfd.bm)={vdd}
+.nodeset v(xpfd.up_tap)={vdd} v(xpfd.dn_tap)={vdd} v(xpfd.lead)=0 v(xpfd.lag)=0 v(xpfd.ramp)={vdd} v(xpfd.lead_late)=0
+.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.near)={vdd} v(xpfd.nearb)=0
+.nodeset v(xpfd.ra_tap)=0 v(xpfd.da_tap)=0 v(xpfd.ra_ck)={vdd} v(xpfd.da_ck)={vdd} v(xpfd.ra_ckb)=0 v(xpfd.bm)={vdd}
 .nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
 * rshunt 1e10, as in the core decks, because with the phase-lock flag the operating point failed at ff with 1e12.
 .options method=trap reltol=1e-4 rshunt=1e10

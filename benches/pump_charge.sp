@@ -42,9 +42,9 @@ v_preset1 preset1_src 0 0
 r_preset1 preset1_src preset1 10k
 
 * DETECTOR, PUMP AND PRESET
-xpfd ref_pfd div_pfd pump_en up upb dn dnb phase_lock vdd 0 pfd
+xpfd ref_pfd div_pfd pump_en up upb dn dnb phase_lock flagbias vdd 0 pfd
 cphase_lock phase_lock 0 1f
-xcp_bias bias_en pbias nbias refbias vdd 0 cp_bias
+xcp_bias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias held held vdd 0 charge_pump
 xvctrl_preset preset0 preset1 held held vdd 0 vctrl_preset
 Nvctrl_load 0 held 0 0 nmos_lvt l=40n nfin=548

@@ -15,7 +15,7 @@ Rtrim0 0 trim0 10k
 Rtrim1 0 trim1 10k
 Rtrim2 0 trim2 10k
 Rtrim3 high trim3 10k
-Xbias bias_en pbias nbias refbias vdd 0 cp_bias
+Xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 
 * CLOCKS
 * One rising edge on each input. Path a sees div 20 ps after ref, path b 20 ps before it.
@@ -31,7 +31,7 @@ Nla2_p late la1 vdd vdd pmos_rvt l=20n nfin=3
 Nla2_n late la1 0 0 nmos_rvt l=20n nfin=3
 
 * PATH A, DIV LATE
-Xpfd_a early late pump_en up_a upb_a dn_a dnb_a phase_lock_a vdd 0 pfd
+Xpfd_a early late pump_en up_a upb_a dn_a dnb_a phase_lock_a flagbias vdd 0 pfd
 Cphase_lock_a phase_lock_a 0 {1f+1f*cap_scale}
 Xpump_a up_a upb_a dn_a dnb_a pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp_a vc1_a vdd 0 charge_pump
 Xfilter_a vcp_a vc1_a vctrl_a 0 loop_filter
@@ -39,7 +39,7 @@ Cvcp_a vcp_a 0 {1f*cap_scale}
 Cvc1_a vc1_a 0 {1f*cap_scale}
 
 * PATH B, DIV EARLY
-Xpfd_b late early pump_en up_b upb_b dn_b dnb_b phase_lock_b vdd 0 pfd
+Xpfd_b late early pump_en up_b upb_b dn_b dnb_b phase_lock_b flagbias vdd 0 pfd
 Cphase_lock_b phase_lock_b 0 {1f+1f*cap_scale}
 Xpump_b up_b upb_b dn_b dnb_b pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp_b vc1_b vdd 0 charge_pump
 Xfilter_b vcp_b vc1_b vctrl_b 0 loop_filter

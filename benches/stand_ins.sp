@@ -50,7 +50,7 @@ rclk clk_a div_clk 500
 
 * PHASE DETECTOR
 * Reset 30 ps after both flops are set, and held while pump_en is low.
-.subckt pfd_stand_in ref div pump_en up upb dn dnb phase_lock vdd vss
+.subckt pfd_stand_in ref div pump_en up upb dn dnb phase_lock flagbias vdd vss
 cin_ref ref vss 0.3f
 cin_div div vss 0.3f
 a_in [ref div pump_en] [ref_d div_d enable_d] pfd_adc
@@ -85,10 +85,11 @@ bpump vss out i = (v(pump_en,vss) > vdd/2 ? 1 : 0) * 2.75e-6 * v(code) * (v(up,v
 rkick kick vss 1e12
 .ends charge_pump_stand_in
 
-.subckt cp_bias_stand_in bias_en pbias nbias refbias vdd vss
+.subckt cp_bias_stand_in bias_en pbias nbias refbias flagbias vdd vss
 rp pbias vss 1e12
 rn nbias vss 1e12
 rr refbias vss 1e12
+rf flagbias vss 1e12
 .ends cp_bias_stand_in
 
 .subckt vctrl_preset_stand_in preset0 preset1 vcp vc1 vdd vss

@@ -7,8 +7,8 @@ xref_delay ref_buf refbias vctrl band0 band1 band2 band3 band4 ref_pfd vdd vss r
 xinjector ref_inj inj_en refbias n1 inj_seen vdd vss injector
 
 * DETECTOR, PUMP AND FILTER
-xpfd ref_pfd div_pfd pump_en up upb dn dnb phase_lock vdd vss pfd
-xcp_bias bias_en pbias nbias refbias vdd vss cp_bias
+xpfd ref_pfd div_pfd pump_en up upb dn dnb phase_lock flagbias vdd vss pfd
+xcp_bias bias_en pbias nbias refbias flagbias vdd vss cp_bias
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd vss charge_pump
 xloop_filter vcp vc1 vctrl vss loop_filter
 xvctrl_preset preset0 preset1 vcp vc1 vdd vss vctrl_preset
@@ -35,6 +35,7 @@ cw_div div vss {1f*cap_scale}
 cw_div_pfd div_pfd vss {1f*cap_scale}
 cw_div_clk div_clk vss {1f*cap_scale}
 cw_phase_lock phase_lock vss {1f*cap_scale}
+cw_flagbias flagbias vss {1f*cap_scale}
 cw_up up vss {1f*cap_scale}
 cw_upb upb vss {1f*cap_scale}
 cw_dn dn vss {1f*cap_scale}

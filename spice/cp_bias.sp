@@ -1,4 +1,4 @@
-.subckt cp_bias bias_en pbias nbias refbias vdd vss
+.subckt cp_bias bias_en pbias nbias refbias flagbias vdd vss
 
 * ENABLE
 Nen_p en_b bias_en vdd vdd pmos_lvt l=20n nfin=1 $ static
@@ -29,6 +29,11 @@ Npc_3 refbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ 2.75 uA, as the other co
 Nrb refbias refbias vss vss nmos_slvt l=20n nfin=4 $ diode of the starved sources, their own type and length
 Crb refbias vss {20f*cap_scale} $ holds the rail against the sources' drain coupling
 
+* PHASE-LOCK FLAG BIAS
+* A diode of its own, so that the flag's switching couples into no rail of the pump or reference path.
+Npc_4 flagbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ 2.75 uA, as the other core mirrors
+Nfd flagbias flagbias vss vss nmos_lvt l=160n nfin=1 $ the length of the copy in the pfd, which takes four times this current
+
 * START-UP
 * The stack pulls start high only while nbias is low, and Nsu_inj then pulls the core mirror on.
 Nsu_p1 su_1 en_b vdd vdd pmos_rvt l=160n nfin=1 $ weak pull-up, stack of three
@@ -44,6 +49,7 @@ Noff_nb nbias en_b vss vss nmos_lvt l=20n nfin=1 $ down sources off
 Noff_d core_d en_b vss vss nmos_lvt l=20n nfin=1 $ feedback follower off
 Noff_s start en_b vss vss nmos_lvt l=20n nfin=1 $ no injection while off
 Noff_rb refbias en_b vss vss nmos_lvt l=20n nfin=1 $ reference path sources off
+Noff_fb flagbias en_b vss vss nmos_lvt l=20n nfin=1 $ flag source off
 
 * WIRE LOAD
 Cw1 en_b vss {0.15f*cap_scale}

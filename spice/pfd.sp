@@ -1,4 +1,4 @@
-.subckt pfd ref div pump_en up upb dn dnb phase_lock vdd vss
+.subckt pfd ref div pump_en up upb dn dnb phase_lock flagbias vdd vss
 
 * REF SIDE
 * arm node, precharged while ref is low, cleared by rst
@@ -108,30 +108,61 @@ Cw26 dn_pass vss {0.15f*cap_scale}
 Cw27 dn_split vss {0.15f*cap_scale}
 
 * PHASE-LOCK FLAG
-* Flop A samples the leading edge, delayed by the threshold, on the lagging edge. It is clocked from
-* the reset chain and fed from rb and db through one-fin gates, so that ref and div carry no extra
-* load. Flop B hands its result to phase_lock on the precharge of ra, which follows the falling
-* reference edge. In a cycle without a reset (a missing divider edge) the flag keeps its value.
-* leading edge
-Nfl_p1 lead rb vdd vdd pmos_slvt l=20n nfin=1 $ nand of rb and db, one fin so that rb and db gain one gate each
-Nfl_p2 lead db vdd vdd pmos_slvt l=20n nfin=1 $ nand of rb and db
-Nfl_n1 lead rb fl_n vss nmos_slvt l=20n nfin=1 $ nand of rb and db
-Nfl_n2 fl_n db vss vss nmos_slvt l=20n nfin=1 $ nand of rb and db
-* threshold delay
-Nft1_p ft1 lead vdd vdd pmos_slvt l=40n nfin=1 $ delay stage, slvt for the least spread over corners
-Nft1_n ft1 lead vss vss nmos_slvt l=40n nfin=1 $ delay stage
-Nft2_p ft2 ft1 vdd vdd pmos_slvt l=40n nfin=1 $ delay stage
-Nft2_n ft2 ft1 vss vss nmos_slvt l=40n nfin=1 $ delay stage
-Nft3_p ft3 ft2 vdd vdd pmos_slvt l=40n nfin=1 $ delay stage
-Nft3_n ft3 ft2 vss vss nmos_slvt l=40n nfin=1 $ delay stage
-Nft4_p lead_late ft3 vdd vdd pmos_slvt l=40n nfin=1 $ delay stage
-Nft4_n lead_late ft3 vss vss nmos_slvt l=40n nfin=1 $ delay stage
-* lagging edge clock, from the reset chain
-Nfk1_p lag_ck dl1 vdd vdd pmos_slvt l=20n nfin=1 $ one fin on dl1, so the reset pulse hardly moves
-Nfk1_n lag_ck dl1 vss vss nmos_slvt l=20n nfin=1 $ one fin on dl1
-Nfk2_p lag_ckb lag_ck vdd vdd pmos_slvt l=20n nfin=1 $ clock complement
-Nfk2_n lag_ckb lag_ck vss vss nmos_slvt l=20n nfin=1 $ clock complement
-* flop A master, open while lag_ck is low
+* The threshold is mostly the time a mirrored cp_bias current takes to pull a gate load down, so it
+* follows Vgs/R rather than the logic's speed. The edges come from up and dn through equal one-fin
+* taps, where a fin is a small share of the pump switches' load, and the reset chain is not tapped.
+* In a cycle without a reset (a missing divider edge) flop B gets no clock and the flag keeps its value.
+
+* TAPS
+Nfu_p up_tap up vdd vdd pmos_lvt l=20n nfin=1 $ one fin beside 15 fins of pump switches
+Nfu_n up_tap up vss vss nmos_lvt l=20n nfin=1 $ one fin
+Nfv_p dn_tap dn vdd vdd pmos_lvt l=20n nfin=1 $ equal to the up tap
+Nfv_n dn_tap dn vss vss nmos_lvt l=20n nfin=1 $ equal to the up tap
+
+* LEADING AND LAGGING EDGE
+* The stacks of the nand and the nor are split into two halves of opposite order, so that neither side
+* of the detector takes the faster input.
+Nfl_p1 lead up_tap vdd vdd pmos_lvt l=20n nfin=1 $ nand, rises with the first of up and dn
+Nfl_p2 lead dn_tap vdd vdd pmos_lvt l=20n nfin=1 $ nand
+Nfl_n1 lead up_tap fl_n1 vss nmos_lvt l=20n nfin=1 $ nand stack, up_tap on top
+Nfl_n2 fl_n1 dn_tap vss vss nmos_lvt l=20n nfin=1 $ nand stack
+Nfl_n3 lead dn_tap fl_n2 vss nmos_lvt l=20n nfin=1 $ nand stack, dn_tap on top
+Nfl_n4 fl_n2 up_tap vss vss nmos_lvt l=20n nfin=1 $ nand stack
+Nfg_p1 fg_p1 up_tap vdd vdd pmos_lvt l=20n nfin=1 $ nor stack, up_tap at the supply
+Nfg_p2 lag dn_tap fg_p1 vdd pmos_lvt l=20n nfin=1 $ nor stack, rises with the second of up and dn
+Nfg_p3 fg_p2 dn_tap vdd vdd pmos_lvt l=20n nfin=1 $ nor stack, dn_tap at the supply
+Nfg_p4 lag up_tap fg_p2 vdd pmos_lvt l=20n nfin=1 $ nor stack
+Nfg_n1 lag up_tap vss vss nmos_lvt l=20n nfin=1 $ nor
+Nfg_n2 lag dn_tap vss vss nmos_lvt l=20n nfin=1 $ nor
+
+* THRESHOLD DELAY
+Nfs_p ramp lead vdd vdd pmos_lvt l=20n nfin=2 $ restores the ramp between cycles
+Nfs_c ramp flagbias fs_y vss nmos_lvt l=160n nfin=8 $ eight times the flagbias diode at its length, and its own drain is most of the ramp load
+Nfs_n fs_y lead vss vss nmos_lvt l=20n nfin=4 $ switch below the source, so the ramp does not share charge with it
+Nfs_i1_p ramp_b ramp vdd vdd pmos_lvt l=20n nfin=1 $ restoring inverter, one fin on the ramp
+Nfs_i1_n ramp_b ramp vss vss nmos_lvt l=20n nfin=1 $ restoring inverter
+Nfs_i2_p ramp_c ramp_b vdd vdd pmos_lvt l=20n nfin=1 $ sharpens the slow ramp edge
+Nfs_i2_n ramp_c ramp_b vss vss nmos_lvt l=20n nfin=1 $ sharpens the slow ramp edge
+Nfs_i3_p lead_late ramp_c vdd vdd pmos_lvt l=20n nfin=2 $ drives the master pass gate
+Nfs_i3_n lead_late ramp_c vss vss nmos_lvt l=20n nfin=2 $ drives the master pass gate
+
+* LAGGING EDGE CLOCK
+* Six stages, two more than the ramp's three inverters, so that the flop's setup, which scales with
+* the logic, is taken back out of the threshold.
+Nfk1_p lag_b lag vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
+Nfk1_n lag_b lag vss vss nmos_lvt l=20n nfin=1 $ clock chain
+Nfk2_p lag_c lag_b vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
+Nfk2_n lag_c lag_b vss vss nmos_lvt l=20n nfin=1 $ clock chain
+Nfk5_p lag_d lag_c vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
+Nfk5_n lag_d lag_c vss vss nmos_lvt l=20n nfin=1 $ clock chain
+Nfk6_p lag_e lag_d vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
+Nfk6_n lag_e lag_d vss vss nmos_lvt l=20n nfin=1 $ clock chain
+Nfk3_p lag_ckb lag_e vdd vdd pmos_lvt l=20n nfin=2 $ clock complement, four flop gates
+Nfk3_n lag_ckb lag_e vss vss nmos_lvt l=20n nfin=2 $ clock complement
+Nfk4_p lag_ck lag_ckb vdd vdd pmos_lvt l=20n nfin=2 $ clock, four flop gates
+Nfk4_n lag_ck lag_ckb vss vss nmos_lvt l=20n nfin=2 $ clock
+
+* FLOP A MASTER, OPEN WHILE LAG_CK IS LOW
 Nfam_n lead_late lag_ckb am vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfam_p lead_late lag_ck am vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfai_p amb am vdd vdd pmos_lvt l=20n nfin=1 $ master inverter, minimum
@@ -140,7 +171,8 @@ Nfaf_p1 afp amb vdd vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
 Nfaf_p2 am lag_ckb afp vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
 Nfaf_n2 am lag_ck afn vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
 Nfaf_n1 afn amb vss vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
-* flop A slave, near is high when the lagging edge came first
+
+* FLOP A SLAVE, NEAR IS HIGH WHEN THE LAGGING EDGE CAME FIRST
 Nfas_n amb lag_ck near vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfas_p amb lag_ckb near vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfsi_p nearb near vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter, minimum
@@ -149,14 +181,22 @@ Nfsf_p1 sfp nearb vdd vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nfsf_p2 near lag_ck sfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nfsf_n2 near lag_ckb sfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nfsf_n1 sfn nearb vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
-* falling reference clock, from the precharge of ra
-Nfr1_p ra_ckb ra vdd vdd pmos_lvt l=20n nfin=1 $ one fin on ra
-Nfr1_n ra_ckb ra vss vss nmos_lvt l=20n nfin=1 $ one fin on ra
-Nfd1_p da_tap da vdd vdd pmos_lvt l=20n nfin=1 $ same load on da as on ra, to keep the two sides' reset equal
-Nfd1_n da_tap da vss vss nmos_lvt l=20n nfin=1 $ same load on da as on ra
-Nfr2_p ra_ck ra_ckb vdd vdd pmos_lvt l=20n nfin=1 $ clock of flop B
-Nfr2_n ra_ck ra_ckb vss vss nmos_lvt l=20n nfin=1 $ clock of flop B
-* flop B master, open while ra is low
+
+* FALLING REFERENCE CLOCK
+* ra and da carry equal one-fin taps, and each tap drives one equal inverter, so that the two arm
+* nodes see the same load and the same Miller charge. Only the ra side goes on to flop B.
+Nfr1_p ra_tap ra vdd vdd pmos_lvt l=20n nfin=1 $ one fin on ra
+Nfr1_n ra_tap ra vss vss nmos_lvt l=20n nfin=1 $ one fin on ra
+Nfd1_p da_tap da vdd vdd pmos_lvt l=20n nfin=1 $ equal to the ra tap
+Nfd1_n da_tap da vss vss nmos_lvt l=20n nfin=1 $ equal to the ra tap
+Nfr2_p ra_ck ra_tap vdd vdd pmos_lvt l=20n nfin=1 $ buffer, so the flop's clock pins stay off ra_tap
+Nfr2_n ra_ck ra_tap vss vss nmos_lvt l=20n nfin=1 $ buffer
+Nfd2_p da_ck da_tap vdd vdd pmos_lvt l=20n nfin=1 $ load of the da tap, equal to the ra buffer
+Nfd2_n da_ck da_tap vss vss nmos_lvt l=20n nfin=1 $ load of the da tap
+Nfr3_p ra_ckb ra_ck vdd vdd pmos_lvt l=20n nfin=1 $ clock complement of flop B
+Nfr3_n ra_ckb ra_ck vss vss nmos_lvt l=20n nfin=1 $ clock complement of flop B
+
+* FLOP B MASTER, OPEN WHILE RA IS LOW
 Nfbm_n near ra_ckb bm vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfbm_p near ra_ck bm vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfbi_p bmb bm vdd vdd pmos_lvt l=20n nfin=1 $ master inverter, minimum
@@ -165,7 +205,8 @@ Nfbf_p1 bfp bmb vdd vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
 Nfbf_p2 bm ra_ckb bfp vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
 Nfbf_n2 bm ra_ck bfn vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
 Nfbf_n1 bfn bmb vss vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
-* flop B slave and output
+
+* FLOP B SLAVE AND OUTPUT
 Nfbs_n bmb ra_ck flag_b vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfbs_p bmb ra_ckb flag_b vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfti_p flag_hold flag_b vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter, minimum
@@ -178,31 +219,44 @@ Nfo_p phase_lock flag_b vdd vdd pmos_lvt l=20n nfin=2 $ 1 fF of logic input plus
 Nfo_n phase_lock flag_b vss vss nmos_lvt l=20n nfin=2 $ 1 fF of logic input plus 1 fF of wire
 
 * FLAG WIRE LOAD
-Cw28 lead vss {0.15f*cap_scale}
-Cw29 fl_n vss {0.15f*cap_scale}
-Cw30 ft1 vss {0.15f*cap_scale}
-Cw31 ft2 vss {0.15f*cap_scale}
-Cw32 ft3 vss {0.15f*cap_scale}
-Cw33 lead_late vss {0.15f*cap_scale}
-Cw34 lag_ck vss {0.15f*cap_scale}
-Cw35 lag_ckb vss {0.15f*cap_scale}
-Cw36 am vss {0.15f*cap_scale}
-Cw37 amb vss {0.15f*cap_scale}
-Cw38 afp vss {0.15f*cap_scale}
-Cw39 afn vss {0.15f*cap_scale}
-Cw40 near vss {0.15f*cap_scale}
-Cw41 nearb vss {0.15f*cap_scale}
-Cw42 sfp vss {0.15f*cap_scale}
-Cw43 sfn vss {0.15f*cap_scale}
-Cw44 ra_ckb vss {0.15f*cap_scale}
-Cw45 da_tap vss {0.15f*cap_scale}
-Cw46 ra_ck vss {0.15f*cap_scale}
-Cw47 bm vss {0.15f*cap_scale}
-Cw48 bmb vss {0.15f*cap_scale}
-Cw49 bfp vss {0.15f*cap_scale}
-Cw50 bfn vss {0.15f*cap_scale}
-Cw51 flag_b vss {0.15f*cap_scale}
-Cw52 flag_hold vss {0.15f*cap_scale}
-Cw53 tfp vss {0.15f*cap_scale}
-Cw54 tfn vss {0.15f*cap_scale}
+Cw28 up_tap vss {0.15f*cap_scale}
+Cw29 dn_tap vss {0.15f*cap_scale}
+Cw30 lead vss {0.15f*cap_scale}
+Cw31 fl_n1 vss {0.15f*cap_scale}
+Cw32 fg_p1 vss {0.15f*cap_scale}
+Cw33 lag vss {0.15f*cap_scale}
+Cw34 ramp vss {0.15f*cap_scale}
+Cw35 fs_y vss {0.15f*cap_scale}
+Cw36 lead_late vss {0.15f*cap_scale}
+Cw37 lag_ckb vss {0.15f*cap_scale}
+Cw38 lag_ck vss {0.15f*cap_scale}
+Cw39 am vss {0.15f*cap_scale}
+Cw40 amb vss {0.15f*cap_scale}
+Cw41 afp vss {0.15f*cap_scale}
+Cw42 afn vss {0.15f*cap_scale}
+Cw43 near vss {0.15f*cap_scale}
+Cw44 nearb vss {0.15f*cap_scale}
+Cw45 sfp vss {0.15f*cap_scale}
+Cw46 sfn vss {0.15f*cap_scale}
+Cw47 ra_tap vss {0.15f*cap_scale}
+Cw48 da_tap vss {0.15f*cap_scale}
+Cw49 ra_ck vss {0.15f*cap_scale}
+Cw50 da_ck vss {0.15f*cap_scale}
+Cw51 ra_ckb vss {0.15f*cap_scale}
+Cw52 bm vss {0.15f*cap_scale}
+Cw53 bmb vss {0.15f*cap_scale}
+Cw54 bfp vss {0.15f*cap_scale}
+Cw55 bfn vss {0.15f*cap_scale}
+Cw56 flag_b vss {0.15f*cap_scale}
+Cw57 flag_hold vss {0.15f*cap_scale}
+Cw58 tfp vss {0.15f*cap_scale}
+Cw59 tfn vss {0.15f*cap_scale}
+Cw60 ramp_b vss {0.15f*cap_scale}
+Cw61 ramp_c vss {0.15f*cap_scale}
+Cw62 lag_b vss {0.15f*cap_scale}
+Cw63 lag_c vss {0.15f*cap_scale}
+Cw64 fl_n2 vss {0.15f*cap_scale}
+Cw65 fg_p2 vss {0.15f*cap_scale}
+Cw66 lag_d vss {0.15f*cap_scale}
+Cw67 lag_e vss {0.15f*cap_scale}
 .ends

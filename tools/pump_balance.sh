@@ -129,19 +129,19 @@ rlow_a 0 in_low 10k
 vsweep vcp 0 0.325
 
 * UP COPY
-xbias_up bias_en pbias_up nbias_up refbias_up vdd 0 cp_bias
+xbias_up bias_en pbias_up nbias_up refbias_up flagbias_up vdd 0 cp_bias
 xpump_up in_high in_low in_low in_high pump_on pump_kick trim0 trim1 trim2 trim3 pbias_up nbias_up out_up kick_up vdd 0 charge_pump
 vout_up out_up vcp 0
 vkick_up kick_up vcp 0
 
 * DOWN COPY
-xbias_dn bias_en pbias_dn nbias_dn refbias_dn vdd 0 cp_bias
+xbias_dn bias_en pbias_dn nbias_dn refbias_dn flagbias_dn vdd 0 cp_bias
 xpump_dn in_low in_high in_high in_low pump_on pump_kick trim0 trim1 trim2 trim3 pbias_dn nbias_dn out_dn kick_dn vdd 0 charge_pump
 vout_dn out_dn vcp 0
 vkick_dn kick_dn vcp 0
 
 * DISABLED COPY
-xbias_off bias_en pbias_off nbias_off refbias_off vdd 0 cp_bias
+xbias_off bias_en pbias_off nbias_off refbias_off flagbias_off vdd 0 cp_bias
 xpump_off in_low in_high in_low in_high pump_off pump_kick trim0 trim1 trim2 trim3 pbias_off nbias_off out_off kick_off vdd 0 charge_pump
 vout_off out_off vcp 0
 vkick_off kick_off vcp 0

@@ -34,7 +34,7 @@ rup 0 up 10k
 rupb high upb 10k
 rdn 0 dn 10k
 rdnb high dnb 10k
-xcp_bias bias_en pbias nbias refbias vdd 0 cp_bias
+xcp_bias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 rpreset0 0 preset0 10k
 rpreset1 0 preset1 10k
 xvctrl_preset preset0 preset1 vcp vc1 vdd 0 vctrl_preset
