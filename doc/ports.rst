@@ -23,14 +23,14 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - in refbias vctrl band0 band1 band2 band3 band4 out vdd vss
      - Replica of the injection delay, ring stages 1 and 2 at 1/32 on the ring's own vctrl and band code, the retimer clock to output and the pfd-side buffer.
    * - pfd
-     - ref div pump_en up upb dn dnb phase_lock vdd vss
-     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset. phase_lock is high when the last rising edges of ref and div fell within about 30 ps of each other. It changes only after the falling edge of ref and is not valid while pump_en is low.
+     - ref div pump_en up upb dn dnb phase_lock flagbias vdd vss
+     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset. phase_lock is high when the last rising edges of ref and div fell within about 30 ps of each other. It changes only after the falling edge of ref and is not valid while pump_en is low. ``flagbias`` is the gate of the flag's threshold current, from cp_bias.
    * - charge_pump
      - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
      - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1. pump_kick is a level. Asserted while the pump is held off, it takes Ck times vdd (56 fF) out of ``kick``, so vctrl falls by about 0.94 mV and the ring slows by about 0.1%. Released it puts exactly that charge back. Nothing but the capacitor touches the filter, so the kick adds no leakage.
    * - cp_bias
-     - bias_en pbias nbias refbias vdd vss
-     - Gate voltages for one pump unit of 2.75 uA, and ``refbias``, the gate of a 4-fin slvt diode at 2.75 uA for the reference path's starved sources.
+     - bias_en pbias nbias refbias flagbias vdd vss
+     - Gate voltages for one pump unit of 2.75 uA, ``refbias``, the gate of a 4-fin slvt diode at 2.75 uA for the reference path's starved sources, and ``flagbias``, the gate of a 1-fin lvt l160 diode at 2.75 uA for the pfd's phase-lock flag.
    * - loop_filter
      - vcp vc1 vctrl vss
      - vcp is the pump node (R1 and C2), vc1 the node between R1 and C1, vctrl the ring input after R2 and C3.

@@ -183,16 +183,12 @@ Nfsf_n2 near lag_ckb sfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverte
 Nfsf_n1 sfn nearb vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 
 * FALLING REFERENCE CLOCK
-* ra and da carry equal one-fin taps, and each tap drives one equal inverter, so that the two arm
-* nodes see the same load and the same Miller charge. Only the ra side goes on to flop B.
-Nfr1_p ra_tap ra vdd vdd pmos_lvt l=20n nfin=1 $ one fin on ra
-Nfr1_n ra_tap ra vss vss nmos_lvt l=20n nfin=1 $ one fin on ra
-Nfd1_p da_tap da vdd vdd pmos_lvt l=20n nfin=1 $ equal to the ra tap
-Nfd1_n da_tap da vss vss nmos_lvt l=20n nfin=1 $ equal to the ra tap
-Nfr2_p ra_ck ra_tap vdd vdd pmos_lvt l=20n nfin=1 $ buffer, so the flop's clock pins stay off ra_tap
-Nfr2_n ra_ck ra_tap vss vss nmos_lvt l=20n nfin=1 $ buffer
-Nfd2_p da_ck da_tap vdd vdd pmos_lvt l=20n nfin=1 $ load of the da tap, equal to the ra buffer
-Nfd2_n da_ck da_tap vss vss nmos_lvt l=20n nfin=1 $ load of the da tap
+* Taken from rak, the keeper sense of ra, and not from ra, whose load sets the end of the reset pulse.
+* dak carries an equal tap so that both keepers release alike.
+Nfr2_p ra_ck rak vdd vdd pmos_lvt l=20n nfin=1 $ one fin on rak, follows ra
+Nfr2_n ra_ck rak vss vss nmos_lvt l=20n nfin=1 $ one fin on rak
+Nfd2_p da_ck dak vdd vdd pmos_lvt l=20n nfin=1 $ equal load on dak
+Nfd2_n da_ck dak vss vss nmos_lvt l=20n nfin=1 $ equal load on dak
 Nfr3_p ra_ckb ra_ck vdd vdd pmos_lvt l=20n nfin=1 $ clock complement of flop B
 Nfr3_n ra_ckb ra_ck vss vss nmos_lvt l=20n nfin=1 $ clock complement of flop B
 
@@ -238,25 +234,23 @@ Cw43 near vss {0.15f*cap_scale}
 Cw44 nearb vss {0.15f*cap_scale}
 Cw45 sfp vss {0.15f*cap_scale}
 Cw46 sfn vss {0.15f*cap_scale}
-Cw47 ra_tap vss {0.15f*cap_scale}
-Cw48 da_tap vss {0.15f*cap_scale}
-Cw49 ra_ck vss {0.15f*cap_scale}
-Cw50 da_ck vss {0.15f*cap_scale}
-Cw51 ra_ckb vss {0.15f*cap_scale}
-Cw52 bm vss {0.15f*cap_scale}
-Cw53 bmb vss {0.15f*cap_scale}
-Cw54 bfp vss {0.15f*cap_scale}
-Cw55 bfn vss {0.15f*cap_scale}
-Cw56 flag_b vss {0.15f*cap_scale}
-Cw57 flag_hold vss {0.15f*cap_scale}
-Cw58 tfp vss {0.15f*cap_scale}
-Cw59 tfn vss {0.15f*cap_scale}
-Cw60 ramp_b vss {0.15f*cap_scale}
-Cw61 ramp_c vss {0.15f*cap_scale}
-Cw62 lag_b vss {0.15f*cap_scale}
-Cw63 lag_c vss {0.15f*cap_scale}
-Cw64 fl_n2 vss {0.15f*cap_scale}
-Cw65 fg_p2 vss {0.15f*cap_scale}
-Cw66 lag_d vss {0.15f*cap_scale}
-Cw67 lag_e vss {0.15f*cap_scale}
+Cw47 ra_ck vss {0.15f*cap_scale}
+Cw48 da_ck vss {0.15f*cap_scale}
+Cw49 ra_ckb vss {0.15f*cap_scale}
+Cw50 bm vss {0.15f*cap_scale}
+Cw51 bmb vss {0.15f*cap_scale}
+Cw52 bfp vss {0.15f*cap_scale}
+Cw53 bfn vss {0.15f*cap_scale}
+Cw54 flag_b vss {0.15f*cap_scale}
+Cw55 flag_hold vss {0.15f*cap_scale}
+Cw56 tfp vss {0.15f*cap_scale}
+Cw57 tfn vss {0.15f*cap_scale}
+Cw58 ramp_b vss {0.15f*cap_scale}
+Cw59 ramp_c vss {0.15f*cap_scale}
+Cw60 lag_b vss {0.15f*cap_scale}
+Cw61 lag_c vss {0.15f*cap_scale}
+Cw62 fl_n2 vss {0.15f*cap_scale}
+Cw63 fg_p2 vss {0.15f*cap_scale}
+Cw64 lag_d vss {0.15f*cap_scale}
+Cw65 lag_e vss {0.15f*cap_scale}
 .ends

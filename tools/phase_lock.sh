@@ -57,11 +57,14 @@ for condition in $conditions; do
 done
 
 # MISMATCH DRAWS
-# One pfd copy a seed, the same at tt and ss, with a threshold offset on every device.
+# One copy of pfd and cp_bias a seed, the same at tt and ss, with a threshold offset on every device.
+# cp_bias is drawn too, since the flag's current comes from its flagbias diode.
 for seed in $(awk '$4 != "-" { print $4 }' "$jobs_file" | sort -un); do
   mkdir -p "$run/cells_seed_$seed"
-  "$measure" mismatch --seed "$seed" --cells pfd --sigma-mv 25 --output "$run/cells_seed_$seed/pfd.sp" \
-    "$root/spice/pfd.sp" > "$run/cells_seed_$seed/pfd.figures" || fail "mismatch draw for seed $seed failed"
+  for cell in pfd cp_bias; do
+    "$measure" mismatch --seed "$seed" --cells $cell --sigma-mv 25 --output "$run/cells_seed_$seed/$cell.sp" \
+      "$root/spice/$cell.sp" > "$run/cells_seed_$seed/$cell.figures" || fail "mismatch draw of $cell for seed $seed failed"
+  done
 done
 
 # ONE CONDITION
@@ -125,7 +128,8 @@ run_condition() {
   deck=$root/benches/phase_lock.sp
   if [ "$seed" != - ]; then
     deck=$run/${name}.sp
-    sed "s|@ROOT@/spice/pfd.sp|$run/cells_seed_$seed/pfd.sp|" "$root/benches/phase_lock.sp" > "$deck"
+    sed -e "s|@ROOT@/spice/pfd.sp|$run/cells_seed_$seed/pfd.sp|" \
+      -e "s|@ROOT@/spice/cp_bias.sp|$run/cells_seed_$seed/cp_bias.sp|" "$root/benches/phase_lock.sp" > "$deck"
   fi
   points=$run/$name.points
   : > "$points"

@@ -53,7 +53,7 @@ DECK
   if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small' "$log"; then
     fail "pump and bias operating point failed, see $log"
   fi
-  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
+  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
   [ -n "$bias_ic" ] || fail "no node voltages in $log"
 }
 
