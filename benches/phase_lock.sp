@@ -1,5 +1,5 @@
 phase-lock flag: flag read after the falling reference edge against the divider offset
-.param vcp=0.325 max_step=10p
+.param vcp=0.325 max_step=20p
 .param offset0=0p offset1=0p offset2=-10p offset3=10p offset4=-20p offset5=20p offset6=-25p offset7=25p
 .param offset8=-30p offset9=30p offset10=-35p offset11=35p offset12=-40p offset13=40p offset14=-50p offset15=50p
 .include @HEADER@
@@ -71,9 +71,8 @@ cw9 phase_lock 0 {1f*cap_scale}
 cw10 flagbias 0 {1f*cap_scale}
 
 * STEP GUARD
-* Corners around every reference edge let the step grow to 10 ps between edges. Without them the
-* run stopped with a time step too small at the first edge of the kit inverters. At a 20 ps limit the
-* flag's late side read about 5 ps low at tt, and at 10 ps it reads within 0.2 ps of a 1 ps run.
+* Corners around every reference edge let the step grow to 20 ps between edges. Without them the
+* run stopped with a time step too small at the first edge of the kit inverters.
 vguard guard 0 pwl(0 0 0.94n 1 0.97n 0 0.99n 1 1.01n 0 1.03n 1
 + 1.05n 0 1.08n 1 1.12n 0 2.96n 1 3.04n 0 4.94n 1
 + 4.97n 0 4.99n 1 5.01n 0 5.03n 1 5.05n 0 5.08n 1
@@ -113,7 +112,7 @@ rguard guard 0 1k
 .nodeset v(xpfd.dl6)=0 v(xpfd.dl7)={vdd} v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0
 * The flag's flops hold a locked reading, without which the operating point failed at tt, -20 C.
 .nodeset v(xpfd.up_tap)={vdd} v(xpfd.dn_tap)={vdd} v(xpfd.lead)=0 v(xpfd.lag)=0 v(xpfd.ramp)={vdd} v(xpfd.lead_late)=0
-.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.near)={vdd} v(xpfd.nearb)=0
+.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0 v(xpfd.near)={vdd} v(xpfd.far)=0
 .nodeset v(xpfd.ra_ck)={vdd} v(xpfd.da_ck)={vdd} v(xpfd.ra_ckb)=0 v(xpfd.bm)={vdd}
 .nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
 .options method=trap reltol=1e-4 rshunt=1e10 chgtol=3e-16

@@ -167,20 +167,33 @@ Nfam_n lead_late lag_ckb am vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfam_p lead_late lag_ck am vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
 Nfai_p amb am vdd vdd pmos_lvt l=20n nfin=1 $ master inverter, minimum
 Nfai_n amb am vss vss nmos_lvt l=20n nfin=1 $ master inverter, minimum
-Nfaf_p1 afp amb vdd vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
-Nfaf_p2 am lag_ckb afp vdd pmos_lvt l=20n nfin=1 $ master hold, clocked inverter
-Nfaf_n2 am lag_ck afn vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
-Nfaf_n1 afn amb vss vss nmos_lvt l=20n nfin=1 $ master hold, clocked inverter
+* The hold is an inverter and a pass gate, not a clocked inverter, because the floating node of a
+* clocked inverter kept the last cycle's reading and pushed the next decision towards it.
+Nfaf_p afb amb vdd vdd pmos_lvt l=20n nfin=1 $ master hold inverter, minimum
+Nfaf_n afb amb vss vss nmos_lvt l=20n nfin=1 $ master hold inverter, minimum
+Nfag_n afb lag_ck am vss nmos_lvt l=20n nfin=1 $ master hold pass gate, minimum
+Nfag_p afb lag_ckb am vdd pmos_lvt l=20n nfin=1 $ master hold pass gate, minimum
 
 * FLOP A SLAVE, NEAR IS HIGH WHEN THE LAGGING EDGE CAME FIRST
-Nfas_n amb lag_ck near vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
-Nfas_p amb lag_ckb near vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
-Nfsi_p nearb near vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter, minimum
-Nfsi_n nearb near vss vss nmos_lvt l=20n nfin=1 $ slave inverter, minimum
-Nfsf_p1 sfp nearb vdd vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
-Nfsf_p2 near lag_ck sfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
-Nfsf_n2 near lag_ckb sfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
-Nfsf_n1 sfn nearb vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+* The slave is fed from am through two inverters, and near is the inverter after its storage node.
+* Fed from amb, the slave's charge kicked the master towards the last cycle's reading as it opened,
+* which gave the late side about 5 ps of hysteresis (one inverter left about 0.5 ps).
+Nfab1_p ams1 am vdd vdd pmos_lvt l=20n nfin=1 $ slave feed, minimum
+Nfab1_n ams1 am vss vss nmos_lvt l=20n nfin=1 $ slave feed, minimum
+Nfab2_p ams2 ams1 vdd vdd pmos_lvt l=20n nfin=1 $ slave feed, minimum
+Nfab2_n ams2 ams1 vss vss nmos_lvt l=20n nfin=1 $ slave feed, minimum
+Nfas_n ams2 lag_ck far vss nmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfas_p ams2 lag_ckb far vdd pmos_lvt l=20n nfin=1 $ pass gate, minimum
+Nfsi_p near far vdd vdd pmos_lvt l=20n nfin=1 $ slave inverter, drives flop B
+Nfsi_n near far vss vss nmos_lvt l=20n nfin=1 $ slave inverter, drives flop B
+Nfsf_p1 sfp near vdd vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfsf_p2 far lag_ck sfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfsf_n2 far lag_ckb sfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfsf_n1 sfn near vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+* The slave is cleared while ra is armed and before the lagging edge, when flop B no longer listens,
+* so that every decision starts from the same charge on far and the threshold has no hysteresis.
+Nfz1 far ra_ck fz vss nmos_lvt l=20n nfin=2 $ clear stack, two fins to overpower the one-fin hold
+Nfz2 fz lag_ckb vss vss nmos_lvt l=20n nfin=2 $ clear stack, off from the lagging edge to the end of reset
 
 * FALLING REFERENCE CLOCK
 * Taken from rak, the keeper sense of ra, and not from ra, whose load sets the end of the reset pulse.
@@ -228,29 +241,31 @@ Cw37 lag_ckb vss {0.15f*cap_scale}
 Cw38 lag_ck vss {0.15f*cap_scale}
 Cw39 am vss {0.15f*cap_scale}
 Cw40 amb vss {0.15f*cap_scale}
-Cw41 afp vss {0.15f*cap_scale}
-Cw42 afn vss {0.15f*cap_scale}
-Cw43 near vss {0.15f*cap_scale}
-Cw44 nearb vss {0.15f*cap_scale}
-Cw45 sfp vss {0.15f*cap_scale}
-Cw46 sfn vss {0.15f*cap_scale}
-Cw47 ra_ck vss {0.15f*cap_scale}
-Cw48 da_ck vss {0.15f*cap_scale}
-Cw49 ra_ckb vss {0.15f*cap_scale}
-Cw50 bm vss {0.15f*cap_scale}
-Cw51 bmb vss {0.15f*cap_scale}
-Cw52 bfp vss {0.15f*cap_scale}
-Cw53 bfn vss {0.15f*cap_scale}
-Cw54 flag_b vss {0.15f*cap_scale}
-Cw55 flag_hold vss {0.15f*cap_scale}
-Cw56 tfp vss {0.15f*cap_scale}
-Cw57 tfn vss {0.15f*cap_scale}
-Cw58 ramp_b vss {0.15f*cap_scale}
-Cw59 ramp_c vss {0.15f*cap_scale}
-Cw60 lag_b vss {0.15f*cap_scale}
-Cw61 lag_c vss {0.15f*cap_scale}
-Cw62 fl_n2 vss {0.15f*cap_scale}
-Cw63 fg_p2 vss {0.15f*cap_scale}
-Cw64 lag_d vss {0.15f*cap_scale}
-Cw65 lag_e vss {0.15f*cap_scale}
+Cw41 afb vss {0.15f*cap_scale}
+Cw42 near vss {0.15f*cap_scale}
+Cw43 far vss {0.15f*cap_scale}
+Cw44 sfp vss {0.15f*cap_scale}
+Cw45 sfn vss {0.15f*cap_scale}
+Cw46 ra_ck vss {0.15f*cap_scale}
+Cw47 da_ck vss {0.15f*cap_scale}
+Cw48 ra_ckb vss {0.15f*cap_scale}
+Cw49 bm vss {0.15f*cap_scale}
+Cw50 bmb vss {0.15f*cap_scale}
+Cw51 bfp vss {0.15f*cap_scale}
+Cw52 bfn vss {0.15f*cap_scale}
+Cw53 flag_b vss {0.15f*cap_scale}
+Cw54 flag_hold vss {0.15f*cap_scale}
+Cw55 tfp vss {0.15f*cap_scale}
+Cw56 tfn vss {0.15f*cap_scale}
+Cw57 ramp_b vss {0.15f*cap_scale}
+Cw58 ramp_c vss {0.15f*cap_scale}
+Cw59 lag_b vss {0.15f*cap_scale}
+Cw60 lag_c vss {0.15f*cap_scale}
+Cw61 fl_n2 vss {0.15f*cap_scale}
+Cw62 fg_p2 vss {0.15f*cap_scale}
+Cw63 lag_d vss {0.15f*cap_scale}
+Cw64 lag_e vss {0.15f*cap_scale}
+Cw65 ams1 vss {0.15f*cap_scale}
+Cw66 ams2 vss {0.15f*cap_scale}
+Cw67 fz vss {0.15f*cap_scale}
 .ends
