@@ -79,8 +79,8 @@ Detector, pump and bias
   l40 stages in the lagging clock path with four more slvt stages in the delay brought ss to 30 to
   35 ps but ff, -20 C to 10 to 20 ps, because rvt slows at the cold end. With slvt flops, six slvt
   l40 stages of two fins read 20 to 25 ps at ff, -20 C and 40 to 50 ps at ss, and twelve slvt l20
-  stages of two fins 25 to 30 ps and over 50 ps (the coarse offsets alone). The four-stage flag is
-  kept and the spread is pending (``phase_lock_flag``).
+  stages of two fins 25 to 30 ps and over 50 ps (the coarse offsets alone). The four-stage flag was
+  replaced by a starved ramp on a cp_bias current (the entries on the second design below).
 - **Operating point lost with the flag's flops.** The flag deck found no operating point at tt, -20 C,
   and the balance deck none at ff. The flops' nodes now have start values at a locked reading in both
   decks and in the pump bench, and the balance and flag decks take rshunt 1e10, as the core decks do.
@@ -90,11 +90,42 @@ Detector, pump and bias
 - **The flag moved the balance point at ff.** The one-fin taps on rb, db, dl1, ra and da lengthen the
   reset pulse by 0.9 to 1.2 ps and move the balance point at 0.325 V by +0.57 ps at ff (+0.07 ps at
   tt, +0.17 ps at ss), against 0.3 ps. Equal inverters on rb and db in place of the nand moved it by
-  +0.49 ps. This is not fixed.
+  +0.49 ps. The second design taps up and dn and the keeper senses instead (below).
 - **The flag deck's step limit moved the late side.** At a 20 ps limit with guard corners the late
   threshold at tt read 28.43 ps, and 25.27 ps with a different shunt conductance. At a 1 ps limit it lies
-  between 24.95 and 25.62 ps, while the early side is unchanged. The deck still runs at 20 ps, so its
-  late-side figures can be about 3 ps high (``runs/phase_lock.md``).
+  between 24.95 and 25.62 ps, while the early side is unchanged. The first design's late-side figures
+  can therefore be about 3 ps high (``runs/phase_lock.md``).
+- **Second flag design: the ramp was loaded by its own source.** The threshold is now mostly the time
+  a copy of a cp_bias current (new ``flagbias`` diode) takes to pull a node down from vdd. With the
+  source at 16 fins l640 and 8 fins of slvt gate load the node fell by only 20 mV in the 80 ps before
+  the reset (flag deck, tt, 2026-12-23, FARM_NGSPICE=1), because the long source's own capacitance
+  on the node was about 7 fF. At l160 the same W/L (4 fins, 11 uA) took the node to half supply in
+  34.4, 36.4 and 33.0 ps at tt, ss and ff. The source is now 8 fins at l160 with no added gate load.
+- **Second flag design: the flop's setup scaled with the logic.** With three inverters after the
+  ramp and a four-stage clock chain from the lagging edge the threshold read 38.5/35.3 ps at tt,
+  44.6/40.6 ps at ss and 34.8/34.7 ps at ff (early/late, flag deck at a 20 ps step limit,
+  2026-12-23, FARM_NGSPICE=1). The ramp itself moved by under 4 ps, and the rest was the master's
+  setup. Two more stages in the clock chain take a logic delay back out of the threshold, and the
+  nand and nor stacks were split into halves of opposite order so that neither input is the faster
+  one. That gave 29.1/25.3, 29.7/29.6 and 27.9/25.3 ps (the late sides low from the last cycle, below).
+- **Second flag design: the taps on ra and da lengthened the reset pulse.** With one-fin inverters on
+  ra and da the reset pulse at 0.325 V was 33.3, 44.1 and 26.8 ps at tt, ss and ff, 0.3 to 0.4 ps
+  longer than without the flag, because the end of the pulse waits for ra and da to clear. The
+  falling reference clock of flop B is now taken from rak, the keeper sense of ra, with an equal tap
+  on dak, and the pulse reads 32.9, 43.7 and 26.5 ps, as without the flag (``runs/phase_lock.md``).
+- **Second flag design: the reading depended on the last cycle.** At tt the late side read 25.27 ps
+  with the deck's offsets in their usual order, at a 20 ps and at a 10 ps step limit, and lay between
+  30.00 and 30.24 ps with the offsets in rising order at 1, 5 and 10 ps. With a locked cycle before
+  each measured one the flag still read locked at 28.98 ps, and after an unlocked cycle (-50 ps) it
+  read unlocked from 27.48 ps, although the two decision cycles' waveforms agreed within 0.1 ps (flag
+  deck, 2026-12-23, FARM_NGSPICE=1). The master's hold was a clocked inverter, whose inner node floats
+  at the last reading while the master is open and pushes the next decision towards it as the hold
+  closes. A slave fed through two inverters and cleared before each decision did not change this.
+  The hold is now an inverter and a pass gate, and after a locked or an unlocked cycle alike the flag
+  reads locked at 27.98 ps and unlocked at 28.46 ps on the late side (26.56 and 27.08 ps early). At a
+  1 ps and a 20 ps limit the brackets then agree within 0.05 ps on both sides, so the deck stays at
+  20 ps. The first design's flop had the same hold, which may be the cause of its step-limit entry
+  above (not run again).
 
 Reference path, injector and output buffer
 ------------------------------------------

@@ -108,9 +108,10 @@ Cw26 dn_pass vss {0.15f*cap_scale}
 Cw27 dn_split vss {0.15f*cap_scale}
 
 * PHASE-LOCK FLAG
-* The threshold is mostly the time a mirrored cp_bias current takes to pull a gate load down, so it
-* follows Vgs/R rather than the logic's speed. The edges come from up and dn through equal one-fin
-* taps, where a fin is a small share of the pump switches' load, and the reset chain is not tapped.
+* The threshold is mostly the time a mirrored cp_bias current takes to pull the ramp node down from
+* vdd, so it follows Vgs/R rather than the logic's speed. The edges come from up and dn through equal
+* one-fin taps, where a fin is a small share of the pump switches' load, and the reset chain is not
+* tapped.
 * In a cycle without a reset (a missing divider edge) flop B gets no clock and the flag keeps its value.
 
 * TAPS
@@ -137,7 +138,7 @@ Nfg_n2 lag dn_tap vss vss nmos_lvt l=20n nfin=1 $ nor
 
 * THRESHOLD DELAY
 Nfs_p ramp lead vdd vdd pmos_lvt l=20n nfin=2 $ restores the ramp between cycles
-Nfs_c ramp flagbias fs_y vss nmos_lvt l=160n nfin=8 $ eight times the flagbias diode at its length, and its own drain is most of the ramp load
+Nfs_c ramp flagbias fs_y vss nmos_lvt l=160n nfin=8 $ 8 times the flagbias diode at its length, its drain most of the ramp load
 Nfs_n fs_y lead vss vss nmos_lvt l=20n nfin=4 $ switch below the source, so the ramp does not share charge with it
 Nfs_i1_p ramp_b ramp vdd vdd pmos_lvt l=20n nfin=1 $ restoring inverter, one fin on the ramp
 Nfs_i1_n ramp_b ramp vss vss nmos_lvt l=20n nfin=1 $ restoring inverter
@@ -147,8 +148,8 @@ Nfs_i3_p lead_late ramp_c vdd vdd pmos_lvt l=20n nfin=2 $ drives the master pass
 Nfs_i3_n lead_late ramp_c vss vss nmos_lvt l=20n nfin=2 $ drives the master pass gate
 
 * LAGGING EDGE CLOCK
-* Six stages, two more than the ramp's three inverters, so that the flop's setup, which scales with
-* the logic, is taken back out of the threshold.
+* Six stages, two more than the ramp stage and its three inverters, so that the flop's setup, which
+* scales with the logic, is taken back out of the threshold.
 Nfk1_p lag_b lag vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
 Nfk1_n lag_b lag vss vss nmos_lvt l=20n nfin=1 $ clock chain
 Nfk2_p lag_c lag_b vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
@@ -175,9 +176,8 @@ Nfag_n afb lag_ck am vss nmos_lvt l=20n nfin=1 $ master hold pass gate, minimum
 Nfag_p afb lag_ckb am vdd pmos_lvt l=20n nfin=1 $ master hold pass gate, minimum
 
 * FLOP A SLAVE, NEAR IS HIGH WHEN THE LAGGING EDGE CAME FIRST
-* The slave is fed from am through two inverters, and near is the inverter after its storage node.
-* Fed from amb, the slave's charge kicked the master towards the last cycle's reading as it opened,
-* which gave the late side about 5 ps of hysteresis (one inverter left about 0.5 ps).
+* The slave is fed from am through two inverters, and near is the inverter after its storage node, so
+* that the slave's charge hardly reaches the master as the slave opens.
 Nfab1_p ams1 am vdd vdd pmos_lvt l=20n nfin=1 $ slave feed, minimum
 Nfab1_n ams1 am vss vss nmos_lvt l=20n nfin=1 $ slave feed, minimum
 Nfab2_p ams2 ams1 vdd vdd pmos_lvt l=20n nfin=1 $ slave feed, minimum
@@ -191,7 +191,7 @@ Nfsf_p2 far lag_ck sfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nfsf_n2 far lag_ckb sfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nfsf_n1 sfn near vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 * The slave is cleared while ra is armed and before the lagging edge, when flop B no longer listens,
-* so that every decision starts from the same charge on far and the threshold has no hysteresis.
+* so that every decision starts from the same charge on far.
 Nfz1 far ra_ck fz vss nmos_lvt l=20n nfin=2 $ clear stack, two fins to overpower the one-fin hold
 Nfz2 fz lag_ckb vss vss nmos_lvt l=20n nfin=2 $ clear stack, off from the lagging edge to the end of reset
 
