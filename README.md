@@ -57,8 +57,10 @@ Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23
 from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of 2026-12-20, the
 reference path rows from the injector and buffer decks of the crossings script on the reference path
 of the cp_bias rail (`runs/crossings.md`, 2026-12-22), and the pump rows from the balance sweep and the
-power-up check of 2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`). The flag, kick and preset
-rows are from their own decks of 2026-12-22 (`runs/phase_lock.md`, `runs/kick.md`, `runs/preset.md`).
+power-up check of 2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`). The kick and preset rows
+are from their own decks of 2026-12-22 (`runs/kick.md`, `runs/preset.md`), and the flag rows, with the
+balance point and reset pulse beside the flag, from the flag and balance decks of 2026-12-23
+(`runs/phase_lock.md`).
 Every run named here used the faster ngspice build. The same figures at both temperature ends and the
 four crossings are in those records.
 
@@ -73,12 +75,12 @@ four crossings are in those records.
 | charge_pump | Icp at trim 8, 0.325 V | 21.75 uA | 17.98 uA | 27.66 uA |
 | charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.24% | 1.20% | 0.09% |
 | charge_pump, pfd | worst balance point, 0.20 to 0.45 V, before the flag | -0.35 ps | -1.16 ps | 0.46 ps |
-| charge_pump, pfd | balance point at 0.325 V, with the flag | -0.23 ps | -0.49 ps | 0.18 ps |
+| charge_pump, pfd | balance point at 0.325 V, with the flag | -0.24 ps | -0.55 ps | -0.33 ps |
 | charge_pump | kick, vctrl step and offset of the ring (release within 0.4% of the kick) | -0.944 mV, -0.107% | -0.897 mV | -0.992 mV |
 | cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
 | cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
-| pfd | reset pulse, with the phase-lock flag | 33.9 ps | 44.9 ps | 27.4 ps |
-| pfd | phase-lock flag threshold, early and late side, late side at a 20 ps step limit | 29.1 / 28.4 ps | 45.8 / 40.6 ps | 20.3 / 19.4 ps |
+| pfd | reset pulse, with the phase-lock flag | 32.9 ps | 43.7 ps | 26.5 ps |
+| pfd | phase-lock flag threshold, early and late side (over 20 seeds 18.2 to 36.5 ps at ss, not met) | 27.2 / 28.4 ps | 27.3 / 29.0 ps | 26.6 / 27.2 ps |
 | vctrl_preset | settled to half a count after a change, worst of three cases and both temperature ends | 59.5 ns | 93.7 ns | 36.7 ns |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |
