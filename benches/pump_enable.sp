@@ -41,9 +41,9 @@ rguard1 guard1 0 1k
 rguard2 guard2 0 1k
 
 * DETECTOR, PUMP AND FILTER
-xpfd ref div pump_en up upb dn dnb phase_lock vdd 0 pfd
+xpfd ref div pump_en up upb dn dnb phase_lock flagbias vdd 0 pfd
 cphase_lock phase_lock 0 1f $ the logic's input
-xbias bias_en pbias nbias refbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 xpump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
 xfilter vcp vc1 vctrl 0 loop_filter
 * The ring's gate load on vctrl, as in the pump bench

@@ -20,7 +20,7 @@ rdn 0 dn 10k
 rdnb high dnb 10k
 
 * PUMP AND BIAS
-xbias bias_en pbias nbias refbias vdd 0 cp_bias
+xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 xpump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
 vhold_vcp vcp 0 0.33
 vhold_vc1 vc1 0 0.33
