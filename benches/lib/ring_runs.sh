@@ -62,6 +62,8 @@ ring_deck() {
 }
 
 # Free-running frequency in GHz, ten periods of n1 after 3 ns, when the floating bank nodes have settled.
+# Run as a core deck, so a stop with a time step too small is repeated once at 0.9 of the step limit
+# (ff, band 12, once the retimer took a clock inverter on n2).
 # Usage: ring_frequency NAME NETLIST BAND VCTRL
 ring_frequency() {
   local name=$1 netlist=$2 band=$3 vctrl=$4 deck log half
@@ -83,6 +85,6 @@ echo "end_time_reached = \$&end_time"
 .endc
 .end
 DECK
-  run_deck "$deck" "$log" 5.8e-9
+  run_core_deck "$deck" "$log" 5.8e-9
   value_of frequency_ghz "$log"
 }
