@@ -32,7 +32,7 @@ Crb refbias vss {20f*cap_scale} $ holds the rail against the sources' drain coup
 * PHASE-LOCK FLAG BIAS
 * A diode of its own, so that the flag's switching couples into no rail of the pump or reference path.
 Npc_4 flagbias core_p vdd vdd pmos_slvt l=160n nfin=16 $ 2.75 uA, as the other core mirrors
-Nfd flagbias flagbias vss vss nmos_lvt l=160n nfin=1 $ the length of the copy in the pfd, which takes four times this current
+Nfd flagbias flagbias vss vss nmos_lvt l=640n nfin=4 $ the W/L of one fin at l160 on 16 times the area, to cut its offset; the copy in the pfd is l160 at 7 times this W/L
 
 * START-UP
 * The stack pulls start high only while nbias is low, and Nsu_inj then pulls the core mirror on.

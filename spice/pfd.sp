@@ -110,54 +110,55 @@ Cw27 dn_split vss {0.15f*cap_scale}
 * PHASE-LOCK FLAG
 * The threshold is mostly the time a mirrored cp_bias current takes to pull the ramp node down from
 * vdd, so it follows Vgs/R rather than the logic's speed. The edges come from up and dn through equal
-* one-fin taps, where a fin is a small share of the pump switches' load, and the reset chain is not
-* tapped.
+* two-fin taps, a small share of the pump switches' load, and the reset chain is not tapped.
+* The taps, the nand and nor, the first two ramp inverters and the first four clock stages have two
+* fins, because with one fin their offsets spread the threshold past the window over mismatch seeds.
 * In a cycle without a reset (a missing divider edge) flop B gets no clock and the flag keeps its value.
 
 * TAPS
-Nfu_p up_tap up vdd vdd pmos_lvt l=20n nfin=1 $ one fin beside 15 fins of pump switches
-Nfu_n up_tap up vss vss nmos_lvt l=20n nfin=1 $ one fin
-Nfv_p dn_tap dn vdd vdd pmos_lvt l=20n nfin=1 $ equal to the up tap
-Nfv_n dn_tap dn vss vss nmos_lvt l=20n nfin=1 $ equal to the up tap
+Nfu_p up_tap up vdd vdd pmos_lvt l=20n nfin=2 $ two fins for matching, beside 15 fins of pump switches
+Nfu_n up_tap up vss vss nmos_lvt l=20n nfin=2 $ two fins for matching
+Nfv_p dn_tap dn vdd vdd pmos_lvt l=20n nfin=2 $ equal to the up tap
+Nfv_n dn_tap dn vss vss nmos_lvt l=20n nfin=2 $ equal to the up tap
 
 * LEADING AND LAGGING EDGE
 * The stacks of the nand and the nor are split into two halves of opposite order, so that neither side
 * of the detector takes the faster input.
-Nfl_p1 lead up_tap vdd vdd pmos_lvt l=20n nfin=1 $ nand, rises with the first of up and dn
-Nfl_p2 lead dn_tap vdd vdd pmos_lvt l=20n nfin=1 $ nand
-Nfl_n1 lead up_tap fl_n1 vss nmos_lvt l=20n nfin=1 $ nand stack, up_tap on top
-Nfl_n2 fl_n1 dn_tap vss vss nmos_lvt l=20n nfin=1 $ nand stack
-Nfl_n3 lead dn_tap fl_n2 vss nmos_lvt l=20n nfin=1 $ nand stack, dn_tap on top
-Nfl_n4 fl_n2 up_tap vss vss nmos_lvt l=20n nfin=1 $ nand stack
-Nfg_p1 fg_p1 up_tap vdd vdd pmos_lvt l=20n nfin=1 $ nor stack, up_tap at the supply
-Nfg_p2 lag dn_tap fg_p1 vdd pmos_lvt l=20n nfin=1 $ nor stack, rises with the second of up and dn
-Nfg_p3 fg_p2 dn_tap vdd vdd pmos_lvt l=20n nfin=1 $ nor stack, dn_tap at the supply
-Nfg_p4 lag up_tap fg_p2 vdd pmos_lvt l=20n nfin=1 $ nor stack
-Nfg_n1 lag up_tap vss vss nmos_lvt l=20n nfin=1 $ nor
-Nfg_n2 lag dn_tap vss vss nmos_lvt l=20n nfin=1 $ nor
+Nfl_p1 lead up_tap vdd vdd pmos_lvt l=20n nfin=2 $ nand, rises with the first of up and dn
+Nfl_p2 lead dn_tap vdd vdd pmos_lvt l=20n nfin=2 $ nand
+Nfl_n1 lead up_tap fl_n1 vss nmos_lvt l=20n nfin=2 $ nand stack, up_tap on top
+Nfl_n2 fl_n1 dn_tap vss vss nmos_lvt l=20n nfin=2 $ nand stack
+Nfl_n3 lead dn_tap fl_n2 vss nmos_lvt l=20n nfin=2 $ nand stack, dn_tap on top
+Nfl_n4 fl_n2 up_tap vss vss nmos_lvt l=20n nfin=2 $ nand stack
+Nfg_p1 fg_p1 up_tap vdd vdd pmos_lvt l=20n nfin=2 $ nor stack, up_tap at the supply
+Nfg_p2 lag dn_tap fg_p1 vdd pmos_lvt l=20n nfin=2 $ nor stack, rises with the second of up and dn
+Nfg_p3 fg_p2 dn_tap vdd vdd pmos_lvt l=20n nfin=2 $ nor stack, dn_tap at the supply
+Nfg_p4 lag up_tap fg_p2 vdd pmos_lvt l=20n nfin=2 $ nor stack
+Nfg_n1 lag up_tap vss vss nmos_lvt l=20n nfin=2 $ nor
+Nfg_n2 lag dn_tap vss vss nmos_lvt l=20n nfin=2 $ nor
 
 * THRESHOLD DELAY
 Nfs_p ramp lead vdd vdd pmos_lvt l=20n nfin=2 $ restores the ramp between cycles
-Nfs_c ramp flagbias fs_y vss nmos_lvt l=160n nfin=8 $ 8 times the flagbias diode at its length, its drain most of the ramp load
+Nfs_c ramp flagbias fs_y vss nmos_lvt l=160n nfin=7 $ 7 times the W/L of the flagbias diode, which centres the threshold, at l160 so its drain stays most but not all of the ramp load
 Nfs_n fs_y lead vss vss nmos_lvt l=20n nfin=4 $ switch below the source, so the ramp does not share charge with it
-Nfs_i1_p ramp_b ramp vdd vdd pmos_lvt l=20n nfin=1 $ restoring inverter, one fin on the ramp
-Nfs_i1_n ramp_b ramp vss vss nmos_lvt l=20n nfin=1 $ restoring inverter
-Nfs_i2_p ramp_c ramp_b vdd vdd pmos_lvt l=20n nfin=1 $ sharpens the slow ramp edge
-Nfs_i2_n ramp_c ramp_b vss vss nmos_lvt l=20n nfin=1 $ sharpens the slow ramp edge
+Nfs_i1_p ramp_b ramp vdd vdd pmos_lvt l=20n nfin=2 $ restoring inverter, two fins for matching against a little more ramp load
+Nfs_i1_n ramp_b ramp vss vss nmos_lvt l=20n nfin=2 $ restoring inverter
+Nfs_i2_p ramp_c ramp_b vdd vdd pmos_lvt l=20n nfin=2 $ sharpens the slow ramp edge
+Nfs_i2_n ramp_c ramp_b vss vss nmos_lvt l=20n nfin=2 $ sharpens the slow ramp edge
 Nfs_i3_p lead_late ramp_c vdd vdd pmos_lvt l=20n nfin=2 $ drives the master pass gate
 Nfs_i3_n lead_late ramp_c vss vss nmos_lvt l=20n nfin=2 $ drives the master pass gate
 
 * LAGGING EDGE CLOCK
 * Six stages, two more than the ramp stage and its three inverters, so that the flop's setup, which
 * scales with the logic, is taken back out of the threshold.
-Nfk1_p lag_b lag vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
-Nfk1_n lag_b lag vss vss nmos_lvt l=20n nfin=1 $ clock chain
-Nfk2_p lag_c lag_b vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
-Nfk2_n lag_c lag_b vss vss nmos_lvt l=20n nfin=1 $ clock chain
-Nfk5_p lag_d lag_c vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
-Nfk5_n lag_d lag_c vss vss nmos_lvt l=20n nfin=1 $ clock chain
-Nfk6_p lag_e lag_d vdd vdd pmos_lvt l=20n nfin=1 $ clock chain
-Nfk6_n lag_e lag_d vss vss nmos_lvt l=20n nfin=1 $ clock chain
+Nfk1_p lag_b lag vdd vdd pmos_lvt l=20n nfin=2 $ clock chain
+Nfk1_n lag_b lag vss vss nmos_lvt l=20n nfin=2 $ clock chain
+Nfk2_p lag_c lag_b vdd vdd pmos_lvt l=20n nfin=2 $ clock chain
+Nfk2_n lag_c lag_b vss vss nmos_lvt l=20n nfin=2 $ clock chain
+Nfk5_p lag_d lag_c vdd vdd pmos_lvt l=20n nfin=2 $ clock chain
+Nfk5_n lag_d lag_c vss vss nmos_lvt l=20n nfin=2 $ clock chain
+Nfk6_p lag_e lag_d vdd vdd pmos_lvt l=20n nfin=2 $ clock chain
+Nfk6_n lag_e lag_d vss vss nmos_lvt l=20n nfin=2 $ clock chain
 Nfk3_p lag_ckb lag_e vdd vdd pmos_lvt l=20n nfin=2 $ clock complement, four flop gates
 Nfk3_n lag_ckb lag_e vss vss nmos_lvt l=20n nfin=2 $ clock complement
 Nfk4_p lag_ck lag_ckb vdd vdd pmos_lvt l=20n nfin=2 $ clock, four flop gates
