@@ -126,6 +126,18 @@ Detector, pump and bias
   1 ps and a 20 ps limit the brackets then agree within 0.05 ps on both sides, so the deck stays at
   20 ps. The first design's flop had the same hold, which may be the cause of its step-limit entry
   above (not run again).
+- **Second flag design: the threshold too spread over mismatch seeds.** The corners read 24.84 to
+  30.20 ps, but over 20 seeds of pfd and cp_bias the early side fell to 19.35 ps at tt and 18.21 ps at
+  ss (sigma 3.4 to 3.9 ps, flag deck, 2026-12-23, FARM_NGSPICE=1). The one-fin flagbias diode and the
+  one-fin taps, gates and ramp inverters set the spread, and drawing cp_bias or the pfd alone moved
+  seed 14 out. The third design has two fins on the taps, the nand and nor, the first two ramp
+  inverters and the first four clock stages, the diode at 4 fins l640 and the ramp source at 7 fins.
+  The seeds then read 22.17 to 32.84 ps at tt and 25.21 to 37.79 ps at ss, every one in the window,
+  but the sigma is still 2.4 to 3.0 ps. The corners spread a little more (24.20 to 32.59 ps), because
+  the diode is now longer than its copy (``runs/phase_lock.md``).
+- **Flag deck stopped before the first edge for one seed.** Seed 13 at ss stops on bias_en with a time
+  step too small at 0.09 to 0.11 ns, at the deck's 20 ps step limit, in both the second and the third
+  design. At 10 ps it runs, so ``tools/phase_lock.sh`` repeats a failed run once at 10 ps.
 
 Reference path, injector and output buffer
 ------------------------------------------

@@ -30,7 +30,7 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1. pump_kick is a level. Asserted while the pump is held off, it takes Ck times vdd (56 fF) out of ``kick``, so vctrl falls by about 0.94 mV and the ring slows by about 0.1%. Released it puts exactly that charge back. Nothing but the capacitor touches the filter, so the kick adds no leakage.
    * - cp_bias
      - bias_en pbias nbias refbias flagbias vdd vss
-     - Gate voltages for one pump unit of 2.75 uA, ``refbias``, the gate of a 4-fin slvt diode at 2.75 uA for the reference path's starved sources, and ``flagbias``, the gate of a 1-fin lvt l160 diode at 2.75 uA for the pfd's phase-lock flag.
+     - Gate voltages for one pump unit of 2.75 uA, ``refbias``, the gate of a 4-fin slvt diode at 2.75 uA for the reference path's starved sources, and ``flagbias``, the gate of a 4-fin lvt l640 diode at 2.75 uA for the pfd's phase-lock flag.
    * - loop_filter
      - vcp vc1 vctrl vss
      - vcp is the pump node (R1 and C2), vc1 the node between R1 and C1, vctrl the ring input after R2 and C3.

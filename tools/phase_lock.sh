@@ -78,16 +78,22 @@ offset_params() {
 # Runs the deck once and appends 'source_offset_ps error_ps flag held' to POINTS.
 # Usage: flag_run NAME CORNER TEMPERATURE DECK FOLDER POINTS OFFSET_PS ...
 flag_run() {
-  local name=$1 corner=$2 temperature=$3 deck=$4 folder=$5 points=$6 reached
+  local name=$1 corner=$2 temperature=$3 deck=$4 folder=$5 points=$6 reached step
+  local -a environment=()
   shift 6
   [ $# -eq 15 ] || fail "$name: 15 offsets needed, $# given"
-  if [ "$temperature" = - ]; then
-    "$root/tools/spice_run.sh" "$corner" "$deck" "$folder" $(offset_params "$@") > /dev/null 2> "$folder.err" ||
-      { cat "$folder.err" >&2; return 1; }
-  else
-    TEMP=$temperature "$root/tools/spice_run.sh" "$corner" "$deck" "$folder" $(offset_params "$@") > /dev/null \
-      2> "$folder.err" || { cat "$folder.err" >&2; return 1; }
-  fi
+  [ "$temperature" = - ] || environment=("TEMP=$temperature")
+
+  # A run that fails is repeated once at a 10 ps step limit. Seed 13 at ss stops on bias_en with a
+  # time step too small before the first reference edge at 20 ps, and runs at 10 ps.
+  for step in 20p 10p; do
+    if env "${environment[@]}" "$root/tools/spice_run.sh" "$corner" "$deck" "$folder" max_step=$step \
+      $(offset_params "$@") > /dev/null 2> "$folder.err"; then
+      break
+    fi
+    [ $step = 20p ] || { cat "$folder.err" >&2; return 1; }
+    echo "phase_lock: $folder failed at a 20 ps step limit, run again at 10 ps" >&2
+  done
   reached=$(sed -n 's/^end_time_reached = //p' "$folder/run.log" | tail -n 1)
   awk -v r="${reached:-0}" 'BEGIN { exit !(r >= 66.99e-9) }' || { echo "phase_lock: $folder stopped at $reached" >&2; return 1; }
   awk -v offsets="$*" 'BEGIN { split(offsets, offset, " ") }

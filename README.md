@@ -75,12 +75,12 @@ four crossings are in those records.
 | charge_pump | Icp at trim 8, 0.325 V | 21.75 uA | 17.98 uA | 27.66 uA |
 | charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.24% | 1.20% | 0.09% |
 | charge_pump, pfd | worst balance point, 0.20 to 0.45 V, before the flag | -0.35 ps | -1.16 ps | 0.46 ps |
-| charge_pump, pfd | balance point at 0.325 V, with the flag | -0.24 ps | -0.55 ps | -0.33 ps |
+| charge_pump, pfd | balance point at 0.325 V, with the flag | -0.18 ps | -0.44 ps | -0.26 ps |
 | charge_pump | kick, vctrl step and offset of the ring (release within 0.4% of the kick) | -0.944 mV, -0.107% | -0.897 mV | -0.992 mV |
 | cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
 | cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
 | pfd | reset pulse, with the phase-lock flag | 32.9 ps | 43.7 ps | 26.5 ps |
-| pfd | phase-lock flag threshold, early and late side (over 20 seeds 18.2 to 36.5 ps at ss, not met) | 27.2 / 28.4 ps | 27.3 / 29.0 ps | 26.6 / 27.2 ps |
+| pfd | phase-lock flag threshold, early and late side (over 20 seeds 22.2 to 32.8 ps at tt and 25.2 to 37.8 ps at ss) | 27.8 / 29.1 ps | 30.4 / 32.6 ps | 24.8 / 25.3 ps |
 | vctrl_preset | settled to half a count after a change, worst of three cases and both temperature ends | 59.5 ns | 93.7 ns | 36.7 ns |
 | tspc23 | cell 1 toggle limit | 28 GHz | 19 GHz | 39 GHz |
 | retimer | setup margin at 7.5 GHz | 58.3 ps | 43.1 ps | not run |

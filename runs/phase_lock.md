@@ -5,12 +5,12 @@ The flag tells the sequencer that the reference and divider edges at the detecto
 detector's devices as they were. Most of its threshold is the time a copy of a cp_bias current takes to
 pull a node down from vdd, so it follows Vgs/R rather than the speed of the logic.
 
-- up and dn each drive a one-fin inverter. A nand of the two taps (`lead`) rises with the leading edge
+- up and dn each drive a two-fin inverter. A nand of the two taps (`lead`) rises with the leading edge
   and a nor (`lag`) with the lagging one. Both stacks are split into halves of opposite order, so that
   neither side of the detector has the faster input.
-- `lead` switches an 8-fin lvt l160 source onto the `ramp` node, which a pmos restores between cycles.
-  The source mirrors the `flagbias` diode of cp_bias (1 fin, l160, 2.75 uA) eight times over. Its own
-  drain is most of the ramp's load. Three inverters square the ramp's edge (`lead_late`).
+- `lead` switches a 7-fin lvt l160 source onto the `ramp` node, which a pmos restores between cycles.
+  The source mirrors the `flagbias` diode of cp_bias (4 fins, l640, 2.75 uA) seven times over in W/L.
+  Its own drain is most of the ramp's load. Three inverters square the ramp's edge (`lead_late`).
 - Flop A, a static master-slave flop, samples `lead_late` on `lag_ck`, six inverters after `lag`. The
   two stages beyond the ramp's own depth take the master's setup, which scales with the logic, back out
   of the threshold. If `lead_late` is still low the edges were close, and `near` is high.
@@ -23,9 +23,14 @@ pull a node down from vdd, so it follows Vgs/R rather than the speed of the logi
   the previous cycle's value. While pump_en is low, rst holds ra low and rb and db high, so neither
   flop is clocked (not simulated).
 
+The third design differs from the second in sizes only. The taps, the nand and nor, the first two ramp
+inverters and the first four clock stages went from one fin to two, the flagbias diode from 1 fin at
+l160 to 4 fins at l640 (the same W/L on 16 times the area), and the ramp source from 8 fins to 7 to
+bring the threshold back up after the ramp's heavier first inverter and the longer diode.
+
 | Port | Block | Meaning |
 |---|---|---|
-| flagbias | pfd, cp_bias | gate of the flag's threshold current, a 1-fin lvt l160 diode at 2.75 uA in cp_bias |
+| flagbias | pfd, cp_bias | gate of the flag's threshold current, a 4-fin lvt l640 diode at 2.75 uA in cp_bias |
 
 ## Bench
 
@@ -44,9 +49,9 @@ only if it is within 10% of a rail and equal at both reads, and the flag must ch
 side. Mismatch seeds put a threshold offset of 25 mV/sqrt(nfin*L/20 nm) on every pfd and cp_bias
 device (`ashvel_measure mismatch`, seeds 1 to 20, the same draw at tt and ss). cp_bias is drawn
 because the flag's current comes from its diode. Steps are limited to 20 ps (`max_step`), with PWL
-guard corners around every reference edge.
+guard corners around every reference edge. A run that fails is repeated once at 10 ps.
 
-Step limit, checked once at tt on the final design (2026-12-23, FARM_NGSPICE=1), with the offsets
+Step limit, checked once at tt on the second design (2026-12-23, FARM_NGSPICE=1), with the offsets
 -26.6 to -27.1 ps and 27.9 to 28.6 ps in 0.1 ps steps:
 
 | Step limit | Early side, locked / unlocked | Late side, locked / unlocked |
@@ -59,82 +64,94 @@ with a locked (0 ps) or an unlocked (-50 or +50 ps) cycle before each measured o
 locked at 27.98 ps and unlocked at 28.46 ps, and the early side locked at 26.56 ps and unlocked at
 27.08 ps, in both orders. The first design's late side moved by about 3 ps with the step limit and
 the second design's first flop by about 5 ps with the order of the offsets, both with a clocked
-inverter in the master's hold (`doc/failures.rst`).
+inverter in the master's hold (`doc/failures.rst`). Neither check was run again on the third design, whose
+flops and clock chain have the same circuit.
 
 ## Threshold
 
-Runs of 2026-12-23, `tools/phase_lock.sh build/phase_lock` with FARM_NGSPICE=1. Early is the divider
-edge first, late the divider edge last. Budget 20 to 40 ps on both sides.
+Runs of 2026-12-23, `tools/phase_lock.sh` with FARM_NGSPICE=1 and three ngspice runs at a time in
+place of two (folder `build/p3`). Early is the divider edge first, late the divider edge last. Budget 20
+to 40 ps on both sides.
 
 | Condition | Early side | Late side | Met |
 |---|---|---|---|
-| tt, 0.70 V, 25 C | 27.22 ps | 28.41 ps | yes |
-| tt, -20 C | 27.25 ps | 28.43 ps | yes |
-| tt, 105 C | 25.51 ps | 27.14 ps | yes |
-| ss, 0.665 V, 105 C | 27.34 ps | 28.95 ps | yes |
-| ss, -20 C | 28.51 ps | 30.20 ps | yes |
-| ff, 0.735 V, -20 C | 26.61 ps | 27.19 ps | yes |
-| ff, 105 C | 24.84 ps | 25.98 ps | yes |
+| tt, 0.70 V, 25 C | 27.83 ps | 29.05 ps | yes |
+| tt, -20 C | 27.25 ps | 28.42 ps | yes |
+| tt, 105 C | 27.20 ps | 29.05 ps | yes |
+| ss, 0.665 V, 105 C | 30.35 ps | 32.59 ps | yes |
+| ss, -20 C | 31.61 ps | 32.07 ps | yes |
+| ff, 0.735 V, -20 C | 24.75 ps | 25.32 ps | yes |
+| ff, 105 C | 24.20 ps | 25.36 ps | yes |
 
-Over the corners and temperature ends the threshold spreads from 24.84 to 30.20 ps, 1.22 times. The
-first design, a chain of four slvt l40 inverters, spread 2.4 times, from 19.35 ps at ff, -20 C to
-45.84 ps at ss, 105 C (flag deck of 2026-12-22).
+Over the corners and temperature ends the threshold spreads from 24.20 to 32.59 ps, 1.35 times, against
+1.22 for the second design. The diode is now four times longer than its copy, so the mirror ratio
+moves a little with the corner. A trial with the diode at l640 and the copy still at 8 fins read
+26.62/27.79 ps at tt, 30.39/31.48 ps at ss, -20 C and 22.94/24.73 ps at ff, 105 C (folder `build/p3a`),
+and 7 fins raised tt by about 1.2 ps.
 
-Over 20 mismatch seeds (same runs):
+Over 20 mismatch seeds of pfd and cp_bias (same runs):
 
 | Corner | Side | Seeds | Mean | Sigma | Least | Largest | Met |
 |---|---|---|---|---|---|---|---|
-| tt | early | 20 | 26.28 ps | 3.44 ps | 19.35 ps | 32.92 ps | no |
-| tt | late | 20 | 27.12 ps | 3.53 ps | 20.91 ps | 34.73 ps | yes |
-| ss | early | 19 | 26.53 ps | 3.71 ps | 18.21 ps | 32.18 ps | no |
-| ss | late | 19 | 27.55 ps | 3.85 ps | 20.88 ps | 36.50 ps | yes |
+| tt | early | 20 | 26.76 ps | 2.41 ps | 22.88 ps | 31.69 ps | yes |
+| tt | late | 20 | 27.74 ps | 2.66 ps | 22.17 ps | 32.84 ps | yes |
+| ss | early | 20 | 30.09 ps | 2.45 ps | 25.52 ps | 34.14 ps | yes |
+| ss | late | 20 | 31.52 ps | 3.02 ps | 25.21 ps | 37.79 ps | yes |
 
-The window is missed over the seeds. Seed 14 reads 19.35 ps at tt and 18.21 ps at ss on the early
-side, and seed 5 reads 19.37 ps at ss. Seed 13 at ss stopped with a time step too small at 0.11 ns,
-before the first reference edge, and was not run again. The corners sit near the middle of the window,
-but a sigma of 3.4 to 3.9 ps leaves no room for the 20 seeds. The first design read 40.67 to 48.23 ps
-early at ss over the pfd's seeds alone.
+Every seed holds the window on both sides at tt and ss. Seed 13 at ss again stopped with a time step
+too small before the first reference edge (at 0.09 ns, on bias_en) and was run once more with a 10 ps
+step limit, where it read 30.93 ps early and 35.22 ps late (folder `build/p3_s13`). The ss rows include
+it. The least margin is 2.17 ps at tt (seed 4, late side, 22.17 ps) and 2.21 ps at ss (seed 17, late
+side, 37.79 ps). The sigma is 2.4 to 3.0 ps, not the 2 ps aimed for, so the margin holds these 20 seeds
+but would not hold a larger set with certainty.
 
-Both the pfd and cp_bias draws move the threshold. Seed 14 at ss with only the cp_bias copy drawn, and
-again with only the pfd copy drawn, read the early side unlocked at 25.2 ps in the coarse run, where
-the nominal circuit reads locked (2026-12-23, FARM_NGSPICE=1). Its flagbias diode carries -15.0 mV, 1.7
-sigma of a one-fin l160 device, and its taps, nor and ramp inverters carry 20 to 80 mV on one-fin
-devices. A larger diode and copy, and two to four fins on the one-fin devices of the taps, the nand and
-nor and the first ramp inverter would cut both shares. The first ramp inverter adds to the ramp load
-and wider taps add load on up and dn, so the ramp current and the balance point would have to be
-measured again. The seeds at ss span 18.21 to 36.50 ps, 18.3 ps against the window's 20 ps, so a
-threshold about 3 ps higher would hold these seeds with 0.5 to 1.2 ps to spare, which is no margin for
-another seed set. This was not tried.
+Splitting each seed's two sides into their mean and half their difference shows where the spread
+lies. At tt the mean of the two sides spreads by 2.33 ps a sigma and the half difference by 1.01 ps
+(3.27 and 1.22 ps in the second design), and at ss by 2.29 and 1.53 ps with seed 13 (3.25 and 1.94 ps over 19 seeds). The part
+common to both sides, which the ramp current and the shared logic set, is still the larger.
+@BIAS@
+
+The second design (one-fin taps, gates and ramp inverters, a 1-fin l160 diode and an 8-fin copy) read
+24.84 to 30.20 ps at the corners and temperature ends, and 19.35 to 34.73 ps at tt and 18.21 to 36.50
+ps at ss over the same seeds (sigma 3.4 to 3.9 ps), which missed the window on the early side for
+seed 14 at tt and ss and seed 5 at ss (flag deck, 2026-12-23, FARM_NGSPICE=1). The first design, a
+chain of four slvt l40 inverters, spread 2.4 times over the corners, from 19.35 ps at ff, -20 C to
+45.84 ps at ss, 105 C.
 
 ## Detector and pump with the flag
 
 `PUMP_VCP=0.325 tools/pump_balance.sh FOLDER tt ss ff`, FARM_NGSPICE=1, `rshunt=1e10` in
 `benches/pump_balance.sp`. The first row is the detector without the flag: tt and ss were run again on
 2026-12-23 with the flag's section cut from the pfd (same figures as on 2026-12-22), and ff is the run
-of 2026-12-22, because the cut pfd found no operating point at ff. The second row is the final design.
+of 2026-12-22, because the cut pfd found no operating point at ff. The third design's row is from
+folder `build/bal3` (2026-12-23).
 
 | Detector | Balance tt | Balance ss | Balance ff | Reset pulse tt | Reset pulse ss | Reset pulse ff |
 |---|---|---|---|---|---|---|
 | Without the flag | -0.30 ps | -0.66 ps | -0.39 ps | 32.9 ps | 43.7 ps | 26.5 ps |
+| Third design | -0.18 ps | -0.44 ps | -0.26 ps | 32.9 ps | 43.7 ps | 26.5 ps |
+| Change | +0.12 ps | +0.22 ps | +0.13 ps | 0.0 ps | 0.0 ps | 0.0 ps |
 | Second design | -0.24 ps | -0.55 ps | -0.33 ps | 32.9 ps | 43.7 ps | 26.5 ps |
-| Change | +0.06 ps | +0.11 ps | +0.06 ps | 0.0 ps | 0.0 ps | 0.0 ps |
 
-The balance point moves by at most 0.11 ps, against 0.3 ps, and the reset pulse is unchanged at the
-0.1 ps the deck prints. With one-fin inverters on ra and da in place of the keeper-sense taps the same
+The third design's two-fin taps double the flag's load on up and dn, and the balance point now moves
+by at most 0.22 ps (ss), against 0.3 ps and 0.11 ps for the second design. The reset pulse is unchanged
+at the 0.1 ps the deck prints. The same run read Icp at 0.325 V of 21.78, 18.03 and 27.67 uA and an
+up/down mismatch of 0.18, 0.91 and 0.07% at tt, ss and ff. With one-fin inverters on ra and da in place of the keeper-sense taps the same
 sweep read -0.21, -0.55 and -0.31 ps and a reset pulse of 33.3, 44.1 and 26.8 ps.
 
 The first design's taps on rb, db, dl1, ra and da moved the balance point by +0.07, +0.17 and +0.57 ps
 and lengthened the reset pulse by 0.9 to 1.2 ps (44.9 ps at ss).
 
-The pump bench at ss after the last change (`make build`, then `FARM_NGSPICE=1 signoff sim
+The pump bench at ss on the second design (`make build`, then `FARM_NGSPICE=1 signoff sim
 signoff/ashvel.toml pump --corner ss`, 2026-12-23, nothing else running) gave static_phase_error_ps
 6.83 (mean -0.33 ps, sigma 2.17 ps, 762 CPU s) against 7.05 ps in the fresh-clone CI of 2026-12-22 at
-22:27, which ran with the stock ngspice. The pump bench at tt and ff was not run.
+22:27, which ran with the stock ngspice. The pump bench was not run on the third design.
 
 ## Not run
 
 - The flag's crossings of the ranges and wire_scale 2.
-- The loop, power-up, crossings, swap and injector benches with the new flagbias leg of cp_bias. The leg
-  adds a 16-fin l160 pmos to the core mirror's gate.
+- The loop, pump, power-up, crossings, swap and injector benches with the flagbias leg of cp_bias and
+  the third design's sizes. The leg adds a 16-fin l160 pmos to the core mirror's gate.
+- The step-limit and offset-order checks on the third design.
 - A deck with pump_en low. The flag's inputs are then all held (rst high, rb and db high, ra low), so
   no clock reaches either flop, but this was not simulated.
