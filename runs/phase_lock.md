@@ -25,8 +25,9 @@ pull a node down from vdd, so it follows Vgs/R rather than the speed of the logi
 
 The third design differs from the second in sizes only. The taps, the nand and nor, the first two ramp
 inverters and the first four clock stages went from one fin to two, the flagbias diode from 1 fin at
-l160 to 4 fins at l640 (the same W/L on 16 times the area), and the ramp source from 8 fins to 7 to
-bring the threshold back up after the ramp's heavier first inverter and the longer diode.
+l160 to 4 fins at l640 (the same W/L on 16 times the area), and the ramp source from 8 fins to 7. The
+other changes had brought the threshold at tt down by about 0.6 ps, and dropping the eighth fin raised it
+by about 1.2 ps.
 
 | Port | Block | Meaning |
 |---|---|---|
@@ -101,15 +102,37 @@ Over 20 mismatch seeds of pfd and cp_bias (same runs):
 Every seed holds the window on both sides at tt and ss. Seed 13 at ss again stopped with a time step
 too small before the first reference edge (at 0.09 ns, on bias_en) and was run once more with a 10 ps
 step limit, where it read 30.93 ps early and 35.22 ps late (folder `build/p3_s13`). The ss rows include
-it. The least margin is 2.17 ps at tt (seed 4, late side, 22.17 ps) and 2.21 ps at ss (seed 17, late
-side, 37.79 ps). The sigma is 2.4 to 3.0 ps, not the 2 ps aimed for, so the margin holds these 20 seeds
-but would not hold a larger set with certainty.
+it. `tools/phase_lock.sh` now repeats a failed run once at 10 ps, and gave the same figures for that
+seed (folder `build/p3_tool13`). The least margin is 2.17 ps at tt (seed 4, late side, 22.17 ps) and
+2.21 ps at ss (seed 17, late side, 37.79 ps). The sigma is 2.4 to 3.0 ps, not the 2 ps aimed for, so
+the margin holds these 20 seeds but not a larger set with any certainty. The late side at ss reaches
+40.58 ps at its mean plus 3 sigma.
 
 Splitting each seed's two sides into their mean and half their difference shows where the spread
-lies. At tt the mean of the two sides spreads by 2.33 ps a sigma and the half difference by 1.01 ps
-(3.27 and 1.22 ps in the second design), and at ss by 2.29 and 1.53 ps with seed 13 (3.25 and 1.94 ps over 19 seeds). The part
-common to both sides, which the ramp current and the shared logic set, is still the larger.
-@BIAS@
+lies. At tt the mean spreads by 2.33 ps a sigma and the half difference by 1.01 ps (3.27 and 1.22 ps
+in the second design). At ss, with seed 13, they spread by 2.29 and 1.53 ps (3.25 and 1.94 ps over 19
+seeds in the second design).
+
+The same 20 seeds at tt with only cp_bias drawn and the pfd nominal (folder `build/p3_bias`,
+2026-12-23, FARM_NGSPICE=1, three runs at a time) read 23.50 to 31.67 ps early and 25.27 to 32.84 ps
+late, a sigma of 2.12 and 2.07 ps, and the mean of the two sides spreads by 2.09 ps. Most of the common
+part therefore comes from cp_bias, and about 1.0 ps from the pfd. A least-squares fit of each seed's
+mean on the threshold offsets of four cp_bias devices leaves 0.26 ps unexplained and shares the spread
+as follows:
+
+| Device | Role | ps per mV | Share of the sigma |
+|---|---|---|---|
+| Npc_d | core mirror diode, shared with the pump's current | +0.57 | 1.43 ps |
+| Npc_4 | flagbias leg of the core mirror | -0.61 | 1.12 ps |
+| Nref | reference device, Vgs over R | +0.07 | 1.03 ps |
+| Nfd | flagbias diode | +0.12 | 0.27 ps |
+
+The larger diode did its part, since Nfd now adds 0.27 ps. What is left is the reference current itself
+(Nref and Npc_d, which set Icp as well) and the 16-fin l160 mirror leg Npc_4. Only Npc_4 belongs to the
+flag. At 32 fins l320 its share would halve by estimate, which brings the mean's spread from 2.33 to
+about 2.1 ps at tt, but it would put four times its present gate area on core_p, which sets the
+power-up of cp_bias. This was not tried. A sigma under 2 ps needs a threshold that depends less on the
+reference current than the ramp does.
 
 The second design (one-fin taps, gates and ramp inverters, a 1-fin l160 diode and an 8-fin copy) read
 24.84 to 30.20 ps at the corners and temperature ends, and 19.35 to 34.73 ps at tt and 18.21 to 36.50
