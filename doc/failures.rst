@@ -133,8 +133,11 @@ Detector, pump and bias
   seed 14 out. The third design has two fins on the taps, the nand and nor, the first two ramp
   inverters and the first four clock stages, the diode at 4 fins l640 and the ramp source at 7 fins.
   The seeds then read 22.17 to 32.84 ps at tt and 25.21 to 37.79 ps at ss, every one in the window,
-  but the sigma is still 2.4 to 3.0 ps. The corners spread a little more (24.20 to 32.59 ps), because
-  the diode is now longer than its copy (``runs/phase_lock.md``).
+  but the sigma is still 2.4 to 3.0 ps. With cp_bias alone drawn the seeds at tt spread by 2.1 ps, most
+  of it from the core mirror diode, the reference device and the flag's own 16-fin leg of the core
+  mirror, so the ramp now carries the spread of the reference current itself. The corners spread a
+  little more (24.20 to 32.59 ps), because the diode is now longer than its copy
+  (``runs/phase_lock.md``).
 - **Flag deck stopped before the first edge for one seed.** Seed 13 at ss stops on bias_en with a time
   step too small at 0.09 to 0.11 ns, at the deck's 20 ps step limit, in both the second and the third
   design. At 10 ps it runs, so ``tools/phase_lock.sh`` repeats a failed run once at 10 ps.
