@@ -129,9 +129,12 @@ as follows:
 
 The larger diode did its part, since Nfd now adds 0.27 ps. What is left is the reference current itself
 (Nref and Npc_d, which set Icp as well) and the 16-fin l160 mirror leg Npc_4. Only Npc_4 belongs to the
-flag. At 32 fins l320 its share would halve by estimate, which brings the mean's spread from 2.33 to
-about 2.1 ps at tt, but it would put four times its present gate area on core_p, which sets the
-power-up of cp_bias. This was not tried. A sigma under 2 ps needs a threshold that depends less on the
+flag. A trial with Npc_4 at 32 fins l320 (the same W/L, half the offset) on the same draw of cp_bias
+alone at tt (folder `build/p4_bias`, 2026-12-23, FARM_NGSPICE=1) brought the mean's spread over 19
+seeds from 2.11 to 1.87 ps and the mean from 27.77 to 27.04 ps. Seed 2 found no operating point there
+(time step too small on bias_en), where the 16-fin leg runs. The leg also puts four times its gate
+area on core_p, which sets the power-up of cp_bias, and the power-up deck was not run, so the trial
+was not adopted. A sigma under 2 ps on both draws needs a threshold that depends less on the
 reference current than the ramp does.
 
 The second design (one-fin taps, gates and ramp inverters, a 1-fin l160 diode and an 8-fin copy) read
