@@ -160,10 +160,10 @@ folder `build/bal3` (2026-12-23).
 | Second design | -0.24 ps | -0.55 ps | -0.33 ps | 32.9 ps | 43.7 ps | 26.5 ps |
 
 The third design's two-fin taps double the flag's load on up and dn, and the balance point now moves
-by at most 0.22 ps (ss), against 0.3 ps and 0.11 ps for the second design. The reset pulse is unchanged
-at the 0.1 ps the deck prints. The same run read Icp at 0.325 V of 21.78, 18.03 and 27.67 uA and an
-up/down mismatch of 0.18, 0.91 and 0.07% at tt, ss and ff. With one-fin inverters on ra and da in place of the keeper-sense taps the same
-sweep read -0.21, -0.55 and -0.31 ps and a reset pulse of 33.3, 44.1 and 26.8 ps.
+by at most 0.22 ps (ss) against the 0.3 ps allowed, where the second design moved it by 0.11 ps.
+The reset pulse is unchanged at the 0.1 ps the deck prints. In the second design, one-fin inverters
+on ra and da in place of the keeper-sense taps read -0.21, -0.55 and -0.31 ps and a reset pulse of
+33.3, 44.1 and 26.8 ps in the same sweep.
 
 The first design's taps on rb, db, dl1, ra and da moved the balance point by +0.07, +0.17 and +0.57 ps
 and lengthened the reset pulse by 0.9 to 1.2 ps (44.9 ps at ss).
