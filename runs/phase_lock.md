@@ -161,7 +161,7 @@ folder `build/bal3` (2026-12-23).
 
 The third design's two-fin taps double the flag's load on up and dn, and the balance point now moves
 by at most 0.22 ps (ss) against the 0.3 ps allowed, where the second design moved it by 0.11 ps.
-The reset pulse is unchanged at the 0.1 ps the deck prints. In the second design, one-fin inverters
+The reset pulse is unchanged at the 0.1 ps the deck prints. In a trial of the second design, one-fin inverters
 on ra and da in place of the keeper-sense taps read -0.21, -0.55 and -0.31 ps and a reset pulse of
 33.3, 44.1 and 26.8 ps in the same sweep.
 
