@@ -237,6 +237,56 @@ Reference path, injector and output buffer
   budget before the detector's balance point is added. Runs with the offsets of one group at a time
   put most of it on the retimer and its copy in ref_delay (1 to 3 fins at 20 nm), and less than 0.8 ps
   on the replica's trimmed devices. No fix is in the design yet (``runs/path_mismatch.md``).
+- **The retimer's clock device set the path mismatch.** With +25 mV on one device at a time (injector
+  bench at ss, e = 0, 2026-12-23, FARM_NGSPICE=1) the retimer's Nn4, whose gate is n2, moved m by
+  2.24 ps and its copy in ref_delay by -2.14 ps, and Npp by 1.03 ps. Every other retimer device moved
+  it by 0.1 ps or less. The ring edge crosses the threshold at about 11 mV/ps, so the first gate on n2
+  turns its offset into time, 1.3 ps a sigma on each side at 3 fins. A 48-fin Nn4 would have hung its
+  drain on qb and its charge sharing on the output, so a retimer was drawn that senses n2 with a
+  32/16-fin inverter and runs the flop from a sharp copy of it, with a 6/8-fin output stack and a 12/6-fin
+  detector buffer, and ref_delay carrying the same devices on r2 in place of its stage 3 load (branch
+  ``pathm``, first attempt).
+- **The clock inverter's copy slowed the replica at ss.** With the copy on r2 and the 1/32 stage 2 copy,
+  the nominal m was 3.54 ps at ss and -0.98 ps at ff, a span of 4.5 ps against 3.1 ps before. Putting
+  back 11 fins of stage 3 load on r2 made it 8.12 and 2.09 ps, and the pull-down hardly moved it
+  (3.61 and -0.71 ps at 60 fins, 3.60 and -1.10 ps at 96 fins). A lower trip point (40/8 fins) moved
+  both by about half a ps. A 1/24 stage 2 copy on the 1/32 bank gave -0.40 and -3.92 ps, and a
+  24-fin pull-down then 1.63 and -0.59 ps with the final flop (same decks as above).
+- **A wider pulse gate widened the pulse.** The same split put 1.23 ps per 25 mV on the injector's Ng1
+  (3 fins, gate on ref_inj), -1.18 ps on its copy and 0.85 ps on Npdrv1, about 1 ps a sigma for the
+  pair of Ng1 alone. With Ng1 at 12 fins and Npdrv1 at 6 in the injector and in ref_delay, the pulse
+  started earlier but ended later, through Npg2 into the larger gb node: 33.8 ps at tt and 27.0 ps at
+  ff against 25.6 and 20.7 ps, so ss would pass 35 ps. It was taken back out. The pulse gate needs a
+  faster end before it can grow.
+- **Output glitch on the sharp clock.** With the flop on the buffered clock and its evaluate pair at 4
+  and 6 fins, qb dipped to 0.26 V and div_pfd rose to 0.27 V at tt and 0.38 V at ff on the ring edges
+  that sample d low, because x2 fell later than the output stack turned on. An 8/12-fin evaluate pair
+  holds the dip to 0.33 to 0.38 V with div_pfd under 0.11 V at the corners and crossings, about what
+  the retimer before the change showed at ff (qb 0.32 V, div_pfd 56 mV), in the injector bench with
+  the extremes read over 3.45 to 3.8 ns (2026-12-23, ``runs/crossings.md``).
+- **Path mismatch still over its budget at ss.** With the retimer change on its branch, m over the 20 seeds spread
+  1.31 ps a sigma at ss and 1.16 ps at tt (2.88 and 2.45 ps before), and abs(mean) + 3 sigma came to
+  5.28 and 3.83 ps (``tools/path_mismatch.sh``, 2026-12-23, FARM_NGSPICE=1). With beta 0.32 and the
+  balance point, D comes to 3.65 ps at ss against 3 ps, and 2.32 ps at tt. The rest is the injector's
+  pulse gate, its copy and the ref_buffer sources (``runs/path_mismatch.md``). Not fixed.
+- **The clock inverter stopped the loop bench at ff and moved its fallback error at ss.** Merged with
+  the second flag design and the pump of run 6, the retimer change made the first core run of the loop
+  bench's band search at ff stop with a time step too small at both its step limits, and every ring
+  run of the search once (2026-12-23, FARM_NGSPICE=1). The same decks with the old retimer put back
+  ran to their ends. At ss the fallback loop settled at -4.83 ps against 0.19 ps without the change,
+  and the probe read beta 0.403 against 0.354. The cause of either was not found in the time, so the
+  change was taken out of the design and stays on the branch ``pathm`` (``runs/path_mismatch.md``).
+- **A faster pulse end let the pulse gate grow, but m hardly tightened.** With Ng1 at 12 fins and
+  Npdrv1 at 6, the pulse was ended faster by Npg2 at 6 fins, Ndrv1 at 6 and a d3 stage of 4/1 fins, and
+  Nx1 went from 26 to 18 fins to bring the width back, the same in ref_delay and its held gate. Without
+  mismatch the pulse took 22.0, 26.5 and 32.4 ps at ff, tt and ss, beta 0.38, 0.34 and 0.32 and m
+  -0.44, 0.11 and 1.93 ps (injector bench, 2026-12-23, FARM_NGSPICE=1). Over the 20 seeds at ss, at e =
+  0, m spread 1.14 ps a sigma against 1.31 ps, its mean rose to 1.73 ps, and abs(mean) + 3 sigma came
+  to 5.16 ps against 5.28 ps, so D plus the balance point was 3.61 ps against 3 ps. The worst seeds
+  moved by less than 0.65 ps, so their offset is not in the pulse gate, and the widest pulse over the
+  seeds grew to 39.9 ps. The change was taken back out (third attempt). In seed 19, the worst in both designs, the
+  offsets of ref_delay alone moved m by 1.98 ps of 2.79 ps, and its 1-fin header bias pair alone by
+  0.89 ps (``runs/path_mismatch.md``).
 - **Output duty 47.1% at ss, 7.9 GHz.** The output pmos was weak. It is 10 and 64 fins.
 
 Whole loop

@@ -92,7 +92,8 @@ run_seed() {
 }
 
 # CORNERS
-# Two ngspice processes run at once. Every seed runs before a failure is reported.
+# Two ngspice processes run at once, one while the machine runs seven or more. Every seed runs before a
+# failure is reported.
 status=0
 for corner in $corners; do
   base=$run/$corner
@@ -102,10 +103,12 @@ for corner in $corners; do
     times > "$base/times_before.txt"
     running=0
     for seed in $first $seeds; do
-      if [ $running -ge 2 ]; then
+      limit=2
+      [ "$(pgrep -c ngspice || true)" -lt 7 ] || limit=1
+      while [ $running -ge $limit ]; do
         wait -n || true
         running=$((running - 1))
-      fi
+      done
       (run_seed "$corner" "$seed" "$base/seed_$seed" > "$base/seed_$seed.result") 2> "$base/seed_$seed.messages" &
       running=$((running + 1))
     done

@@ -63,7 +63,7 @@ ring_deck() {
 
 # Free-running frequency in GHz, ten periods of n1 after 3 ns, when the floating bank nodes have settled.
 # Run as a core deck, so a stop with a time step too small is repeated once at 0.9 of the step limit
-# (ff, band 12, once the retimer took a clock inverter on n2).
+# (every ring run at ff stopped once with a trial retimer on n2, 2026-12-23).
 # Usage: ring_frequency NAME NETLIST BAND VCTRL
 ring_frequency() {
   local name=$1 netlist=$2 band=$3 vctrl=$4 deck log half
