@@ -595,5 +595,14 @@ The script passes: the worst is 148.5 ns (37.1 cycles) at ss, -20 C, within 64 c
 within 110 mV +-10%. The up current settles in 10.5 to 23.5 ns against up to 91.5 ns in run 5, because
 the pbias diode runs four units. tt and ff at 105 C and the slow ramp were not run.
 
-Not run: the loop bench (any corner), the crossings, the split by device group on this pump, and the
-pump bench with the stock ngspice.
+### With the third flag design
+
+The pump of this run was merged with the third design of the phase-lock flag (`runs/phase_lock.md`),
+which adds two-fin taps on up and dn. The second seed set at ss on the merged commit ("Merge branch
+'flag2' into int3", `FARM_NGSPICE=1 PUMP_BENCH_SEEDS="101 ... 120" signoff sim signoff/ashvel.toml pump
+--corner ss`, 2026-12-23 from 03:15, beside two loop benches) gave 7.48 ps (record figure, mean
+-0.42 ps, sigma 2.35 ps), met with 0.02 ps to spare, in 694 CPU s. The loop bench at ss and ff ran on
+this pump with the second flag design (`runs/loop_corners.md`, run 10). The bench's own seeds on the
+merged design are in the fresh-clone CI (`runs/ci.md`).
+
+Not run: the split by device group on this pump, and the pump bench with the stock ngspice outside CI.
