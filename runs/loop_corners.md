@@ -324,3 +324,39 @@ lock point.
 An earlier CI of the same branch with the pump sources at l640 (fifth run) showed that a pump which
 moves vctrl at its enable throws off these placements (doc/failures.rst).
 
+
+## Run 10: the pump of run 6 and the second flag design (2026-12-23)
+
+The pump of `runs/pump_bench.md` run 6 (sources at 16 fins and l640, the pbias diode at four units,
+a stronger dump follower) and the second design of the phase-lock flag (taps on up and dn, a starved
+ramp on a new flagbias leg of cp_bias) were merged and run through the loop bench at ss and ff
+(`FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --corner C`, from 03:02, commit "Ring frequency
+runs repeat once at 0.9 of the step limit ...", beside one pump bench and the flag's third design runs).
+The third flag design, which differs in device widths of the flag alone, landed after these runs and
+is in the fresh-clone CI (`runs/ci.md`).
+
+| Figure | ss | ff |
+|---|---|---|
+| Band, lock point, mid preset below the target | 7, 0.3479 V, 4.13% | 16, 0.3732 V, 3.86% |
+| Pull-in into the enable window, run length | cycle 260, 289 cycles | cycle 100, 116 cycles |
+| Fallback settled error | 0.188 ps | 0.251 ps |
+| Transistor checks, first / second | -0.37 / 0.11 ps | -0.93 / 0.15 ps |
+| Fallback pair removed, transistors / oscillator core | 0.680 / 0.668 | 0.855 / 0.844 |
+| Injection step removed, transistors / phase model | 1.020 / 1.012 | 1.013 / 1.014 |
+| Probe beta, first-cycle shrink | 0.354, 0.379 | 0.406, 0.320 |
+| Spur run's error less the fallback's | -0.04 ps | -0.10 ps |
+| Spur run: D in the two halves, spur | 2.02 / 1.96 ps, -36.14 dBc | 2.05 / 1.95 ps, -36.04 dBc |
+| Power | 2.48 mW | 6.13 mW |
+| locked_fallback, locked_injection | 1, 1 | 1, 1 |
+| Bench CPU (faster build, shared machine) | 4177 s | 5209 s |
+
+- Every row of the bench is met at both corners. The pump's enable no longer moves vctrl (run 6), and
+  the transistor checks land within 0.6 ps of the fallback error at ss.
+- At ff the spur run now sits 0.10 ps from the fallback error, against 0.68 ps in run 9, so the
+  injection state is settled at every corner run.
+- The probe still reads beta 0.406 at ff, over 0.4.
+- A first pair of these runs also carried a retimer with a clock inverter on n2. At ff its band search
+  stopped with a time step too small, and at ss its fallback loop settled at -4.83 ps with a probe beta
+  of 0.403. That retimer is not in the design (`runs/path_mismatch.md`).
+- Every ring run of the band search at ff with that retimer stopped once, and the loop bench's ring
+  frequency runs now repeat once at 0.9 of their step limit, as its core runs do.
