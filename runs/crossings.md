@@ -611,3 +611,27 @@ is the injector bench's figure at the same condition (table above, no mismatch).
 The run at ff, 105 C, 0.665 V that stopped at its fallback step pair before the reference path was
 reverted now locks in both modes, with a probe beta of 0.387 against the 0.461 that the counted
 start-up pulse gave.
+
+## Pump of run 6 with the third flag design (2026-12-23)
+
+The pump of `runs/pump_bench.md` run 6 and the third flag design were run at the four crossings with
+`BLOCKS="charge_pump cp_bias pfd" CROSSINGS_JOBS=2 FARM_NGSPICE=1 tools/crossings.sh build/cross`, from
+03:15 on commit "Pump record: the second seed set at ss with the third flag design ...", beside two loop
+benches. The power-up runs of cp_bias were stopped before their first supply setting ended, to leave the
+machine to the fresh-clone CI, so the power-up and the Icp R1 of the power-up script at vcp 0.45 V were
+not run. The figures of the balance sweep (vcp 0.20, 0.325 and 0.45 V):
+
+| Condition | Balance at 0.20 / 0.325 / 0.45 V | Up/down mismatch | Leakage at 105 C | Icp R1 at 0.325 V | Reset pulse | Met |
+|---|---|---|---|---|---|---|
+| ss_cold | not measured: the runs at 0.325 and 0.45 V found no operating point (time step too small at bias_en) | | | | 38.7 ps | not run |
+| ff_hot_low_vdd | -0.93 / -0.37 / +1.32 ps | 0.48% | 0.019 nA | 104.2 mV | 31.4 ps | yes |
+| ss_low_passives | -1.33 / +0.58 / +2.86 ps | 1.55% | 0.057 nA | 111.8 mV | 40.5 ps | no, balance at 0.45 V |
+| ff_high_passives | worst 0.56 ps | 0.03% | 0.027 nA | 107.0 mV | 28.1 ps | yes |
+
+- The up/down mismatch at ss_low_passives fell from 1.78% to 1.55%.
+- The balance point at ss_low_passives and vcp 0.45 V is 2.86 ps against 2 ps (1.54 ps worst with the
+  pump of l320). The dump follower's loads run short of headroom at the top of the window with the
+  higher current of res_scale 0.8, as they did at ss with 32-fin loads (`runs/pump_bench.md`, run 6).
+  The lock points of the loop bench lie at 0.35 to 0.37 V, where the balance is 0.58 ps. This is
+  listed under crossing_pump_mismatch.
+- The pfd's vcp steps fall and rise with the early and late edges at every crossing.
