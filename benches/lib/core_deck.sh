@@ -163,17 +163,24 @@ end_time_lines() {
   echo "echo \"end_time_reached = \$&end_time\""
 }
 
-# Run a core deck. A run that stops with a time step too small is repeated once at 0.9 of the step
-# limit: such stops on these decks came and went with changes as small as a 1 fF load (ff, 2026-12-20).
+# Run a core deck. A run that stops with a time step too small is repeated at 0.9 of the step limit
+# and, if it stops again, once more at 0.8: such stops on these decks came and went with changes as
+# small as a 1 fF load (ff, 2026-12-20) or an 8 fs shift of the reference edge (ff, 2026-12-23).
 # Usage: run_core_deck DECK LOG END_TIME_SECONDS
 run_core_deck() {
-  local deck=$1 log=$2 end=$3
+  local deck=$1 log=$2 end=$3 scale
   ( run_deck "$deck" "$log" "$end" ) 2> "$log.stderr" && return 0
   grep -q 'Timestep too small' "$log" || { cat "$log.stderr" >&2; fail "ngspice failed on $deck, see $log"; }
-  mv "$log" "$log.first"
-  awk '/^\.tran / { $5 = scaled($5) } /^\.tran / && $5 !~ /n$/ { $2 = scaled($2) } { print }
-    function scaled(x,  unit) { unit = substr(x, length(x)); sub(/[pn]$/, "", x); return sprintf("%.4g%s", x * 0.9, unit) }' \
-    "$deck" > "$deck.retry" && mv "$deck.retry" "$deck"
-  echo "note: $(basename "$deck") stopped with a time step too small and was repeated at 0.9 of its step limit" >&2
+  cp "$deck" "$deck.first"
+  for scale in 0.9 0.8; do
+    mv "$log" "$log.before_$scale"
+    awk -v k=$scale '/^\.tran / { $5 = scaled($5) } /^\.tran / && $5 !~ /n$/ { $2 = scaled($2) } { print }
+      function scaled(x,  unit) { unit = substr(x, length(x)); sub(/[pn]$/, "", x); return sprintf("%.4g%s", x * k, unit) }' \
+      "$deck.first" > "$deck"
+    echo "note: $(basename "$deck") stopped with a time step too small and was repeated at $scale of its step limit" >&2
+    [ $scale = 0.8 ] && break
+    ( run_deck "$deck" "$log" "$end" ) 2>> "$log.stderr" && return 0
+    grep -q 'Timestep too small' "$log" || { cat "$log.stderr" >&2; fail "ngspice failed on $deck, see $log"; }
+  done
   run_deck "$deck" "$log" "$end"
 }

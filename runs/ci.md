@@ -397,3 +397,57 @@ stock ngspice, started at 23:08 on 8 cores beside the loop bench of the faster b
 open: spec`: the spec step passed 11 of 25 items in 2575 s with every failing item on the pending list,
 the faults step 1 of 1 in 119 s, and the measurement tests 126 of 126. Every figure read was the same
 as in the sixth run. Its times are not budget figures, because the machine was shared.
+
+## 2026-12-23, first run (failed)
+
+A fresh clone of commit b73fcd5 ("Pump record: the second seed set at ss with the third flag design
+..."), which carries the pump of `runs/pump_bench.md` run 6, the third design of the phase-lock flag and
+its flagbias leg of cp_bias, with the stock ngspice (`HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`),
+started at 03:41 on 8 cores with nothing else running from about 03:45. It ended at 04:34 after 3146 s
+(52.4 minutes) with `SIGNOFF FAIL ashvel (not signed off): 1 passed; failed: spec`: the spec step
+passed 7 of 25 items in 2946 s, the faults step 1 of 1 in 116 s, and the measurement tests 126 of 126.
+
+Both failures were at ff, and both were runs that stopped with a time step too small:
+
+- Pump bench: the charge run of seed 11, which finds the seed's balance point, stopped at 1.98 ns
+  (trouble reported at the reference driver's node). The charge run had no repeat, as the seed runs
+  have. The same deck with the faster build stopped at the same time, and at chgtol 1e-16 it ran to
+  its end. The bench now repeats a stopped charge run once at chgtol 1e-16.
+- Loop bench: the run from the presets stopped at 8.36 ns and, repeated at 0.9 of its step limit, at
+  81.4 ns, both times at the reference driver's node. The faster build stopped at the same 8.36 ns,
+  and so did the deck with the pfd and cp_bias of the second flag design put in. The loop bench of
+  that design had run to its end at ff an hour before (`runs/loop_corners.md`, run 10), from a deck
+  whose reference edge sat 8 fs later. The stop therefore follows the edge placement rather than a
+  block. A core run that stops twice is now repeated a third time at 0.8 of its step limit.
+
+Figures at tt and ss, where every row ran:
+
+| Figure | tt | ss |
+|---|---|---|
+| Band, lock point | 12, 0.3630 V | 7, 0.3479 V |
+| Pull-in into the enable window, run length | cycle 175, 196 cycles | cycle 260, 289 cycles |
+| Fallback settled error | 0.469 ps | 0.289 ps |
+| Transistor checks, first / second | 0.03 / 0.41 ps | -0.30 / 0.22 ps |
+| Fallback pair removed, transistors / oscillator core | 0.772 / 0.767 | 0.680 / 0.668 |
+| Injection step removed, transistors / phase model | 1.017 / 1.027 | 1.020 / 1.014 |
+| Probe beta, first-cycle shrink | 0.384, 0.351 | 0.354, 0.380 |
+| Spur run's error less the fallback's | -0.08 ps | -0.04 ps |
+| Spur run: D in the two halves, spur | 2.08 / 2.00 ps, -35.91 dBc | 2.05 / 2.00 ps, -35.98 dBc |
+| Power | 3.88 mW | 2.48 mW |
+| Static phase error, 20 seeds (mean, sigma) | 4.12 ps (-0.67, 1.15) | 5.35 ps (-0.32, 1.68) |
+
+| Bench | Condition | CPU | Budget (CPU) |
+|---|---|---|---|
+| ring | tt -20 / 105 C | 141 / 127 s | 240 s a run |
+| ring | ss -20 / 105 C | 121 / 110 s | 240 s a run |
+| ring | ff -20 / 105 C | 150 / 129 s | 240 s a run |
+| loop | tt / ss | 5293 / 5422 s | 1500 s |
+| pump | tt / ss | 1062 / 991 s | 480 s |
+| buffer | ss | 230 s | 480 s |
+| whole `bash .ci/run` | | not summed | 190 min, 40 min wall |
+
+The CPU figures are 25 to 70% above the sixth run of 2026-12-22 for the same benches, on a machine
+whose load average reached 21 in the spec step, so part of that is the machine. The run missed its 40
+minutes (ci_budget). No whole CI was run after the two repeats were added, because less than 90 minutes
+of the session were left. The pump bench and the loop bench at ff were run alone on the commit with
+the repeats (`runs/pump_bench.md`, `runs/loop_corners.md`).
