@@ -338,6 +338,14 @@ Whole loop
   small after 1 fF wire loads were added to the reference driver nets, and ran to its end with either
   change alone. Every core deck that stops that way is now run once more at 0.9 of its step limit,
   with a note, and fails if it stops again.
+- **Stops at ff in the first fresh-clone CI of 2026-12-23.** The loop bench's run from the presets stopped
+  with a time step too small at 8.36 ns and, at 0.9 of its step limit, at 81.4 ns, and the pump bench's
+  charge run of seed 11 at 1.98 ns, each time with the trouble reported at the reference driver's node.
+  Both decks stopped at the same instants with the faster build, so the stops are not the build's. The
+  loop deck stopped the same way with the second flag design's pfd and cp_bias put back, while the loop
+  bench of that design had run at ff an hour before from a deck whose reference edge sat 8 fs later.
+  A core run that stops twice is now repeated at 0.8 of its step limit, which took the deck above to its
+  end, and a stopped charge run is repeated once at chgtol 1e-16, as the seed runs are.
 - **Fallback step read as uncorrected.** The first transistor step run from the settled state (tt,
   +20 ps) rose from 24.5 ps to 26.0 ps and came back to 24.7 ps in ten cycles, because the fallback
   loop removes only part of a step in ten cycles and the transistor ring ran a few hundredths of a
