@@ -606,3 +606,13 @@ this pump with the second flag design (`runs/loop_corners.md`, run 10). The benc
 merged design are in the fresh-clone CI (`runs/ci.md`).
 
 Not run: the split by device group on this pump, and the pump bench with the stock ngspice outside CI.
+
+### At ff after the first fresh-clone CI of 2026-12-23
+
+In that CI the charge run of seed 11 at ff stopped with a time step too small at 1.98 ns, and the
+bench failed (`runs/ci.md`). The same deck stopped at the same instant with the faster build and ran to
+its end at chgtol 1e-16, and the bench now repeats a stopped charge run once that way. The bench at ff
+on the commit with the repeat (`FARM_NGSPICE=1 signoff sim signoff/ashvel.toml pump --corner ff`,
+2026-12-23 from 04:36, beside the loop bench at ff) gave 3.39 ps (mean -0.76 ps, sigma 0.88 ps) in
+1018 CPU s, with all 20 seeds run. Its seed 11 did not stop in that run, so the repeat itself was not
+taken there: the operating point of the faster build placed the deck differently.
