@@ -40,12 +40,12 @@ run from there gives the spur and power.
 |---|---|---|---|---|
 | Two-band cover, low end | at most 4.0 GHz | 3.50 GHz, worst of six (ff, -20 C) | ring bench, tt/ss/ff at -20 and 105 C, 2026-12-21 with the stock ngspice (`runs/ring.md`, shorter runs) | met |
 | Two-band cover, high end | at least 7.5 GHz | 8.21 GHz, worst of six (tt, 105 C) | ring bench, as above | met |
-| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 174; settled at 0.48 ps; +-20 ps transistor pair removes 0.76 of its difference in ten cycles (oscillator core 0.76), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-22 at 22:27 with the stock ngspice (`runs/ci.md` sixth run, `runs/loop_corners.md` run 9) | met |
-| Lock on transistors, injection, tt | locked | settled at 0.75 ps, 0.26 ps from the fallback error; +20 ps transistor step removed 1.02 (phase model 1.03), first cycle 0.35 against 0.00 for the pump alone; probe beta 0.38 | loop bench, as above | met |
-| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 260, settled at 0.29 ps (fallback) and 0.05 ps (injection); ff: by cycle 100, settled at 0.34 and 0.60 ps; every step corrected by more than half of the stand-in's share with 24 output cycles in every cycle | loop bench, as above | met |
-| Reference spur, N = 24, injection | at most -30 dBc | -35.9 dBc at tt, -36.1 dBc at ss, -34.3 dBc at ff (D 2.0, 2.0 and 2.4 ps); -37.0 dBc at ss, -20 C, 0.665 V, passives 1.2 and -35.6 dBc at ff, 105 C, 0.665 V, passives 0.8 (FARM_NGSPICE=1, `runs/crossings.md`); m over mismatch seeds not yet within its budget (pending) | spur run of the loop bench, as above | met |
-| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.86 mW | spur run of the loop bench, as above | met |
-| Static phase error over mismatch | at most 10 ps | 5.92 ps at tt, 7.05 ps at ss, 5.00 ps at ff | pump bench, 20 seeds a corner, each from its balance point, fresh-clone CI of 2026-12-22 at 22:27 with the stock ngspice (`runs/ci.md` sixth run, `runs/pump_bench.md`) | met |
+| Lock on transistors, fallback, tt | locked | pulled in from the mid preset by cycle 175; settled at 0.47 ps; +-20 ps transistor pair removes 0.77 of its difference in ten cycles (oscillator core 0.77), 24 output cycles in every reference cycle | loop bench, fresh-clone CI of 2026-12-23 at 03:41 with the stock ngspice (`runs/ci.md`, first run of 2026-12-23) | met |
+| Lock on transistors, injection, tt | locked | transistor checks at 0.03 and 0.41 ps against the fallback error of 0.47 ps, spur run 0.08 ps from it; +20 ps transistor step removed 1.02 (phase model 1.03), first cycle 0.35 against 0.00 for the pump alone; probe beta 0.38 | loop bench, as above | met |
+| Lock on transistors at ss and ff | locked | ss: pulled in by cycle 260, fallback settled at 0.29 ps, spur run 0.04 ps from it (CI above); ff: pulled in by cycle 100, fallback settled at 0.30 ps, spur run 0.06 ps from it, pair removed 0.95 (oscillator core 0.84), injection step 1.01 | loop bench, as above at ss; at ff the CI run stopped with a time step too small, and the bench was run alone on the commit with the repeat that took it past the stop (FARM_NGSPICE=1, `runs/loop_corners.md` run 11) | met |
+| Reference spur, N = 24, injection | at most -30 dBc | -35.9 dBc at tt, -36.0 dBc at ss (D 2.1 and 2.1 ps, CI above), -35.6 dBc at ff (D 2.2 and 2.1 ps, bench alone); -37.0 dBc at ss, -20 C, 0.665 V, passives 1.2 and -35.6 dBc at ff, 105 C, 0.665 V, passives 0.8 with the pump before run 6 (FARM_NGSPICE=1, `runs/crossings.md`); m over mismatch seeds not yet within its budget (pending) | spur run of the loop bench, as above | met |
+| Power at 6 GHz, tt, injection mode | at most 13 mW | 3.88 mW | spur run of the loop bench, CI above | met |
+| Static phase error over mismatch | at most 10 ps | 4.12 ps at tt, 5.35 ps at ss (CI above), 3.39 ps at ff (bench alone, FARM_NGSPICE=1, after the CI's charge run of one seed stopped); 7.48 ps at ss on seeds 101 to 120 | pump bench, 20 seeds a corner, each from its balance point (`runs/ci.md`, `runs/pump_bench.md` run 6) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
 | Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
@@ -57,7 +57,7 @@ Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23
 from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of 2026-12-20, the
 reference path rows from the injector and buffer decks of the crossings script on the reference path
 of the cp_bias rail (`runs/crossings.md`, 2026-12-22), and the pump rows from the balance sweep and the
-power-up check of 2026-12-21 (`runs/pump_balance.md`, `runs/powerup.md`). The kick and preset rows
+power-up check of run 6 of the pump bench record, 2026-12-23 (`runs/pump_bench.md`, `runs/powerup.md`). The kick and preset rows
 are from their own decks of 2026-12-22 (`runs/kick.md`, `runs/preset.md`), and the flag rows, with the
 balance point and reset pulse beside the flag, from the flag and balance decks of 2026-12-23
 (`runs/phase_lock.md`).
@@ -72,13 +72,13 @@ four crossings are in those records.
 | injector | beta at the lock point | 0.342 | 0.322 | 0.382 |
 | ref_delay | path mismatch m near N = 24 (near 4.0 and 7.5 GHz) | -0.37 (-1.97, 0.43) ps | 1.91 (1.37, 1.26) ps | -1.15 (-1.94, -0.88) ps |
 | ref_delay | m over 20 mismatch seeds, abs(mean) + 3 sigma (`runs/path_mismatch.md`) | 9.04 ps | 9.20 ps | not run |
-| charge_pump | Icp at trim 8, 0.325 V | 21.75 uA | 17.98 uA | 27.66 uA |
-| charge_pump | worst up/down mismatch, 0.20 to 0.45 V | 0.24% | 1.20% | 0.09% |
-| charge_pump, pfd | worst balance point, 0.20 to 0.45 V, before the flag | -0.35 ps | -1.16 ps | 0.46 ps |
+| charge_pump | Icp at trim 8, 0.325 V, pump of run 6 (`runs/pump_bench.md`, 2026-12-23) | 21.79 uA | 18.09 uA | 27.69 uA |
+| charge_pump | worst up/down mismatch, 0.20 to 0.45 V, pump of run 6 | 0.13% | 0.75% | 0.05% |
+| charge_pump, pfd | worst balance point at 0.20 and 0.45 V, pump of run 6 with the first flag design | +0.80 ps | +-1.75 ps | +0.33 ps |
 | charge_pump, pfd | balance point at 0.325 V, with the flag | -0.18 ps | -0.44 ps | -0.26 ps |
 | charge_pump | kick, vctrl step and offset of the ring (release within 0.4% of the kick) | -0.944 mV, -0.107% | -0.897 mV | -0.992 mV |
-| cp_bias | Icp R1 at 0.45 V, worst temperature end | 103.3 mV | 100.7 mV | 105.6 mV |
-| cp_bias | power-up to 2% of Icp, worst temperature end | 54.8 ns | 153.0 ns | 23.0 ns |
+| cp_bias | Icp R1 at 0.45 V, pump of run 6, worst of the temperature ends run (-20 C at tt and ff, both at ss) | 106.5 mV | 102.2 mV | 107.9 mV |
+| cp_bias | power-up to 2% of Icp at 0.45 V, -20 C, pump of run 6 | 52.0 ns | 148.5 ns | 24.0 ns |
 | pfd | reset pulse, with the phase-lock flag | 32.9 ps | 43.7 ps | 26.5 ps |
 | pfd | phase-lock flag threshold, early and late side (over 20 seeds 22.2 to 32.8 ps at tt and 25.2 to 37.8 ps at ss) | 27.8 / 29.1 ps | 30.4 / 32.6 ps | 24.8 / 25.3 ps |
 | vctrl_preset | settled to half a count after a change, worst of three cases and both temperature ends | 59.5 ns | 93.7 ns | 36.7 ns |

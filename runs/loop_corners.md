@@ -360,3 +360,31 @@ is in the fresh-clone CI (`runs/ci.md`).
   of 0.403. That retimer is not in the design (`runs/path_mismatch.md`).
 - Every ring run of the band search at ff with that retimer stopped once, and the loop bench's ring
   frequency runs now repeat once at 0.9 of their step limit, as its core runs do.
+
+## Run 11: ff after the first fresh-clone CI of 2026-12-23
+
+In that CI the loop bench at ff stopped in its run from the presets (`runs/ci.md`). The bench was run
+alone at ff on the commit that gives a core run a third try at 0.8 of its step limit ("Pump bench
+repeats a stopped charge run ...", `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --corner ff`,
+2026-12-23 from 04:36, beside the pump bench at ff). The run from the presets stopped at its first two
+limits and ran at 0.8. The fallback step run, the injection model's base run and the preset timing run
+stopped once each and ran at 0.9. The design is that of the CI (pump of run 6, third flag design).
+
+| Figure | ff |
+|---|---|
+| Band, lock point, mid preset below the target | 16, 0.3732 V, 3.86% |
+| Pull-in into the enable window, run length | cycle 100, 116 cycles |
+| Fallback settled error | 0.301 ps |
+| Transistor checks, first / second | -0.06 / 0.25 ps |
+| Fallback pair removed, transistors / oscillator core | 0.955 / 0.844 |
+| Injection step removed, transistors / phase model | 1.013 / 1.016 |
+| Probe beta, first-cycle shrink | 0.406, 0.323 |
+| Spur run's error less the fallback's | -0.06 ps |
+| Spur run: D in the two halves, spur | 2.15 / 2.09 ps, -35.57 dBc |
+| Power | 6.13 mW |
+| locked_fallback, locked_injection | 1, 1 |
+| Bench CPU (faster build, shared machine) | 5029 s |
+
+Every row of the bench is met at ff. With the CI's tt and ss runs the spur run now sits within 0.08 ps
+of the fallback error at every corner, so spur_transistor_state left the pending list. The probe's
+beta is still 0.406 at ff.
