@@ -18,6 +18,7 @@ measure=$root/build/bin/ashvel_measure
 [ -x "$measure" ] || fail "measurement tool $measure is missing (run make build)"
 source tools/corner_env.sh
 source benches/lib/mismatch.sh
+source tools/path_deck.sh
 
 corners=${PATH_MISMATCH_CORNERS:-ss tt}
 seeds=${PATH_MISMATCH_SEEDS:-$mismatch_seeds}
@@ -29,15 +30,11 @@ first=0
 [ "$nominal" != 0 ] || first=""
 deck_cells="cp_bias ref_buffer injector ring_vco retimer ref_delay"
 
-# Band and vctrl nearest 6.0 GHz among the presets, from the ring bench's tuning rows at the corner
-# (runs/crossings.md, reference path runs of 2026-12-22).
 operating_point() {
-  case $1 in
-    tt) echo "13 0.40" ;;
-    ss) echo "6 0.30875" ;;
-    ff) echo "15 0.34125" ;;
-    *) fail "no operating point for corner '$1'" ;;
-  esac
+  local point
+  point=$(path_operating_point "$1")
+  [ -n "$point" ] || fail "no operating point for corner '$1'"
+  echo "$point"
 }
 
 # OFFSETS OF ONE GROUP
@@ -55,8 +52,7 @@ keep_offsets() {
 # ONE SEED
 # Seed 0 is the nominal run. The deck is the injector bench with its cells replaced by the drawn netlist.
 # Its lag sweep is cut to the three points that m and beta take, because a seed at the bench's nine
-# lags took 5.7 CPU minutes at tt. Each run stops at 3.8 ns in place of 5.2 ns, after the last edge
-# measured near 6 GHz (the thirteenth fall of n1, near 3.4 ns).
+# lags took 5.7 CPU minutes at tt.
 # Prints: seed m_ps beta pulse_width_ps free_f_ghz
 run_seed() {
   local corner=$1 seed=$2 folder=$3 band vctrl netlist
@@ -69,12 +65,7 @@ run_seed() {
     mismatch_netlist "$seed" "$cells" "$netlist"
     [ -z "$keep" ] || keep_offsets "$keep" "$netlist"
   fi
-  awk -v netlist="$netlist" -v lags="$lags" '
-    /^\.include @ROOT@\/spice\// { next }
-    /^foreach e / { print "foreach e " lags; next }
-    /^\.tran 0\.5p 5\.2n$/ { print ".tran 0.5p 3.8n"; next }
-    { print }
-    /^\.include @HEADER@/ { print ".include " netlist }' benches/injector.sp > "$folder/deck.sp"
+  path_deck "$netlist" "$lags" "$folder/deck.sp" || fail "$corner seed $seed: no deck"
   tools/spice_run.sh "$corner" "$folder/deck.sp" "$folder/run" "code=$band" "vc=$vctrl" > /dev/null ||
     fail "$corner seed $seed: injector bench failed, see $folder/run/run.log"
   # A failed measure keeps its old value, so any failure in the log fails the seed.

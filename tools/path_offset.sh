@@ -13,13 +13,11 @@ mkdir -p "$2"
 folder=$(cd "$2" && pwd)
 cd "$root"
 source tools/corner_env.sh
+source tools/path_deck.sh
 
-case $corner in
-  tt) band=13 vctrl=0.40 ;;
-  ss) band=6 vctrl=0.30875 ;;
-  ff) band=15 vctrl=0.34125 ;;
-  *) echo "path_offset: no operating point for corner '$corner'" >&2; exit 2 ;;
-esac
+point=$(path_operating_point "$corner")
+[ -n "$point" ] || { echo "path_offset: no operating point for corner '$corner'" >&2; exit 2; }
+read -r band vctrl <<< "$point"
 
 # NETLIST WITH THE OFFSETS
 corner_env "$corner" "$folder/cells" cp_bias ref_buffer injector ring_vco retimer ref_delay
@@ -40,11 +38,6 @@ awk -v offsets="$offsets" '
   "$SIGNOFF_NETLIST" > "$netlist"
 
 # DECK AND RUN
-awk -v netlist="$netlist" -v lags="$lags" '
-  /^\.include @ROOT@\/spice\// { next }
-  /^foreach e / { print "foreach e " lags; next }
-  /^\.tran 0\.5p 5\.2n$/ { print ".tran 0.5p 3.8n"; next }
-  { print }
-  /^\.include @HEADER@/ { print ".include " netlist }' benches/injector.sp > "$folder/deck.sp"
+path_deck "$netlist" "$lags" "$folder/deck.sp"
 tools/spice_run.sh "$corner" "$folder/deck.sp" "$folder/run" "code=${BAND:-$band}" "vc=${VC:-$vctrl}" > /dev/null
 grep -E '^(free_f_ghz|pulse_width_ps|prc) ' "$folder/run/run.log"
