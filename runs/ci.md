@@ -451,3 +451,13 @@ whose load average reached 21 in the spec step, so part of that is the machine. 
 minutes (ci_budget). No whole CI was run after the two repeats were added, because less than 90 minutes
 of the session were left. The pump bench and the loop bench at ff were run alone on the commit with
 the repeats (`runs/pump_bench.md`, `runs/loop_corners.md`).
+
+## 2026-12-23, second run (not read to its end)
+
+A fresh clone of commit b323003 ("Records of the loop bench at ff after the failed CI ..."), with both
+repeats of the first run's fixes, was started at 05:09 with the stock ngspice (`HOME=$(mktemp -d)
+FARM_NGSPICE=0 bash .ci/run`). By 05:30 the pump bench had run at every corner: 4.12, 5.35 and 3.39 ps at
+tt, ss and ff. At ff, seed 11's charge run stopped and its repeat at chgtol 1e-16 ran. The loop bench's
+run from the presets at ff stopped twice and ran at 0.8 of its step limit. The loop bench at ff was still
+running when the session ended, so this run's last SIGNOFF line and wall time were not read. The commit
+after it (b571067) changes only tools outside CI and two failure checks of the pump bench.
