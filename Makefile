@@ -9,6 +9,7 @@ all: build loop
 
 build:
 	$(MAKE) -C measure all
+	$(MAKE) -C model all
 
 # Main job: the whole transistor loop at one corner
 loop: build
@@ -18,6 +19,7 @@ test: unit signoff
 
 unit: build
 	$(MAKE) -C measure test
+	$(MAKE) -C model test
 
 signoff: build
 	@echo "Pending rows (signoff/pending):"

@@ -7,6 +7,10 @@
 #include <string>
 #include <vector>
 
+#ifndef TALLY_LABEL
+#define TALLY_LABEL "measure"
+#endif
+
 namespace {
 
 struct Tally {
@@ -47,6 +51,6 @@ int main(int argc, char** argv)
     const int result = Catch::Session().run(argc, argv);
     for (const std::string& name : tally.listed_misses)
         std::cout << "listed miss: " << name << "\n";
-    std::cout << "measure: " << tally.passed << " passed, " << tally.failed << " failed" << std::endl;
+    std::cout << TALLY_LABEL ": " << tally.passed << " passed, " << tally.failed << " failed" << std::endl;
     return result != 0 || tally.unlisted_failures != 0 ? 1 : 0;
 }
