@@ -42,6 +42,8 @@ const std::vector<CommandSpec>& command_specs()
         {"step", {"ref", "div", "ref-in", "out", "n", "threshold", "step-ps"}, {{"model-removed", "none"}, {"from-s", "0"}}, 2,
          "STEP_WAVE WAVE_WITHOUT_STEP"},
         {"removed", {"ref", "div", "threshold"}, {{"from-s", "0"}}, 2, "STEP_WAVE WAVE_WITHOUT_STEP"},
+        {"agreement", {"ref", "div", "threshold", "step-ps"}, {{"from-s", "0"}}, 4,
+         "STEP_WAVE BASE_WAVE MODEL_STEP MODEL_BASE"},
         {"law", {"target-ghz", "band"}, {}, 2, "SHAPE CORE_POINTS"},
         {"slow-mode", {"ref", "div", "ref-in", "vctrl", "threshold"},
          {{"fit-from", "none"}, {"last", "none"}, {"window-ps", "30"}, {"settle-ps", "0.3"}, {"signal", "errors"}, {"from-s", "0"}},
@@ -379,6 +381,29 @@ Figures run_removed(const Options& options)
             {"cycles", integer(static_cast<long long>(result.cycles))}};
 }
 
+std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t columns);
+
+// The model's files hold one row a detector edge, its error in ps first
+Figures run_agreement(const Options& options)
+{
+    const double threshold = options.number("threshold");
+    std::vector<std::vector<double>> transistor;
+    for (std::size_t i = 0; i < 2; ++i) {
+        const Waveform wave = read_waveform(options.files[i]);
+        transistor.push_back(
+            phase_errors_ps(reference_edges(options, wave), find_edges(wave.trace(options.text("div")), threshold, Slope::rising)));
+    }
+    std::vector<std::vector<double>> model(2);
+    for (std::size_t i = 0; i < 2; ++i)
+        for (const auto& row : read_rows(options.files[2 + i], 1))
+            model[i].push_back(row[0]);
+    const Agreement result = step_agreement(transistor[0], transistor[1], model[0], model[1], options.number("step-ps"));
+    return {{"step_error_pct", real(100.0 * result.share)},
+            {"largest_difference_ps", real(result.largest_ps)},
+            {"worst_cycle", integer(static_cast<long long>(result.worst_cycle))},
+            {"cycles", integer(static_cast<long long>(result.cycles))}};
+}
+
 // Rows of whitespace-separated numbers, each with at least `columns` fields
 std::vector<std::vector<double>> read_rows(const std::string& path, std::size_t columns)
 {
@@ -713,6 +738,8 @@ int run_command(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = run_step(options);
         else if (spec->name == "removed")
             figures = run_removed(options);
+        else if (spec->name == "agreement")
+            figures = run_agreement(options);
         else if (spec->name == "law")
             figures = run_law(options);
         else if (spec->name == "slow-mode")

@@ -57,6 +57,28 @@ Deviation step_deviation(const EdgeList& step_reference, const EdgeList& step_di
     return result;
 }
 
+Agreement step_agreement(const std::vector<double>& transistor_step, const std::vector<double>& transistor_base,
+                         const std::vector<double>& model_step, const std::vector<double>& model_base,
+                         double applied_ps)
+{
+    if (!(applied_ps > 0.0))
+        throw InputError("the step comparison needs a positive applied step, got " + number_text(applied_ps) + " ps");
+    Agreement result;
+    result.cycles = std::min({transistor_step.size(), transistor_base.size(), model_step.size(), model_base.size()});
+    if (result.cycles < 3)
+        throw InputError(std::to_string(result.cycles) +
+                         " detector edges in common between the transistor and model runs, at least 3 are needed");
+    for (std::size_t k = 0; k < result.cycles; ++k) {
+        const double gap = std::abs((transistor_step[k] - transistor_base[k]) - (model_step[k] - model_base[k]));
+        if (gap > result.largest_ps) {
+            result.largest_ps = gap;
+            result.worst_cycle = k;
+        }
+    }
+    result.share = result.largest_ps / applied_ps;
+    return result;
+}
+
 std::vector<double> cycle_means(const Trace& trace, const EdgeList& reference_in)
 {
     require_edges(reference_in, 2, "the cycle means of " + trace.column);

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -32,6 +33,19 @@ inline Outcome run(const std::vector<std::string>& arguments)
     std::ostringstream err;
     const int status = ashvel::run_command(arguments, out, err);
     return {status, out.str(), err.str()};
+}
+
+// Figures printed as "name = value" lines
+inline std::map<std::string, double> parse_figures(const std::string& text)
+{
+    std::map<std::string, double> figures;
+    std::istringstream lines(text);
+    std::string name;
+    std::string equals;
+    double value;
+    while (lines >> name >> equals >> value)
+        figures[name] = value;
+    return figures;
 }
 
 inline std::string case_file(const std::string& name)

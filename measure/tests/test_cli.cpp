@@ -24,17 +24,7 @@ using support::run;
 
 const std::string clock_file = support::case_file("clock40.txt");
 
-std::map<std::string, double> parse_figures(const std::string& text)
-{
-    std::map<std::string, double> figures;
-    std::istringstream lines(text);
-    std::string name;
-    std::string equals;
-    double value;
-    while (lines >> name >> equals >> value)
-        figures[name] = value;
-    return figures;
-}
+using support::parse_figures;
 
 }  // namespace
 

@@ -117,7 +117,7 @@ std::string trim(const std::string& text)
 
 }  // namespace
 
-Params parse_params(const std::string& text, const std::string& origin)
+Params parse_params(const std::string& text, const std::string& origin, Needs needs)
 {
     const auto table = fields();
     Params params;
@@ -174,20 +174,24 @@ Params parse_params(const std::string& text, const std::string& origin)
     }
     if (!have_corner)
         throw ParamsError(origin + ": no corner line");
-    for (const auto& [key, field] : table)
-        if (!seen.count(key))
-            throw ParamsError(origin + ": no " + key + " line");
+    for (const auto& [key, field] : table) {
+        if (seen.count(key))
+            continue;
+        if (needs == Needs::loop && key.rfind("noise_", 0) == 0)
+            continue;
+        throw ParamsError(origin + ": no " + key + " line");
+    }
     return params;
 }
 
-Params read_params(const std::string& path)
+Params read_params(const std::string& path, Needs needs)
 {
     std::ifstream file(path);
     if (!file)
         throw ParamsError(path + ": cannot be read");
     std::ostringstream text;
     text << file.rdbuf();
-    return parse_params(text.str(), path);
+    return parse_params(text.str(), path, needs);
 }
 
 }  // namespace ashvel_model

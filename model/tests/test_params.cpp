@@ -51,6 +51,16 @@ TEST_CASE("a missing key, an unknown key or an unparsed value fails the file")
     CHECK_THROWS_AS(parse_params(text + "a line without a key\n", "test"), ParamsError);
 }
 
+TEST_CASE("the loop bench's files may leave out the noise rows, and nothing else")
+{
+    const std::string text = complete_file();
+    const std::string quiet = text.substr(0, text.find("noise_carrier_hz"));
+    CHECK_THROWS_AS(parse_params(quiet, "test"), ParamsError);
+    CHECK(parse_params(quiet, "test", Needs::loop).noise_ring.empty());
+    const std::string without = quiet.substr(0, quiet.find("kick_charge_c")) + quiet.substr(quiet.find("pfd_reset_s"));
+    CHECK_THROWS_AS(parse_params(without, "test", Needs::loop), ParamsError);
+}
+
 TEST_CASE("the tuning curve passes through its points with a continuous slope")
 {
     const Tuning tuning(parse_params(complete_file(), "test").tuning);

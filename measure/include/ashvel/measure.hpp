@@ -162,6 +162,21 @@ struct Deviation {
 Deviation step_deviation(const EdgeList& step_reference, const EdgeList& step_divider,
                          const EdgeList& base_reference, const EdgeList& base_divider);
 
+// MODEL AGAINST TRANSISTORS
+
+// Largest gap between the transistors' and the model's step responses (step run less the run it is
+// judged against, at each detector edge), over the edges that all four trajectories have
+struct Agreement {
+    std::size_t cycles = 0;
+    std::size_t worst_cycle = 0;
+    double largest_ps = 0.0;
+    double share = 0.0;  // of the applied step
+};
+
+Agreement step_agreement(const std::vector<double>& transistor_step, const std::vector<double>& transistor_base,
+                         const std::vector<double>& model_step, const std::vector<double>& model_base,
+                         double applied_ps);
+
 // SETTLING OF THE INJECTION MODE
 
 // Mean of a trace over each reference cycle [ref_k, ref_k+1), by the trapezoid rule

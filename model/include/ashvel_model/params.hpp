@@ -77,9 +77,13 @@ struct Params {
     std::vector<NoisePoint> noise_pump;     // pump output current while on, A^2/Hz
 };
 
+// What a reader needs: every key, or all but the noise rows (the loop bench's step runs, which measure
+// no noise)
+enum class Needs { everything, loop };
+
 // Throws ParamsError naming the file and line on an unparsed line, an unknown or repeated scalar key,
 // a malformed row or a missing key.
-Params read_params(const std::string& path);
-Params parse_params(const std::string& text, const std::string& origin);
+Params read_params(const std::string& path, Needs needs = Needs::everything);
+Params parse_params(const std::string& text, const std::string& origin, Needs needs = Needs::everything);
 
 }  // namespace ashvel_model
