@@ -1,0 +1,132 @@
+#include "ashvel_model/calibration.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <string>
+
+namespace ashvel_model {
+
+namespace {
+
+// A faster neighbour outside the table counts above every target
+int faster_count(const std::map<int, int>& counts, int band)
+{
+    const auto found = counts.find(band - 1);
+    return found == counts.end() ? std::numeric_limits<int>::max() : found->second;
+}
+
+}  // namespace
+
+// COUNTS
+
+int frequency_count(double freq_hz, int ratio, double fref_hz, int window_cycles)
+{
+    if (ratio <= 0 || fref_hz <= 0)
+        throw ParamsError("a count needs a positive N and fref");
+    // The margin keeps an exact whole number of cycles from reading one low through rounding
+    const double cycles = window_cycles * freq_hz / (ratio * fref_hz);
+    return static_cast<int>(std::floor(cycles * (1 + 1e-12)));
+}
+
+std::map<int, int> band_table(const Params& params, const Tuning& tuning, int ratio)
+{
+    std::map<int, int> counts;
+    for (int band : tuning.bands())
+        counts[band] = frequency_count(tuning.frequency(band, params.preset_mid_v), ratio, params.fref_hz,
+                                       band_window_cycles);
+    return counts;
+}
+
+// BAND RULE
+
+int chosen_band(const std::map<int, int>& counts)
+{
+    for (const auto& [band, count] : counts)
+        if (count <= band_window_cycles - 1 && faster_count(counts, band) >= band_window_cycles)
+            return band;
+    return -1;
+}
+
+std::vector<int> choosable_bands(const std::map<int, int>& counts)
+{
+    std::vector<int> bands;
+    for (const auto& [band, count] : counts) {
+        const int faster = faster_count(counts, band);
+        const bool faster_high = faster == std::numeric_limits<int>::max() || faster + 1 >= band_window_cycles;
+        if (count - 1 <= band_window_cycles - 1 && faster_high)
+            bands.push_back(band);
+    }
+    return bands;
+}
+
+// LOCK POINT
+
+LockPoint lock_point(const Params& params, const Tuning& tuning, int band, int ratio)
+{
+    LockPoint point;
+    point.band = band;
+    point.ratio = ratio;
+    point.freq_hz = ratio * params.fref_hz;
+    point.vctrl_v = tuning.vctrl_at(band, point.freq_hz);
+    if (std::isnan(point.vctrl_v)) {
+        point.kvco_hz_per_v = point.kvco_f_per_v = std::numeric_limits<double>::quiet_NaN();
+        return point;
+    }
+    point.kvco_hz_per_v = tuning.slope(band, point.vctrl_v);
+    point.kvco_f_per_v = point.kvco_hz_per_v / point.freq_hz;
+    return point;
+}
+
+// SLOPE AND TRIM
+
+SlopeCalibration calibrate_slope(const Params& params, const Tuning& tuning)
+{
+    SlopeCalibration slope;
+    slope.band = chosen_band(band_table(params, tuning, calibration_ratio));
+    if (slope.band < 0)
+        throw ParamsError("no band is chosen for N = " + std::to_string(calibration_ratio) +
+                          ", so the slope cannot be counted");
+    const auto count = [&](double vctrl_v) {
+        return frequency_count(tuning.frequency(slope.band, vctrl_v), calibration_ratio, params.fref_hz,
+                               slope_window_cycles);
+    };
+    slope.mid_count = count(params.preset_mid_v);
+    slope.high_count = count(params.preset_high_v);
+    const double span_v = params.preset_high_v - params.preset_mid_v;
+    if (span_v <= 0 || slope.mid_count <= 0)
+        throw ParamsError("the high preset must lie above the mid preset and the mid count must be positive");
+    slope.kvco_f_per_v = (slope.high_count - slope.mid_count) / (span_v * slope.mid_count);
+    slope.trim = trim_for(slope.kvco_f_per_v);
+    return slope;
+}
+
+int trim_for(double kvco_f_per_v)
+{
+    if (!(kvco_f_per_v > 0))
+        return 15;
+    const long trim = std::lround(default_trim * default_kvco_f_per_v / kvco_f_per_v);
+    return static_cast<int>(std::clamp(trim, 1L, 15L));
+}
+
+double pump_current(const Params& params, int trim, double vctrl_v)
+{
+    std::vector<std::pair<double, double>> rows;
+    for (const IcpPoint& point : params.icp)
+        if (point.trim == trim)
+            rows.push_back({point.vctrl_v, 0.5 * (point.up_a + point.dn_a)});
+    if (rows.empty())
+        throw ParamsError("no icp rows at trim " + std::to_string(trim));
+    std::sort(rows.begin(), rows.end());
+    if (vctrl_v <= rows.front().first)
+        return rows.front().second;
+    if (vctrl_v >= rows.back().first)
+        return rows.back().second;
+    const auto upper = std::upper_bound(rows.begin(), rows.end(), std::make_pair(vctrl_v, -1.0),
+                                        [](const auto& a, const auto& b) { return a.first < b.first; });
+    const auto lower = upper - 1;
+    const double share = (vctrl_v - lower->first) / (upper->first - lower->first);
+    return lower->second + share * (upper->second - lower->second);
+}
+
+}  // namespace ashvel_model
