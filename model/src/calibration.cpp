@@ -9,7 +9,6 @@ namespace ashvel_model {
 
 namespace {
 
-// A faster neighbour outside the table counts above every target
 int faster_count(const std::map<int, int>& counts, int band)
 {
     const auto found = counts.find(band - 1);

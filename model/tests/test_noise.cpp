@@ -4,6 +4,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <cmath>
+#include <tuple>
 #include <vector>
 
 using namespace ashvel_model;
@@ -125,6 +126,16 @@ TEST_CASE("jitter is the root of the integrated phase over 2 pi f0, and sources 
     CHECK(two.largest == 4);
     CHECK(two.by_source_s[4] == Approx(2 * expected).epsilon(1e-9));
     CHECK(two.total_s == Approx(std::sqrt(5.0) * expected).epsilon(1e-9));
+
+    // The larger source is found in either order
+    for (const auto& [first, second, largest] : {std::tuple{4.0, 9.0, 5}, std::tuple{9.0, 4.0, 2}}) {
+        auto pair = flat;
+        for (auto& point : pair) {
+            point.psd[2] = first * 2e-10;
+            point.psd[5] = second * 2e-10;
+        }
+        CHECK(integrate_jitter(pair, 6e9).largest == static_cast<std::size_t>(largest));
+    }
 }
 
 // FALLBACK TRANSFERS

@@ -165,6 +165,26 @@ TEST_CASE("the fallback jitter hardly moves with a tenth of the offsets", "[rows
     CHECK(coarse.total_s == Approx(fine.total_s).epsilon(0.01));
 }
 
+TEST_CASE("the order of the rows in the file does not move the figures", "[rows]")
+{
+    std::ifstream input(synthetic());
+    std::vector<std::string> lines;
+    std::string line;
+    while (std::getline(input, line))
+        lines.push_back(line);
+    const std::string path = scratch_file("reversed.params");
+    std::ofstream output(path);
+    output << lines.front() << "\n";
+    for (auto it = lines.rbegin(); it + 1 != lines.rend(); ++it)
+        output << *it << "\n";
+    output.close();
+
+    const Outcome forward = rows({synthetic()});
+    const Outcome backward = rows({path});
+    CHECK(backward.figures == forward.figures);
+    CHECK(forward.figures.size() >= 4);
+}
+
 TEST_CASE("the rows command refuses a missing file, wrong arguments and a garbled file", "[rows]")
 {
     CHECK(rows({}).status == 2);
