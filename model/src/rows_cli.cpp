@@ -36,21 +36,23 @@ std::string number(double value, const char* format = "%.4f")
     return text;
 }
 
-std::string describe(const Case& c)
+std::string describe(const Case& loop_case)
 {
-    return "N = " + std::to_string(c.lock.ratio) + ", band " + std::to_string(c.lock.band) + ", vctrl " +
-           number(c.lock.vctrl_v) + " V, Kvco/f " + number(c.lock.kvco_f_per_v, "%.3f") + " per volt, trim " +
-           std::to_string(c.trim) + " (Icp " + number(c.icp_a * 1e6, "%.2f") + " uA)";
+    const LockPoint& lock = loop_case.lock;
+    return "N = " + std::to_string(lock.ratio) + ", band " + std::to_string(lock.band) + ", vctrl " +
+           number(lock.vctrl_v) + " V, Kvco/f " + number(lock.kvco_f_per_v, "%.3f") + " per volt, trim " +
+           std::to_string(loop_case.trim) + " (Icp " + number(loop_case.icp_a * 1e6, "%.2f") + " uA)";
 }
 
 Case run_case(const Params& params, const LockPoint& lock, int trim)
 {
-    Case c;
-    c.lock = lock;
-    c.trim = trim;
-    c.icp_a = pump_current(params, trim, lock.vctrl_v);
-    c.figures = loop_figures({filter_of(params), c.icp_a, lock.kvco_hz_per_v, lock.ratio, params.fref_hz});
-    return c;
+    Case loop_case;
+    loop_case.lock = lock;
+    loop_case.trim = trim;
+    loop_case.icp_a = pump_current(params, trim, lock.vctrl_v);
+    loop_case.figures =
+        loop_figures({filter_of(params), loop_case.icp_a, lock.kvco_hz_per_v, lock.ratio, params.fref_hz});
+    return loop_case;
 }
 
 // The band is kept after calibration while drift moves the curve, so that N fref is met low in the
@@ -141,19 +143,19 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
                     continue;
                 }
                 ++used;
-                const Case c = run_case(params, lock, slope.trim);
-                if (!lowest || c.figures.bandwidth_hz < lowest->figures.bandwidth_hz)
-                    lowest = c;
-                if (!highest || c.figures.bandwidth_hz > highest->figures.bandwidth_hz)
-                    highest = c;
-                if (!least_margin || c.figures.phase_margin_deg < least_margin->figures.phase_margin_deg)
-                    least_margin = c;
+                const Case locked = run_case(params, lock, slope.trim);
+                if (!lowest || locked.figures.bandwidth_hz < lowest->figures.bandwidth_hz)
+                    lowest = locked;
+                if (!highest || locked.figures.bandwidth_hz > highest->figures.bandwidth_hz)
+                    highest = locked;
+                if (!least_margin || locked.figures.phase_margin_deg < least_margin->figures.phase_margin_deg)
+                    least_margin = locked;
 
-                const Case d = run_case(params, drifted_lock(params, tuning, band, ratio), slope.trim);
-                if (!drift_bandwidth || d.figures.bandwidth_hz < drift_bandwidth->figures.bandwidth_hz)
-                    drift_bandwidth = d;
-                if (!drift_margin || d.figures.phase_margin_deg < drift_margin->figures.phase_margin_deg)
-                    drift_margin = d;
+                const Case drifted = run_case(params, drifted_lock(params, tuning, band, ratio), slope.trim);
+                if (!drift_bandwidth || drifted.figures.bandwidth_hz < drift_bandwidth->figures.bandwidth_hz)
+                    drift_bandwidth = drifted;
+                if (!drift_margin || drifted.figures.phase_margin_deg < drift_margin->figures.phase_margin_deg)
+                    drift_margin = drifted;
             }
             if (used == 0)
                 uncovered.push_back(ratio);
