@@ -165,6 +165,27 @@ TEST_CASE("the fallback jitter hardly moves with a tenth of the offsets", "[rows
     CHECK(coarse.total_s == Approx(fine.total_s).epsilon(0.01));
 }
 
+TEST_CASE("the drift case sits at the scaled low preset or at the bottom of the band's rows", "[rows]")
+{
+    CHECK_THAT(rows({synthetic()}).err, ContainsSubstring("lowest bandwidth is 2.0280 MHz (53.9125 deg) at N = 17, "
+                                                          "band 14, vctrl 0.2500 V"));
+
+    const auto low_supply = [](const std::string& line) { return line.rfind("vdd_v", 0) == 0; };
+    const std::string scaled = edited_copy("low_supply.params", low_supply);
+    std::ofstream(scaled, std::ios::app) << "vdd_v = 0.665\n";
+    CHECK_THAT(rows({scaled}).err, ContainsSubstring("the low preset, the lowest bandwidth is"));
+    CHECK_THAT(rows({scaled}).err, ContainsSubstring("vctrl 0.2375 V"));
+
+    // Without the 0.20 V rows the bands start at 0.25 V, above the scaled preset
+    const std::string clipped = edited_copy("clipped.params", [&](const std::string& line) {
+        return low_supply(line) || (line.rfind("tuning = ", 0) == 0 && line.find(" 0.200 ") != std::string::npos);
+    });
+    std::ofstream(clipped, std::ios::app) << "vdd_v = 0.665\n";
+    const Outcome result = rows({clipped});
+    CHECK_THAT(result.err, ContainsSubstring("vctrl 0.2500 V"));
+    CHECK_FALSE(result.err.find("vctrl 0.2375 V") != std::string::npos);
+}
+
 TEST_CASE("the order of the rows in the file does not move the figures", "[rows]")
 {
     std::ifstream input(synthetic());
