@@ -44,6 +44,13 @@ Outcome rows(const std::vector<std::string>& arguments)
 
 std::string synthetic() { return std::string(CASES_DIR) + "/model/synthetic_tt.params"; }
 
+// One run of the synthetic file serves every test that reads it unchanged
+const Outcome& synthetic_rows()
+{
+    static const Outcome outcome = rows({synthetic()});
+    return outcome;
+}
+
 std::string scratch_file(const std::string& name)
 {
     const auto folder = std::filesystem::temp_directory_path() / "ashvel_model_tests";
@@ -79,7 +86,7 @@ bool injection_built()
 
 TEST_CASE("the rows command gives the bandwidth, margin and fallback jitter of the synthetic corner", "[rows]")
 {
-    const Outcome result = rows({synthetic()});
+    const Outcome& result = synthetic_rows();
 
     // Figures of this file, cross-checked against the first cut's 4.65 MHz scaled by Icp Kvco/f
     REQUIRE(result.figures.count("bandwidth_low_mhz"));
@@ -105,7 +112,7 @@ TEST_CASE("the rows command gives the bandwidth, margin and fallback jitter of t
 
 TEST_CASE("the injection jitter fails with a clear message while its transfers are missing", "[rows]")
 {
-    const Outcome result = rows({synthetic()});
+    const Outcome& result = synthetic_rows();
     CHECK(result.figures.count("jitter_fallback_ps"));
     if (injection_built()) {
         CHECK(result.status == 0);
@@ -167,14 +174,15 @@ TEST_CASE("the fallback jitter hardly moves with a tenth of the offsets", "[rows
 
 TEST_CASE("the drift case sits at the scaled low preset or at the bottom of the band's rows", "[rows]")
 {
-    CHECK_THAT(rows({synthetic()}).err, ContainsSubstring("lowest bandwidth is 2.0280 MHz (53.9125 deg) at N = 17, "
+    CHECK_THAT(synthetic_rows().err, ContainsSubstring("lowest bandwidth is 2.0280 MHz (53.9125 deg) at N = 17, "
                                                           "band 14, vctrl 0.2500 V"));
 
     const auto low_supply = [](const std::string& line) { return line.rfind("vdd_v", 0) == 0; };
     const std::string scaled = edited_copy("low_supply.params", low_supply);
     std::ofstream(scaled, std::ios::app) << "vdd_v = 0.665\n";
-    CHECK_THAT(rows({scaled}).err, ContainsSubstring("the low preset, the lowest bandwidth is"));
-    CHECK_THAT(rows({scaled}).err, ContainsSubstring("vctrl 0.2375 V"));
+    const std::string scaled_notes = rows({scaled}).err;
+    CHECK_THAT(scaled_notes, ContainsSubstring("the low preset, the lowest bandwidth is"));
+    CHECK_THAT(scaled_notes, ContainsSubstring("vctrl 0.2375 V"));
 
     // Without the 0.20 V rows the bands start at 0.25 V, above the scaled preset
     const std::string clipped = edited_copy("clipped.params", [&](const std::string& line) {
@@ -200,7 +208,7 @@ TEST_CASE("the order of the rows in the file does not move the figures", "[rows]
         output << *it << "\n";
     output.close();
 
-    const Outcome forward = rows({synthetic()});
+    const Outcome& forward = synthetic_rows();
     const Outcome backward = rows({path});
     CHECK(backward.figures == forward.figures);
     CHECK(forward.figures.size() >= 4);
