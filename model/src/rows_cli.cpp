@@ -139,7 +139,7 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
                 const LockPoint lock = lock_point(params, tuning, band, ratio);
                 if (std::isnan(lock.vctrl_v)) {
                     err << "note: band " << band << " can be chosen for N = " << ratio
-                        << " but never reaches N fref inside its rows, so the band search fails there\n";
+                        << " but never reaches N fref inside its rows, so the sequencer would set cal_fail there\n";
                     continue;
                 }
                 ++used;
@@ -178,13 +178,17 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
             << "pushed down to the low preset, the lowest bandwidth is "
             << number(drift_bandwidth->figures.bandwidth_hz / 1e6) << " MHz ("
             << number(drift_bandwidth->figures.phase_margin_deg) << " deg) at " << describe(*drift_bandwidth);
-        if (drift_margin->lock.ratio != drift_bandwidth->lock.ratio || drift_margin->lock.band != drift_bandwidth->lock.band)
+        const bool same_case = drift_margin->lock.ratio == drift_bandwidth->lock.ratio &&
+                               drift_margin->lock.band == drift_bandwidth->lock.band;
+        if (!same_case)
             err << ", and the lowest phase margin " << number(drift_margin->figures.phase_margin_deg) << " deg at "
                 << describe(*drift_margin);
         err << "\n";
 
         // NOISE OPERATING POINT
         const int ratio = static_cast<int>(std::lround(params.noise_carrier_hz / params.fref_hz));
+        if (std::abs(ratio * params.fref_hz - params.noise_carrier_hz) > 1e-6 * params.noise_carrier_hz)
+            throw ParamsError("the noise carrier is not a whole multiple of fref");
         const int band = chosen_band(band_table(params, tuning, ratio));
         if (band < 0)
             throw ParamsError("no band is chosen for the noise carrier at N = " + std::to_string(ratio));
@@ -229,8 +233,8 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
             if (table.is_open())
                 write_rows(table, "injection", injection);
         } catch (const std::exception& error) {
-            err << "ashvel_model rows: jitter_injection_ps cannot be made, because the measured transfers of "
-                << "the injection-locked loop failed: " << error.what() << "\n";
+            err << "ashvel_model rows: jitter_injection_ps cannot be made from the transfers of the "
+                << "injection-locked loop: " << error.what() << "\n";
             status = 2;
         }
         if (table.is_open() && !table.flush()) {
