@@ -150,7 +150,21 @@ FilterSegment Filter::segment(const FilterState& start, double t0, const FilterD
             s.decay_[k] = z0[k] + u[k] / m.lambda[k] - c.real();
         }
     }
+    s.combine();
     return s;
+}
+
+void FilterSegment::combine()
+{
+    vctrl_constant_ = 0;
+    vctrl_ramp_ = 0;
+    vctrl_ripple_ = 0;
+    for (int k = 0; k < 3; ++k) {
+        vctrl_constant_ += to_nodes_[2][k] * constant_[k];
+        vctrl_ramp_ += to_nodes_[2][k] * ramp_[k];
+        vctrl_decay_[k] = lambda_[k] == 0 ? 0.0 : to_nodes_[2][k] * decay_[k];
+        vctrl_ripple_ += to_nodes_[2][k] * ripple_[k];
+    }
 }
 
 FilterState Filter::advance(const FilterState& start, double t0, double dt, const FilterDrive& drive) const
@@ -178,14 +192,12 @@ FilterState FilterSegment::state(double s) const
 
 double FilterSegment::vctrl(double s) const
 {
-    const std::complex<double> turn = rippled_ ? std::polar(1.0, omega_ * s) : 1.0;
-    double v = 0;
-    for (int k = 0; k < 3; ++k) {
-        double z = constant_[k] + ramp_[k] * s + (lambda_[k] == 0 ? 0.0 : decay_[k] * std::exp(lambda_[k] * s));
-        if (rippled_)
-            z += (ripple_[k] * turn).real();
-        v += to_nodes_[2][k] * z;
-    }
+    double v = vctrl_constant_ + vctrl_ramp_ * s;
+    for (int k = 0; k < 3; ++k)
+        if (lambda_[k] != 0)
+            v += vctrl_decay_[k] * std::exp(lambda_[k] * s);
+    if (rippled_)
+        v += (vctrl_ripple_ * std::polar(1.0, omega_ * s)).real();
     return v;
 }
 

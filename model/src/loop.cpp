@@ -99,6 +99,9 @@ FilterDrive Loop::drive() const
 
     // NOISE SOURCES IN THE FILTER
     // A series source in R1 or R2 drives the branch current v / R from vcp into the far node
+    if (perturbation_.source != Source::pump && perturbation_.source != Source::resistor1 &&
+        perturbation_.source != Source::resistor2)
+        return d;
     const std::complex<double> phasor = std::polar(perturbation_.amplitude, perturbation_.phase);
     switch (perturbation_.source) {
     case Source::pump:

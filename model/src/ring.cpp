@@ -8,11 +8,7 @@ namespace ashvel_model {
 
 namespace {
 
-// Three-point Gauss-Legendre on [0, 1]
-constexpr double node_offset = 0.3872983346207417;  // sqrt(3/5) / 2
-constexpr double centre_weight = 4.0 / 9.0, side_weight = 5.0 / 18.0;
-
-// Longest sub-interval of one quadrature. The fastest filter mode is near 1.5 ns at every corner.
+// Longest part of one quadrature, against filter modes of 1 ns and more
 constexpr double longest_piece_s = 0.5e-9;
 
 }  // namespace
@@ -83,14 +79,7 @@ double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
     if (s <= 0)
         return 0;
     const int pieces = std::max(1, static_cast<int>(std::ceil(s / longest_piece_s)));
-    const double h = s / pieces;
-    double sum = 0;
-    for (int piece = 0; piece < pieces; ++piece) {
-        const double middle = (piece + 0.5) * h;
-        sum += centre_weight * law(segment.vctrl(middle)) +
-               side_weight * (law(segment.vctrl(middle - node_offset * h)) + law(segment.vctrl(middle + node_offset * h)));
-    }
-    double gain = sum * h;
+    double gain = segment.integrate(s, pieces, [this](double v) { return law(v); });
     if (modulation_hz_ != 0)
         gain += modulation_hz_ * (std::sin(omega_ * (t0 + s) + modulation_phase_) - std::sin(omega_ * t0 + modulation_phase_)) / omega_;
     return gain;

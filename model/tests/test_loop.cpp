@@ -1,0 +1,199 @@
+#include "ashvel_model/loop.hpp"
+#include "loop_support.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <vector>
+
+using namespace ashvel_model;
+using Catch::Approx;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double beta = 0.35;
+
+Codes locked_codes(bool injection)
+{
+    Codes codes;
+    codes.band = 12;
+    codes.mc = 8;
+    codes.trim = 8;
+    codes.pump_en = true;
+    codes.inj_en = injection;
+    return codes;
+}
+
+double lock_vctrl(const Params& params)
+{
+    return Ring(params).tuning().vctrl_at(12, 24 * params.fref_hz);
+}
+
+std::vector<CycleRecord> run(Loop& loop, const Codes& codes, int cycles)
+{
+    std::vector<CycleRecord> records;
+    for (int k = 0; k < cycles; ++k)
+        records.push_back(loop.cycle(codes));
+    return records;
+}
+
+// Detector error with the counted n1 fall at the injector gate
+double zero_lag_error(const Params& p, double f)
+{
+    return p.ref_inj_delay_s + p.retimer_clock_cycles / f + p.retimer_delay_s - p.ref_pfd_delay_s;
+}
+
+}  // namespace
+
+TEST_CASE("the placed start gives the asked error in the first cycle")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    const Codes codes = locked_codes(false);
+    const double v = lock_vctrl(params);
+    for (double error : {-40 * ps, 0.0, 20 * ps}) {
+        Loop loop(params, codes, {v, v, v});
+        loop.place_error(codes, error);
+        CHECK(loop.cycle(codes).error_s == Approx(error).margin(1e-17));
+    }
+}
+
+TEST_CASE("fallback locks from a 20 ps error to the detector's balance point")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    const Codes codes = locked_codes(false);
+    const double v = lock_vctrl(params);
+    Loop loop(params, codes, {v, v, v});
+    loop.place_error(codes, 20 * ps);
+    const std::vector<CycleRecord> records = run(loop, codes, 800);
+
+    // The error falls within ten cycles with the pump's sign, then settles with one divider edge a cycle
+    CHECK(records[10].error_s < 0.6 * records[0].error_s);
+    for (const CycleRecord& record : records)
+        CHECK(record.div_count == 1);
+    CHECK(records.back().error_s == Approx(params.pfd_balance_s).margin(0.02 * ps));
+    CHECK(records.back().phase_lock);
+    CHECK(std::fabs(records.back().vctrl_v - records[records.size() - 2].vctrl_v) < 1e-9);
+    CHECK(loop.ring_frequency() == Approx(24 * params.fref_hz).epsilon(1e-6));
+}
+
+TEST_CASE("injection locks from a 20 ps error, with the ring drifting by beta m / (1 - beta) a cycle")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    const Codes codes = locked_codes(true);
+    const double v = lock_vctrl(params);
+    Loop loop(params, codes, {v, v, v});
+    loop.place_error(codes, 20 * ps);
+    const std::vector<CycleRecord> records = run(loop, codes, 6000);
+
+    // The first pulse alone removes beta of the lag
+    CHECK(records[0].error_s < 20 * ps - 0.8 * beta * (20 * ps - zero_lag_error(params, loop.ring_frequency())));
+    for (const CycleRecord& record : records)
+        CHECK(record.div_count == 1);
+    CHECK(records.back().error_s == Approx(params.pfd_balance_s).margin(0.02 * ps));
+    CHECK(records.back().phase_lock);
+
+    // The tracking loop holds the detector at balance, so the free-running ring drifts by D a cycle
+    const double f = loop.ring_frequency();
+    const double m = zero_lag_error(params, f) - params.pfd_balance_s;
+    const double drift = 24 / f - 1 / params.fref_hz;
+    CHECK(drift == Approx(-beta * m / (1 - beta)).epsilon(0.01));
+}
+
+TEST_CASE("with the pump held the injection-locked error moves by the expected drift")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(true);
+    codes.pump_en = false;
+    const double v = lock_vctrl(params);
+
+    // Drift D a cycle holds a lag of D / beta, and the error sits D (1 - beta) / beta from zero lag
+    std::vector<double> drifts;
+    for (double offset : {-0.3e-3, 0.0, 0.4e-3}) {
+        const double start = v + offset;
+        Loop loop(params, codes, {start, start, start});
+        loop.place_error(codes, 0);
+        const std::vector<CycleRecord> records = run(loop, codes, 200);
+        const double f = loop.ring_frequency();
+        const double drift = 24 / f - 1 / params.fref_hz;
+        CHECK(records.back().vctrl_v == Approx(start).margin(1e-12));
+        CHECK(records.back().error_s ==
+              Approx(zero_lag_error(params, f) + drift * (1 - beta) / beta).margin(0.005 * ps));
+        CHECK(!records.back().phase_lock);  // the flag is not valid with the pump held
+        drifts.push_back(drift);
+    }
+    CHECK(drifts.front() > 0.5 * ps);
+    CHECK(drifts.back() < -1 * ps);
+}
+
+TEST_CASE("a free-running ring moves the error by its drift and is counted in 64-cycle windows")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(false);
+    codes.pump_en = false;
+    const double v = lock_vctrl(params) + 8e-3;
+    Loop loop(params, codes, {v, v, v});
+    loop.place_error(codes, 0);
+    const std::vector<CycleRecord> records = run(loop, codes, 3 * 64);
+    const double f = loop.ring_frequency();
+    const double drift = 24 / f - 1 / params.fref_hz;
+    CHECK(records[5].error_s - records[4].error_s == Approx(drift).epsilon(1e-6));
+    for (int window = 1; window < 3; ++window) {
+        int count = 0;
+        for (int k = 64 * window; k < 64 * (window + 1); ++k)
+            count += records[k].div_count;
+        CHECK(std::fabs(count - 64 * f / (24 * params.fref_hz)) <= 1);
+    }
+}
+
+TEST_CASE("the phase-lock flag follows the detector's window")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    const Codes codes = locked_codes(false);
+    const double v = lock_vctrl(params);
+    const double late = params.lock_threshold_late_s, early = params.lock_threshold_early_s;
+    for (double error : {late - 1 * ps, late + 1 * ps, -early + 1 * ps, -early - 1 * ps}) {
+        Loop loop(params, codes, {v, v, v});
+        loop.place_error(codes, error);
+        const CycleRecord record = loop.cycle(codes);
+        CHECK(record.phase_lock == (error > -early && error < late));
+    }
+}
+
+TEST_CASE("a reference step moves the error by the step, and a new divider code moves the count")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(false);
+    const double v = lock_vctrl(params);
+    Loop loop(params, codes, {v, v, v});
+    loop.set_reference_step(10 * ps, 3);
+    loop.place_error(codes, params.pfd_balance_s);
+    const std::vector<CycleRecord> records = run(loop, codes, 4);
+    CHECK(records[3].error_s - records[2].error_s == Approx(-10 * ps).margin(0.05 * ps));
+
+    // N = 25 runs the divider slower, so a window counts less until the pump pulls the ring up
+    codes.mc = 9;
+    codes.pump_en = false;
+    int count = 0;
+    for (const CycleRecord& record : run(loop, codes, 64))
+        count += record.div_count;
+    CHECK(std::fabs(count - 64 * 24.0 / 25.0) <= 1);
+}
+
+TEST_CASE("the preset holds vctrl with the pump off and the sampled ring level toggles with the drift")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(false);
+    codes.pump_en = false;
+    codes.preset = 3;
+    const double v = params.preset_mid_v;
+    Loop loop(params, codes, {v, v, v});
+    loop.place_error(codes, 0);
+    const std::vector<CycleRecord> records = run(loop, codes, 100);
+    CHECK(records.back().vctrl_v == Approx(params.preset_high_v).margin(1e-6));
+    int changes = 0;
+    for (std::size_t k = 1; k < records.size(); ++k)
+        changes += records[k].inj_seen != records[k - 1].inj_seen;
+    CHECK(changes > 4);
+}
