@@ -463,3 +463,18 @@ Whole loop
   the settling runs show the pull-in into the 30 ps enable window from the presets and then settle
   from the law's lock point. The hop time of the specification includes this pull-in, and the model
   must show it (pending, ``hop``).
+
+Loop model, time domain
+-----------------------
+
+- **Transfers moved with the lock-in window.** The first lock-in took the fewest whole periods of
+  the offset in at least 256 reference cycles and moved the offset to that window's exact frequency,
+  by up to 0.2% near 76 MHz. Where the gain falls steeply this moved it by 0.9% between windows of
+  256 and 512 cycles (synthetic corner of the model's tests, fallback, 2026-12-23). The window is now
+  chosen between 256 and 1024 cycles so that the offset moves least, and doubling both settling
+  times then moved no gain by more than 0.1%.
+- **Ring transfer at fref/2 read 3e-7.** At exactly fref/2 the lock-in adds a sine run to the cosine
+  run. A cosine of the ring frequency there puts its free-running phase through zero at every
+  reference edge, and the ring's modulation was applied without its phase, so the sine run repeated
+  the cosine run and both read nearly nothing. The modulation now takes its phase, and the ring
+  transfer at 125 MHz reads 1.006 in fallback (synthetic corner, 2026-12-23).

@@ -1,5 +1,6 @@
 #include "ashvel_model/filter.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <utility>
 
@@ -188,6 +189,11 @@ FilterState FilterSegment::state(double s) const
     }
     const std::array<double, 3> x = times(to_nodes_, z);
     return {x[0], x[1], x[2]};
+}
+
+double FilterSegment::fastest_rate() const
+{
+    return std::max({std::fabs(lambda_[0]), std::fabs(lambda_[1]), std::fabs(lambda_[2])});
 }
 
 double FilterSegment::vctrl(double s) const

@@ -8,7 +8,7 @@ namespace ashvel_model {
 
 namespace {
 
-// Longest part of one quadrature, against filter modes of 1 ns and more
+// Longest part of one quadrature, and at most half the fastest filter mode's time constant
 constexpr double longest_piece_s = 0.5e-9;
 
 }  // namespace
@@ -78,7 +78,8 @@ double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
 {
     if (s <= 0)
         return 0;
-    const int pieces = std::max(1, static_cast<int>(std::ceil(s / longest_piece_s)));
+    const double piece = std::min(longest_piece_s, 0.5 / segment.fastest_rate());
+    const int pieces = std::max(1, static_cast<int>(std::ceil(s / piece)));
     double gain = segment.integrate(s, pieces, [this](double v) { return law(v); });
     if (modulation_hz_ != 0)
         gain += modulation_hz_ * (std::sin(omega_ * (t0 + s) + modulation_phase_) - std::sin(omega_ * t0 + modulation_phase_)) / omega_;

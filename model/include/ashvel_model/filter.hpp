@@ -27,6 +27,7 @@ class FilterSegment {
 public:
     double vctrl(double s) const;
     FilterState state(double s) const;
+    double fastest_rate() const;  // 1/s
 
     // Sum of weight law(vctrl) over the three Gauss-Legendre nodes of each of `pieces` equal parts of
     // [0, s], times the part's length. The exponentials step from node to node.

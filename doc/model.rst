@@ -1,0 +1,201 @@
+Loop model
+==========
+
+Time-domain loop
+----------------
+
+The time-domain loop in ``model/`` follows the core from one event to the next: reference edges,
+injector gates, detector edges and resets, divider counts and the sample of inj_seen. Between events
+every input of the filter is constant, so the filter is solved exactly and the ring phase is
+integrated along that solution. Nothing is stepped on a fixed time grid, and a reference cycle takes
+a few microseconds of CPU.
+
+One call of ``Loop::cycle`` runs one reference cycle, from the falling reference edge before it to
+the falling edge after it, and the logic's codes are set between calls. Each block is one file and
+reads from the corner's parameter file alone.
+
+Filter
+~~~~~~
+
+The states are vc1, vcp and vctrl (R1 from vcp to vc1, C1 on vc1, C2 on vcp, R2 from vcp to vctrl,
+C3 on vctrl). With node currents ``i`` the network is ``C dx/dt = G x + i``. It has no path to
+ground, so G is singular. We take the modes of ``C^-1/2 G C^-1/2``, which is symmetric, and set its
+zero mode exactly, with equal node voltages. Each mode then moves as
+
+``z(s) = z0 exp(lambda s) + u (exp(lambda s) - 1) / lambda``
+
+for a constant input ``u``, or ``z0 + u s`` in the zero mode, so that the pump's charge stays in the
+filter to rounding. A sinusoidal current (a noise source of the transfers below) adds its own steady
+term and the matching decay.
+
+- The preset, while on, adds ``C1/tau`` from vc1 and ``C2/tau`` from vcp to the preset voltage, with
+  ``tau = preset_settle_s / ln(10)``. vctrl follows through R2 and C3, so it reaches the tenth of the
+  step a little after preset_settle_s.
+- The kick is a charge step of ``-kick_charge_c`` on vc1 when pump_kick is asserted, and the same
+  charge back when it is released.
+
+Ring
+~~~~
+
+The ring phase is kept in cycles, with ``dphi/dt = f(band, vctrl(t))`` from the tuning rows (the
+``Tuning`` cubic). The phase over an interval is a three-point Gauss-Legendre sum on parts of at most
+0.5 ns and at most half the fastest filter mode. Inside one tuning segment it agrees with a fine
+rectangle sum to 1e-10 of the phase. Where vctrl crosses a tuning point the cubic's curvature steps,
+and the error rises to about 2e-9 (3 ns of pump current from an unsettled filter). n1 falls at every
+whole phase and is high while ``frac(phi) >= 0.5``.
+
+Reference, divider and retimer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Reference edges come at ``k T``, and an optional step S moves every edge from cycle C on (positive
+S is a later reference, so the error falls by S). The injector gate is at ``ref + ref_inj_delay_s``
+and ref_pfd at ``ref + ref_pfd_delay_s``.
+
+The divider counts ``N = 16 + mc`` ring cycles. The retimer is clocked when the ring phase reaches
+``k N + retimer_clock_cycles``, and div_pfd and div_clk rise retimer_delay_s later. The crossing is
+found by Newton steps on the integrated phase. Because the injector moves the phase before the
+retimer clocks, the retimer sees the edge that injection has just moved. A new mc code changes the
+count in progress, so the next divider edge comes N new ring cycles after the last one.
+
+Detector
+~~~~~~~~
+
+up rises at ref_pfd and dn at div_pfd, and both clear pfd_reset_s after the later of the two. An
+edge that arrives while both are high is lost. pump_en low holds the detector in reset. The error of
+a cycle is ``e = t(div_pfd) - t(ref_pfd)`` for the divider edge of the cycle nearest ref_pfd.
+
+The balance point is placed with a constant charge over every reset pulse,
+
+``Qb = -(Iup (treset + max(eb, 0)) - Idn (treset + max(-eb, 0)) + Ileak T)``
+
+with Iup and Idn at trim 8 and the mid preset and ``eb = pfd_balance_s``, so the net charge of a
+cycle is zero at eb there. phase_lock is read at the falling reference edge and is set when
+``-EARLY < e < LATE`` (pfd_lock_threshold_s) with the pump enabled.
+
+Pump
+~~~~
+
+The up and down currents are taken from the icp rows when each source turns on, linear in vctrl
+between rows and held at the end rows, and linear in trim between trims that have rows.
+pump_leakage_a flows into vcp whenever pump_en is high.
+
+Injector
+~~~~~~~~
+
+With inj_en high, the injector acts at each gate instant. The lag of the nearest free-running n1
+fall is taken from the ring phase and frequency at the gate (``-frac(phi) / f`` or
+``(1 - frac(phi)) / f``), and the phase jumps by ``advance(lag) f``. The advance is linear between
+the injection rows and held at the end rows. inj_seen is the n1 level inj_seen_delay_s after the
+gate.
+
+The loop does not read inj_pulse_s, whose effect is in the injection rows, or the path_mismatch rows.
+The loop's own zero-lag error is ``e0 = ref_inj_delay_s + retimer_clock_cycles / f +
+retimer_delay_s - ref_pfd_delay_s``, and -e0 can be compared with the path_mismatch rows as a check
+of a parameter file. With the pump running the loop settles at the balance point and the ring drifts
+by ``D = beta (eb - e0) / (1 - beta)`` a reference cycle.
+
+Interface to the logic
+~~~~~~~~~~~~~~~~~~~~~~
+
+The codes are set between reference cycles and take effect at the falling reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Values
+     - Effect
+   * - band
+     - band of the tuning rows
+     - ring law from the next interval on
+   * - trim
+     - 1 to 15
+     - pump currents from the next pulse on
+   * - mc
+     - 0 to 15
+     - N = 16 + mc, from the count in progress
+   * - pump_en
+     - 0 or 1
+     - pump and leakage on; detector held in reset while low
+   * - inj_en
+     - 0 or 1
+     - injector acts at the gate
+   * - preset
+     - 0 off, 1 low, 2 mid, 3 high
+     - pulls vcp and vc1 to the preset voltage
+   * - kick
+     - 0 or 1
+     - charge step on vc1 at each change
+
+Each cycle returns one record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - t_ref_s
+     - reference edge
+   * - error_s
+     - detector error e, or NaN when no divider edge falls in the cycle
+   * - vctrl_v, vc1_v
+     - at the reference edge
+   * - phase_lock
+     - flag read at the falling reference edge
+   * - inj_seen
+     - n1 level at the sample instant
+   * - div_count
+     - div_clk edges between the two falling reference edges of the cycle
+   * - output_phase_cycles
+     - ring phase at the reference edge less N for every earlier cycle
+
+Step command
+~~~~~~~~~~~~
+
+``ashvel_model step PARAMS --mode fallback|injection --band B --ratio N --trim T --vctrl V
+--error-ps E --cycles K [--step-ps S --step-cycle C]`` starts in lock with vc1, vcp and vctrl at V
+and the pump enabled. The ring phase is placed so that the first divider edge would come E after
+ref_pfd with the injector off, found by secant steps on a copy of the loop. This is how the loop
+bench places its reference edge, from the divider edge of a run without a reference. In injection
+mode the first recorded error therefore already holds the first pulse. The command prints
+``cycle = K ERROR_PS VCTRL_V`` at every reference edge, then error_end_ps and vctrl_end_v.
+
+Measured transfers
+~~~~~~~~~~~~~~~~~~
+
+``measured_transfers`` settles the loop at the operating point, from the balance error, and then
+perturbs one source at a time with a small sinusoid. The sources and their sizes are:
+
+- ring frequency, sized for 0.2 ps of free-running phase at the carrier,
+- injection instant, ref_pfd and div_pfd timing, 0.2 ps each,
+- current into vcp, 1 nA,
+- a voltage in series with R1 or R2, 1 nA times the resistor.
+
+The output phase at every reference edge, less an unperturbed run of the same length, is locked in
+over a whole number of periods after a settling time. The settling time is 1500 cycles in fallback.
+With injection it is eight times the slow mode ``beta / ((1 - beta) Icp Kvco / (f0 C1))``, and at
+least 1500 cycles. Below fref/256 the window is one period. Above it the window is 256 to 1024
+cycles long, chosen so that the offset moves least to a frequency with an exact window. At exactly
+fref/2 a cosine shows only one phase, so a sine run is added and the two together give the response
+to a complex exponential.
+
+The power gain is the squared output phase (rad) over the squared source, in the units of the
+source's PSD (rad of free-running ring phase, s, A or V). With injection off the injection instant
+reaches nothing, and its gain is given as zero. The pump's transfer is for a current flowing all the
+time, and the gating by the reset pulse is applied to the pump's PSD by the noise sum.
+
+On the synthetic corner of the tests (first-cut filter, Kvco/f near 0.7 per volt, trim 8, N = 24),
+the fallback ring transfer is held by the tests within 3% of ``|1/(1+G)|^2`` of the continuous loop
+gain at 10 kHz, 120 kHz and 530 kHz, and within 5% of 1 at 80 and 125 MHz. In a run of the 20
+offsets of the speed test the difference was under 0.5% at those low offsets. The same 20 offsets in
+both modes with both settling times doubled moved no gain by more than 0.1% (synthetic corner,
+2026-12-23, a run outside the tests).
+
+Speed
+~~~~~
+
+``model/tests/test_speed.cpp`` prints the time of a reference cycle and of the transfers. In
+``make -C model test`` of 2026-12-23, on the synthetic corner with injection on, a locked reference
+cycle took 3.14 us, against 1.5 ms for 1e4 times the transistor loop's 15 s. The transfers at 20
+offsets from 10 kHz to 125 MHz took 2.84 s. The machine was shared with ngspice runs of other
+benches, so these times can vary by up to half.
