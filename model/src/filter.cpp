@@ -138,7 +138,8 @@ FilterSegment Filter::segment(const FilterState& start, double t0, const FilterD
         if (s.rippled_) {
             for (int i = 0; i < 3; ++i)
                 c += m.from_currents[k][i] * drive.ripple_a[i];
-            c *= rotation / std::complex<double>(-m.lambda[k], drive.omega);
+            const std::complex<double> pole(-m.lambda[k], drive.omega);
+            c *= rotation * std::conj(pole) / std::norm(pole);
         }
         s.ripple_[k] = c;
         if (m.lambda[k] == 0) {

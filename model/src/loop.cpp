@@ -74,6 +74,8 @@ void Loop::apply(const Codes& codes)
         events_.erase(std::remove_if(events_.begin(), events_.end(), [](const Event& e) { return e.kind == Kind::reset; }),
                       events_.end());
     }
+    if (codes.trim < 1 || codes.trim > 15)
+        throw ParamsError("trim code " + std::to_string(codes.trim) + " is outside 1 to 15");
     if (codes.preset < 0 || codes.preset > 3)
         throw ParamsError("preset code " + std::to_string(codes.preset) + " is outside 0 to 3");
     codes_ = codes;
@@ -85,9 +87,9 @@ FilterDrive Loop::drive() const
     if (codes_.pump_en) {
         double i = pump_.leakage_a();
         if (detector_.up())
-            i += up_a_;
+            i += pump_.up_a(codes_.trim, x_.vctrl);
         if (detector_.dn())
-            i -= dn_a_;
+            i -= pump_.dn_a(codes_.trim, x_.vctrl);
         if (detector_.up() && detector_.dn())
             i += detector_.balance_charge_c() / detector_.reset_s();
         d.current_a[1] = i;
@@ -208,8 +210,6 @@ CycleRecord Loop::cycle(const Codes& codes)
             break;
         case Kind::ref_pfd:
             if (codes_.pump_en) {
-                if (!detector_.up())
-                    up_a_ = pump_.up_a(codes_.trim, x_.vctrl);
                 if (detector_.reference_edge(t_))
                     schedule(detector_.reset_at(), Kind::reset);
             }
@@ -219,8 +219,6 @@ CycleRecord Loop::cycle(const Codes& codes)
             if (std::fabs(t_ - ref_pfd_at_) < std::fabs(nearest_))
                 nearest_ = t_ - ref_pfd_at_;
             if (codes_.pump_en) {
-                if (!detector_.dn())
-                    dn_a_ = pump_.dn_a(codes_.trim, x_.vctrl);
                 if (detector_.divider_edge(t_))
                     schedule(detector_.reset_at(), Kind::reset);
             }

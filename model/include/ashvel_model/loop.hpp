@@ -103,7 +103,6 @@ private:
     double phase_;  // ring phase less turns_; the divider counts at retimer_cycles_
     long long turns_ = 0, ideal_turns_ = 0;
     long cycle_ = 0;
-    double up_a_ = 0, dn_a_ = 0;
     std::vector<Event> events_;
     Perturbation perturbation_;
 

@@ -7,7 +7,7 @@
 
 namespace ashvel_model {
 
-// Up and down currents of the pump, from the icp rows, and its leakage and kick
+// Pump currents from the icp rows, taken at the vctrl of each interval, and its leakage and kick
 class Pump {
 public:
     explicit Pump(const Params& params);
