@@ -160,10 +160,10 @@ void Loop::inject()
     const double f = ring_.frequency(x_.vctrl, t_);
     const double lag = Injector::nearest_lag_s(phase_, f);
     phase_ += injector_.advance_s(lag) * f;
-    if (phase_ >= retimer_cycles_) {
-        phase_ = retimer_cycles_;
+
+    // An advance past the retimer's clocking edge clocks it at the gate
+    if (phase_ >= retimer_cycles_)
         count_divider();
-    }
 }
 
 CycleRecord Loop::cycle(const Codes& codes)

@@ -197,3 +197,28 @@ TEST_CASE("the preset holds vctrl with the pump off and the sampled ring level t
         changes += records[k].inj_seen != records[k - 1].inj_seen;
     CHECK(changes > 4);
 }
+
+TEST_CASE("from the mid preset the pump pulls the loop in and the flag sets")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(false);
+    codes.pump_en = false;
+    codes.preset = 2;
+    const double v = 0.30;
+    Loop loop(params, codes, {v, v, v});
+    run(loop, codes, 64);
+    CHECK(loop.filter_state().vctrl == Approx(params.preset_mid_v).margin(0.5e-3));
+
+    // N fref sits 0.8% above the band's mid-preset frequency
+    codes.preset = 0;
+    codes.pump_en = true;
+    const std::vector<CycleRecord> records = run(loop, codes, 400);
+    CHECK(std::fabs(records[0].error_s) > 30 * ps);
+    int count = 0;
+    for (int k = 400 - 64; k < 400; ++k)
+        count += records[k].div_count;
+    CHECK(count == 64);
+    for (int k = 400 - 16; k < 400; ++k)
+        CHECK(records[k].phase_lock);
+    CHECK(records.back().vctrl_v == Approx(lock_vctrl(params)).margin(0.1e-3));
+}
