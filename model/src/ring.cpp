@@ -28,17 +28,18 @@ Ring::Ring(const Params& params) : tuning_(params.tuning)
             curve.f.push_back(tuning_.frequency(band, v));
             curve.d.push_back(tuning_.slope(band, v));
         }
-        curves_[band] = curve;
+        index_[band] = curves_.size();
+        curves_.push_back(curve);
     }
-    select(curves_.begin()->first);
+    select(index_.begin()->first);
 }
 
 void Ring::select(int band)
 {
-    const auto found = curves_.find(band);
-    if (found == curves_.end())
+    const auto found = index_.find(band);
+    if (found == index_.end())
         throw ParamsError("no tuning rows for band " + std::to_string(band));
-    curve_ = &found->second;
+    selected_ = found->second;
     band_ = band;
 }
 
@@ -51,7 +52,7 @@ void Ring::set_modulation(double delta_hz, double omega, double phase)
 
 double Ring::law(double vctrl_v) const
 {
-    const Curve& c = *curve_;
+    const Curve& c = curves_[selected_];
     const std::size_t n = c.v.size();
     if (vctrl_v <= c.v[0])
         return c.f[0] + c.d[0] * (vctrl_v - c.v[0]);

@@ -222,3 +222,18 @@ TEST_CASE("from the mid preset the pump pulls the loop in and the flag sets")
         CHECK(records[k].phase_lock);
     CHECK(records.back().vctrl_v == Approx(lock_vctrl(params)).margin(0.1e-3));
 }
+
+TEST_CASE("a copied loop runs on alone after its source is gone")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    const Codes codes = locked_codes(true);
+    const double v = lock_vctrl(params);
+    Loop reference(params, codes, {v, v, v});
+    reference.place_error(codes, 10 * ps);
+    Loop copy = [&] {
+        const Loop source = reference;
+        return Loop(source);
+    }();
+    for (int k = 0; k < 20; ++k)
+        CHECK(copy.cycle(codes).error_s == reference.cycle(codes).error_s);
+}

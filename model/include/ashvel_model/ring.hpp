@@ -40,8 +40,9 @@ private:
     double law(double vctrl_v) const;
 
     Tuning tuning_;
-    std::map<int, Curve> curves_;
-    const Curve* curve_ = nullptr;
+    std::vector<Curve> curves_;
+    std::map<int, std::size_t> index_;  // band to curve
+    std::size_t selected_ = 0;          // an index, so that a copied ring reads its own curves
     int band_ = -1;
     double modulation_hz_ = 0, omega_ = 0, modulation_phase_ = 0;
 };
