@@ -116,7 +116,7 @@ The codes are set between reference cycles and take effect at the falling refere
      - N = 16 + mc, from the count in progress
    * - pump_en
      - 0 or 1
-     - pump and leakage on; detector held in reset while low
+     - pump and leakage on, and the detector held in reset while low
    * - inj_en
      - 0 or 1
      - injector acts at the gate

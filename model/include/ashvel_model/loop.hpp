@@ -34,7 +34,7 @@ struct CycleRecord {
     double vc1_v = 0;                                            // at t_ref
     bool phase_lock = false;                                     // read at t_ref + T/2
     bool inj_seen = false;
-    int div_count = 0;                // div_clk edges in the cycle
+    int div_count = 0;               // div_clk edges in the cycle
     double output_phase_cycles = 0;  // ring phase at t_ref less N for every earlier reference cycle
 };
 
@@ -100,7 +100,7 @@ private:
     int ratio_;
     FilterState x_;
     double t_;
-    double phase_;  // ring phase less turns_; the divider counts at retimer_cycles_
+    double phase_;  // ring phase less turns_ (the retimer is clocked at retimer_cycles_)
     long long turns_ = 0, ideal_turns_ = 0;
     long cycle_ = 0;
     std::vector<Event> events_;
