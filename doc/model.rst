@@ -14,6 +14,42 @@ One call of ``Loop::cycle`` runs one reference cycle, from the falling reference
 the falling edge after it, and the logic's codes are set between calls. Each block is one file and
 reads from the corner's parameter file alone.
 
+The loop reads these keys of the parameter file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Block
+     - Measured as
+   * - filter
+     - filter
+     - loop_filter values at the corner, times res_scale and cap_scale
+   * - preset, preset_settle_s
+     - preset
+     - vctrl settled at each preset code, and the worst settling to half a 64-cycle count after a change
+   * - kick_charge_c
+     - filter
+     - charge taken out of vc1 when pump_kick is asserted
+   * - tuning
+     - ring
+     - ring frequency against band and vctrl, with the ring loaded as in the core
+   * - fref_hz, ref_inj_delay_s, ref_pfd_delay_s
+     - reference
+     - ref_in through vdd/2 to the injector gate and to ref_pfd, near 6 GHz
+   * - retimer_clock_cycles, retimer_delay_s
+     - divider and retimer
+     - n1 fall to the retimer's clocking n2 edge in ring cycles, and that edge to div_pfd
+   * - pfd_reset_s, pfd_balance_s, pfd_lock_threshold_s
+     - detector
+     - reset pulse with coincident inputs, error of zero net charge at trim 8 and the mid preset, and the flag's early and late thresholds
+   * - icp, pump_leakage_a
+     - pump
+     - up and down currents against trim and vctrl, and the net current into vcp with pump_en high and no pulse
+   * - injection, inj_seen_delay_s
+     - injector
+     - advance of the free-running n1 fall after one pulse against its lag, and the gate to inj_seen's sample
+
 Filter
 ~~~~~~
 
@@ -75,7 +111,7 @@ cycle is zero at eb there. phase_lock is read at the falling reference edge and 
 Pump
 ~~~~
 
-The up and down currents are taken from the icp rows when each source turns on, linear in vctrl
+The up and down currents are taken from the icp rows at the vctrl of each interval, linear in vctrl
 between rows and held at the end rows, and linear in trim between trims that have rows.
 pump_leakage_a flows into vcp whenever pump_en is high.
 
@@ -92,7 +128,7 @@ The loop does not read inj_pulse_s, whose effect is in the injection rows, or th
 The loop's own zero-lag error is ``e0 = ref_inj_delay_s + retimer_clock_cycles / f +
 retimer_delay_s - ref_pfd_delay_s``, and -e0 can be compared with the path_mismatch rows as a check
 of a parameter file. With the pump running the loop settles at the balance point and the ring drifts
-by ``D = beta (eb - e0) / (1 - beta)`` a reference cycle.
+by ``D = beta (eb - e0) / (1 - beta)`` a reference cycle (positive for a ring that falls behind).
 
 Interface to the logic
 ~~~~~~~~~~~~~~~~~~~~~~
