@@ -87,6 +87,16 @@ TEST_CASE("injection transfers: the injector holds the ring inside its own bandw
     CHECK(injection.ref_inj + injection.ref_pfd > 0.5 * carrier * carrier);
 }
 
+// Each pulse removes beta of the phase, x(k+1) = (1 - beta) x(k) + the ring's phase over the cycle, so
+// at fref/2 the ring reaches the output with 4 / (2 - beta)^2
+TEST_CASE("injection transfers: the ring at fref/2 follows the one-pulse correction")
+{
+    const double beta = 0.35;
+    const Params params = loop_support::synthetic_params(beta);
+    const TransferPoint point = measured_transfers(params, operating(params), true, {0.5 * params.fref_hz})[0];
+    CHECK(point.ring == Approx(4 / ((2 - beta) * (2 - beta))).epsilon(0.02));
+}
+
 TEST_CASE("offsets outside (0, fref/2] are refused")
 {
     const Params params = loop_support::synthetic_params();
