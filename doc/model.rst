@@ -230,8 +230,8 @@ both modes with both settling times doubled moved no gain by more than 0.1% (syn
 Speed
 ~~~~~
 
-``model/tests/test_speed.cpp`` prints the time of a reference cycle and of the transfers. In
-``make -C model test`` of 2026-12-23, on the synthetic corner with injection on, a locked reference
-cycle took 3.14 us, against 1.5 ms for 1e4 times the transistor loop's 15 s. The transfers at 20
-offsets from 10 kHz to 125 MHz took 2.84 s. The machine was shared with ngspice runs of other
-benches, so these times can vary by up to half.
+``model/tests/test_speed.cpp`` prints the time of a reference cycle and of the transfers. In the
+last ``make -C model test`` of 2026-12-23, on the synthetic corner with injection on, a locked
+reference cycle took 3.16 us, against 1.5 ms for 1e4 times the transistor loop's 15 s. The transfers
+at 20 offsets from 10 kHz to 125 MHz took 2.85 s. The machine was shared with ngspice runs of other
+benches, and repeats of the same tests that day gave 2.1 to 3.5 us and 2.5 to 4.2 s.
