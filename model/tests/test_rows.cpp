@@ -72,16 +72,6 @@ std::string edited_copy(const std::string& name, Drop drop)
     return path;
 }
 
-bool injection_built()
-{
-    try {
-        measured_transfers(read_params(synthetic()), Operating{}, true, {1e6});
-    } catch (const std::exception&) {
-        return false;
-    }
-    return true;
-}
-
 }  // namespace
 
 TEST_CASE("the rows command gives the bandwidth, margin and fallback jitter of the synthetic corner", "[rows]")
@@ -110,19 +100,13 @@ TEST_CASE("the rows command gives the bandwidth, margin and fallback jitter of t
     }
 }
 
-TEST_CASE("the injection jitter fails with a clear message while its transfers are missing", "[rows]")
+TEST_CASE("the injection jitter comes from the time-domain loop's transfers and says it is an estimate", "[rows]")
 {
     const Outcome& result = synthetic_rows();
+    CHECK(result.status == 0);
     CHECK(result.figures.count("jitter_fallback_ps"));
-    if (injection_built()) {
-        CHECK(result.status == 0);
-        CHECK(result.figures.count("jitter_injection_ps"));
-        CHECK_THAT(result.err, ContainsSubstring("jitter_injection_ps is an estimate"));
-    } else {
-        CHECK(result.status == 2);
-        CHECK_FALSE(result.figures.count("jitter_injection_ps"));
-        CHECK_THAT(result.err, ContainsSubstring("jitter_injection_ps cannot be made"));
-    }
+    CHECK(result.figures.count("jitter_injection_ps"));
+    CHECK_THAT(result.err, ContainsSubstring("jitter_injection_ps is an estimate"));
 }
 
 TEST_CASE("the noise table holds every source and integrates to the printed fallback jitter", "[rows]")
@@ -159,7 +143,7 @@ TEST_CASE("the noise table holds every source and integrates to the printed fall
     REQUIRE(offsets.size() > 100);
     const double jitter_ps = std::sqrt(integrate_psd(offsets, totals, 1e4, 125e6)) / (2 * pi * 6e9) * 1e12;
     CHECK(jitter_ps == Approx(result.figures.at("jitter_fallback_ps")).margin(1e-3));
-    CHECK((injection_rows > 0) == injection_built());
+    CHECK(injection_rows > 0);
 }
 
 TEST_CASE("the fallback jitter hardly moves with a tenth of the offsets", "[rows]")

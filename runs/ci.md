@@ -461,3 +461,8 @@ tt, ss and ff. At ff, seed 11's charge run stopped and its repeat at chgtol 1e-1
 run from the presets at ff stopped twice and ran at 0.8 of its step limit. The loop bench at ff was still
 running when the session ended, so this run's last SIGNOFF line and wall time were not read. The commit
 after it (b571067) changes only tools outside CI and two failure checks of the pump bench.
+
+The landing of commit df90857 (the same benches as b323003, with only records and tools outside CI
+changed after it) then ran the project's CI on the landing machine, which reported it passed in 3108 s
+(51.8 minutes). Its log was not kept, so its figures and per-bench CPU were not read. The run is over
+the 40 minutes of the budget, and ci_budget stays in `signoff/pending`.
