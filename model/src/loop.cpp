@@ -160,6 +160,8 @@ void Loop::inject()
     const double f = ring_.frequency(x_.vctrl, t_);
     const double lag = Injector::nearest_lag_s(phase_, f);
     phase_ += injector_.advance_s(lag) * f;
+    record_.injection_lag_s = lag;
+    record_.injection_measured = injector_.measured(lag);
 
     // An advance past the retimer's clocking edge clocks it at the gate
     if (phase_ >= retimer_cycles_)

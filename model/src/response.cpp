@@ -1,5 +1,7 @@
 #include "ashvel_model/response.hpp"
 
+#include <string>
+
 #include "ashvel_model/injector.hpp"
 #include "ashvel_model/loop.hpp"
 
@@ -133,8 +135,12 @@ std::vector<TransferPoint> measured_transfers(const Params& params, const Operat
     Loop settled(params, codes, {v, v, v});
     settled.place_error(codes, params.pfd_balance_s);
     const long settle = injection ? injection_settle_cycles(params, settled, codes) : fallback_settle_cycles;
+    CycleRecord last;
     for (long k = 0; k < 4 * settle; ++k)
-        settled.cycle(codes);
+        last = settled.cycle(codes);
+    if (injection && !last.injection_measured)
+        throw ParamsError("the injection-locked lag settles at " + std::to_string(last.injection_lag_s * 1e12) +
+                          " ps, outside the injection rows, so the model's injection does not hold the ring there");
     const double f0 = settled.ring_frequency();
 
     std::vector<Window> windows;

@@ -103,3 +103,11 @@ TEST_CASE("offsets outside (0, fref/2] are refused")
     CHECK_THROWS_AS(measured_transfers(params, operating(params), false, {2e8}), ParamsError);
     CHECK_THROWS_AS(measured_transfers(params, operating(params), false, {0.0}), ParamsError);
 }
+
+TEST_CASE("the injection transfers fail where the settled lag lies outside the injection rows")
+{
+    Params p = loop_support::synthetic_params();
+    p.ref_pfd_delay_s -= 60e-12;
+    CHECK_THROWS_AS(measured_transfers(p, operating(p), true, {1e6}), ParamsError);
+    CHECK_NOTHROW(measured_transfers(p, operating(p), false, {1e6}));
+}

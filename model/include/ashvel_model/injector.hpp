@@ -14,6 +14,7 @@ public:
 
     double advance_s(double lag_s) const;
     double seen_delay_s() const { return seen_delay_s_; }
+    bool measured(double lag_s) const { return lag_s >= lag_.front() && lag_s <= lag_.back(); }
 
     // Lag of the nearest free-running n1 fall from the ring phase and frequency at the gate
     static double nearest_lag_s(double phase, double frequency_hz);

@@ -36,6 +36,8 @@ struct CycleRecord {
     bool inj_seen = false;
     int div_count = 0;               // div_clk edges in the cycle
     double output_phase_cycles = 0;  // ring phase at t_ref less N for every earlier reference cycle
+    double injection_lag_s = std::numeric_limits<double>::quiet_NaN();  // at this cycle's pulse
+    bool injection_measured = true;  // that lag lies inside the injection rows
 };
 
 // Small sinusoidal source for the measured transfers, amplitude cos(omega t + phase)
