@@ -1,0 +1,268 @@
+# Noise rows of the model's parameter file. Sourced, never run.
+# Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD; the decks are in benches/.
+
+noise_carrier_hz=6e9
+noise_fref_hz=250e6
+noise_offsets="1e4 3.1623e4 1e5 3.1623e5 1e6 3.1623e6 1e7 3.1623e7 1e8 3.1623e8 1e9"
+
+# ISF SCHEDULE
+# 21 phases a period, so that a shift of a third of a period is exactly 7 phases. Kicks of 5 fC, about
+# 2% of the node's charge swing, shift an edge by up to 0.3 ps.
+noise_phases=21
+noise_kick_c=5e-15
+noise_isf_step=2.4p
+
+noise_error() { echo "model_noise: $*" >&2; return 1; }
+
+# Run one deck in its folder; fail on an ngspice error, or on a transient that ended early.
+# Usage: noise_deck DECK [END_TIME_SECONDS]
+noise_deck() {
+  local deck=$1 end=${2:-} log=${1%.sp}.log status=0 reached
+  (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" > "$log" 2>&1) || status=$?
+  [ $status -eq 0 ] || noise_error "ngspice exit $status on $deck, see $log" || return 1
+  if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|Unable to open|Undefined parameter|Too (few|many) parameters|DC solution failed|doAnalyses: ' "$log"; then
+    grep -E 'Error|ERROR|Fatal|aborted|Timestep|Unable|Undefined|Too |DC solution|doAnalyses' "$log" | head -5 >&2
+    noise_error "ngspice error on $deck, see $log"
+    return 1
+  fi
+  if [ -n "$end" ]; then
+    reached=$(sed -n 's/^end_time_reached = //p' "$log" | tail -n 1)
+    [ -n "$reached" ] || { noise_error "$deck printed no end time, see $log"; return 1; }
+    awk -v r="$reached" -v e="$end" 'BEGIN { exit !(r >= e * 0.9999) }' ||
+      { noise_error "$deck stopped at $reached s before $end s, see $log"; return 1; }
+  fi
+  return 0
+}
+
+# Wait for background runs by pid; fail if any failed.
+noise_wait() {
+  local pid status=0
+  for pid in "$@"; do wait "$pid" || status=1; done
+  return $status
+}
+
+# Rising crossings of column COLUMN of a wrdata file through LEVEL, one time a line
+noise_crossings() {
+  awk -v c="$2" -v level="$3" 'NR > 1 { if (NR > 2 && p < level && $c >= level) printf "%.15e\n", t + ($1 - t) * (level - p) / ($c - p); t = $1; p = $c }' "$1"
+}
+
+# Every crossing of n1, n2 and n3 through LEVEL, both directions, sorted in time. A node must move 20% of
+# LEVEL away from it between crossings, because a kick near the crossing can move the node back over it.
+noise_all_crossings() {
+  awk -v level="$2" 'NR > 1 {
+      for (c = 2; c <= 4; c++) {
+        if (NR > 2 && armed[c] && (p[c] - level) * ($c - level) < 0) {
+          printf "%.15e\n", t + ($1 - t) * (level - p[c]) / ($c - p[c])
+          armed[c] = 0
+        }
+        if (($c - level) ^ 2 > (0.2 * level) ^ 2) armed[c] = 1
+        p[c] = $c
+      }
+      t = $1
+    }' "$1" | sort -g
+}
+
+# Ring deck with its placeholders filled. Usage: noise_ring_deck BAND VCTRL KICKS STOP WAVES OUTPUT
+noise_ring_deck() {
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@BAND@|$1|g" -e "s|@VCTRL@|$2|" \
+    -e "s|@KICKS@|$3|" -e "s|@STOP@|$4|" -e "s|@STEP@|$noise_isf_step|g" -e "s|@WAVES@|$5|" \
+    "$root/benches/noise_ring_isf.sp" > "$6"
+}
+
+# RING SENSITIVITY
+# Writes DIR/isf.txt (phase index, phase, g in rad/C, from kicks into n1), DIR/phases.txt (phase index,
+# phase, v(n1), v(n2), v(n3) of the run without kicks) and DIR/ring.txt (period, q_max).
+# Usage: noise_ring_isf BAND VCTRL DIR
+noise_ring_isf() {
+  local band=$1 vctrl=$2 dir=$3 half period start schedule stop kicks zeros pid0 pid1
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+  # PERIOD
+  noise_ring_deck "$band" "$vctrl" "0 0" 0.9n "$dir/start.txt" "$dir/start.sp"
+  noise_deck "$dir/start.sp" 0.9e-9 || return 1
+  read -r period start < <(noise_crossings "$dir/start.txt" 2 "$half" |
+    awk '{ t[NR] = $1 } END { if (NR >= 4) printf "%.15e %.15e\n", (t[NR] - t[NR - 2]) / 2, t[NR] }')
+  [ -n "${period:-}" ] || { noise_error "ring at band $band, vctrl $vctrl did not start, see $dir/start.log"; return 1; }
+
+  # SCHEDULE
+  # The phase steps by 5 of 21 from kick to kick, each kick at least 1.2 periods after the last, so that
+  # every kick's edge shift is read a whole period after it and before the next kick.
+  awk -v T="$period" -v c0="$start" -v n="$noise_phases" 'BEGIN {
+      for (i = 0; i < n; i++) order[i] = (5 * i) % n
+      last = -1e9
+      for (i = 0; i < n; i++) {
+        x = (order[i] + 0.5) / n
+        for (m = 0; c0 + (m + x) * T < last + 1.2 * T; m++) ;
+        last = c0 + (m + x) * T
+        printf "%d %.15e\n", order[i], last
+      }
+    }' > "$dir/schedule.txt"
+  stop=$(awk -v T="$period" 'END { printf "%.4e", $2 + 1.6 * T }' "$dir/schedule.txt")
+  kicks=$(awk -v q="$noise_kick_c" '{ i = q / 1e-12; printf "%.6e 0 %.6e %.6e %.6e %.6e %.6e 0 ", $2, $2 + 0.2e-12, i, $2 + 1.0e-12, i, $2 + 1.2e-12 }' "$dir/schedule.txt")
+  zeros=$(awk '{ printf "%.6e 0 %.6e 0 %.6e 0 %.6e 0 ", $2, $2 + 0.2e-12, $2 + 1.0e-12, $2 + 1.2e-12 }' "$dir/schedule.txt")
+
+  # RUNS WITHOUT AND WITH KICKS
+  noise_ring_deck "$band" "$vctrl" "$zeros" "$stop" "$dir/free.txt" "$dir/free.sp"
+  noise_ring_deck "$band" "$vctrl" "$kicks" "$stop" "$dir/kicked.txt" "$dir/kicked.sp"
+  noise_deck "$dir/free.sp" "$stop" & pid0=$!
+  noise_deck "$dir/kicked.sp" "$stop" & pid1=$!
+  noise_wait $pid0 $pid1 || return 1
+
+  # EDGE SHIFTS
+  # The shift of each kick is the change of the mean edge delay over the crossings of every node read
+  # between one period after the kick and the next kick.
+  noise_all_crossings "$dir/free.txt" "$half" > "$dir/free_edges.txt"
+  noise_all_crossings "$dir/kicked.txt" "$half" > "$dir/kicked_edges.txt"
+  # The kicks move the last edge, which one run may still have and the other not.
+  paste "$dir/free_edges.txt" "$dir/kicked_edges.txt" | awk 'NF == 2' > "$dir/edges.txt"
+  noise_crossings "$dir/free.txt" 2 "$half" > "$dir/free_rises.txt"
+  period=$(awk '{ t[NR] = $1 } END { if (NR > 12) printf "%.15e", (t[NR] - t[NR - 10]) / 10 }' "$dir/free_rises.txt")
+  [ -n "$period" ] || { noise_error "too few periods in $dir/free.txt"; return 1; }
+  awk -v T="$period" -v q="$noise_kick_c" -v n="$noise_phases" -v pi=3.14159265358979 '
+    FILENAME ~ /schedule/ { phase[NR - 1] = $1; kick[NR - 1] = $2; kicks = NR; next }
+    FILENAME ~ /free_rises/ { rise[++rises] = $1; next }
+    ($2 - $1) ^ 2 > (T / 12) ^ 2 { print "model_noise: the runs lost their edge order at " $1 " s" > "/dev/stderr"; exit 1 }
+    { edge[++edges] = $1; delay[edges] = $2 - $1 }
+    END {
+      for (i = -1; i < kicks; i++) {
+        from = (i < 0) ? kick[0] - 0.6 * T : kick[i] + T
+        to = (i < kicks - 1) ? kick[i + 1] : kick[i] + 1.6 * T
+        sum = 0; count = 0
+        for (e = 1; e <= edges; e++) if (edge[e] >= from && edge[e] < to) { sum += delay[e]; count++ }
+        if (count == 0) { print "model_noise: no edge to read after kick " i > "/dev/stderr"; exit 1 }
+        mean[i] = sum / count
+      }
+      for (i = 0; i < kicks; i++) {
+        for (r = rises; r > 0 && rise[r] > kick[i]; r--) ;
+        if (r == 0) { print "model_noise: no rising n1 edge before kick " i > "/dev/stderr"; exit 1 }
+        shift = mean[i] - mean[i - 1]
+        printf "%d %.6f %.6e %.4e\n", phase[i], (kick[i] - rise[r]) / T, -2 * pi * shift / (T * q), shift
+      }
+    }' "$dir/schedule.txt" "$dir/free_rises.txt" "$dir/edges.txt" | sort -n > "$dir/isf_kicks.txt" || return 1
+  [ "$(wc -l < "$dir/isf_kicks.txt")" -eq "$noise_phases" ] || { noise_error "ISF has the wrong count of kicks, see $dir"; return 1; }
+
+  # ISF ON THE PHASE GRID
+  # Each kick's phase is read from the run without kicks, and g is interpolated onto the grid.
+  awk -v n="$noise_phases" '
+    { x[NR] = $2; g[NR] = $3 }
+    END {
+      for (j = 0; j < n; j++) {
+        target = (j + 0.5) / n
+        best = -1
+        for (a = 1; a <= NR; a++) {
+          b = (a % NR) + 1
+          xa = x[a]; xb = x[b]; if (xb <= xa) xb += 1
+          t = target; if (t < xa) t += 1
+          if (t >= xa && t <= xb) { best = g[a] + (g[b] - g[a]) * (t - xa) / (xb - xa); break }
+        }
+        if (best == -1 && NR > 0) best = g[1]
+        printf "%d %.6f %.6e\n", j, target, best
+      }
+    }' <(sort -k2 -g "$dir/isf_kicks.txt") > "$dir/isf.txt"
+
+  # BIAS POINTS AND CHARGE SWING
+  # The node voltages at each phase are read in the last whole period of the run without kicks. q_max is
+  # vdd times the charge the ring draws from its supply a cycle over three nodes.
+  awk -v n="$noise_phases" -v T="$period" -v vdd="$SIGNOFF_VDD" -v out="$dir/ring.txt" '
+    FILENAME ~ /free_rises/ { rise[++rises] = $1; next }
+    FNR == 1 { next }
+    { t[++m] = $1; v1[m] = $2; v2[m] = $3; v3[m] = $4; i[m] = $5 }
+    END {
+      start = rise[rises - 1]
+      for (j = 0; j < n; j++) {
+        at = start + (j + 0.5) / n * T
+        for (k = 2; k <= m && t[k] < at; k++) ;
+        w = (at - t[k - 1]) / (t[k] - t[k - 1])
+        printf "%d %.6f %.6f %.6f %.6f\n", j, (j + 0.5) / n, v1[k - 1] + w * (v1[k] - v1[k - 1]), v2[k - 1] + w * (v2[k] - v2[k - 1]), v3[k - 1] + w * (v3[k] - v3[k - 1])
+      }
+      from = rise[rises - 11]; to = rise[rises - 1]; charge = 0
+      for (k = 2; k <= m; k++) if (t[k] > from && t[k] <= to) charge += (t[k] - t[k - 1]) * (i[k] + i[k - 1]) / 2
+      cycles = 10
+      printf "period %.6e\ncurrent %.6e\nq_max %.6e\n", T, charge / (to - from), charge / cycles / 3 > out
+    }' "$dir/free_rises.txt" "$dir/free.txt" > "$dir/phases.txt"
+}
+
+# RING DEVICE NOISE
+# Writes DIR/held/noise_K_J, the noise of every device into node K at phase J, at 1 kHz and 100 MHz.
+# Usage: noise_ring_held BAND VCTRL DIR
+noise_ring_held() {
+  local band=$1 vctrl=$2 dir=$3 v1 v2 v3
+  v1=$(awk '{ printf "%.6f ", $3 + 1 }' "$dir/phases.txt")
+  v2=$(awk '{ printf "%.6f ", $4 + 1 }' "$dir/phases.txt")
+  v3=$(awk '{ printf "%.6f ", $5 + 1 }' "$dir/phases.txt")
+  rm -rf "$dir/held"
+  mkdir -p "$dir/held"
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@BAND@|$band|g" -e "s|@VCTRL@|$vctrl|" \
+    -e "s|@V1@|$v1|" -e "s|@V2@|$v2|" -e "s|@V3@|$v3|" -e "s|@OUT@|$dir/held/noise|" \
+    "$root/benches/noise_ring_held.sp" > "$dir/held.sp"
+  noise_deck "$dir/held.sp" || return 1
+  grep -q '^HELD DONE' "$dir/held.log" || { noise_error "the held ring runs did not finish, see $dir/held.log"; return 1; }
+  [ "$(ls "$dir/held" | wc -l)" -eq $((3 * noise_phases)) ] || { noise_error "held ring runs are missing, see $dir/held"; return 1; }
+}
+
+# PHASE NOISE
+# n2 and n3 are taken to see the ISF of n1 a third and two thirds of a period on (7 and 14 phases),
+# which the ring's rotation gives when its stages are equal. Their loads differ by a few fF on
+# several hundred. Each device's thermal noise enters through the rms of the ISF weighted by its own
+# noise over the cycle, and its flicker through the dc of that product. A device that reaches two
+# nodes reaches them with the same sign (the header bias reaches all three).
+# ASAP7's model cards carry no noise parameters, so the flicker is BSIM-CMG's default.
+# Writes DIR/ring_rows.txt (offset, S_phi) and DIR/ring_figures.txt.
+# Usage: noise_ring_combine DIR
+noise_ring_combine() {
+  local dir=$1 files=() k j
+  for k in 1 2 3; do for ((j = 0; j < noise_phases; j++)); do files+=("$dir/held/noise_${k}_$j"); done; done
+  awk -v n="$noise_phases" -v offsets="$noise_offsets" -v carrier="$noise_carrier_hz" \
+      -v figures="$dir/ring_figures.txt" -v pi=3.14159265358979 '
+    FILENAME ~ /isf.txt$/ { g1[$1] = $3; next }
+    FILENAME ~ /ring.txt$/ { ring[$1] = $2; next }
+    FNR == 1 {
+      split(FILENAME, part, "_"); k = part[length(part) - 1]; j = part[length(part)]
+      delete name
+      for (c = 1; c <= NF; c++) name[c] = $c
+      delete device
+      for (c = 1; c <= NF; c++) if (name[c] ~ /^onoise_.*_1overf$/) { d = substr(name[c], 1, length(name[c]) - 7); device[d] = 1 }
+      files++
+      next
+    }
+    {
+      for (c = 1; c <= NF; c++) value[name[c]] = $c
+      f = value["frequency"]
+      for (d in device) {
+        if (!((d "_1overf") in value) || !(d in value)) { print "model_noise: no total for " d > "/dev/stderr"; exit 1 }
+        flicker = value[d "_1overf"] ^ 2
+        total = value[d] ^ 2
+        if (f < 1e4) K[d, k, j] = flicker * f
+        else W[d, k, j] = (total > flicker ? total - flicker : 0)
+        seen[d] = 1
+      }
+      rows++
+    }
+    END {
+      if (files != 3 * n || rows != 6 * n) { print "model_noise: held ring files incomplete" > "/dev/stderr"; exit 1 }
+      for (j = 0; j < n; j++) { g[1, j] = g1[j]; g[2, j] = g1[(j + 7) % n]; g[3, j] = g1[(j + 14) % n] }
+      white = 0; flick = 0
+      for (d in seen) {
+        rms = 0; dc = 0
+        for (j = 0; j < n; j++) {
+          sum = 0; low = 0
+          for (k = 1; k <= 3; k++) { sum += g[k, j] * sqrt(W[d, k, j]); low += g[k, j] * sqrt(K[d, k, j]) }
+          rms += sum ^ 2 / n; dc += low / n
+        }
+        white += rms; flick += dc ^ 2
+        share[d] = rms
+      }
+      if (white <= 0) { print "model_noise: no white noise from the ring" > "/dev/stderr"; exit 1 }
+      q = ring["q_max"]
+      for (j = 0; j < n; j++) { mean += g1[j] / n; square += g1[j] ^ 2 / n }
+      corner = flick / white
+      count = split(offsets, offset, " ")
+      for (i = 1; i <= count; i++) {
+        f = offset[i]
+        printf "%s %.6e\n", f, white / (2 * pi * f) ^ 2 + flick / (f * (2 * pi * f) ^ 2)
+      }
+      s1m = white / (2 * pi * 1e6) ^ 2 + flick / (1e6 * (2 * pi * 1e6) ^ 2)
+      printf "period_s %.6e\nfrequency_hz %.6e\nq_max_c %.6e\ngamma_rms %.4f\ngamma_dc %.4f\n", ring["period"], 1 / ring["period"], q, sqrt(square) * q, mean * q > figures
+      printf "white_rad2_per_s %.6e\nflicker_rad2 %.6e\nflicker_corner_hz %.6e\nL_1MHz_dBc_Hz %.2f\n", white, flick, corner, 10 * log(s1m / 2) / log(10) > figures
+    }' "$dir/isf.txt" "$dir/ring.txt" "${files[@]}" > "$dir/ring_rows.txt"
+}
