@@ -34,6 +34,17 @@ noise_deck() {
   return 0
 }
 
+# Node voltages of one operating point as .nodeset lines, so that the analyses of a deck that each
+# solve their own operating point need no gmin stepping. Usage: noise_nodeset DECK NODESET
+noise_nodeset() {
+  local deck=$1 nodeset=$2 op=${1%.sp}_op.sp
+  awk '/^\.control/ { print ".control"; print "op"; print "set width = 200"; print "print all > " out; print ".endc"; print ".end"; exit } { print }' \
+    out="${op%.sp}.txt" "$deck" > "$op"
+  noise_deck "$op" || return 1
+  awk '$2 == "=" && $1 !~ /#/ && $1 !~ /^(sense|free)/ { print ".nodeset v(" $1 ")=" $3; n++ } END { exit n < 10 }' "${op%.sp}.txt" > "$nodeset" ||
+    { noise_error "no operating point in ${op%.sp}.txt"; return 1; }
+}
+
 # Wait for background runs by pid; fail if any failed.
 noise_wait() {
   local pid status=0
@@ -265,4 +276,271 @@ noise_ring_combine() {
       printf "period_s %.6e\nfrequency_hz %.6e\nq_max_c %.6e\ngamma_rms %.4f\ngamma_dc %.4f\n", ring["period"], 1 / ring["period"], q, sqrt(square) * q, mean * q > figures
       printf "white_rad2_per_s %.6e\nflicker_rad2 %.6e\nflicker_corner_hz %.6e\nL_1MHz_dBc_Hz %.2f\n", white, flick, corner, 10 * log(s1m / 2) / log(10) > figures
     }' "$dir/isf.txt" "$dir/ring.txt" "${files[@]}" > "$dir/ring_rows.txt"
+}
+
+# EDGE STAGES
+# One line a stage: row, stage, block, output net, edge, node in the slew run, then the nets held
+# during the edge (1 = vdd, 0 = ground). Every stage is read with its output held at vdd/2 and its
+# inputs at the levels they reach during the edge. The divider's last cell is not a stage of any row,
+# because the retimer samples its output with tens of ps of setup, so its timing noise does not reach
+# div_pfd. The detector's reference input stage is counted with div_pfd, since the model adds the
+# two rows into the detector error.
+noise_edge_stages() {
+  cat <<'STAGES'
+ref_inj refb ref_buffer refb fall xref_buffer.refb ref_in=1
+ref_inj ref_inj ref_buffer ref_inj rise ref_inj ref_in=1 refb=0
+ref_inj gb injector gb fall xinjector.gb ref=1 d3=1
+ref_inj g1 injector g1 rise xinjector.g1 ref=0 gb=0
+ref_inj g2 injector g2 fall xinjector.g2 ref=0 g1=1
+ref_inj gate injector gate rise xinjector.gate ref=0 g2=0
+ref_pfd refb ref_buffer refb fall xref_buffer.refb ref_in=1
+ref_pfd ref_pfd ref_buffer ref_pfd rise ref_buf ref_in=1 refb=0
+ref_pfd gb ref_delay gb fall xref_delay.gb in=1 d3=1
+ref_pfd g1 ref_delay g1 rise xref_delay.g1 in=0 gb=0
+ref_pfd g2 ref_delay g2 fall xref_delay.g2 in=0 g1=1
+ref_pfd gate ref_delay gate rise xref_delay.gate in=0 g2=0
+ref_pfd r1 ref_delay r1 fall xref_delay.r1 in=1 gate=1 r2=0
+ref_pfd r2 ref_delay r2 rise xref_delay.r2 in=1 r1=0
+ref_pfd qb ref_delay qb fall xref_delay.qb in=1 r2=1 x2=1
+ref_pfd out ref_delay out rise ref_pfd in=1 qb=0
+div_pfd qb retimer qb fall xretimer.qb d=1 clk=1 x2=1
+div_pfd div_pfd retimer div_pfd rise div_pfd d=1 clk=1 qb=0
+div_pfd rb pfd rb fall xpfd.rb ref=1 div=0 ra=1 up_inner=0
+div_pfd db pfd db fall xpfd.db ref=0 div=1 da=1 dn_inner=0
+STAGES
+}
+
+# Copy of subcircuit BLOCK from the netlist with the internal nets NETS added to its ports, cut to
+# the devices that the output net's current flows through and those that bias their gates. A gate on
+# a port or a held net ends the cut, so the latches and dynamic nodes elsewhere in the block, which
+# left the held operating points to source stepping, are left out. The output is held, so the loads
+# that its gates present do not matter.
+# Usage: noise_probe_cell BLOCK NAME OUTPUT HELD EXTRA...
+noise_probe_cell() {
+  local block=$1 name=$2 output=$3 held=$4
+  shift 4
+  awk -v block="$block" -v name="$name" -v output="$output" -v held="$held" -v extra="$*" '
+    tolower($1) == ".subckt" && tolower($2) == tolower(block) { inside = 1; header = $0; for (i = 3; i <= NF; i++) port[$i] = 1; next }
+    inside && tolower($1) == ".ends" { inside = 0; found = 1; next }
+    inside && /^[Nn]/ { devices++; line[devices] = $0; drain[devices] = $2; gate[devices] = $3; source[devices] = $4; next }
+    inside && /^[Cc]/ { caps++; cap[caps] = $0; top[caps] = $2; bottom[caps] = $3; next }
+    END {
+      if (!found) { print "model_noise: no subcircuit " block > "/dev/stderr"; exit 1 }
+      split(held, list, " "); for (i in list) stop[list[i]] = 1
+      stop["vdd"] = 1; stop["vss"] = 1
+      channel[output] = 1
+      do {
+        grown = 0
+        for (d = 1; d <= devices; d++) {
+          if (used[d] || !(channel[drain[d]] || channel[source[d]])) continue
+          used[d] = 1; grown = 1
+          if (!(drain[d] in stop)) channel[drain[d]] = 1
+          if (!(source[d] in stop)) channel[source[d]] = 1
+          if (!(gate[d] in stop) && !(gate[d] in port)) channel[gate[d]] = 1
+        }
+      } while (grown)
+      sub(/^[^ ]+ +[^ ]+/, ".subckt " name, header)
+      print header " " extra
+      for (d = 1; d <= devices; d++) if (used[d]) print line[d]
+      for (c = 1; c <= caps; c++) if (channel[top[c]] || channel[bottom[c]]) print cap[c]
+      print ".ends"
+    }' "$SIGNOFF_NETLIST"
+}
+
+# Port list of subcircuit BLOCK
+noise_ports() {
+  awk -v block="$1" 'tolower($1) == ".subckt" && tolower($2) == tolower(block) { for (i = 3; i <= NF; i++) printf "%s ", $i; exit }' "$SIGNOFF_NETLIST"
+}
+
+# EDGE SLEWS
+# Writes DIR/slews.txt (row, stage, slew in V/s at vdd/2) from one transient of every path, whose
+# retimer takes its clock from the ring run in DIR/free.txt.
+# Usage: noise_edge_slews BAND VCTRL DIR
+noise_edge_slews() {
+  local band=$1 vctrl=$2 dir=$3 half clock nodes
+  half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+  # One rising n2 edge, from its last low point to the next high point, moved to start at 0.3 ns
+  clock=$(awk -v half="$half" 'NR > 1 {
+      t[++m] = $1; v[m] = $3
+      if (m > 1 && v[m - 1] < half && v[m] >= half) cross = m
+    }
+    END {
+      for (a = cross; a > 1 && v[a - 1] <= v[a]; a--) ;
+      for (b = cross; b < m && v[b + 1] >= v[b]; b++) ;
+      if (!cross || b - a < 4) exit 1
+      printf "0 %.6f", v[a]
+      for (k = a; k <= b; k++) printf " %.6e %.6f", 0.3e-9 + t[k] - t[a], v[k]
+    }' "$dir/free.txt") || { noise_error "no rising n2 edge in $dir/free.txt"; return 1; }
+  nodes=$(noise_edge_stages | awk '{ print "v(" $6 ")" }' | sort -u | tr '\n' ' ')
+  awk 'tolower($1) == ".subckt" && tolower($2) == "pfd" { inside = 1; $2 = "pfd_core"; print; next }
+    inside && tolower($1) == ".ends" { print ".ends"; inside = 0; next }
+    inside && $1 ~ /^[Nn][Ff]/ { next }
+    inside { print }' "$SIGNOFF_NETLIST" > "$dir/pfd_core.sp"
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@BAND@|$band|g" -e "s|@VCTRL@|$vctrl|" \
+    -e "s|@PFD_CORE@|$dir/pfd_core.sp|" -e "s|@CLOCK@|$clock|" -e "s|@WAVES@|$dir/edges_tran.txt|" -e "s|@NODES@|$nodes|" \
+    "$root/benches/noise_edges_tran.sp" > "$dir/edges_tran.sp"
+  noise_deck "$dir/edges_tran.sp" 0.6e-9 || return 1
+
+  # Slope over the step that holds the first crossing in the edge's direction after 0.15 ns
+  noise_edge_stages | awk -v half="$half" '
+    FNR == NR { row[NR] = $1; stage[NR] = $2; edge[NR] = $5; node[NR] = "v(" $6 ")"; stages = NR; next }
+    FNR == 1 { for (c = 1; c <= NF; c++) column[$c] = c; next }
+    { for (s = 1; s <= stages; s++) {
+        c = column[node[s]]
+        if (!c) { print "model_noise: no wave of " node[s] > "/dev/stderr"; exit 1 }
+        if (!(s in slew) && $1 > 0.15e-9 && FNR > 2) {
+          up = (last[c] < half && $c >= half); down = (last[c] > half && $c <= half)
+          if ((edge[s] == "rise" && up) || (edge[s] == "fall" && down)) slew[s] = ($c - last[c]) / ($1 - time)
+        }
+      }
+      for (c in column) last[column[c]] = $(column[c])
+      time = $1
+    }
+    END { for (s = 1; s <= stages; s++) { if (!(s in slew)) { print "model_noise: no " edge[s] " edge at " node[s] > "/dev/stderr"; exit 1 } print row[s], stage[s], slew[s] } }
+  ' - "$dir/edges_tran.txt" > "$dir/slews.txt"
+}
+
+# EDGE DEVICE NOISE
+# Writes DIR/edges_ROW.txt (stage, held current in A, noise current density at 1e4 to 1e10 Hz).
+# The stages go three to a deck, because with all ten of ref_pfd in one deck the operating point
+# failed at tt although every group of up to five solved.
+# Usage: noise_edge_held ROW BAND VCTRL DIR
+noise_edge_held() {
+  local row=$1 band=$2 vctrl=$3 dir=$4 group
+  noise_edge_stages | awk -v row="$row" -v dir="$dir" '$1 == row { n++; print > (dir "/stages_" row "_" int((n - 1) / 3)) }'
+  : > "$dir/edges_$row.txt"
+  for group in "$dir"/stages_"$row"_*; do
+    noise_edge_group "${group##*/stages_}" "$group" "$band" "$vctrl" "$dir" || return 1
+    cat "$dir/edges_${group##*/stages_}.txt" >> "$dir/edges_$row.txt"
+  done
+  [ -s "$dir/edges_$row.txt" ] || { noise_error "no stages for $row"; return 1; }
+}
+
+# Usage: noise_edge_group NAME STAGES BAND VCTRL DIR
+noise_edge_group() {
+  local row=$1 stages=$2 band=$3 vctrl=$4 dir=$5 deck index=0 stage block output holds ports extra bit i h
+  local line port net level connection connections
+  deck=$dir/edges_$row.sp
+  {
+    echo "held edge stages of $row, outputs at vdd/2 and inputs at their levels during the edge"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+  } > "$deck"
+  : > "$dir/edges_$row.body"
+  : > "$dir/edges_$row.body.names"
+  while read -r line; do
+    set -- $line
+    stage=$2 block=$3 output=$4
+    shift 6
+    holds="$*"
+    index=$((index + 1))
+    ports=$(noise_ports "$block")
+    [ -n "$ports" ] || { noise_error "no subcircuit $block in $SIGNOFF_NETLIST"; return 1; }
+    extra=$(for net in $output ${holds//=[01]/}; do case " $ports " in *" $net "*) ;; *) echo "$net" ;; esac; done | sort -u | tr '\n' ' ' || true)
+    noise_probe_cell "$block" "probe_$index" "$output" "${holds//=[01]/}" $extra >> "$deck" || return 1
+    connections=""
+    for port in $ports $extra; do
+      level=""
+      for h in $holds; do if [ "${h%%=*}" = "$port" ]; then level=${h#*=}; fi; done
+      case $port in
+        "$output") connection=held$index ;;
+        *) case $level in
+             1) connection=vdd ;;
+             0) connection=0 ;;
+             *) case $port in
+                  vdd|inj_en|pump_en|ring) connection=vdd ;;
+                  vss) connection=0 ;;
+                  refbias|flagbias|vctrl|band[0-4]) connection=$port ;;
+                  *) connection=free${index}_$port ;;
+                esac ;;
+           esac ;;
+      esac
+      connections="$connections $connection"
+    done
+    {
+      echo "xstage$index$connections probe_$index"
+      echo "vhold$index held$index 0 {vdd/2}"
+      echo "hsense$index sense$index 0 vhold$index 1"
+    } >> "$dir/edges_$row.body"
+    echo "$index $stage" >> "$dir/edges_$row.body.names"
+  done < "$stages"
+  [ $index -gt 0 ] || { noise_error "no stages for $row"; return 1; }
+  {
+    echo "vdd vdd 0 {vdd}"
+    echo "vcontrol vctrl 0 $vctrl ac 1"
+    for bit in 0 1 2 3 4; do echo "vband$bit band$bit 0 {vdd*(floor($band/2^$bit)-2*floor($band/2^($bit+1)))}"; done
+    echo "rbias_en vdd bias_en 10k"
+    echo "xbias bias_en pbias nbias refbias flagbias vdd 0 cp_bias"
+    echo "cw_pbias pbias 0 {1f*cap_scale}"
+    echo "cw_nbias nbias 0 {1f*cap_scale}"
+    echo "cw_refbias refbias 0 {1f*cap_scale}"
+    echo "cw_flagbias flagbias 0 {1f*cap_scale}"
+    cat "$dir/edges_$row.body"
+    echo ".options rshunt=1e9"
+    echo ".nodeset v(xbias.core_p)=0.5 v(xbias.core_g)=0.32 v(xbias.core_d)=0.49 v(nbias)=0.28 v(pbias)=0.36 v(refbias)=0.18"
+    echo ".include $dir/edges_$row.nodeset"
+    echo ".control"
+    echo "set noaskquit"
+    echo "op"
+    for ((i = 1; i <= index; i++)); do echo "let current$i = i(vhold$i)"; echo "echo \"CURRENT $i \$&current$i\""; done
+    echo "destroy all"
+    for ((i = 1; i <= index; i++)); do
+      echo "noise v(sense$i) vcontrol dec 2 1e4 1e10"
+      echo "setplot noise1"
+      echo "let density = onoise_spectrum^2"
+      echo "echo \"NOISE $i \$&density\""
+      echo "destroy all"
+    done
+    echo ".endc"
+    echo ".end"
+  } >> "$deck"
+  rm -f "$dir/edges_$row.body"
+  : > "$dir/edges_$row.nodeset"
+  noise_nodeset "$deck" "$dir/edges_$row.nodeset" || return 1
+  noise_deck "$deck" || return 1
+
+  # Lines are stage, held current, then the noise current density at 1e4 to 1e10 Hz, two a decade
+  awk -v names="$dir/edges_$row.body.names" '
+    BEGIN { while ((getline line < names) > 0) { split(line, part, " "); stage[part[1]] = part[2]; count++ } }
+    $1 == "CURRENT" && NF == 3 { current[$2] = ($3 < 0 ? -$3 : $3) }
+    { gsub(/"/, "") }
+    $1 == "NOISE" && NF == 15 { noise[$2] = $3; for (c = 4; c <= NF; c++) noise[$2] = noise[$2] " " $c }
+    END {
+      for (i = 1; i <= count; i++) {
+        if (!(i in current) || !(i in noise) || current[i] <= 0) { print "model_noise: stage " stage[i] " has no current or noise" > "/dev/stderr"; exit 1 }
+        print stage[i], current[i], noise[i]
+      }
+    }' "${deck%.sp}.log" > "$dir/edges_$row.txt"
+  rm -f "$dir/edges_$row.body.names"
+}
+
+# EDGE TIMING NOISE
+# A stage's edge comes when its output has taken C vdd/2 at the held current I, after tau = (vdd/2)/slew.
+# Noise that is white beyond 1/tau (the density at 10 GHz) adds an independent (S/2) tau / I^2 to each
+# edge, so sampled once a reference period it spreads over 0 to fref/2. The rest of the density, the
+# flicker and the bias rail noise below its own corner of about 100 MHz, moves the edge by tau dI/I and
+# is not folded.
+# Writes DIR/edge_rows_ROW.txt (offset, S_t) and DIR/edge_figures_ROW.txt.
+# Usage: noise_edge_combine ROW DIR
+noise_edge_combine() {
+  local row=$1 dir=$2
+  awk -v row="$row" -v vdd="$SIGNOFF_VDD" -v fref="$noise_fref_hz" -v offsets="$noise_offsets" -v figures="$dir/edge_figures_$row.txt" '
+    FILENAME ~ /slews/ { if ($1 == row) slew[$2] = ($3 < 0 ? -$3 : $3); next }
+    {
+      stage = $1; current = $2; white = $NF
+      if (!(stage in slew) || slew[stage] <= 0) { print "model_noise: no slew for " row " " stage > "/dev/stderr"; bad = 1; exit 1 }
+      tau = vdd / 2 / slew[stage]
+      variance = white * tau / (2 * current ^ 2)
+      folded += 2 * variance / fref
+      for (i = 1; i <= 11; i++) { excess = $(i + 2) - white; if (excess > 0) slow[i] += tau ^ 2 * excess / current ^ 2 }
+      printf "%s %s current_a %.4e slew_v_per_s %.4e tau_s %.4e white_sigma_s %.4e slow_st_1mhz %.4e\n", row, stage, current, slew[stage], tau, sqrt(variance), tau ^ 2 * ($7 - white > 0 ? $7 - white : 0) / current ^ 2 > figures
+      stages++
+    }
+    END {
+      if (bad || stages == 0) exit 1
+      count = split(offsets, offset, " ")
+      if (count != 11) exit 1
+      for (i = 1; i <= count; i++) printf "%s %.6e\n", offset[i], folded + slow[i]
+    }' "$dir/slews.txt" "$dir/edges_$row.txt" > "$dir/edge_rows_$row.txt"
 }
