@@ -544,3 +544,85 @@ noise_edge_combine() {
       for (i = 1; i <= count; i++) printf "%s %.6e\n", offset[i], folded + slow[i]
     }' "$dir/slews.txt" "$dir/edges_$row.txt" > "$dir/edge_rows_$row.txt"
 }
+
+# PUMP CURRENT NOISE
+# Writes DIR/pump_rows.txt (offset, S_I) and DIR/pump_figures.txt.
+# Usage: noise_pump DIR
+noise_pump() {
+  local dir=$1
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NODESET@|$dir/pump.nodeset|" \
+    "$root/benches/noise_pump.sp" > "$dir/pump.sp"
+  : > "$dir/pump.nodeset"
+  noise_nodeset "$dir/pump.sp" "$dir/pump.nodeset" || return 1
+  noise_deck "$dir/pump.sp" || return 1
+  awk -v offsets="$noise_offsets" -v figures="$dir/pump_figures.txt" '
+    { gsub(/"/, "") }
+    $1 == "CURRENT" && NF == 2 { current = $2 }
+    $1 == "PUMP" { for (c = 2; c <= NF; c++) density[c - 1] = $c; points = NF - 1 }
+    END {
+      count = split(offsets, offset, " ")
+      if (points != count || current == "") { print "model_noise: pump noise or current missing" > "/dev/stderr"; exit 1 }
+      for (i = 1; i <= count; i++) printf "%s %.6e\n", offset[i], density[i]
+      printf "net_current_a %.4e\n", current > figures
+    }' "$dir/pump.log" > "$dir/pump_rows.txt"
+}
+
+# ROWS
+# Prints the noise rows of the parameter file for the ring at BAND and VCTRL, its lock point near
+# 6 GHz, and writes every figure behind them into $SIGNOFF_DIR/noise/figures.txt. The ring, the pump
+# and the held edge stages run side by side, at most three ngspice processes at a time.
+# Usage: model_noise_rows BAND VCTRL
+model_noise_rows() (
+  set -euo pipefail
+  local band=${1:-} vctrl=${2:-} dir ring_pid side_pid row name
+  [ -n "$band" ] && [ -n "$vctrl" ] || noise_error "usage: model_noise_rows BAND VCTRL"
+  local variable
+  for variable in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD; do
+    [ -n "${!variable:-}" ] || noise_error "$variable is not set"
+  done
+  root=${root:-$PWD}
+  dir=$SIGNOFF_DIR/noise
+  rm -rf "$dir"
+  mkdir -p "$dir"
+
+  noise_ring_isf "$band" "$vctrl" "$dir" & ring_pid=$!
+  { noise_pump "$dir" && for row in ref_inj ref_pfd div_pfd; do noise_edge_held "$row" "$band" "$vctrl" "$dir" || exit 1; done; } & side_pid=$!
+  noise_wait $ring_pid $side_pid
+
+  noise_ring_held "$band" "$vctrl" "$dir" & ring_pid=$!
+  noise_edge_slews "$band" "$vctrl" "$dir" & side_pid=$!
+  noise_wait $ring_pid $side_pid
+
+  noise_ring_combine "$dir"
+  for row in ref_inj ref_pfd div_pfd; do noise_edge_combine "$row" "$dir"; done
+
+  # The ring runs within a fraction of a percent of 6 GHz, and S_phi at a fixed offset goes as the
+  # square of the carrier, so the ring rows are scaled to the carrier row.
+  local frequency
+  frequency=$(awk '$1 == "frequency_hz" { print $2 }' "$dir/ring_figures.txt")
+  {
+    echo "noise_carrier_hz = $noise_carrier_hz"
+    awk -v scale="$(awk -v c="$noise_carrier_hz" -v f="$frequency" 'BEGIN { print (c / f) ^ 2 }')" '{ printf "noise_ring = %s %.6e\n", $1, $2 * scale }' "$dir/ring_rows.txt"
+    for row in ref_inj ref_pfd div_pfd; do awk -v key="noise_$row" '{ printf "%s = %s %.6e\n", key, $1, $2 }' "$dir/edge_rows_$row.txt"; done
+    awk '{ printf "noise_pump = %s %.6e\n", $1, $2 }' "$dir/pump_rows.txt"
+  } > "$dir/rows.txt"
+  awk -v offsets="$noise_offsets" '
+    $1 == "noise_carrier_hz" && NF == 3 { carrier++; next }
+    NF != 4 || $2 != "=" || $3 + 0 <= 0 || $4 + 0 <= 0 || $4 !~ /^[0-9.]+e[-+][0-9]+$/ { print "model_noise: bad row: " $0 > "/dev/stderr"; bad = 1; next }
+    { count[$1]++ }
+    END {
+      n = split(offsets, list, " ")
+      if (carrier != 1) bad = 1
+      if (count["noise_ring"] != n || count["noise_ref_inj"] != n || count["noise_ref_pfd"] != n || count["noise_div_pfd"] != n || count["noise_pump"] != n) {
+        print "model_noise: a noise row set is incomplete" > "/dev/stderr"; bad = 1
+      }
+      exit bad
+    }' "$dir/rows.txt" || noise_error "rows failed their check, see $dir/rows.txt"
+
+  {
+    sed 's/^/ring /' "$dir/ring_figures.txt"
+    for row in ref_inj ref_pfd div_pfd; do cat "$dir/edge_figures_$row.txt"; done
+    sed 's/^/pump /' "$dir/pump_figures.txt"
+  } > "$dir/figures.txt"
+  cat "$dir/rows.txt"
+)
