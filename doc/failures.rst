@@ -22,6 +22,16 @@ Ring
   (10 GOhm still failed at tt, 105 C, band 12 at 0.20 V).
 - **Time step too small at ff.** A 4 ps step limit stopped on the slow bands. The ring bench held
   1.5 ps then, and now holds 5 ps with a 0.2 fF shunt capacitance on every node (``cshunt``).
+- **ISF kicks of 10 fC out of the linear range.** Against 5 fC kicks, 10 fC moved g by up to
+  3.5e12 rad/C at two phases, near half its peak (ring noise deck, tt, 2026-12-23, FARM_NGSPICE=1).
+  The bench kicks 5 fC, which agrees with 2.5 fC within 4% of the peak (``runs/noise.md``).
+- **A kick near a crossing added crossings.** With 5 fC kicks the run with kicks had more node
+  crossings than the run without, and the edge pairs lost their order at 3.7 ns (tt, 2026-12-23). A
+  kick into n1 while it fell through vdd/2 pushed it back over the level. A crossing now counts only
+  after the node has moved 20% of vdd/2 away from the last one.
+- **Held ring runs dropped two phases.** The held ring deck ran 19 of 21 phases, because ``compose``
+  read the node voltages "0.010272 -0.000878" as one difference. The voltages now go in 1 V high and
+  are taken back down in the deck.
 
 Divider and retimer
 -------------------
@@ -160,6 +170,10 @@ Detector, pump and bias
 - **Pump bench operating point at ff with the larger follower loads.** The whole deck's operating point
   stopped on a singular matrix at the detector's div side at ff (2026-12-23). The bench now solves it
   again with a 1 GOhm shunt after a failure, which found it. The runs keep 10 GOhm.
+- **The flag's flops held up the noise slew run.** The edge slew transient of the noise rows spent
+  11 s of CPU on its operating point at tt, through gmin and source stepping, and 1.9 s without the
+  detector (2026-12-23, FARM_NGSPICE=1). The run now takes the detector without its phase-lock flag,
+  which loads only up and dn and not the input stages it reads, and takes 6.5 s in all.
 
 Reference path, injector and output buffer
 ------------------------------------------
@@ -288,6 +302,13 @@ Reference path, injector and output buffer
   offsets of ref_delay alone moved m by 1.98 ps of 2.79 ps, and its 1-fin header bias pair alone by
   0.89 ps (``runs/path_mismatch.md``).
 - **Output duty 47.1% at ss, 7.9 GHz.** The output pmos was weak. It is 10 and 64 fins.
+- **Held edge stages lost their operating point.** With the ten ref_pfd stages of the noise rows as
+  whole block copies in one deck, the operating point failed after gmin and source stepping at tt,
+  although every group of up to five stages solved (2026-12-23, FARM_NGSPICE=1). In groups of three
+  one group still failed, and the three rows took 58 s of wall time. The latches and dynamic nodes
+  elsewhere in the blocks set this. Each stage is now a copy of its block cut to the devices that
+  carry the output current and those that bias their gates, three to a deck, and the three rows
+  take under 2 s.
 
 Whole loop
 ----------
