@@ -14,8 +14,8 @@ We take the impulse sensitivity function of the free-running ring, loaded as in 
 charge kicks of 5 fC into n1 in one transient, against the same transient without kicks. The kicks
 are spread over 21 phases of the cycle and placed at least 1.2 periods apart. Each edge shift is read
 on the crossings of all three nodes between one period after its kick and the next kick. The ISF g(x)
-is kept in rad/C, and Gamma = g q_max with q_max taken as vdd times the ring's supply charge a cycle
-over three nodes.
+is kept in rad/C, and Gamma = g q_max with q_max, the node's C vdd, taken as the ring's supply charge a
+cycle shared over three nodes.
 
 The device noise comes from ``.noise`` with n1, n2 and n3 held at their voltages at each of the 21
 phases. The current in each holding source is the noise current into that node, and it is split by

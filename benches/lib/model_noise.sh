@@ -1,20 +1,20 @@
 # Noise rows of the model's parameter file. Sourced, never run.
-# Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD; the decks are in benches/.
+# Needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD, and root at the project.
 
 noise_carrier_hz=6e9
 noise_fref_hz=250e6
 noise_offsets="1e4 3.1623e4 1e5 3.1623e5 1e6 3.1623e6 1e7 3.1623e7 1e8 3.1623e8 1e9"
 
 # ISF SCHEDULE
-# 21 phases a period, so that a shift of a third of a period is exactly 7 phases. Kicks of 5 fC, about
-# 2% of the node's charge swing, shift an edge by up to 0.3 ps.
+# 21 phases a period, so that a shift of a third of a period is exactly 7 phases. Kicks of 5 fC, 1.6 to
+# 2.7% of the node's charge swing over the corners, shift an edge by up to about 1 ps.
 noise_phases=21
 noise_kick_c=5e-15
 noise_isf_step=2.4p
 
 noise_error() { echo "model_noise: $*" >&2; return 1; }
 
-# Run one deck in its folder; fail on an ngspice error, or on a transient that ended early.
+# Run one deck in its folder, and fail on an ngspice error or on a transient that ended early.
 # Usage: noise_deck DECK [END_TIME_SECONDS]
 noise_deck() {
   local deck=$1 end=${2:-} log=${1%.sp}.log status=0 reached
@@ -45,7 +45,7 @@ noise_nodeset() {
     { noise_error "no operating point in ${op%.sp}.txt"; return 1; }
 }
 
-# Wait for background runs by pid; fail if any failed.
+# Wait for background runs by pid, and fail if any failed.
 noise_wait() {
   local pid status=0
   for pid in "$@"; do wait "$pid" || status=1; done
@@ -172,8 +172,8 @@ noise_ring_isf() {
     }' <(sort -k2 -g "$dir/isf_kicks.txt") > "$dir/isf.txt"
 
   # BIAS POINTS AND CHARGE SWING
-  # The node voltages at each phase are read in the last whole period of the run without kicks. q_max is
-  # vdd times the charge the ring draws from its supply a cycle over three nodes.
+  # The node voltages at each phase are read in the last whole period of the run without kicks. q_max, the
+  # node's C vdd, is the charge the ring draws from its supply a cycle shared over three nodes.
   awk -v n="$noise_phases" -v T="$period" -v vdd="$SIGNOFF_VDD" -v out="$dir/ring.txt" '
     FILENAME ~ /free_rises/ { rise[++rises] = $1; next }
     FNR == 1 { next }
@@ -403,8 +403,8 @@ noise_edge_slews() {
 
 # EDGE DEVICE NOISE
 # Writes DIR/edges_ROW.txt (stage, held current in A, noise current density at 1e4 to 1e10 Hz).
-# The stages go three to a deck, because with all ten of ref_pfd in one deck the operating point
-# failed at tt although every group of up to five solved.
+# The stages go three to a deck. With whole block copies, the ten stages of ref_pfd in one deck lost
+# their operating point at tt although every group of up to five solved.
 # Usage: noise_edge_held ROW BAND VCTRL DIR
 noise_edge_held() {
   local row=$1 band=$2 vctrl=$3 dir=$4 group
@@ -596,7 +596,7 @@ model_noise_rows() (
   noise_ring_combine "$dir"
   for row in ref_inj ref_pfd div_pfd; do noise_edge_combine "$row" "$dir"; done
 
-  # The ring runs within a fraction of a percent of 6 GHz, and S_phi at a fixed offset goes as the
+  # The ring runs within 1% of 6 GHz, and S_phi at a fixed offset goes as the
   # square of the carrier, so the ring rows are scaled to the carrier row.
   local frequency
   frequency=$(awk '$1 == "frequency_hz" { print $2 }' "$dir/ring_figures.txt")

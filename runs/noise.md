@@ -42,8 +42,8 @@ S_phi single-sided and scaled to the 6 GHz carrier (by under 1.5%).
 | q_max | 303 fC | 182 fC | 426 fC |
 
 The plan needs about -82 dBc/Hz at 1 MHz including flicker, and the ring meets it at the three
-corners by 6 to 11 dB. Gamma is g q_max, and q_max is vdd times the ring's supply charge a cycle over
-three nodes. The flicker corner is where the 1/f^3 part of S_phi equals the 1/f^2 part. It is set by
+corners by 6 to 11 dB. Gamma is g q_max, and q_max (the node's C vdd) is the ring's supply charge a cycle
+shared over three nodes. The flicker corner is where the 1/f^3 part of S_phi equals the 1/f^2 part. It is set by
 the dc of each device's ISF-weighted noise, not by Gamma dc of the node alone, which is why ss has a
 corner at all with Gamma dc near zero.
 
