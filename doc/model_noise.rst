@@ -17,7 +17,9 @@ on the crossings of all three nodes between one period after its kick and the ne
 is kept in rad/C, and Gamma = g q_max with q_max, the node's C vdd, taken as the ring's supply charge a
 cycle shared over three nodes.
 
-The device noise comes from ``.noise`` with n1, n2 and n3 held at their voltages at each of the 21
+The combination follows Hajimiri and Lee (A general theory of phase noise in electrical
+oscillators, IEEE Journal of Solid-State Circuits, 1998), with the ISF and the noise modulation both
+taken from the circuit. The device noise comes from ``.noise`` with n1, n2 and n3 held at their voltages at each of the 21
 phases. The current in each holding source is the noise current into that node, and it is split by
 device into thermal and flicker parts. We combine them per device:
 
@@ -61,9 +63,9 @@ noise_div_pfd    retimer qb and detector buffer, both detector input stages
 
 The divider's last cell is not counted. The retimer samples its output with tens of ps of setup, so
 its timing noise does not reach div_pfd. The detector's reference input stage is counted in
-noise_div_pfd, because the model adds both rows into the detector error. Note that ref_inj and
-ref_pfd share refbias, whose noise is the largest part of both rows, so the two rows are correlated,
-while the model takes them as independent.
+noise_div_pfd, because the model adds both rows into the detector error. Note that noise_ref_inj and
+noise_ref_pfd share the ref_buffer input stage and refbias, so the two rows are correlated, while the
+model takes them as independent.
 
 Pump and filter
 ~~~~~~~~~~~~~~~
