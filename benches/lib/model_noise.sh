@@ -261,7 +261,7 @@ noise_ring_combine() {
           rms += sum ^ 2 / n; dc += low / n
         }
         white += rms; flick += dc ^ 2
-        share[d] = rms
+        white_part[d] = rms; flicker_part[d] = dc ^ 2
       }
       if (white <= 0) { print "model_noise: no white noise from the ring" > "/dev/stderr"; exit 1 }
       q = ring["q_max"]
@@ -275,6 +275,14 @@ noise_ring_combine() {
       s1m = white / (2 * pi * 1e6) ^ 2 + flick / (1e6 * (2 * pi * 1e6) ^ 2)
       printf "period_s %.6e\nfrequency_hz %.6e\nq_max_c %.6e\ngamma_rms %.4f\ngamma_dc %.4f\n", ring["period"], 1 / ring["period"], q, sqrt(square) * q, mean * q > figures
       printf "white_rad2_per_s %.6e\nflicker_rad2 %.6e\nflicker_corner_hz %.6e\nL_1MHz_dBc_Hz %.2f\n", white, flick, corner, 10 * log(s1m / 2) / log(10) > figures
+
+      # Largest three devices of each kind
+      for (rank = 1; rank <= 3; rank++) {
+        best = ""; for (d in white_part) if (!(d in shown_white) && (best == "" || white_part[d] > white_part[best])) best = d
+        shown_white[best] = 1; printf "white_share %s %.3f\n", substr(best, 8), white_part[best] / white > figures
+        best = ""; for (d in flicker_part) if (!(d in shown_flicker) && (best == "" || flicker_part[d] > flicker_part[best])) best = d
+        shown_flicker[best] = 1; printf "flicker_share %s %.3f\n", substr(best, 8), flicker_part[best] / flick > figures
+      }
     }' "$dir/isf.txt" "$dir/ring.txt" "${files[@]}" > "$dir/ring_rows.txt"
 }
 
