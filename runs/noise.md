@@ -47,6 +47,21 @@ shared over three nodes. The flicker corner is where the 1/f^3 part of S_phi equ
 the dc of each device's ISF-weighted noise, not by Gamma dc of the node alone, which is why ss has a
 corner at all with Gamma dc near zero.
 
+The header bias replica (Nrep_n and Nrep_p, 8 fins each at l40) is the largest source at every
+corner. Its noise reaches all three headers through pbias, so it acts on the ring as a whole. Shares
+of S_phi's thermal and flicker parts, three largest devices, from the same runs with FARM_NGSPICE=1:
+
+| Corner | Thermal | Flicker |
+|---|---|---|
+| tt | Nrep_n 0.25, Nrep_p 0.17, Nfoot_on3 0.06 | Nrep_n 0.35, Nrep_p 0.30, Nfoot_on3 0.08 |
+| ss | Nrep_n 0.25, Nrep_p 0.19, Nhead_on1 0.06 | Nrep_n 0.28, Nrep_p 0.24, Nfoot_on1 0.09 |
+| ff | Nrep_n 0.21, Nrep_p 0.17, Nfoot_on3 0.08 | Nfoot_on1, Nfoot_on2, Nfoot_on3 0.20 each |
+
+The replica's thermal noise is taken through the rms of the ISF, as a stage device's is. pbias has
+4 fF of its own and the header gates on it, and its pole was not measured. If the pole lies well
+below the carrier, only the dc of the ISF product carries that noise, and the thermal figures above
+are an upper bound.
+
 ## Edges
 
 Estimates from simulated sensitivities and device noise, single-sided timing noise of the edge time
