@@ -45,15 +45,15 @@ while phase < phases
   alter vhold2 dc = $&level2
   alter vhold3 dc = $&level3
   set index = "$&phase"
-  noise v(sense1) vcontrol lin 2 1e3 1e8 1
+  noise v(sense1) vcontrol dec 1 1e3 1e10 1
   setplot noise1
   wrdata @OUT@_1_$index all
   destroy all
-  noise v(sense2) vcontrol lin 2 1e3 1e8 1
+  noise v(sense2) vcontrol dec 1 1e3 1e10 1
   setplot noise1
   wrdata @OUT@_2_$index all
   destroy all
-  noise v(sense3) vcontrol lin 2 1e3 1e8 1
+  noise v(sense3) vcontrol dec 1 1e3 1e10 1
   setplot noise1
   wrdata @OUT@_3_$index all
   destroy all

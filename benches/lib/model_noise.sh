@@ -194,7 +194,7 @@ noise_ring_isf() {
 }
 
 # RING DEVICE NOISE
-# Writes DIR/held/noise_K_J, the noise of every device into node K at phase J, at 1 kHz and 100 MHz.
+# Writes DIR/held/noise_K_J, the noise of every device into node K at phase J, at 1 kHz to 10 GHz.
 # Usage: noise_ring_held BAND VCTRL DIR
 noise_ring_held() {
   local band=$1 vctrl=$2 dir=$3 v1 v2 v3
@@ -214,9 +214,11 @@ noise_ring_held() {
 # PHASE NOISE
 # n2 and n3 are taken to see the ISF of n1 a third and two thirds of a period on (7 and 14 phases),
 # which the ring's rotation gives when its stages are equal. Their loads differ by a few fF on
-# several hundred. Each device's thermal noise enters through the rms of the ISF weighted by its own
-# noise over the cycle, and its flicker through the dc of that product. A device that reaches two
-# nodes reaches them with the same sign (the header bias reaches all three).
+# several hundred. Each device's thermal noise that is still there at 10 GHz enters through the rms
+# of the ISF weighted by its own noise over the cycle. Its flicker, and the thermal noise that only
+# reaches the nodes below the carrier, enter through the dc of that product. The header bias
+# replica's noise reaches the nodes through pbias, whose pole is near 1.5 GHz at tt. A device that
+# reaches two nodes reaches them with the same sign (the header bias reaches all three).
 # ASAP7's model cards carry no noise parameters, so the flicker is BSIM-CMG's default.
 # Writes DIR/ring_rows.txt (offset, S_phi) and DIR/ring_figures.txt.
 # Usage: noise_ring_combine DIR
@@ -243,23 +245,29 @@ noise_ring_combine() {
         if (!((d "_1overf") in value) || !(d in value)) { print "model_noise: no total for " d > "/dev/stderr"; exit 1 }
         flicker = value[d "_1overf"] ^ 2
         total = value[d] ^ 2
-        if (f < 1e4) K[d, k, j] = flicker * f
-        else W[d, k, j] = (total > flicker ? total - flicker : 0)
+        thermal = (total > flicker ? total - flicker : 0)
+        if (f < 2e3) K[d, k, j] = flicker * f
+        if (f > 0.5e8 && f < 2e8) L[d, k, j] = thermal
+        if (f > 0.5e10) H[d, k, j] = thermal
         seen[d] = 1
       }
       rows++
     }
     END {
-      if (files != 3 * n || rows != 6 * n) { print "model_noise: held ring files incomplete" > "/dev/stderr"; exit 1 }
+      if (files != 3 * n || rows != 24 * n) { print "model_noise: held ring files incomplete" > "/dev/stderr"; exit 1 }
       for (j = 0; j < n; j++) { g[1, j] = g1[j]; g[2, j] = g1[(j + 7) % n]; g[3, j] = g1[(j + 14) % n] }
       white = 0; flick = 0
       for (d in seen) {
-        rms = 0; dc = 0
+        rms = 0; slow = 0; dc = 0
         for (j = 0; j < n; j++) {
-          sum = 0; low = 0
-          for (k = 1; k <= 3; k++) { sum += g[k, j] * sqrt(W[d, k, j]); low += g[k, j] * sqrt(K[d, k, j]) }
-          rms += sum ^ 2 / n; dc += low / n
+          sum = 0; below = 0; low = 0
+          for (k = 1; k <= 3; k++) {
+            excess = L[d, k, j] - H[d, k, j]
+            sum += g[k, j] * sqrt(H[d, k, j]); below += g[k, j] * sqrt(excess > 0 ? excess : 0); low += g[k, j] * sqrt(K[d, k, j])
+          }
+          rms += sum ^ 2 / n; slow += below / n; dc += low / n
         }
+        rms += slow ^ 2
         white += rms; flick += dc ^ 2
         white_part[d] = rms; flicker_part[d] = dc ^ 2
       }
