@@ -23,10 +23,17 @@ taken from the circuit. The device noise comes from ``.noise`` with n1, n2 and n
 phases. The current in each holding source is the noise current into that node, and it is split by
 device into thermal and flicker parts. We combine them per device:
 
-- thermal noise through the rms over the cycle of the ISF times the device's own noise amplitude,
-  S_phi = sum over devices of <(sum over nodes g_k(x) sqrt(S_k(x)))^2> / (2 pi f)^2
+- thermal noise that is still there at 10 GHz, through the rms over the cycle of the ISF times the
+  device's own noise amplitude, S_phi = sum over devices of <(sum over nodes g_k(x) sqrt(S_k(x)))^2>
+  / (2 pi f)^2
+- thermal noise that reaches the nodes only below the carrier (the density at 100 MHz less that at
+  10 GHz), through the dc of the same product
 - flicker through the dc of the same product, with 1/f density and an extra 1/f in S_phi
 - a device that reaches more than one node (the header bias) adds its nodes with one sign
+
+The second case is the header bias replica, whose noise reaches every node through pbias. Its pole is
+near 1.5 GHz at tt, well below the carrier, and the replica is the largest single source of the
+ring's noise.
 
 n2 and n3 take the ISF of n1 shifted by 14 and 7 of the 21 phases, which the ring's rotation gives
 for equal stages. Their loads differ by a few fF on a node of several hundred.
