@@ -12,13 +12,14 @@ cards carry no noise parameters, and all flicker noise is BSIM-CMG's default.
 `tools/model_noise.sh CORNER` (`make model-noise CORNER=...`) at the corner values of
 `tools/corner_env.sh`, on the band and vctrl of `path_operating_point` in `tools/path_deck.sh`, on
 2026-12-23. The rows below are from the runs with the stock ngspice (FARM_NGSPICE=0). The same runs
-with FARM_NGSPICE=1 gave the same rows to every printed digit.
+with FARM_NGSPICE=1 gave the same rows to every printed digit. Each corner's rows, joined to the other
+keys of the reader's test text in `model/tests/test_params.cpp`, pass `build/bin/ashvel_model params`.
 
 | Corner | Band, vctrl | Ring frequency | CPU, FARM_NGSPICE=0 | Wall | CPU, FARM_NGSPICE=1 | Wall |
 |---|---|---|---|---|---|---|
-| tt | 13, 0.40 V | 6.011 GHz | 42.0 s | 25.0 s | 38.4 s | 22.1 s |
-| ss | 6, 0.30875 V | 6.053 GHz | 39.3 s | 21.9 s | 43.8 s | 30.3 s |
-| ff | 15, 0.34125 V | 6.015 GHz | 54.4 s | 29.7 s | 50.2 s | 31.2 s |
+| tt | 13, 0.40 V | 6.011 GHz | 45.0 s | 29.3 s | 36.9 s | 21.1 s |
+| ss | 6, 0.30875 V | 6.053 GHz | 38.6 s | 22.1 s | 35.4 s | 20.4 s |
+| ff | 15, 0.34125 V | 6.015 GHz | 43.3 s | 25.4 s | 41.8 s | 24.8 s |
 
 The budget is 3 CPU minutes a corner with the stock build. CPU is the sum over the driver's children,
 with up to three ngspice processes at a time, on a machine shared with other work (load average about
@@ -31,36 +32,37 @@ S_phi single-sided and scaled to the 6 GHz carrier (by under 1.5%).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| S_phi at 10 kHz | 4.17e-4 rad^2/Hz | 3.81e-4 rad^2/Hz | 2.03e-4 rad^2/Hz |
-| S_phi at 100 kHz | 5.33e-7 rad^2/Hz | 6.27e-7 rad^2/Hz | 2.76e-7 rad^2/Hz |
-| S_phi at 1 MHz | 1.69e-9 rad^2/Hz | 3.08e-9 rad^2/Hz | 1.01e-9 rad^2/Hz |
-| S_phi at 10 MHz | 1.33e-11 rad^2/Hz | 2.76e-11 rad^2/Hz | 8.33e-12 rad^2/Hz |
-| L(1 MHz) | -90.7 dBc/Hz | -88.1 dBc/Hz | -93.0 dBc/Hz |
-| Flicker corner | 314 kHz | 130 kHz | 239 kHz |
+| S_phi at 10 kHz | 4.15e-4 rad^2/Hz | 3.77e-4 rad^2/Hz | 2.02e-4 rad^2/Hz |
+| S_phi at 100 kHz | 5.11e-7 rad^2/Hz | 5.78e-7 rad^2/Hz | 2.64e-7 rad^2/Hz |
+| S_phi at 1 MHz | 1.48e-9 rad^2/Hz | 2.59e-9 rad^2/Hz | 8.82e-10 rad^2/Hz |
+| S_phi at 10 MHz | 1.11e-11 rad^2/Hz | 2.27e-11 rad^2/Hz | 7.07e-12 rad^2/Hz |
+| L(1 MHz) | -91.3 dBc/Hz | -88.9 dBc/Hz | -93.6 dBc/Hz |
+| Flicker corner | 377 kHz | 159 kHz | 283 kHz |
 | Gamma rms of n1 | 1.40 | 1.39 | 1.47 |
 | Gamma dc of n1 | -0.132 | 0.007 | -0.229 |
 | q_max | 303 fC | 182 fC | 426 fC |
 
 The plan needs about -82 dBc/Hz at 1 MHz including flicker, and the ring meets it at the three
-corners by 6 to 11 dB. Gamma is g q_max, and q_max (the node's C vdd) is the ring's supply charge a cycle
+corners by 6.9 to 11.6 dB. Gamma is g q_max, and q_max (the node's C vdd) is the ring's supply charge a cycle
 shared over three nodes. The flicker corner is where the 1/f^3 part of S_phi equals the 1/f^2 part. It is set by
 the dc of each device's ISF-weighted noise, not by Gamma dc of the node alone, which is why ss has a
 corner at all with Gamma dc near zero.
 
-The header bias replica (Nrep_n and Nrep_p, 8 fins each at l40) is the largest source at every
-corner. Its noise reaches all three headers through pbias, so it acts on the ring as a whole. Shares
-of S_phi's thermal and flicker parts, three largest devices, from the same runs with FARM_NGSPICE=1:
+The header bias replica (Nrep_n and Nrep_p, 8 fins each at l40) is the largest single source at tt
+and ss. Its noise reaches all three headers through pbias, so it acts on the ring as a whole. Shares
+of S_phi's thermal and flicker parts, three largest devices, from the same runs:
 
 | Corner | Thermal | Flicker |
 |---|---|---|
-| tt | Nrep_n 0.25, Nrep_p 0.17, Nfoot_on3 0.06 | Nrep_n 0.35, Nrep_p 0.30, Nfoot_on3 0.08 |
-| ss | Nrep_n 0.25, Nrep_p 0.19, Nhead_on1 0.06 | Nrep_n 0.28, Nrep_p 0.24, Nfoot_on1 0.09 |
-| ff | Nrep_n 0.21, Nrep_p 0.17, Nfoot_on3 0.08 | Nfoot_on1, Nfoot_on2, Nfoot_on3 0.20 each |
+| tt | Nrep_n 0.16, Nrep_p 0.11, Nfoot_on3 0.07 | Nrep_n 0.35, Nrep_p 0.30, Nfoot_on3 0.08 |
+| ss | Nrep_n 0.19, Nrep_p 0.14, Nfoot_on3 0.07 | Nrep_n 0.28, Nrep_p 0.24, Nfoot_on1 0.09 |
+| ff | Nrep_n 0.11, Nfoot_on3 0.09, Nfoot_on2 0.09 | Nfoot_on1, Nfoot_on2, Nfoot_on3 0.20 each |
 
-The replica's thermal noise is taken through the rms of the ISF, as a stage device's is. pbias has
-4 fF of its own and the header gates on it, and its pole was not measured. If the pole lies well
-below the carrier, only the dc of the ISF product carries that noise, and the thermal figures above
-are an upper bound.
+The replica's noise into n1 at the first phase at tt falls from 1.0e-21 A^2/Hz at 100 MHz to
+6.7e-22 at 1 GHz, 1.7e-22 at 3.2 GHz and 2.0e-23 at 10 GHz (held ring deck at that phase alone,
+2026-12-23, FARM_NGSPICE=1), so the pole of pbias is near 1.5 GHz. Thermal noise that is gone by
+10 GHz is therefore taken through the dc of the ISF product and not its rms. Taken through the rms,
+as a first version of the bench did, the thermal part at tt read 20% higher and L(1 MHz) -90.7 dBc/Hz.
 
 ## Edges
 
