@@ -46,6 +46,8 @@ cw_dnb dnb 0 {1f*cap_scale}
 cw_phase_lock phase_lock 0 {1f*cap_scale}
 
 * INJECTOR ON A RING NODE LOAD
+* n1 is a capacitor near the ring node's with a pull-up for its DC level, because only the pulse gate's
+* edge is read here.
 ren_inj vdd inj_en 10k
 xinjector ref_inj inj_en refbias n1 inj_seen vdd 0 injector
 cw_inj_seen inj_seen 0 {1f*cap_scale*wire_scale}

@@ -29,6 +29,12 @@ Ring
   crossings than the run without, and the edge pairs lost their order at 3.7 ns (tt, 2026-12-23). A
   kick into n1 while it fell through vdd/2 pushed it back over the level. A crossing now counts only
   after the node has moved 20% of vdd/2 away from the last one.
+- **Bias replica noise counted at the carrier.** The first noise rows took every device's thermal
+  noise at 100 MHz through the rms of the ISF. The header bias replica's noise reaches the nodes
+  through pbias, whose pole is near 1.5 GHz at tt, so it is gone at the carrier and its harmonics,
+  and the thermal part of S_phi read 20% high (ring noise decks, tt, 2026-12-23, FARM_NGSPICE=1).
+  Thermal noise still there at 10 GHz now goes through the rms and the rest through the dc of the
+  ISF product.
 - **Held ring runs dropped two phases.** The held ring deck ran 19 of 21 phases, because ``compose``
   read the node voltages "0.010272 -0.000878" as one difference. The voltages now go in 1 V high and
   are taken back down in the deck.
