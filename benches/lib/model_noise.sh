@@ -85,7 +85,7 @@ noise_ring_deck() {
 # phase, v(n1), v(n2), v(n3) of the run without kicks) and DIR/ring.txt (period, q_max).
 # Usage: noise_ring_isf BAND VCTRL DIR
 noise_ring_isf() {
-  local band=$1 vctrl=$2 dir=$3 half period start schedule stop kicks zeros pid0 pid1
+  local band=$1 vctrl=$2 dir=$3 half period start stop kicks zeros pid0 pid1
   half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
   # PERIOD
@@ -159,17 +159,17 @@ noise_ring_isf() {
     END {
       for (j = 0; j < n; j++) {
         target = (j + 0.5) / n
-        best = -1
-        for (a = 1; a <= NR; a++) {
+        found = 0
+        for (a = 1; a <= NR && !found; a++) {
           b = (a % NR) + 1
           xa = x[a]; xb = x[b]; if (xb <= xa) xb += 1
           t = target; if (t < xa) t += 1
-          if (t >= xa && t <= xb) { best = g[a] + (g[b] - g[a]) * (t - xa) / (xb - xa); break }
+          if (t >= xa && t <= xb) { value = g[a] + (g[b] - g[a]) * (t - xa) / (xb - xa); found = 1 }
         }
-        if (best == -1 && NR > 0) best = g[1]
-        printf "%d %.6f %.6e\n", j, target, best
+        if (!found) { print "model_noise: no ISF around phase " target > "/dev/stderr"; exit 1 }
+        printf "%d %.6f %.6e\n", j, target, value
       }
-    }' <(sort -k2 -g "$dir/isf_kicks.txt") > "$dir/isf.txt"
+    }' <(sort -k2 -g "$dir/isf_kicks.txt") > "$dir/isf.txt" || return 1
 
   # BIAS POINTS AND CHARGE SWING
   # The node voltages at each phase are read in the last whole period of the run without kicks. q_max, the
