@@ -19,9 +19,9 @@ cycle shared over three nodes.
 
 The combination follows Hajimiri and Lee (A general theory of phase noise in electrical
 oscillators, IEEE Journal of Solid-State Circuits, 1998), with the ISF and the noise modulation both
-taken from the circuit. The device noise comes from ``.noise`` with n1, n2 and n3 held at their voltages at each of the 21
-phases. The current in each holding source is the noise current into that node, and it is split by
-device into thermal and flicker parts. We combine them per device:
+taken from the circuit. The device noise comes from ``.noise`` with n1, n2 and n3 held at their
+voltages at each of the 21 phases. The current in each holding source is the noise current into that
+node, and it is split by device into thermal and flicker parts. We combine them per device:
 
 - thermal noise that is still there at 10 GHz, through the rms over the cycle of the ISF times the
   device's own noise amplitude, S_phi = sum over devices of <(sum over nodes g_k(x) sqrt(S_k(x)))^2>
@@ -33,7 +33,7 @@ device into thermal and flicker parts. We combine them per device:
 
 The second case is the header bias replica, whose noise reaches every node through pbias. Its pole is
 near 1.5 GHz at tt, well below the carrier, and the replica is the largest single source of the
-ring's noise.
+ring's noise at tt and ss.
 
 n2 and n3 take the ISF of n1 shifted by 14 and 7 of the 21 phases, which the ring's rotation gives
 for equal stages. Their loads differ by a few fF on a node of several hundred.
