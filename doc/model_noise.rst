@@ -36,7 +36,7 @@ near 1.5 GHz at tt, well below the carrier, and the replica is the largest singl
 ring's noise at tt and ss.
 
 n2 and n3 take the ISF of n1 shifted by 14 and 7 of the 21 phases, which the ring's rotation gives
-for equal stages. Their loads differ by a few fF on a node of several hundred.
+for equal stages. Kicks into n2 at tt gave an ISF within 1.4% of that in rms (``runs/noise.md``).
 
 ASAP7's model cards carry no noise parameters, so all flicker noise is BSIM-CMG's default. The
 flicker corner and the ring's 1/f^3 region are only as good as those defaults.

@@ -113,10 +113,14 @@ comparisons used a start run of 0.7 ns in place of the bench's 0.9 ns.
 - 10 fC kicks at 2.4 ps departed from 5 fC by up to 3.5e12 rad/C at two phases, so the bench stays
   at 5 fC.
 - 2.5 fC and 5 fC kicks at 2.4 ps agree within 3.2e11 rad/C at every phase, 4% of the peak.
+- Kicks into n2 in place of n1 gave an ISF of 4.55e12 rad/C rms against 4.62e12 rad/C for n1's
+  shifted by 7 phases, as the bench takes it. Phase by phase they differ by up to 1.8e12 rad/C, at
+  phases 1, 2, 6 and 7 of the grid.
 
 ## Not run
 
 - The crossings, the temperature ends at tt, wire_scale 2 and mismatch seeds.
 - Any comparison with a transient noise run, since trnoise can't be seeded.
-- The ISF of n2 and n3 from kicks of their own. They are taken from n1 by the ring's rotation.
+- The ISF of n3 from kicks of its own, and of n2 at ss and ff. They are taken from n1 by the ring's
+  rotation.
 - The noise of the ring's loads and of the divider's last cell (see `doc/model_noise.rst`).
