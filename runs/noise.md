@@ -28,7 +28,7 @@ with up to three ngspice processes at a time, on a machine shared with other wor
 ## Ring
 
 Estimates from simulated sensitivities and device noise, free-running ring loaded as in the core,
-S_phi single-sided and scaled to the 6 GHz carrier (by under 1.5%).
+S_phi single-sided and scaled to the 6 GHz carrier (by under 2%).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -43,10 +43,10 @@ S_phi single-sided and scaled to the 6 GHz carrier (by under 1.5%).
 | q_max | 303 fC | 182 fC | 426 fC |
 
 The plan needs about -82 dBc/Hz at 1 MHz including flicker, and the ring meets it at the three
-corners by 6.9 to 11.6 dB. Gamma is g q_max, and q_max (the node's C vdd) is the ring's supply charge a cycle
-shared over three nodes. The flicker corner is where the 1/f^3 part of S_phi equals the 1/f^2 part. It is set by
-the dc of each device's ISF-weighted noise, not by Gamma dc of the node alone, which is why ss has a
-corner at all with Gamma dc near zero.
+corners by 6.9 to 11.6 dB. Gamma is g q_max, and q_max (the node's C vdd) is the ring's supply charge
+a cycle shared over three nodes. The flicker corner is where the 1/f^3 part of S_phi equals the 1/f^2
+part. It is set by the dc of each device's ISF-weighted noise, not by Gamma dc of the node alone,
+which is why ss has a corner at all with Gamma dc near zero.
 
 The header bias replica (Nrep_n and Nrep_p, 8 fins each at l40) is the largest single source at tt
 and ss. Its noise reaches all three headers through pbias, so it acts on the ring as a whole. Shares
