@@ -119,7 +119,10 @@ comparisons used a start run of 0.7 ns in place of the bench's 0.9 ns.
 
 ## Not run
 
-- The crossings, the temperature ends at tt, wire_scale 2 and mismatch seeds.
+- The crossings at a lock point near 6 GHz, the temperature ends at tt, wire_scale 2 and mismatch
+  seeds. The function ran to completion at ss_cold and ff_hot_low_vdd on the ss and ff band and vctrl
+  (6.67 and 5.09 GHz there, 2026-12-23, FARM_NGSPICE=1) as a check that its operating points solve,
+  and those figures are not recorded.
 - Any comparison with a transient noise run, since trnoise can't be seeded.
 - The ISF of n3 from kicks of its own, and of n2 at ss and ff. They are taken from n1 by the ring's
   rotation.
