@@ -2,7 +2,7 @@
 
 The model's noise rows come from `model_noise_rows BAND VCTRL` in `benches/lib/model_noise.sh`, which
 the model bench sources, with the decks `benches/noise_ring_isf.sp`, `benches/noise_ring_held.sp`,
-`benches/noise_edges_tran.sp` and `benches/noise_pump.sp`. The method is in `doc/model_noise.rst`.
+`benches/noise_edges_tran.sp` and `benches/noise_pump.sp`. The method is in `doc/model.rst` (Noise sources).
 ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure
 below is an estimate from simulated sensitivities and device noise, from the schematic. ASAP7's model
 cards carry no noise parameters, and all flicker noise is BSIM-CMG's default.
@@ -126,4 +126,4 @@ comparisons used a start run of 0.7 ns in place of the bench's 0.9 ns.
 - Any comparison with a transient noise run, since trnoise can't be seeded.
 - The ISF of n3 from kicks of its own, and of n2 at ss and ff. They are taken from n1 by the ring's
   rotation.
-- The noise of the ring's loads and of the divider's last cell (see `doc/model_noise.rst`).
+- The noise of the ring's loads and of the divider's last cell (see `doc/model.rst` (Noise sources)).
