@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test path-mismatch loop-crossings pump-enable plots clean
+        injection-test path-mismatch loop-crossings pump-enable model-params plots clean
 
 all: build loop
 
@@ -74,6 +74,10 @@ loop-crossings: build
 # vctrl over the first cycles after the pump's enable, started as the loop bench starts (runs/pump_bench.md)
 pump-enable:
 	tools/pump_enable.sh build/pump_enable
+
+# The model bench's block measurements at tt, ss and ff, written to model/params (generated files)
+model-params: build
+	tools/model_params.sh tt ss ff
 
 plots:
 	tools/plots.sh

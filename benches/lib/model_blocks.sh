@@ -1,0 +1,488 @@
+# Block measurements of the model bench and the parameter file they fill. Sourced, never run.
+# Needs: fail and value_of from common.sh, and root and SIGNOFF_* from require_signoff_env.
+
+model_fref_hz=250e6
+model_target_hz=6.0e9  # N = 24
+model_lags="-30 -20 -10 -5 0 5 10 20 30"
+model_advance_fall=4  # the n1 fall after the pulse whose advance is read
+
+# DECKS
+
+# Header and deck of one run in $SIGNOFF_DIR/NAME. TEMPLATE may name @HEADER@, @NETLIST@ and @ROOT@.
+# Usage: model_deck NAME TEMPLATE [param=value ...]
+model_deck() {
+  local name=$1 template=$2 folder=$SIGNOFF_DIR/$1 assignment
+  shift 2
+  mkdir -p "$folder"
+  {
+    echo ".include $SIGNOFF_HEADER"
+    for assignment in "$@"; do echo ".param $assignment"; done
+  } > "$folder/header.spice"
+  sed -e "s|@HEADER@|$folder/header.spice|g" -e "s|@NETLIST@|$SIGNOFF_NETLIST|g" -e "s|@ROOT@|$root|g" "$template" > "$folder/deck.sp"
+}
+
+# Runs the deck of NAME from $SIGNOFF_DIR. Fails on an ngspice error or a failed measure, a log
+# without its DONE line, or a transient that stopped before END_S.
+# Usage: model_spice NAME DONE_PATTERN [END_S]
+model_spice() {
+  local folder=$SIGNOFF_DIR/$1 done=$2 end=${3:-} status=0 reached
+  (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$folder/run.log" 2>&1) || status=$?
+  [ $status -eq 0 ] || fail "ngspice exit $status on $folder/deck.sp, see $folder/run.log"
+  if grep -Eaq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|Unable to open|Undefined parameter|Too (few|many) parameters|no such vector|not available' "$folder/run.log"; then
+    grep -Ea 'Error|ERROR|Fatal|aborted|Timestep|Unable|Undefined|Too |no such|not available' "$folder/run.log" | head -5 >&2
+    fail "ngspice error in $1, see $folder/run.log"
+  fi
+  grep -Eaq "$done" "$folder/run.log" || fail "$1 ended before '$done', see $folder/run.log"
+  if [ -n "$end" ]; then
+    reached=$(value_of end_time_reached "$folder/run.log")
+    awk -v r="$reached" -v e="$end" 'BEGIN { exit !(r >= e * 0.9999) }' || fail "$1 stopped at $reached s before $end s, see $folder/run.log"
+  fi
+}
+
+# Copy of TEMPLATE with each placeholder replaced, failing when one is not in it.
+# Usage: model_template TEMPLATE OUTPUT [@NAME@=TEXT ...]
+model_template() {
+  local template=$1 output=$2 pair key
+  shift 2
+  cp "$template" "$output"
+  for pair in "$@"; do
+    key=${pair%%=*}
+    grep -q "$key" "$output" || fail "$template has no $key"
+    awk -v key="$key" -v text="${pair#*=}" '{ while ((i = index($0, key)) > 0) $0 = substr($0, 1, i - 1) text substr($0, i + length(key)); print }' \
+      "$output" > "$output.new" && mv "$output.new" "$output"
+  done
+}
+
+# Number of a 'name = number' line, checked to be a finite number
+model_number() {
+  local v
+  v=$(value_of "$1" "$2")
+  awk -v x="$v" 'BEGIN { exit !(x == x + 0 && x != "") }' || fail "'$1' in $2 is not a number: $v"
+  echo "$v"
+}
+
+# PRESETS AND FILTER
+# Sets preset_low, preset_mid, preset_high, res_scale, cap_scale and filter_values.
+model_presets() {
+  model_deck presets "$root/benches/model_preset.sp"
+  model_spice presets '^preset_done = 1'
+  local log=$SIGNOFF_DIR/presets/run.log
+  preset_low=$(model_number preset_low_v "$log")
+  preset_mid=$(model_number preset_mid_v "$log")
+  preset_high=$(model_number preset_high_v "$log")
+  res_scale=$(model_number res_scale "$log")
+  cap_scale=$(model_number cap_scale "$log")
+  filter_values=$(sed -n 's/^filter = //p' "$log" | tail -n 1)
+  echo "$filter_values" | awk 'NF != 5 { exit 1 } { for (i = 1; i <= 5; i++) if (!($i > 0)) exit 1 }' ||
+    fail "no filter values in $log"
+  awk -v l="$preset_low" -v m="$preset_mid" -v h="$preset_high" 'BEGIN { exit !(l < m && m < h) }' ||
+    fail "presets out of order: $preset_low, $preset_mid, $preset_high V"
+}
+
+# The window ends and the presets as the ring bench takes them, scaled with the supply
+model_controls() {
+  awk -v vdd="$SIGNOFF_VDD" 'BEGIN { s = vdd / 0.70; printf "0.2 %.5f %.5f %.5f 0.45", 0.25 * s, 0.325 * s, 0.40 * s }'
+}
+
+# PUMP CURRENTS
+# Up and down currents at every trim code, at the window ends and the mid preset. Writes icp.rows.
+model_icp() {
+  local mid
+  mid=$(model_controls | awk '{ print $3 }')
+  model_template "$root/benches/model_pump.sp" "$SIGNOFF_DIR/model_pump.sp" "@POINT_TABLE@=0,0.2,1,$mid,2,0.45" "@LAST_POINT@=2"
+  model_deck pump "$SIGNOFF_DIR/model_pump.sp"
+  model_spice pump '^pump_done = 1'
+  awk '$1 == "icp" { print $2, $3, $4, $5 }' "$SIGNOFF_DIR/pump/run.log" > "$SIGNOFF_DIR/icp.rows"
+  awk '
+    NF != 4 || !($3 > 0) || !($4 > 0) { bad = 1 }
+    { seen[$1 + 0]++ }
+    END { for (t = 1; t <= 15; t++) if (seen[t] != 3) bad = 1; exit bad }' "$SIGNOFF_DIR/icp.rows" ||
+    fail "pump currents incomplete or not positive, see $SIGNOFF_DIR/pump/run.log"
+}
+
+# KICK AND LEAKAGE
+# Sets pump_leakage and kick_charge, at the measured mid preset.
+model_kick() {
+  model_deck kick "$root/benches/model_kick.sp" "vhold=$preset_mid"
+  model_spice kick '^kick_return_c = ' 5e-9
+  local log=$SIGNOFF_DIR/kick/run.log back
+  pump_leakage=$(model_number pump_leakage_a "$log")
+  kick_charge=$(model_number kick_charge_c "$log")
+  back=$(model_number kick_return_c "$log")
+  # Releasing must return the charge, within 2% of it
+  awk -v k="$kick_charge" -v b="$back" 'BEGIN { exit !(k > 0 && b > 0.98 * k && b < 1.02 * k) }' ||
+    fail "kick took $kick_charge C and its release returned $back C, see $log"
+}
+
+# RING TUNING
+# The ring bench's band walk, with the outer neighbour of the serving bands run at every point.
+# Writes tuning.csv (band,vctrl_v,frequency_hz).
+model_tuning() {
+  local template=$root/benches/model_tuning.sp controls mid log stops repeats errors
+  controls=$(model_controls)
+  mid=$(echo "$controls" | awk '{ print $3 }')
+  mkdir -p "$SIGNOFF_DIR/tuning"
+
+  # One operating point, band 16 at the mid preset, given to the walk as a nodeset
+  {
+    sed -n '1,/^\.control/p' "$template" | sed -e '$d' -e '/@NODESET@/d' -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|"
+    echo ".control"
+    echo "alter vband4 dc = $SIGNOFF_VDD"
+    echo "alter vcontrol dc = $mid"
+    echo "op"
+    echo "set width = 200"
+    echo "print all > $SIGNOFF_DIR/tuning/operating_point.txt"
+    echo ".endc"
+    echo ".end"
+  } > "$SIGNOFF_DIR/tuning/operating_point.sp"
+  (cd "$SIGNOFF_DIR" && ngspice -b tuning/operating_point.sp > tuning/operating_point.log 2>&1) || fail "no operating point for the tuning walk, see $SIGNOFF_DIR/tuning/operating_point.log"
+  if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|DC solution failed' "$SIGNOFF_DIR/tuning/operating_point.log"; then
+    fail "no operating point for the tuning walk, see $SIGNOFF_DIR/tuning/operating_point.log"
+  fi
+  awk '$2 == "=" && $1 !~ /#/ { print ".nodeset v(" $1 ")=" $3; n++ } END { exit n < 50 }' "$SIGNOFF_DIR/tuning/operating_point.txt" \
+    > "$SIGNOFF_DIR/tuning/nodeset.spice" || fail "the tuning operating point has too few nodes"
+
+  # Walk, with the ring bench's run lengths and steps
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NODESET@|$SIGNOFF_DIR/tuning/nodeset.spice|" -e "s|@CONTROLS@|$controls|" \
+    -e "s|@LOW@|4.0|g" -e "s|@HIGH@|7.5|g" -e "s|@START@|4|g" -e "s|@PERIODS@|3|g" -e "s|@STEPS@|50|" \
+    -e "s|@STEP_LIMIT@|5e-12|g" -e "s|@FIRST_LOW@|120e-12|" -e "s|@FIRST_HIGH@|260e-12|" \
+    "$template" > "$SIGNOFF_DIR/tuning/deck.sp"
+  log=$SIGNOFF_DIR/tuning/run.log
+  (cd "$SIGNOFF_DIR" && ngspice -b tuning/deck.sp > tuning/run.log 2>&1) || fail "ngspice failed on the tuning walk, see $log"
+
+  # A run that stops with a time step too small is repeated by the walk, so only unrepeated stops and
+  # other errors fail here.
+  stops=$(grep -c 'Timestep too small' "$log" || true)
+  repeats=$(grep -c '^RETRY .*,aborted$' "$log" || true)
+  [ "$stops" -eq "$repeats" ] || fail "$stops tuning runs stopped with a time step too small and $repeats were repeated, see $log"
+  errors=$(grep -Ev 'Error: measure +(first|final) +when\(WHEN\) : out of interval|TRAN: +Timestep too small|^tran simulation\(s\) aborted' "$log" |
+    grep -E '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|Unable to open|Undefined parameter|Too (few|many) parameters' || true)
+  [ -z "$errors" ] || { echo "$errors" | head -5 >&2; fail "ngspice error in the tuning walk, see $log"; }
+  grep -q '^WALK DONE' "$log" || fail "the tuning walk did not finish, see $log"
+
+  # ROWS
+  # Every band run must give one row at each point from a run that reached its end at 50 steps a
+  # cycle or more, rise with vctrl, and be slower than the band before it at every point.
+  grep -E '^(ROW|NEIGHBOUR) ' "$log" | sed -E 's/^(ROW|NEIGHBOUR) //' > "$SIGNOFF_DIR/tuning/rows.csv"
+  awk -F, -v controls="$controls" '
+    function key(band, vctrl) { return sprintf("%d,%.4f", band, vctrl) }
+    {
+      if (!($3 > 0)) { print "model: no frequency at band " $1 ", vctrl " $2 > "/dev/stderr"; bad = 1 }
+      if ($5 < $6 * 0.9999) { print "model: tuning run at band " $1 ", vctrl " $2 " stopped at " $5 " s" > "/dev/stderr"; bad = 1 }
+      if ($3 > 0 && $7 * $3 * 50 > 1.0001) { print "model: tuning run at band " $1 ", vctrl " $2 " took fewer than 50 steps a cycle" > "/dev/stderr"; bad = 1 }
+      seen[key($1, $2)]++; f[key($1, $2)] = $3; run[$1 + 0] = 1
+    }
+    END {
+      count = split(controls, level, " ")
+      for (band = 0; band < 32; band++) {
+        if (!(band in run)) continue
+        for (i = 1; i <= count; i++) {
+          if (seen[key(band, level[i])] != 1) { print "model: band " band ", vctrl " level[i] " has " seen[key(band, level[i])] + 0 " rows" > "/dev/stderr"; bad = 1 }
+          if (i > 1 && !(f[key(band, level[i])] > f[key(band, level[i - 1])])) { print "model: band " band " does not speed up from " level[i - 1] " V" > "/dev/stderr"; bad = 1 }
+          if ((band - 1) in run && !(f[key(band, level[i])] < f[key(band - 1, level[i])])) { print "model: band " band " is not slower than band " band - 1 " at " level[i] " V" > "/dev/stderr"; bad = 1 }
+        }
+        if (band > 0 && !((band - 1) in run) && prior) { print "model: the bands run are not contiguous at " band > "/dev/stderr"; bad = 1 }
+        prior = 1
+      }
+      exit bad
+    }' "$SIGNOFF_DIR/tuning/rows.csv" || fail "incomplete tuning rows, see $log"
+  sort -t, -k1,1n -k2,2n "$SIGNOFF_DIR/tuning/rows.csv" | awk -F, '{ printf "%d,%.5f,%.6e\n", $1, $2, $3 }' > "$SIGNOFF_DIR/tuning.csv"
+
+  # The outer bands must lie outside 4.0 to 7.5 GHz, unless the walk ended at band 0 or 31
+  awk -F, '
+    NR == 1 || $1 < first { first = $1 } $1 > last { last = $1 }
+    { f[$1 + 0, ++n[$1 + 0]] = $3 }
+    END {
+      if (first > 0 && !(f[first, 1] > 7.5e9)) exit 1
+      if (last < 31 && !(f[last, n[last]] < 4.0e9)) exit 1
+    }' "$SIGNOFF_DIR/tuning.csv" || fail "the tuning rows do not end with a band outside 4.0 to 7.5 GHz on each side"
+}
+
+# Frequency of BAND at VCTRL on the monotone cubic through the band's rows (Fritsch-Carlson, as the model
+# reads them), or the vctrl at FREQUENCY when the third argument is 'vctrl'.
+# Usage: model_curve TUNING_CSV BAND VCTRL|FREQUENCY [vctrl]
+model_curve() {
+  awk -F, -v band="$2" -v x="$3" -v inverse="${4:-}" '
+    $1 == band { n++; v[n] = $2; f[n] = $3 }
+    function at(t,   i, h, s, a, b, c, d) {
+      for (i = 1; i < n - 1 && t > v[i + 1]; i++) ;
+      h = v[i + 1] - v[i]; s = (t - v[i]) / h
+      a = 2 * s ^ 3 - 3 * s ^ 2 + 1; b = s ^ 3 - 2 * s ^ 2 + s; c = -2 * s ^ 3 + 3 * s ^ 2; d = s ^ 3 - s ^ 2
+      return a * f[i] + b * h * m[i] + c * f[i + 1] + d * h * m[i + 1]
+    }
+    END {
+      if (n < 2) exit 1
+      for (i = 1; i < n; i++) secant[i] = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+      m[1] = secant[1]; m[n] = secant[n - 1]
+      for (i = 2; i < n; i++) {
+        if (secant[i - 1] * secant[i] <= 0) { m[i] = 0; continue }
+        w1 = 2 * (v[i + 1] - v[i]) + (v[i] - v[i - 1]); w2 = (v[i + 1] - v[i]) + 2 * (v[i] - v[i - 1])
+        m[i] = (w1 + w2) / (w1 / secant[i - 1] + w2 / secant[i])
+      }
+      if (inverse != "vctrl") { printf "%.6e\n", at(x); exit }
+      if (x < f[1] || x > f[n]) exit 1
+      low = v[1]; high = v[n]
+      for (k = 0; k < 60; k++) { mid = (low + high) / 2; if (at(mid) < x) low = mid; else high = mid }
+      printf "%.6f\n", (low + high) / 2
+    }' "$1"
+}
+
+# LOCK POINT NEAR 6.0 GHZ
+# Band b is taken when its count at the mid preset is at most 63 and band b-1 counts at least 64
+# (64-cycle window, count = 64 f / (N fref)), and vctrl where the band's curve meets N fref. Sets
+# lock_band, lock_vctrl and lock_hz.
+model_lock_point() {
+  local mid tuning=$SIGNOFF_DIR/tuning.csv
+  mid=$(model_controls | awk '{ print $3 }')
+  lock_band=$(awk -F, -v mid="$mid" -v target="$model_target_hz" '
+    sprintf("%.4f", $2) == sprintf("%.4f", mid) { count[$1 + 0] = int(64 * $3 / target) }
+    END {
+      for (b = 1; b < 32; b++) if ((b in count) && ((b - 1) in count) && count[b] <= 63 && count[b - 1] >= 64) { print b; exit }
+      exit 1
+    }' "$tuning") || fail "no band of the tuning rows meets the band rule at $model_target_hz Hz"
+  lock_vctrl=$(model_curve "$tuning" "$lock_band" "$model_target_hz" vctrl) || fail "band $lock_band does not reach $model_target_hz Hz in the window"
+  lock_hz=$(model_curve "$tuning" "$lock_band" "$lock_vctrl")
+}
+
+# Half a 64-cycle count in vctrl at the steepest Kvco/f above the mid preset of every band run, in V
+model_count_tolerance() {
+  awk -F, -v mid="$(model_controls | awk '{ print $3 }')" '
+    { band = $1 + 0; n[band]++; v[band, n[band]] = $2; f[band, n[band]] = $3 }
+    END {
+      for (band in n) for (i = 2; i <= n[band]; i++) {
+        if (v[band, i - 1] < mid - 1e-6) continue
+        k = (f[band, i] - f[band, i - 1]) / (v[band, i] - v[band, i - 1]) / ((f[band, i] + f[band, i - 1]) / 2)
+        if (k > steepest) steepest = k
+      }
+      if (!(steepest > 0)) exit 1
+      printf "%.6e\n", 1 / (128 * steepest)
+    }' "$SIGNOFF_DIR/tuning.csv" || fail "no slope above the mid preset in the tuning rows"
+}
+
+# PRESET SETTLING
+# The preset deck's three changes (lock points 65 mV above and below the mid preset to the mid preset,
+# and low to high), each run to 160 ns at a 250 ps step limit. Sets preset_settle in s.
+model_preset_settle() {
+  local tolerance name codes worst=0 settle
+  tolerance=$(model_count_tolerance)
+  awk '
+    /^\.include @ROOT@\/spice\// { if (!done) print ".include @NETLIST@"; done = 1; next }
+    /^tran 1p 420n 0 50p$/ { print "tran 1p 160n 0 250p"; cut++; next }
+    /^let tolerance = / { print "let tolerance = @TOLERANCE@"; cut++; next }
+    { gsub(/at=419n/, "at=159n"); gsub(/to=420n/, "to=160n"); print }
+    END { exit cut != 2 }' "$root/benches/preset_settle.sp" > "$SIGNOFF_DIR/model_preset_settle.sp" ||
+    fail "benches/preset_settle.sp has no tran or tolerance line to cut"
+  model_template "$SIGNOFF_DIR/model_preset_settle.sp" "$SIGNOFF_DIR/model_preset_settle.sp" "@TOLERANCE@=$tolerance"
+  for name in above below low_high; do
+    case $name in
+      above) codes="start_code=0 final_code=2 start_offset=0.065" ;;
+      below) codes="start_code=0 final_code=2 start_offset=-0.065" ;;
+      low_high) codes="start_code=1 final_code=3 start_offset=0" ;;
+    esac
+    model_deck "settle_$name" "$SIGNOFF_DIR/model_preset_settle.sp" $codes
+    model_spice "settle_$name" '^settle_done = 1'
+    settle=$(model_number settle_ns "$SIGNOFF_DIR/settle_$name/run.log")
+    # A run that ends outside the band reads 1000 ns
+    awk -v s="$settle" 'BEGIN { exit !(s > 0 && s < 140) }' || fail "vctrl did not settle after the $name change, see $SIGNOFF_DIR/settle_$name/run.log"
+    worst=$(awk -v a="$worst" -v b="$settle" 'BEGIN { print (b > a) ? b : a }')
+  done
+  preset_settle=$(awk -v w="$worst" 'BEGIN { printf "%.6e", w * 1e-9 }')
+  settle_tolerance=$tolerance
+}
+
+# DETECTOR
+# Divider source with one rising edge a cycle, OFFSET_PS after the reference edge of that cycle, and
+# guard corners around every reference edge. Usage: model_clocks OFFSET_PS ...
+model_clocks() {
+  echo "$*" | awk '{
+    printf "vdiv_src div0 0 pwl(0 0"
+    for (k = 0; k < NF; k++) {
+      o = $(k + 1) * 1e-12; t = 1e-9 + k * 4e-9
+      printf "\n+ %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", t + o, t + o + 20e-12, t + 2e-9 + o, t + 2.02e-9 + o
+    }
+    print ")"
+    printf "vguard guard 0 pwl(0 0"
+    level = 1
+    for (k = 0; k <= NF; k++) {
+      t = 1e-9 + k * 4e-9
+      split("-60 -30 -10 10 30 50 80 120 1960 2040", corner, " ")
+      for (c = 1; c <= 10; c++) { printf "\n+ %.5e %d", t + corner[c] * 1e-12, level; level = 1 - level }
+    }
+    print ")"
+  }'
+}
+
+# One detector run. Usage: model_detector_run NAME OFFSET_PS ...; writes NAME.cycles
+model_detector_run() {
+  local name=$1 cycles
+  shift
+  cycles=$#
+  model_clocks "$@" > "$SIGNOFF_DIR/$name.clocks"
+  model_template "$root/benches/model_detector.sp" "$SIGNOFF_DIR/$name.sp" "@CLOCKS@=$SIGNOFF_DIR/$name.clocks"
+  model_deck "$name" "$SIGNOFF_DIR/$name.sp" "vcp=$preset_mid" "cycles=$cycles"
+  model_spice "$name" '^end_time_reached = ' "$(awk -v n="$cycles" 'BEGIN { print 3e-9 + 4e-9 * n }')"
+  awk '$1 == "cycle"' "$SIGNOFF_DIR/$name/run.log" > "$SIGNOFF_DIR/$name.cycles"
+  [ "$(wc -l < "$SIGNOFF_DIR/$name.cycles")" -eq "$cycles" ] || fail "$name gave no line for every cycle"
+  # Every flag reading must be a clean level that holds to the next falling reference edge
+  awk '{ if (!(($12 > 0.9 && $14 > 0.9) || ($12 < 0.1 && $14 < 0.1))) exit 1 }' "$SIGNOFF_DIR/$name.cycles" ||
+    fail "an undecided phase-lock flag in $name, see $SIGNOFF_DIR/$name.cycles"
+}
+
+# Threshold of one side from the readings of a flag run at growing |error|. Prints the midpoint of the
+# last locked and the first unlocked reading in s, or 'up' or 'down' when all read alike.
+# Usage: model_flag_side CYCLES FIRST_CYCLE LAST_CYCLE
+model_flag_side() {
+  awk -v first="$2" -v last="$3" '
+    $2 >= first && $2 <= last { n++; locked[n] = $12 > 0.5; error[n] = $4 < 0 ? -$4 : $4 }
+    END {
+      for (i = 2; i <= n; i++) if (locked[i] && !locked[i - 1]) { print "reversed"; exit }
+      if (locked[n]) { print "up"; exit }
+      if (!locked[1]) { print "down"; exit }
+      for (i = 2; i <= n; i++) if (!locked[i]) { printf "%.6e\n", (error[i - 1] + error[i]) / 2e12; exit }
+    }' "$1"
+}
+
+# Reset pulse, balance point and flag thresholds at trim 8 with the pump output held at the mid preset.
+# The first run gives the reset pulse with coincident edges and the charge and the flag's race margin
+# 4 ps either side of coincidence. The charge carried from one cycle into the next was under 1e-4 fC
+# (tt, 2026-12-23), so each offset runs one cycle. The flag flips where the delayed leading edge leads
+# the lagging edge's clock by about 9 ps (tt), so the flag runs read each side 7, 10 and 13 ps beyond
+# the threshold that a zero margin would give, and move the three by 9 ps while all read alike, three
+# runs at most. Sets pfd_reset, pfd_balance, threshold_early and threshold_late.
+model_detector() {
+  local log early late attempt side result
+  model_detector_run detector_balance 0 -4 4
+  log=$SIGNOFF_DIR/detector_balance.cycles
+  pfd_reset=$(awk '$2 == 0 { printf "%.6e", $8 * 1e-12 }' "$log")
+  pfd_balance=$(awk '
+    $2 == 1 { e1 = $4; q1 = $6 } $2 == 2 { e2 = $4; q2 = $6 }
+    END { if (!(q1 < 0 && q2 > 0)) exit 1; printf "%.6e", (e1 - q1 * (e2 - e1) / (q2 - q1)) * 1e-12 }' "$log") ||
+    fail "the charges 4 ps either side of coincidence do not bracket zero, see $log"
+  awk '$12 < 0.5 { exit 1 }' "$log" || fail "the phase-lock flag is not set within 4 ps, see $log"
+  early=$(awk '$2 == 1 { printf "%.2f", -$4 + $10 }' "$log")
+  late=$(awk '$2 == 2 { printf "%.2f", $4 + $10 }' "$log")
+  awk -v a="$early" -v b="$late" 'BEGIN { exit !(a > 0 && a < 100 && b > 0 && b < 100) }' ||
+    fail "the flag race margins give thresholds of $early and $late ps, see $log"
+
+  local -A start=([early]=$early [late]=$late) found=()
+  for attempt in 1 2 3; do
+    model_detector_run "detector_flag$attempt" 0 \
+      $(awk -v t="${start[early]}" 'BEGIN { printf "%.2f %.2f %.2f", -(t + 7), -(t + 10), -(t + 13) }') \
+      $(awk -v t="${start[late]}" 'BEGIN { printf "%.2f %.2f %.2f", t + 7, t + 10, t + 13 }')
+    log=$SIGNOFF_DIR/detector_flag$attempt.cycles
+    for side in early late; do
+      [ -z "${found[$side]:-}" ] || continue
+      if [ $side = early ]; then result=$(model_flag_side "$log" 1 3); else result=$(model_flag_side "$log" 4 6); fi
+      case $result in
+        up) start[$side]=$(awk -v t="${start[$side]}" 'BEGIN { print t + 9 }') ;;
+        down) start[$side]=$(awk -v t="${start[$side]}" 'BEGIN { print t - 9 }') ;;
+        reversed|"") fail "the $side flag readings do not change once with the error, see $log" ;;
+        *) found[$side]=$result ;;
+      esac
+    done
+    [ -z "${found[early]:-}" ] || [ -z "${found[late]:-}" ] || break
+  done
+  [ -n "${found[early]:-}" ] && [ -n "${found[late]:-}" ] || fail "the flag thresholds were not bracketed in three runs, see $SIGNOFF_DIR/detector_flag*.cycles"
+  threshold_early=${found[early]}
+  threshold_late=${found[late]}
+}
+
+# INJECTION
+# Free-running ring at the lock point, one pulse at each lag, the pulse's own timing and the paths.
+# Sets the injection figures and writes injection.rows.
+model_injection() {
+  local log period late stop late_stop
+  period=$(awk -v f="$lock_hz" 'BEGIN { print 1 / f }')
+  # The free run reads its falls from 0.45 ns and takes its own pulse after the last of them. The lag
+  # runs end one period after the fall that gives the advance.
+  late=$(awk -v p="$period" -v k=$model_advance_fall 'BEGIN { printf "%.4e", 0.45e-9 + (k + 1.5) * p + 0.05e-9 }')
+  late_stop=$(awk -v t="$late" 'BEGIN { printf "%.4e", t + 0.15e-9 }')
+  stop=$(awk -v p="$period" -v k=$model_advance_fall 'BEGIN { printf "%.4e", 0.45e-9 + 0.1e-9 + (k + 0.5) * p }')
+  model_template "$root/benches/model_injection.sp" "$SIGNOFF_DIR/model_injection.sp" "@FALLS@=$model_advance_fall" "@LAGS@=$model_lags"
+  model_deck injection "$SIGNOFF_DIR/model_injection.sp" "code=$lock_band" "vc=$lock_vctrl" "ref_at=0.45n" \
+    "late_at=$late" "stop=$stop" "late_stop=$late_stop" "max_step=2p"
+  model_spice injection '^end_time_reached = ' "$stop"
+  log=$SIGNOFF_DIR/injection/run.log
+  awk -v s="$late_stop" '$1 == "free_reached" && !($3 >= s * 0.9999) { exit 1 }' "$log" || fail "the free run stopped early, see $log"
+  free_hz=$(model_number free_f_hz "$log")
+  inj_pulse=$(model_number inj_pulse_s "$log")
+  inj_seen_delay=$(model_number inj_seen_delay_s "$log")
+  ref_inj_delay=$(model_number ref_inj_delay_s "$log")
+  ref_pfd_delay=$(model_number ref_pfd_delay_s "$log")
+  retimer_cycles=$(model_number retimer_clock_cycles "$log")
+  retimer_delay=$(model_number retimer_delay_s "$log")
+  path_mismatch=$(model_number path_mismatch_s "$log")
+  awk -v k="advance_$model_advance_fall" -v lags="$model_lags" '
+    $1 == "prc" { for (i = 2; i < NF; i++) if ($i == k) { printf "%.6e %.6e\n", $5 * 1e-12, $(i + 1) * 1e-12; n++ } }
+    END { exit n != split(lags, l, " ") }' "$log" > "$SIGNOFF_DIR/injection.rows" || fail "no advance at every lag, see $log"
+  # Each pulse must sit within 1 ps of its lag
+  awk '$1 == "prc" { d = $3 - $5; if (d < -1 || d > 1) exit 1 }' "$log" || fail "a pulse was placed more than 1 ps from its lag, see $log"
+  model_beta=$(awk '$1 == "prc" && $3 == -5 { a = $0 } $1 == "prc" && $3 == 5 { b = $0 }
+    END { split(a, x, " "); split(b, y, " "); for (i = 2; i < length(x); i++) if (x[i] ~ /^advance_/) printf "%.4f", (y[i + 1] - x[i + 1]) / (y[5] - x[5]) }' "$log")
+}
+
+# PARAMETER FILE
+# Every block measurement, the noise rows of benches/lib/model_noise.sh at the lock point, and the
+# model's own check of the file. Usage: model_parameter_file FILE FIRST_LINE
+model_parameter_file() {
+  local file=$1 first=$2 tuning_job status=0
+  [ -f "$root/benches/lib/model_noise.sh" ] || fail "benches/lib/model_noise.sh is missing, so the noise rows cannot be measured"
+  # shellcheck source=/dev/null
+  source "$root/benches/lib/model_noise.sh"
+  [ -x "$root/build/bin/ashvel_model" ] || fail "build/bin/ashvel_model is missing (run make build)"
+
+  # The tuning walk and the injection runs at its lock point run beside the other blocks.
+  (
+    model_tuning
+    model_lock_point
+    echo "$lock_band $lock_vctrl $lock_hz" > "$SIGNOFF_DIR/lock_point.txt"
+    model_injection
+    declare -p free_hz inj_pulse inj_seen_delay ref_inj_delay ref_pfd_delay retimer_cycles retimer_delay path_mismatch model_beta \
+      > "$SIGNOFF_DIR/injection.values"
+  ) &
+  tuning_job=$!
+  model_presets
+  model_icp
+  model_kick
+  model_detector
+  wait $tuning_job || status=$?
+  [ $status -eq 0 ] || fail "the tuning walk or the injection runs failed"
+  read -r lock_band lock_vctrl lock_hz < "$SIGNOFF_DIR/lock_point.txt"
+  # shellcheck source=/dev/null
+  source "$SIGNOFF_DIR/injection.values"
+  model_preset_settle
+
+  {
+    echo "$first"
+    echo "corner = $SIGNOFF_CORNER"
+    echo "vdd_v = $SIGNOFF_VDD"
+    echo "temp_c = $SIGNOFF_TEMP"
+    echo "res_scale = $res_scale"
+    echo "cap_scale = $cap_scale"
+    echo "fref_hz = $model_fref_hz"
+    echo "filter = $filter_values"
+    echo "# ring with its core loads, lock point near 6 GHz at band $lock_band, $lock_vctrl V"
+    awk -F, '{ printf "tuning = %d %.5f %.6e\n", $1, $2, $3 }' "$SIGNOFF_DIR/tuning.csv"
+    echo "preset = $preset_low $preset_mid $preset_high"
+    echo "# settled within $settle_tolerance V, half a count at the steepest slope above the mid preset"
+    echo "preset_settle_s = $preset_settle"
+    awk '{ printf "icp = %d %.5f %.6e %.6e\n", $1, $2, $3, $4 }' "$SIGNOFF_DIR/icp.rows"
+    echo "pump_leakage_a = $pump_leakage"
+    echo "kick_charge_c = $kick_charge"
+    echo "pfd_reset_s = $pfd_reset"
+    echo "pfd_balance_s = $pfd_balance"
+    echo "pfd_lock_threshold_s = $threshold_early $threshold_late"
+    echo "# advance read at the ${model_advance_fall}th n1 fall after the pulse, beta $model_beta from the lags of -5 and 5 ps"
+    awk '{ print "injection = " $1 " " $2 }' "$SIGNOFF_DIR/injection.rows"
+    echo "inj_pulse_s = $inj_pulse"
+    echo "inj_seen_delay_s = $inj_seen_delay"
+    echo "ref_inj_delay_s = $ref_inj_delay"
+    echo "ref_pfd_delay_s = $ref_pfd_delay"
+    echo "retimer_clock_cycles = $retimer_cycles"
+    echo "retimer_delay_s = $retimer_delay"
+    echo "path_mismatch = $free_hz $path_mismatch"
+  } > "$file.blocks"
+  model_noise_rows "$lock_band" "$lock_vctrl" > "$file.noise" || fail "the noise rows failed"
+  cat "$file.blocks" "$file.noise" > "$file"
+  "$root/build/bin/ashvel_model" params "$file" > "$file.check" || fail "build/bin/ashvel_model does not accept $file"
+}
