@@ -21,8 +21,9 @@ rpreset0 0 preset0 10k
 rpreset1 0 preset1 10k
 
 * KICK LEVEL
-* Asserted at 1 ns and released at 3 ns, through a kit-sized inverter pair as the logic would drive it.
-vkick kick_src 0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0)
+* Asserted at 1 ns and released at 6 ns, through a kit-sized inverter pair as the logic would drive it.
+* The plate's pull-up is slow at ss, so each level is held 5 ns.
+vkick kick_src 0 pwl(0 0 1n 0 1.02n {vdd} 6n {vdd} 6.02n 0)
 nk1_p kick_mid kick_src vdd vdd pmos_rvt l=20n nfin=3
 nk1_n kick_mid kick_src 0 0 nmos_rvt l=20n nfin=3
 nk2_p pump_kick kick_mid vdd vdd pmos_rvt l=20n nfin=3
@@ -45,7 +46,7 @@ vhold_vc1 vc1 0 {vhold}
 
 * STEP GUARD
 * Corners around both kick edges, so that the step can grow in between.
-vguard guard 0 pwl(0 0 0.95n 1 0.98n 0 1.01n 1 1.04n 0 1.08n 1 1.15n 0 2.95n 1 2.98n 0 3.01n 1 3.04n 0 3.08n 1 3.15n 0)
+vguard guard 0 pwl(0 0 0.95n 1 0.98n 0 1.01n 1 1.04n 0 1.08n 1 1.15n 0 5.95n 1 5.98n 0 6.01n 1 6.04n 0 6.08n 1 6.15n 0)
 rguard guard 0 1k
 .options method=trap reltol=1e-4 rshunt=1e12
 
@@ -64,12 +65,12 @@ destroy all
 
 * KICK
 * The charge taken out of vc1 is the source's current integrated over each level, less the leakage.
-tran 1p 5n 0 20p
-meas tran asserted integ i(vhold_vc1) from=0.5n to=2.9n
-meas tran released integ i(vhold_vc1) from=2.9n to=4.9n
+tran 1p 11n 0 100p
+meas tran asserted integ i(vhold_vc1) from=0.5n to=5.9n
+meas tran released integ i(vhold_vc1) from=5.9n to=10.9n
 meas tran idle avg i(vhold_vc1) from=0.1n to=0.9n
-let kick = -(asserted - idle*2.4e-9)
-let back = released - idle*2.0e-9
+let kick = -(asserted - idle*5.4e-9)
+let back = released - idle*5.0e-9
 echo "kick_charge_c = $&kick"
 echo "kick_return_c = $&back"
 let reached = time[length(time)-1]

@@ -29,5 +29,7 @@ for corner in ${*:-tt ss ff}; do
     awk 'FNR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); t += part[1] * 60 + part[2] } if (NR == FNR) before = t; else after = t }
       END { printf "%s: model/params written, %.1f CPU s\n", corner, after - before }' corner="$corner" \
       "$SIGNOFF_DIR/times_before.txt" "$SIGNOFF_DIR/times_after.txt"
-  ) || fail "no parameter file at $corner"
+  ) &
+  # Waited for rather than tested with ||, so that errexit stays on inside
+  wait $! || fail "no parameter file at $corner"
 done

@@ -8,6 +8,14 @@ model_advance_fall=4  # the n1 fall after the pulse whose advance is read
 
 # DECKS
 
+# CPU seconds of the children of this shell between two times files, user plus system. times must be
+# called directly, since in a command substitution it reports the subshell's children alone.
+# Usage: model_cpu_between BEFORE AFTER
+model_cpu_between() {
+  awk 'FNR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); t += part[1] * 60 + part[2] } if (NR == FNR) a = t; else b = t }
+    END { printf "%.2f\n", b - a }' "$1" "$2"
+}
+
 # Header and deck of one run in $SIGNOFF_DIR/NAME. TEMPLATE may name @HEADER@, @NETLIST@ and @ROOT@.
 # Usage: model_deck NAME TEMPLATE [param=value ...]
 model_deck() {
@@ -26,7 +34,10 @@ model_deck() {
 # Usage: model_spice NAME DONE_PATTERN [END_S]
 model_spice() {
   local folder=$SIGNOFF_DIR/$1 done=$2 end=${3:-} status=0 reached
+  times > "$folder/times_before"
   (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$folder/run.log" 2>&1) || status=$?
+  times > "$folder/times_after"
+  model_cpu_between "$folder/times_before" "$folder/times_after" > "$folder/cpu_s"
   [ $status -eq 0 ] || fail "ngspice exit $status on $folder/deck.sp, see $folder/run.log"
   if grep -Eaq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|Unable to open|Undefined parameter|Too (few|many) parameters|no such vector|not available' "$folder/run.log"; then
     grep -Ea 'Error|ERROR|Fatal|aborted|Timestep|Unable|Undefined|Too |no such|not available' "$folder/run.log" | head -5 >&2
@@ -44,7 +55,7 @@ model_spice() {
 model_template() {
   local template=$1 output=$2 pair key
   shift 2
-  cp "$template" "$output"
+  cp "$template" "$output.new" && mv "$output.new" "$output"
   for pair in "$@"; do
     key=${pair%%=*}
     grep -q "$key" "$output" || fail "$template has no $key"
@@ -104,7 +115,7 @@ model_icp() {
 # Sets pump_leakage and kick_charge, at the measured mid preset.
 model_kick() {
   model_deck kick "$root/benches/model_kick.sp" "vhold=$preset_mid"
-  model_spice kick '^kick_return_c = ' 5e-9
+  model_spice kick '^kick_return_c = ' 11e-9
   local log=$SIGNOFF_DIR/kick/run.log back
   pump_leakage=$(model_number pump_leakage_a "$log")
   kick_charge=$(model_number kick_charge_c "$log")
@@ -148,7 +159,10 @@ model_tuning() {
     -e "s|@STEP_LIMIT@|5e-12|g" -e "s|@FIRST_LOW@|120e-12|" -e "s|@FIRST_HIGH@|260e-12|" \
     "$template" > "$SIGNOFF_DIR/tuning/deck.sp"
   log=$SIGNOFF_DIR/tuning/run.log
+  times > "$SIGNOFF_DIR/tuning/times_before"
   (cd "$SIGNOFF_DIR" && ngspice -b tuning/deck.sp > tuning/run.log 2>&1) || fail "ngspice failed on the tuning walk, see $log"
+  times > "$SIGNOFF_DIR/tuning/times_after"
+  model_cpu_between "$SIGNOFF_DIR/tuning/times_before" "$SIGNOFF_DIR/tuning/times_after" > "$SIGNOFF_DIR/tuning/cpu_s"
 
   # A run that stops with a time step too small is repeated by the walk, so only unrepeated stops and
   # other errors fail here.
@@ -396,7 +410,7 @@ model_injection() {
   # The free run reads its falls from 0.45 ns and takes its own pulse after the last of them. The lag
   # runs end one period after the fall that gives the advance.
   late=$(awk -v p="$period" -v k=$model_advance_fall 'BEGIN { printf "%.4e", 0.45e-9 + (k + 1.5) * p + 0.05e-9 }')
-  late_stop=$(awk -v t="$late" 'BEGIN { printf "%.4e", t + 0.15e-9 }')
+  late_stop=$(awk -v t="$late" 'BEGIN { printf "%.4e", t + 0.3e-9 }')
   stop=$(awk -v p="$period" -v k=$model_advance_fall 'BEGIN { printf "%.4e", 0.45e-9 + 0.1e-9 + (k + 0.5) * p }')
   model_template "$root/benches/model_injection.sp" "$SIGNOFF_DIR/model_injection.sp" "@FALLS@=$model_advance_fall" "@LAGS@=$model_lags"
   model_deck injection "$SIGNOFF_DIR/model_injection.sp" "code=$lock_band" "vc=$lock_vctrl" "ref_at=0.45n" \
@@ -425,10 +439,7 @@ model_injection() {
 # Every block measurement, the noise rows of benches/lib/model_noise.sh at the lock point, and the
 # model's own check of the file. Usage: model_parameter_file FILE FIRST_LINE
 model_parameter_file() {
-  local file=$1 first=$2 tuning_job status=0
-  [ -f "$root/benches/lib/model_noise.sh" ] || fail "benches/lib/model_noise.sh is missing, so the noise rows cannot be measured"
-  # shellcheck source=/dev/null
-  source "$root/benches/lib/model_noise.sh"
+  local file=$1 first=$2 tuning_job status=0 name
   [ -x "$root/build/bin/ashvel_model" ] || fail "build/bin/ashvel_model is missing (run make build)"
 
   # The tuning walk and the injection runs at its lock point run beside the other blocks.
@@ -437,8 +448,9 @@ model_parameter_file() {
     model_lock_point
     echo "$lock_band $lock_vctrl $lock_hz" > "$SIGNOFF_DIR/lock_point.txt"
     model_injection
-    declare -p free_hz inj_pulse inj_seen_delay ref_inj_delay ref_pfd_delay retimer_cycles retimer_delay path_mismatch model_beta \
-      > "$SIGNOFF_DIR/injection.values"
+    for name in free_hz inj_pulse inj_seen_delay ref_inj_delay ref_pfd_delay retimer_cycles retimer_delay path_mismatch model_beta; do
+      echo "$name=${!name}"
+    done > "$SIGNOFF_DIR/injection.values"
   ) &
   tuning_job=$!
   model_presets
@@ -482,6 +494,9 @@ model_parameter_file() {
     echo "retimer_delay_s = $retimer_delay"
     echo "path_mismatch = $free_hz $path_mismatch"
   } > "$file.blocks"
+  [ -f "$root/benches/lib/model_noise.sh" ] || fail "benches/lib/model_noise.sh is missing, so the noise rows cannot be measured"
+  # shellcheck source=/dev/null
+  source "$root/benches/lib/model_noise.sh"
   model_noise_rows "$lock_band" "$lock_vctrl" > "$file.noise" || fail "the noise rows failed"
   cat "$file.blocks" "$file.noise" > "$file"
   "$root/build/bin/ashvel_model" params "$file" > "$file.check" || fail "build/bin/ashvel_model does not accept $file"
