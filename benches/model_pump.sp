@@ -41,7 +41,7 @@ vkick_dn kick_dn vcp 0
 cw_pbias_dn pbias_dn 0 {1f*cap_scale}
 cw_nbias_dn nbias_dn 0 {1f*cap_scale}
 
-.options rshunt=1e12 klu
+.options rshunt=1e12
 .csparam supply={vdd}
 
 .control

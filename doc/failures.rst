@@ -23,6 +23,11 @@ Ring
 - **Time step too small at ff.** A 4 ps step limit stopped on the slow bands. The ring bench held
   1.5 ps then, and now holds 5 ps with a 0.2 fF shunt capacitance on every node (``cshunt``).
 
+- **Shorter tuning runs read high.** For the model bench's tuning rows, runs of five periods with the
+  frequency from the 3rd to the 5th rising crossing read 0.28% high on average and up to 1.09% against
+  the 4th to 7th crossings, over the 120 rows at tt (2026-12-23, FARM_NGSPICE=1). That is most of a
+  64-cycle count (1.6%), so the rows keep the ring bench's seven periods.
+
 Divider and retimer
 -------------------
 
@@ -161,6 +166,17 @@ Detector, pump and bias
   stopped on a singular matrix at the detector's div side at ff (2026-12-23). The bench now solves it
   again with a 1 GOhm shunt after a failure, which found it. The runs keep 10 GOhm.
 
+- **Kick charge short of its release at ss.** Held for 2 ns a level, the kick took 44.4 fC out of vc1
+  at ss and its release gave back only 42.5 fC (model bench kick deck, 2026-12-23, FARM_NGSPICE=1),
+  because the plate's 2-fin rvt pull-up has not finished at ss. Held 5 ns a level, the two agree within
+  0.01%.
+- **Flag threshold from the race margin alone reads 11 ps low.** The flag compares the delayed leading
+  edge (lead_late) with the lagging edge's clock (lag_ck). Taking the threshold where their crossings
+  meet gave 16.9 and 17.6 ps at tt, but the flag still read locked at 27 ps, with lead_late about 9 ps
+  ahead of the clock, because flop A's master needs that long to take a rising input (2026-12-23). At ss
+  the lead at the flip was 17.5 ps. The model bench reads each side 3 ps either side of the zero-margin
+  estimate plus a third of the reset pulse, and moves the readings by 9 ps while they all read alike.
+
 Reference path, injector and output buffer
 ------------------------------------------
 
@@ -288,6 +304,16 @@ Reference path, injector and output buffer
   offsets of ref_delay alone moved m by 1.98 ps of 2.79 ps, and its 1-fin header bias pair alone by
   0.89 ps (``runs/path_mismatch.md``).
 - **Output duty 47.1% at ss, 7.9 GHz.** The output pmos was weak. It is 10 and 64 fins.
+
+- **Injection runs at a larger step.** At the injector bench's 0.5 ps limit a run of 5.2 ns took about
+  50 s of wall time at tt on the loaded machine (FARM_NGSPICE=1), which the model bench's CPU budget
+  cannot hold for ten runs. At 3 ps, with guard corners around the moved reference edge, 4 of 10 runs
+  stopped with a time step too small at the first kit inverter. The ring bench's 0.2 fF shunt on every
+  node let 4 ps run, but it widened the injector pulse from 25.6 to 35.5 ps and moved the sample
+  instant from 48.9 to 79.5 ps after the gate (tt, 2026-12-23). The model bench's injection deck runs
+  at 2 ps with KLU and no shunt capacitance, and ends each run at the 4th n1 fall after the pulse. The
+  advance there reads 0.08 ps below that of the 13th fall at every lag, so beta does not move, and 2 ps
+  moved it by 0.02 ps against 1 ps.
 
 Whole loop
 ----------

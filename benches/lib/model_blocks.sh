@@ -242,18 +242,19 @@ model_curve() {
 }
 
 # LOCK POINT NEAR 6.0 GHZ
-# Band b is taken when its count at the mid preset is at most 63 and band b-1 counts at least 64
-# (64-cycle window, count = 64 f / (N fref)), and vctrl where the band's curve meets N fref. Sets
+# Band b is taken when its count at the measured mid preset is at most 63 and band b-1 counts at least
+# 64 (64-cycle window, count = 64 f / (N fref)), and vctrl where the band's curve meets N fref. Sets
 # lock_band, lock_vctrl and lock_hz.
 model_lock_point() {
-  local mid tuning=$SIGNOFF_DIR/tuning.csv
-  mid=$(model_controls | awk '{ print $3 }')
-  lock_band=$(awk -F, -v mid="$mid" -v target="$model_target_hz" '
-    sprintf("%.4f", $2) == sprintf("%.4f", mid) { count[$1 + 0] = int(64 * $3 / target) }
-    END {
+  local tuning=$SIGNOFF_DIR/tuning.csv band counts=""
+  for band in $(cut -d, -f1 "$tuning" | sort -un); do
+    counts="$counts $band $(awk -v f="$(model_curve "$tuning" "$band" "$preset_mid")" -v target="$model_target_hz" 'BEGIN { print int(64 * f / target) }')"
+  done
+  lock_band=$(echo "$counts" | awk '{
+      for (i = 1; i < NF; i += 2) count[$i] = $(i + 1)
       for (b = 1; b < 32; b++) if ((b in count) && ((b - 1) in count) && count[b] <= 63 && count[b - 1] >= 64) { print b; exit }
       exit 1
-    }' "$tuning") || fail "no band of the tuning rows meets the band rule at $model_target_hz Hz"
+    }') || fail "no band of the tuning rows meets the band rule at $model_target_hz Hz"
   lock_vctrl=$(model_curve "$tuning" "$lock_band" "$model_target_hz" vctrl) || fail "band $lock_band does not reach $model_target_hz Hz in the window"
   lock_hz=$(model_curve "$tuning" "$lock_band" "$lock_vctrl")
 }
@@ -359,10 +360,11 @@ model_flag_side() {
 # Reset pulse, balance point and flag thresholds at trim 8 with the pump output held at the mid preset.
 # The first run gives the reset pulse with coincident edges and the charge and the flag's race margin
 # 4 ps either side of coincidence. The charge carried from one cycle into the next was under 1e-4 fC
-# (tt, 2026-12-23), so each offset runs one cycle. The flag flips where the delayed leading edge leads
-# the lagging edge's clock by about 9 ps (tt), so the flag runs read each side 7, 10 and 13 ps beyond
-# the threshold that a zero margin would give, and move the three by 9 ps while all read alike, three
-# runs at most. Sets pfd_reset, pfd_balance, threshold_early and threshold_late.
+# (tt, 2026-12-23), so each offset runs one cycle. The flag flips only once the delayed leading edge
+# leads the lagging edge's clock by a third of the reset pulse or so (11.5 of 37.3 ps at tt, 17.5 of
+# 50.1 ps at ss), because flop A's master is slow to take it. The flag runs read each side 3 ps either
+# side of that guess beyond the zero-margin threshold, and move the three by 9 ps while all read alike,
+# three runs at most. Sets pfd_reset, pfd_balance, threshold_early and threshold_late.
 model_detector() {
   local log early late attempt side result
   model_detector_run detector_balance 0 -4 4
@@ -373,16 +375,16 @@ model_detector() {
     END { if (!(q1 < 0 && q2 > 0)) exit 1; printf "%.6e", (e1 - q1 * (e2 - e1) / (q2 - q1)) * 1e-12 }' "$log") ||
     fail "the charges 4 ps either side of coincidence do not bracket zero, see $log"
   awk '$12 < 0.5 { exit 1 }' "$log" || fail "the phase-lock flag is not set within 4 ps, see $log"
-  early=$(awk '$2 == 1 { printf "%.2f", -$4 + $10 }' "$log")
-  late=$(awk '$2 == 2 { printf "%.2f", $4 + $10 }' "$log")
-  awk -v a="$early" -v b="$late" 'BEGIN { exit !(a > 0 && a < 100 && b > 0 && b < 100) }' ||
-    fail "the flag race margins give thresholds of $early and $late ps, see $log"
+  early=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 1 { printf "%.2f", -$4 + $10 + lead }' "$log")
+  late=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 2 { printf "%.2f", $4 + $10 + lead }' "$log")
+  awk -v a="$early" -v b="$late" 'BEGIN { exit !(a > 3 && a < 100 && b > 3 && b < 100) }' ||
+    fail "the flag race margins give thresholds near $early and $late ps, see $log"
 
   local -A start=([early]=$early [late]=$late) found=()
   for attempt in 1 2 3; do
     model_detector_run "detector_flag$attempt" 0 \
-      $(awk -v t="${start[early]}" 'BEGIN { printf "%.2f %.2f %.2f", -(t + 7), -(t + 10), -(t + 13) }') \
-      $(awk -v t="${start[late]}" 'BEGIN { printf "%.2f %.2f %.2f", t + 7, t + 10, t + 13 }')
+      $(awk -v t="${start[early]}" 'BEGIN { printf "%.2f %.2f %.2f", -(t - 3), -t, -(t + 3) }') \
+      $(awk -v t="${start[late]}" 'BEGIN { printf "%.2f %.2f %.2f", t - 3, t, t + 3 }')
     log=$SIGNOFF_DIR/detector_flag$attempt.cycles
     for side in early late; do
       [ -z "${found[$side]:-}" ] || continue
@@ -435,14 +437,21 @@ model_injection() {
     END { split(a, x, " "); split(b, y, " "); for (i = 2; i < length(x); i++) if (x[i] ~ /^advance_/) printf "%.4f", (y[i + 1] - x[i + 1]) / (y[5] - x[5]) }' "$log")
 }
 
-# PARAMETER FILE
-# Every block measurement, the noise rows of benches/lib/model_noise.sh at the lock point, and the
-# model's own check of the file. Usage: model_parameter_file FILE FIRST_LINE
-model_parameter_file() {
-  local file=$1 first=$2 tuning_job status=0 name
-  [ -x "$root/build/bin/ashvel_model" ] || fail "build/bin/ashvel_model is missing (run make build)"
+# Stops a background job and every process below it, by process id
+model_stop_tree() {
+  local child
+  for child in $(pgrep -P "$1" 2> /dev/null); do model_stop_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
 
-  # The tuning walk and the injection runs at its lock point run beside the other blocks.
+# PARAMETER FILE
+# Every block row of the parameter file. Usage: model_block_rows FILE FIRST_LINE
+model_block_rows() {
+  local file=$1 first=$2 tuning_job status=0 name
+
+  # The tuning walk and the injection runs at its lock point run beside the other blocks, once the
+  # presets are known.
+  model_presets
   (
     model_tuning
     model_lock_point
@@ -453,11 +462,13 @@ model_parameter_file() {
     done > "$SIGNOFF_DIR/injection.values"
   ) &
   tuning_job=$!
-  model_presets
+  # A failure below must not leave the walk running
+  trap "model_stop_tree $tuning_job" EXIT
   model_icp
   model_kick
   model_detector
   wait $tuning_job || status=$?
+  trap - EXIT
   [ $status -eq 0 ] || fail "the tuning walk or the injection runs failed"
   read -r lock_band lock_vctrl lock_hz < "$SIGNOFF_DIR/lock_point.txt"
   # shellcheck source=/dev/null
@@ -493,11 +504,19 @@ model_parameter_file() {
     echo "retimer_clock_cycles = $retimer_cycles"
     echo "retimer_delay_s = $retimer_delay"
     echo "path_mismatch = $free_hz $path_mismatch"
-  } > "$file.blocks"
+  } > "$file"
+}
+
+# The noise rows of benches/lib/model_noise.sh at the lock point appended to FILE, and the model's own
+# check of the whole file. Usage: model_append_noise FILE
+model_append_noise() {
+  local file=$1
   [ -f "$root/benches/lib/model_noise.sh" ] || fail "benches/lib/model_noise.sh is missing, so the noise rows cannot be measured"
+  [ -x "$root/build/bin/ashvel_model" ] || fail "build/bin/ashvel_model is missing (run make build)"
   # shellcheck source=/dev/null
   source "$root/benches/lib/model_noise.sh"
   model_noise_rows "$lock_band" "$lock_vctrl" > "$file.noise" || fail "the noise rows failed"
-  cat "$file.blocks" "$file.noise" > "$file"
+  grep -q . "$file.noise" || fail "the noise rows are empty"
+  cat "$file.noise" >> "$file"
   "$root/build/bin/ashvel_model" params "$file" > "$file.check" || fail "build/bin/ashvel_model does not accept $file"
 }
