@@ -15,6 +15,7 @@ command -v ngspice > /dev/null || fail "ngspice not found"
 [ -x build/bin/ashvel_model ] || fail "build/bin/ashvel_model is missing (run make build)"
 cells="ring_vco injector ref_buffer ref_delay pfd charge_pump cp_bias loop_filter vctrl_preset tspc23 retimer out_buffer"
 mkdir -p model/params
+missing=""
 
 for corner in ${*:-tt ss ff}; do
   case $corner in tt|ss|ff) ;; *) fail "unknown corner '$corner'" ;; esac
@@ -44,4 +45,4 @@ for corner in ${*:-tt ss ff}; do
   wait $! || fail "no parameter file at $corner"
   [ ! -e "build/model_params/$corner/no_noise" ] || missing="$missing $corner"
 done
-[ -z "${missing:-}" ] || fail "model/params holds no noise rows at:$missing (benches/lib/model_noise.sh is missing)"
+[ -z "$missing" ] || fail "model/params holds no noise rows at:$missing (benches/lib/model_noise.sh is missing)"

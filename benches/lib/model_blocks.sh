@@ -370,10 +370,14 @@ model_detector() {
   model_detector_run detector_balance 0 -4 4
   log=$SIGNOFF_DIR/detector_balance.cycles
   pfd_reset=$(awk '$2 == 0 { printf "%.6e", $8 * 1e-12 }' "$log")
+  # Zero charge between the two neighbouring offsets that bracket it. The charge bends near coincidence,
+  # where both sources overlap, so the pair across -4 and 4 ps read 0.13 ps off at tt.
   pfd_balance=$(awk '
-    $2 == 1 { e1 = $4; q1 = $6 } $2 == 2 { e2 = $4; q2 = $6 }
-    END { if (!(q1 < 0 && q2 > 0)) exit 1; printf "%.6e", (e1 - q1 * (e2 - e1) / (q2 - q1)) * 1e-12 }' "$log") ||
-    fail "the charges 4 ps either side of coincidence do not bracket zero, see $log"
+    { e[$2] = $4; q[$2] = $6 }
+    END {
+      if (q[1] <= 0 && q[0] > 0) { a = 1; b = 0 } else if (q[0] <= 0 && q[2] > 0) { a = 0; b = 2 } else exit 1
+      printf "%.6e", (e[a] - q[a] * (e[b] - e[a]) / (q[b] - q[a])) * 1e-12
+    }' "$log") || fail "the charges 4 ps either side of coincidence do not bracket zero, see $log"
   awk '$12 < 0.5 { exit 1 }' "$log" || fail "the phase-lock flag is not set within 4 ps, see $log"
   early=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 1 { printf "%.2f", -$4 + $10 + lead }' "$log")
   late=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 2 { printf "%.2f", $4 + $10 + lead }' "$log")
