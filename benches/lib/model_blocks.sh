@@ -343,18 +343,25 @@ model_detector_run() {
     fail "an undecided phase-lock flag in $name, see $SIGNOFF_DIR/$name.cycles"
 }
 
-# Threshold of one side from the readings of a flag run at growing |error|. Prints the midpoint of the
-# last locked and the first unlocked reading in s, or 'up' or 'down' when all read alike.
-# Usage: model_flag_side CYCLES FIRST_CYCLE LAST_CYCLE
+# Bracket of one side's threshold from its readings, lines of |error| in ps and 1 for locked. Prints
+# 'LOCKED_PS UNLOCKED_PS' for the last locked and first unlocked reading, or 'up' or 'down' when all
+# read alike, or 'reversed' when the flag does not change once with the error.
+# Usage: model_flag_side READINGS
 model_flag_side() {
-  awk -v first="$2" -v last="$3" '
-    $2 >= first && $2 <= last { n++; locked[n] = $12 > 0.5; error[n] = $4 < 0 ? -$4 : $4 }
+  sort -g "$1" | awk '
+    { n++; error[n] = $1; locked[n] = $2 }
     END {
       for (i = 2; i <= n; i++) if (locked[i] && !locked[i - 1]) { print "reversed"; exit }
       if (locked[n]) { print "up"; exit }
       if (!locked[1]) { print "down"; exit }
-      for (i = 2; i <= n; i++) if (!locked[i]) { printf "%.6e\n", (error[i - 1] + error[i]) / 2e12; exit }
-    }' "$1"
+      for (i = 2; i <= n; i++) if (!locked[i]) { print error[i - 1], error[i]; exit }
+    }'
+}
+
+# Readings of one side from a flag run's cycles FIRST to LAST, appended to READINGS
+# Usage: model_flag_readings CYCLES FIRST LAST READINGS
+model_flag_readings() {
+  awk -v first="$2" -v last="$3" '$2 >= first && $2 <= last { printf "%s %d\n", ($4 < 0 ? -$4 : $4), ($12 > 0.5) }' "$1" >> "$4"
 }
 
 # Reset pulse, balance point and flag thresholds at trim 8 with the pump output held at the mid preset.
@@ -364,7 +371,8 @@ model_flag_side() {
 # leads the lagging edge's clock by a third of the reset pulse or so (11.5 of 37.3 ps at tt, 17.5 of
 # 50.1 ps at ss), because flop A's master is slow to take it. The flag runs read each side 3 ps either
 # side of that guess beyond the zero-margin threshold, and move the three by 9 ps while all read alike,
-# three runs at most. Sets pfd_reset, pfd_balance, threshold_early and threshold_late.
+# three runs at most, before a last run inside the bracket. Sets pfd_reset, pfd_balance, threshold_early
+# and threshold_late.
 model_detector() {
   local log early late attempt side result
   model_detector_run detector_balance 0 -4 4
@@ -384,27 +392,47 @@ model_detector() {
   awk -v a="$early" -v b="$late" 'BEGIN { exit !(a > 3 && a < 100 && b > 3 && b < 100) }' ||
     fail "the flag race margins give thresholds near $early and $late ps, see $log"
 
-  local -A start=([early]=$early [late]=$late) found=()
+  local -A start=([early]=$early [late]=$late) bracket=()
+  : > "$SIGNOFF_DIR/flag_early.readings"
+  : > "$SIGNOFF_DIR/flag_late.readings"
   for attempt in 1 2 3; do
     model_detector_run "detector_flag$attempt" 0 \
       $(awk -v t="${start[early]}" 'BEGIN { printf "%.2f %.2f %.2f", -(t - 3), -t, -(t + 3) }') \
       $(awk -v t="${start[late]}" 'BEGIN { printf "%.2f %.2f %.2f", t - 3, t, t + 3 }')
     log=$SIGNOFF_DIR/detector_flag$attempt.cycles
+    model_flag_readings "$log" 1 3 "$SIGNOFF_DIR/flag_early.readings"
+    model_flag_readings "$log" 4 6 "$SIGNOFF_DIR/flag_late.readings"
     for side in early late; do
-      [ -z "${found[$side]:-}" ] || continue
-      if [ $side = early ]; then result=$(model_flag_side "$log" 1 3); else result=$(model_flag_side "$log" 4 6); fi
+      [ -z "${bracket[$side]:-}" ] || continue
+      result=$(model_flag_side "$SIGNOFF_DIR/flag_$side.readings")
       case $result in
         up) start[$side]=$(awk -v t="${start[$side]}" 'BEGIN { print t + 9 }') ;;
         down) start[$side]=$(awk -v t="${start[$side]}" 'BEGIN { print t - 9 }') ;;
-        reversed|"") fail "the $side flag readings do not change once with the error, see $log" ;;
-        *) found[$side]=$result ;;
+        reversed|"") fail "the $side flag readings do not change once with the error, see $SIGNOFF_DIR/flag_$side.readings" ;;
+        *) bracket[$side]=$result ;;
       esac
     done
-    [ -z "${found[early]:-}" ] || [ -z "${found[late]:-}" ] || break
+    [ -z "${bracket[early]:-}" ] || [ -z "${bracket[late]:-}" ] || break
   done
-  [ -n "${found[early]:-}" ] && [ -n "${found[late]:-}" ] || fail "the flag thresholds were not bracketed in three runs, see $SIGNOFF_DIR/detector_flag*.cycles"
-  threshold_early=${found[early]}
-  threshold_late=${found[late]}
+  [ -n "${bracket[early]:-}" ] && [ -n "${bracket[late]:-}" ] || fail "the flag thresholds were not bracketed in three runs, see $SIGNOFF_DIR/detector_flag*.cycles"
+
+  # One more run reads each bracket at its thirds, so that the threshold is known to half a ps
+  model_detector_run detector_flag_fine 0 \
+    $(echo "${bracket[early]}" | awk '{ d = ($2 - $1) / 3; printf "%.2f %.2f", -($1 + d), -($1 + 2 * d) }') \
+    $(echo "${bracket[late]}" | awk '{ d = ($2 - $1) / 3; printf "%.2f %.2f", $1 + d, $1 + 2 * d }')
+  log=$SIGNOFF_DIR/detector_flag_fine.cycles
+  model_flag_readings "$log" 1 2 "$SIGNOFF_DIR/flag_early.readings"
+  model_flag_readings "$log" 3 4 "$SIGNOFF_DIR/flag_late.readings"
+  for side in early late; do
+    result=$(model_flag_side "$SIGNOFF_DIR/flag_$side.readings")
+    case $result in
+      *" "*) ;;
+      *) fail "the $side flag readings do not change once with the error, see $SIGNOFF_DIR/flag_$side.readings" ;;
+    esac
+    bracket[$side]=$(echo "$result" | awk '{ printf "%.6e", ($1 + $2) / 2e12 }')
+  done
+  threshold_early=${bracket[early]}
+  threshold_late=${bracket[late]}
 }
 
 # INJECTION
