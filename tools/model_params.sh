@@ -34,7 +34,10 @@ for corner in ${*:-tt ss ff}; do
       echo "# incomplete: no noise rows, benches/lib/model_noise.sh is not in this tree" >> "$SIGNOFF_DIR/model.params"
       touch "$SIGNOFF_DIR/no_noise"
     fi
-    cp "$SIGNOFF_DIR/model.params" "model/params/$corner.params"
+    # The libraries' hashes, so that a file can be matched to the code that wrote it
+    sums="benches/lib/model_blocks.sh sha256 $(sha256sum benches/lib/model_blocks.sh | cut -c1-16)"
+    [ ! -f benches/lib/model_noise.sh ] || sums="$sums, benches/lib/model_noise.sh sha256 $(sha256sum benches/lib/model_noise.sh | cut -c1-16)"
+    sed "1a # made with $sums" "$SIGNOFF_DIR/model.params" > "model/params/$corner.params"
     times > "$SIGNOFF_DIR/times_after.txt"
     model_cpu_between "$SIGNOFF_DIR/times_before.txt" "$SIGNOFF_DIR/times_blocks.txt" > "$SIGNOFF_DIR/blocks_cpu_s"
     awk 'FNR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); t += part[1] * 60 + part[2] } if (NR == FNR) before = t; else after = t }
