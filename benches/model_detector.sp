@@ -5,6 +5,7 @@ model bench detector: reset pulse, balance point and phase-lock flag threshold a
 .csparam step_limit={max_step}
 .csparam cycle_count={cycles}
 .csparam stop_time={3n+4n*cycles}
+
 * SUPPLY AND STATIC CONTROLS
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}

@@ -47,10 +47,15 @@ Notes on the definitions:
 
 `make model-params` on commit "Model bench: flag thresholds from every reading of a side and a last run
 at the bracket's thirds", 2026-12-23 from 07:49, with the stock ngspice (FARM_NGSPICE=0), one corner at
-a time, load average 0.6 at the start. The noise rows were not measured (see Not done), so the three
-files end with a line that says so and the script ends with an error. The same figures came from runs
-with FARM_NGSPICE=1 earlier the same morning, apart from the detector and kick rows, whose decks
-changed after those runs.
+a time, load average 0.6 at the start. Runs with FARM_NGSPICE=1 earlier the same morning gave the same
+tuning, injection, preset and pump figures; the detector and kick decks changed after them.
+
+The committed `model/params/*.params` come from a second run of the same script at 08:00 in a copy of
+this branch's tree (`build/combo`) that also held `benches/lib/model_noise.sh` and its four decks from
+branch mnoise at commit 5019d00, which are not committed here. Their block rows equal those of the first
+run line for line, and each file names both libraries' hashes on its second line. The files pass
+`ashvel_model params` (120, 100 and 120 tuning rows, 45 icp rows, 9 injection rows, 11 rows of each
+noise set). They must be written again if either library changes before the merge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -104,19 +109,26 @@ The walk and the injection runs go beside the other decks, so at most two ngspic
 | Presets, kick and leakage | 3.4 | 2.8 | 2.5 |
 | Block rows in all (the script's own count) | 206.7 | 153.1 | 205.3 |
 | Wall time | 157 s | 118 s | 162 s |
+| Block rows, the run with the noise library | 200.0 | 161.2 | 203.0 |
+| Noise rows (that library) | 26.3 | 27.5 | 27.2 |
+| Whole parameter file | 226.3 | 188.7 | 230.2 |
+| Wall time of the whole file | 171 s | 140 s | 177 s |
 
-The block part stays within its 300 CPU s at every corner, with 93 s to spare at tt. The noise part's
-CPU is not counted here. The tuning walk takes about 60% of the part, and shorter walk runs read up to
-1.09% high (`doc/failures.rst`, Ring), so they were not taken.
+The block part stays within its 300 CPU s at every corner, with 93 s to spare at tt, and the whole
+parameter file within the bench's 480 CPU s. The `ashvel_model rows` step is not counted, since it is
+not built. The two runs of the block rows differ by up to 8 CPU s with the same work, which is the
+machine's spread. The tuning walk takes about 60% of the part, and shorter walk runs read up to 1.09%
+high (`doc/failures.rst`, Ring), so they were not taken.
+
+`signoff sim signoff/ashvel.toml model --corner tt` (FARM_NGSPICE=1, 2026-12-23 at 07:57) ran the bench
+inside signoff. It printed the same block figures (lock point band 12 at 0.3638 V, beta 0.3526, m -0.077
+ps, thresholds 27.99 and 28.57 ps) and stopped at the noise step, because this branch holds no noise
+library. The rows step would follow, and it fails until `ashvel_model rows` is built.
 
 ## Not done
 
-- The noise rows. `benches/lib/model_noise.sh` is not on this branch, so the bench fails at that step
-  after the block figures, and `model/params/*.params` hold the block rows only, which
-  `ashvel_model params` refuses. With a stand-in noise library in the tree (never committed), the tt
-  file passed `ashvel_model params` (FARM_NGSPICE=1, 2026-12-23). Once the noise library is merged,
-  `make model-params` writes the whole files.
+- The noise library is not on this branch, so the bench itself stops at the noise step until it is
+  merged. The committed parameter files hold its rows from the run described above.
 - `ashvel_model rows` is a stub on this branch and exits 2, so the bench cannot end well until it is
-  built.
-- The whole bench's CPU with the noise part, which must stay within 8 CPU minutes a corner.
+  built, and the CPU of that step is not known.
 - Path mismatch rows near 4.0 and 7.5 GHz (the interface asks for the lock point near 6 GHz only).
