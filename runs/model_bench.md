@@ -131,4 +131,4 @@ library. The rows step would follow, and it fails until `ashvel_model rows` is b
   merged. The committed parameter files hold its rows from the run described above.
 - `ashvel_model rows` is a stub on this branch and exits 2, so the bench cannot end well until it is
   built, and the CPU of that step is not known.
-- Path mismatch rows near 4.0 and 7.5 GHz (the interface asks for the lock point near 6 GHz only).
+- Path mismatch rows near 4.0 and 7.5 GHz, since only the lock point near 6 GHz is required.
