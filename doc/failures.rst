@@ -170,6 +170,10 @@ Detector, pump and bias
   at ss and its release gave back only 42.5 fC (model bench kick deck, 2026-12-23, FARM_NGSPICE=1),
   because the plate's 2-fin rvt pull-up has not finished at ss. Held 5 ns a level, the two agree within
   0.01%.
+- **Pump current sweep on KLU at ff.** The model bench's dc sweep of the pump copies found no
+  operating point at ff with KLU (singular matrix at a down leg's gate switch, gmin and source stepping
+  failed, 2026-12-23), as the pump bench's operating point did before. The sweep runs on the default
+  sparse solver, at about 20% more CPU at tt.
 - **Flag threshold from the race margin alone reads 11 ps low.** The flag compares the delayed leading
   edge (lead_late) with the lagging edge's clock (lag_ck). Taking the threshold where their crossings
   meet gave 16.9 and 17.6 ps at tt, but the flag still read locked at 27 ps, with lead_late about 9 ps
