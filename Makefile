@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test path-mismatch loop-crossings pump-enable model-noise plots clean
+        injection-test path-mismatch loop-crossings pump-enable model-noise model-params plots clean
 
 all: build loop
 
@@ -78,6 +78,10 @@ pump-enable:
 # Noise rows of the model at one corner outside signoff (runs/noise.md)
 model-noise:
 	tools/model_noise.sh $(CORNER)
+
+# The model bench's block measurements at tt, ss and ff, written to model/params (generated files)
+model-params: build
+	tools/model_params.sh tt ss ff
 
 plots:
 	tools/plots.sh
