@@ -33,9 +33,19 @@ model_deck() {
 # without its DONE line, or a transient that stopped before END_S.
 # Usage: model_spice NAME DONE_PATTERN [END_S]
 model_spice() {
-  local folder=$SIGNOFF_DIR/$1 done=$2 end=${3:-} status=0 reached
+  local folder=$SIGNOFF_DIR/$1 done=$2 end=${3:-} status=0 reached limit
   times > "$folder/times_before"
   (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$folder/run.log" 2>&1) || status=$?
+  # Time-step stops at the reference driver come and go with the edge placement (the injection deck at
+  # ff, band 16, 0.3732 V stopped 0.2 ns into its first lag run, 2026-12-23), so a deck with a step
+  # limit that stops is run once more at 0.8 of it
+  limit=$(sed -n 's/^\.param max_step=\([0-9.]*\)p$/\1/p' "$folder/header.spice")
+  if [ $status -eq 0 ] && [ -n "$limit" ] && grep -aq 'Timestep too small' "$folder/run.log"; then
+    mv "$folder/run.log" "$folder/run.log.first"
+    sed -i "s/^\.param max_step=.*/.param max_step=$(awk -v x="$limit" 'BEGIN { printf "%.4g", 0.8 * x }')p/" "$folder/header.spice"
+    echo "note: $1 stopped with a time step too small and was run again at 0.8 of its step limit" >&2
+    (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$folder/run.log" 2>&1) || status=$?
+  fi
   times > "$folder/times_after"
   model_cpu_between "$folder/times_before" "$folder/times_after" > "$folder/cpu_s"
   [ $status -eq 0 ] || fail "ngspice exit $status on $folder/deck.sp, see $folder/run.log"
@@ -507,8 +517,13 @@ model_block_rows() {
   source "$SIGNOFF_DIR/injection.values"
   model_preset_settle
 
+  model_write_rows "$file" "$first" "$SIGNOFF_DIR/tuning.csv" "ring with its core loads, lock point near 6 GHz at band $lock_band, $lock_vctrl V"
+}
+# The parameter file's block rows from the measured values, the ring's rows from TUNING_CSV (band,
+# vctrl, frequency in GHz). Usage: model_write_rows FILE FIRST_LINE TUNING_CSV RING_NOTE
+model_write_rows() {
   {
-    echo "$first"
+    echo "$2"
     echo "corner = $SIGNOFF_CORNER"
     echo "vdd_v = $SIGNOFF_VDD"
     echo "temp_c = $SIGNOFF_TEMP"
@@ -516,8 +531,8 @@ model_block_rows() {
     echo "cap_scale = $cap_scale"
     echo "fref_hz = $model_fref_hz"
     echo "filter = $filter_values"
-    echo "# ring with its core loads, lock point near 6 GHz at band $lock_band, $lock_vctrl V"
-    awk -F, '{ printf "tuning = %d %.5f %.6e\n", $1, $2, $3 }' "$SIGNOFF_DIR/tuning.csv"
+    echo "# $4"
+    awk -F, '{ printf "tuning = %d %.5f %.6e\n", $1, $2, $3 }' "$3"
     echo "preset = $preset_low $preset_mid $preset_high"
     echo "# settled within $settle_tolerance V, half a count at the steepest slope above the mid preset"
     echo "preset_settle_s = $preset_settle"
@@ -536,7 +551,27 @@ model_block_rows() {
     echo "retimer_clock_cycles = $retimer_cycles"
     echo "retimer_delay_s = $retimer_delay"
     echo "path_mismatch = $free_hz $path_mismatch"
-  } > "$file"
+  } > "$1"
+}
+
+# The block rows that the loop bench's model step runs read, at that bench's BAND and VCTRL, with
+# the ring's rows from its in-situ law of the band (LAW: vctrl and Hz a line) in place of the tuning
+# walk. Usage: model_step_blocks FILE FIRST_LINE BAND VCTRL LAW
+model_step_blocks() {
+  local file=$1 first=$2 law=$5
+  lock_band=$3 lock_vctrl=$4
+  lock_hz=$(awk -v x="$lock_vctrl" '{ v[NR] = $1; f[NR] = $2 } END {
+      for (i = 1; i < NR; i++) if (x >= v[i] && x <= v[i + 1]) { printf "%.6e", f[i] + (f[i + 1] - f[i]) * (x - v[i]) / (v[i + 1] - v[i]); exit }
+      exit 1 }' "$law") || fail "vctrl $lock_vctrl lies outside the law $law"
+  # The preset's settling tolerance reads the slope from tuning.csv
+  awk -v b="$lock_band" '{ printf "%d,%.5f,%.6e\n", b, $1, $2 }' "$law" > "$SIGNOFF_DIR/tuning.csv"
+  model_presets
+  model_icp
+  model_kick
+  model_detector
+  model_injection
+  model_preset_settle
+  model_write_rows "$file" "$first" "$SIGNOFF_DIR/tuning.csv" "whole core in situ, the loop bench's law of band $lock_band"
 }
 
 # The noise rows of benches/lib/model_noise.sh at the lock point appended to FILE, and the model's own

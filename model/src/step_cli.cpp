@@ -85,7 +85,7 @@ int run_step(const std::vector<std::string>& arguments, std::ostream& out, std::
         if (options.count("step-ps") != options.count("step-cycle"))
             throw UsageError("--step-ps and --step-cycle go together");
 
-        const Params params = read_params(path);
+        const Params params = read_params(path, Needs::loop);
         Codes codes;
         codes.band = whole(options, "band");
         codes.mc = whole(options, "ratio") - 16;

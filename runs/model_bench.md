@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench (`benches/model`) measures the blocks for the loop model at the corner that signoff
+The model bench (`benches/loop model`, the loop bench's script stopped after the model's rows) measures the blocks for the loop model at the corner that signoff
 gives it. It writes every block row of the parameter file, appends the noise rows of `model_noise_rows`
 (benches/lib/model_noise.sh) at the lock point near 6 GHz, checks the file with `ashvel_model params`,
 prints what `ashvel_model rows` prints and ends with its own CPU time. The measurements are shell
