@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test path-mismatch loop-crossings pump-enable model-noise model-params plots clean
+        injection-test path-mismatch loop-crossings pump-enable model-noise model-params noise-plot plots clean
 
 all: build loop
 
@@ -88,3 +88,7 @@ plots:
 
 clean:
 	rm -rf build
+
+# The model's phase noise by source in both modes at tt, from the committed parameter file
+noise-plot: build
+	tools/noise_plot.sh model/params/tt.params

@@ -7,6 +7,58 @@ and writes one parameter file a corner (``make model-params`` commits them in ``
 model gives the tracking loop's bandwidth and phase margin, the jitter estimate, and the step runs that
 the loop bench compares with its transistor runs.
 
+Parameter file
+--------------
+
+One file holds a corner's blocks. The model bench (``benches/loop model``) writes it, and ``make
+model-params`` commits the files of tt, ss and ff in ``model/params/``, each with a first line naming
+its generator. A line is ``key = numbers`` in SI units, a key marked as rows is repeated once a row, and
+the reader fails on an unknown, missing or repeated key, a wrong count of numbers or a word that is not
+a number. The loop bench's own file for its step runs has no noise rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Numbers
+     - Measured from
+   * - ``corner``, ``vdd_v``, ``temp_c``, ``res_scale``, ``cap_scale``, ``fref_hz``
+     - one each
+     - the corner
+   * - ``filter``
+     - R1 C1 C2 R2 C3
+     - loop_filter at the corner's passive scales
+   * - ``tuning`` (rows)
+     - band, vctrl, Hz
+     - the ring with its core loads, every band that serves 4.0 to 7.5 GHz and one beyond each end, at
+       least five vctrl points; in the loop bench's file, that bench's in-situ law of its band
+   * - ``preset``, ``preset_settle_s``
+     - low, mid, high; s
+     - vctrl_preset into the filter, and the worst settling to half a count
+   * - ``icp`` (rows)
+     - trim, vctrl, up A, down A
+     - the pump at every trim code and three vctrl points
+   * - ``pump_leakage_a``, ``kick_charge_c``
+     - A; C
+     - the idle pump into vcp at the mid preset, and the charge that pump_kick takes from vc1
+   * - ``pfd_reset_s``, ``pfd_balance_s``, ``pfd_lock_threshold_s``
+     - s; s; early and late s
+     - the detector and pump: both pump inputs high, the error of zero net charge at trim 8, the flag
+   * - ``injection`` (rows)
+     - lag, advance
+     - one pulse on the free-running ring: the n1 fall's lag behind the gate, and how much earlier it
+       comes
+   * - ``inj_pulse_s``, ``inj_seen_delay_s``, ``ref_inj_delay_s``, ``ref_pfd_delay_s``
+     - s each
+     - the reference path: gate width, the sample after the gate, ref_in to the gate and to ref_pfd
+   * - ``retimer_clock_cycles``, ``retimer_delay_s``, ``path_mismatch`` (rows)
+     - cycles; s; Hz and s
+     - the n1 fall to the retimer's clocking edge, that edge to div_pfd, and m
+   * - ``noise_carrier_hz``, ``noise_ring``, ``noise_ref_inj``, ``noise_ref_pfd``, ``noise_div_pfd``,
+       ``noise_pump`` (rows)
+     - Hz; offset and PSD
+     - the noise rows below (rad^2/Hz, s^2/Hz, A^2/Hz, single-sided)
+
 Time-domain loop
 ----------------
 
@@ -225,6 +277,16 @@ The power gain is the squared output phase (rad) over the squared source, in the
 source's PSD (rad of free-running ring phase, s, A or V). With injection off the injection instant
 reaches nothing, and its gain is given as zero. The pump's transfer is for a current flowing all the
 time, and the gating by the reset pulse is applied to the pump's PSD by the noise sum.
+
+The output phase is sampled at the reference edge, just before the injection pulse, where the ring's
+deviation in a cycle is largest. With injection a slow deviation of the detector error appears there
+divided by about 1 - beta, so at tt the injection-mode gains of the pump, R1 and the ring below 10 kHz
+are 2.7 times the fallback gains (2026-12-23, a run outside the tests), and the injection-mode jitter
+is on the high side of the cycle's average.
+
+The injection-mode transfers fail where the settled lag of the injected edge lies outside the
+injection rows. There the table gives no restoring advance, and the model would show a loop that
+injection does not hold.
 
 On the synthetic corner of the tests (first-cut filter, Kvco/f near 0.7 per volt, trim 8, N = 24),
 the fallback ring transfer is held by the tests within 3% of ``|1/(1+G)|^2`` of the continuous loop

@@ -20,14 +20,14 @@ struct Branches {
     Complex total() const { return first + second + third; }
 };
 
-Branches branches(const Filter& filter, double freq_hz)
+Branches branches(const FilterValues& filter, double freq_hz)
 {
     const Complex s = laplace(freq_hz);
     return {s * filter.c1_f / (1.0 + s * filter.r1_ohm * filter.c1_f), s * filter.c2_f,
             s * filter.c3_f / (1.0 + s * filter.r2_ohm * filter.c3_f)};
 }
 
-Complex output_pole(const Filter& filter, double freq_hz)
+Complex output_pole(const FilterValues& filter, double freq_hz)
 {
     return 1.0 / (1.0 + laplace(freq_hz) * filter.r2_ohm * filter.c3_f);
 }
@@ -57,23 +57,23 @@ double first_crossing(const std::function<bool(double)>& crossed, const char* wh
 
 // FILTER
 
-Filter filter_of(const Params& params)
+FilterValues filter_of(const Params& params)
 {
     return {params.r1_ohm, params.c1_f, params.c2_f, params.r2_ohm, params.c3_f};
 }
 
-std::complex<double> filter_impedance(const Filter& filter, double freq_hz)
+std::complex<double> filter_impedance(const FilterValues& filter, double freq_hz)
 {
     return output_pole(filter, freq_hz) / branches(filter, freq_hz).total();
 }
 
-std::complex<double> resistor1_gain(const Filter& filter, double freq_hz)
+std::complex<double> resistor1_gain(const FilterValues& filter, double freq_hz)
 {
     const Branches y = branches(filter, freq_hz);
     return y.first / y.total() * output_pole(filter, freq_hz);
 }
 
-std::complex<double> resistor2_gain(const Filter& filter, double freq_hz)
+std::complex<double> resistor2_gain(const FilterValues& filter, double freq_hz)
 {
     const Branches y = branches(filter, freq_hz);
     return (y.first + y.second) / y.total() * output_pole(filter, freq_hz);
@@ -81,7 +81,7 @@ std::complex<double> resistor2_gain(const Filter& filter, double freq_hz)
 
 // LOOP GAIN
 
-std::complex<double> open_loop(const Loop& loop, double freq_hz)
+std::complex<double> open_loop(const LoopGain& loop, double freq_hz)
 {
     const Complex s = laplace(freq_hz);
     const double period = 1 / loop.fref_hz;
@@ -89,13 +89,13 @@ std::complex<double> open_loop(const Loop& loop, double freq_hz)
            std::exp(-s * period / 2.0);
 }
 
-std::complex<double> closed_loop(const Loop& loop, double freq_hz)
+std::complex<double> closed_loop(const LoopGain& loop, double freq_hz)
 {
     const Complex gain = open_loop(loop, freq_hz);
     return gain / (1.0 + gain);
 }
 
-LoopFigures loop_figures(const Loop& loop)
+LoopFigures loop_figures(const LoopGain& loop)
 {
     LoopFigures figures;
     figures.crossover_hz =

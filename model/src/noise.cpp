@@ -89,7 +89,7 @@ std::vector<double> log_offsets(double low_hz, double high_hz, int per_decade)
     return offsets;
 }
 
-std::vector<TransferPoint> fallback_transfers(const Loop& loop, double carrier_hz,
+std::vector<TransferPoint> fallback_transfers(const LoopGain& loop, double carrier_hz,
                                               const std::vector<double>& offsets_hz)
 {
     const double carrier_rad = 2 * pi * carrier_hz;
@@ -100,7 +100,7 @@ std::vector<TransferPoint> fallback_transfers(const Loop& loop, double carrier_h
         const double closed = std::norm(gain / (1.0 + gain));
         const double open = 1 / std::norm(1.0 + gain);
 
-        // Filter noise reaches vctrl directly and the ring's phase through Kvco / (j f)
+        // FilterValues noise reaches vctrl directly and the ring's phase through Kvco / (j f)
         const double vco = loop.kvco_hz_per_v * loop.kvco_hz_per_v / (f * f) * open;
 
         TransferPoint point;

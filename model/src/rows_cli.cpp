@@ -199,7 +199,7 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         const Operating operating{band, ratio, slope.trim, lock.vctrl_v};
 
         // FALLBACK JITTER
-        const Loop loop{filter_of(params), noise_case.icp_a, lock.kvco_hz_per_v, ratio, params.fref_hz};
+        const LoopGain loop{filter_of(params), noise_case.icp_a, lock.kvco_hz_per_v, ratio, params.fref_hz};
         const auto fallback = output_spectrum(
             params, fallback_transfers(loop, params.noise_carrier_hz,
                                        log_offsets(jitter_low_hz, jitter_high_hz, fallback_per_decade)));

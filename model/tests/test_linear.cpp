@@ -15,11 +15,11 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-const Filter first_cut{5e3, 40e-12, 1.0e-12, 5e3, 0.5e-12};
+const FilterValues first_cut{5e3, 40e-12, 1.0e-12, 5e3, 0.5e-12};
 
 // Node voltages of vcp, vc1 and vctrl for currents injected into them, by Gaussian elimination on the
 // nodal admittance matrix
-std::array<Complex, 3> solve_nodes(const Filter& f, double freq_hz, std::array<Complex, 3> current)
+std::array<Complex, 3> solve_nodes(const FilterValues& f, double freq_hz, std::array<Complex, 3> current)
 {
     const Complex s(0, 2 * pi * freq_hz);
     const double g1 = 1 / f.r1_ohm, g2 = 1 / f.r2_ohm;
@@ -43,7 +43,7 @@ std::array<Complex, 3> solve_nodes(const Filter& f, double freq_hz, std::array<C
     return v;
 }
 
-Loop first_cut_loop(double fref_hz = 250e6)
+LoopGain first_cut_loop(double fref_hz = 250e6)
 {
     return {first_cut, 22e-6, 0.7 * 24 * 250e6, 24, fref_hz};
 }
@@ -91,12 +91,12 @@ TEST_CASE("the resistor noise gains match the network with a source in series wi
 TEST_CASE("a second-order loop gives the textbook bandwidth and margin", "[linear]")
 {
     // R1 and C1 alone: G = wn^2 (1 + s tau) / s^2 with zeta = wn tau / 2 = 1/sqrt(2)
-    const Filter plain{10e3, 100e-12, 0.0, 0.0, 0.0};
+    const FilterValues plain{10e3, 100e-12, 0.0, 0.0, 0.0};
     const double tau = plain.r1_ohm * plain.c1_f;
     const double natural = std::sqrt(2.0) / tau;
     const double icp_a = 10e-6, ratio = 20;
     const double kvco = natural * natural * ratio * plain.c1_f / icp_a;
-    const Loop loop{plain, icp_a, kvco, 20, 1e18};
+    const LoopGain loop{plain, icp_a, kvco, 20, 1e18};
 
     const double zeta = natural * tau / 2;
     const double bandwidth = natural * std::sqrt(1 + 2 * zeta * zeta + std::sqrt(std::pow(1 + 2 * zeta * zeta, 2) + 1));
@@ -127,14 +127,14 @@ TEST_CASE("the first cut crosses near 3 MHz with about 4.7 MHz of bandwidth and 
     CHECK(figures.peaking_db == Approx(1.62).margin(0.02));
 
     // Bandwidth follows loop gain, and a loop of half the gain is slower
-    Loop weak = first_cut_loop();
+    LoopGain weak = first_cut_loop();
     weak.icp_a /= 2;
     CHECK(loop_figures(weak).bandwidth_hz < 0.6 * figures.bandwidth_hz);
 }
 
 TEST_CASE("a loop without gain has no crossover and is refused", "[linear]")
 {
-    Loop dead = first_cut_loop();
+    LoopGain dead = first_cut_loop();
     dead.icp_a = 1e-18;
     CHECK_THROWS_AS(loop_figures(dead), ParamsError);
 }

@@ -14,7 +14,7 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-const Loop first_cut{{5e3, 40e-12, 1.0e-12, 5e3, 0.5e-12}, 22e-6, 0.7 * 24 * 250e6, 24, 250e6};
+const LoopGain first_cut{{5e3, 40e-12, 1.0e-12, 5e3, 0.5e-12}, 22e-6, 0.7 * 24 * 250e6, 24, 250e6};
 
 std::vector<OutputPoint> single_source(const std::vector<double>& offsets, double (*psd)(double), std::size_t source)
 {

@@ -150,7 +150,7 @@ TEST_CASE("the fallback jitter hardly moves with a tenth of the offsets", "[rows
 {
     // The analytic grid is 100 a decade; 10 a decade is what the measured transfers get
     const Params p = read_params(synthetic());
-    const Loop loop{{p.r1_ohm, p.c1_f, p.c2_f, p.r2_ohm, p.c3_f}, 13.73e-6, 1.19 * 6e9, 24, p.fref_hz};
+    const LoopGain loop{{p.r1_ohm, p.c1_f, p.c2_f, p.r2_ohm, p.c3_f}, 13.73e-6, 1.19 * 6e9, 24, p.fref_hz};
     const auto fine = integrate_jitter(output_spectrum(p, fallback_transfers(loop, 6e9, log_offsets(1e4, 125e6, 100))), 6e9);
     const auto coarse = integrate_jitter(output_spectrum(p, fallback_transfers(loop, 6e9, log_offsets(1e4, 125e6, 10))), 6e9);
     CHECK(coarse.total_s == Approx(fine.total_s).epsilon(0.01));

@@ -38,7 +38,7 @@ std::vector<double> log_offsets(double low_hz, double high_hz, int per_decade);
 
 // Analytic transfers of the fallback loop to the output phase at the carrier. ref_inj is zero, since
 // injection is off.
-std::vector<TransferPoint> fallback_transfers(const Loop& loop, double carrier_hz,
+std::vector<TransferPoint> fallback_transfers(const LoopGain& loop, double carrier_hz,
                                               const std::vector<double>& offsets_hz);
 
 // COMBINATION
