@@ -535,3 +535,18 @@ Loop model, time domain
   reference edge, and the ring's modulation was applied without its phase, so the sine run repeated
   the cosine run and both read nearly nothing. The modulation now takes its phase, and the ring
   transfer at 125 MHz reads 1.006 in fallback (synthetic corner, 2026-12-23).
+- **Injection jitter equal to fallback's on a test corner.** The synthetic parameter file of the rows
+  tests placed the injection-locked lag of the retimed edge at -46 ps, outside the injection rows of
+  +-30 ps, where the table holds its end value and gives no restoring advance. Injection then did not
+  hold the ring in the model, and the injection-mode ring transfer equalled the fallback one (0.086
+  against 0.086 at 1 MHz). The file's ref_pfd delay now puts the lag near zero (ring transfer 0.009 at
+  1 MHz), and the injection-mode transfers fail when the settled lag lies outside the rows.
+
+Model bench
+-----------
+
+- **Time-step stop in the injection deck at the loop's lock point.** Run at the loop bench's own band
+  and vctrl at ff (band 16, 0.3732 V, 2026-12-23), the first lag run stopped 0.2 ns in with a time
+  step too small at the reference driver, as the loop's core decks do with some edge placements. A
+  model deck with a step limit that stops is now run once more at 0.8 of that limit, which took this
+  deck to its end.

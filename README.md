@@ -9,7 +9,9 @@ alone as a plain integer-N PLL (fallback mode).
 
 This is a pre-layout design on predictive models. Every analog block is a hand-written SPICE
 subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
-(`tools/device_tables.sh`, tables in `doc/tables/`). The logic and the loop model are not built yet.
+(`tools/device_tables.sh`, tables in `doc/tables/`). An event-driven C++ loop model (`model/`,
+`doc/model.rst`) runs the loop from the blocks measured at each corner and gives the tracking
+bandwidth, phase margin and jitter estimate. The sequencer logic is not built yet.
 
 ```
  ref_in ─▶ ref_buffer ─┬──────────────────────────▶ injector ──(pulls ring stage 1 low)──┐
@@ -47,10 +49,12 @@ run from there gives the spur and power.
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.88 mW | spur run of the loop bench, CI above | met |
 | Static phase error over mismatch | at most 10 ps | 4.12 ps at tt, 5.35 ps at ss (CI above), 3.39 ps at ff (bench alone, FARM_NGSPICE=1, after the CI's charge run of one seed stopped); 7.48 ps at ss on seeds 101 to 120 | pump bench, 20 seeds a corner, each from its balance point (`runs/ci.md`, `runs/pump_bench.md` run 6) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
-| Integrated jitter, injection and fallback | 3.0 ps and 5.0 ps | not estimated | loop model not built | open |
-| Tracking bandwidth and phase margin | 3 to 8 MHz, 50 deg | not computed | loop model not built | open |
-| Hop time | at most 2.5 us | not computed | loop model and logic not built | open |
-| Model against transistors | within 20% | no model | loop model not built | open |
+| Integrated jitter at 6 GHz, injection mode | at most 3.0 ps (stretch 2.5) | 0.69 ps at tt, 0.81 ps at ss, 0.62 ps at ff; largest source R2 of the loop filter (0.46 ps alone at tt). An estimate from simulated sensitivities and device noise, flicker from BSIM-CMG defaults | model bench (`signoff sim ... model`, FARM_NGSPICE=1, 2026-12-23, `runs/model.md`) | met |
+| Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.54 ps at ss, 1.86 ps at ff; largest source R2 (1.34 ps alone at tt), then R1 and the ring. An estimate as above | model bench, as above | met |
+| Tracking bandwidth over N = 16 to 30, every band the band rule can choose | 3 to 8 MHz | 3.48 to 5.00 MHz at tt, 3.42 to 4.70 MHz at ss, 3.35 to 4.49 MHz at ff, at the calibrated trim (5, 5, 4). A lock point pushed into the knee by drift gives 1.39 to 1.74 MHz (note, design review case 30) | model bench, as above | met |
+| Phase margin with the detector's half-period lag | at least 50 deg | 61.3 deg at tt, 62.7 deg at ss, 54.2 deg at ff (33 to 58 deg at a drifted lock point, note) | model bench, as above | met |
+| Hop time | at most 2.5 us | not computed | the sequencer logic is not built | open |
+| Model against transistors, phase step | within 20% | MODEL_AGREEMENT | loop bench, step runs of the model from the transistor runs' starts | MODEL_STATE |
 | Logic bench, reset test, flow slack | | not built | logic not built | open |
 
 Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23 and retimer rows are
@@ -112,7 +116,7 @@ fails stands in `signoff/pending` with its reason, and `make test` prints that l
 ## Use
 
 ```
-make        # build the measurement tool, then run the whole transistor loop at tt and print its figures
+make        # build the measurement tool and the model, then run the whole transistor loop at tt and print its figures
 make test   # unit tests of the measurement code, then signoff run, whole
 ```
 
@@ -134,6 +138,9 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make path-mismatch` | the path mismatch m and beta of the injector bench over 20 mismatch seeds at ss and tt (`runs/path_mismatch.md`) |
 | `make loop-crossings` | the loop bench outside signoff at ss, -20 C, 0.665 V (passives 1.2) and ff, 105 C, 0.665 V (passives 0.8) (`runs/crossings.md`) |
 | `make pump-enable` | the change of vctrl over the first five reference cycles after the pump's enable, started as the loop bench starts, at tt, ss and ff (`runs/pump_bench.md`) |
+| `make model-params` | the model bench's block and noise rows at tt, ss and ff into `model/params/` (generated files, `runs/model_bench.md`) |
+| `make model-noise` | the noise rows of the model at one corner (`CORNER=tt`) with the figures behind them (`runs/noise.md`) |
+| `make noise-plot` | the model's phase noise by source at tt from `model/params/tt.params` |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
 
 ## Files
@@ -141,10 +148,11 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | Path | Holds |
 |---|---|
 | `spice/` | one subcircuit a block, `divider` and `ashvel_core` as parents |
-| `benches/ring`, `benches/loop`, `benches/pump`, `benches/buffer` | the command benches that signoff runs |
+| `benches/ring`, `benches/loop`, `benches/pump`, `benches/buffer` | the command benches that signoff runs; `benches/loop model` is the model bench |
 | `benches/*.sp` | plain ngspice decks of the block checks (`tools/spice_run.sh CORNER DECK FOLDER`) |
 | `benches/swaps`, `benches/stand_ins.sp` | the swap bench and its behavioural stand-ins, never in the product |
 | `measure/` | the C++ measurement library, its command-line tool and its Catch2 tests |
+| `model/` | the C++ loop model, its command-line tool, its Catch2 tests and the committed parameter files |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/` | design review, design failures, port list, device tables and plots |
 | `runs/` | recorded runs: swap steps, CPU time of the loop legs, CI time |
@@ -162,3 +170,9 @@ from the settled states.
 ![Ring tuning at tt](doc/plots/tuning.png)
 
 ![Lock transient of both runs at tt](doc/plots/lock.png)
+
+`tools/noise_plot.sh` draws the model's output phase noise by source in both modes from
+`model/params/tt.params` (`make model-params` of 2026-12-23). It is an estimate from simulated
+sensitivities and device noise, with flicker from BSIM-CMG's defaults.
+
+![Phase noise by source at tt](doc/plots/phase_noise.png)

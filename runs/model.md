@@ -1,0 +1,51 @@
+# Loop model runs
+
+The loop model (`build/bin/ashvel_model`, `doc/model.rst`) runs from a corner's parameter file. The
+model bench (`benches/loop model`) measures the blocks, appends the noise rows and runs
+`ashvel_model rows`. The loop bench (`benches/loop`) measures the blocks its step runs need at its own
+lock point and runs `ashvel_model step` from the starts of its transistor step runs.
+
+## Model bench rows
+
+`signoff sim signoff/ashvel.toml model --corner CORNER` with FARM_NGSPICE=1, 2026-12-23 from 08:09
+(tt), 08:24 (ss) and 08:29 (ff), on a machine shared with other runs. Every figure of the jitter rows
+is an estimate from simulated sensitivities and device noise, with flicker from BSIM-CMG's defaults.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock point near 6 GHz (band, vctrl) | 12, 0.3638 V | 7, 0.3459 V | 16, 0.3759 V | |
+| Cold-start Kvco/f (band for N = 24), trim | 1.193 per volt, 5 | 1.115 per volt, 5 | 1.272 per volt, 4 | |
+| bandwidth_low_mhz | 3.480 (N = 18, band 18) | 3.420 (N = 24, band 6) | 3.353 (N = 20, band 20) | at least 3 |
+| bandwidth_high_mhz | 4.997 (N = 29, band 8) | 4.698 (N = 20, band 11) | 4.489 (N = 30, band 11) | at most 8 |
+| phase_margin_deg | 61.3 | 62.7 | 54.2 | at least 50 |
+| Drift case, not a row (lock point at the low preset) | 1.49 MHz, 46.9 deg | 1.74 MHz, 58.1 deg | 1.39 MHz, 33.4 deg | |
+| jitter_fallback_ps | 2.044 | 2.542 | 1.858 | at most 5 |
+| jitter_injection_ps | 0.692 | 0.814 | 0.618 | at most 3 (stretch 2.5) |
+| bench_cpu_s (FARM_NGSPICE=1, shared machine) | 202.6 | 179.0 | 217.4 | 480 |
+
+The same figures from the committed parameter files (`make model-params` with FARM_NGSPICE=0,
+`runs/model_bench.md`) agree within 0.01 ps of jitter and to every printed digit of the loop rows.
+By source, at tt in fallback: R2 1.34 ps, R1 1.28 ps, ring 0.75 ps, pump 0.38 ps, ref_pfd 0.05 ps and
+div_pfd 0.03 ps alone; with injection: R2 0.46, R1 0.39, ring 0.29, pump 0.14 and the injection
+instant 0.09 ps. The loop filter's resistors lead in both modes at every corner.
+
+The drift case is the design review's case 30: a lock point pushed into the knee of the tuning curve
+after calibration, which the counts cannot see. It stays a note, as the architecture's plan keeps it
+for the tuning-voltage window monitor.
+
+## Linear figures against the time-domain loop
+
+`model/tests/test_crosscheck.cpp` applies a 0.5 ps reference step to the time-domain loop in
+fallback on the tests' synthetic corner (trim 8, N = 24) and takes the closed-loop transfer from the
+step's increments. In `make -C model test` of 2026-12-23 it gave 4.54 MHz and 1.53 dB of peaking,
+against 4.76 MHz and 1.59 dB from the linear loop with the half-period lag, which the bandwidth rows
+use. The sampled loop is thus about 5% slower than the linear figure on that corner. At the lowest
+row figure (3.35 MHz at ff) that leaves 0.35 MHz, more than 5% of it.
+
+## Circuit fault
+
+`tests/faults/pump_trim_leg.patch` draws the sources of trim leg 2 with the fins of leg 1. Before the
+fault was run under signoff, its effect was estimated on the committed parameter files with two unit
+currents taken off every Icp row whose trim holds bit 2: bandwidth_low_mhz fell to 2.23, 2.08 and
+2.03 MHz at tt, ss and ff (2026-12-23, a run outside the benches). The fault run itself is in
+`runs/ci.md`.
