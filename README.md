@@ -54,7 +54,7 @@ run from there gives the spur and power.
 | Tracking bandwidth over N = 16 to 30, every band the band rule can choose | 3 to 8 MHz | 3.48 to 5.00 MHz at tt, 3.42 to 4.70 MHz at ss, 3.35 to 4.49 MHz at ff, at the calibrated trim (5, 5, 4). A lock point pushed into the knee by drift gives 1.39 to 1.74 MHz (note, design review case 30) | model bench, as above | met |
 | Phase margin with the detector's half-period lag | at least 50 deg | 61.3 deg at tt, 62.7 deg at ss, 54.2 deg at ff (33 to 58 deg at a drifted lock point, note) | model bench, as above | met |
 | Hop time | at most 2.5 us | not computed | the sequencer logic is not built | open |
-| Model against transistors, phase step | within 20% | MODEL_AGREEMENT | loop bench, step runs of the model from the transistor runs' starts | MODEL_STATE |
+| Model against transistors, phase step | within 20% | fallback 1.24%, injection 12.3% at tt (largest gaps 0.50 ps of the 40 ps pair and 2.46 ps of the 20 ps step, the latter at the first edge after the pulse); the model runs a reference cycle in 3.35 us, 5.0e6 times faster than the transistors | loop bench at tt (`signoff sim ... loop`, FARM_NGSPICE=1, 2026-12-23, `runs/model.md`) | met at tt |
 | Logic bench, reset test, flow slack | | not built | logic not built | open |
 
 Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23 and retimer rows are

@@ -49,3 +49,26 @@ fault was run under signoff, its effect was estimated on the committed parameter
 currents taken off every Icp row whose trim holds bit 2: bandwidth_low_mhz fell to 2.23, 2.08 and
 2.03 MHz at tt, ss and ff (2026-12-23, a run outside the benches). The fault run itself is in
 `runs/ci.md`.
+
+## Model against transistors
+
+The loop bench measures the blocks that its model step runs read at its own band and lock point
+(`model_step_blocks`, in a folder of its own), with its in-situ law of the band as the ring's rows, and
+runs `ashvel_model step` from the starts of its transistor runs: the fallback pair at the settled vctrl
+with the settled error +-20 ps, and the injection step against the spur run at the checks' vctrl. The
+figure is the largest gap between the two responses (each run less the run it is judged against) over
+the detector edges they share, as a share of the applied step (`ashvel_measure agreement`).
+
+| Run | Fallback pair (40 ps) | Injection step (20 ps) | Model cycle, speed-up |
+|---|---|---|---|
+| Loop bench at tt, `signoff sim ... loop --corner tt`, FARM_NGSPICE=1, 2026-12-23 from 08:25 | 1.24% (0.50 ps at edge 5 of 11) | 12.3% (2.46 ps at edge 0 of 11) | 3.35 us, 5.0e6 against the transistor pair's 16.9 s a cycle |
+| Outside the bench at ff: the transistor runs of `runs/loop_corners.md` run 11 (2026-12-23, 04:36) and blocks measured by `model_step_blocks` at that run's band 16 and 0.3732 V (FARM_NGSPICE=1, 2026-12-23) | 10.4% (4.14 ps at edge 10) | 11.0% (2.21 ps at edge 0) | not timed |
+
+At ff the model's pair removes 0.85 of the step in ten cycles against the transistors' 0.95, so its
+largest gap is at the end of the run. With injection the largest gap is at the first edge after the
+pulse, where the model's one-pulse correction from the injection rows differs from the transistors'
+by about 2.5 ps at both corners.
+
+The loop bench at tt took 3943 CPU s with FARM_NGSPICE=1 on a machine shared with the model bench at ss
+and ff. Its other figures matched the fresh-clone CI of 2026-12-23 at 03:41: spur -35.91 dBc, power
+3.88 mW, probe beta 0.384, pulled in by cycle 175.
