@@ -38,14 +38,15 @@ row names it and the case stands on the pending list.
      - Active injection test in the sequencer (pump held, one kick, inj_seen watched for 32 cycles).
        The loop bench also requires the first-cycle shrink of a 20 ps error to beat the pump alone
        by 0.3.
-     - Loop bench injection leg (``acting``). The logic and model case with a dead injector comes
-       with the logic and the model (pending).
+     - Loop bench injection leg (``acting``). The case with a dead injector comes with the logic
+       bench around the model (pending, ``ashvel_ctrl``).
    * - 3
      - The spur budget used D = beta m, but the retimer is clocked by the injected edge, so
        D = beta m / (1 - beta).
      - high
      - beta held to 0.2 to 0.4 and m to 4 ps.
-     - Injector bench (beta), loop bench spur row; model spur estimate (pending).
+     - Injector bench (beta), loop bench spur row; the model's test of the drift beta m / (1 - beta)
+       (``model/tests/test_loop.cpp``).
    * - 4
      - Started from the fallback vctrl, the injection leg ends before the slow mode settles and the
        spur reads 8 to 17 dB low.
@@ -58,7 +59,8 @@ row names it and the case stands on the pending list.
      - The first-cut filter had too little phase margin once C3 and the sampling lag were counted.
      - high
      - R1 5 kOhm, C1 40 pF, C2 1.0 pF, R2 5 kOhm, C3 0.5 pF, with Icp 22 uA.
-     - loop_filter holds these values. Bandwidth and margin rows come with the model (pending).
+     - loop_filter holds these values. Model bench rows bandwidth_low, bandwidth_high and phase_margin
+       (``runs/model.md``: 3.35 to 5.00 MHz and at least 54.2 degrees at tt, ss and ff).
    * - 6
      - A 64-cycle slope count is too coarse to set the trim.
      - high
@@ -236,7 +238,8 @@ row names it and the case stands on the pending list.
      - medium
      - Hops re-pick the band, the model records the bandwidth at lock points reached by drift, and a
        tuning-voltage window monitor is the first addition after the specification.
-     - The loop model (pending, ``loop_model``), rows bandwidth_low, bandwidth_high, phase_margin.
+     - The model bench prints the drift case as a note beside rows bandwidth_low, bandwidth_high and
+       phase_margin (``runs/model.md``: 1.39 to 1.74 MHz and 33 to 58 degrees at the low preset).
    * - 31
      - The logic sees only div_clk counts and inj_seen, so it can declare lock with the divider edge
        one ring period off, and injection can then capture the neighbouring ring edge.

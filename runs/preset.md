@@ -90,6 +90,10 @@ copy of the deck. Currents into the held nodes in nA.
 The current into vc1 is the pump's own kick path with the preset's part near zero. The total stays
 under the 10 nA budget. With the code off the string sat at 0.378 V (ss) and 0.406 V (ff).
 
+These runs are of the kick's switch design of 2026-12-22, before the kick moved to a capacitor. The
+same deck on the design of 2026-12-23 gives -28 pA into vc1 at ss (model bench record,
+`runs/model_bench.md`); the table above was not rerun.
+
 ## Pump bench
 
 `signoff sim signoff/ashvel.toml pump --corner tt` on 2026-12-22, FARM_NGSPICE=1, after `make build`,
