@@ -49,12 +49,12 @@ run from there gives the spur and power.
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.88 mW | spur run of the loop bench, CI above | met |
 | Static phase error over mismatch | at most 10 ps | 4.12 ps at tt, 5.35 ps at ss (CI above), 3.39 ps at ff (bench alone, FARM_NGSPICE=1, after the CI's charge run of one seed stopped); 7.48 ps at ss on seeds 101 to 120 | pump bench, 20 seeds a corner, each from its balance point (`runs/ci.md`, `runs/pump_bench.md` run 6) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
-| Integrated jitter at 6 GHz, injection mode | at most 3.0 ps (stretch 2.5) | 0.69 ps at tt, 0.81 ps at ss, 0.62 ps at ff; largest source R2 of the loop filter (0.46 ps alone at tt). An estimate from simulated sensitivities and device noise, flicker from BSIM-CMG defaults | model bench (`signoff sim ... model`, FARM_NGSPICE=1, 2026-12-23, `runs/model.md`) | met |
+| Integrated jitter at 6 GHz, injection mode | at most 3.0 ps (stretch 2.5) | 0.69 ps at tt, 0.81 ps at ss, 0.62 ps at ff; largest source R2 of the loop filter (0.46 ps alone at tt). An estimate from simulated sensitivities and device noise, flicker from BSIM-CMG defaults | model bench (`signoff sim ... model`, FARM_NGSPICE=1, 2026-12-23, `runs/model.md`); the same figures in the fresh-clone CI of 2026-12-23 at 08:50 | met |
 | Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.54 ps at ss, 1.86 ps at ff; largest source R2 (1.34 ps alone at tt), then R1 and the ring. An estimate as above | model bench, as above | met |
 | Tracking bandwidth over N = 16 to 30, every band the band rule can choose | 3 to 8 MHz | 3.48 to 5.00 MHz at tt, 3.42 to 4.70 MHz at ss, 3.35 to 4.49 MHz at ff, at the calibrated trim (5, 5, 4). A lock point pushed into the knee by drift gives 1.39 to 1.74 MHz (note, design review case 30) | model bench, as above | met |
 | Phase margin with the detector's half-period lag | at least 50 deg | 61.3 deg at tt, 62.7 deg at ss, 54.2 deg at ff (33 to 58 deg at a drifted lock point, note) | model bench, as above | met |
 | Hop time | at most 2.5 us | not computed | the sequencer logic is not built | open |
-| Model against transistors, phase step | within 20% | fallback 1.24%, injection 12.3% at tt (largest gaps 0.50 ps of the 40 ps pair and 2.46 ps of the 20 ps step, the latter at the first edge after the pulse); the model runs a reference cycle in 3.35 us, 5.0e6 times faster than the transistors | loop bench at tt (`signoff sim ... loop`, FARM_NGSPICE=1, 2026-12-23, `runs/model.md`) | met at tt |
+| Model against transistors, phase step | within 20% | fallback 1.24%, 0.98%, 10.36% and injection 12.30%, 10.75%, 11.03% at tt, ss, ff; the largest injection gap is at the first edge after the pulse (2.15 to 2.46 ps of 20 ps); the model runs a reference cycle in 2.7 to 5.3 us, 3.9e6 to 6.3e6 times faster than the transistors | loop bench, fresh-clone CI of 2026-12-23 at 08:50 with the stock ngspice (`runs/ci.md`, third run of 2026-12-23; `runs/model.md`) | met |
 | Logic bench, reset test, flow slack | | not built | logic not built | open |
 
 Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23 and retimer rows are
@@ -107,10 +107,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN in 36.3 minutes and about 245 CPU
-minutes on 8 cores (fresh clone, stock ngspice, 2026-12-22 at 22:27), against the 40 minutes and 190
-CPU minutes the CI is held to. The loop bench is still more than twice its own budget a corner. Until
-every row stands, the run ends in SIGNOFF OPEN: every item that
+off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN, 18 of 25 items, in 46.3 minutes and
+about 295 CPU minutes on 8 cores (fresh clone, stock ngspice, 2026-12-23 at 08:50), against the 40
+minutes and 190 CPU minutes the CI is held to. The loop bench is still nearly three times its own
+budget a corner. Until every row stands, the run ends in SIGNOFF OPEN: every item that
 fails stands in `signoff/pending` with its reason, and `make test` prints that list.
 
 ## Use

@@ -466,3 +466,43 @@ The landing of commit df90857 (the same benches as b323003, with only records an
 changed after it) then ran the project's CI on the landing machine, which reported it passed in 3108 s
 (51.8 minutes). Its log was not kept, so its figures and per-bench CPU were not read. The run is over
 the 40 minutes of the budget, and ci_budget stays in `signoff/pending`.
+
+## 2026-12-23, third run
+
+A fresh clone of commit e2e3072 ("Loop bench at tt: the model agrees with the transistors' step runs
+..."), which adds the loop model, the model bench (`benches/loop model`), the loop bench's model step
+runs and the circuit fault of the model bench, with the stock ngspice (`HOME=$(mktemp -d)
+FARM_NGSPICE=0 bash .ci/run`), started at 08:50 on 8 cores with nothing else running. It ended at
+09:37 after 2777 s (46.3 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`:
+the spec step passed 18 of 25 items in 2474 s with every failing item on the pending list (hop, the
+three logic rows and the three flow rows), the faults step 2 of 2 in 172 s, the measurement tests 129
+of 129 and the model tests 60 of 60. The commits after it change documents, records and project rows
+of the pending list only.
+
+| Bench | Condition | CPU | Budget (CPU) |
+|---|---|---|---|
+| ring | tt -20 / 105 C | 122 / 103 s | 240 s a run |
+| ring | ss -20 / 105 C | 109 / 94 s | 240 s a run |
+| ring | ff -20 / 105 C | 131 / 109 s | 240 s a run |
+| model | tt / ss / ff | 234 / 207 / 271 s | 480 s |
+| loop | tt / ss / ff | 4120 / 4179 / 4929 s | 1500 s |
+| pump | tt / ss / ff | 813 / 756 / 925 s | 480 s |
+| buffer | ss | 174 s | 480 s |
+| faults (buffer at ss, model bench at three corners) | | model bench 214 / 184 / 226 s under the fault | 900 s in all |
+| whole `bash .ci/run` | | about 17,700 s (295 min) | 190 min, 40 min wall |
+
+Figures of the run:
+
+- Model bench: bandwidth 3.48 to 5.00, 3.42 to 4.70 and 3.35 to 4.49 MHz at tt, ss and ff; phase margin
+  61.3, 62.7 and 54.2 deg; jitter 2.04 / 0.69, 2.54 / 0.81 and 1.86 / 0.62 ps in fallback / injection
+  mode (estimates from simulated sensitivities and device noise, flicker from BSIM-CMG defaults).
+- Loop bench: locked in both modes at every corner; spur -35.91, -35.98 and -35.57 dBc; power 3.88 mW
+  at tt; probe beta 0.384, 0.354 and 0.406; model against transistors 1.24 / 12.30, 0.98 / 10.75 and
+  10.36 / 11.03% (fallback / injection); model speed-up 3.9e6, 6.0e6 and 6.3e6.
+- Pump: static phase error 4.12, 5.35 and 3.39 ps.
+- Fault of the model bench (leg 2 of the trim drawn as leg 1): bandwidth_low 2.24, 2.09 and 2.04 MHz,
+  caught at every corner.
+
+The run missed its 40 minutes by 6.3 and its 190 CPU minutes by about half. The loop bench at ss set
+the length: its pull-in from the mid preset (289 cycles of the phase model) ran from about 08:55 to
+09:35, after every other run of that corner had ended. ci_budget stays in `signoff/pending`.

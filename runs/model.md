@@ -23,7 +23,8 @@ is an estimate from simulated sensitivities and device noise, with flicker from 
 | jitter_injection_ps | 0.692 | 0.814 | 0.618 | at most 3 (stretch 2.5) |
 | bench_cpu_s (FARM_NGSPICE=1, shared machine) | 202.6 | 179.0 | 217.4 | 480 |
 
-The same figures from the committed parameter files (`make model-params` with FARM_NGSPICE=0,
+The fresh-clone CI of 2026-12-23 at 08:50 (stock ngspice) gave the same figures to every printed digit,
+with the bench at 234, 207 and 271 CPU s. The same figures from the committed parameter files (`make model-params` with FARM_NGSPICE=0,
 `runs/model_bench.md`) agree within 0.01 ps of jitter and to every printed digit of the loop rows.
 By source, at tt in fallback: R2 1.34 ps, R1 1.28 ps, ring 0.75 ps, pump 0.38 ps, ref_pfd 0.05 ps and
 div_pfd 0.03 ps alone; with injection: R2 0.46, R1 0.39, ring 0.29, pump 0.14 and the injection
@@ -47,8 +48,9 @@ row figure (3.35 MHz at ff) that leaves 0.35 MHz, more than 5% of it.
 `tests/faults/pump_trim_leg.patch` draws the sources of trim leg 2 with the fins of leg 1. Before the
 fault was run under signoff, its effect was estimated on the committed parameter files with two unit
 currents taken off every Icp row whose trim holds bit 2: bandwidth_low_mhz fell to 2.23, 2.08 and
-2.03 MHz at tt, ss and ff (2026-12-23, a run outside the benches). The fault run itself is in
-`runs/ci.md`.
+2.03 MHz at tt, ss and ff (2026-12-23, a run outside the benches). In the fresh-clone CI of
+2026-12-23 at 08:50 the fault run gave 2.24, 2.09 and 2.04 MHz, caught at every corner
+(`runs/ci.md`).
 
 ## Model against transistors
 
@@ -62,6 +64,9 @@ the detector edges they share, as a share of the applied step (`ashvel_measure a
 | Run | Fallback pair (40 ps) | Injection step (20 ps) | Model cycle, speed-up |
 |---|---|---|---|
 | Loop bench at tt, `signoff sim ... loop --corner tt`, FARM_NGSPICE=1, 2026-12-23 from 08:25 | 1.24% (0.50 ps at edge 5 of 11) | 12.3% (2.46 ps at edge 0 of 11) | 3.35 us, 5.0e6 against the transistor pair's 16.9 s a cycle |
+| Loop bench in the fresh-clone CI of 2026-12-23 at 08:50, stock ngspice, tt | 1.24% (0.50 ps at edge 5) | 12.30% (2.46 ps at edge 0) | 4.35 us, 3.9e6 |
+| The same CI, ss | 0.98% (0.39 ps at edge 5) | 10.75% (2.15 ps at edge 0) | 2.70 us, 6.0e6 |
+| The same CI, ff | 10.36% (4.14 ps at edge 10) | 11.03% (2.21 ps at edge 0) | 5.30 us, 6.3e6 |
 | Outside the bench at ff: the transistor runs of `runs/loop_corners.md` run 11 (2026-12-23, 04:36) and blocks measured by `model_step_blocks` at that run's band 16 and 0.3732 V (FARM_NGSPICE=1, 2026-12-23) | 10.4% (4.14 ps at edge 10) | 11.0% (2.21 ps at edge 0) | not timed |
 
 At ff the model's pair removes 0.85 of the step in ten cycles against the transistors' 0.95, so its
