@@ -13,33 +13,11 @@ constexpr double longest_piece_s = 0.5e-9;
 
 }  // namespace
 
-Ring::Ring(const Params& params) : tuning_(params.tuning)
-{
-    // The curve is the tuning's own Hermite cubic, rebuilt here from its values and slopes at the
-    // measured points so that a lookup needs no search when vctrl stays in one segment.
-    std::map<int, std::vector<double>> points;
-    for (const TuningPoint& point : params.tuning)
-        points[point.band].push_back(point.vctrl_v);
-    for (auto& [band, volts] : points) {
-        std::sort(volts.begin(), volts.end());
-        Curve curve;
-        for (double v : volts) {
-            curve.v.push_back(v);
-            curve.f.push_back(tuning_.frequency(band, v));
-            curve.d.push_back(tuning_.slope(band, v));
-        }
-        index_[band] = curves_.size();
-        curves_.push_back(curve);
-    }
-    select(index_.begin()->first);
-}
+Ring::Ring(const Params& params) : tuning_(params.tuning) { select(tuning_.bands().front()); }
 
 void Ring::select(int band)
 {
-    const auto found = index_.find(band);
-    if (found == index_.end())
-        throw ParamsError("no tuning rows for band " + std::to_string(band));
-    selected_ = found->second;
+    curve_ = tuning_.curve(band);
     band_ = band;
 }
 
@@ -50,29 +28,11 @@ void Ring::set_modulation(double delta_hz, double omega, double phase)
     modulation_phase_ = phase;
 }
 
-double Ring::law(double vctrl_v) const
-{
-    const Curve& c = curves_[selected_];
-    const std::size_t n = c.v.size();
-    if (vctrl_v <= c.v[0])
-        return c.f[0] + c.d[0] * (vctrl_v - c.v[0]);
-    if (vctrl_v >= c.v[n - 1])
-        return c.f[n - 1] + c.d[n - 1] * (vctrl_v - c.v[n - 1]);
-    std::size_t i = 0;
-    while (vctrl_v >= c.v[i + 1])
-        ++i;
-    const double h = c.v[i + 1] - c.v[i];
-    const double t = (vctrl_v - c.v[i]) / h;
-    const double h00 = (1 + 2 * t) * (1 - t) * (1 - t), h10 = t * (1 - t) * (1 - t);
-    const double h01 = t * t * (3 - 2 * t), h11 = t * t * (t - 1);
-    return h00 * c.f[i] + h10 * h * c.d[i] + h01 * c.f[i + 1] + h11 * h * c.d[i + 1];
-}
-
-double Ring::frequency(double vctrl_v) const { return law(vctrl_v); }
+double Ring::frequency(double vctrl_v) const { return curve_.frequency(vctrl_v); }
 
 double Ring::frequency(double vctrl_v, double t) const
 {
-    return law(vctrl_v) + (modulation_hz_ != 0 ? modulation_hz_ * std::cos(omega_ * t + modulation_phase_) : 0.0);
+    return curve_.frequency(vctrl_v) + (modulation_hz_ != 0 ? modulation_hz_ * std::cos(omega_ * t + modulation_phase_) : 0.0);
 }
 
 double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
@@ -81,7 +41,7 @@ double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
         return 0;
     const double piece = std::min(longest_piece_s, 0.5 / segment.fastest_rate());
     const int pieces = std::max(1, static_cast<int>(std::ceil(s / piece)));
-    double gain = segment.integrate(s, pieces, [this](double v) { return law(v); });
+    double gain = segment.integrate(s, pieces, [this](double v) { return curve_.frequency(v); });
     if (modulation_hz_ != 0)
         gain += modulation_hz_ * (std::sin(omega_ * (t0 + s) + modulation_phase_) - std::sin(omega_ * t0 + modulation_phase_)) / omega_;
     return gain;

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <limits>
 #include <string>
+#include <utility>
 
 namespace ashvel_model {
 
@@ -32,6 +33,47 @@ std::vector<double> monotone_slopes(const std::vector<double>& v, const std::vec
 
 }  // namespace
 
+TuningCurve::TuningCurve(std::vector<double> vctrl_v, std::vector<double> freq_hz)
+    : v_(std::move(vctrl_v)), f_(std::move(freq_hz)), d_(monotone_slopes(v_, f_))
+{
+}
+
+// Segment [v_i, v_i+1] holding vctrl, which lies inside the points
+std::size_t TuningCurve::segment(double vctrl_v) const
+{
+    return static_cast<std::size_t>(std::upper_bound(v_.begin(), v_.end(), vctrl_v) - v_.begin()) - 1;
+}
+
+double TuningCurve::frequency(double vctrl_v) const
+{
+    const std::size_t n = v_.size();
+    if (vctrl_v <= v_[0])
+        return f_[0] + d_[0] * (vctrl_v - v_[0]);
+    if (vctrl_v >= v_[n - 1])
+        return f_[n - 1] + d_[n - 1] * (vctrl_v - v_[n - 1]);
+    const std::size_t i = segment(vctrl_v);
+    const double h = v_[i + 1] - v_[i];
+    const double t = (vctrl_v - v_[i]) / h;
+    const double h00 = (1 + 2 * t) * (1 - t) * (1 - t), h10 = t * (1 - t) * (1 - t);
+    const double h01 = t * t * (3 - 2 * t), h11 = t * t * (t - 1);
+    return h00 * f_[i] + h10 * h * d_[i] + h01 * f_[i + 1] + h11 * h * d_[i + 1];
+}
+
+double TuningCurve::slope(double vctrl_v) const
+{
+    const std::size_t n = v_.size();
+    if (vctrl_v <= v_[0])
+        return d_[0];
+    if (vctrl_v >= v_[n - 1])
+        return d_[n - 1];
+    const std::size_t i = segment(vctrl_v);
+    const double h = v_[i + 1] - v_[i];
+    const double t = (vctrl_v - v_[i]) / h;
+    const double d00 = 6 * t * t - 6 * t, d10 = 3 * t * t - 4 * t + 1;
+    const double d01 = -6 * t * t + 6 * t, d11 = 3 * t * t - 2 * t;
+    return (d00 * f_[i] + d01 * f_[i + 1]) / h + d10 * d_[i] + d11 * d_[i + 1];
+}
+
 Tuning::Tuning(const std::vector<TuningPoint>& points)
 {
     std::map<int, std::vector<std::pair<double, double>>> rows;
@@ -41,16 +83,15 @@ Tuning::Tuning(const std::vector<TuningPoint>& points)
         std::sort(row.begin(), row.end());
         if (row.size() < 2)
             throw ParamsError("tuning of band " + std::to_string(band) + " has fewer than two points");
-        Curve curve;
+        std::vector<double> v, f;
         for (std::size_t i = 0; i < row.size(); ++i) {
             if (i > 0 && row[i].first <= row[i - 1].first)
                 throw ParamsError("tuning of band " + std::to_string(band) + " repeats vctrl " +
                                   std::to_string(row[i].first));
-            curve.v.push_back(row[i].first);
-            curve.f.push_back(row[i].second);
+            v.push_back(row[i].first);
+            f.push_back(row[i].second);
         }
-        curve.d = monotone_slopes(curve.v, curve.f);
-        curves_[band] = curve;
+        curves_[band] = TuningCurve(std::move(v), std::move(f));
     }
     if (curves_.empty())
         throw ParamsError("no tuning rows");
@@ -66,7 +107,7 @@ std::vector<int> Tuning::bands() const
     return list;
 }
 
-const Tuning::Curve& Tuning::curve(int band) const
+const TuningCurve& Tuning::curve(int band) const
 {
     const auto found = curves_.find(band);
     if (found == curves_.end())
@@ -74,51 +115,19 @@ const Tuning::Curve& Tuning::curve(int band) const
     return found->second;
 }
 
-double Tuning::frequency(int band, double vctrl_v) const
-{
-    const Curve& c = curve(band);
-    const std::size_t n = c.v.size();
-    if (vctrl_v <= c.v[0])
-        return c.f[0] + c.d[0] * (vctrl_v - c.v[0]);
-    if (vctrl_v >= c.v[n - 1])
-        return c.f[n - 1] + c.d[n - 1] * (vctrl_v - c.v[n - 1]);
-    const std::size_t i = static_cast<std::size_t>(std::upper_bound(c.v.begin(), c.v.end(), vctrl_v) - c.v.begin()) - 1;
-    const double h = c.v[i + 1] - c.v[i];
-    const double t = (vctrl_v - c.v[i]) / h;
-    const double h00 = (1 + 2 * t) * (1 - t) * (1 - t), h10 = t * (1 - t) * (1 - t);
-    const double h01 = t * t * (3 - 2 * t), h11 = t * t * (t - 1);
-    return h00 * c.f[i] + h10 * h * c.d[i] + h01 * c.f[i + 1] + h11 * h * c.d[i + 1];
-}
-
-double Tuning::slope(int band, double vctrl_v) const
-{
-    const Curve& c = curve(band);
-    const std::size_t n = c.v.size();
-    if (vctrl_v <= c.v[0])
-        return c.d[0];
-    if (vctrl_v >= c.v[n - 1])
-        return c.d[n - 1];
-    const std::size_t i = static_cast<std::size_t>(std::upper_bound(c.v.begin(), c.v.end(), vctrl_v) - c.v.begin()) - 1;
-    const double h = c.v[i + 1] - c.v[i];
-    const double t = (vctrl_v - c.v[i]) / h;
-    const double d00 = 6 * t * t - 6 * t, d10 = 3 * t * t - 4 * t + 1;
-    const double d01 = -6 * t * t + 6 * t, d11 = 3 * t * t - 2 * t;
-    return (d00 * c.f[i] + d01 * c.f[i + 1]) / h + d10 * c.d[i] + d11 * c.d[i + 1];
-}
-
 double Tuning::vctrl_at(int band, double freq_hz) const
 {
-    const Curve& c = curve(band);
-    const std::size_t n = c.v.size();
-    for (std::size_t i = 0; i + 1 < n; ++i) {
-        const double low = std::min(c.f[i], c.f[i + 1]), high = std::max(c.f[i], c.f[i + 1]);
-        if (freq_hz < low || freq_hz > high)
+    const TuningCurve& c = curve(band);
+    const std::vector<double>& v = c.vctrl_points();
+    for (std::size_t i = 0; i + 1 < v.size(); ++i) {
+        const double fa = c.frequency(v[i]), fb = c.frequency(v[i + 1]);
+        if (freq_hz < std::min(fa, fb) || freq_hz > std::max(fa, fb))
             continue;
-        double a = c.v[i], b = c.v[i + 1];
-        const bool rising = c.f[i + 1] >= c.f[i];
+        double a = v[i], b = v[i + 1];
+        const bool rising = fb >= fa;
         for (int k = 0; k < 80; ++k) {
             const double m = 0.5 * (a + b);
-            if ((frequency(band, m) < freq_hz) == rising)
+            if ((c.frequency(m) < freq_hz) == rising)
                 a = m;
             else
                 b = m;
@@ -127,9 +136,5 @@ double Tuning::vctrl_at(int band, double freq_hz) const
     }
     return std::numeric_limits<double>::quiet_NaN();
 }
-
-double Tuning::lowest_vctrl(int band) const { return curve(band).v.front(); }
-
-double Tuning::highest_vctrl(int band) const { return curve(band).v.back(); }
 
 }  // namespace ashvel_model

@@ -4,7 +4,6 @@
 #include "ashvel_model/params.hpp"
 #include "ashvel_model/tuning.hpp"
 
-#include <map>
 #include <vector>
 
 namespace ashvel_model {
@@ -34,15 +33,8 @@ public:
     const Tuning& tuning() const { return tuning_; }
 
 private:
-    struct Curve {
-        std::vector<double> v, f, d;
-    };
-    double law(double vctrl_v) const;
-
     Tuning tuning_;
-    std::vector<Curve> curves_;
-    std::map<int, std::size_t> index_;  // band to curve
-    std::size_t selected_ = 0;          // an index, so that a copied ring reads its own curves
+    TuningCurve curve_;  // the selected band's, held by value so that a copied ring reads its own
     int band_ = -1;
     double modulation_hz_ = 0, omega_ = 0, modulation_phase_ = 0;
 };
