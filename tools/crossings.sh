@@ -14,6 +14,7 @@ mkdir -p "$1"
 run=$(cd "$1" && pwd)
 shift
 source tools/corner_env.sh
+source benches/lib/preset_cases.sh
 command -v ngspice > /dev/null || { echo "crossings: ngspice not found" >&2; exit 2; }
 [ -x build/bin/ashvel_measure ] || { echo "crossings: build/bin/ashvel_measure is missing (run make build)" >&2; exit 2; }
 
@@ -251,12 +252,8 @@ run_preset() {
   local folder=$1 failed=0 name codes
   deck benches/preset_check.sp "$folder" '^preset_done = 1' || failed=1
   grep -E '^(supply_v|preset_[a-z_]+) = ' "$folder/run/run.log" 2> /dev/null
-  for name in above below low_high; do
-    case $name in
-      above) codes="start_code=0 final_code=2 start_offset=0.065" ;;
-      below) codes="start_code=0 final_code=2 start_offset=-0.065" ;;
-      low_high) codes="start_code=1 final_code=3 start_offset=0" ;;
-    esac
+  for name in $preset_settle_cases; do
+    codes=$(preset_settle_codes "$name")
     deck benches/preset_settle.sp "$folder/settle_$name" '^settle_done = 1' $codes || failed=1
     sed -n -E "s/^(settle_ns|tap_sag_mv|end_error_mv) = /\1_$name = /p" "$folder/settle_$name/run/run.log" 2> /dev/null
   done

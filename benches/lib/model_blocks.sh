@@ -1,5 +1,6 @@
 # Block measurements of the model bench and the parameter file they fill. Sourced, never run.
 # Needs: fail and value_of from common.sh, and root and SIGNOFF_* from require_signoff_env.
+source "$(dirname "${BASH_SOURCE[0]}")/preset_cases.sh"
 
 model_fref_hz=250e6
 model_target_hz=6.0e9  # N = 24
@@ -298,12 +299,8 @@ model_preset_settle() {
     END { exit cut != 2 }' "$root/benches/preset_settle.sp" > "$SIGNOFF_DIR/model_preset_settle.sp" ||
     fail "benches/preset_settle.sp has no tran or tolerance line to cut"
   model_template "$SIGNOFF_DIR/model_preset_settle.sp" "$SIGNOFF_DIR/model_preset_settle.sp" "@TOLERANCE@=$tolerance"
-  for name in above below low_high; do
-    case $name in
-      above) codes="start_code=0 final_code=2 start_offset=0.065" ;;
-      below) codes="start_code=0 final_code=2 start_offset=-0.065" ;;
-      low_high) codes="start_code=1 final_code=3 start_offset=0" ;;
-    esac
+  for name in $preset_settle_cases; do
+    codes=$(preset_settle_codes "$name")
     model_deck "settle_$name" "$SIGNOFF_DIR/model_preset_settle.sp" $codes
     model_spice "settle_$name" '^settle_done = 1'
     settle=$(model_number settle_ns "$SIGNOFF_DIR/settle_$name/run.log")
