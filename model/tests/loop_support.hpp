@@ -1,6 +1,8 @@
 #pragma once
 
+#include "ashvel_model/loop.hpp"
 #include "ashvel_model/params.hpp"
+#include "ashvel_model/ring.hpp"
 
 #include <cmath>
 #include <string>
@@ -110,6 +112,23 @@ inline std::string synthetic_file(const ashvel_model::Params& p)
         for (const auto& row : *rows)
             text += line(key, {row.offset_hz, row.psd});
     return text;
+}
+
+// Codes of the synthetic corner's lock at N = 24, band 12, trim 8 with the pump on
+inline ashvel_model::Codes locked_codes(bool injection)
+{
+    ashvel_model::Codes codes;
+    codes.band = 12;
+    codes.mc = 8;
+    codes.trim = 8;
+    codes.pump_en = true;
+    codes.inj_en = injection;
+    return codes;
+}
+
+inline double lock_vctrl(const ashvel_model::Params& params)
+{
+    return ashvel_model::Ring(params).tuning().vctrl_at(12, 24 * params.fref_hz);
 }
 
 }  // namespace loop_support

@@ -34,12 +34,8 @@ std::complex<double> step_transfer(const std::vector<double>& response, double f
 TEST_CASE("a small reference step in the time-domain loop gives the linear loop's bandwidth and margin")
 {
     const Params params = loop_support::synthetic_params();
-    Codes codes;
-    codes.band = 12;
-    codes.trim = 8;
-    codes.mc = 8;
-    codes.pump_en = true;
-    const double vctrl = Tuning(params.tuning).vctrl_at(12, 24 * params.fref_hz);
+    const Codes codes = loop_support::locked_codes(false);
+    const double vctrl = loop_support::lock_vctrl(params);
     Loop settled(params, codes, {vctrl, vctrl, vctrl});
     settled.place_error(codes, params.pfd_balance_s);
     for (int k = 0; k < 1500; ++k)

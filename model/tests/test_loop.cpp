@@ -15,21 +15,8 @@ namespace {
 constexpr double ps = 1e-12;
 constexpr double beta = 0.35;
 
-Codes locked_codes(bool injection)
-{
-    Codes codes;
-    codes.band = 12;
-    codes.mc = 8;
-    codes.trim = 8;
-    codes.pump_en = true;
-    codes.inj_en = injection;
-    return codes;
-}
-
-double lock_vctrl(const Params& params)
-{
-    return Ring(params).tuning().vctrl_at(12, 24 * params.fref_hz);
-}
+using loop_support::locked_codes;
+using loop_support::lock_vctrl;
 
 std::vector<CycleRecord> run(Loop& loop, const Codes& codes, int cycles)
 {

@@ -32,12 +32,8 @@ std::string figure(const char* format, double value)
 TEST_CASE("the loop runs a reference cycle in well under 0.1 ms")
 {
     const Params params = loop_support::synthetic_params();
-    Codes codes;
-    codes.band = 12;
-    codes.mc = 8;
-    codes.pump_en = true;
-    codes.inj_en = true;
-    const double v = Ring(params).tuning().vctrl_at(12, 24 * params.fref_hz);
+    const Codes codes = loop_support::locked_codes(true);
+    const double v = loop_support::lock_vctrl(params);
     Loop loop(params, codes, {v, v, v});
     loop.place_error(codes, 20e-12);
     const int cycles = 20000;
