@@ -1,5 +1,6 @@
 # Rules shared by the C++ tools: a library of src/*.cpp, a command from src/main.cpp and a Catch2 test
-# binary with its own main. The including Makefile sets NAME (build folder), TOOL, TESTS and HEADERS.
+# binary with its own main. The including Makefile sets NAME (build folder), TOOL, TESTS and HEADERS, and
+# may set GENERATED (made before any object), EXTRA_INCLUDES and EXTRA_LIBS.
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Wpedantic
 BUILD := $(abspath ../build)
@@ -19,23 +20,23 @@ TESTS_PATH := $(BIN)/$(TESTS)
 
 all: $(TOOL_PATH) $(TESTS_PATH)
 
-$(OBJ)/%.o: %.cpp $(wildcard $(HEADERS)/*.hpp)
+$(OBJ)/%.o: %.cpp $(wildcard $(HEADERS)/*.hpp) | $(GENERATED)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Iinclude -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Iinclude $(EXTRA_INCLUDES) -c $< -o $@
 
 # Tests find their inputs and the tool by absolute path
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard $(HEADERS)/*.hpp) $(wildcard tests/*.hpp)
+$(OBJ)/tests/%.o: tests/%.cpp $(wildcard $(HEADERS)/*.hpp) $(wildcard tests/*.hpp) | $(GENERATED)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Iinclude -Itests -DCASES_DIR='"$(CASES)"' -DTOOL_PATH='"$(TOOL_PATH)"' -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Iinclude $(EXTRA_INCLUDES) -Itests -DCASES_DIR='"$(CASES)"' -DTOOL_PATH='"$(TOOL_PATH)"' -c $< -o $@
 
 $(TOOL_PATH): $(OBJ)/src/main.o $(LIBRARY_OBJECTS)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) $^ -o $@
+	$(CXX) $(CXXFLAGS) $^ $(EXTRA_LIBS) -o $@
 
 # The test binary has its own main, which prints the summary line last
 $(TESTS_PATH): $(TEST_OBJECTS) $(LIBRARY_OBJECTS)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) $^ -lCatch2 -o $@
+	$(CXX) $(CXXFLAGS) $^ $(EXTRA_LIBS) -lCatch2 -o $@
 
 test: all
 	$(TESTS_PATH) --rng-seed 1

@@ -77,36 +77,7 @@ LockPoint lock_point(const Params& params, const Tuning& tuning, int band, int r
     return point;
 }
 
-// SLOPE AND TRIM
-
-SlopeCalibration calibrate_slope(const Params& params, const Tuning& tuning)
-{
-    SlopeCalibration slope;
-    slope.band = chosen_band(band_table(params, tuning, calibration_ratio));
-    if (slope.band < 0)
-        throw ParamsError("no band is chosen for N = " + std::to_string(calibration_ratio) +
-                          ", so the slope cannot be counted");
-    const auto count = [&](double vctrl_v) {
-        return frequency_count(tuning.frequency(slope.band, vctrl_v), calibration_ratio, params.fref_hz,
-                               slope_window_cycles);
-    };
-    slope.mid_count = count(params.preset_mid_v);
-    slope.high_count = count(params.preset_high_v);
-    const double span_v = params.preset_high_v - params.preset_mid_v;
-    if (span_v <= 0 || slope.mid_count <= 0)
-        throw ParamsError("the high preset must lie above the mid preset and the mid count must be positive");
-    slope.kvco_f_per_v = (slope.high_count - slope.mid_count) / (span_v * slope.mid_count);
-    slope.trim = trim_for(slope.kvco_f_per_v);
-    return slope;
-}
-
-int trim_for(double kvco_f_per_v)
-{
-    if (!(kvco_f_per_v > 0))
-        return 15;
-    const long trim = std::lround(default_trim * default_kvco_f_per_v / kvco_f_per_v);
-    return static_cast<int>(std::clamp(trim, 1L, 15L));
-}
+// PUMP
 
 double pump_current(const Params& params, int trim, double vctrl_v)
 {

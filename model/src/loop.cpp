@@ -154,6 +154,14 @@ void Loop::count_divider()
     turns_ += ratio_;
 }
 
+void Loop::slip_divider(int ring_cycles)
+{
+    if (ring_cycles < 0)
+        throw ParamsError("the divider cannot slip by a negative count");
+    phase_ -= ring_cycles;
+    turns_ += ring_cycles;
+}
+
 // INJECTOR
 void Loop::inject()
 {
@@ -218,6 +226,7 @@ CycleRecord Loop::cycle(const Codes& codes)
             break;
         case Kind::div_pfd:
             ++record_.div_count;
+            record_.div_edges_s.push_back(t_);
             if (std::fabs(t_ - ref_pfd_at_) < std::fabs(nearest_))
                 nearest_ = t_ - ref_pfd_at_;
             if (codes_.pump_en) {

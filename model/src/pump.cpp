@@ -6,6 +6,12 @@
 
 namespace ashvel_model {
 
+namespace {
+
+constexpr double compliance_v = 0.05;  // past the rows, to zero current
+
+}  // namespace
+
 Pump::Pump(const Params& params) : leakage_a_(params.pump_leakage_a), kick_c_(params.kick_charge_c)
 {
     std::map<int, std::vector<IcpPoint>> table;
@@ -41,9 +47,19 @@ double Pump::along(const Row& row, const std::vector<double>& values, double vct
     return values[i] + t * (values[i + 1] - values[i]);
 }
 
+// The source leaves saturation outside the specified window, so a loop whose ring cannot reach its
+// frequency parks vctrl just outside it.
+double Pump::compliance(const Row& row, double vctrl_v, bool up)
+{
+    const double beyond = up ? vctrl_v - row.v.back() : row.v.front() - vctrl_v;
+    return std::clamp(1 - beyond / compliance_v, 0.0, 1.0);
+}
+
 double Pump::current(int trim, double vctrl_v, bool up) const
 {
-    const auto value = [&](const Row& row) { return along(row, up ? row.up : row.dn, vctrl_v); };
+    const auto value = [&](const Row& row) {
+        return along(row, up ? row.up : row.dn, vctrl_v) * compliance(row, vctrl_v, up);
+    };
     const auto above = rows_.lower_bound(trim);
     if (above != rows_.end() && above->first == trim)
         return value(above->second);

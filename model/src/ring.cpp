@@ -17,8 +17,11 @@ Ring::Ring(const Params& params) : tuning_(params.tuning) { select(tuning_.bands
 
 void Ring::select(int band)
 {
-    curve_ = tuning_.curve(band);
+    curve_ = tuning_.extended_curve(band);
     band_ = band;
+
+    // The linear extension reaches zero far below the rows and would stall the ring's phase
+    floor_hz_ = 0.25 * curve_.frequency(curve_.vctrl_points().front());
 }
 
 void Ring::set_modulation(double delta_hz, double omega, double phase)
@@ -28,11 +31,11 @@ void Ring::set_modulation(double delta_hz, double omega, double phase)
     modulation_phase_ = phase;
 }
 
-double Ring::frequency(double vctrl_v) const { return curve_.frequency(vctrl_v); }
+double Ring::frequency(double vctrl_v) const { return law(vctrl_v); }
 
 double Ring::frequency(double vctrl_v, double t) const
 {
-    return curve_.frequency(vctrl_v) + (modulation_hz_ != 0 ? modulation_hz_ * std::cos(omega_ * t + modulation_phase_) : 0.0);
+    return law(vctrl_v) + (modulation_hz_ != 0 ? modulation_hz_ * std::cos(omega_ * t + modulation_phase_) : 0.0);
 }
 
 double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
@@ -41,7 +44,7 @@ double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
         return 0;
     const double piece = std::min(longest_piece_s, 0.5 / segment.fastest_rate());
     const int pieces = std::max(1, static_cast<int>(std::ceil(s / piece)));
-    double gain = segment.integrate(s, pieces, [this](double v) { return curve_.frequency(v); });
+    double gain = segment.integrate(s, pieces, [this](double v) { return law(v); });
     if (modulation_hz_ != 0)
         gain += modulation_hz_ * (std::sin(omega_ * (t0 + s) + modulation_phase_) - std::sin(omega_ * t0 + modulation_phase_)) / omega_;
     return gain;

@@ -4,6 +4,7 @@
 #include "ashvel_model/noise.hpp"
 #include "ashvel_model/params.hpp"
 #include "ashvel_model/response.hpp"
+#include "ashvel_model/sequencer.hpp"
 #include "ashvel_model/tuning.hpp"
 
 #include <algorithm>
@@ -124,11 +125,14 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         const Tuning tuning(params.tuning);
 
         // SLOPE CALIBRATION
-        const SlopeCalibration slope = calibrate_slope(params, tuning);
-        err << "note: the slope is counted once, at cold start, on band " << slope.band << " chosen for N = "
-            << calibration_ratio << " (" << slope.mid_count << " and " << slope.high_count
-            << " counts of 1024 at the mid and high presets), Kvco/f " << number(slope.kvco_f_per_v, "%.4f")
-            << " per volt, trim " << slope.trim << ", and every hop takes this stored Kvco/f\n";
+        // The logic's own cold start at N = 24 sets the trim that every hop keeps
+        const LogicCalibration slope = logic_calibration(params, calibration_ratio);
+        if (!slope.locked)
+            throw ParamsError("the logic's cold start at N = " + std::to_string(calibration_ratio) + " did not lock");
+        err << "note: the logic counts the slope once, at cold start, on band " << slope.band << " chosen for N = "
+            << calibration_ratio << ", SLOPE " << slope.slope_code << " (Kvco/f " << number(slope.kvco_f_per_v, "%.4f")
+            << " per volt over the nominal preset span), trim " << slope.trim
+            << ", and every hop takes this stored Kvco/f\n";
 
         // BANDWIDTH AND MARGIN
         std::optional<Case> lowest, highest, least_margin, drift_bandwidth, drift_margin;

@@ -44,6 +44,14 @@ std::size_t TuningCurve::segment(double vctrl_v) const
     return static_cast<std::size_t>(std::upper_bound(v_.begin(), v_.end(), vctrl_v) - v_.begin()) - 1;
 }
 
+TuningCurve TuningCurve::scaled(double factor) const
+{
+    std::vector<double> f = f_;
+    for (double& value : f)
+        value *= factor;
+    return TuningCurve(v_, std::move(f));
+}
+
 double TuningCurve::frequency(double vctrl_v) const
 {
     const std::size_t n = v_.size();
@@ -113,6 +121,25 @@ const TuningCurve& Tuning::curve(int band) const
     if (found == curves_.end())
         throw ParamsError("no tuning rows for band " + std::to_string(band));
     return found->second;
+}
+
+TuningCurve Tuning::extended_curve(int band) const
+{
+    if (band < 0 || band >= band_codes)
+        throw ParamsError("band " + std::to_string(band) + " is outside 0 to " + std::to_string(band_codes - 1));
+    const int first = curves_.begin()->first, last = curves_.rbegin()->first;
+    if (band >= first && band <= last)
+        return curve(band);
+
+    const int end = band < first ? first : last;
+    const int inner = band < first ? first + 1 : last - 1;
+    if (!has_band(inner))
+        throw ParamsError("band " + std::to_string(band) + " cannot be extended without rows for band " +
+                          std::to_string(inner));
+    const std::vector<double>& v = curve(inner).vctrl_points();
+    const double middle = v[(v.size() - 1) / 2];
+    const double ratio = frequency(end, middle) / frequency(inner, middle);
+    return curve(end).scaled(std::pow(ratio, std::abs(band - end)));
 }
 
 double Tuning::vctrl_at(int band, double freq_hz) const

@@ -104,35 +104,6 @@ TEST_CASE("the lock point and its slope come from the band's curve at N fref", "
     CHECK(std::isnan(lock_point(p, tuning, 11, 30).vctrl_v));
 }
 
-// SLOPE AND TRIM
-
-TEST_CASE("the trim rule sets 8 at 0.7 per volt and about 5 at 1.1", "[calibration]")
-{
-    CHECK(trim_for(0.7) == 8);
-    CHECK(trim_for(1.1) == 5);
-    CHECK(trim_for(1.2) == 5);
-    CHECK(trim_for(0.5) == 11);
-    CHECK(trim_for(0.3) == 15);
-    CHECK(trim_for(10.0) == 1);
-    CHECK(trim_for(0.0) == 15);
-}
-
-TEST_CASE("the cold-start slope is the quantised chord between the mid and high presets", "[calibration]")
-{
-    const Params p = linear_corner({{7, 70}, {8, 66}, {9, 62}, {10, 58}}, 1.1);
-    const SlopeCalibration slope = calibrate_slope(p, Tuning(p.tuning));
-    CHECK(slope.band == 9);
-    CHECK(slope.mid_count == static_cast<int>(std::floor(1024 * 62.3 / 64)));
-    CHECK(slope.high_count == static_cast<int>(std::floor(1024 * 62.3 / 64 * (1 + 1.1 * 0.075))));
-    CHECK(slope.kvco_f_per_v == Approx(static_cast<double>(slope.high_count - slope.mid_count) / (0.075 * slope.mid_count)));
-    CHECK(slope.kvco_f_per_v == Approx(1.1).margin(1.0 / (0.075 * slope.mid_count)));
-    CHECK(slope.trim == 5);
-
-    // Without a band for N = 24 there is no slope
-    const Params high = linear_corner({{3, 80}, {4, 75}}, 1.1);
-    CHECK_THROWS_AS(calibrate_slope(high, Tuning(high.tuning)), ParamsError);
-}
-
 TEST_CASE("the pump current is the mean of up and down, linear in vctrl", "[calibration]")
 {
     const Params p = linear_corner({{12, 62}}, 1.0);

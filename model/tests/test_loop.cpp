@@ -224,3 +224,69 @@ TEST_CASE("a copied loop runs on alone after its source is gone")
     for (int k = 0; k < 20; ++k)
         CHECK(copy.cycle(codes).error_s == reference.cycle(codes).error_s);
 }
+
+TEST_CASE("a reference period step spaces the edges by the new period from its cycle on")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Reference reference(params);
+    reference.set_period_step(4.1e-9, 10);
+    reference.set_step(10 * ps, 12);
+    CHECK(reference.period() == 4e-9);
+    CHECK(reference.edge(14) - reference.edge(10) == Approx(4 * 4.1e-9 + 10 * ps));
+    CHECK(reference.falling(9) - reference.edge(9) == Approx(2e-9));
+    CHECK(reference.falling(10) - reference.edge(10) == Approx(2.05e-9));
+
+    Codes codes = locked_codes(false);
+    codes.pump_en = false;
+    const double v = lock_vctrl(params);
+    Loop loop(params, codes, {v, v, v});
+    loop.set_reference_period(4.1e-9, 10);
+    loop.place_error(codes, 0);
+    const std::vector<CycleRecord> records = run(loop, codes, 14);
+    CHECK(records[10].t_ref_s - records[9].t_ref_s == Approx(4e-9));
+    for (int k = 11; k < 14; ++k)
+        CHECK(records[k].t_ref_s - records[k - 1].t_ref_s == Approx(4.1e-9));
+}
+
+TEST_CASE("every divider edge of a cycle is recorded in order inside the cycle")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(false);
+    codes.pump_en = false;
+    const double v = lock_vctrl(params) + 30e-3;
+    Loop loop(params, codes, {v, v, v});
+    loop.place_error(codes, 0);
+    const double half = 0.5 / params.fref_hz;
+    int doubles = 0;
+    for (const CycleRecord& record : run(loop, codes, 200)) {
+        REQUIRE(record.div_edges_s.size() == static_cast<std::size_t>(record.div_count));
+        for (std::size_t i = 0; i < record.div_edges_s.size(); ++i) {
+            CHECK(record.div_edges_s[i] >= record.t_ref_s - half);
+            CHECK(record.div_edges_s[i] < record.t_ref_s + half);
+            if (i > 0)
+                CHECK(record.div_edges_s[i] > record.div_edges_s[i - 1]);
+        }
+        doubles += record.div_count == 2;
+    }
+    CHECK(doubles > 0);
+}
+
+TEST_CASE("a divider slip delays the next divider edge by one ring period and keeps the ring's phase")
+{
+    const Params params = loop_support::synthetic_params(beta);
+    Codes codes = locked_codes(false);
+    codes.pump_en = false;
+    const double v = lock_vctrl(params);
+    Loop loop(params, codes, {v, v, v});
+    loop.place_error(codes, 0);
+    run(loop, codes, 2);
+    Loop unslipped = loop;
+    loop.slip_divider(1);
+
+    const double ring_period = 1 / loop.ring_frequency();
+    for (int k = 0; k < 3; ++k) {
+        const CycleRecord slipped = loop.cycle(codes), kept = unslipped.cycle(codes);
+        CHECK(slipped.error_s - kept.error_s == Approx(ring_period).margin(1 * ps));
+        CHECK(slipped.output_phase_cycles == Approx(kept.output_phase_cycles).margin(1e-9));
+    }
+}

@@ -9,12 +9,9 @@
 namespace ashvel_model {
 
 constexpr int band_window_cycles = 64;     // also the on-frequency target count
-constexpr int slope_window_cycles = 1024;
 constexpr int lowest_ratio = 16;
 constexpr int highest_ratio = 30;
 constexpr int calibration_ratio = 24;      // N of the cold-start slope count
-constexpr int default_trim = 8;
-constexpr double default_kvco_f_per_v = 0.7;
 
 // COUNTS
 
@@ -47,20 +44,7 @@ struct LockPoint {
 
 LockPoint lock_point(const Params& params, const Tuning& tuning, int band, int ratio);
 
-// SLOPE AND TRIM
-
-struct SlopeCalibration {
-    int band = 0;
-    int mid_count = 0;
-    int high_count = 0;
-    double kvco_f_per_v = 0;  // chord from the two counts
-    int trim = 0;
-};
-
-// Two 1024-cycle counts at the mid and high presets on the band chosen for N = 24
-SlopeCalibration calibrate_slope(const Params& params, const Tuning& tuning);
-
-int trim_for(double kvco_f_per_v);
+// PUMP
 
 // Mean of the up and down currents at a trim, linear in vctrl between the rows of that trim and held
 // at the end rows outside them

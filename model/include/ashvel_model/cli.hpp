@@ -10,5 +10,7 @@ namespace ashvel_model {
 // returns 0, or 2 when its input is wrong or a figure cannot be made.
 int run_step(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+int run_hops(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 
 }  // namespace ashvel_model

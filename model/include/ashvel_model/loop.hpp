@@ -34,8 +34,9 @@ struct CycleRecord {
     double vc1_v = 0;                                            // at t_ref
     bool phase_lock = false;                                     // read at t_ref + T/2
     bool inj_seen = false;
-    int div_count = 0;               // div_clk edges in the cycle
-    double output_phase_cycles = 0;  // ring phase at t_ref less N for every earlier reference cycle
+    int div_count = 0;                // div_clk edges in the cycle
+    std::vector<double> div_edges_s;  // their times, in order
+    double output_phase_cycles = 0;   // ring phase at t_ref less N for every earlier reference cycle
     double injection_lag_s = std::numeric_limits<double>::quiet_NaN();  // at this cycle's pulse
     bool injection_measured = true;  // that lag lies inside the injection rows
 };
@@ -63,7 +64,13 @@ public:
     void place_error(const Codes& codes, double error_s);
 
     void set_reference_step(double step_s, long cycle) { reference_.set_step(step_s, cycle); }
+    void set_reference_period(double period_s, long cycle) { reference_.set_period_step(period_s, cycle); }
     void set_perturbation(const Perturbation& perturbation);
+
+    // The divider swallows extra ring cycles, which delays its next edge but not the ring's own phase
+    void slip_divider(int ring_cycles);
+
+    void set_ring_scale(double scale) { ring_.set_scale(scale); }
 
     double time() const { return t_; }
     long cycles() const { return cycle_; }

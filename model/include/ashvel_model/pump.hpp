@@ -23,6 +23,7 @@ private:
     };
     double current(int trim, double vctrl_v, bool up) const;
     static double along(const Row& row, const std::vector<double>& values, double vctrl_v);
+    static double compliance(const Row& row, double vctrl_v, bool up);
 
     std::map<int, Row> rows_;
     double leakage_a_, kick_c_;

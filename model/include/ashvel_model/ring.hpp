@@ -4,6 +4,7 @@
 #include "ashvel_model/params.hpp"
 #include "ashvel_model/tuning.hpp"
 
+#include <algorithm>
 #include <vector>
 
 namespace ashvel_model {
@@ -13,8 +14,11 @@ class Ring {
 public:
     explicit Ring(const Params& params);
 
-    void select(int band);
+    void select(int band);  // any code 0 to 31
     int band() const { return band_; }
+
+    // Every band's frequency times scale, as supply or temperature drift after calibration moves it
+    void set_scale(double scale) { scale_ = scale; }
 
     // Frequency modulation of the free-running ring, delta_hz cos(omega t + phase)
     void set_modulation(double delta_hz, double omega, double phase);
@@ -33,8 +37,12 @@ public:
     const Tuning& tuning() const { return tuning_; }
 
 private:
+    double law(double vctrl_v) const { return scale_ * std::max(curve_.frequency(vctrl_v), floor_hz_); }
+
     Tuning tuning_;
     TuningCurve curve_;  // the selected band's, held by value so that a copied ring reads its own
+    double floor_hz_ = 0;
+    double scale_ = 1;
     int band_ = -1;
     double modulation_hz_ = 0, omega_ = 0, modulation_phase_ = 0;
 };

@@ -1,0 +1,613 @@
+#include "ashvel_model/cli.hpp"
+#include "ashvel_model/params.hpp"
+#include "ashvel_model/sequencer.hpp"
+#include "ashvel_model/tuning.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <vector>
+
+namespace ashvel_model {
+
+namespace {
+
+constexpr int reference_ratio = 24;
+constexpr long cold_start_limit = 10000;  // 40 us, against about 18 us planned
+constexpr long hop_limit = 5000;          // 20 us
+constexpr long hold_cycles = 400;
+constexpr int flag_cycles = 16;
+
+std::string number(double value, const char* format = "%.3f")
+{
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    return text;
+}
+
+int code_of(int ratio) { return ratio - 16; }
+
+bool locked(const Step& s) { return s.status.inj_lock || s.status.fallback; }
+
+// CASE RECORD
+class Cases {
+public:
+    Cases(std::ostream& out, std::ostream& err) : out_(out), err_(err) {}
+
+    void begin(const std::string& corner, const std::string& name)
+    {
+        name_ = corner + " " + name;
+        ++cases_;
+        failed_ = false;
+    }
+
+    // One check of the case; a failure is printed and counted, and the case goes on
+    bool check(bool ok, const std::string& what)
+    {
+        if (!ok) {
+            ++failures_;
+            failed_ = true;
+            err_ << "FAIL " << name_ << ": " << what << "\n";
+        }
+        return ok;
+    }
+
+    void note(const std::string& text) { err_ << "note: " << name_ << ": " << text << "\n"; }
+
+    void end() { err_ << (failed_ ? "case failed: " : "case passed: ") << name_ << "\n"; }
+
+    void print() const
+    {
+        out_ << "failures = " << failures_ << "\n";
+        out_ << "cases = " << cases_ << "\n";
+    }
+
+    int failures() const { return failures_; }
+
+private:
+    std::ostream& out_;
+    std::ostream& err_;
+    std::string name_;
+    int cases_ = 0, failures_ = 0;
+    bool failed_ = false;
+};
+
+// A loop started from reset and set to ratio during its bias wait
+struct Started {
+    long cycles = -1;  // from reset release to inj_lock or fallback, -1 when neither came
+};
+
+Started cold_start(ControlledLoop& loop, int ratio, long limit = cold_start_limit)
+{
+    for (int k = 0; k < 8; ++k)
+        loop.step();
+    if (ratio != reference_ratio)
+        loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(ratio)));
+    Started started;
+    const long cycles = loop.run_until(locked, limit);
+    started.cycles = cycles < 0 ? -1 : cycles + 8;
+    return started;
+}
+
+// Holds for `cycles`, failing the case on any cycle where the predicate does not hold
+bool holds(ControlledLoop& loop, long cycles, const std::function<bool(const Step&)>& keep)
+{
+    for (long k = 0; k < cycles; ++k)
+        if (!keep(loop.step()))
+            return false;
+    return true;
+}
+
+// Hop from the present lock to ratio; returns the cycles from the write to inj_lock, or -1
+long hop(ControlledLoop& loop, int ratio, long limit = hop_limit)
+{
+    loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(ratio)));
+    // The write lands on the next rising edge, and the status falls a cycle later
+    loop.step();
+    loop.step();
+    const long cycles = loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, limit);
+    if (cycles < 0 || loop.last().status.cal_fail)
+        return -1;
+    return cycles + 2;
+}
+
+bool in_lock_at(ControlledLoop& loop, const Params& params, int ratio)
+{
+    const Step& s = loop.last();
+    return s.codes.mc == code_of(ratio) && s.record.div_count == 1 && std::isfinite(s.record.error_s) &&
+           std::fabs(s.record.error_s) < 0.5 / (ratio * params.fref_hz);
+}
+
+std::string microseconds(long cycles, const Params& params) { return number(cycles / params.fref_hz * 1e6) + " us"; }
+
+// Injection enable rule: at every cycle where inj_en rises, the 16 cycles before held the flag with
+// the pump running
+class EnableWatch {
+public:
+    void see(const Step& s)
+    {
+        if (s.codes.inj_en && !last_inj_)
+            violations_ += flag_run_ < flag_cycles;
+        flag_run_ = s.codes.pump_en && s.record.phase_lock ? flag_run_ + 1 : 0;
+        last_inj_ = s.codes.inj_en;
+    }
+    int violations() const { return violations_; }
+
+private:
+    int flag_run_ = 0, violations_ = 0;
+    bool last_inj_ = false;
+};
+
+// CASES
+
+void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at_24)
+{
+    cases.begin(params.corner, "cold start to injection lock at N = " + std::to_string(ratio));
+    ControlledLoop loop(params);
+    EnableWatch watch;
+    for (int k = 0; k < 8; ++k)
+        watch.see(loop.step());
+    if (ratio != reference_ratio)
+        loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(ratio)));
+    bool inj_before_lock = false;
+    const long cycles = loop.run_until(
+        [&](const Step& s) {
+            watch.see(s);
+            inj_before_lock |= s.codes.inj_en && s.status.phase != Phase::injection_test && !s.status.lock;
+            return locked(s);
+        },
+        cold_start_limit);
+    if (cases.check(cycles > 0, "neither inj_lock nor fallback within " + microseconds(cold_start_limit, params))) {
+        cases.check(loop.last().status.inj_lock, "ended in fallback, not injection lock");
+        cases.note("cold start " + microseconds(cycles + 8, params) + ", band " +
+                   std::to_string(loop.logic().read(Register::band)) + ", trim " +
+                   std::to_string(loop.logic().read(Register::trim)) + ", SLOPE " +
+                   std::to_string(loop.logic().read(Register::slope)));
+        cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock && !s.status.lol; }),
+                    "inj_lock did not hold for " + std::to_string(hold_cycles) + " cycles");
+        cases.check(in_lock_at(loop, params, ratio), "the loop is not at N fref with a small detector error");
+    }
+    cases.check(watch.violations() == 0, "inj_en rose without 16 cycles of the phase-lock flag");
+    cases.check(!inj_before_lock, "inj_en outside the injection steps");
+    if (ratio == reference_ratio)
+        trim_at_24 = loop.logic().read(Register::trim);
+    cases.end();
+}
+
+void case_hops(Cases& cases, const Params& params)
+{
+    for (const auto& [from, to] : {std::pair<int, int>{16, 30}, std::pair<int, int>{30, 16}}) {
+        cases.begin(params.corner, "hop from N = " + std::to_string(from) + " to " + std::to_string(to));
+        ControlledLoop loop(params);
+        if (cases.check(cold_start(loop, from).cycles > 0 && loop.last().status.inj_lock, "no injection lock at the start")) {
+            holds(loop, 50, [](const Step&) { return true; });
+            const long cycles = hop(loop, to);
+            if (cases.check(cycles > 0, "no injection lock within " + microseconds(hop_limit, params) + " of the write")) {
+                cases.note("hop " + microseconds(cycles, params) + ", band " + std::to_string(loop.logic().read(Register::band)));
+                cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock; }), "inj_lock did not hold");
+                cases.check(in_lock_at(loop, params, to), "the loop is not at the new N fref");
+            }
+        }
+        cases.end();
+    }
+}
+
+void case_dead_injector(Cases& cases, Params params)
+{
+    cases.begin(params.corner, "dead injector ends in fallback");
+    for (InjectionPoint& point : params.injection)
+        point.advance_s = 0;
+    ControlledLoop loop(params);
+    bool ever_inj_lock = false;
+    long cycles = loop.run_until(
+        [&](const Step& s) {
+            ever_inj_lock |= s.status.inj_lock;
+            return s.status.fallback;
+        },
+        cold_start_limit);
+    if (cases.check(cycles > 0, "fallback not set")) {
+        cases.check(!loop.last().status.cal_fail && loop.last().status.lock, "not locked in fallback");
+        cases.check(holds(loop, hold_cycles,
+                          [&](const Step& s) {
+                              ever_inj_lock |= s.status.inj_lock;
+                              return s.status.fallback && !s.codes.inj_en;
+                          }),
+                    "fallback or injection off did not hold");
+    }
+    cases.check(!ever_inj_lock, "inj_lock was reported");
+    cases.end();
+}
+
+void case_band_search_fails(Cases& cases, Params params)
+{
+    // Every band is slowed so that the fastest, at the pump's limit 50 mV above the window, runs at
+    // 0.85 of 7.5 GHz
+    cases.begin(params.corner, "band search that cannot succeed at N = 30");
+    const double fastest_hz = Tuning(params.tuning).extended_curve(0).frequency(0.50);
+    for (TuningPoint& point : params.tuning)
+        point.freq_hz *= 0.85 * 30 * params.fref_hz / fastest_hz;
+    ControlledLoop loop(params);
+    const long cycles = cold_start(loop, 30).cycles;
+    if (cases.check(cycles > 0 && loop.last().status.cal_fail, "cal_fail not set within " + microseconds(cold_start_limit, params))) {
+        cases.note("cal_fail at " + microseconds(cycles, params) + ", band held " +
+                   std::to_string(loop.logic().read(Register::band)));
+        cases.check(holds(loop, 4 * hold_cycles,
+                          [](const Step& s) {
+                              return s.status.cal_fail && s.status.fallback && !s.status.inj_lock &&
+                                     s.status.phase == Phase::held && s.codes.pump_en && !s.codes.inj_en;
+                          }),
+                    "cal_fail did not hold with the loop in fallback");
+    }
+    cases.end();
+}
+
+void case_divider_slip(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "divider edge a ring period off after the count");
+    ControlledLoop loop(params);
+    EnableWatch watch;
+    long tracking = 0;
+    bool slipped = false, late = false;
+    double slip_error = 0;
+    const long cycles = loop.run_until(
+        [&](const Step& s) {
+            watch.see(s);
+            tracking = s.status.phase == Phase::tracking ? tracking + 1 : 0;
+            // Two count windows of 64 cycles and their handshakes have passed by cycle 136
+            if (!slipped && tracking == 136) {
+                slipped = true;
+                late = s.codes.inj_en || s.status.lock;
+                loop.loop().slip_divider(1);
+            } else if (slipped && slip_error == 0 && std::isfinite(s.record.error_s))
+                slip_error = s.record.error_s;
+            return s.status.inj_lock || s.status.fallback;
+        },
+        cold_start_limit);
+    cases.check(slipped && !late, "the slip did not come between the counts and the enable");
+    cases.check(std::fabs(slip_error) > 0.5 / (24 * params.fref_hz), "the slip did not move the divider edge a ring period");
+    cases.check(watch.violations() == 0, "inj_en rose without 16 cycles of the phase-lock flag after the slip");
+    cases.check(cycles > 0 && loop.last().status.inj_lock, "no injection lock after the slip was pulled in");
+    cases.end();
+}
+
+void case_flag_while_pump_off(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "phase-lock flag ignored while pump_en is low");
+    ControlledLoop loop(params);
+    loop.logic().force_flag_while_pump_off(true);
+    long test_end = -1, inj_lock_at = -1;
+    bool in_test = false;
+    loop.run_until(
+        [&](const Step& s) {
+            if (s.status.phase == Phase::injection_test && !s.codes.pump_en)
+                in_test = true;
+            else if (in_test && s.codes.pump_en && test_end < 0)
+                test_end = loop.cycle();
+            if (s.status.inj_lock && inj_lock_at < 0)
+                inj_lock_at = loop.cycle();
+            return s.status.inj_lock || s.status.fallback;
+        },
+        cold_start_limit);
+    cases.check(inj_lock_at > 0, "no injection lock");
+    cases.check(test_end > 0 && inj_lock_at - test_end >= flag_cycles,
+                "inj_lock came " + std::to_string(inj_lock_at - test_end) + " cycles after the pump's return");
+    cases.end();
+}
+
+void case_reference_step(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "loss of lock from a reference step restarts calibration");
+    ControlledLoop loop(params);
+    if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && loop.last().status.inj_lock, "no injection lock before the step")) {
+        holds(loop, 50, [](const Step&) { return true; });
+        const int band_before = loop.logic().read(Register::band);
+        // 20% above fref is past the fine range left above the lock point
+        loop.loop().set_reference_period(1 / (1.20 * params.fref_hz), loop.cycle() + 1);
+        bool lol = false, recounted = false;
+        const long cycles = loop.run_until(
+            [&](const Step& s) {
+                lol |= s.status.lol;
+                recounted |= s.status.phase == Phase::bands;
+                return recounted && (s.status.inj_lock || s.status.cal_fail);
+            },
+            2 * cold_start_limit);
+        cases.check(lol, "lol was never set");
+        cases.check(recounted, "the band table was not counted again");
+        if (cases.check(cycles > 0 && loop.last().status.inj_lock, "no injection lock after the recount")) {
+            const int band_after = loop.logic().read(Register::band);
+            cases.note("band " + std::to_string(band_before) + " before, " + std::to_string(band_after) + " after, relocked in " +
+                       microseconds(cycles, params));
+            cases.check(band_after < band_before, "the band did not move faster");
+        }
+    }
+    cases.end();
+}
+
+void case_overrides(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "band and trim overrides");
+    ControlledLoop loop(params);
+    if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && loop.last().status.inj_lock, "no injection lock")) {
+        const int band = loop.logic().read(Register::band);
+        loop.logic().write(Register::band, static_cast<std::uint8_t>(band));
+        loop.step();
+        loop.logic().write(Register::ctrl, ctrl_enable | ctrl_band_override);
+        loop.step();
+        loop.step();
+        if (cases.check(loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, hop_limit) > 0 &&
+                            loop.last().status.inj_lock,
+                        "no injection lock on the overridden band")) {
+            cases.check(loop.last().codes.band == band, "the overridden band is not in use");
+        }
+
+        // A band far too fast for N cannot track, and the override holds it in cal_fail
+        loop.logic().write(Register::band, 0);
+        loop.step();
+        loop.step();
+        const long failed = loop.run_until([](const Step& s) { return s.status.cal_fail || s.status.inj_lock; }, hop_limit);
+        cases.check(failed > 0 && loop.last().status.cal_fail && loop.last().codes.band == 0,
+                    "band 0 by override did not end in cal_fail on band 0");
+
+        loop.logic().write(Register::trim, 12);
+        loop.step();
+        loop.logic().write(Register::ctrl, ctrl_enable | ctrl_trim_override);
+        loop.step();
+        loop.step();
+        if (cases.check(loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, hop_limit) > 0 &&
+                            loop.last().status.inj_lock,
+                        "no injection lock with the trim overridden")) {
+            cases.check(loop.last().codes.trim == 12 && loop.logic().read(Register::trim) == 12, "trim 12 is not in use");
+        }
+    }
+    cases.end();
+}
+
+void case_modes(Cases& cases, Params params)
+{
+    cases.begin(params.corner, "fallback-only and injection-only modes");
+    {
+        ControlledLoop loop(params);
+        loop.step();
+        loop.step();
+        loop.step();
+        loop.logic().write(Register::ctrl, ctrl_enable | ctrl_fallback_only);
+        bool injected = false;
+        const long cycles = loop.run_until(
+            [&](const Step& s) {
+                injected |= s.codes.inj_en;
+                return locked(s);
+            },
+            cold_start_limit);
+        cases.check(cycles > 0 && loop.last().status.fallback && loop.last().status.lock && !loop.last().status.cal_fail,
+                    "fallback-only mode did not lock in fallback");
+        cases.check(holds(loop, hold_cycles, [&](const Step& s) { return !s.codes.inj_en && !s.status.inj_lock; }) && !injected,
+                    "fallback-only mode enabled injection");
+    }
+    {
+        ControlledLoop loop(params);
+        loop.step();
+        loop.step();
+        loop.step();
+        loop.logic().write(Register::ctrl, ctrl_enable | ctrl_injection_only);
+        const long cycles = loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, cold_start_limit);
+        cases.check(cycles > 0 && loop.last().status.inj_lock, "injection-only mode did not reach injection lock");
+    }
+    {
+        for (InjectionPoint& point : params.injection)
+            point.advance_s = 0;
+        ControlledLoop loop(params);
+        loop.step();
+        loop.step();
+        loop.step();
+        loop.logic().write(Register::ctrl, ctrl_enable | ctrl_injection_only);
+        const long cycles = loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail || s.status.fallback; },
+                                           cold_start_limit);
+        cases.check(cycles > 0 && loop.last().status.cal_fail && !loop.last().status.inj_lock && loop.last().codes.inj_en,
+                    "injection-only mode with a dead injector did not hold injection in cal_fail");
+    }
+    cases.end();
+}
+
+void case_ncode_refused(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "NCODE 15 refused");
+    ControlledLoop loop(params);
+    if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && loop.last().status.inj_lock, "no injection lock")) {
+        loop.logic().write(Register::ncode, 15);
+        cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock && s.codes.mc == 8; }),
+                    "the write of 15 disturbed the lock at N = 24");
+        cases.check(loop.logic().read(Register::ncode) == 8, "NCODE does not read the old code");
+    }
+    cases.end();
+}
+
+void case_write_during_cold_start(Cases& cases, const Params& params, int trim_at_24)
+{
+    cases.begin(params.corner, "NCODE writes during the band table and the slope count");
+    ControlledLoop loop(params);
+    bool wrote_table = false, wrote_slope = false;
+    const long cycles = loop.run_until(
+        [&](const Step& s) {
+            if (!wrote_table && s.status.phase == Phase::bands && loop.cycle() > 1000) {
+                wrote_table = true;
+                loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(18)));
+            }
+            if (!wrote_slope && s.status.phase == Phase::slope && loop.cycle() > 3000) {
+                wrote_slope = true;
+                loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(28)));
+            }
+            return wrote_slope && (s.status.inj_lock || s.status.fallback);
+        },
+        cold_start_limit);
+    cases.check(wrote_table && wrote_slope, "the writes did not land in the table and slope steps");
+    if (cases.check(cycles > 0 && loop.last().status.inj_lock, "no injection lock after the writes")) {
+        cases.check(in_lock_at(loop, params, 28), "the loop is not at N = 28");
+        cases.check(loop.logic().read(Register::trim) == trim_at_24,
+                    "trim " + std::to_string(loop.logic().read(Register::trim)) + " against " + std::to_string(trim_at_24) +
+                        " from a cold start without writes");
+    }
+    cases.end();
+}
+
+void case_reset_in_hop(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "reset in the middle of a hop");
+    ControlledLoop loop(params);
+    if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && loop.last().status.inj_lock, "no injection lock")) {
+        loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(16)));
+        holds(loop, 100, [](const Step&) { return true; });
+        cases.check(!loop.last().status.inj_lock, "the hop was not under way at the reset");
+        loop.logic().set_reset(true);
+        const bool quiet = holds(loop, 4, [](const Step& s) {
+            return !s.codes.pump_en && !s.codes.inj_en && !s.codes.kick && s.codes.preset == 0 && !s.status.lock;
+        });
+        cases.check(quiet, "the analog controls were not off in reset");
+        loop.logic().set_reset(false);
+        const long cycles = loop.run_until(locked, cold_start_limit);
+        cases.check(cycles > 0 && loop.last().status.inj_lock && in_lock_at(loop, params, reference_ratio),
+                    "no cold start to injection lock at the reset code");
+    }
+    cases.end();
+}
+
+void case_table_drift(Cases& cases, const Params& params)
+{
+    for (double scale : {0.96, 0.90}) {
+        cases.begin(params.corner, "hop on a stale band table, ring at " + number(scale, "%.2f") + " of its calibration");
+        ControlledLoop loop(params);
+        if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && loop.last().status.inj_lock, "no injection lock")) {
+            loop.loop().set_ring_scale(scale);
+            holds(loop, 200, [](const Step&) { return true; });
+            bool recounted = false;
+            loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(20)));
+            loop.step();
+            loop.step();
+            const long cycles = loop.run_until(
+                [&](const Step& s) {
+                    recounted |= s.status.phase == Phase::bands;
+                    return s.status.inj_lock || s.status.cal_fail;
+                },
+                hop_limit + cold_start_limit);
+            if (cases.check(cycles > 0 && loop.last().status.inj_lock, "no injection lock after the hop")) {
+                cases.check(in_lock_at(loop, params, 20), "the loop is not at N = 20");
+                cases.note("hop " + microseconds(cycles + 2, params) + (recounted ? ", table counted again" : ", table rescaled") +
+                           ", band " + std::to_string(loop.logic().read(Register::band)));
+            }
+        }
+        cases.end();
+    }
+}
+
+// Every ordered pair of codes once, as one closed walk (Hierholzer on the complete digraph)
+std::vector<int> every_pair_walk(int count, int start)
+{
+    std::vector<std::vector<int>> left(count);
+    for (int a = 0; a < count; ++a)
+        for (int b = count - 1; b >= 0; --b)
+            if (b != a)
+                left[a].push_back(b);
+    std::vector<int> stack{start}, walk;
+    while (!stack.empty()) {
+        const int at = stack.back();
+        if (left[at].empty()) {
+            walk.push_back(at);
+            stack.pop_back();
+        } else {
+            stack.push_back(left[at].back());
+            left[at].pop_back();
+        }
+    }
+    std::reverse(walk.begin(), walk.end());
+    return walk;
+}
+
+}  // namespace
+
+int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    if (arguments.empty()) {
+        err << "usage: ashvel_model logic PARAMS...\n";
+        return 2;
+    }
+    Cases cases(out, err);
+    try {
+        for (const std::string& path : arguments) {
+            const Params params = read_params(path, Needs::loop);
+            int trim_at_24 = -1;
+            for (int ratio : {24, 16, 30})
+                case_cold_start(cases, params, ratio, trim_at_24);
+            case_hops(cases, params);
+            case_dead_injector(cases, params);
+            case_band_search_fails(cases, params);
+            case_divider_slip(cases, params);
+            case_flag_while_pump_off(cases, params);
+            case_reference_step(cases, params);
+            case_overrides(cases, params);
+            case_modes(cases, params);
+            case_ncode_refused(cases, params);
+            case_write_during_cold_start(cases, params, trim_at_24);
+            case_reset_in_hop(cases, params);
+            case_table_drift(cases, params);
+        }
+    } catch (const std::exception& error) {
+        err << "ashvel_model logic: " << error.what() << "\n";
+        return 2;
+    }
+    cases.print();
+    return 0;
+}
+
+int run_hops(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    if (arguments.size() != 1) {
+        err << "usage: ashvel_model hops PARAMS\n";
+        return 2;
+    }
+    try {
+        const Params params = read_params(arguments[0], Needs::loop);
+        auto loop = std::make_unique<ControlledLoop>(params);
+        const Started started = cold_start(*loop, 16);
+        if (started.cycles < 0 || !loop->last().status.inj_lock)
+            throw ParamsError("the cold start at N = 16 did not reach injection lock");
+        err << "note: cold start to injection lock at N = 16 took " << microseconds(started.cycles, params) << "\n";
+
+        const std::vector<int> walk = every_pair_walk(15, 0);
+        long worst = 0, total = 0, failed = 0;
+        std::pair<int, int> worst_pair{0, 0};
+        for (std::size_t k = 1; k < walk.size(); ++k) {
+            holds(*loop, 50, [](const Step&) { return true; });
+            const long cycles = hop(*loop, 16 + walk[k]);
+            if (cycles < 0) {
+                ++failed;
+                err << "note: the hop from N = " << 16 + walk[k - 1] << " to " << 16 + walk[k]
+                    << " did not reach injection lock within " << microseconds(hop_limit, params) << "\n";
+                // Back to a lock from a fresh start, so that the next pair starts as the others do
+                loop = std::make_unique<ControlledLoop>(params);
+                cold_start(*loop, 16 + walk[k]);
+                continue;
+            }
+            total += cycles;
+            if (cycles > worst) {
+                worst = cycles;
+                worst_pair = {16 + walk[k - 1], 16 + walk[k]};
+            }
+        }
+        const long hops = static_cast<long>(walk.size()) - 1;
+        const double worst_us = failed > 0 ? hop_limit / params.fref_hz * 1e6 : worst / params.fref_hz * 1e6;
+        out << "hop_us = " << number(worst_us) << "\n";
+        if (failed > 0)
+            err << "note: hop_us is the time-out, since " << failed << " of " << hops << " hops never reached injection lock\n";
+        err << "note: hop_us over " << hops << " ordered pairs of N codes from injection lock to injection lock, "
+            << "band search included; worst " << microseconds(worst, params) << " from N = " << worst_pair.first << " to "
+            << worst_pair.second << ", mean " << microseconds(total / std::max(1L, hops - failed), params) << "\n";
+    } catch (const std::exception& error) {
+        err << "ashvel_model hops: " << error.what() << "\n";
+        return 2;
+    }
+    return 0;
+}
+
+}  // namespace ashvel_model

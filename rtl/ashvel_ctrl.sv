@@ -1,0 +1,732 @@
+// Sequencer, calibrations, lock detection and register block of the Ashvel clock, on the reference clock.
+module ashvel_ctrl #(
+  parameter int unsigned BIAS_CYCLES   = 64,
+  parameter int unsigned SETTLE_CYCLES = 32,   // preset to half a count before a count
+  parameter int unsigned BAND_CYCLES   = 4,    // band switch before a table count
+  parameter int unsigned TRACK_WINDOWS = 8,
+  parameter int unsigned FLAG_CYCLES   = 16,
+  parameter int unsigned INJ_WAIT      = 16,
+  parameter int unsigned INJ_SETTLE    = 8,    // held ring to its kicked lag, not watched
+  parameter int unsigned INJ_WATCH     = 40,   // a free ring drifts past half a 4 GHz period
+  parameter int unsigned CONFIRM_LIMIT = 512,
+  // trim times SLOPE that gives the loop gain of trim 8 at Kvco/f 0.7 per volt (8 x 0.7 x 0.075 V x 1024)
+  parameter int unsigned TRIM_PRODUCT  = 430
+) (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+
+  // REGISTER PORT
+  input  logic       reg_we,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+
+  // FROM THE ANALOG CORE
+  input  logic       div_clk,
+  input  logic       inj_seen,
+  input  logic       phase_lock,
+
+  // TO THE ANALOG CORE, CHANGED ON THE FALLING REFERENCE EDGE
+  output logic       bias_en,
+  output logic [1:0] preset,
+  output logic [4:0] band,
+  output logic [3:0] mc,
+  output logic [3:0] trim,
+  output logic       pump_en,
+  output logic       pump_kick,
+  output logic       inj_en,
+
+  // STATUS
+  output logic       lock,
+  output logic       inj_lock,
+  output logic       fallback,
+  output logic       cal_fail
+);
+
+  localparam int unsigned SHORT_WINDOW = 64;   // also the on-frequency count
+  localparam int unsigned LONG_WINDOW  = 1024;
+  localparam int unsigned COUNT_WIDTH  = 12;
+
+  localparam logic [1:0] PRESET_OFF  = 2'd0;
+  localparam logic [1:0] PRESET_MID  = 2'd2;
+  localparam logic [1:0] PRESET_HIGH = 2'd3;
+
+  localparam logic [1:0] MODE_AUTO      = 2'd0;
+  localparam logic [1:0] MODE_FALLBACK  = 2'd1;
+  localparam logic [1:0] MODE_INJECTION = 2'd2;
+
+  typedef enum logic [4:0] {
+    S_OFF, S_BIAS, S_TABLE, S_SCAN, S_SLOPE_MID, S_SLOPE_HIGH, S_DIVIDE, S_REACH,
+    S_HOP, S_CHECK, S_TRACK, S_INJ_WAIT, S_INJ_TEST, S_INJ_CONFIRM, S_LOCKED, S_FAIL
+  } state_t;
+
+  state_t state;
+
+  // RESET
+  logic rst_ref_n;
+
+  ashvel_reset_sync u_reset (
+    .clk       (ref_clk),
+    .rst_n     (rst_n),
+    .rst_sync_n(rst_ref_n)
+  );
+
+  // REGISTERS
+  logic       ctrl_enable, band_override, trim_override;
+  logic [1:0] ctrl_mode;
+  logic [3:0] ncode;
+  logic [4:0] band_value;
+  logic [3:0] trim_value;
+  logic [7:0] slope;
+  logic       lol;
+
+  logic write_ctrl, write_ncode, write_band, write_trim;
+  assign write_ctrl  = reg_we && reg_addr == 3'd0;
+  assign write_ncode = reg_we && reg_addr == 3'd1 && reg_wdata[3:0] != 4'd15;
+  assign write_band  = reg_we && reg_addr == 3'd2;
+  assign write_trim  = reg_we && reg_addr == 3'd3 && reg_wdata[3:0] != 4'd0;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      ctrl_enable   <= 1'b1;
+      ctrl_mode     <= MODE_AUTO;
+      band_override <= 1'b0;
+      trim_override <= 1'b0;
+      ncode         <= 4'd8;
+      band_value    <= 5'd16;
+      trim_value    <= 4'd8;
+    end else begin
+      if (write_ctrl) begin
+        ctrl_enable   <= reg_wdata[0];
+        ctrl_mode     <= reg_wdata[2:1];
+        band_override <= reg_wdata[3];
+        trim_override <= reg_wdata[4];
+      end
+      if (write_ncode)
+        ncode <= reg_wdata[3:0];
+      if (write_band)
+        band_value <= reg_wdata[4:0];
+      if (write_trim)
+        trim_value <= reg_wdata[3:0];
+    end
+
+  // COUNT WINDOW
+  // The request is retimed to the falling edge, so that a window opens and closes away from the
+  // div_clk edges, which follow the rising reference edge in lock.
+  typedef enum logic [1:0] {W_IDLE, W_OPEN, W_CLOSE} window_t;
+
+  window_t                window_state;
+  logic                   window_start, window_long, window_abort;
+  logic                   window_done;
+  logic [COUNT_WIDTH-1:0] window_count;
+  logic [10:0]            window_left;
+  logic [4:0]             close_wait;
+  logic                   count_request, request_falling, acknowledge, acknowledge_sync, acknowledge_seen;
+  logic                   start_held;
+  logic [COUNT_WIDTH-1:0] div_count;
+
+  always_ff @(negedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n)
+      request_falling <= 1'b0;
+    else
+      request_falling <= count_request;
+
+  ashvel_counter #(.WIDTH(COUNT_WIDTH)) u_counter (
+    .div_clk    (div_clk),
+    .rst_n      (rst_n),
+    .request    (request_falling),
+    .acknowledge(acknowledge),
+    .count      (div_count)
+  );
+
+  ashvel_sync u_acknowledge (
+    .clk  (ref_clk),
+    .rst_n(rst_ref_n),
+    .d    (acknowledge),
+    .q    (acknowledge_sync)
+  );
+
+  // A window that never saw the acknowledge, or whose acknowledge did not fall, had no div_clk and
+  // reads zero.
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      window_state     <= W_IDLE;
+      count_request    <= 1'b0;
+      window_left      <= '0;
+      close_wait       <= '0;
+      acknowledge_seen <= 1'b0;
+      window_done      <= 1'b0;
+      window_count     <= '0;
+      start_held       <= 1'b0;
+    end else if (window_abort) begin
+      window_state  <= W_IDLE;
+      count_request <= 1'b0;
+      window_done   <= 1'b0;
+      start_held    <= 1'b0;
+    end else begin
+      window_done <= 1'b0;
+      if (window_start)
+        start_held <= 1'b1;
+      case (window_state)
+        // A new window waits for the last one's acknowledge to fall
+        W_IDLE:
+          if (start_held && !acknowledge_sync) begin
+            start_held       <= 1'b0;
+            count_request    <= 1'b1;
+            window_left      <= window_long ? 11'(LONG_WINDOW - 1) : 11'(SHORT_WINDOW - 1);
+            acknowledge_seen <= 1'b0;
+            window_state     <= W_OPEN;
+          end
+        W_OPEN: begin
+          if (acknowledge_sync)
+            acknowledge_seen <= 1'b1;
+          if (window_left == '0) begin
+            count_request <= 1'b0;
+            close_wait    <= '0;
+            window_state  <= W_CLOSE;
+          end else
+            window_left <= window_left - 1'b1;
+        end
+        default: begin
+          close_wait <= close_wait + 1'b1;
+          if (acknowledge_seen && !acknowledge_sync) begin
+            window_count <= div_count;
+            window_done  <= 1'b1;
+            window_state <= W_IDLE;
+          end else if (close_wait == 5'd31) begin
+            window_count <= '0;
+            window_done  <= 1'b1;
+            window_state <= W_IDLE;
+          end
+        end
+      endcase
+    end
+
+  // BAND TABLE
+  logic [7:0]  table_count [32];
+  logic [3:0]  table_ncode;              // N code at which the table was counted
+  logic        table_valid, slope_valid;
+  logic [3:0]  mc_next;                  // N code of the loop
+  logic [7:0]  short_count;
+
+  assign short_count = window_count > 12'd255 ? 8'd255 : window_count[7:0];
+
+  // BAND RULE
+  // Band b serves N when its mid-preset count, scaled from the table's N to the new one, is under the
+  // target and its faster neighbour's is at least the target, which puts N fref in the upper half of b.
+  logic [4:0]  scan_band;
+  logic        scan_faster_high;
+  logic        scan_for_hop;
+  logic [12:0] scan_scaled, scan_target;
+  logic        scan_below;
+
+  assign scan_scaled = 13'(table_count[scan_band]) * 13'(5'd16 + 5'(table_ncode));
+  assign scan_target = 13'(SHORT_WINDOW) * 13'(5'd16 + 5'(mc_next));
+  assign scan_below  = scan_scaled < scan_target;
+
+  // A band reaches N fref when its mid count, carried along the slope to the window top at 0.45 V
+  // (5/3 of the mid-to-high preset span), is at least one count above the target.
+  function automatic logic reaches(input logic [7:0] count, input logic [7:0] slope_code);
+    return 22'(count) * (22'd3072 + 22'd5 * 22'(slope_code)) >= 22'(SHORT_WINDOW + 1) * 22'd3072;
+  endfunction
+
+  // SLOPE AND TRIM
+  logic [COUNT_WIDTH-1:0] slope_mid;
+  logic [22:0]            divide_rest;
+  logic [3:0]             divide_bit;
+  logic [8:0]             quotient;
+  logic [3:0]             trim_cal;
+
+  // Nearest trim to TRIM_PRODUCT / SLOPE, so that Icp Kvco/N holds the loop gain of the first cut
+  always_comb begin
+    logic [12:0] best, error;
+    best     = 13'h1fff;
+    error    = '0;
+    trim_cal = 4'd8;
+    if (slope_valid) begin
+      trim_cal = 4'd15;
+      for (int t = 1; t <= 15; t++) begin
+        error = 13'(t) * 13'(slope) > 13'(TRIM_PRODUCT) ? 13'(t) * 13'(slope) - 13'(TRIM_PRODUCT)
+                                                        : 13'(TRIM_PRODUCT) - 13'(t) * 13'(slope);
+        if (slope != '0 && error < best) begin
+          best     = error;
+          trim_cal = 4'(t);
+        end
+      end
+    end
+  end
+
+  // SEQUENCER
+  logic [4:0]  band_cal;
+  logic [10:0] timer;
+  logic        counting;
+  logic [3:0]  windows;
+  logic [1:0]  on_run, off_run;
+  logic [4:0]  flag_run;
+  logic [1:0]  pump_history;
+  logic        pending, rebuilt, stepped, stepped_slower;
+  logic        seen_start, injection_ok, injection_held;
+  logic        restart_hop;
+
+  logic flag_valid, on_frequency, far_off;
+  assign flag_valid   = phase_lock && pump_history == 2'b11;
+  assign on_frequency = window_count >= 12'(SHORT_WINDOW - 1) && window_count <= 12'(SHORT_WINDOW + 1);
+  assign far_off      = window_count <= 12'(SHORT_WINDOW - 2) || window_count >= 12'(SHORT_WINDOW + 2);
+
+  // Check count of a hop. Too fast puts N fref in the lower half, and a faster neighbour whose table
+  // count, rescaled by the drift that this count shows, falls short of the target means the band is
+  // too slow.
+  logic [15:0] neighbour_scaled, band_scaled;
+  logic        check_too_fast, check_too_slow;
+  assign neighbour_scaled = 16'(table_count[band_cal - 5'd1]) * 16'(short_count);
+  assign band_scaled      = 16'(SHORT_WINDOW) * 16'(table_count[band_cal]);
+  assign check_too_fast   = short_count >= 8'(SHORT_WINDOW);
+  assign check_too_slow   = (band_cal != '0 && neighbour_scaled < band_scaled) || !reaches(short_count, slope);
+
+  // After a step the count is judged against the band counted first, which brackets N fref by
+  // measurement: a step to the slower band needs only its own count under the target, and a step to
+  // the faster band that counts at or above the target returns to the first band.
+  logic check_accepts;
+  assign check_accepts = !stepped       ? !check_too_fast && !check_too_slow
+                       : stepped_slower ? !check_too_fast
+                                        : check_too_fast || !check_too_slow;
+
+  // Writes that start a hop or a new start
+  logic ctrl_changes, hop_request;
+  assign ctrl_changes = write_ctrl && (reg_wdata[2:1] != ctrl_mode || reg_wdata[3] != band_override ||
+                                       reg_wdata[4] != trim_override);
+  assign hop_request  = write_ncode || ctrl_changes || (write_band && band_override);
+
+  logic cold;
+  assign cold = !table_valid || !slope_valid;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      state          <= S_OFF;
+      for (int b = 0; b < 32; b++)
+        table_count[b] <= '0;
+      table_ncode    <= '0;
+      table_valid    <= 1'b0;
+      slope_valid    <= 1'b0;
+      slope          <= '0;
+      slope_mid      <= '0;
+      divide_rest    <= '0;
+      divide_bit     <= '0;
+      quotient       <= '0;
+      scan_band      <= '0;
+      scan_faster_high <= 1'b1;
+      scan_for_hop   <= 1'b0;
+      band_cal       <= '0;
+      mc_next        <= 4'd8;
+      timer          <= '0;
+      counting       <= 1'b0;
+      windows        <= '0;
+      on_run         <= '0;
+      off_run        <= '0;
+      flag_run       <= '0;
+      pump_history   <= '0;
+      pending        <= 1'b0;
+      rebuilt        <= 1'b0;
+      stepped        <= 1'b0;
+      stepped_slower <= 1'b0;
+      seen_start     <= 1'b0;
+      injection_ok   <= 1'b0;
+      injection_held <= 1'b0;
+      lol            <= 1'b0;
+      window_start   <= 1'b0;
+      window_long    <= 1'b0;
+      window_abort   <= 1'b0;
+      restart_hop    <= 1'b0;
+    end else begin
+      window_start <= 1'b0;
+      window_abort <= 1'b0;
+      pump_history <= {pump_history[0], pump_en};
+      flag_run     <= !flag_valid ? '0 : flag_run == 5'(FLAG_CYCLES) ? flag_run : flag_run + 1'b1;
+      if (timer != '0)
+        timer <= timer - 1'b1;
+
+      // WRITES
+      // A write while the table or slope is missing is held until both are counted.
+      if (write_ncode || write_ctrl)
+        lol <= 1'b0;
+      restart_hop <= 1'b0;
+      if (hop_request && state != S_OFF && !(write_ctrl && !reg_wdata[0])) begin
+        if (cold && state != S_FAIL)
+          pending <= 1'b1;
+        else
+          restart_hop <= 1'b1;
+      end
+
+      if (write_ctrl && !reg_wdata[0]) begin
+        state       <= S_OFF;
+        table_valid <= 1'b0;
+        slope_valid <= 1'b0;
+        pending     <= 1'b0;
+        counting    <= 1'b0;
+        window_abort <= 1'b1;
+      end else if (restart_hop && ctrl_enable) begin
+        // One cycle after the write, so that the new code and modes are in the registers
+        window_abort <= 1'b1;
+        if (cold) begin
+          state    <= S_TABLE;
+          mc_next  <= ncode;
+          scan_band <= '0;
+          timer    <= 11'(SETTLE_CYCLES);
+          counting <= 1'b0;
+          pending  <= 1'b0;
+        end else begin
+          state <= S_HOP;
+        end
+      end else begin
+        case (state)
+          S_OFF:
+            if (ctrl_enable) begin
+              state   <= S_BIAS;
+              mc_next <= ncode;
+              timer   <= 11'(BIAS_CYCLES);
+              pending <= 1'b0;
+            end
+
+          // A write during the bias wait is simply taken, since nothing has been counted yet
+          S_BIAS: begin
+            mc_next <= ncode;
+            if (timer == '0) begin
+              state     <= S_TABLE;
+              scan_band <= '0;
+              counting  <= 1'b0;
+            end
+          end
+
+          // Every band counted once at the mid preset, at the N in use
+          S_TABLE:
+            if (!counting && timer == '0) begin
+              window_start <= 1'b1;
+              window_long  <= 1'b0;
+              counting     <= 1'b1;
+            end else if (counting && window_done) begin
+              counting               <= 1'b0;
+              table_count[scan_band] <= short_count;
+              if (scan_band == 5'd31) begin
+                table_valid      <= 1'b1;
+                table_ncode      <= mc_next;
+                state            <= S_SCAN;
+                scan_band        <= '0;
+                scan_faster_high <= 1'b1;
+                scan_for_hop     <= 1'b0;
+              end else begin
+                scan_band <= scan_band + 1'b1;
+                timer     <= 11'(BAND_CYCLES);
+              end
+            end
+
+          // One band a cycle, fastest first; with no band firing the ring is too fast for N
+          S_SCAN:
+            if (scan_below && scan_faster_high) begin
+              band_cal <= scan_band;
+              if (scan_for_hop)
+                state <= S_CHECK;
+              else if (!slope_valid) begin
+                state    <= S_SLOPE_MID;
+                timer    <= 11'(SETTLE_CYCLES);
+                counting <= 1'b0;
+              end else
+                state <= S_REACH;
+            end else if (scan_band == 5'd31) begin
+              band_cal <= 5'd31;
+              state    <= S_FAIL;
+            end else begin
+              scan_faster_high <= !scan_below;
+              scan_band        <= scan_band + 1'b1;
+            end
+
+          // Slope at cold start: two long counts at the mid and high presets
+          S_SLOPE_MID:
+            if (!counting && timer == '0) begin
+              window_start <= 1'b1;
+              window_long  <= 1'b1;
+              counting     <= 1'b1;
+            end else if (counting && window_done) begin
+              counting  <= 1'b0;
+              slope_mid <= window_count;
+              state     <= S_SLOPE_HIGH;
+              timer     <= 11'(SETTLE_CYCLES);
+            end
+
+          S_SLOPE_HIGH:
+            if (!counting && timer == '0) begin
+              window_start <= 1'b1;
+              window_long  <= 1'b1;
+              counting     <= 1'b1;
+            end else if (counting && window_done) begin
+              counting    <= 1'b0;
+              state       <= S_DIVIDE;
+              divide_bit  <= 4'd8;
+              quotient    <= '0;
+              divide_rest <= window_count > slope_mid
+                             ? 23'({window_count - slope_mid, 10'b0}) + 23'(slope_mid >> 1) : '0;
+            end
+
+          // SLOPE = round(1024 (high - mid) / mid), one quotient bit a cycle
+          // The numerator carries half of mid, so the quotient is rounded; bit 15 marks the end
+          S_DIVIDE:
+            if (divide_bit == 4'd15) begin
+              slope       <= quotient[8] ? 8'hff : quotient[7:0];
+              slope_valid <= 1'b1;
+              state       <= S_REACH;
+            end else begin
+              if (slope_mid != '0 && divide_rest >= (23'(slope_mid) << divide_bit)) begin
+                divide_rest          <= divide_rest - (23'(slope_mid) << divide_bit);
+                quotient[divide_bit] <= 1'b1;
+              end
+              divide_bit <= divide_bit - 1'b1;
+            end
+
+          // Table pick done; serve a held write first
+          S_REACH:
+            if (pending && ncode != mc_next) begin
+              pending <= 1'b0;
+              state   <= S_HOP;
+            end else begin
+              pending <= 1'b0;
+              if (band_override || reaches(table_count[band_cal], slope)) begin
+                state   <= S_TRACK;
+                windows <= '0;
+                on_run  <= '0;
+              end else
+                state <= S_FAIL;
+            end
+
+          // Band from the table rescaled to the new N, while the preset settles
+          S_HOP: begin
+            mc_next          <= ncode;
+            rebuilt          <= 1'b0;
+            stepped          <= 1'b0;
+            counting         <= 1'b0;
+            timer            <= 11'(SETTLE_CYCLES);
+            scan_band        <= '0;
+            scan_faster_high <= 1'b1;
+            scan_for_hop     <= 1'b1;
+            if (band_override)
+              state <= S_CHECK;
+            else
+              state <= S_SCAN;
+          end
+
+          // One check count; a count that is off steps one band and counts again, and a second miss
+          // rebuilds the table once
+          S_CHECK:
+            if (band_override) begin
+              if (timer == '0) begin
+                state   <= S_TRACK;
+                windows <= '0;
+                on_run  <= '0;
+              end
+            end else if (!counting && timer == '0) begin
+              window_start <= 1'b1;
+              window_long  <= 1'b0;
+              counting     <= 1'b1;
+            end else if (counting && window_done) begin
+              counting <= 1'b0;
+              if (check_accepts) begin
+                if (stepped && !stepped_slower && check_too_fast)
+                  band_cal <= band_cal + 1'b1;
+                state   <= S_TRACK;
+                windows <= '0;
+                on_run  <= '0;
+              end else if (!stepped && (check_too_fast ? band_cal != 5'd31 : band_cal != '0)) begin
+                stepped        <= 1'b1;
+                stepped_slower <= check_too_fast;
+                band_cal       <= check_too_fast ? band_cal + 1'b1 : band_cal - 1'b1;
+                timer          <= 11'(BAND_CYCLES);
+              end else if (!rebuilt) begin
+                rebuilt     <= 1'b1;
+                table_valid <= 1'b0;
+                state       <= S_TABLE;
+                scan_band   <= '0;
+                timer       <= 11'(BAND_CYCLES);
+              end else
+                state <= S_FAIL;
+            end
+
+          // Two on-frequency windows in a row and FLAG_CYCLES of the flag
+          S_TRACK: begin
+            if (!counting) begin
+              window_start <= 1'b1;
+              window_long  <= 1'b0;
+              counting     <= 1'b1;
+            end else if (counting && window_done) begin
+              counting <= 1'b0;
+              windows  <= windows + 1'b1;
+              on_run   <= !on_frequency ? '0 : on_run == 2'd2 ? on_run : on_run + 1'b1;
+            end
+            if (on_run == 2'd2 && flag_run == 5'(FLAG_CYCLES)) begin
+              counting     <= 1'b0;
+              window_abort <= 1'b1;
+              if (ctrl_mode == MODE_FALLBACK) begin
+                state        <= S_LOCKED;
+                injection_ok <= 1'b0;
+                off_run      <= '0;
+              end else begin
+                state <= S_INJ_WAIT;
+                timer <= 11'(INJ_WAIT);
+              end
+            end else if (windows == 4'(TRACK_WINDOWS)) begin
+              counting     <= 1'b0;
+              window_abort <= 1'b1;
+              state        <= S_FAIL;
+            end
+          end
+
+          S_INJ_WAIT:
+            if (timer == '0) begin
+              state      <= S_INJ_TEST;
+              seen_start <= inj_seen;
+              timer      <= 11'(INJ_SETTLE + INJ_WATCH);
+            end
+
+          // Pump held and kicked towards the injector's strong side. A ring that injection holds settles
+          // at a new lag and keeps inj_seen from then on. The first cycles are not watched, because at ss
+          // the sample lands near an n1 edge around 6.5 GHz and the held ring's step in lag can cross it.
+          S_INJ_TEST:
+            if (timer > 11'(INJ_WATCH))
+              seen_start <= inj_seen;
+            else if (inj_seen != seen_start && ctrl_mode == MODE_INJECTION) begin
+              injection_held <= 1'b1;
+              state          <= S_FAIL;
+            end else if (inj_seen != seen_start || timer == '0) begin
+              injection_ok <= inj_seen == seen_start;
+              state        <= S_INJ_CONFIRM;
+              timer        <= 11'(CONFIRM_LIMIT);
+            end
+
+          S_INJ_CONFIRM:
+            if (flag_run == 5'(FLAG_CYCLES) && pump_history == 2'b11) begin
+              state    <= S_LOCKED;
+              off_run  <= '0;
+              counting <= 1'b0;
+            end else if (timer == '0)
+              state <= S_FAIL;
+
+          // Loss of lock, two counts in a row off by two or more, recounts the bands
+          S_LOCKED:
+            if (!counting) begin
+              window_start <= 1'b1;
+              window_long  <= 1'b0;
+              counting     <= 1'b1;
+            end else if (counting && window_done) begin
+              counting <= 1'b0;
+              off_run  <= far_off ? off_run + 1'b1 : '0;
+              if (far_off && off_run == 2'd1) begin
+                lol          <= 1'b1;
+                table_valid  <= 1'b0;
+                injection_ok <= 1'b0;
+                state        <= S_TABLE;
+                scan_band    <= '0;
+                timer        <= 11'(SETTLE_CYCLES);
+              end
+            end
+
+          // The nearest band is held in fallback until a write or reset
+          default: ;
+        endcase
+      end
+
+      if (state == S_OFF || restart_hop)
+        injection_held <= 1'b0;
+    end
+
+  // OUTPUTS
+  // Every control of the analog core changes on the falling reference edge, as the count windows do.
+  logic       bias_next, pump_next, kick_next, inj_next;
+  logic [1:0] preset_next;
+  logic [4:0] band_next;
+
+  always_comb begin
+    bias_next   = state != S_OFF;
+    preset_next = PRESET_OFF;
+    pump_next   = 1'b0;
+    kick_next   = 1'b0;
+    inj_next    = 1'b0;
+    case (state)
+      S_BIAS, S_TABLE, S_SCAN, S_SLOPE_MID, S_DIVIDE, S_REACH, S_HOP, S_CHECK:
+        preset_next = PRESET_MID;
+      S_SLOPE_HIGH:
+        preset_next = PRESET_HIGH;
+      S_TRACK:
+        pump_next = 1'b1;
+      S_INJ_WAIT: begin
+        pump_next = 1'b1;
+        inj_next  = 1'b1;
+      end
+      S_INJ_TEST: begin
+        kick_next = 1'b1;
+        inj_next  = 1'b1;
+      end
+      S_INJ_CONFIRM, S_LOCKED: begin
+        pump_next = 1'b1;
+        inj_next  = injection_ok;
+      end
+      S_FAIL: begin
+        pump_next = 1'b1;
+        inj_next  = injection_held;
+      end
+      default: ;
+    endcase
+    band_next = band_override ? band_value : state == S_TABLE ? scan_band : band_cal;
+  end
+
+  always_ff @(negedge ref_clk or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      bias_en   <= 1'b0;
+      preset    <= PRESET_OFF;
+      band      <= 5'd16;
+      mc        <= 4'd8;
+      trim      <= 4'd8;
+      pump_en   <= 1'b0;
+      pump_kick <= 1'b0;
+      inj_en    <= 1'b0;
+    end else begin
+      bias_en   <= bias_next;
+      preset    <= preset_next;
+      band      <= band_next;
+      mc        <= mc_next;
+      trim      <= trim_override ? trim_value : trim_cal;
+      pump_en   <= pump_next;
+      pump_kick <= kick_next;
+      inj_en    <= inj_next;
+    end
+
+  // STATUS
+  logic [2:0] phase;
+
+  always_comb
+    case (state)
+      S_OFF:                                     phase = 3'd0;
+      S_BIAS:                                    phase = 3'd1;
+      S_TABLE, S_SCAN:                           phase = scan_for_hop && state == S_SCAN ? 3'd4 : 3'd2;
+      S_SLOPE_MID, S_SLOPE_HIGH, S_DIVIDE:       phase = 3'd3;
+      S_REACH:                                   phase = 3'd2;
+      S_HOP, S_CHECK:                            phase = 3'd4;
+      S_TRACK:                                   phase = 3'd5;
+      S_INJ_WAIT, S_INJ_TEST, S_INJ_CONFIRM:     phase = 3'd6;
+      default:                                   phase = 3'd7;
+    endcase
+
+  assign lock     = state == S_INJ_WAIT || state == S_INJ_TEST || state == S_INJ_CONFIRM || state == S_LOCKED;
+  assign inj_lock = state == S_LOCKED && injection_ok;
+  assign fallback = (state == S_LOCKED && !injection_ok) || state == S_FAIL;
+  assign cal_fail = state == S_FAIL;
+
+  // READ PORT
+  always_comb
+    case (reg_addr)
+      3'd0:    reg_rdata = {3'b0, trim_override, band_override, ctrl_mode, ctrl_enable};
+      3'd1:    reg_rdata = {4'b0, ncode};
+      3'd2:    reg_rdata = {3'b0, band};
+      3'd3:    reg_rdata = {4'b0, trim};
+      3'd4:    reg_rdata = {phase, lol, cal_fail, fallback, inj_lock, lock};
+      3'd5:    reg_rdata = slope;
+      default: reg_rdata = 8'b0;
+    endcase
+
+endmodule
