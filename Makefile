@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test path-mismatch loop-crossings pump-enable model-noise model-params noise-plot plots clean
+        injection-test path-mismatch loop-crossings pump-enable model-noise model-params noise-plot sequencer-plot plots clean
 
 all: build loop
 
@@ -92,3 +92,7 @@ clean:
 # The model's phase noise by source in both modes at tt, from the committed parameter file
 noise-plot: build
 	tools/noise_plot.sh model/params/tt.params
+
+# A model cold start at N = 24 and a hop to N = 16 with the sequencer logic at tt
+sequencer-plot: build
+	tools/sequencer_plot.sh

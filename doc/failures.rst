@@ -550,3 +550,30 @@ Model bench
   step too small at the reference driver, as the loop's core decks do with some edge placements. A
   model deck with a step limit that stops is now run once more at 0.8 of that limit, which took this
   deck to its end.
+
+Sequencer logic
+---------------
+
+Runs of the loop model with the Verilated logic from the committed parameter files, 2026-12-23.
+
+- **Hops to N = 26 and 27 at ss ended in fallback.** The injection test watched inj_seen for 32 cycles
+  from the kick. At ss the model's inj_seen sample comes 74.7 ps after the gate, about half a ring
+  period near 6.5 GHz, so the sample sat on an n1 rise. The held ring's lag stepped by a few ps under
+  the kick, inj_seen flipped once, and 28 of 210 hops at ss never reached injection lock. The test now
+  leaves 8 cycles for a held ring to settle at its kicked lag and then watches 40, in which a free ring
+  at 4 ps a cycle passes half a 4 GHz period. Every hop at ss now ends in injection lock, the worst in
+  2.332 us (`runs/logic.md`).
+- **A hop from N = 30 to 16 rebuilt the table.** The table counted at N = 30 reads 33 and 34 counts on
+  bands 22 and 23, so its rescale to N = 16 is about 3% coarse. The check count found band 22 fast
+  and stepped to 23, and the second count was then judged against the coarse table again and missed
+  by 4 parts in 2112, so the hop took 11.7 us (tt). The second count is now judged against the first,
+  which brackets N fref by measurement, and the hop takes 1.820 us.
+- **The Verilated logic started out of reset.** Verilator starts every flop at zero, the synchronised
+  resets among them, and an asynchronous reset acts on a falling edge, so holding rst_n low from the
+  start reset nothing and the trim read 0. The model's wrapper releases the resets over three clocks
+  and then asserts rst_n. The Icarus reset test, which starts from X, was not affected.
+- **Bench cases that showed no failure to detect.** A reference 12% fast was followed by the loop at
+  0.466 V, since the model's pump works up to 50 mV above the window, so no loss of lock came (the case
+  now steps the reference 20%). A ring slowed to 0.6 of its rows still locked at N = 30 at ff, where
+  the bands beyond the measured ones are extended by the band step (the case now slows every band so
+  that band 0 at 0.50 V runs at 0.85 of 7.5 GHz). Both were the bench's cases, not the logic.

@@ -407,6 +407,7 @@ module ashvel_ctrl #(
               counting               <= 1'b0;
               table_count[scan_band] <= short_count;
               if (scan_band == 5'd31) begin
+                band_cal         <= scan_band;
                 table_valid      <= 1'b1;
                 table_ncode      <= mc_next;
                 state            <= S_SCAN;

@@ -9,7 +9,7 @@ int main(int argc, char** argv)
 {
     const std::vector<std::string> arguments(argv + 1, argv + argc);
     if (arguments.empty()) {
-        std::cerr << "usage: ashvel_model params|step|rows|logic|hops PARAMS [options]\n";
+        std::cerr << "usage: ashvel_model params|step|rows|logic|hops|trace PARAMS [options]\n";
         return 2;
     }
     const std::vector<std::string> rest(arguments.begin() + 1, arguments.end());
@@ -36,6 +36,8 @@ int main(int argc, char** argv)
         return ashvel_model::run_logic(rest, std::cout, std::cerr);
     if (arguments[0] == "hops")
         return ashvel_model::run_hops(rest, std::cout, std::cerr);
+    if (arguments[0] == "trace")
+        return ashvel_model::run_trace(rest, std::cout, std::cerr);
     std::cerr << "ashvel_model: unknown command \"" << arguments[0] << "\"\n";
     return 2;
 }

@@ -11,6 +11,7 @@ namespace ashvel_model {
 int run_step(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+int run_trace(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_hops(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 
 }  // namespace ashvel_model
