@@ -35,11 +35,11 @@ row names it and the case stands on the pending list.
      - With an injector that does nothing, inj_seen still holds after tracking lock, so injection
        lock would be declared.
      - high
-     - Active injection test in the sequencer (pump held, one kick, inj_seen watched for 32 cycles).
-       The loop bench also requires the first-cycle shrink of a 20 ps error to beat the pump alone
-       by 0.3.
-     - Loop bench injection leg (``acting``). The case with a dead injector comes with the logic
-       bench around the model (pending, ``ashvel_ctrl``).
+     - Active injection test in the sequencer (pump held, one kick, inj_seen watched for 40 cycles
+       after 8 cycles of settling, ``doc/sequencer.rst``). The loop bench also requires the
+       first-cycle shrink of a 20 ps error to beat the pump alone by 0.3.
+     - Loop bench injection leg (``acting``); logic bench cases with a dead injector at tt, ss and ff,
+       in auto and injection-only mode (``runs/logic.md``).
    * - 3
      - The spur budget used D = beta m, but the retimer is clocked by the injected edge, so
        D = beta m / (1 - beta).
@@ -65,7 +65,8 @@ row names it and the case stands on the pending list.
      - A 64-cycle slope count is too coarse to set the trim.
      - high
      - 1024-cycle slope count at cold start, stored as Kvco/f.
-     - Logic bench trim check (pending with the logic).
+     - Logic bench case with NCODE writes during the table and the slope, whose trim must equal a
+       cold start's; the model's rows take the trim the logic sets (``runs/logic.md``).
    * - 7
      - The retimer output also clocked the routed logic, whose load moved m.
      - medium
@@ -75,12 +76,14 @@ row names it and the case stands on the pending list.
      - A band search that cannot succeed had no defined end.
      - high
      - Tracking timeout of 8 windows sets cal_fail, which holds until the next NCODE write or reset.
-     - Logic bench case with a failing band search (pending with the logic).
+     - Logic bench case with a band search that cannot succeed at N = 30, which must set cal_fail and
+       hold it in fallback, at tt, ss and ff (``runs/logic.md``).
    * - 9
      - Counting windows that open on the counted edges read 63, 64 or 65 in lock.
      - medium
      - Windows open and close on the reference's falling edge. On frequency is 64 +- 1.
-     - Logic bench lock and loss-of-lock cases (pending with the logic).
+     - Logic bench cold starts, hops and a reference step that must trip loss of lock, from the model's
+       edge timing at tt, ss and ff (``runs/logic.md``).
    * - 10
      - Systematic static phase error terms had been added in quadrature.
      - medium
@@ -97,7 +100,8 @@ row names it and the case stands on the pending list.
      - high
      - The sequencer must also see the detector phase error below about 30 ps for several cycles
        before enabling injection and again before inj_lock, and the hop time ends only when both hold.
-     - Rule written into the logic's description; logic bench case (pending with the logic).
+     - Logic bench cases with the divider edge one ring period off after the counts, which must not
+       enable injection before 16 cycles of the phase-lock flag (``runs/logic.md``).
    * - 13
      - A spur run from a drift that has not settled, with the pump offset left out of D, can pass a
        loop that misses -30 dBc.
@@ -112,14 +116,15 @@ row names it and the case stands on the pending list.
      - The kick is a switched capacitor that delivers a fixed charge to the node between R1 and C1,
        so vctrl steps without overshoot.
      - charge_pump kick output on the R1-C1 node; kick charge in the pump checks. The logic's
-       injection test case is pending with the logic.
+       injection test runs in every logic bench case that reaches injection lock (``runs/logic.md``).
    * - 15
      - A hop after supply and temperature drift uses a stale band table and can end in cal_fail
        although a band reaches the target.
      - high
      - Scale the table by the ratio of the check count to its entry, select again and recount, and
        rebuild the table once before setting cal_fail.
-     - Rule written into the logic's description; logic bench case (pending with the logic).
+     - Logic bench cases of a hop with the ring at 0.96 and 0.90 of its calibration, which must end in
+       injection lock, by the rescale and by the rebuilt table (``runs/logic.md``).
    * - 16
      - With DC currents equal within 0.8%, the detector and pump reached zero net charge with the
        divider 1.2 to 7.6 ps late over 0.20 to 0.45 V at tt and up to 11.0 ps at ss, which breaks the
@@ -152,8 +157,8 @@ row names it and the case stands on the pending list.
      - No change to the ring. The logic chooses the band so that N fref falls in the upper half of its
        window and counts Kvco/f between the mid and high presets, where it is 1.02 to 1.22 per volt at
        every corner and temperature end.
-     - Ring bench prints the local slope of every serving band (``runs/ring.md``); the calibration
-       comes with the logic (pending).
+     - Ring bench prints the local slope of every serving band (``runs/ring.md``); the logic counts
+       the slope at cold start and the model's rows take its trim (``runs/logic.md``).
    * - 20
      - The lock runs never powered up the pump's bias and replica loop.
      - medium
@@ -247,8 +252,9 @@ row names it and the case stands on the pending list.
      - A phase-lock flag of the pfd, set when the two edges fall within about 30 ps and read on the
        falling reference edge. The sequencer needs 16 clean cycles of it before injection and again
        before inj_lock.
-     - The detector work (pending, ``phase_lock_flag``); a logic bench case with a hop one ring
-       period off (pending, ``ashvel_ctrl``).
+     - The phase-lock flag of the pfd (``runs/phase_lock.md``); logic bench cases with the divider
+       edge one ring period off after the counts and with the flag forced high while pump_en is low
+       (``runs/logic.md``).
    * - 32
      - The injection test's kick drives the ring early, to the injector's weak side. A transistor run
        at tt from the settled state showed a ring 12 ps late losing 0.50 of its error in the first
@@ -271,13 +277,15 @@ row names it and the case stands on the pending list.
      - high
      - Band b is chosen when its count is at most the target less one and its faster neighbour's is at
        least the target. The loop bench's band search picks the same band.
-     - Loop bench band search; logic bench cases at every N and corner (pending, ``ashvel_ctrl``).
+     - Loop bench band search; the model bench's hops over every ordered pair of N codes at each
+       corner, and the logic bench's cold starts at N = 16, 24 and 30 (``runs/logic.md``).
    * - 35
      - An NCODE write during cold start hops on a band table or slope not yet counted, so the trim
        saturates.
      - high
      - A write during cold start is latched and served after the slope count.
-     - A logic bench case with a write during each cold-start step (pending, ``ashvel_ctrl``).
+     - A logic bench case with NCODE writes during the band table and the slope count at tt, ss and ff
+       (``runs/logic.md``).
    * - 36
      - The transistor spur run starts from the phase model's settled injection state, but on the
        transistors the injection-locked error relaxes within five cycles to 3.7, 0.45 and 2.5 ps (tt,
@@ -303,8 +311,8 @@ row names it and the case stands on the pending list.
        pump held, after the reference's first edge), and a missing or extra edge inside the window
        fails the measurement. The logic must ignore the phase-lock flag while pump_en is low.
      - Measurement tests with a start-up edge and with a missing edge (``[window]``); loop bench at
-       every corner (probe beta 0.348 at ss, signoff sim of 2026-12-22); logic bench (pending,
-       ``ashvel_ctrl``).
+       every corner (probe beta 0.348 at ss, signoff sim of 2026-12-22); logic bench case with the flag
+       forced high while pump_en is low (``runs/logic.md``).
    * - 38
      - ref_delay is matched by trimming (a 76-fin pull-down where a 1/32 copy of the injector would
        have about 3, an 11-fin stage 3 load) and had never been run over seeds, while the spur budget

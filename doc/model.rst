@@ -191,7 +191,19 @@ by ``D = beta (eb - e0) / (1 - beta)`` a reference cycle (positive for a ring th
 Interface to the logic
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The codes are set between reference cycles and take effect at the falling reference edge.
+The codes are set between reference cycles and take effect at the falling reference edge. In the
+model with the logic (``model/src/sequencer.cpp``) they come from the Verilated ``ashvel_ctrl``, which
+drives them from flops on the falling reference edge. After each cycle the wrapper gives the logic
+that cycle's div_clk edges (the div_pfd events, since div_clk is the retimer's other buffer), the
+rising reference edge with the previous cycle's inj_seen, and the falling edge after which the
+cycle's phase_lock is read. Register writes land on the next rising edge.
+
+Outside the rows the model extends the ring and the pump so that failing cases end as they would on
+the circuit. A band code beyond the measured bands takes the nearest end band's curve scaled by the
+band step, continued geometrically. The ring's frequency never falls below a quarter of its lowest
+row. The pump's up current falls to zero over 50 mV above its highest row and its down current over
+50 mV below its lowest, as its sources leave saturation, so a loop that cannot reach its frequency
+parks vctrl just outside the window.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +212,7 @@ The codes are set between reference cycles and take effect at the falling refere
      - Values
      - Effect
    * - band
-     - band of the tuning rows
+     - 0 to 31
      - ring law from the next interval on
    * - trim
      - 1 to 15
@@ -308,8 +320,8 @@ Tracking loop
 -------------
 
 The tracking loop is modelled as a linear continuous-time loop around one lock point. We take the lock
-point and the pump trim from the same calibration rules that the sequencer will use, so that the
-bandwidth rows cover every band that a band search can end on.
+point from the band rule that the sequencer uses and the pump trim from the sequencer itself, so that
+the bandwidth rows cover every band that a band search can end on at the trim that the logic sets.
 
 Calibration
 ~~~~~~~~~~~
@@ -329,10 +341,10 @@ A count is the number of whole div_clk cycles in a window of reference cycles::
   monotone cubic through each band's points), and Kvco is the curve's local slope there. A choosable
   band that never reaches N fref inside its rows is left out with a note, since the sequencer would set
   cal_fail there.
-- The slope is counted once, at cold start, on the band chosen for N = 24. Two 1024-cycle counts at the
-  mid and high presets give the chord ``kvco_f = (c_high - c_mid) / ((V_high - V_mid) c_mid)``.
-- The trim is ``clamp(round(8 x 0.7 / kvco_f), 1, 15)``. Every hop takes the stored Kvco/f, so the trim
-  is the same at every N and band.
+- The slope and the trim come from a cold start of the model with the Verilated logic at N = 24
+  (``logic_calibration``). The logic counts the slope once on the band it chose, stores SLOPE =
+  round(1024 (c_high - c_mid) / c_mid) and sets the trim nearest to 430 / SLOPE
+  (``doc/sequencer.rst``). Every hop keeps that trim, so it is the same at every N and band.
 - Icp is the mean of the up and down currents of the ``icp`` rows at that trim, linear in vctrl between
   rows and held at the end rows outside them.
 
@@ -372,7 +384,7 @@ phase_margin_deg    lowest phase margin
 ==================  ================================================
 
 Each figure has a note on stderr naming its N, band, vctrl, local Kvco/f, trim and Icp. A further note
-gives the calibration's band, counts, Kvco/f and trim.
+gives the logic's calibration band, SLOPE code, Kvco/f and trim.
 
 Drift case
 ~~~~~~~~~~

@@ -11,7 +11,11 @@ This is a pre-layout design on predictive models. Every analog block is a hand-w
 subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
 (`tools/device_tables.sh`, tables in `doc/tables/`). An event-driven C++ loop model (`model/`,
 `doc/model.rst`) runs the loop from the blocks measured at each corner and gives the tracking
-bandwidth, phase margin and jitter estimate. The sequencer logic is not built yet.
+bandwidth, phase margin and jitter estimate. The sequencer logic `ashvel_ctrl` (`rtl/`,
+`doc/sequencer.rst`) is synthesisable SystemVerilog on the reference clock: it calibrates the band and
+the pump trim, detects lock, runs the active injection test, falls back to integer-N and hops on every
+NCODE write. The model runs it Verilated, so the hop time and the logic's own cases come from the model
+with the real logic.
 
 ```
  ref_in ─▶ ref_buffer ─┬──────────────────────────▶ injector ──(pulls ring stage 1 low)──┐
@@ -21,7 +25,8 @@ bandwidth, phase margin and jitter estimate. The sequencer logic is not built ye
                                         │ pump_en   trim cp_bias   vctrl_preset (vcp, vc1) │    │
                                         └─── retimer (div_pfd) ◀── divider (4 x tspc23) ◀──┘    │
                                                ▲ clocked by n2 ──────────────────────────────────┘
-                                               └─▶ div_clk (own buffer), inj_seen, phase_lock (pfd) ─▶ logic (not built)
+                                               └─▶ div_clk (own buffer), inj_seen, phase_lock (pfd) ─▶ ashvel_ctrl
+                                                                     band, mc, trim, pump_en, inj_en, pump_kick, preset ◀─┘
 ```
 
 ## Results
@@ -53,9 +58,11 @@ run from there gives the spur and power.
 | Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.54 ps at ss, 1.86 ps at ff; largest source R2 (1.34 ps alone at tt), then R1 and the ring. An estimate as above | model bench, as above | met |
 | Tracking bandwidth over N = 16 to 30, every band the band rule can choose | 3 to 8 MHz | 3.48 to 5.00 MHz at tt, 3.42 to 4.70 MHz at ss, 3.35 to 4.49 MHz at ff, at the calibrated trim (5, 5, 4). A lock point pushed into the knee by drift gives 1.39 to 1.74 MHz (note, design review case 30) | model bench, as above | met |
 | Phase margin with the detector's half-period lag | at least 50 deg | 61.3 deg at tt, 62.7 deg at ss, 54.2 deg at ff (33 to 58 deg at a drifted lock point, note) | model bench, as above | met |
-| Hop time | at most 2.5 us | not computed | the sequencer logic is not built | open |
+| Hop time, every ordered pair of N codes, band search included | at most 2.5 us | 1.90 us at tt, 2.33 us at ss, 1.83 us at ff (worst of 210 pairs, injection lock to injection lock); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the committed parameter files, 2026-12-23 (`runs/logic.md`); the model bench's own figure at tt is 1.90 us (`signoff sim ... model`, FARM_NGSPICE=1, 2026-12-23) | met |
 | Model against transistors, phase step | within 20% | fallback 1.24%, 0.98%, 10.36% and injection 12.30%, 10.75%, 11.03% at tt, ss, ff; the largest injection gap is at the first edge after the pulse (2.15 to 2.46 ps of 20 ps); the model runs a reference cycle in 2.7 to 5.3 us, 3.9e6 to 6.3e6 times faster than the transistors | loop bench, fresh-clone CI of 2026-12-23 at 08:50 with the stock ngspice (`runs/ci.md`, third run of 2026-12-23; `runs/model.md`) | met |
-| Logic bench, reset test, flow slack | | not built | logic not built | open |
+| Logic bench around the model | no failure | 0 failures in 51 cases (17 at each of tt, ss and ff: cold starts at N = 16, 24, 30, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-23 (`runs/logic.md`) | met |
+| Reset test in Icarus | no unknown output | 0 of 13 outputs unknown over 2030 checks through two resets | logic bench, as above | met |
+| Flow slack and route violations | | not built | the OpenROAD flow script of the logic is not built | open |
 
 Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23 and retimer rows are
 from the ring bench (`runs/ring.md`) and the plain block decks (`runs/blocks.md`) of 2026-12-20, the
@@ -120,7 +127,8 @@ make        # build the measurement tool and the model, then run the whole trans
 make test   # unit tests of the measurement code, then signoff run, whole
 ```
 
-`.ci/run` installs what the two commands need (Debian's catch2 and the compiler) and calls
+`.ci/run` installs what the two commands need (Debian's catch2 and the compiler), checks that the
+machine's signoff, ngspice, Verilator and Icarus Verilog are there, and calls
 `make test`. Other targets record sweeps outside CI:
 
 | Target | Does |
@@ -142,13 +150,15 @@ make test   # unit tests of the measurement code, then signoff run, whole
 | `make model-noise` | the noise rows of the model at one corner (`CORNER=tt`) with the figures behind them (`runs/noise.md`) |
 | `make noise-plot` | the model's phase noise by source at tt from `model/params/tt.params` |
 | `make plots` | the PNG plots in `doc/plots` from the last tt runs |
+| `make sequencer-plot` | the model's cold start and one hop with the logic at tt, `doc/plots/cold_start_hop.png` |
 
 ## Files
 
 | Path | Holds |
 |---|---|
 | `spice/` | one subcircuit a block, `divider` and `ashvel_core` as parents |
-| `benches/ring`, `benches/loop`, `benches/pump`, `benches/buffer` | the command benches that signoff runs; `benches/loop model` is the model bench |
+| `rtl/` | the sequencer logic `ashvel_ctrl`, its div_clk counter and synchronisers |
+| `benches/ring`, `benches/loop`, `benches/pump`, `benches/buffer`, `benches/logic` | the command benches that signoff runs; `benches/loop model` is the model bench; `benches/logic_reset.sv` is the logic's Icarus reset test |
 | `benches/*.sp` | plain ngspice decks of the block checks (`tools/spice_run.sh CORNER DECK FOLDER`) |
 | `benches/swaps`, `benches/stand_ins.sp` | the swap bench and its behavioural stand-ins, never in the product |
 | `measure/` | the C++ measurement library, its command-line tool and its Catch2 tests |
@@ -176,3 +186,9 @@ from the settled states.
 sensitivities and device noise, with flicker from BSIM-CMG's defaults.
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
+
+`tools/sequencer_plot.sh` draws a cold start at N = 24 and a hop to N = 16 from `ashvel_model trace` on
+`model/params/tt.params` (the model with the Verilated logic, 2026-12-23): vctrl, the band and N, and the
+sequencer's phase.
+
+![Cold start and one hop at tt](doc/plots/cold_start_hop.png)
