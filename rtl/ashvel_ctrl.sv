@@ -627,8 +627,13 @@ module ashvel_ctrl #(
               end
             end
 
-          // The nearest band is held in fallback until a write or reset
-          default: ;
+          // The nearest band is held in fallback until a write or reset. A write held from the cold
+          // start is served now.
+          default:
+            if (pending) begin
+              pending     <= 1'b0;
+              restart_hop <= 1'b1;
+            end
         endcase
       end
 
@@ -673,7 +678,8 @@ module ashvel_ctrl #(
       end
       default: ;
     endcase
-    band_next = band_override ? band_value : state == S_TABLE ? scan_band : band_cal;
+    // The table counts every band under band override too, so that it is valid once the override ends
+    band_next = state == S_TABLE ? scan_band : band_override ? band_value : band_cal;
   end
 
   always_ff @(negedge ref_clk or negedge rst_ref_n)

@@ -143,7 +143,7 @@ private:
 
 // CASES
 
-void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at_24)
+void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at_24, int& band_at_24)
 {
     cases.begin(params.corner, "cold start to injection lock at N = " + std::to_string(ratio));
     ControlledLoop loop(params);
@@ -172,8 +172,10 @@ void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at
     }
     cases.check(watch.violations() == 0, "inj_en rose without 16 cycles of the phase-lock flag");
     cases.check(!inj_before_lock, "inj_en outside the injection steps");
-    if (ratio == reference_ratio)
+    if (ratio == reference_ratio) {
         trim_at_24 = loop.logic().read(Register::trim);
+        band_at_24 = loop.logic().read(Register::band);
+    }
     cases.end();
 }
 
@@ -365,6 +367,39 @@ void case_overrides(Cases& cases, const Params& params)
     cases.end();
 }
 
+void case_override_from_reset(Cases& cases, const Params& params, int band_at_24)
+{
+    // The table is counted under the override too, so that the pick is right once it ends
+    cases.begin(params.corner, "band override from reset, then released");
+    ControlledLoop loop(params);
+    for (int k = 0; k < 4; ++k)
+        loop.step();
+    const int held = band_at_24 + 1;
+    loop.logic().write(Register::band, static_cast<std::uint8_t>(held));
+    loop.step();
+    loop.logic().write(Register::ctrl, ctrl_enable | ctrl_band_override);
+    const long cycles = loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, cold_start_limit);
+    if (cases.check(cycles > 0 && loop.last().status.inj_lock && loop.last().codes.band == held,
+                    "no injection lock on band " + std::to_string(held) + " by override")) {
+        loop.logic().write(Register::ctrl, ctrl_enable);
+        loop.step();
+        loop.step();
+        bool recounted = false;
+        const long hop = loop.run_until(
+            [&](const Step& s) {
+                recounted |= s.status.phase == Phase::bands;
+                return s.status.inj_lock || s.status.cal_fail;
+            },
+            hop_limit);
+        cases.check(hop > 0 && loop.last().status.inj_lock, "no injection lock after the override was released");
+        cases.check(!recounted, "the table counted under the override was not usable, so the hop counted it again");
+        cases.check(loop.last().codes.band == band_at_24,
+                    "band " + std::to_string(loop.last().codes.band) + " after the release against " +
+                        std::to_string(band_at_24) + " from a cold start");
+    }
+    cases.end();
+}
+
 void case_modes(Cases& cases, Params params)
 {
     cases.begin(params.corner, "fallback-only and injection-only modes");
@@ -536,9 +571,9 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std:
     try {
         for (const std::string& path : arguments) {
             const Params params = read_params(path, Needs::loop);
-            int trim_at_24 = -1;
+            int trim_at_24 = -1, band_at_24 = -1;
             for (int ratio : {24, 16, 30})
-                case_cold_start(cases, params, ratio, trim_at_24);
+                case_cold_start(cases, params, ratio, trim_at_24, band_at_24);
             case_hops(cases, params);
             case_dead_injector(cases, params);
             case_band_search_fails(cases, params);
@@ -546,6 +581,7 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std:
             case_flag_while_pump_off(cases, params);
             case_reference_step(cases, params);
             case_overrides(cases, params);
+            case_override_from_reset(cases, params, band_at_24);
             case_modes(cases, params);
             case_ncode_refused(cases, params);
             case_write_during_cold_start(cases, params, trim_at_24);
