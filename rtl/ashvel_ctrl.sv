@@ -120,7 +120,7 @@ module ashvel_ctrl #(
   logic                   window_done;
   logic [COUNT_WIDTH-1:0] window_count;
   logic [10:0]            window_left;
-  logic [4:0]             close_wait;
+  logic [4:0]             wait_count;
   logic                   count_request, request_falling, acknowledge, acknowledge_sync, acknowledge_seen;
   logic                   start_held;
   logic [COUNT_WIDTH-1:0] div_count;
@@ -147,13 +147,14 @@ module ashvel_ctrl #(
   );
 
   // A window that never saw the acknowledge, or whose acknowledge did not fall, had no div_clk and
-  // reads zero.
+  // reads zero. So does a start whose previous acknowledge stays high, as it does when div_clk stopped
+  // inside the last window.
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
       window_state     <= W_IDLE;
       count_request    <= 1'b0;
       window_left      <= '0;
-      close_wait       <= '0;
+      wait_count       <= '0;
       acknowledge_seen <= 1'b0;
       window_done      <= 1'b0;
       window_count     <= '0;
@@ -163,42 +164,49 @@ module ashvel_ctrl #(
       count_request <= 1'b0;
       window_done   <= 1'b0;
       start_held    <= 1'b0;
+      wait_count    <= '0;
     end else begin
       window_done <= 1'b0;
       if (window_start)
         start_held <= 1'b1;
       case (window_state)
-        // A new window waits for the last one's acknowledge to fall
         W_IDLE:
           if (start_held && !acknowledge_sync) begin
             start_held       <= 1'b0;
             count_request    <= 1'b1;
             window_left      <= window_long ? 11'(LONG_WINDOW - 1) : 11'(SHORT_WINDOW - 1);
             acknowledge_seen <= 1'b0;
+            wait_count       <= '0;
             window_state     <= W_OPEN;
-          end
+          end else if (start_held && wait_count == 5'd31) begin
+            start_held   <= 1'b0;
+            window_count <= '0;
+            window_done  <= 1'b1;
+            wait_count   <= '0;
+          end else if (start_held)
+            wait_count <= wait_count + 1'b1;
         W_OPEN: begin
           if (acknowledge_sync)
             acknowledge_seen <= 1'b1;
           if (window_left == '0) begin
             count_request <= 1'b0;
-            close_wait    <= '0;
             window_state  <= W_CLOSE;
           end else
             window_left <= window_left - 1'b1;
         end
-        default: begin
-          close_wait <= close_wait + 1'b1;
+        default:
           if (acknowledge_seen && !acknowledge_sync) begin
             window_count <= div_count;
             window_done  <= 1'b1;
+            wait_count   <= '0;
             window_state <= W_IDLE;
-          end else if (close_wait == 5'd31) begin
+          end else if (wait_count == 5'd31) begin
             window_count <= '0;
             window_done  <= 1'b1;
+            wait_count   <= '0;
             window_state <= W_IDLE;
-          end
-        end
+          end else
+            wait_count <= wait_count + 1'b1;
       endcase
     end
 
@@ -264,7 +272,7 @@ module ashvel_ctrl #(
   logic [1:0]  on_run, off_run;
   logic [4:0]  flag_run;
   logic [1:0]  pump_history;
-  logic        pending, rebuilt, stepped, stepped_slower;
+  logic        pending, stepped, stepped_slower, first_reaches;
   logic        seen_start, injection_ok, injection_held;
   logic        restart_hop;
 
@@ -284,12 +292,13 @@ module ashvel_ctrl #(
   assign check_too_slow   = (band_cal != '0 && neighbour_scaled < band_scaled) || !reaches(short_count, slope);
 
   // After a step the count is judged against the band counted first, which brackets N fref by
-  // measurement: a step to the slower band needs only its own count under the target, and a step to
-  // the faster band that counts at or above the target returns to the first band.
+  // measurement. A step to the slower band needs only its own count under the target. A step to the
+  // faster band that counts at or above the target returns to the first band, unless that band failed
+  // its reach. A second miss counts the table again, and the pick from the new table is not stepped.
   logic check_accepts;
   assign check_accepts = !stepped       ? !check_too_fast && !check_too_slow
                        : stepped_slower ? !check_too_fast
-                                        : check_too_fast || !check_too_slow;
+                                        : (check_too_fast && first_reaches) || (!check_too_fast && !check_too_slow);
 
   // Writes that start a hop or a new start
   logic ctrl_changes, hop_request;
@@ -316,7 +325,7 @@ module ashvel_ctrl #(
       scan_band      <= '0;
       scan_faster_high <= 1'b1;
       scan_for_hop   <= 1'b0;
-      band_cal       <= '0;
+      band_cal       <= 5'd16;
       mc_next        <= 4'd8;
       timer          <= '0;
       counting       <= 1'b0;
@@ -326,7 +335,7 @@ module ashvel_ctrl #(
       flag_run       <= '0;
       pump_history   <= '0;
       pending        <= 1'b0;
-      rebuilt        <= 1'b0;
+      first_reaches  <= 1'b0;
       stepped        <= 1'b0;
       stepped_slower <= 1'b0;
       seen_start     <= 1'b0;
@@ -432,6 +441,11 @@ module ashvel_ctrl #(
                 counting <= 1'b0;
               end else
                 state <= S_REACH;
+            end else if (scan_band == 5'd31 && scan_for_hop) begin
+              table_valid <= 1'b0;
+              state       <= S_TABLE;
+              scan_band   <= '0;
+              timer       <= 11'(BAND_CYCLES);
             end else if (scan_band == 5'd31) begin
               band_cal <= 5'd31;
               state    <= S_FAIL;
@@ -500,7 +514,6 @@ module ashvel_ctrl #(
           // Band from the table rescaled to the new N, while the preset settles
           S_HOP: begin
             mc_next          <= ncode;
-            rebuilt          <= 1'b0;
             stepped          <= 1'b0;
             counting         <= 1'b0;
             timer            <= 11'(SETTLE_CYCLES);
@@ -537,16 +550,15 @@ module ashvel_ctrl #(
               end else if (!stepped && (check_too_fast ? band_cal != 5'd31 : band_cal != '0)) begin
                 stepped        <= 1'b1;
                 stepped_slower <= check_too_fast;
+                first_reaches  <= reaches(short_count, slope);
                 band_cal       <= check_too_fast ? band_cal + 1'b1 : band_cal - 1'b1;
                 timer          <= 11'(BAND_CYCLES);
-              end else if (!rebuilt) begin
-                rebuilt     <= 1'b1;
+              end else begin
                 table_valid <= 1'b0;
                 state       <= S_TABLE;
                 scan_band   <= '0;
                 timer       <= 11'(BAND_CYCLES);
-              end else
-                state <= S_FAIL;
+              end
             end
 
           // Two on-frequency windows in a row and FLAG_CYCLES of the flag
@@ -605,8 +617,10 @@ module ashvel_ctrl #(
               state    <= S_LOCKED;
               off_run  <= '0;
               counting <= 1'b0;
-            end else if (timer == '0)
-              state <= S_FAIL;
+            end else if (timer == '0) begin
+              injection_held <= ctrl_mode == MODE_INJECTION;
+              state          <= S_FAIL;
+            end
 
           // Loss of lock, two counts in a row off by two or more, recounts the bands
           S_LOCKED:
@@ -721,7 +735,7 @@ module ashvel_ctrl #(
 
   assign lock     = state == S_INJ_WAIT || state == S_INJ_TEST || state == S_INJ_CONFIRM || state == S_LOCKED;
   assign inj_lock = state == S_LOCKED && injection_ok;
-  assign fallback = (state == S_LOCKED && !injection_ok) || state == S_FAIL;
+  assign fallback = (state == S_LOCKED && !injection_ok) || (state == S_FAIL && !injection_held);
   assign cal_fail = state == S_FAIL;
 
   // READ PORT

@@ -328,6 +328,28 @@ void case_reference_step(Cases& cases, const Params& params)
     cases.end();
 }
 
+void case_div_clk_stopped(Cases& cases, const Params& params)
+{
+    // Every count then reads zero, so lock is lost, the table reads zero and no band can reach
+    cases.begin(params.corner, "div_clk stopped in lock");
+    ControlledLoop loop(params);
+    if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && loop.last().status.inj_lock, "no injection lock")) {
+        holds(loop, 30, [](const Step&) { return true; });
+        loop.logic().stop_div_clk(true);
+        bool lol = false;
+        const long cycles = loop.run_until(
+            [&](const Step& s) {
+                lol |= s.status.lol;
+                return s.status.cal_fail;
+            },
+            cold_start_limit);
+        cases.check(lol, "lol was never set");
+        if (cases.check(cycles > 0, "cal_fail not set within " + microseconds(cold_start_limit, params)))
+            cases.note("cal_fail " + microseconds(cycles, params) + " after div_clk stopped");
+    }
+    cases.end();
+}
+
 void case_overrides(Cases& cases, const Params& params)
 {
     cases.begin(params.corner, "band and trim overrides");
@@ -580,6 +602,7 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std:
             case_divider_slip(cases, params);
             case_flag_while_pump_off(cases, params);
             case_reference_step(cases, params);
+            case_div_clk_stopped(cases, params);
             case_overrides(cases, params);
             case_override_from_reset(cases, params, band_at_24);
             case_modes(cases, params);

@@ -95,7 +95,9 @@ Status Logic::status()
 void Logic::run_cycle(const CycleRecord& record, double falling_s)
 {
     Vashvel_ctrl& top = model_->top;
-    const auto div_edge = [&top] {
+    const auto div_edge = [this, &top] {
+        if (stop_div_clk_)
+            return;
         top.div_clk = 1;
         top.eval();
         top.div_clk = 0;

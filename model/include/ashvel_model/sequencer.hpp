@@ -41,6 +41,9 @@ public:
     // Holds phase_lock high whenever pump_en is low, as a start-up edge of the reference path can
     void force_flag_while_pump_off(bool force) { force_flag_ = force; }
 
+    // Gives the logic no div_clk edges, as a divider that stopped would
+    void stop_div_clk(bool stop) { stop_div_clk_ = stop; }
+
     // Written at the next rising reference edge
     void write(Register address, std::uint8_t value);
     std::uint8_t read(Register address);
@@ -58,7 +61,7 @@ private:
     struct Model;
     std::unique_ptr<Model> model_;
     std::optional<std::pair<Register, std::uint8_t>> write_;
-    bool force_flag_ = false;
+    bool force_flag_ = false, stop_div_clk_ = false;
 };
 
 // One reference cycle of the loop and its logic, with what a bench needs to check
