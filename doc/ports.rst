@@ -52,3 +52,125 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
    * - ashvel_core
      - ref_in clk_out band0..band4 mc0..mc3 trim0..trim3 pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock vdd vss
      - Parent of every block. phase_lock is the pfd's flag.
+
+Sequencer logic
+---------------
+
+The sequencer ``ashvel_ctrl`` is SystemVerilog in ``rtl/``. Its codes to the core change on the
+falling reference edge, and its registers are described in Sequencer (Registers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 7 23 50
+
+   * - Port
+     - Direction
+     - Width
+     - Clock domain
+     - Meaning
+   * - ref_clk
+     - in
+     - 1
+     - reference
+     - 250 MHz reference clock.
+   * - rst_n
+     - in
+     - 1
+     - asynchronous
+     - Reset, active low. Asserted at once and released on the clock of each domain.
+   * - reg_we
+     - in
+     - 1
+     - reference, rising edge
+     - Register write enable.
+   * - reg_addr
+     - in
+     - 3
+     - reference, rising edge
+     - Register address.
+   * - reg_wdata
+     - in
+     - 8
+     - reference, rising edge
+     - Write data.
+   * - reg_rdata
+     - out
+     - 8
+     - combinational from reg_addr
+     - Read data.
+   * - div_clk
+     - in
+     - 1
+     - div_clk
+     - Retimed divider output at fout/N. It clocks the frequency counter.
+   * - inj_seen
+     - in
+     - 1
+     - reference, sampled on the rising edge
+     - Ring sampled about 40 ps after the injection instant.
+   * - phase_lock
+     - in
+     - 1
+     - reference, sampled on the rising edge
+     - Detector flag, reference and divider edges within about 30 ps. It changes after the falling
+       edge and is ignored until pump_en has been high on two rising edges.
+   * - bias_en
+     - out
+     - 1
+     - reference, falling edge
+     - Bias enable.
+   * - preset
+     - out
+     - 2
+     - reference, falling edge
+     - vctrl preset, 0 off (released), 2 mid, 3 high. The low preset (1) is not used.
+   * - band
+     - out
+     - 5
+     - reference, falling edge
+     - Band code, 0 fastest.
+   * - mc
+     - out
+     - 4
+     - reference, falling edge
+     - Divider code, N = 16 + mc.
+   * - trim
+     - out
+     - 4
+     - reference, falling edge
+     - Pump current code, 1 to 15.
+   * - pump_en
+     - out
+     - 1
+     - reference, falling edge
+     - Pump enable. Low holds the detector in reset.
+   * - pump_kick
+     - out
+     - 1
+     - reference, falling edge
+     - Kick of the injection test, high while the pump is held.
+   * - inj_en
+     - out
+     - 1
+     - reference, falling edge
+     - Injector enable.
+   * - lock
+     - out
+     - 1
+     - reference, rising edge
+     - STATUS bit 0, tracking lock.
+   * - inj_lock
+     - out
+     - 1
+     - reference, rising edge
+     - STATUS bit 1, injection lock.
+   * - fallback
+     - out
+     - 1
+     - reference, rising edge
+     - STATUS bit 2, locked without injection, or cal_fail.
+   * - cal_fail
+     - out
+     - 1
+     - reference, rising edge
+     - STATUS bit 3, calibration or lock failed.
