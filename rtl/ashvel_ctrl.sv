@@ -309,6 +309,10 @@ module ashvel_ctrl #(
   logic cold;
   assign cold = !table_valid || !slope_valid;
 
+  logic counts_here;
+  assign counts_here = state == S_TABLE || state == S_SLOPE_MID || state == S_SLOPE_HIGH ||
+                       (state == S_CHECK && !band_override) || state == S_TRACK || state == S_LOCKED;
+
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
       state          <= S_OFF;
@@ -387,6 +391,13 @@ module ashvel_ctrl #(
           state <= S_HOP;
         end
       end else begin
+        // Each counting state starts its next window once its settling time has passed
+        if (counts_here && !counting && timer == '0) begin
+          window_start <= 1'b1;
+          window_long  <= state == S_SLOPE_MID || state == S_SLOPE_HIGH;
+          counting     <= 1'b1;
+        end
+
         case (state)
           S_OFF:
             if (ctrl_enable) begin
@@ -408,11 +419,7 @@ module ashvel_ctrl #(
 
           // Every band counted once at the mid preset, at the N in use
           S_TABLE:
-            if (!counting && timer == '0) begin
-              window_start <= 1'b1;
-              window_long  <= 1'b0;
-              counting     <= 1'b1;
-            end else if (counting && window_done) begin
+            if (counting && window_done) begin
               counting               <= 1'b0;
               table_count[scan_band] <= short_count;
               if (scan_band == 5'd31) begin
@@ -456,11 +463,7 @@ module ashvel_ctrl #(
 
           // Slope at cold start: two long counts at the mid and high presets
           S_SLOPE_MID:
-            if (!counting && timer == '0) begin
-              window_start <= 1'b1;
-              window_long  <= 1'b1;
-              counting     <= 1'b1;
-            end else if (counting && window_done) begin
+            if (counting && window_done) begin
               counting  <= 1'b0;
               slope_mid <= window_count;
               state     <= S_SLOPE_HIGH;
@@ -468,11 +471,7 @@ module ashvel_ctrl #(
             end
 
           S_SLOPE_HIGH:
-            if (!counting && timer == '0) begin
-              window_start <= 1'b1;
-              window_long  <= 1'b1;
-              counting     <= 1'b1;
-            end else if (counting && window_done) begin
+            if (counting && window_done) begin
               counting    <= 1'b0;
               state       <= S_DIVIDE;
               divide_bit  <= 4'd8;
@@ -535,10 +534,6 @@ module ashvel_ctrl #(
                 windows <= '0;
                 on_run  <= '0;
               end
-            end else if (!counting && timer == '0) begin
-              window_start <= 1'b1;
-              window_long  <= 1'b0;
-              counting     <= 1'b1;
             end else if (counting && window_done) begin
               counting <= 1'b0;
               if (check_accepts) begin
@@ -563,11 +558,7 @@ module ashvel_ctrl #(
 
           // Two on-frequency windows in a row and FLAG_CYCLES of the flag
           S_TRACK: begin
-            if (!counting) begin
-              window_start <= 1'b1;
-              window_long  <= 1'b0;
-              counting     <= 1'b1;
-            end else if (counting && window_done) begin
+            if (counting && window_done) begin
               counting <= 1'b0;
               windows  <= windows + 1'b1;
               on_run   <= !on_frequency ? '0 : on_run == 2'd2 ? on_run : on_run + 1'b1;
@@ -617,6 +608,7 @@ module ashvel_ctrl #(
               state    <= S_LOCKED;
               off_run  <= '0;
               counting <= 1'b0;
+              timer    <= '0;
             end else if (timer == '0) begin
               injection_held <= ctrl_mode == MODE_INJECTION;
               state          <= S_FAIL;
@@ -624,11 +616,7 @@ module ashvel_ctrl #(
 
           // Loss of lock, two counts in a row off by two or more, recounts the bands
           S_LOCKED:
-            if (!counting) begin
-              window_start <= 1'b1;
-              window_long  <= 1'b0;
-              counting     <= 1'b1;
-            end else if (counting && window_done) begin
+            if (counting && window_done) begin
               counting <= 1'b0;
               off_run  <= far_off ? off_run + 1'b1 : '0;
               if (far_off && off_run == 2'd1) begin
