@@ -9,6 +9,8 @@ bench, which measures its own parameters at its corner. Nothing here is a transi
 
 `build/bin/ashvel_model logic model/params/tt.params model/params/ss.params model/params/ff.params`,
 2026-12-23 at 19:36, the RTL of commit "Logic: a hop whose scan finds no band counts the table again".
+The next commit, which starts every count window from one place, gave the same notes to every printed
+digit and the same three hop figures (19:44).
 The same command is the case part of `benches/logic`, and `signoff sim signoff/ashvel.toml logic` gave
 failures 0, cases 57 and reset_unknown_outputs 0 in about 2 s of wall time.
 
@@ -71,5 +73,11 @@ At ss the worst hop leaves 0.17 us, under a tenth of the limit. Its time goes to
 holds the pull-in from the mid preset) and the injection test (0.34 us).
 
 The model bench prints the same figure from its own parameters at each corner (`signoff sim ... model`).
-At tt it gave 1.90 us (FARM_NGSPICE=1, 2026-12-23, the RTL before the last two logic commits, whose
-committed-parameter figure at tt did not move).
+At tt it gave 1.90 us (FARM_NGSPICE=1, 2026-12-23 at 19:05, the RTL before the last three logic
+commits, whose committed-parameter figure at tt did not move), and at ss and ff 2.332 and 1.872 us
+(FARM_NGSPICE=1, 2026-12-23 at 19:37 and 19:39, on the RTL of 19:36), equal to the figures above.
+
+Under the circuit fault `tests/faults/pump_trim_leg.patch` the model bench at tt (FARM_NGSPICE=1,
+19:50) still ends with its figures rather than an error: bandwidth_low 2.236 MHz, which fails as the
+fault entry expects, and hop_us 20 us, the time-out, since with about half the pump current some hops
+did not lock within the 8 tracking windows and ended in cal_fail.
