@@ -58,9 +58,9 @@ run from there gives the spur and power.
 | Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.54 ps at ss, 1.86 ps at ff; largest source R2 (1.34 ps alone at tt), then R1 and the ring. An estimate as above | model bench, as above | met |
 | Tracking bandwidth over N = 16 to 30, every band the band rule can choose | 3 to 8 MHz | 3.48 to 5.00 MHz at tt, 3.42 to 4.70 MHz at ss, 3.35 to 4.49 MHz at ff, at the calibrated trim (5, 5, 4). A lock point pushed into the knee by drift gives 1.39 to 1.74 MHz (note, design review case 30) | model bench, as above | met |
 | Phase margin with the detector's half-period lag | at least 50 deg | 61.3 deg at tt, 62.7 deg at ss, 54.2 deg at ff (33 to 58 deg at a drifted lock point, note) | model bench, as above | met |
-| Hop time, every ordered pair of N codes, band search included | at most 2.5 us | 1.90 us at tt, 2.33 us at ss, 1.87 us at ff (worst of 210 pairs, injection lock to injection lock); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the committed parameter files, 2026-12-23 (`runs/logic.md`); the model bench's own figure at tt is 1.90 us (`signoff sim ... model`, FARM_NGSPICE=1, 2026-12-23) | met |
+| Hop time, every ordered pair of N codes, band search included | at most 2.5 us | 1.90 us at tt, 2.33 us at ss, 1.87 us at ff (worst of 210 pairs, injection lock to injection lock); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the committed parameter files, 2026-12-23 (`runs/logic.md`); the model bench measuring its own parameters gave the same three figures in the fresh-clone CI of 2026-12-23 at 19:56 with the stock ngspice (`runs/ci.md`, fourth run of 2026-12-23) | met |
 | Model against transistors, phase step | within 20% | fallback 1.24%, 0.98%, 10.36% and injection 12.30%, 10.75%, 11.03% at tt, ss, ff; the largest injection gap is at the first edge after the pulse (2.15 to 2.46 ps of 20 ps); the model runs a reference cycle in 2.7 to 5.3 us, 3.9e6 to 6.3e6 times faster than the transistors | loop bench, fresh-clone CI of 2026-12-23 at 08:50 with the stock ngspice (`runs/ci.md`, third run of 2026-12-23; `runs/model.md`) | met |
-| Logic bench around the model | no failure | 0 failures in 57 cases (19 at each of tt, ss and ff: cold starts at N = 16, 24, 30, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, a stopped div_clk, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-23 (`runs/logic.md`) | met |
+| Logic bench around the model | no failure | 0 failures in 57 cases (19 at each of tt, ss and ff: cold starts at N = 16, 24, 30, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, a stopped div_clk, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-23 (`runs/logic.md`), and the same in the fresh-clone CI of 2026-12-23 at 19:56 | met |
 | Reset test in Icarus | no unknown output | 0 of 13 outputs unknown over 2030 checks through two resets | logic bench, as above | met |
 | Flow slack and route violations | | not built | the OpenROAD flow script of the logic is not built | open |
 
@@ -114,9 +114,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/ashvel.toml` runs every bench at the
 typical, slow and fast corners and holds each figure to the specification's limits, which
 `signoff/ashvel.limits.toml` holds unchanged. Only a run whose last line is SIGNOFF PASS is signed
-off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN, 18 of 25 items, in 46.3 minutes and
-about 295 CPU minutes on 8 cores (fresh clone, stock ngspice, 2026-12-23 at 08:50), against the 40
-minutes and 190 CPU minutes the CI is held to. The loop bench is still nearly three times its own
+off. The last whole run's verdict is in `runs/ci.md`: SIGNOFF OPEN, 22 of 25 items, in 48.3 minutes and
+about 300 CPU minutes on 8 cores (fresh clone, stock ngspice, 2026-12-23 at 19:56), against the 40
+minutes and 190 CPU minutes the CI is held to. The three open items are the flow rows. The loop bench is still nearly three times its own
 budget a corner. Until every row stands, the run ends in SIGNOFF OPEN: every item that
 fails stands in `signoff/pending` with its reason, and `make test` prints that list.
 

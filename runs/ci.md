@@ -506,3 +506,45 @@ Figures of the run:
 The run missed its 40 minutes by 6.3 and its 190 CPU minutes by about half. The loop bench at ss set
 the length: its pull-in from the mid preset (289 cycles of the phase model) ran from about 08:55 to
 09:35, after every other run of that corner had ended. ci_budget stays in `signoff/pending`.
+
+## 2026-12-23, fourth run
+
+A fresh clone of commit cd3d134 ("Logic: one place starts every count window; fault patch regenerated
+against it"), which adds the sequencer logic `ashvel_ctrl` Verilated into the loop model, the logic
+bench, the hop row of the model bench and the logic fault, with the stock ngspice (`HOME=$(mktemp -d)
+FARM_NGSPICE=0 bash .ci/run`), started at 19:55:58 on 8 cores with nothing else running. It ended at
+20:44:18 after 2900 s (48.3 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`:
+the spec step passed 22 of 25 items in 2436 s with the three flow rows, which are pending, the only
+failures; the faults step passed 3 of 3 in 315 s; the measurement tests 129 of 129 and the model tests
+71 of 71. The commit after it changes a record only.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 122 / 100 s | 2.3 / 1.9 min | 240 s a run |
+| ring | ss -20 / 105 C | 101 / 86 s | 2.0 / 1.6 min | 240 s a run |
+| ring | ff -20 / 105 C | 131 / 109 s | 2.6 / 2.0 min | 240 s a run |
+| model | tt / ss / ff | 251 / 215 / 274 s | 4.5 / 3.5 / 7.7 min | 480 s |
+| loop | tt / ss / ff | 4068 / 4068 / 4853 s | 33.0 / 38.6 / 36.7 min | 1500 s |
+| pump | tt / ss / ff | 815 / 753 / 926 s | 11.9 / 11.6 / 12.4 min | 480 s |
+| buffer | ss | not printed | 5.1 min | 480 s |
+| logic | no corners | under 3 s | 6 s | 180 s |
+| faults (buffer at ss, model bench at three corners, logic bench after `make build`) | | | 5.3 min | 900 s in all |
+| whole `bash .ci/run` | | about 18,000 s (300 min), the printed figures summed with the faults estimated | 48.3 min | 190 min, 40 min wall |
+
+The wall times are from the start and end of each bench's log in the run folder. Figures of the run:
+
+- Hop: hop_us 1.900, 2.332 and 1.872 us at tt, ss and ff (worst pairs 27 to 28, 21 to 26 and 16 to 30;
+  means 1.576, 1.976 and 1.532 us); cold start to injection lock at N = 16 in 19.72, 20.04 and 19.70 us.
+- Logic bench: failures 0, cases 57, reset_unknown_outputs 0.
+- Model bench: bandwidth 3.35 to 5.00 MHz over the corners, phase margin 54.2 deg at worst, jitter
+  2.54 / 0.81 ps at worst in fallback / injection mode (estimates from simulated sensitivities and device
+  noise), all as in the third run, with the trim now set by the logic (5, 5, 4).
+- Loop bench: locked in both modes at every corner; spur -35.91, -35.98 and -35.57 dBc; power 3.88 mW
+  at tt; probe beta 0.384, 0.354 and 0.406; model against transistors within 12.30% at worst.
+- Pump: static phase error 4.12, 5.35 and 3.39 ps. Buffer: duty 47.59 to 51.36% at ss.
+- Faults: the buffer fault, the model bench's pump fault and the logic fault (injection test skipped)
+  each caught.
+
+The run missed its 40 minutes by 8.3, 2 minutes more than the third run, with the same long pole: the
+loop bench at ss (38.6 minutes, most of it the pull-in from the mid preset). The logic added under a
+minute of wall time. ci_budget stays in `signoff/pending`.
