@@ -39,21 +39,22 @@ std::map<int, int> band_table(const Params& params, const Tuning& tuning, int ra
 
 // BAND RULE
 
-int chosen_band(const std::map<int, int>& counts)
+int chosen_band(const std::map<int, int>& counts, int margin)
 {
     for (const auto& [band, count] : counts)
-        if (count <= band_window_cycles - 1 && faster_count(counts, band) >= band_window_cycles)
+        if (count <= band_window_cycles - 1 - margin && faster_count(counts, band) >= band_window_cycles - margin)
             return band;
     return -1;
 }
 
-std::vector<int> choosable_bands(const std::map<int, int>& counts)
+std::vector<int> choosable_bands(const std::map<int, int>& counts, int margin)
 {
     std::vector<int> bands;
     for (const auto& [band, count] : counts) {
         const int faster = faster_count(counts, band);
-        const bool faster_high = faster == std::numeric_limits<int>::max() || faster + 1 >= band_window_cycles;
-        if (count - 1 <= band_window_cycles - 1 && faster_high)
+        const bool faster_high =
+            faster == std::numeric_limits<int>::max() || faster + 1 >= band_window_cycles - margin;
+        if (count - 1 <= band_window_cycles - 1 - margin && faster_high)
             bands.push_back(band);
     }
     return bands;

@@ -9,7 +9,7 @@ int main(int argc, char** argv)
 {
     const std::vector<std::string> arguments(argv + 1, argv + argc);
     if (arguments.empty()) {
-        std::cerr << "usage: ashvel_model params|step|rows|logic|hops|trace PARAMS [options]\n";
+        std::cerr << "usage: ashvel_model params|step|rows|window|logic|hops|trace PARAMS [options]\n";
         return 2;
     }
     const std::vector<std::string> rest(arguments.begin() + 1, arguments.end());
@@ -32,6 +32,8 @@ int main(int argc, char** argv)
         return ashvel_model::run_step(rest, std::cout, std::cerr);
     if (arguments[0] == "rows")
         return ashvel_model::run_rows(rest, std::cout, std::cerr);
+    if (arguments[0] == "window")
+        return ashvel_model::run_window(rest, std::cout, std::cerr);
     if (arguments[0] == "logic")
         return ashvel_model::run_logic(rest, std::cout, std::cerr);
     if (arguments[0] == "hops")

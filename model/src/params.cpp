@@ -57,6 +57,9 @@ std::map<std::string, Field> fields()
     table["tuning"] = {3, true, [](Params& p, const std::vector<double>& x) {
                            p.tuning.push_back({static_cast<int>(std::lround(x[0])), x[1], x[2]});
                        }};
+    table["tuning_at"] = {4, true, [](Params& p, const std::vector<double>& x) {
+                              p.tuning_at.push_back({x[0], {static_cast<int>(std::lround(x[1])), x[2], x[3]}});
+                          }};
 
     // PRESET
     table["preset"] = {3, false, [](Params& p, const std::vector<double>& x) {
@@ -177,7 +180,7 @@ Params parse_params(const std::string& text, const std::string& origin, Needs ne
     for (const auto& [key, field] : table) {
         if (seen.count(key))
             continue;
-        if (needs == Needs::loop && key.rfind("noise_", 0) == 0)
+        if (needs == Needs::loop && (key.rfind("noise_", 0) == 0 || key == "tuning_at"))
             continue;
         throw ParamsError(origin + ": no " + key + " line");
     }

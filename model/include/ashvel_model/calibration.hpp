@@ -23,13 +23,13 @@ std::map<int, int> band_table(const Params& params, const Tuning& tuning, int ra
 
 // BAND RULE
 
-// Band b is chosen when its count is at most 63 and band b-1 counts at least 64. A faster neighbour
-// that is not in the table is taken to count above the target, since the table stops only where the
-// bands leave the range. Returns -1 when no band fires.
-int chosen_band(const std::map<int, int>& counts);
+// Band b is chosen when its count is at most 63 - margin and band b-1 counts at least 64 - margin. A
+// faster neighbour that is not in the table is taken to count above the target, since the table stops
+// only where the bands leave the range. Returns -1 when no band fires.
+int chosen_band(const std::map<int, int>& counts, int margin = 0);
 
 // Every band for which the rule fires with each count read up to one count high or low
-std::vector<int> choosable_bands(const std::map<int, int>& counts);
+std::vector<int> choosable_bands(const std::map<int, int>& counts, int margin = 0);
 
 // LOCK POINT
 

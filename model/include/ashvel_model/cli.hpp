@@ -12,6 +12,7 @@ int run_step(const std::vector<std::string>& arguments, std::ostream& out, std::
 int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_trace(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+int run_window(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 int run_hops(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 
 }  // namespace ashvel_model

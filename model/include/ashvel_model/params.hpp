@@ -16,6 +16,11 @@ struct TuningPoint {
     double freq_hz;
 };
 
+struct TemperatureTuning {
+    double temp_c;
+    TuningPoint point;
+};
+
 struct IcpPoint {
     int trim;
     double vctrl_v;
@@ -47,7 +52,8 @@ struct Params {
     double r1_ohm = 0, c1_f = 0, c2_f = 0, r2_ohm = 0, c3_f = 0;
 
     // RING
-    std::vector<TuningPoint> tuning;
+    std::vector<TuningPoint> tuning;             // at temp_c
+    std::vector<TemperatureTuning> tuning_at;     // the ends of the temperature range other than temp_c
 
     // PRESET
     double preset_low_v = 0, preset_mid_v = 0, preset_high_v = 0, preset_settle_s = 0;
@@ -77,8 +83,8 @@ struct Params {
     std::vector<NoisePoint> noise_pump;     // pump output current while on, A^2/Hz
 };
 
-// What a reader needs: every key, or all but the noise rows (the loop bench's step runs, which measure
-// no noise)
+// What a reader needs: every key, or all but the noise rows and the tuning at the other temperature
+// end (the loop bench's step runs, which measure neither)
 enum class Needs { everything, loop };
 
 // Throws ParamsError naming the file and line on an unparsed line, an unknown or repeated scalar key,
