@@ -14,7 +14,7 @@ One file holds a corner's blocks. The model bench (``benches/loop model``) write
 model-params`` commits the files of tt, ss and ff in ``model/params/``, each with a first line naming
 its generator. A line is ``key = numbers`` in SI units, a key marked as rows is repeated once a row, and
 the reader fails on an unknown, missing or repeated key, a wrong count of numbers or a word that is not
-a number. The loop bench's own file for its step runs has no noise rows.
+a number. The loop bench's own file for its step runs has no noise rows and no ``tuning_at`` rows.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +32,11 @@ a number. The loop bench's own file for its step runs has no noise rows.
      - band, vctrl, Hz
      - the ring with its core loads, every band that serves 4.0 to 7.5 GHz and one beyond each end, at
        least five vctrl points; in the loop bench's file, that bench's in-situ law of its band
+   * - ``tuning_at`` (rows)
+     - temperature in C, band, vctrl, Hz
+     - the same walk at each end of the temperature range (-20 and 105 C) other than ``temp_c``, on the
+       corner's header with only its temperature changed, so that calibration at one end can be
+       tracked at the other
    * - ``preset``, ``preset_settle_s``
      - low, mid, high; s
      - vctrl_preset into the filter, and the worst settling to half a count

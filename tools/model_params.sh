@@ -2,7 +2,8 @@
 # Writes model/params/CORNER.params from the model bench's block measurements, outside signoff.
 # Usage: tools/model_params.sh [tt|ss|ff ...]
 # The runs of each corner go under build/model_params/CORNER. Corners run one after the other, each with
-# at most two ngspice processes at once.
+# at most two ngspice processes at once and one more for each tuning walk at another temperature end
+# (four at tt, three at ss and ff).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

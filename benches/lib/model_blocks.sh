@@ -137,64 +137,83 @@ model_kick() {
 }
 
 # RING TUNING
-# The ring bench's band walk, with the outer neighbour of the serving bands run at every point.
-# Writes tuning.csv (band,vctrl_v,frequency_hz).
+model_temperature_ends="-20 105"
+
+# Folder name of the walk at TEMP, tuning_m20 for -20 C
+model_walk_name() {
+  echo "tuning_${1/-/m}"
+}
+
+# The ring bench's band walk, with the outer neighbour of the serving bands run at every point. With
+# no arguments it runs at the corner's own temperature in tuning/ and writes tuning.csv, and with NAME
+# and TEMP it runs in NAME/ on a copy of the corner's header at TEMP and writes NAME.csv. The rows are
+# band,vctrl_v,frequency_hz. Usage: model_tuning [NAME TEMP]
 model_tuning() {
-  local template=$root/benches/model_tuning.sp controls mid log stops repeats errors
+  local name=${1:-tuning} template=$root/benches/model_tuning.sp header=$SIGNOFF_HEADER controls mid log stops repeats errors
+  local folder=$SIGNOFF_DIR/${1:-tuning}
   controls=$(model_controls)
   mid=$(echo "$controls" | awk '{ print $3 }')
-  mkdir -p "$SIGNOFF_DIR/tuning"
+  mkdir -p "$folder"
+
+  # Header at another temperature
+  # Only the .temp line changes, so the walk sees the corner's models, supply and passives.
+  if [ $# -gt 0 ]; then
+    header=$folder/header.spice
+    [ "$(grep -Eic '^\.temp[[:space:]]' "$SIGNOFF_HEADER")" -eq 1 ] || fail "$SIGNOFF_HEADER has no single .temp line to change for the walk at $2 C"
+    sed -E "s/^\.[Tt][Ee][Mm][Pp][[:space:]].*/.temp $2/" "$SIGNOFF_HEADER" > "$header"
+    grep -qx "\.temp $2" "$header" || fail "the header of the walk at $2 C has no .temp $2 line"
+  fi
 
   # One operating point, band 16 at the mid preset, given to the walk as a nodeset
   {
-    sed -n '1,/^\.control/p' "$template" | sed -e '$d' -e '/@NODESET@/d' -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|"
+    sed -n '1,/^\.control/p' "$template" | sed -e '$d' -e '/@NODESET@/d' -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|"
     echo ".control"
     echo "alter vband4 dc = $SIGNOFF_VDD"
     echo "alter vcontrol dc = $mid"
     echo "op"
     echo "set width = 200"
-    echo "print all > $SIGNOFF_DIR/tuning/operating_point.txt"
+    echo "print all > $folder/operating_point.txt"
     echo ".endc"
     echo ".end"
-  } > "$SIGNOFF_DIR/tuning/operating_point.sp"
-  (cd "$SIGNOFF_DIR" && ngspice -b tuning/operating_point.sp > tuning/operating_point.log 2>&1) || fail "no operating point for the tuning walk, see $SIGNOFF_DIR/tuning/operating_point.log"
-  if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|DC solution failed' "$SIGNOFF_DIR/tuning/operating_point.log"; then
-    fail "no operating point for the tuning walk, see $SIGNOFF_DIR/tuning/operating_point.log"
+  } > "$folder/operating_point.sp"
+  (cd "$SIGNOFF_DIR" && ngspice -b "$folder/operating_point.sp" > "$folder/operating_point.log" 2>&1) || fail "no operating point for $name, see $folder/operating_point.log"
+  if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|DC solution failed' "$folder/operating_point.log"; then
+    fail "no operating point for $name, see $folder/operating_point.log"
   fi
-  awk '$2 == "=" && $1 !~ /#/ { print ".nodeset v(" $1 ")=" $3; n++ } END { exit n < 50 }' "$SIGNOFF_DIR/tuning/operating_point.txt" \
-    > "$SIGNOFF_DIR/tuning/nodeset.spice" || fail "the tuning operating point has too few nodes"
+  awk '$2 == "=" && $1 !~ /#/ { print ".nodeset v(" $1 ")=" $3; n++ } END { exit n < 50 }' "$folder/operating_point.txt" \
+    > "$folder/nodeset.spice" || fail "the operating point of $name has too few nodes"
 
   # Walk, with the ring bench's run lengths and steps
-  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NODESET@|$SIGNOFF_DIR/tuning/nodeset.spice|" -e "s|@CONTROLS@|$controls|" \
+  sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@NODESET@|$folder/nodeset.spice|" -e "s|@CONTROLS@|$controls|" \
     -e "s|@LOW@|4.0|g" -e "s|@HIGH@|7.5|g" -e "s|@START@|4|g" -e "s|@PERIODS@|3|g" -e "s|@STEPS@|50|" \
     -e "s|@STEP_LIMIT@|5e-12|g" -e "s|@FIRST_LOW@|120e-12|" -e "s|@FIRST_HIGH@|260e-12|" \
-    "$template" > "$SIGNOFF_DIR/tuning/deck.sp"
-  log=$SIGNOFF_DIR/tuning/run.log
-  times > "$SIGNOFF_DIR/tuning/times_before"
-  (cd "$SIGNOFF_DIR" && ngspice -b tuning/deck.sp > tuning/run.log 2>&1) || fail "ngspice failed on the tuning walk, see $log"
-  times > "$SIGNOFF_DIR/tuning/times_after"
-  model_cpu_between "$SIGNOFF_DIR/tuning/times_before" "$SIGNOFF_DIR/tuning/times_after" > "$SIGNOFF_DIR/tuning/cpu_s"
+    "$template" > "$folder/deck.sp"
+  log=$folder/run.log
+  times > "$folder/times_before"
+  (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$log" 2>&1) || fail "ngspice failed on $name, see $log"
+  times > "$folder/times_after"
+  model_cpu_between "$folder/times_before" "$folder/times_after" > "$folder/cpu_s"
 
   # A run that stops with a time step too small is repeated by the walk, so only unrepeated stops and
   # other errors fail here.
   stops=$(grep -c 'Timestep too small' "$log" || true)
   repeats=$(grep -c '^RETRY .*,aborted$' "$log" || true)
-  [ "$stops" -eq "$repeats" ] || fail "$stops tuning runs stopped with a time step too small and $repeats were repeated, see $log"
+  [ "$stops" -eq "$repeats" ] || fail "$stops runs of $name stopped with a time step too small and $repeats were repeated, see $log"
   errors=$(grep -Ev 'Error: measure +(first|final) +when\(WHEN\) : out of interval|TRAN: +Timestep too small|^tran simulation\(s\) aborted' "$log" |
     grep -E '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|Unable to open|Undefined parameter|Too (few|many) parameters' || true)
-  [ -z "$errors" ] || { echo "$errors" | head -5 >&2; fail "ngspice error in the tuning walk, see $log"; }
-  grep -q '^WALK DONE' "$log" || fail "the tuning walk did not finish, see $log"
+  [ -z "$errors" ] || { echo "$errors" | head -5 >&2; fail "ngspice error in $name, see $log"; }
+  grep -q '^WALK DONE' "$log" || fail "$name did not finish, see $log"
 
   # ROWS
   # Every band run must give one row at each point from a run that reached its end at 50 steps a
   # cycle or more, rise with vctrl, and be slower than the band before it at every point.
-  grep -E '^(ROW|NEIGHBOUR) ' "$log" | sed -E 's/^(ROW|NEIGHBOUR) //' > "$SIGNOFF_DIR/tuning/rows.csv"
-  awk -F, -v controls="$controls" '
+  grep -E '^(ROW|NEIGHBOUR) ' "$log" | sed -E 's/^(ROW|NEIGHBOUR) //' > "$folder/rows.csv"
+  awk -F, -v controls="$controls" -v name="$name" '
     function key(band, vctrl) { return sprintf("%d,%.4f", band, vctrl) }
     {
-      if (!($3 > 0)) { print "model: no frequency at band " $1 ", vctrl " $2 > "/dev/stderr"; bad = 1 }
-      if ($5 < $6 * 0.9999) { print "model: tuning run at band " $1 ", vctrl " $2 " stopped at " $5 " s" > "/dev/stderr"; bad = 1 }
-      if ($3 > 0 && $7 * $3 * 50 > 1.0001) { print "model: tuning run at band " $1 ", vctrl " $2 " took fewer than 50 steps a cycle" > "/dev/stderr"; bad = 1 }
+      if (!($3 > 0)) { print "model: " name ": no frequency at band " $1 ", vctrl " $2 > "/dev/stderr"; bad = 1 }
+      if ($5 < $6 * 0.9999) { print "model: " name ": tuning run at band " $1 ", vctrl " $2 " stopped at " $5 " s" > "/dev/stderr"; bad = 1 }
+      if ($3 > 0 && $7 * $3 * 50 > 1.0001) { print "model: " name ": tuning run at band " $1 ", vctrl " $2 " took fewer than 50 steps a cycle" > "/dev/stderr"; bad = 1 }
       seen[key($1, $2)]++; f[key($1, $2)] = $3; run[$1 + 0] = 1
     }
     END {
@@ -202,16 +221,16 @@ model_tuning() {
       for (band = 0; band < 32; band++) {
         if (!(band in run)) continue
         for (i = 1; i <= count; i++) {
-          if (seen[key(band, level[i])] != 1) { print "model: band " band ", vctrl " level[i] " has " seen[key(band, level[i])] + 0 " rows" > "/dev/stderr"; bad = 1 }
-          if (i > 1 && !(f[key(band, level[i])] > f[key(band, level[i - 1])])) { print "model: band " band " does not speed up from " level[i - 1] " V" > "/dev/stderr"; bad = 1 }
-          if ((band - 1) in run && !(f[key(band, level[i])] < f[key(band - 1, level[i])])) { print "model: band " band " is not slower than band " band - 1 " at " level[i] " V" > "/dev/stderr"; bad = 1 }
+          if (seen[key(band, level[i])] != 1) { print "model: " name ": band " band ", vctrl " level[i] " has " seen[key(band, level[i])] + 0 " rows" > "/dev/stderr"; bad = 1 }
+          if (i > 1 && !(f[key(band, level[i])] > f[key(band, level[i - 1])])) { print "model: " name ": band " band " does not speed up from " level[i - 1] " V" > "/dev/stderr"; bad = 1 }
+          if ((band - 1) in run && !(f[key(band, level[i])] < f[key(band - 1, level[i])])) { print "model: " name ": band " band " is not slower than band " band - 1 " at " level[i] " V" > "/dev/stderr"; bad = 1 }
         }
-        if (band > 0 && !((band - 1) in run) && prior) { print "model: the bands run are not contiguous at " band > "/dev/stderr"; bad = 1 }
+        if (band > 0 && !((band - 1) in run) && prior) { print "model: " name ": the bands run are not contiguous at " band > "/dev/stderr"; bad = 1 }
         prior = 1
       }
       exit bad
-    }' "$SIGNOFF_DIR/tuning/rows.csv" || fail "incomplete tuning rows, see $log"
-  sort -t, -k1,1n -k2,2n "$SIGNOFF_DIR/tuning/rows.csv" | awk -F, '{ printf "%d,%.5f,%.6e\n", $1, $2, $3 }' > "$SIGNOFF_DIR/tuning.csv"
+    }' "$folder/rows.csv" || fail "incomplete rows from $name, see $log"
+  sort -t, -k1,1n -k2,2n "$folder/rows.csv" | awk -F, '{ printf "%d,%.5f,%.6e\n", $1, $2, $3 }' > "$SIGNOFF_DIR/$name.csv"
 
   # The outer bands must lie outside 4.0 to 7.5 GHz, unless the walk ended at band 0 or 31
   awk -F, '
@@ -220,7 +239,7 @@ model_tuning() {
     END {
       if (first > 0 && !(f[first, 1] > 7.5e9)) exit 1
       if (last < 31 && !(f[last, n[last]] < 4.0e9)) exit 1
-    }' "$SIGNOFF_DIR/tuning.csv" || fail "the tuning rows do not end with a band outside 4.0 to 7.5 GHz on each side"
+    }' "$SIGNOFF_DIR/$name.csv" || fail "the rows of $name do not end with a band outside 4.0 to 7.5 GHz on each side"
 }
 
 # Frequency of BAND at VCTRL on the monotone cubic through the band's rows (Fritsch-Carlson, as the model
@@ -486,7 +505,7 @@ model_stop_tree() {
 # PARAMETER FILE
 # Every block row of the parameter file. Usage: model_block_rows FILE FIRST_LINE
 model_block_rows() {
-  local file=$1 first=$2 tuning_job status=0 name
+  local file=$1 first=$2 tuning_job status=0 name temp job jobs="" walks=""
 
   # The tuning walk and the injection runs at its lock point run beside the other blocks, once the
   # presets are known.
@@ -501,24 +520,42 @@ model_block_rows() {
     done > "$SIGNOFF_DIR/injection.values"
   ) &
   tuning_job=$!
-  # A failure below must not leave the walk running
-  trap "model_stop_tree $tuning_job" EXIT
+  jobs=$tuning_job
+
+  # Walks at the other temperature ends
+  for temp in $model_temperature_ends; do
+    awk -v a="$temp" -v b="$SIGNOFF_TEMP" 'BEGIN { exit !(a == b) }' && continue
+    name=$(model_walk_name "$temp")
+    model_tuning "$name" "$temp" &
+    jobs="$jobs $!"
+    walks="$walks $temp:$SIGNOFF_DIR/$name.csv"
+  done
+
+  # A failure below must not leave a walk running
+  trap "for job in $jobs; do model_stop_tree \$job; done" EXIT
   model_icp
   model_kick
   model_detector
   wait $tuning_job || status=$?
-  trap - EXIT
   [ $status -eq 0 ] || fail "the tuning walk or the injection runs failed"
+  for job in ${jobs#"$tuning_job"}; do
+    wait "$job" || status=$?
+  done
+  trap - EXIT
+  [ $status -eq 0 ] || fail "a tuning walk at another temperature end failed"
   read -r lock_band lock_vctrl lock_hz < "$SIGNOFF_DIR/lock_point.txt"
   # shellcheck source=/dev/null
   source "$SIGNOFF_DIR/injection.values"
   model_preset_settle
 
-  model_write_rows "$file" "$first" "$SIGNOFF_DIR/tuning.csv" "ring with its core loads, lock point near 6 GHz at band $lock_band, $lock_vctrl V"
+  model_write_rows "$file" "$first" "$SIGNOFF_DIR/tuning.csv" "ring with its core loads, lock point near 6 GHz at band $lock_band, $lock_vctrl V" $walks
 }
+
 # The parameter file's block rows from the measured values, the ring's rows from TUNING_CSV (band,
-# vctrl, frequency in GHz). Usage: model_write_rows FILE FIRST_LINE TUNING_CSV RING_NOTE
+# vctrl, frequency in Hz), and tuning_at rows from each TEMP:CSV of the walks at other temperatures.
+# Usage: model_write_rows FILE FIRST_LINE TUNING_CSV RING_NOTE [TEMP:CSV ...]
 model_write_rows() {
+  local walk
   {
     echo "$2"
     echo "corner = $SIGNOFF_CORNER"
@@ -530,6 +567,10 @@ model_write_rows() {
     echo "filter = $filter_values"
     echo "# $4"
     awk -F, '{ printf "tuning = %d %.5f %.6e\n", $1, $2, $3 }' "$3"
+    for walk in "${@:5}"; do
+      echo "# the same ring at ${walk%%:*} C, walked on the corner's header with only its .temp changed"
+      awk -F, -v temp="${walk%%:*}" '{ printf "tuning_at = %s %d %.5f %.6e\n", temp, $1, $2, $3 }' "${walk#*:}"
+    done
     echo "preset = $preset_low $preset_mid $preset_high"
     echo "# settled within $settle_tolerance V, half a count at the steepest slope above the mid preset"
     echo "preset_settle_s = $preset_settle"

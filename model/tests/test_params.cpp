@@ -17,6 +17,8 @@ std::string complete_file()
            "corner = tt\nvdd_v = 0.7\ntemp_c = 25\nres_scale = 1\ncap_scale = 1\nfref_hz = 250e6\n"
            "filter = 5e3 40e-12 1e-12 5e3 0.5e-12\n"
            "tuning = 12 0.20 5.0e9\ntuning = 12 0.325 5.6e9\ntuning = 12 0.45 6.6e9\n"
+           "tuning_at = -20 12 0.20 5.2e9\ntuning_at = -20 12 0.325 5.8e9\ntuning_at = -20 12 0.45 6.8e9\n"
+           "tuning_at = 105 12 0.20 4.7e9\ntuning_at = 105 12 0.325 5.3e9\ntuning_at = 105 12 0.45 6.3e9\n"
            "preset = 0.25 0.325 0.40\npreset_settle_s = 60e-9\n"
            "icp = 8 0.325 22e-6 22.1e-6\npump_leakage_a = 1e-9\nkick_charge_c = 30e-15\n"
            "pfd_reset_s = 33e-12\npfd_balance_s = 0.3e-12\npfd_lock_threshold_s = 28e-12 29e-12\n"
@@ -51,12 +53,35 @@ TEST_CASE("a missing key, an unknown key or an unparsed value fails the file")
     CHECK_THROWS_AS(parse_params(text + "a line without a key\n", "test"), ParamsError);
 }
 
-TEST_CASE("the loop bench's files may leave out the noise rows, and nothing else")
+TEST_CASE("tuning_at rows are read with their temperature, band, vctrl and frequency")
+{
+    const Params p = parse_params(complete_file(), "test");
+    REQUIRE(p.tuning_at.size() == 6);
+    CHECK(p.tuning_at.front().temp_c == Catch::Approx(-20));
+    CHECK(p.tuning_at.front().point.band == 12);
+    CHECK(p.tuning_at.front().point.vctrl_v == Catch::Approx(0.20));
+    CHECK(p.tuning_at.front().point.freq_hz == Catch::Approx(5.2e9));
+    CHECK(p.tuning_at.back().temp_c == Catch::Approx(105));
+    CHECK(p.tuning_at.back().point.vctrl_v == Catch::Approx(0.45));
+    CHECK(p.tuning_at.back().point.freq_hz == Catch::Approx(6.3e9));
+    CHECK(p.tuning.size() == 3);
+}
+
+TEST_CASE("a tuning_at row without its temperature fails the file")
 {
     const std::string text = complete_file();
-    const std::string quiet = text.substr(0, text.find("noise_carrier_hz"));
+    CHECK_THROWS_AS(parse_params(text + "tuning_at = 12 0.3 5.5e9\n", "test"), ParamsError);
+    CHECK_THROWS_AS(parse_params(text + "tuning_at = -20 12 0.3 fast\n", "test"), ParamsError);
+}
+
+TEST_CASE("the loop bench's files may leave out the noise rows and the other temperatures, and nothing else")
+{
+    const std::string text = complete_file();
+    const std::string quiet = text.substr(0, text.find("tuning_at")) + text.substr(text.find("preset ="), text.find("noise_carrier_hz") - text.find("preset ="));
     CHECK_THROWS_AS(parse_params(quiet, "test"), ParamsError);
+    CHECK_THROWS_AS(parse_params(text.substr(0, text.find("tuning_at")) + text.substr(text.find("preset =")), "test"), ParamsError);
     CHECK(parse_params(quiet, "test", Needs::loop).noise_ring.empty());
+    CHECK(parse_params(quiet, "test", Needs::loop).tuning_at.empty());
     const std::string without = quiet.substr(0, quiet.find("kick_charge_c")) + quiet.substr(quiet.find("pfd_reset_s"));
     CHECK_THROWS_AS(parse_params(without, "test", Needs::loop), ParamsError);
 }
