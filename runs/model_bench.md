@@ -132,3 +132,47 @@ library. The rows step would follow, and it fails until `ashvel_model rows` is b
 - `ashvel_model rows` is a stub on this branch and exits 2, so the bench cannot end well until it is
   built, and the CPU of that step is not known.
 - Path mismatch rows near 4.0 and 7.5 GHz, since only the lock point near 6 GHz is required.
+
+## Tuning walks at the other temperature ends (2026-12-23)
+
+The bench now runs the tuning walk at each end of the temperature range (-20 and 105 C) other than the
+corner's own, beside the corner's walk and the other blocks, so at most four ngspice processes run at
+once at tt and three at ss and ff. Each walk has its own folder (`tuning_m20`, `tuning_105`), a copy of
+the corner's header with only its `.temp` line changed, and its own operating point and nodeset. The
+same row checks apply as to the corner's walk, and the rows go into the parameter file as `tuning_at`
+lines after the `tuning` rows.
+
+Runs:
+
+- `FARM_NGSPICE=1 tools/model_params.sh tt ss ff`, 22:10 to 22:19, which wrote the committed files.
+  Every figure other than the new rows is the same as in the files before, and
+  `ashvel_model params` reads all three.
+- `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml model --corner tt`, 22:10 to 22:14, beside the run
+  above. Every row was met.
+- `FARM_NGSPICE=0 signoff sim signoff/ashvel.toml model --corner tt`, then `ss` and `ff`, one after
+  the other from 22:19 to 22:31. The monitor bench's four ngspice runs went on beside them on the 8
+  cores, so the CPU figures below may read high. The block rows equal the committed files' rows within
+  the last printed digit.
+
+The ss run missed the hop row (2.504 us against 2.5). The shared build of `ashvel_model` held
+uncommitted logic changes at the time and gives 2.504 us on the parameter file from before the walks
+as well, while a build of the committed tree gives 2.332 us on both files, so the miss does not come
+from the new rows.
+
+| Walk | tt | ss | ff |
+|---|---|---|---|
+| Corner's own temperature, rows | 120 (bands 5 to 28) | 100 (1 to 20) | 120 (8 to 31) |
+| -20 C, rows | 120 (bands 6 to 29) | 110 (3 to 24) | |
+| 105 C, rows | 110 (bands 4 to 25) | | 115 (6 to 28) |
+| Corner's own walk, CPU s | 140.6 | 105.9 | 138.4 |
+| -20 C walk, CPU s | 138.1 | 131.6 | |
+| 105 C walk, CPU s | 123.2 | | 122.9 |
+| Wall time of the new walks | 141 s, 126 s | 134 s | 123 s |
+| Bench CPU (`bench_cpu_s`) | 513.2 | 349.2 | 401.1 |
+| Wall time of the bench (signoff command) | 200 s | 170 s | 210 s |
+
+The CPU of each walk is that of its ngspice run (`tuning*/cpu_s` in the bench's folder), without the
+operating point. The walks add 120 to 140 CPU s each, so the bench at tt takes about 260 CPU s more than
+before (234 s in the fresh-clone CI of runs/ci.md) and stands over its budget of 480 CPU s. The
+model bench under the circuit fault runs the same walks at each corner. The wall time grows less than
+the CPU, because the new walks end before the injection runs that follow the corner's walk.
