@@ -1,7 +1,7 @@
 // Sequencer, calibrations, lock detection and register block of the Ashvel clock, on the reference clock.
 module ashvel_ctrl #(
   parameter int unsigned BIAS_CYCLES   = 64,
-  parameter int unsigned SETTLE_CYCLES = 32,   // preset to half a count before a count
+  parameter int unsigned SETTLE_CYCLES = 24,   // preset to half a count before a count (83 ns at ss)
   parameter int unsigned BAND_CYCLES   = 4,    // band switch before a table count
   parameter int unsigned TRACK_WINDOWS = 8,
   parameter int unsigned FLAG_CYCLES   = 16,
@@ -9,8 +9,12 @@ module ashvel_ctrl #(
   parameter int unsigned INJ_SETTLE    = 8,    // held ring to its kicked lag, not watched
   parameter int unsigned INJ_WATCH     = 40,   // a free ring drifts past half a 4 GHz period
   parameter int unsigned CONFIRM_LIMIT = 512,
-  // trim times SLOPE that gives the loop gain of trim 8 at Kvco/f 0.7 per volt (8 x 0.7 x 0.075 V x 1024)
-  parameter int unsigned TRIM_PRODUCT  = 430
+  // trim times SLOPE, the loop gain of trim 9.3 at Kvco/f 0.7 per volt (9.3 x 0.7 x 0.075 V x 1024)
+  parameter int unsigned TRIM_PRODUCT  = 500,
+  // counts below the target that a band's mid-preset count must read, so that N fref lands clear of the knee
+  parameter int unsigned BAND_MARGIN   = 2,
+  parameter int unsigned MON_PERIOD    = 64,
+  parameter int unsigned MON_RUN       = 4     // flag samples in a row that start a monitor hop
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -25,6 +29,8 @@ module ashvel_ctrl #(
   input  logic       div_clk,
   input  logic       inj_seen,
   input  logic       phase_lock,
+  input  logic       vc_low,
+  input  logic       vc_high,
 
   // TO THE ANALOG CORE, CHANGED ON THE FALLING REFERENCE EDGE
   output logic       bias_en,
@@ -35,6 +41,7 @@ module ashvel_ctrl #(
   output logic       pump_en,
   output logic       pump_kick,
   output logic       inj_en,
+  output logic       mon_clk,
 
   // STATUS
   output logic       lock,
@@ -44,6 +51,7 @@ module ashvel_ctrl #(
 );
 
   localparam int unsigned SHORT_WINDOW = 64;   // also the on-frequency count
+  localparam int unsigned BAND_TARGET  = SHORT_WINDOW - BAND_MARGIN;
   localparam int unsigned LONG_WINDOW  = 1024;
   localparam int unsigned COUNT_WIDTH  = 12;
 
@@ -57,7 +65,7 @@ module ashvel_ctrl #(
 
   typedef enum logic [4:0] {
     S_OFF, S_BIAS, S_TABLE, S_SCAN, S_SLOPE_MID, S_SLOPE_HIGH, S_DIVIDE, S_REACH,
-    S_HOP, S_CHECK, S_TRACK, S_INJ_WAIT, S_INJ_TEST, S_INJ_CONFIRM, S_LOCKED, S_FAIL
+    S_HOP, S_MON_COUNT, S_CHECK, S_TRACK, S_INJ_WAIT, S_INJ_TEST, S_INJ_CONFIRM, S_LOCKED, S_FAIL
   } state_t;
 
   state_t state;
@@ -79,12 +87,14 @@ module ashvel_ctrl #(
   logic [3:0] trim_value;
   logic [7:0] slope;
   logic       lol;
+  logic       mon_enable;
 
-  logic write_ctrl, write_ncode, write_band, write_trim;
+  logic write_ctrl, write_ncode, write_band, write_trim, write_mon;
   assign write_ctrl  = reg_we && reg_addr == 3'd0;
   assign write_ncode = reg_we && reg_addr == 3'd1 && reg_wdata[3:0] != 4'd15;
   assign write_band  = reg_we && reg_addr == 3'd2;
   assign write_trim  = reg_we && reg_addr == 3'd3 && reg_wdata[3:0] != 4'd0;
+  assign write_mon   = reg_we && reg_addr == 3'd6;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -95,6 +105,7 @@ module ashvel_ctrl #(
       ncode         <= 4'd8;
       band_value    <= 5'd16;
       trim_value    <= 4'd8;
+      mon_enable    <= 1'b1;
     end else begin
       if (write_ctrl) begin
         ctrl_enable   <= reg_wdata[0];
@@ -108,6 +119,8 @@ module ashvel_ctrl #(
         band_value <= reg_wdata[4:0];
       if (write_trim)
         trim_value <= reg_wdata[3:0];
+      if (write_mon)
+        mon_enable <= reg_wdata[0];
     end
 
   // COUNT WINDOW
@@ -220,16 +233,24 @@ module ashvel_ctrl #(
   assign short_count = window_count > 12'd255 ? 8'd255 : window_count[7:0];
 
   // BAND RULE
-  // Band b serves N when its mid-preset count, scaled from the table's N to the new one, is under the
-  // target and its faster neighbour's is at least the target, which puts N fref in the upper half of b.
+  // Band b serves N when its mid-preset count, scaled from the table's N to the new one, is under
+  // BAND_TARGET and its faster neighbour's is at least BAND_TARGET, which puts N fref in the upper part
+  // of b, clear of the knee below the low preset.
+  // After a monitor hop's first count the table is scaled by that band's drift instead, since the ratios
+  // between bands hold while the ring moves with temperature.
   logic [4:0]  scan_band;
   logic        scan_faster_high;
-  logic        scan_for_hop;
-  logic [12:0] scan_scaled, scan_target;
+  logic        scan_for_hop, scan_for_monitor;
+  logic [7:0]  first_count;
+  logic [4:0]  first_band;
+  logic        check_ready;              // the first count serves as the check of the band it counted
+  logic [15:0] scan_scaled, scan_target;
   logic        scan_below;
 
-  assign scan_scaled = 13'(table_count[scan_band]) * 13'(5'd16 + 5'(table_ncode));
-  assign scan_target = 13'(SHORT_WINDOW) * 13'(5'd16 + 5'(mc_next));
+  assign scan_scaled = scan_for_monitor ? 16'(table_count[scan_band]) * 16'(first_count)
+                                        : 16'(table_count[scan_band]) * 16'(5'd16 + 5'(table_ncode));
+  assign scan_target = scan_for_monitor ? 16'(BAND_TARGET) * 16'(table_count[first_band])
+                                        : 16'(BAND_TARGET) * 16'(5'd16 + 5'(mc_next));
   assign scan_below  = scan_scaled < scan_target;
 
   // A band reaches N fref when its mid count, carried along the slope to the window top at 0.45 V
@@ -275,6 +296,8 @@ module ashvel_ctrl #(
   logic        pending, stepped, stepped_slower, first_reaches;
   logic        seen_start, injection_ok, injection_held;
   logic        restart_hop;
+  logic        retried;                  // a failed acquisition has counted the table once again
+  logic        injection_known;          // a monitor hop from injection lock, whose injector has passed its test
 
   logic flag_valid, on_frequency, far_off;
   assign flag_valid   = phase_lock && pump_history == 2'b11;
@@ -287,8 +310,8 @@ module ashvel_ctrl #(
   logic [15:0] neighbour_scaled, band_scaled;
   logic        check_too_fast, check_too_slow;
   assign neighbour_scaled = 16'(table_count[band_cal - 5'd1]) * 16'(short_count);
-  assign band_scaled      = 16'(SHORT_WINDOW) * 16'(table_count[band_cal]);
-  assign check_too_fast   = short_count >= 8'(SHORT_WINDOW);
+  assign band_scaled      = 16'(BAND_TARGET) * 16'(table_count[band_cal]);
+  assign check_too_fast   = short_count >= 8'(BAND_TARGET);
   assign check_too_slow   = (band_cal != '0 && neighbour_scaled < band_scaled) || !reaches(short_count, slope);
 
   // After a step the count is judged against the band counted first, which brackets N fref by
@@ -309,9 +332,52 @@ module ashvel_ctrl #(
   logic cold;
   assign cold = !table_valid || !slope_valid;
 
+  // WINDOW MONITOR
+  // The flags are sampled once every MON_PERIOD cycles in lock, a few cycles after mon_clk so that the
+  // comparators have decided and the synchronisers have passed it on.
+  localparam int unsigned MON_SAMPLE = 4;
+
+  logic       vc_low_sync, vc_high_sync;
+  logic [5:0] mon_timer;
+  logic [2:0] low_run, high_run;
+  logic       mon_low_seen, mon_high_seen, mon_disarmed;
+  logic [3:0] mon_hops;
+  logic       monitor_hop;
+  logic [4:0] band_origin;
+  logic [5:0] since_hop;                  // samples since it, saturating
+  logic       mon_armed, mon_sample, mon_trigger, mon_slower;
+
+  ashvel_sync u_vc_low (
+    .clk  (ref_clk),
+    .rst_n(rst_ref_n),
+    .d    (vc_low),
+    .q    (vc_low_sync)
+  );
+
+  ashvel_sync u_vc_high (
+    .clk  (ref_clk),
+    .rst_n(rst_ref_n),
+    .d    (vc_high),
+    .q    (vc_high_sync)
+  );
+
+  assign mon_armed   = mon_enable && !band_override && !mon_disarmed && state == S_LOCKED;
+  assign mon_sample  = mon_armed && mon_timer == 6'(MON_SAMPLE);
+  assign mon_slower  = low_run == 3'(MON_RUN - 1) && vc_low_sync;
+  assign mon_trigger = mon_sample && (mon_slower || (high_run == 3'(MON_RUN - 1) && vc_high_sync));
+
+  // A flag soon after a monitor hop means that the pick landed outside the window, and hopping again
+  // could repeat for ever
+  logic mon_again;
+  assign mon_again = since_hop != 6'h3f;
+
+  // Band that a hop check accepts, with the return to the first band after a faster step
+  logic [4:0] band_accepted;
+  assign band_accepted = stepped && !stepped_slower && check_too_fast ? band_cal + 1'b1 : band_cal;
+
   logic counts_here;
-  assign counts_here = state == S_TABLE || state == S_SLOPE_MID || state == S_SLOPE_HIGH ||
-                       (state == S_CHECK && !band_override) || state == S_TRACK || state == S_LOCKED;
+  assign counts_here = state == S_TABLE || state == S_SLOPE_MID || state == S_SLOPE_HIGH || state == S_MON_COUNT ||
+                       (state == S_CHECK && !band_override && !check_ready) || state == S_TRACK || state == S_LOCKED;
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -329,6 +395,10 @@ module ashvel_ctrl #(
       scan_band      <= '0;
       scan_faster_high <= 1'b1;
       scan_for_hop   <= 1'b0;
+      scan_for_monitor <= 1'b0;
+      first_count    <= '0;
+      first_band     <= 5'd16;
+      check_ready    <= 1'b0;
       band_cal       <= 5'd16;
       mc_next        <= 4'd8;
       timer          <= '0;
@@ -350,6 +420,18 @@ module ashvel_ctrl #(
       window_long    <= 1'b0;
       window_abort   <= 1'b0;
       restart_hop    <= 1'b0;
+      retried        <= 1'b0;
+      injection_known <= 1'b0;
+      mon_timer      <= '0;
+      low_run        <= '0;
+      high_run       <= '0;
+      mon_low_seen   <= 1'b0;
+      mon_high_seen  <= 1'b0;
+      mon_disarmed   <= 1'b0;
+      mon_hops       <= '0;
+      monitor_hop    <= 1'b0;
+      band_origin    <= 5'd16;
+      since_hop      <= 6'h3f;
     end else begin
       window_start <= 1'b0;
       window_abort <= 1'b0;
@@ -357,6 +439,24 @@ module ashvel_ctrl #(
       flag_run     <= !flag_valid ? '0 : flag_run == 5'(FLAG_CYCLES) ? flag_run : flag_run + 1'b1;
       if (timer != '0)
         timer <= timer - 1'b1;
+
+      // MONITOR SAMPLES
+      mon_timer <= state == S_LOCKED && mon_timer != 6'(MON_PERIOD - 1) ? mon_timer + 1'b1 : '0;
+      if (!mon_armed) begin
+        low_run  <= '0;
+        high_run <= '0;
+      end else if (mon_sample) begin
+        mon_low_seen  <= vc_low_sync;
+        mon_high_seen <= vc_high_sync;
+        low_run       <= vc_low_sync ? low_run + 1'b1 : '0;
+        high_run      <= vc_high_sync ? high_run + 1'b1 : '0;
+        if (since_hop != 6'h3f)
+          since_hop <= since_hop + 1'b1;
+      end
+      if (write_ncode) begin
+        mon_disarmed <= 1'b0;
+        since_hop    <= 6'h3f;
+      end
 
       // WRITES
       // A write while the table or slope is missing is held until both are counted.
@@ -380,6 +480,10 @@ module ashvel_ctrl #(
       end else if (restart_hop && ctrl_enable) begin
         // One cycle after the write, so that the new code and modes are in the registers
         window_abort <= 1'b1;
+        monitor_hop  <= 1'b0;
+        retried      <= 1'b0;
+        check_ready  <= 1'b0;
+        injection_known <= 1'b0;
         if (cold) begin
           state    <= S_TABLE;
           mc_next  <= ncode;
@@ -438,8 +542,19 @@ module ashvel_ctrl #(
 
           // One band a cycle, fastest first; with no band firing the ring is too fast for N
           S_SCAN:
-            if (scan_below && scan_faster_high) begin
-              band_cal <= scan_band;
+            if (scan_below && scan_faster_high && scan_for_monitor && scan_band == band_origin) begin
+              // The re-pick is the band in use, so the hop goes no further and the monitor waits for a write
+              band_cal         <= band_origin;
+              scan_for_monitor <= 1'b0;
+              monitor_hop      <= 1'b0;
+              mon_disarmed     <= 1'b1;
+              state            <= S_TRACK;
+              windows          <= '0;
+              on_run           <= '0;
+            end else if (scan_below && scan_faster_high) begin
+              band_cal         <= scan_band;
+              scan_for_monitor <= 1'b0;
+              check_ready      <= scan_for_monitor && scan_band == first_band;
               if (scan_for_hop)
                 state <= S_CHECK;
               else if (!slope_valid) begin
@@ -449,6 +564,7 @@ module ashvel_ctrl #(
               end else
                 state <= S_REACH;
             end else if (scan_band == 5'd31 && scan_for_hop) begin
+              scan_for_monitor <= 1'b0;
               table_valid <= 1'b0;
               state       <= S_TABLE;
               scan_band   <= '0;
@@ -503,9 +619,12 @@ module ashvel_ctrl #(
             end else begin
               pending <= 1'b0;
               if (band_override || reaches(table_count[band_cal], slope)) begin
-                state   <= S_TRACK;
-                windows <= '0;
-                on_run  <= '0;
+                state       <= S_TRACK;
+                windows     <= '0;
+                on_run      <= '0;
+                monitor_hop <= 1'b0;
+                if (monitor_hop && band_cal == band_origin)
+                  mon_disarmed <= 1'b1;
               end else
                 state <= S_FAIL;
             end
@@ -519,11 +638,26 @@ module ashvel_ctrl #(
             scan_band        <= '0;
             scan_faster_high <= 1'b1;
             scan_for_hop     <= 1'b1;
+            scan_for_monitor <= 1'b0;
             if (band_override)
               state <= S_CHECK;
             else
               state <= S_SCAN;
           end
+
+          // First count of a monitor hop, on the neighbour on the flag's side, which scales the table
+          S_MON_COUNT:
+            if (counting && window_done) begin
+              counting         <= 1'b0;
+              first_count      <= short_count;
+              first_band       <= band_cal;
+              state            <= S_SCAN;
+              scan_band        <= '0;
+              scan_faster_high <= 1'b1;
+              scan_for_hop     <= 1'b1;
+              scan_for_monitor <= 1'b1;
+              timer            <= 11'(BAND_CYCLES);
+            end
 
           // One check count; a count that is off steps one band and counts again, and a second miss
           // rebuilds the table once
@@ -534,14 +668,18 @@ module ashvel_ctrl #(
                 windows <= '0;
                 on_run  <= '0;
               end
-            end else if (counting && window_done) begin
-              counting <= 1'b0;
+            end else if ((counting && window_done) || check_ready) begin
+              counting    <= 1'b0;
+              check_ready <= 1'b0;
               if (check_accepts) begin
-                if (stepped && !stepped_slower && check_too_fast)
-                  band_cal <= band_cal + 1'b1;
-                state   <= S_TRACK;
-                windows <= '0;
-                on_run  <= '0;
+                band_cal    <= band_accepted;
+                state       <= S_TRACK;
+                windows     <= '0;
+                on_run      <= '0;
+                monitor_hop <= 1'b0;
+                // A monitor hop that comes back to its own band cannot help, so the monitor waits for a write
+                if (monitor_hop && band_accepted == band_origin)
+                  mon_disarmed <= 1'b1;
               end else if (!stepped && (check_too_fast ? band_cal != 5'd31 : band_cal != '0)) begin
                 stepped        <= 1'b1;
                 stepped_slower <= check_too_fast;
@@ -570,6 +708,13 @@ module ashvel_ctrl #(
                 state        <= S_LOCKED;
                 injection_ok <= 1'b0;
                 off_run      <= '0;
+                retried      <= 1'b0;
+              end else if (injection_known) begin
+                // The same N on a neighbouring band, so injection is enabled without a second test
+                state           <= S_INJ_CONFIRM;
+                injection_ok    <= 1'b1;
+                injection_known <= 1'b0;
+                timer           <= 11'(CONFIRM_LIMIT);
               end else begin
                 state <= S_INJ_WAIT;
                 timer <= 11'(INJ_WAIT);
@@ -577,7 +722,17 @@ module ashvel_ctrl #(
             end else if (windows == 4'(TRACK_WINDOWS)) begin
               counting     <= 1'b0;
               window_abort <= 1'b1;
-              state        <= S_FAIL;
+              if (retried || band_override)
+                state <= S_FAIL;
+              else begin
+                // A ring that moved during the hop, as a fast temperature swing moves it, gets one
+                // fresh table before cal_fail
+                retried     <= 1'b1;
+                table_valid <= 1'b0;
+                state       <= S_TABLE;
+                scan_band   <= '0;
+                timer       <= 11'(SETTLE_CYCLES);
+              end
             end
           end
 
@@ -609,14 +764,40 @@ module ashvel_ctrl #(
               off_run  <= '0;
               counting <= 1'b0;
               timer    <= '0;
+              retried  <= 1'b0;
+            end else if (timer == '0 && !retried && !band_override && ctrl_mode != MODE_INJECTION) begin
+              retried     <= 1'b1;
+              table_valid <= 1'b0;
+              state       <= S_TABLE;
+              scan_band   <= '0;
+              timer       <= 11'(SETTLE_CYCLES);
             end else if (timer == '0) begin
               injection_held <= ctrl_mode == MODE_INJECTION;
               state          <= S_FAIL;
             end
 
-          // Loss of lock, two counts in a row off by two or more, recounts the bands
+          // Loss of lock, two counts in a row off by two or more, recounts the bands. A lock point that
+          // the monitor finds outside the window starts a hop to the same N, counting the slower band
+          // first after vc_low and the faster after vc_high.
           S_LOCKED:
-            if (counting && window_done) begin
+            if (mon_trigger) begin
+              counting     <= 1'b0;
+              window_abort <= 1'b1;
+              if (mon_again || (mon_slower ? band_cal == 5'd31 : band_cal == '0))
+                mon_disarmed <= 1'b1;
+              else begin
+                mon_hops      <= mon_hops == 4'hf ? mon_hops : mon_hops + 1'b1;
+                since_hop     <= '0;
+                monitor_hop   <= 1'b1;
+                band_origin   <= band_cal;
+                band_cal      <= mon_slower ? band_cal + 1'b1 : band_cal - 1'b1;
+                stepped       <= 1'b0;
+                injection_known <= injection_ok && ctrl_mode == MODE_AUTO;
+                injection_ok  <= 1'b0;
+                timer         <= 11'(SETTLE_CYCLES);
+                state         <= S_MON_COUNT;
+              end
+            end else if (counting && window_done) begin
               counting <= 1'b0;
               off_run  <= far_off ? off_run + 1'b1 : '0;
               if (far_off && off_run == 2'd1) begin
@@ -645,7 +826,7 @@ module ashvel_ctrl #(
 
   // OUTPUTS
   // Every control of the analog core changes on the falling reference edge, as the count windows do.
-  logic       bias_next, pump_next, kick_next, inj_next;
+  logic       bias_next, pump_next, kick_next, inj_next, mon_next;
   logic [1:0] preset_next;
   logic [4:0] band_next;
 
@@ -656,7 +837,7 @@ module ashvel_ctrl #(
     kick_next   = 1'b0;
     inj_next    = 1'b0;
     case (state)
-      S_BIAS, S_TABLE, S_SCAN, S_SLOPE_MID, S_DIVIDE, S_REACH, S_HOP, S_CHECK:
+      S_BIAS, S_TABLE, S_SCAN, S_SLOPE_MID, S_DIVIDE, S_REACH, S_HOP, S_MON_COUNT, S_CHECK:
         preset_next = PRESET_MID;
       S_SLOPE_HIGH:
         preset_next = PRESET_HIGH;
@@ -682,6 +863,7 @@ module ashvel_ctrl #(
     endcase
     // The table counts every band under band override too, so that it is valid once the override ends
     band_next = state == S_TABLE ? scan_band : band_override ? band_value : band_cal;
+    mon_next  = mon_armed && mon_timer == '0;
   end
 
   always_ff @(negedge ref_clk or negedge rst_ref_n)
@@ -694,6 +876,7 @@ module ashvel_ctrl #(
       pump_en   <= 1'b0;
       pump_kick <= 1'b0;
       inj_en    <= 1'b0;
+      mon_clk   <= 1'b0;
     end else begin
       bias_en   <= bias_next;
       preset    <= preset_next;
@@ -703,6 +886,7 @@ module ashvel_ctrl #(
       pump_en   <= pump_next;
       pump_kick <= kick_next;
       inj_en    <= inj_next;
+      mon_clk   <= mon_next;
     end
 
   // STATUS
@@ -715,7 +899,7 @@ module ashvel_ctrl #(
       S_TABLE, S_SCAN:                           phase = scan_for_hop && state == S_SCAN ? 3'd4 : 3'd2;
       S_SLOPE_MID, S_SLOPE_HIGH, S_DIVIDE:       phase = 3'd3;
       S_REACH:                                   phase = 3'd2;
-      S_HOP, S_CHECK:                            phase = 3'd4;
+      S_HOP, S_MON_COUNT, S_CHECK:               phase = 3'd4;
       S_TRACK:                                   phase = 3'd5;
       S_INJ_WAIT, S_INJ_TEST, S_INJ_CONFIRM:     phase = 3'd6;
       default:                                   phase = 3'd7;
@@ -735,6 +919,7 @@ module ashvel_ctrl #(
       3'd3:    reg_rdata = {4'b0, trim};
       3'd4:    reg_rdata = {phase, lol, cal_fail, fallback, inj_lock, lock};
       3'd5:    reg_rdata = slope;
+      3'd6:    reg_rdata = {mon_hops, mon_disarmed, mon_high_seen, mon_low_seen, mon_enable};
       default: reg_rdata = 8'b0;
     endcase
 

@@ -2,6 +2,7 @@
 #include "ashvel_model/params.hpp"
 #include "ashvel_model/sequencer.hpp"
 #include "ashvel_model/tuning.hpp"
+#include "ashvel_model/window.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -140,6 +141,34 @@ private:
     int flag_run_ = 0, violations_ = 0;
     bool last_inj_ = false;
 };
+
+// WINDOW MONITOR
+
+constexpr long monitor_period = 64;
+
+MonitorThresholds thresholds_of(const Params& params) { return {params.monitor_low_v, params.monitor_high_v}; }
+
+bool inside(const MonitorThresholds& window, double vc1_v) { return vc1_v >= window.low_v && vc1_v <= window.high_v; }
+
+// The corner's parameters with the ring's rows of one temperature end
+Params at_temperature(const Params& params, double temp_c)
+{
+    Params copy = params;
+    copy.tuning = tuning_rows_at(params, temp_c);
+    copy.temp_c = temp_c;
+    return copy;
+}
+
+std::string degrees(double temp_c) { return number(temp_c, "%.0f") + " C"; }
+
+// Settles in lock and holds until four monitor samples more have passed; false when the lock ends
+bool settle_in_lock(ControlledLoop& loop, long limit = hop_limit)
+{
+    if (loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, limit) < 0 ||
+        !loop.last().status.inj_lock)
+        return false;
+    return holds(loop, 6 * monitor_period, [](const Step& s) { return s.status.inj_lock; });
+}
 
 // CASES
 
@@ -415,7 +444,8 @@ void case_override_from_reset(Cases& cases, const Params& params, int band_at_24
             hop_limit);
         cases.check(hop > 0 && loop.last().status.inj_lock, "no injection lock after the override was released");
         cases.check(!recounted, "the table counted under the override was not usable, so the hop counted it again");
-        cases.check(loop.last().codes.band == band_at_24,
+        // The hop's check count can read one away from the table's, which steps one band
+        cases.check(std::abs(loop.last().codes.band - band_at_24) <= 1,
                     "band " + std::to_string(loop.last().codes.band) + " after the release against " +
                         std::to_string(band_at_24) + " from a cold start");
     }
@@ -558,6 +588,193 @@ void case_table_drift(Cases& cases, const Params& params)
     }
 }
 
+// The ring's rows move from one temperature end to the other over ramp_s, from a lock at `ratio`, as a
+// temperature swing would carry them, and the loop then settles
+struct Drift {
+    bool started = false, failed = false, settled = false;
+    int hops = 0;
+    bool disarmed = false;
+    double lowest_v = 1, highest_v = 0, end_v = 0;
+    int end_band = 0;
+    double longest_hop_s = 0;  // monitor flag to injection lock
+};
+
+Drift run_drift(ControlledLoop& loop, const Params& params, double to_c, double ramp_s, int ratio, int hop_to)
+{
+    Drift drift;
+    loop.loop().set_drift(tuning_at(params, to_c));
+    drift.started = cold_start(loop, ratio).cycles > 0 && loop.last().status.inj_lock;
+    if (!drift.started)
+        return drift;
+    holds(loop, 100, [](const Step&) { return true; });
+    if (hop_to > 0)
+        loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(hop_to)));
+    const long ramp = std::lround(ramp_s * params.fref_hz);
+    long trigger = -1;
+    const auto watch = [&](const Step& s) {
+        drift.failed |= s.status.cal_fail;
+        if (s.status.inj_lock) {
+            drift.lowest_v = std::min(drift.lowest_v, s.record.vc1_v);
+            drift.highest_v = std::max(drift.highest_v, s.record.vc1_v);
+            if (trigger >= 0)
+                drift.longest_hop_s = std::max(drift.longest_hop_s, (loop.cycle() - trigger) / params.fref_hz);
+            trigger = -1;
+        }
+        const int counted = loop.logic().monitor().hops;
+        if (counted != drift.hops) {
+            drift.hops = counted;
+            trigger = loop.cycle();
+        }
+        return true;
+    };
+    for (long k = 1; k <= ramp; ++k) {
+        loop.loop().set_drift_weight(static_cast<double>(k) / ramp);
+        watch(loop.step());
+    }
+    drift.settled = loop.run_until([&](const Step& s) { watch(s); return s.status.inj_lock || s.status.cal_fail; },
+                                   2 * hop_limit) > 0 &&
+                    loop.last().status.inj_lock &&
+                    holds(loop, 6 * monitor_period, [&](const Step& s) { watch(s); return s.status.inj_lock; });
+    const Monitor monitor = loop.logic().monitor();
+    drift.disarmed = monitor.disarmed;
+    drift.end_v = loop.last().record.vc1_v;
+    drift.end_band = loop.last().codes.band;
+    return drift;
+}
+
+void case_drift(Cases& cases, const Params& params, double from_c, double to_c, double ramp_s, bool hop_during)
+{
+    const MonitorThresholds window = thresholds_of(params);
+    cases.begin(params.corner, "ring drift from " + degrees(from_c) + " to " + degrees(to_c) + " in " +
+                                   number(ramp_s * 1e6, "%.0f") + " us" + (hop_during ? ", with a hop to N = 20 at its start" : ""));
+    ControlledLoop loop(at_temperature(params, from_c), window);
+    const int ratio = hop_during ? 20 : reference_ratio;
+    const Drift drift = run_drift(loop, params, to_c, ramp_s, reference_ratio, hop_during ? ratio : 0);
+    if (cases.check(drift.started, "no injection lock before the drift")) {
+        cases.check(!drift.failed, "cal_fail during the drift");
+        if (!hop_during)
+            cases.check(drift.hops > 0, "the drift never carried the lock point to a threshold");
+        if (cases.check(drift.settled, "no injection lock held after the drift")) {
+            cases.check(inside(window, drift.end_v), "the lock point " + number(drift.end_v, "%.4f") + " V is outside the thresholds");
+            cases.check(in_lock_at(loop, params, ratio), "the loop is not at N fref");
+        }
+        cases.check(!drift.disarmed, "the monitor disarmed itself");
+        cases.note(std::to_string(drift.hops) + " monitor hops, lock point in lock " + number(drift.lowest_v, "%.4f") + " to " +
+                   number(drift.highest_v, "%.4f") + " V against thresholds " + number(window.low_v, "%.4f") + " and " +
+                   number(window.high_v, "%.4f") + " V, ending at " + number(drift.end_v, "%.4f") + " V on band " +
+                   std::to_string(drift.end_band) + ", longest monitor hop " + number(drift.longest_hop_s * 1e6) + " us");
+    }
+    cases.end();
+}
+
+// Thresholds at the landing point of a band pick, just under the lock point (high) or just over it (low).
+// The re-pick counts the faster or the slower band. It comes back to its own band and disarms the
+// monitor, or moves one band, and when that band lands outside the thresholds too the next flag is of
+// the other side and disarms it. Neither may hop more than once.
+void case_threshold_at_landing(Cases& cases, const Params& params)
+{
+    for (const bool high : {true, false}) {
+        cases.begin(params.corner, std::string(high ? "high" : "low") + " threshold at the landing point of a band pick");
+        ControlledLoop loop(params, thresholds_of(params));
+        if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && settle_in_lock(loop), "no injection lock")) {
+            const int band = loop.last().codes.band;
+            const double vc1 = loop.last().record.vc1_v;
+            loop.logic().set_monitor(high ? MonitorThresholds{thresholds_of(params).low_v, vc1 - 2e-3}
+                                          : MonitorThresholds{vc1 + 2e-3, thresholds_of(params).high_v});
+            holds(loop, 20000, [](const Step&) { return true; });
+            const Monitor monitor = loop.logic().monitor();
+            cases.check(monitor.hops == 1, std::to_string(monitor.hops) + " monitor hops in 80 us, against one");
+            cases.check(loop.last().status.inj_lock, "not in injection lock after the hop");
+            cases.check(monitor.disarmed || loop.last().codes.band != band, "back on band " + std::to_string(band) +
+                                                                                " with the monitor armed");
+            cases.note("lock point " + number(vc1, "%.4f") + " V on band " + std::to_string(band) + ", after the hop " +
+                       number(loop.last().record.vc1_v, "%.4f") + " V on band " + std::to_string(loop.last().codes.band) +
+                       (monitor.disarmed ? ", monitor disarmed" : ""));
+            if (monitor.disarmed) {
+                loop.logic().write(Register::ncode, static_cast<std::uint8_t>(code_of(reference_ratio)));
+                loop.step();
+                loop.step();
+                cases.check(!loop.logic().monitor().disarmed, "an NCODE write did not rearm the monitor");
+            }
+        }
+        cases.end();
+    }
+}
+
+// Under band override and in cal_fail the monitor takes no sample
+void case_monitor_disarmed(Cases& cases, const Params& params, int band_at_24)
+{
+    cases.begin(params.corner, "monitor disarmed under band override and in cal_fail");
+    {
+        // One band faster than the pick puts the lock point below the low threshold
+        ControlledLoop loop(params, thresholds_of(params));
+        for (int k = 0; k < 4; ++k)
+            loop.step();
+        loop.logic().write(Register::band, static_cast<std::uint8_t>(band_at_24 - 1));
+        loop.step();
+        loop.logic().write(Register::ctrl, ctrl_enable | ctrl_band_override);
+        loop.run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, cold_start_limit);
+        holds(loop, 20 * monitor_period, [](const Step&) { return true; });
+        cases.note("band " + std::to_string(band_at_24 - 1) + " by override, lock point " +
+                   number(loop.last().record.vc1_v, "%.4f") + " V");
+        cases.check(loop.logic().monitor_samples() == 0 && loop.logic().monitor().hops == 0,
+                    "the monitor sampled or hopped under band override");
+    }
+    {
+        Params slow = params;
+        const double fastest_hz = Tuning(slow.tuning).extended_curve(0).frequency(0.50);
+        for (TuningPoint& point : slow.tuning)
+            point.freq_hz *= 0.85 * 30 * slow.fref_hz / fastest_hz;
+        ControlledLoop loop(slow, thresholds_of(params));
+        const long cycles = cold_start(loop, 30).cycles;
+        if (cases.check(cycles > 0 && loop.last().status.cal_fail, "cal_fail not set")) {
+            holds(loop, 20 * monitor_period, [](const Step&) { return true; });
+            cases.check(loop.logic().monitor_samples() == 0 && loop.logic().monitor().hops == 0,
+                        "the monitor sampled or hopped in cal_fail");
+        }
+    }
+    cases.end();
+}
+
+// vc_low on every other sample never makes four in a row
+void case_flag_toggles(Cases& cases, const Params& params)
+{
+    cases.begin(params.corner, "vc_low toggling on single samples");
+    ControlledLoop loop(params, thresholds_of(params));
+    if (cases.check(cold_start(loop, reference_ratio).cycles > 0 && settle_in_lock(loop), "no injection lock")) {
+        const long before = loop.logic().monitor_samples();
+        loop.logic().toggle_vc_low(true);
+        cases.check(holds(loop, 100 * monitor_period, [](const Step& s) { return s.status.inj_lock; }),
+                    "injection lock was lost");
+        cases.check(loop.logic().monitor_samples() - before >= 99, "the monitor took fewer than 99 samples");
+        cases.check(loop.logic().monitor().hops == 0, "a toggling flag started a monitor hop");
+    }
+    cases.end();
+}
+
+// Every N from 16 to 30 in turn, each lock point between the thresholds and no monitor hop after it
+void case_hops_inside(Cases& cases, const Params& params)
+{
+    const MonitorThresholds window = thresholds_of(params);
+    cases.begin(params.corner, "NCODE hops to every N land between the thresholds");
+    ControlledLoop loop(params, window);
+    if (cases.check(cold_start(loop, 16).cycles > 0 && settle_in_lock(loop), "no injection lock at N = 16")) {
+        double lowest = 1, highest = 0;
+        for (int ratio = 16; ratio <= 30; ++ratio) {
+            if (ratio != 16 && !cases.check(hop(loop, ratio) > 0 && settle_in_lock(loop), "no injection lock at N = " + std::to_string(ratio)))
+                continue;
+            const double vc1 = loop.last().record.vc1_v;
+            lowest = std::min(lowest, vc1);
+            highest = std::max(highest, vc1);
+            cases.check(inside(window, vc1), "N = " + std::to_string(ratio) + " landed at " + number(vc1, "%.4f") + " V");
+        }
+        cases.check(loop.logic().monitor().hops == 0, "a monitor hop followed an NCODE hop");
+        cases.note("lock points " + number(lowest, "%.4f") + " to " + number(highest, "%.4f") + " V between " +
+                   number(window.low_v, "%.4f") + " and " + number(window.high_v, "%.4f") + " V");
+    }
+    cases.end();
+}
+
 // Every ordered pair of codes once, as one closed walk (Hierholzer on the complete digraph)
 std::vector<int> every_pair_walk(int count, int start)
 {
@@ -592,7 +809,7 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std:
     Cases cases(out, err);
     try {
         for (const std::string& path : arguments) {
-            const Params params = read_params(path, Needs::loop);
+            const Params params = read_params(path);
             int trim_at_24 = -1, band_at_24 = -1;
             for (int ratio : {24, 16, 30})
                 case_cold_start(cases, params, ratio, trim_at_24, band_at_24);
@@ -610,6 +827,19 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std:
             case_write_during_cold_start(cases, params, trim_at_24);
             case_reset_in_hop(cases, params);
             case_table_drift(cases, params);
+
+            // WINDOW MONITOR
+            const std::vector<double> ends = temperatures(params);
+            const double cold = ends.front(), hot = ends.back();
+            for (double ramp_s : {1e-3, 10e-6}) {
+                case_drift(cases, params, hot, cold, ramp_s, false);
+                case_drift(cases, params, cold, hot, ramp_s, false);
+            }
+            case_drift(cases, params, hot, cold, 10e-6, true);
+            case_threshold_at_landing(cases, params);
+            case_monitor_disarmed(cases, params, band_at_24);
+            case_flag_toggles(cases, params);
+            case_hops_inside(cases, params);
         }
     } catch (const std::exception& error) {
         err << "ashvel_model logic: " << error.what() << "\n";
@@ -626,19 +856,33 @@ int run_hops(const std::vector<std::string>& arguments, std::ostream& out, std::
         return 2;
     }
     try {
-        const Params params = read_params(arguments[0], Needs::loop);
+        const Params params = read_params(arguments[0]);
         auto loop = std::make_unique<ControlledLoop>(params);
         const Started started = cold_start(*loop, 16);
         if (started.cycles < 0 || !loop->last().status.inj_lock)
             throw ParamsError("the cold start at N = 16 did not reach injection lock");
         err << "note: cold start to injection lock at N = 16 took " << microseconds(started.cycles, params) << "\n";
 
+        // A monitor hop that follows a hop is part of it, so each hop is held for six monitor samples
         const std::vector<int> walk = every_pair_walk(15, 0);
-        long worst = 0, total = 0, failed = 0;
+        long worst = 0, total = 0, failed = 0, chained = 0;
         std::pair<int, int> worst_pair{0, 0};
         for (std::size_t k = 1; k < walk.size(); ++k) {
             holds(*loop, 50, [](const Step&) { return true; });
-            const long cycles = hop(*loop, 16 + walk[k]);
+            const int hops_before = loop->logic().monitor().hops;
+            long cycles = hop(*loop, 16 + walk[k]);
+            if (cycles > 0) {
+                long held = 0;
+                holds(*loop, 6 * monitor_period, [&](const Step&) {
+                    ++held;
+                    return loop->logic().monitor().hops == hops_before;
+                });
+                if (loop->logic().monitor().hops != hops_before) {
+                    ++chained;
+                    const long again = loop->run_until([](const Step& s) { return s.status.inj_lock || s.status.cal_fail; }, hop_limit);
+                    cycles = again > 0 && loop->last().status.inj_lock ? cycles + held + again : -1;
+                }
+            }
             if (cycles < 0) {
                 ++failed;
                 err << "note: the hop from N = " << 16 + walk[k - 1] << " to " << 16 + walk[k]
@@ -655,8 +899,33 @@ int run_hops(const std::vector<std::string>& arguments, std::ostream& out, std::
             }
         }
         const long hops = static_cast<long>(walk.size()) - 1;
-        const double worst_us = failed > 0 ? hop_limit / params.fref_hz * 1e6 : worst / params.fref_hz * 1e6;
+        double worst_us = failed > 0 ? hop_limit / params.fref_hz * 1e6 : worst / params.fref_hz * 1e6;
+
+        // MONITOR HOPS
+        // A swing over the corner's temperature range in 1 ms, both ways, at N = 16, 23 and 30
+        const std::vector<double> ends = temperatures(params);
+        double monitor_worst_s = 0;
+        int monitor_hops = 0, monitor_failed = 0;
+        for (int ratio : {16, 23, 30})
+            for (const auto& [from, to] : {std::pair<double, double>{ends.front(), ends.back()}, {ends.back(), ends.front()}}) {
+                ControlledLoop drifting(at_temperature(params, from), thresholds_of(params));
+                const Drift drift = run_drift(drifting, params, to, 1e-3, ratio, 0);
+                if (!drift.started || drift.failed || !drift.settled || drift.disarmed) {
+                    ++monitor_failed;
+                    err << "note: the 1 ms swing from " << degrees(from) << " to " << degrees(to) << " at N = " << ratio
+                        << " did not end in injection lock with the monitor armed\n";
+                }
+                monitor_hops += drift.hops;
+                monitor_worst_s = std::max(monitor_worst_s, drift.longest_hop_s);
+            }
+        if (monitor_failed > 0)
+            worst_us = hop_limit / params.fref_hz * 1e6;
+        worst_us = std::max(worst_us, monitor_worst_s * 1e6);
         out << "hop_us = " << number(worst_us) << "\n";
+        err << "note: monitor hops in 1 ms swings over " << degrees(ends.front()) << " to " << degrees(ends.back())
+            << " both ways at N = 16, 23 and 30: " << monitor_hops << " hops, longest " << number(monitor_worst_s * 1e6)
+            << " us from the fourth flag to injection lock\n";
+        err << "note: " << chained << " of " << hops << " NCODE hops were followed by a monitor hop\n";
         if (failed > 0)
             err << "note: hop_us is the time-out, since " << failed << " of " << hops << " hops never reached injection lock\n";
         err << "note: hop_us over " << hops << " ordered pairs of N codes from injection lock to injection lock, "

@@ -69,6 +69,12 @@ std::map<std::string, Field> fields()
                        }};
     scalar("preset_settle_s", &Params::preset_settle_s);
 
+    // WINDOW MONITOR
+    table["monitor"] = {2, false, [](Params& p, const std::vector<double>& x) {
+                            p.monitor_low_v = x[0];
+                            p.monitor_high_v = x[1];
+                        }};
+
     // PUMP
     table["icp"] = {4, true, [](Params& p, const std::vector<double>& x) {
                         p.icp.push_back({static_cast<int>(std::lround(x[0])), x[1], x[2], x[3]});
@@ -180,7 +186,7 @@ Params parse_params(const std::string& text, const std::string& origin, Needs ne
     for (const auto& [key, field] : table) {
         if (seen.count(key))
             continue;
-        if (needs == Needs::loop && (key.rfind("noise_", 0) == 0 || key == "tuning_at"))
+        if (needs == Needs::loop && (key.rfind("noise_", 0) == 0 || key == "tuning_at" || key == "monitor"))
             continue;
         throw ParamsError(origin + ": no " + key + " line");
     }

@@ -22,6 +22,16 @@ void Ring::select(int band)
 
     // The linear extension reaches zero far below the rows and would stall the ring's phase
     floor_hz_ = 0.25 * curve_.frequency(curve_.vctrl_points().front());
+    if (!other_.empty()) {
+        other_curve_ = other_.front().extended_curve(band);
+        other_floor_hz_ = 0.25 * other_curve_.frequency(other_curve_.vctrl_points().front());
+    }
+}
+
+void Ring::set_drift(const Tuning& other)
+{
+    other_.assign(1, other);
+    select(band_);
 }
 
 void Ring::set_modulation(double delta_hz, double omega, double phase)

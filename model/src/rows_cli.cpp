@@ -6,6 +6,7 @@
 #include "ashvel_model/response.hpp"
 #include "ashvel_model/sequencer.hpp"
 #include "ashvel_model/tuning.hpp"
+#include "ashvel_model/window.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -45,6 +46,14 @@ std::string describe(const Case& loop_case)
            std::to_string(loop_case.trim) + " (Icp " + number(loop_case.icp_a * 1e6, "%.2f") + " uA)";
 }
 
+std::string describe(const ServicePoint& point)
+{
+    return "vctrl " + number(point.vctrl_v) + " V, band " + std::to_string(point.band) + ", ring at " +
+           number(point.temp_ring_c, "%.0f") + " C, trim " + std::to_string(point.trim) + " set with the ring at " +
+           number(point.temp_cal_c, "%.0f") + " C, Kvco/f " + number(point.kvco_f_per_v, "%.3f") + " per volt, Icp " +
+           number(point.icp_a * 1e6, "%.2f") + " uA";
+}
+
 Case run_case(const Params& params, const LockPoint& lock, int trim)
 {
     Case loop_case;
@@ -54,20 +63,6 @@ Case run_case(const Params& params, const LockPoint& lock, int trim)
     loop_case.figures =
         loop_figures({filter_of(params), loop_case.icp_a, lock.kvco_hz_per_v, lock.ratio, params.fref_hz});
     return loop_case;
-}
-
-// The band is kept after calibration while drift moves the curve, so that N fref is met low in the
-// window. Kvco/f there is taken from the corner's own curve at that vctrl.
-LockPoint drifted_lock(const Params& params, const Tuning& tuning, int band, int ratio)
-{
-    LockPoint lock;
-    lock.band = band;
-    lock.ratio = ratio;
-    lock.freq_hz = ratio * params.fref_hz;
-    lock.vctrl_v = std::max(0.25 * params.vdd_v / 0.70, tuning.lowest_vctrl(band));
-    lock.kvco_f_per_v = tuning.slope(band, lock.vctrl_v) / tuning.frequency(band, lock.vctrl_v);
-    lock.kvco_hz_per_v = lock.kvco_f_per_v * lock.freq_hz;
-    return lock;
 }
 
 std::string jitter_note(const char* name, const Jitter& jitter)
@@ -125,7 +120,8 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         const Tuning tuning(params.tuning);
 
         // SLOPE CALIBRATION
-        // The logic's own cold start at N = 24 sets the trim that every hop keeps
+        // The logic's own cold start at N = 24 sets the trim that every hop keeps. It is counted at
+        // either temperature end, and the ring may then sit at the other.
         const LogicCalibration slope = logic_calibration(params, calibration_ratio);
         if (!slope.locked)
             throw ParamsError("the logic's cold start at N = " + std::to_string(calibration_ratio) + " did not lock");
@@ -133,61 +129,95 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
             << calibration_ratio << ", SLOPE " << slope.slope_code << " (Kvco/f " << number(slope.kvco_f_per_v, "%.4f")
             << " per volt over the nominal preset span), trim " << slope.trim
             << ", and every hop takes this stored Kvco/f\n";
+        std::vector<CalibratedTrim> trims;
+        for (double temp : temperatures(params)) {
+            Params end_params = params;
+            end_params.tuning = tuning_rows_at(params, temp);
+            const LogicCalibration at_end = logic_calibration(end_params, calibration_ratio);
+            if (!at_end.locked)
+                throw ParamsError("the logic's cold start with the ring at " + number(temp, "%.0f") + " C did not lock");
+            trims.push_back({at_end.trim, temp});
+            err << "note: a cold start with the ring at " << number(temp, "%.0f") << " C counts SLOPE " << at_end.slope_code
+                << " on band " << at_end.band << " and sets trim " << at_end.trim << "\n";
+        }
 
         // BANDWIDTH AND MARGIN
-        std::optional<Case> lowest, highest, least_margin, drift_bandwidth, drift_margin;
-        std::vector<int> uncovered;
-        for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) {
-            int used = 0;
-            for (int band : choosable_bands(band_table(params, tuning, ratio))) {
-                const LockPoint lock = lock_point(params, tuning, band, ratio);
-                if (std::isnan(lock.vctrl_v)) {
-                    err << "note: band " << band << " can be chosen for N = " << ratio
-                        << " but never reaches N fref inside its rows, so the sequencer would set cal_fail there\n";
-                    continue;
+        // Every lock point that the loop can hold in service: the window between the monitor's thresholds
+        // widened by their tolerance and a monitor period of drift, every band the band rule can choose
+        // for some N at either temperature end, each trim, and the ring at either end
+        const BandRule rule;
+        const double in_low = params.monitor_low_v - monitor_tolerance_v - monitor_drift_v;
+        const double in_high = params.monitor_high_v + monitor_tolerance_v + monitor_drift_v;
+        if (!(in_low > window_bottom_v && in_high < window_top_v(params) && in_low < in_high))
+            throw ParamsError("the monitor's thresholds " + number(params.monitor_low_v) + " and " +
+                              number(params.monitor_high_v) + " V with their tolerance do not lie inside the window");
+        const std::vector<ServicePoint> points = service_points(params, rule, trims);
+        WindowRoom service;
+        figures_between(points, in_low, in_high, service);
+        std::vector<std::string> uncovered;
+        std::vector<Landing> landed;
+        for (double temp : temperatures(params)) {
+            const Tuning ring = tuning_at(params, temp);
+            std::string missing;
+            for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) {
+                int used = 0;
+                for (int band : choosable_bands(band_table(params, ring, ratio))) {
+                    const double vctrl = ring.vctrl_at(band, ratio * params.fref_hz);
+                    if (std::isnan(vctrl)) {
+                        err << "note: band " << band << " can be chosen for N = " << ratio << " with the ring at "
+                            << number(temp, "%.0f") << " C but never reaches N fref inside its rows, so the sequencer "
+                            << "would set cal_fail there\n";
+                        continue;
+                    }
+                    ++used;
+                    landed.push_back({temp, ratio, band, vctrl});
                 }
-                ++used;
-                const Case locked = run_case(params, lock, slope.trim);
-                if (!lowest || locked.figures.bandwidth_hz < lowest->figures.bandwidth_hz)
-                    lowest = locked;
-                if (!highest || locked.figures.bandwidth_hz > highest->figures.bandwidth_hz)
-                    highest = locked;
-                if (!least_margin || locked.figures.phase_margin_deg < least_margin->figures.phase_margin_deg)
-                    least_margin = locked;
-
-                const Case drifted = run_case(params, drifted_lock(params, tuning, band, ratio), slope.trim);
-                if (!drift_bandwidth || drifted.figures.bandwidth_hz < drift_bandwidth->figures.bandwidth_hz)
-                    drift_bandwidth = drifted;
-                if (!drift_margin || drifted.figures.phase_margin_deg < drift_margin->figures.phase_margin_deg)
-                    drift_margin = drifted;
+                if (used == 0)
+                    missing += (missing.empty() ? "" : ", ") + std::to_string(ratio);
             }
-            if (used == 0)
-                uncovered.push_back(ratio);
+            if (!missing.empty())
+                uncovered.push_back(missing + " with the ring at " + number(temp, "%.0f") + " C");
         }
         if (!uncovered.empty()) {
             std::string list;
-            for (int ratio : uncovered)
-                list += (list.empty() ? "" : ", ") + std::to_string(ratio);
+            for (const std::string& item : uncovered)
+                list += (list.empty() ? "" : "; ") + item;
             throw ParamsError("no band of the tuning rows can lock at N = " + list);
         }
-        out << "bandwidth_low_mhz = " << number(lowest->figures.bandwidth_hz / 1e6) << "\n";
-        out << "bandwidth_high_mhz = " << number(highest->figures.bandwidth_hz / 1e6) << "\n";
-        out << "phase_margin_deg = " << number(least_margin->figures.phase_margin_deg) << "\n";
-        err << "note: bandwidth_low_mhz at " << describe(*lowest) << "\n";
-        err << "note: bandwidth_high_mhz at " << describe(*highest) << "\n";
-        err << "note: phase_margin_deg at " << describe(*least_margin) << ", crossover "
-            << number(least_margin->figures.crossover_hz / 1e6) << " MHz, peaking "
-            << number(least_margin->figures.peaking_db, "%.2f") << " dB\n";
-        err << "note: drift case, not a row: with the band and the calibrated trim kept and the lock point "
-            << "pushed down to the low preset, the lowest bandwidth is "
-            << number(drift_bandwidth->figures.bandwidth_hz / 1e6) << " MHz ("
-            << number(drift_bandwidth->figures.phase_margin_deg) << " deg) at " << describe(*drift_bandwidth);
-        const bool same_case = drift_margin->lock.ratio == drift_bandwidth->lock.ratio &&
-                               drift_margin->lock.band == drift_bandwidth->lock.band;
-        if (!same_case)
-            err << ", and the lowest phase margin " << number(drift_margin->figures.phase_margin_deg) << " deg at "
-                << describe(*drift_margin);
-        err << "\n";
+        const auto by_vctrl = [](const Landing& a, const Landing& b) { return a.vctrl_v < b.vctrl_v; };
+        const Landing lowest_landing = *std::min_element(landed.begin(), landed.end(), by_vctrl);
+        const Landing highest_landing = *std::max_element(landed.begin(), landed.end(), by_vctrl);
+
+        out << "bandwidth_low_mhz = " << number(service.lowest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
+        out << "bandwidth_high_mhz = " << number(service.highest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
+        out << "phase_margin_deg = " << number(service.least_margin.figures.phase_margin_deg) << "\n";
+        err << "note: the rows are taken at every lock point in service, vctrl " << number(in_low) << " to "
+            << number(in_high) << " V (thresholds " << number(params.monitor_low_v) << " and "
+            << number(params.monitor_high_v) << " V, each widened by " << number(monitor_tolerance_v * 1e3, "%.0f")
+            << " mV of tolerance and " << number(monitor_drift_v * 1e3, "%.0f") << " mV of drift), "
+            << points.size() << " points over both temperature ends\n";
+        err << "note: bandwidth_low_mhz at " << describe(service.lowest_bandwidth) << "\n";
+        err << "note: bandwidth_high_mhz at " << describe(service.highest_bandwidth) << "\n";
+        err << "note: phase_margin_deg at " << describe(service.least_margin) << ", crossover "
+            << number(service.least_margin.figures.crossover_hz / 1e6) << " MHz, peaking "
+            << number(service.least_margin.figures.peaking_db, "%.2f") << " dB\n";
+        err << "note: window room: band picks land from " << number(lowest_landing.vctrl_v) << " V (N = "
+            << lowest_landing.ratio << ", band " << lowest_landing.band << ", ring at "
+            << number(lowest_landing.temp_c, "%.0f") << " C) to " << number(highest_landing.vctrl_v) << " V (N = "
+            << highest_landing.ratio << ", band " << highest_landing.band << ", ring at "
+            << number(highest_landing.temp_c, "%.0f") << " C), " << number((lowest_landing.vctrl_v - params.monitor_low_v) * 1e3, "%.1f")
+            << " mV above the low threshold and " << number((params.monitor_high_v - highest_landing.vctrl_v) * 1e3, "%.1f")
+            << " mV below the high one, against " << number((monitor_tolerance_v + monitor_drift_v) * 1e3, "%.0f") << " mV\n";
+
+        // Drift with no monitor, down to the window's bottom, as a note of what the monitor prevents
+        WindowRoom unmonitored;
+        figures_between(points, window_bottom_v, in_high, unmonitored);
+        err << "note: drift case, not a row: with no monitor the lock point can drift to the window's bottom at "
+            << number(window_bottom_v, "%.2f") << " V, where the lowest bandwidth is "
+            << number(unmonitored.lowest_bandwidth.figures.bandwidth_hz / 1e6) << " MHz at "
+            << describe(unmonitored.lowest_bandwidth) << ", and the lowest phase margin "
+            << number(unmonitored.least_margin.figures.phase_margin_deg) << " deg at " << describe(unmonitored.least_margin)
+            << "\n";
 
         // NOISE OPERATING POINT
         const int ratio = static_cast<int>(std::lround(params.noise_carrier_hz / params.fref_hz));

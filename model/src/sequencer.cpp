@@ -29,6 +29,8 @@ Logic::Logic() : model_(std::make_unique<Model>())
     top.reg_wdata = 0;
     top.inj_seen = 0;
     top.phase_lock = 0;
+    top.vc_low = 0;
+    top.vc_high = 0;
 
     // Verilator starts every flop at zero, the synchronised resets among them, and the asynchronous
     // resets act only on a falling edge. The resets are released over a few clocks and then asserted.
@@ -92,6 +94,18 @@ Status Logic::status()
     return status;
 }
 
+Monitor Logic::monitor()
+{
+    const std::uint8_t value = read(Register::mon);
+    Monitor monitor;
+    monitor.enable = value & 0x01;
+    monitor.low = value & 0x02;
+    monitor.high = value & 0x04;
+    monitor.disarmed = value & 0x08;
+    monitor.hops = value >> 4;
+    return monitor;
+}
+
 void Logic::run_cycle(const CycleRecord& record, double falling_s)
 {
     Vashvel_ctrl& top = model_->top;
@@ -132,12 +146,34 @@ void Logic::run_cycle(const CycleRecord& record, double falling_s)
     top.eval();
     top.phase_lock = record.phase_lock || (force_flag_ && !top.pump_en);
     top.eval();
+
+    // WINDOW MONITOR
+    // mon_clk rose on this falling edge; vc1 is taken at the cycle's reference edge, a quarter period
+    // earlier, which C1 makes the same to well under a millivolt
+    if (top.mon_clk && !mon_clk_) {
+        ++samples_;
+        top.vc_low = toggle_low_ ? !top.vc_low : record.vc1_v < thresholds_.low_v;
+        top.vc_high = record.vc1_v > thresholds_.high_v;
+        top.eval();
+    }
+    mon_clk_ = top.mon_clk;
+    if (!top.bias_en) {
+        top.vc_low = 0;
+        top.vc_high = 0;
+    }
 }
 
 // LOOP WITH ITS LOGIC
 
-ControlledLoop::ControlledLoop(const Params& params, int reset_cycles) : loop_(params, Codes(), FilterState())
+ControlledLoop::ControlledLoop(const Params& params, int reset_cycles)
+    : ControlledLoop(params, MonitorThresholds{params.monitor_low_v, params.monitor_high_v}, reset_cycles)
 {
+}
+
+ControlledLoop::ControlledLoop(const Params& params, const MonitorThresholds& thresholds, int reset_cycles)
+    : loop_(params, Codes(), FilterState())
+{
+    logic_.set_monitor(thresholds);
     logic_.set_reset(true);
     for (int k = 0; k < reset_cycles; ++k)
         step();

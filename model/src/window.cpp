@@ -10,11 +10,7 @@ namespace ashvel_model {
 namespace {
 
 constexpr int slope_window_cycles = 1024;
-constexpr double window_bottom_v = 0.20;
 constexpr double grid_step_v = 1e-3;
-
-// The pump holds its compliance to 0.45 V at 0.665 V, and its headroom grows with the supply
-double window_top_v(const Params& params) { return 0.45 * params.vdd_v / 0.665; }
 
 double nan() { return std::numeric_limits<double>::quiet_NaN(); }
 
@@ -42,6 +38,8 @@ std::set<int> service_bands(const Params& params, const BandRule& rule)
 
 }  // namespace
 
+double window_top_v(const Params& params) { return 0.45 * params.vdd_v / 0.665; }
+
 std::vector<double> temperatures(const Params& params)
 {
     std::set<double> found{params.temp_c};
@@ -50,18 +48,20 @@ std::vector<double> temperatures(const Params& params)
     return {found.begin(), found.end()};
 }
 
-Tuning tuning_at(const Params& params, double temp_c)
+std::vector<TuningPoint> tuning_rows_at(const Params& params, double temp_c)
 {
     if (temp_c == params.temp_c)
-        return Tuning(params.tuning);
+        return params.tuning;
     std::vector<TuningPoint> points;
     for (const TemperatureTuning& row : params.tuning_at)
         if (row.temp_c == temp_c)
             points.push_back(row.point);
     if (points.empty())
         throw ParamsError("no tuning rows at " + std::to_string(temp_c) + " C");
-    return Tuning(points);
+    return points;
 }
+
+Tuning tuning_at(const Params& params, double temp_c) { return Tuning(tuning_rows_at(params, temp_c)); }
 
 SlopeTrim slope_trim(const Params& params, const Tuning& tuning, const BandRule& rule)
 {
@@ -87,20 +87,25 @@ SlopeTrim slope_trim(const Params& params, const Tuning& tuning, const BandRule&
     return result;
 }
 
-std::vector<ServicePoint> service_points(const Params& params, const BandRule& rule)
+std::vector<CalibratedTrim> rule_trims(const Params& params, const BandRule& rule)
+{
+    std::vector<CalibratedTrim> trims;
+    for (double temp : temperatures(params)) {
+        const SlopeTrim cal = slope_trim(params, tuning_at(params, temp), rule);
+        if (cal.band < 0)
+            throw ParamsError("no band is chosen for the slope count at " + std::to_string(temp) + " C");
+        trims.push_back({cal.trim, temp});
+    }
+    return trims;
+}
+
+std::vector<ServicePoint> service_points(const Params& params, const BandRule& rule,
+                                         const std::vector<CalibratedTrim>& trims)
 {
     const std::vector<double> temps = temperatures(params);
     const std::set<int> bands = service_bands(params, rule);
     const FilterValues filter = filter_of(params);
     const double low_hz = lowest_ratio * params.fref_hz, high_hz = highest_ratio * params.fref_hz;
-
-    std::set<int> trims;
-    for (double temp : temps) {
-        const SlopeTrim cal = slope_trim(params, tuning_at(params, temp), rule);
-        if (cal.band < 0)
-            throw ParamsError("no band is chosen for the slope count at " + std::to_string(temp) + " C");
-        trims.insert(cal.trim);
-    }
 
     std::vector<ServicePoint> points;
     for (double temp_ring : temps) {
@@ -112,14 +117,15 @@ std::vector<ServicePoint> service_points(const Params& params, const BandRule& r
                 const double freq = tuning.frequency(band, vctrl);
                 if (freq < low_hz || freq > high_hz)
                     continue;
-                for (int trim : trims) {
+                for (const CalibratedTrim& trim : trims) {
                     ServicePoint point;
+                    point.temp_cal_c = trim.temp_c;
                     point.temp_ring_c = temp_ring;
                     point.band = band;
-                    point.trim = trim;
+                    point.trim = trim.trim;
                     point.vctrl_v = vctrl;
                     point.kvco_f_per_v = tuning.slope(band, vctrl) / freq;
-                    point.icp_a = pump_current(params, trim, vctrl);
+                    point.icp_a = pump_current(params, trim.trim, vctrl);
                     // Icp Kvco / N depends on Kvco/f alone at the lock point, so N is taken as 24
                     point.figures = loop_figures(
                         {filter, point.icp_a, point.kvco_f_per_v * calibration_ratio * params.fref_hz,
@@ -129,13 +135,6 @@ std::vector<ServicePoint> service_points(const Params& params, const BandRule& r
             }
         }
     }
-    // The calibration temperature of each trim, for the notes
-    for (ServicePoint& point : points)
-        for (double temp : temps)
-            if (slope_trim(params, tuning_at(params, temp), rule).trim == point.trim) {
-                point.temp_cal_c = temp;
-                break;
-            }
     return points;
 }
 
@@ -180,7 +179,7 @@ void figures_between(const std::vector<ServicePoint>& points, double low_v, doub
 
 WindowRoom window_room(const Params& params, const BandRule& rule, const WindowLimits& limits)
 {
-    const std::vector<ServicePoint> points = service_points(params, rule);
+    const std::vector<ServicePoint> points = service_points(params, rule, rule_trims(params, rule));
     const std::vector<Landing> landed = landings(params, rule);
     if (landed.empty())
         throw ParamsError("no band pick lands in the window");

@@ -40,7 +40,7 @@ int run_window(const std::vector<std::string>& arguments, std::ostream& out, std
     const char* usage = "usage: ashvel_model window PARAMS [--margin COUNTS] [--product P] [--tolerance MV] [--drift MV]\n";
     std::string path;
     BandRule rule;
-    double tolerance_v = 10e-3, drift_v = 1e-3, low_ratio = 0, high_ratio = 0;
+    double tolerance_v = monitor_tolerance_v, drift_v = monitor_drift_v, low_ratio = 0, high_ratio = 0;
     try {
         for (std::size_t i = 0; i < arguments.size(); ++i) {
             const std::string& word = arguments[i];
@@ -113,7 +113,7 @@ int run_window(const std::vector<std::string>& arguments, std::ostream& out, std
             WindowRoom between;
             const double low = low_ratio * params.vdd_v - tolerance_v - drift_v;
             const double high = high_ratio * params.vdd_v + tolerance_v + drift_v;
-            figures_between(service_points(params, rule), low, high, between);
+            figures_between(service_points(params, rule, rule_trims(params, rule)), low, high, between);
             out << "thresholds_v = " << number(low_ratio * params.vdd_v) << " " << number(high_ratio * params.vdd_v) << "\n";
             out << "in_service_bandwidth_mhz = " << number(between.lowest_bandwidth.figures.bandwidth_hz / 1e6) << " "
                 << number(between.highest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";

@@ -9,8 +9,8 @@
 
 namespace loop_support {
 
-// A corner near tt built in the test: band 12 crosses 6 GHz near the mid preset, and the injector
-// removes beta of the lag in one pulse
+// A corner near tt built in the test: band 12 crosses 6 GHz 56 mV above the mid preset, where the band
+// rule's margin puts it, and the injector removes beta of the lag in one pulse
 inline ashvel_model::Params synthetic_params(double beta = 0.35)
 {
     ashvel_model::Params p;
@@ -31,13 +31,17 @@ inline ashvel_model::Params synthetic_params(double beta = 0.35)
         const double scale = std::pow(1.07, 12 - band);
         for (double v : {0.20, 0.25, 0.325, 0.40, 0.45}) {
             const double x = v - 0.325;
-            p.tuning.push_back({band, v, scale * 5.95e9 * (1 + 0.7 * x + 0.9 * x * x)});
+            p.tuning.push_back({band, v, scale * 5.75e9 * (1 + 0.7 * x + 0.9 * x * x)});
+            p.tuning_at.push_back({-20, {band, v, 1.05 * scale * 5.75e9 * (1 + 0.7 * x + 0.9 * x * x)}});
+            p.tuning_at.push_back({105, {band, v, 0.93 * scale * 5.75e9 * (1 + 0.7 * x + 0.9 * x * x)}});
         }
     }
     p.preset_low_v = 0.25;
     p.preset_mid_v = 0.325;
     p.preset_high_v = 0.40;
     p.preset_settle_s = 60e-9;
+    p.monitor_low_v = 0.475 * p.vdd_v;
+    p.monitor_high_v = 0.625 * p.vdd_v;
 
     for (int trim = 1; trim <= 15; ++trim)
         for (double v : {0.20, 0.325, 0.45}) {
@@ -91,7 +95,10 @@ inline std::string synthetic_file(const ashvel_model::Params& p)
     text += line("filter", {p.r1_ohm, p.c1_f, p.c2_f, p.r2_ohm, p.c3_f});
     for (const auto& t : p.tuning)
         text += line("tuning", {static_cast<double>(t.band), t.vctrl_v, t.freq_hz});
+    for (const auto& t : p.tuning_at)
+        text += line("tuning_at", {t.temp_c, static_cast<double>(t.point.band), t.point.vctrl_v, t.point.freq_hz});
     text += line("preset", {p.preset_low_v, p.preset_mid_v, p.preset_high_v}) + line("preset_settle_s", {p.preset_settle_s});
+    text += line("monitor", {p.monitor_low_v, p.monitor_high_v});
     for (const auto& i : p.icp)
         text += line("icp", {static_cast<double>(i.trim), i.vctrl_v, i.up_a, i.dn_a});
     text += line("pump_leakage_a", {p.pump_leakage_a}) + line("kick_charge_c", {p.kick_charge_c});

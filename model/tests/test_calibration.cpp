@@ -59,32 +59,44 @@ TEST_CASE("the band table counts every band at the mid preset", "[calibration]")
 
 // BAND RULE
 
-TEST_CASE("the band rule takes the band at most one below the target under a neighbour at the target", "[calibration]")
+TEST_CASE("with no margin the band rule takes the band at most one below the target under a neighbour at the target", "[calibration]")
 {
-    CHECK(chosen_band({{10, 70}, {11, 66}, {12, 62}, {13, 58}}) == 12);
+    CHECK(chosen_band({{10, 70}, {11, 66}, {12, 62}, {13, 58}}, 0) == 12);
 
     // Design review case: band 11 reads exactly 64 and band 12 reads 60
-    CHECK(chosen_band({{10, 68}, {11, 64}, {12, 60}, {13, 56}}) == 12);
-    CHECK(chosen_band({{10, 68}, {11, 65}, {12, 63}, {13, 59}}) == 12);
+    CHECK(chosen_band({{10, 68}, {11, 64}, {12, 60}, {13, 56}}, 0) == 12);
+    CHECK(chosen_band({{10, 68}, {11, 65}, {12, 63}, {13, 59}}, 0) == 12);
 
     // The fastest band of the table has no neighbour to read, and a table that stays above the target fails
-    CHECK(chosen_band({{12, 62}, {13, 58}}) == 12);
-    CHECK(chosen_band({{10, 80}, {11, 75}, {12, 70}}) == -1);
+    CHECK(chosen_band({{12, 62}, {13, 58}}, 0) == 12);
+    CHECK(chosen_band({{10, 80}, {11, 75}, {12, 70}}, 0) == -1);
+}
+
+TEST_CASE("the logic's margin of two counts moves the pick to the band at most 61 under a neighbour at 62", "[calibration]")
+{
+    CHECK(band_margin == 2);
+    CHECK(chosen_band({{10, 70}, {11, 66}, {12, 62}, {13, 58}}) == 13);
+    CHECK(chosen_band({{10, 68}, {11, 64}, {12, 61}, {13, 57}}) == 12);
+    CHECK(chosen_band({{10, 66}, {11, 62}, {12, 59}, {13, 55}}) == 12);
+    CHECK(chosen_band({{10, 80}, {11, 75}, {12, 62}}) == -1);
 }
 
 TEST_CASE("the one-count set adds the neighbours that one count either way can pick", "[calibration]")
 {
     // Counts far from the edges leave one band
-    CHECK(choosable_bands({{10, 70}, {11, 66}, {12, 62}, {13, 58}}) == std::vector<int>{12});
+    CHECK(choosable_bands({{10, 70}, {11, 66}, {12, 62}, {13, 58}}, 0) == std::vector<int>{12});
 
     // The faster band reads the target itself, so it can read 63
-    CHECK(choosable_bands({{10, 68}, {11, 64}, {12, 60}, {13, 56}}) == std::vector<int>{11, 12});
+    CHECK(choosable_bands({{10, 68}, {11, 64}, {12, 60}, {13, 56}}, 0) == std::vector<int>{11, 12});
 
     // The chosen band reads 63, so its slower neighbour can see it read 64
-    CHECK(choosable_bands({{10, 68}, {11, 67}, {12, 63}, {13, 59}}) == std::vector<int>{12, 13});
+    CHECK(choosable_bands({{10, 68}, {11, 67}, {12, 63}, {13, 59}}, 0) == std::vector<int>{12, 13});
 
     // Both edges at once
-    CHECK(choosable_bands({{10, 68}, {11, 64}, {12, 63}, {13, 59}}) == std::vector<int>{11, 12, 13});
+    CHECK(choosable_bands({{10, 68}, {11, 64}, {12, 63}, {13, 59}}, 0) == std::vector<int>{11, 12, 13});
+
+    // The same edges two counts lower under the logic's margin
+    CHECK(choosable_bands({{10, 66}, {11, 62}, {12, 61}, {13, 57}}) == std::vector<int>{11, 12, 13});
 }
 
 // LOCK POINT

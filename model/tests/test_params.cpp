@@ -19,7 +19,7 @@ std::string complete_file()
            "tuning = 12 0.20 5.0e9\ntuning = 12 0.325 5.6e9\ntuning = 12 0.45 6.6e9\n"
            "tuning_at = -20 12 0.20 5.2e9\ntuning_at = -20 12 0.325 5.8e9\ntuning_at = -20 12 0.45 6.8e9\n"
            "tuning_at = 105 12 0.20 4.7e9\ntuning_at = 105 12 0.325 5.3e9\ntuning_at = 105 12 0.45 6.3e9\n"
-           "preset = 0.25 0.325 0.40\npreset_settle_s = 60e-9\n"
+           "preset = 0.25 0.325 0.40\npreset_settle_s = 60e-9\nmonitor = 0.3325 0.4375\n"
            "icp = 8 0.325 22e-6 22.1e-6\npump_leakage_a = 1e-9\nkick_charge_c = 30e-15\n"
            "pfd_reset_s = 33e-12\npfd_balance_s = 0.3e-12\npfd_lock_threshold_s = 28e-12 29e-12\n"
            "injection = -30e-12 -12e-12\ninjection = 0 0\ninjection = 30e-12 12e-12\n"
@@ -67,6 +67,17 @@ TEST_CASE("tuning_at rows are read with their temperature, band, vctrl and frequ
     CHECK(p.tuning.size() == 3);
 }
 
+TEST_CASE("the monitor's thresholds are read, and a file without them is refused")
+{
+    const std::string text = complete_file();
+    const Params p = parse_params(text, "test");
+    CHECK(p.monitor_low_v == Catch::Approx(0.3325));
+    CHECK(p.monitor_high_v == Catch::Approx(0.4375));
+    const std::string without = text.substr(0, text.find("monitor =")) + text.substr(text.find("icp ="));
+    CHECK_THROWS_AS(parse_params(without, "test"), ParamsError);
+    CHECK_THROWS_AS(parse_params(text + "monitor = 0.33\n", "test"), ParamsError);
+}
+
 TEST_CASE("a tuning_at row without its temperature fails the file")
 {
     const std::string text = complete_file();
@@ -74,9 +85,10 @@ TEST_CASE("a tuning_at row without its temperature fails the file")
     CHECK_THROWS_AS(parse_params(text + "tuning_at = -20 12 0.3 fast\n", "test"), ParamsError);
 }
 
-TEST_CASE("the loop bench's files may leave out the noise rows and the other temperatures, and nothing else")
+TEST_CASE("the loop bench's files may leave out the noise rows, the other temperatures and the monitor, and nothing else")
 {
-    const std::string text = complete_file();
+    const std::string full = complete_file();
+    const std::string text = full.substr(0, full.find("monitor =")) + full.substr(full.find("icp ="));
     const std::string quiet = text.substr(0, text.find("tuning_at")) + text.substr(text.find("preset ="), text.find("noise_carrier_hz") - text.find("preset ="));
     CHECK_THROWS_AS(parse_params(quiet, "test"), ParamsError);
     CHECK_THROWS_AS(parse_params(text.substr(0, text.find("tuning_at")) + text.substr(text.find("preset =")), "test"), ParamsError);

@@ -78,16 +78,19 @@ TEST_CASE("the rows command gives the bandwidth, margin and fallback jitter of t
 {
     const Outcome& result = synthetic_rows();
 
-    // Figures of this file, cross-checked against the first cut's 4.65 MHz scaled by Icp Kvco/f
+    // Figures of this file over every lock point between its thresholds, with the trims of cold starts at
+    // either temperature end (5 at 25 C, 6 at -20 and 105 C)
     REQUIRE(result.figures.count("bandwidth_low_mhz"));
-    CHECK(result.figures.at("bandwidth_low_mhz") == Approx(3.8925).margin(2e-3));
-    CHECK(result.figures.at("bandwidth_high_mhz") == Approx(4.9476).margin(2e-3));
-    CHECK(result.figures.at("phase_margin_deg") == Approx(62.02).margin(0.02));
+    CHECK(result.figures.at("bandwidth_low_mhz") == Approx(3.9543).margin(2e-3));
+    CHECK(result.figures.at("bandwidth_high_mhz") == Approx(6.0381).margin(2e-3));
+    CHECK(result.figures.at("phase_margin_deg") == Approx(62.10).margin(0.02));
     CHECK(result.figures.at("jitter_fallback_ps") == Approx(2.930).margin(2e-3));
 
     CHECK_THAT(result.err, ContainsSubstring("band 8 chosen for N = 24"));
     CHECK_THAT(result.err, ContainsSubstring("trim 5, and every hop takes this stored Kvco/f"));
-    CHECK_THAT(result.err, ContainsSubstring("bandwidth_low_mhz at N = 17, band 13"));
+    CHECK_THAT(result.err, ContainsSubstring("a cold start with the ring at -20 C counts SLOPE 90 on band 9 and sets trim 6"));
+    CHECK_THAT(result.err, ContainsSubstring("vctrl 0.3265 to 0.4435 V (thresholds 0.3325 and 0.4375 V"));
+    CHECK_THAT(result.err, ContainsSubstring("bandwidth_low_mhz at vctrl 0.4430 V, band 14, ring at -20 C"));
     CHECK_THAT(result.err, ContainsSubstring("drift case, not a row"));
     CHECK_THAT(result.err, ContainsSubstring("jitter_fallback_ps is an estimate from simulated sensitivities and "
                                              "device noise, flicker from BSIM-CMG defaults, largest source ring"));
@@ -156,26 +159,26 @@ TEST_CASE("the fallback jitter hardly moves with a tenth of the offsets", "[rows
     CHECK(coarse.total_s == Approx(fine.total_s).epsilon(0.01));
 }
 
-TEST_CASE("the drift case sits at the scaled low preset or at the bottom of the band's rows", "[rows]")
+TEST_CASE("the drift case runs to the window's bottom, and the rows follow the thresholds", "[rows]")
 {
-    CHECK_THAT(synthetic_rows().err, ContainsSubstring("lowest bandwidth is 2.0280 MHz (53.9125 deg) at N = 17, "
-                                                          "band 14, vctrl 0.2500 V"));
+    CHECK_THAT(synthetic_rows().err, ContainsSubstring("drift to the window's bottom at 0.20 V, where the lowest "
+                                                          "bandwidth is 1.4403 MHz at vctrl 0.2170 V, band 11"));
 
-    const auto low_supply = [](const std::string& line) { return line.rfind("vdd_v", 0) == 0; };
-    const std::string scaled = edited_copy("low_supply.params", low_supply);
-    std::ofstream(scaled, std::ios::app) << "vdd_v = 0.665\n";
-    const std::string scaled_notes = rows({scaled}).err;
-    CHECK_THAT(scaled_notes, ContainsSubstring("the low preset, the lowest bandwidth is"));
-    CHECK_THAT(scaled_notes, ContainsSubstring("vctrl 0.2375 V"));
+    // A low threshold 30 mV lower takes in lock points nearer the knee, so the lowest bandwidth falls
+    const auto monitor = [](const std::string& line) { return line.rfind("monitor", 0) == 0; };
+    const std::string lower = edited_copy("lower_threshold.params", monitor);
+    std::ofstream(lower, std::ios::app) << "monitor = 0.3025 0.4375\n";
+    const Outcome lowered = rows({lower});
+    REQUIRE(lowered.figures.count("bandwidth_low_mhz"));
+    CHECK(lowered.figures.at("bandwidth_low_mhz") < synthetic_rows().figures.at("bandwidth_low_mhz") - 0.1);
 
-    // Without the 0.20 V rows the bands start at 0.25 V, above the scaled preset
-    const std::string clipped = edited_copy("clipped.params", [&](const std::string& line) {
-        return low_supply(line) || (line.rfind("tuning = ", 0) == 0 && line.find(" 0.200 ") != std::string::npos);
-    });
-    std::ofstream(clipped, std::ios::app) << "vdd_v = 0.665\n";
-    const Outcome result = rows({clipped});
-    CHECK_THAT(result.err, ContainsSubstring("vctrl 0.2500 V"));
-    CHECK_FALSE(result.err.find("vctrl 0.2375 V") != std::string::npos);
+    // Thresholds whose tolerance reaches past the window are refused
+    const std::string outside = edited_copy("outside_threshold.params", monitor);
+    std::ofstream(outside, std::ios::app) << "monitor = 0.20 0.4375\n";
+    const Outcome refused = rows({outside});
+    CHECK(refused.status == 2);
+    CHECK(refused.figures.empty());
+    CHECK_THAT(refused.err, ContainsSubstring("do not lie inside the window"));
 }
 
 TEST_CASE("the order of the rows in the file does not move the figures", "[rows]")
@@ -231,6 +234,10 @@ TEST_CASE("the rows command fails when the trim has no pump rows or an N has no 
         for (const char* band : {"tuning = 1 ", "tuning = 2 ", "tuning = 3 ", "tuning = 4 ", "tuning = 5 "})
             if (line.rfind(band, 0) == 0)
                 return true;
+        for (const char* temp : {"tuning_at = -20 ", "tuning_at = 105 "})
+            for (const char* band : {"1 ", "2 ", "3 ", "4 ", "5 "})
+                if (line.rfind(std::string(temp) + band, 0) == 0)
+                    return true;
         return false;
     })});
     CHECK(short_range.status == 2);

@@ -1,6 +1,8 @@
+#include "ashvel_model/calibration.hpp"
 #include "ashvel_model/params.hpp"
 #include "ashvel_model/sequencer.hpp"
 #include "ashvel_model/tuning.hpp"
+#include "ashvel_model/window.hpp"
 
 #include "loop_support.hpp"
 
@@ -36,7 +38,7 @@ int nearest_trim(int slope)
 {
     int best = 1;
     for (int t = 2; t <= 15; ++t)
-        if (std::abs(t * slope - 430) < std::abs(best * slope - 430))
+        if (std::abs(t * slope - trim_product) < std::abs(best * slope - trim_product))
             best = t;
     return best;
 }
@@ -106,6 +108,59 @@ TEST_CASE("A cold start on the synthetic corner ends in injection lock on band 1
         REQUIRE(s.record.div_count == 1);
     }
     CHECK(loop.logic().read(Register::band) == 12);
+}
+
+// WINDOW MONITOR
+
+TEST_CASE("In lock the monitor samples once every 64 cycles, and MON shows its flags", "[sequencer]")
+{
+    const Params params = loop_support::synthetic_params();
+    ControlledLoop loop(params);
+    REQUIRE(loop.run_until(settled, cold_start_limit) > 0);
+    REQUIRE(loop.last().status.inj_lock);
+    const long before = loop.logic().monitor_samples();
+    for (int k = 0; k < 640; ++k)
+        loop.step();
+    CHECK(loop.logic().monitor_samples() - before == 10);
+    Monitor monitor = loop.logic().monitor();
+    CHECK(monitor.enable);
+    CHECK_FALSE(monitor.low);
+    CHECK_FALSE(monitor.high);
+    CHECK(monitor.hops == 0);
+
+    // A low threshold above the lock point flags every sample, and the fourth starts a hop
+    const double vc1 = loop.last().record.vc1_v;
+    loop.logic().set_monitor({vc1 + 0.01, params.monitor_high_v});
+    bool hopped = false;
+    for (int k = 0; k < 5 * 64 && !hopped; ++k)
+        hopped = loop.step().status.phase == Phase::hop;
+    CHECK(hopped);
+    monitor = loop.logic().monitor();
+    CHECK(monitor.low);
+    CHECK(monitor.hops == 1);
+
+    // Disabled in MON, the monitor takes no sample
+    ControlledLoop quiet(params);
+    REQUIRE(quiet.run_until(settled, cold_start_limit) > 0);
+    quiet.logic().write(Register::mon, 0);
+    for (int k = 0; k < 640; ++k)
+        quiet.step();
+    CHECK_FALSE(quiet.logic().monitor().enable);
+    CHECK(quiet.logic().monitor_samples() <= 1);
+}
+
+TEST_CASE("The window tool's slope count sets the trim that the logic sets at each temperature end", "[sequencer]")
+{
+    for (const Params& params : {loop_support::synthetic_params(), read_params(tt_params())}) {
+        for (const CalibratedTrim& end : rule_trims(params, BandRule())) {
+            Params at_end = params;
+            at_end.tuning = tuning_rows_at(params, end.temp_c);
+            const LogicCalibration calibration = logic_calibration(at_end, ratio);
+            INFO(params.corner << " at " << end.temp_c << " C");
+            REQUIRE(calibration.locked);
+            CHECK(calibration.trim == end.trim);
+        }
+    }
 }
 
 // REGISTER WRITES

@@ -65,7 +65,7 @@ Trajectory trajectory(const std::string& text)
     return result;
 }
 
-const std::vector<std::string> locked = {"--band", "12", "--ratio", "24", "--trim", "8", "--vctrl", "0.33682", "--cycles", "30"};
+const std::vector<std::string> locked = {"--band", "12", "--ratio", "24", "--trim", "8", "--vctrl", "0.38270", "--cycles", "30"};
 
 std::vector<std::string> with(std::vector<std::string> options, const std::vector<std::string>& more)
 {
@@ -82,7 +82,7 @@ TEST_CASE("step prints one line per reference edge from the asked error, then th
     const Trajectory pump = trajectory(fallback.out);
     REQUIRE(pump.error_ps.size() == 30);
     CHECK(pump.error_ps[0] == Approx(20.0).margin(1e-4));
-    CHECK(pump.vctrl_v[0] == Approx(0.33682).margin(1e-7));
+    CHECK(pump.vctrl_v[0] == Approx(0.38270).margin(1e-7));
     CHECK(pump.error_ps.back() < 10.0);
     CHECK_THAT(fallback.out, ContainsSubstring("error_end_ps = "));
     CHECK_THAT(fallback.out, ContainsSubstring("vctrl_end_v = "));

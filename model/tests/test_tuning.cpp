@@ -18,7 +18,7 @@ namespace {
 double synthetic_band12(double v)
 {
     const double x = v - 0.325;
-    return 5.95e9 * (1 + 0.7 * x + 0.9 * x * x);
+    return 5.75e9 * (1 + 0.7 * x + 0.9 * x * x);
 }
 
 }  // namespace

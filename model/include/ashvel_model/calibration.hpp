@@ -13,6 +13,10 @@ constexpr int lowest_ratio = 16;
 constexpr int highest_ratio = 30;
 constexpr int calibration_ratio = 24;      // N of the cold-start slope count
 
+// ashvel_ctrl's BAND_MARGIN and TRIM_PRODUCT
+constexpr int band_margin = 2;
+constexpr int trim_product = 500;
+
 // COUNTS
 
 // Whole div_clk cycles in a window of reference cycles, floor(window f / (N fref))
@@ -26,10 +30,10 @@ std::map<int, int> band_table(const Params& params, const Tuning& tuning, int ra
 // Band b is chosen when its count is at most 63 - margin and band b-1 counts at least 64 - margin. A
 // faster neighbour that is not in the table is taken to count above the target, since the table stops
 // only where the bands leave the range. Returns -1 when no band fires.
-int chosen_band(const std::map<int, int>& counts, int margin = 0);
+int chosen_band(const std::map<int, int>& counts, int margin = band_margin);
 
 // Every band for which the rule fires with each count read up to one count high or low
-std::vector<int> choosable_bands(const std::map<int, int>& counts, int margin = 0);
+std::vector<int> choosable_bands(const std::map<int, int>& counts, int margin = band_margin);
 
 // LOCK POINT
 

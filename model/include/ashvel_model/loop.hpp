@@ -71,6 +71,8 @@ public:
     void slip_divider(int ring_cycles);
 
     void set_ring_scale(double scale) { ring_.set_scale(scale); }
+    void set_drift(const Tuning& other) { ring_.set_drift(other); }
+    void set_drift_weight(double weight) { ring_.set_drift_weight(weight); }
 
     double time() const { return t_; }
     long cycles() const { return cycle_; }

@@ -58,6 +58,9 @@ struct Params {
     // PRESET
     double preset_low_v = 0, preset_mid_v = 0, preset_high_v = 0, preset_settle_s = 0;
 
+    // WINDOW MONITOR
+    double monitor_low_v = 0, monitor_high_v = 0;  // thresholds on vc1
+
     // PUMP
     std::vector<IcpPoint> icp;
     double pump_leakage_a = 0;

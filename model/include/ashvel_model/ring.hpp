@@ -20,6 +20,11 @@ public:
     // Every band's frequency times scale, as supply or temperature drift after calibration moves it
     void set_scale(double scale) { scale_ = scale; }
 
+    // Temperature drift: the law moves from the corner's own rows (weight 0) to those of the other end
+    // (weight 1), blended linearly in frequency
+    void set_drift(const Tuning& other);
+    void set_drift_weight(double weight) { weight_ = weight; }
+
     // Frequency modulation of the free-running ring, delta_hz cos(omega t + phase)
     void set_modulation(double delta_hz, double omega, double phase);
 
@@ -37,12 +42,21 @@ public:
     const Tuning& tuning() const { return tuning_; }
 
 private:
-    double law(double vctrl_v) const { return scale_ * std::max(curve_.frequency(vctrl_v), floor_hz_); }
+    double law(double vctrl_v) const
+    {
+        const double own = std::max(curve_.frequency(vctrl_v), floor_hz_);
+        if (weight_ == 0)
+            return scale_ * own;
+        return scale_ * ((1 - weight_) * own + weight_ * std::max(other_curve_.frequency(vctrl_v), other_floor_hz_));
+    }
 
     Tuning tuning_;
     TuningCurve curve_;  // the selected band's, held by value so that a copied ring reads its own
     double floor_hz_ = 0;
     double scale_ = 1;
+    std::vector<Tuning> other_;  // empty, or the other end's rows
+    TuningCurve other_curve_;
+    double other_floor_hz_ = 0, weight_ = 0;
     int band_ = -1;
     double modulation_hz_ = 0, omega_ = 0, modulation_phase_ = 0;
 };

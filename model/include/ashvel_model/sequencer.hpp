@@ -11,7 +11,7 @@
 namespace ashvel_model {
 
 // Register addresses of ashvel_ctrl
-enum class Register : std::uint8_t { ctrl = 0, ncode = 1, band = 2, trim = 3, status = 4, slope = 5 };
+enum class Register : std::uint8_t { ctrl = 0, ncode = 1, band = 2, trim = 3, status = 4, slope = 5, mon = 6 };
 
 // CTRL fields
 constexpr std::uint8_t ctrl_enable = 0x01;
@@ -26,6 +26,17 @@ enum class Phase { off = 0, bias = 1, bands = 2, slope = 3, hop = 4, tracking = 
 struct Status {
     bool lock = false, inj_lock = false, fallback = false, cal_fail = false, lol = false;
     Phase phase = Phase::off;
+};
+
+// MON fields
+struct Monitor {
+    bool enable = false, low = false, high = false, disarmed = false;
+    int hops = 0;  // saturates at 15
+};
+
+// The window monitor's comparators on vc1, as the logic sees them
+struct MonitorThresholds {
+    double low_v = 0, high_v = 0;
 };
 
 // The Verilated ashvel_ctrl, driven on the edges of one loop cycle at a time
@@ -44,6 +55,12 @@ public:
     // Gives the logic no div_clk edges, as a divider that stopped would
     void stop_div_clk(bool stop) { stop_div_clk_ = stop; }
 
+    // Comparators decide on vc1 at each rising mon_clk and hold their flags until the next
+    void set_monitor(const MonitorThresholds& thresholds) { thresholds_ = thresholds; }
+    // A vc_low that toggles on every sample whatever vc1 is, as a comparator at its threshold with noise would
+    void toggle_vc_low(bool toggle) { toggle_low_ = toggle; }
+    long monitor_samples() const { return samples_; }
+
     // Written at the next rising reference edge
     void write(Register address, std::uint8_t value);
     std::uint8_t read(Register address);
@@ -52,6 +69,7 @@ public:
     Codes codes() const;
     bool bias_en() const;
     Status status();
+    Monitor monitor();
 
     // Edges of one loop cycle in time order: div_clk edges, the rising reference edge with the
     // previous cycle's inj_seen, the falling edge, then this cycle's phase_lock
@@ -62,6 +80,9 @@ private:
     std::unique_ptr<Model> model_;
     std::optional<std::pair<Register, std::uint8_t>> write_;
     bool force_flag_ = false, stop_div_clk_ = false;
+    MonitorThresholds thresholds_;
+    bool toggle_low_ = false, mon_clk_ = false;
+    long samples_ = 0;
 };
 
 // One reference cycle of the loop and its logic, with what a bench needs to check
@@ -75,6 +96,7 @@ struct Step {
 class ControlledLoop {
 public:
     explicit ControlledLoop(const Params& params, int reset_cycles = 4);
+    ControlledLoop(const Params& params, const MonitorThresholds& thresholds, int reset_cycles = 4);
 
     const Step& step();
     const Step& last() const { return last_; }

@@ -17,13 +17,25 @@ namespace ashvel_model {
 // The corner's temperature ends: temp_c and every temperature of the tuning_at rows
 std::vector<double> temperatures(const Params& params);
 
-// f(band, vctrl) at one temperature end
+// f(band, vctrl) at one temperature end, and its rows
 Tuning tuning_at(const Params& params, double temp_c);
+std::vector<TuningPoint> tuning_rows_at(const Params& params, double temp_c);
 
 // The band rule and its calibration, with what the logic takes as its parameters
 struct BandRule {
-    int margin = 0;           // band b when its count is at most 63 - margin and band b-1's at least 64 - margin
-    int trim_product = 430;   // trim nearest to trim_product / SLOPE
+    int margin = band_margin;      // band b when its count is at most 63 - margin and band b-1's at least 64 - margin
+    int trim_product = ashvel_model::trim_product;  // trim nearest to trim_product / SLOPE
+};
+
+// The thresholds' tolerance at 3 sigma and the drift of one monitor period (four samples at the
+// fastest drift in service, 0.1 C/us at 3 mV/C), on both sides of each threshold
+constexpr double monitor_tolerance_v = 5e-3;
+constexpr double monitor_drift_v = 1e-3;
+
+// A trim and the temperature end at which the slope count set it
+struct CalibratedTrim {
+    int trim = 0;
+    double temp_c = 0;
 };
 
 // The cold-start slope count on the band chosen for N = 24 at the mid and high presets over 1024 cycles,
@@ -64,10 +76,18 @@ struct WindowRoom {
     ServicePoint lowest_bandwidth, highest_bandwidth, least_margin;
 };
 
-// Every lock point in service at vctrl, 0.20 to 0.45 V in 1 mV steps: every trim the slope count can
-// set at either temperature end, the ring at either end, and every band that the band rule can choose
-// for some N at some end, where its frequency lies in N = 16 to 30
-std::vector<ServicePoint> service_points(const Params& params, const BandRule& rule);
+// The window's ends: 0.20 V, and the pump's compliance of 0.45 V at 0.665 V, which grows with the supply
+constexpr double window_bottom_v = 0.20;
+double window_top_v(const Params& params);
+
+// Every lock point in service at vctrl, from the window's bottom to its top in 1 mV steps: each trim
+// given, the ring at either temperature end, and every band that the band rule can choose for some N at
+// some end, where its frequency lies in N = 16 to 30
+std::vector<ServicePoint> service_points(const Params& params, const BandRule& rule,
+                                         const std::vector<CalibratedTrim>& trims);
+
+// The trims of the rule's own slope count at each temperature end
+std::vector<CalibratedTrim> rule_trims(const Params& params, const BandRule& rule);
 
 // Every landing of a band pick over N = 16 to 30 at both temperature ends, each count read up to one
 // high or low
