@@ -3,8 +3,8 @@ Sequencer
 
 The sequencer ``ashvel_ctrl`` takes the clock from reset to lock at N fref and keeps it there. It
 counts the ring's bands and tuning slope, sets the band and the pump trim, closes the tracking loop,
-tests whether injection holds the ring and serves N code writes as hops. The register block is part
-of it. Everything runs on the reference clock except a frequency counter in the div_clk domain. The
+tests whether injection holds the ring, serves N code writes as hops and watches the tuning voltage
+through the window monitor. The register block is part of it. Everything runs on the reference clock except a frequency counter in the div_clk domain. The
 logic is synthesisable SystemVerilog in ``rtl/``: ``ashvel_ctrl`` on top, the counter
 ``ashvel_counter``, the two-flop synchroniser ``ashvel_sync`` and the reset synchroniser
 ``ashvel_reset_sync``.
@@ -13,12 +13,13 @@ Clocks and reset
 ----------------
 
 The sequencer, its registers and the register port run on the rising edge of the reference clock.
-Every control of the analog core (bias_en, preset, band, mc, trim, pump_en, pump_kick and inj_en) is
-retimed by a flop on the falling reference edge. In lock the div_clk and detector edges follow the
+Every control of the analog core (bias_en, preset, band, mc, trim, pump_en, pump_kick, inj_en and
+mon_clk) is retimed by a flop on the falling reference edge. In lock the div_clk and detector edges follow the
 rising edge, so the codes change half a cycle away from them, and the detector leaves its reset on a
 falling edge when pump_en rises. inj_seen and phase_lock are sampled on the rising edge without a
 synchroniser, because each changes at a fixed point of the reference cycle (inj_seen soon after the
-injection instant, phase_lock after the falling edge).
+injection instant, phase_lock after the falling edge). The monitor flags vc_low and vc_high pass a
+two-flop synchroniser each, because a comparator near its threshold can take long to decide.
 
 Frequencies are counted in the div_clk domain. The reference side holds a request high for the length
 of the window, 64 cycles for band and tracking counts and 1024 cycles for the slope. The request is
@@ -56,9 +57,9 @@ reset and starts cold. A cold start counts the band table and the slope, in this
    Each band after the first is switched in 4 cycles before its count.
 3. Band pick. The table is scanned with the band rule, one band a cycle, fastest first.
 4. Slope. The picked band is counted over 1024 cycles at the mid preset and then at the high preset,
-   each count after 32 cycles of preset settling. SLOPE is then divided out in 10 cycles.
+   each count after 24 cycles of preset settling. SLOPE is then divided out in 10 cycles.
 5. Reach check.
-6. Tracking, in 64-cycle windows, for at most 8 windows.
+6. Tracking, in 64-cycle windows, for at most 8 windows, and once more after a fresh table.
 7. Injection test, 16 cycles and then 48 cycles, and the phase-lock flag again before inj_lock, within
    512 cycles.
 
@@ -66,15 +67,18 @@ Band rule
 ~~~~~~~~~
 
 Band b serves N when its mid-preset count, carried from the table's N to the N wanted, is under the
-target of 64 and band b-1's is at least the target. With c_b the table count of band b and N_t the N at
-which the table was counted, the logic tests the products::
+band target of 62 (BAND_MARGIN = 2 counts below the on-frequency count of 64) and band b-1's is at
+least 62. With c_b the table count of band b and N_t the N at which the table was counted, the logic
+tests the products::
 
-    c_b N_t < 64 N        and        c_(b-1) N_t >= 64 N
+    c_b N_t < 62 N        and        c_(b-1) N_t >= 62 N
 
 so no division is needed. Band 0 has no faster neighbour and needs only the first test. At the table's
-N this is a count of at most 63 under a neighbour of at least 64, which puts N fref in the upper
-half of band b's fine range, where the ring's slope is steady (design review cases 19 and 34). If no
-band fires, the ring is too fast for N in all bands, and the sequencer sets cal_fail on band 31.
+N this is a count of at most 61 under a neighbour of at least 62, which puts N fref at least 3.2%
+above band b's mid-preset frequency, where the ring's slope is steady and clear of the knee below the
+low preset (design review cases 19, 34 and 42). The two-count margin makes the room between the
+landing points and the monitor's low threshold (see Window monitor). If no band fires, the ring is too
+fast for N in all bands, and the sequencer sets cal_fail on band 31.
 
 Slope and trim
 ~~~~~~~~~~~~~~
@@ -88,14 +92,16 @@ one quotient bit a cycle. SLOPE saturates at 255 and is zero when c_high is not 
 SLOPE / (1024 x 0.075 V) is the band's Kvco/f (design review case 6). It is counted at cold start only
 and kept until CTRL enable is cleared or the logic is reset.
 
-The trim is the t in 1 to 15 whose product t SLOPE is nearest TRIM_PRODUCT = 430, the lower t on a tie.
-430 is 8 x 0.7 per volt x 0.075 V x 1024, the trim and Kvco/f of the first cut. Icp is proportional to
-the trim, and in lock f = N fref, so::
+The trim is the t in 1 to 15 whose product t SLOPE is nearest TRIM_PRODUCT = 500, the lower t on a tie.
+500 is 9.3 x 0.7 per volt x 0.075 V x 1024, 16% above the first cut's 430 (trim 8 at Kvco/f 0.7 per
+volt), because the lock points in service reach lower Kvco/f near the low threshold than the
+calibrated points do (Window room, below). Icp is proportional to the trim, and in lock f = N fref,
+so::
 
     Icp Kvco / N = Icp (Kvco / f) fref
 
-A trim that holds trim x Kvco/f at the first cut's product therefore holds the first cut's loop gain,
-whatever N and band. Until SLOPE is valid the trim is 8, and a SLOPE of zero gives 15.
+A trim that holds trim x Kvco/f at the product therefore holds one loop gain, whatever N and band.
+Until SLOPE is valid the trim is 8, and a SLOPE of zero gives 15.
 
 Reach check
 ~~~~~~~~~~~
@@ -118,7 +124,9 @@ windows were on frequency and the flag has held for 16 cycles. The flag counts o
 been high on two rising edges, because the detector is held in reset while the pump is off and its
 flag means nothing then (design review case 37). The flag keeps a divider edge that is a whole ring
 period off from passing as lock (design review case 31). If lock has not come by the end of the eighth
-window, the sequencer sets cal_fail (design review case 8).
+window, the band table is counted once more and the band picked again, because a ring that moved
+during the hop (a fast temperature swing) is the likely cause. A second miss sets cal_fail (design
+review case 8). Under band override the first miss sets cal_fail.
 
 Injection test
 ~~~~~~~~~~~~~~
@@ -133,8 +141,8 @@ ends the test (design review case 2).
 Either way the kick is released, which returns its charge, and the pump is enabled again. The injector
 stays on only after a pass. inj_lock is set after 16 further cycles of the flag, so the hop also ends
 on phase lock (design review case 12). After a failed test the same 16 cycles end in lock with
-fallback set. If the flag has not held for 16 cycles within 512 cycles of the test, the sequencer sets
-cal_fail.
+fallback set. If the flag has not held for 16 cycles within 512 cycles of the test, the table is
+counted once more as after a tracking miss, and a second miss sets cal_fail.
 
 Hops
 ----
@@ -144,22 +152,22 @@ write, so that the new code and modes are in the registers, and it ends any wind
 progress.
 
 1. mc takes the new N at once, the pump and injector are turned off and vctrl is held at the mid
-   preset for 32 cycles.
+   preset for 24 cycles, the preset's settling to half a count at ss (83 ns).
 2. During those cycles the table is scanned with the band rule at the new N, one band a cycle. The
    band in use is kept until the pick.
-3. After the 32 cycles the picked band is counted once over 64 cycles.
+3. After the 24 cycles the picked band is counted once over 64 cycles.
 4. Tracking and the injection test follow as at cold start.
 
 The check count c of band b is judged as follows:
 
-- Too fast: c is 64 or more, so N fref is in the lower half of the band.
+- Too fast: c is 62 or more, so N fref is too near the band's mid-preset frequency.
 - Too slow: band b-1's table entry, scaled by the ratio of this count to band b's entry, is under the
-  target (c_(b-1) c < 64 c_b), or c fails the reach check.
+  band target (c_(b-1) c < 62 c_b), or c fails the reach check.
 - A first count that is neither is accepted.
 - Otherwise we step one band, slower after a count that is too fast and faster after one that is too
   slow, wait 4 cycles and count again. The second count is judged against the first, which brackets N
-  fref by measurement. A step to the slower band is accepted when its count is under 64. A step to the
-  faster band is accepted when its count is not too slow, and when it counts 64 or more the first band
+  fref by measurement. A step to the slower band is accepted when its count is under 62. A step to the
+  faster band is accepted when its count is not too slow, and when it counts 62 or more the first band
   is taken back, since N fref lies between the two, unless the first band failed its reach check.
 - A second count that is still off, or a first count that points past band 0 or band 31, rebuilds the
   table once at the new N with the preset still held. So does a hop whose scan finds no band. The band is then picked from the new table as
@@ -168,6 +176,57 @@ The check count c of band b is judged as follows:
 The trim is not counted again. It is recomputed from the stored SLOPE each time the logic uses it, and
 N and the band's frequency cancel in Icp (Kvco/f) fref, so the same trim holds the loop gain after any
 hop.
+
+Window monitor
+--------------
+
+The counts cannot see where in its band the lock point sits, and over the temperature range a fixed
+band's lock point can drift into the tuning knee, where the loop falls to about 1 MHz and 25 degrees
+(design review case 40). ``vctrl_monitor`` compares vc1 with a low and a high threshold at each rising
+edge of mon_clk and holds its flags vc_low and vc_high until the next.
+
+In the locked state, with MON enable set and no band override, the logic raises mon_clk for one cycle
+every 64 cycles and reads the synchronised flags 4 cycles later. Either flag on four samples in a row
+starts a monitor hop to the same N. Samples are taken only in the locked state, so the presets of a
+hop and the kick of the injection test are never seen. After a hop vc1 lags vctrl by about 200 ns,
+which the four-sample run covers.
+
+A monitor hop counts first the neighbour on the flag's side, the slower band after vc_low and the
+faster after vc_high, at the mid preset. That count scales the whole table by the ring's drift since
+the table was counted (c_k c_first < 62 c_(first) for the table entries c_k), and the band rule picks
+again from the scaled table. A scan that picks the band in use ends the hop there. The loop tracks
+again on its own band, the monitor is disarmed and MON shows it, because no band serves better and a
+new hop would repeat for ever (design review case 43). Otherwise the picked band gets the check count
+of a hop, or takes the first count as its check when it is the band first counted, and tracking
+follows. A hop from injection lock enables the injector after tracking lock without a second
+injection test, because the injector passed its test at this N and the new band runs at the same
+frequency. A flag again within 63 samples of a monitor hop also disarms the monitor, since the pick
+then landed outside the window.
+
+The monitor is disarmed in cal_fail, where vctrl sits at a window end, under band override, where a
+re-pick cannot help, and while MON enable is clear. A disarmed monitor is armed again by the next
+NCODE write.
+
+Window room
+~~~~~~~~~~~
+
+The thresholds are 0.475 and 0.625 of the supply, from a ladder in ``vctrl_monitor``. The knee does
+not move with the supply while the presets do, so at ss the first cut's band rule left no room for a
+threshold: the rows failed 8 mV below the mid preset, and a pick whose count read one low landed
+below that (design review case 42). The levers were tried with the model over every lock point in
+service (runs/window.md, generated by tools/window_levers.sh):
+
+- a band rule margin of two counts, which lifts every landing by 3.2% of frequency,
+- the trim product raised from 430 to 500, which lowers the vctrl down to which the rows hold,
+- thresholds held to plus or minus 5 mV at 3 sigma, which the comparators' input pairs are sized for,
+- the window top taken as 0.45 V at 0.665 V scaled with the supply, because a high threshold that is a
+  supply ratio cannot serve both ss and ff under a fixed 0.45 V, and the pump's headroom grows with
+  the supply.
+
+With the four, every landing lies at least 9.6 mV above the low threshold and 8.5 mV below the high one
+at every corner, against the 6 mV of tolerance and drift needed, and the rows hold at every lock point
+between the thresholds widened by the same 6 mV. The trim product of 560 would add room at the low end
+but takes the highest bandwidth to 7.8 MHz, and a margin of one count leaves too little room at ss.
 
 Writes that start a hop
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -203,7 +262,7 @@ with the injector kept on.
 
 Under band override the band output is BAND in all states but the band table, which steps through the
 bands as usual so that the table is valid when the override ends. Under band override a hop skips the
-scan and the check count, waits out the 32 cycles of preset settling and goes to tracking. Under trim
+scan and the check count, waits out the 24 cycles of preset settling and goes to tracking. Under trim
 override the trim output is TRIM.
 
 Lock, loss of lock and cal_fail
@@ -215,7 +274,7 @@ cannot trip loss of lock.
 
 Loss of lock is two consecutive windows off by two or more (62 or less, or 66 or more). It sets lol,
 turns the injector off and restarts band calibration at the N in use. The preset is held at mid for
-32 cycles, the table is counted again, and the band pick, reach check, tracking and injection test
+24 cycles, the table is counted again, and the band pick, reach check, tracking and injection test
 follow. SLOPE and the trim are kept. lol stays set until an NCODE or CTRL write.
 
 cal_fail holds the nearest band in fallback. The pump runs with the preset released, the injector is
@@ -305,15 +364,20 @@ not drawn.
   +-----------------+ ---> S_TABLE (loss of lock)
 
   +-----------------+
-  | S_FAIL        7 | <--- no band (S_SCAN, not in a hop), no reach (S_REACH), 8 windows (S_TRACK),
-  +-----------------+      failed test in injection-only mode (S_INJ_TEST),
-                           512 cycles (S_INJ_CONFIRM)
+  | S_FAIL        7 | <--- no band (S_SCAN, not in a hop), no reach (S_REACH), 8 windows after a
+  +-----------------+      fresh table or under band override (S_TRACK), failed test in
+                           injection-only mode (S_INJ_TEST), 512 cycles after a fresh table
+                           (S_INJ_CONFIRM)
+
+  S_LOCKED ---> S_MON_COUNT (4) ---> S_SCAN (scaled table) ---> S_CHECK, or S_TRACK on the band
+                in use; S_TRACK ---> S_INJ_CONFIRM after a monitor hop from injection lock
 
 Registers
 ---------
 
 The register port writes on the rising reference edge when reg_we is high, and reg_rdata follows
-reg_addr without a clock. Bits not listed read zero, and writes to addresses 4 to 7 are ignored.
+reg_addr without a clock. Bits not listed read zero, and writes to addresses 4, 5 and 7 are ignored,
+as are writes to the read-only bits of MON.
 
 .. list-table::
    :header-rows: 1
@@ -382,10 +446,35 @@ reg_addr without a clock. Bits not listed read zero, and writes to addresses 4 t
      - SLOPE from the cold start.
    * - 6
      - MON
-     - 7:0
+     - 0
+     - 1
+     - rw
+     - Monitor enable.
+   * - 6
+     - MON
+     - 1
      - 0
      - r
-     - Reads zero. The window monitor is not built yet.
+     - vc_low as last sampled.
+   * - 6
+     - MON
+     - 2
+     - 0
+     - r
+     - vc_high as last sampled.
+   * - 6
+     - MON
+     - 3
+     - 0
+     - r
+     - Disarmed, after a monitor hop that found its own band or a flag soon after a monitor hop.
+       Cleared by an NCODE write.
+   * - 6
+     - MON
+     - 7:4
+     - 0
+     - r
+     - Monitor hops since reset, saturating at 15.
    * - 7
      -
      - 7:0
@@ -438,6 +527,11 @@ The logic refines or differs from the architecture (Operation) in these points:
 - cal_fail also sets the fallback bit, since the loop runs in fallback there, unless injection-only mode
   keeps the injector on.
 - A write during the bias wait is taken at once rather than held, because nothing has been counted.
+- A monitor hop from injection lock enables the injector without the active injection test, and a
+  flag within 63 samples of a monitor hop disarms the monitor as a same-band re-pick does. The
+  architecture names only the same-band case.
+- A tracking or confirmation miss counts the table once more before cal_fail, which the architecture
+  does not have. A 125 degree swing in 10 us moves the ring faster than the flag can follow in a hop.
 - The plan takes the hop's band from the table, and design review case 15 scales the whole table by
   the drift that the check count shows and picks again. The logic carries the table to the new N by
   the ratio of the two N values, compared as products, and applies the drift to band b-1's entry only,
@@ -451,4 +545,9 @@ loop model on the committed parameter files of tt, ss and ff, through cases of c
 failures, modes, overrides and writes, and prints failures and cases. It also runs the reset test
 ``benches/logic_reset.sv`` in Icarus, which checks all outputs for unknown values through two resets
 and prints reset_unknown_outputs. The model bench prints hop_us, the longest hop from injection lock to
-injection lock over every ordered pair of N codes. The figures are recorded in Logic runs.
+injection lock over every ordered pair of N codes, followed by each hop's monitor samples, and the
+monitor hops of 1 ms swings over the corner's temperature range. The logic bench's monitor cases are
+drifts of the ring at the rate of a 125 degree swing in 1 ms and in 10 us towards each threshold, one
+with a hop at its start, thresholds at the landing point of a band pick, band override and cal_fail,
+a flag that toggles on single samples, and NCODE hops to every N. The figures are recorded in Logic
+runs.

@@ -10,7 +10,7 @@ Npd1 d1 ref vdd vdd pmos_rvt l=20n nfin=1 $ restores d1 while ref is low
 Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
 Cw_x1 x1 vss {0.15f*cap_scale*wire_scale}
 Nd2 d2 d1 vss vss nmos_rvt l=20n nfin=6 $ low threshold, so d1 falls further at high vdd and the width spreads 1.6 times, not 1.85
-Npd2 d2 d1 vdd vdd pmos_rvt l=20n nfin=1 $ equal to the n side
+Npd2 d2 d1 vdd vdd pmos_rvt l=20n nfin=1 $ d2 rises through this 1 fin inside the pulse delay, which the width above was measured with
 Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
 Nd3 d3 d2 vss vss nmos_lvt l=20n nfin=2 $ drives the nand and the sampler chain, FO3
 Npd3 d3 d2 vdd vdd pmos_lvt l=20n nfin=2 $ equal to the n side
