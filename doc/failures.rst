@@ -577,3 +577,32 @@ Runs of the loop model with the Verilated logic from the committed parameter fil
   now steps the reference 20%). A ring slowed to 0.6 of its rows still locked at N = 30 at ff, where
   the bands beyond the measured ones are extended by the band step (the case now slows every band so
   that band 0 at 0.50 V runs at 0.85 of 7.5 GHz). Both were the bench's cases, not the logic.
+
+Window monitor circuit
+----------------------
+
+Monitor bench runs and plain decks of vctrl_monitor, 2026-12-23, FARM_NGSPICE=1 (Window monitor record).
+
+- **A latch straight on vc1 kicked it by 0.28 mV.** The first cut was a StrongARM latch per threshold
+  with its input pair sized from its offset (28 fins at l640 a side). As the tail fell, the pair drew
+  its channel charge from vc1 (0.28 mV on C1 at 0.45 V, tt), and the latch's own offset at the high
+  threshold's common mode spread that threshold to 9.4 mV at 3 sigma. Each threshold now has a
+  preamplifier that runs all the time, with resistor loads and a 40-fin l640 pair, and the latch
+  after it is small. The kick is now 5 uV at tt.
+- **The preamplifier's pair sat in triode.** With 1.6 MOhm loads the outputs sat at 0.15 V, under the
+  pair's tail, the gain fell below one and seeds fell outside a 25 mV bracket. The loads are now
+  900 kOhm (about 0.25 V of drop) and the latch is an NMOS StrongARM on outputs near 0.45 V.
+- **The held flag moved the next decision.** The set-reset latch sat directly on the StrongARM outputs,
+  whose load then depended on the flag, and a seed's low threshold moved by 2.2 mV with the flag's
+  starting state (tt, seed 11). Both outputs are now buffered by equal inverters, and the thresholds
+  no longer depend on the starting state.
+- **Runs stopped at the clock edge or without an operating point.** Trap stopped with a time step too
+  small at the first clock edge, and gear did so at 5 and 10 ps steps at ff. The operating point of
+  some levels failed at ff with .ic on the flag latches, and with a nodeset alone on some seeds, in
+  Newton's first pass and then in gmin stepping. The decks now run gear at 2 ps and reltol 1e-4, skip
+  the first pass (noopiter) with 1000 iterations, and guide the latches to the cleared state. A
+  balanced flag latch still falling at a clock edge 50 ps into the run moved the thresholds by 0.7 mV,
+  so the edge comes at 0.2 ns.
+- **A comparison in the deck wrote files.** In an ngspice control block ``>`` redirects output, so
+  ``let x = v(flag) > 0.35`` kept the voltage and wrote a file named 0.35, and the bisection walked to
+  a bracket end. The decks use ``gt`` and ``lt``.

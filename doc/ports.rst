@@ -37,6 +37,9 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
    * - vctrl_preset
      - preset0 preset1 vcp vc1 vdd vss
      - Code 0 off, 1 low, 2 mid, 3 high. A code drives both vcp and vc1 from the same tap, so C1 is charged directly.
+   * - vctrl_monitor
+     - vc1 mon_clk bias_en vc_low vc_high vdd vss
+     - Both comparators decide on the rising edge of mon_clk and the flags hold until the next one. vc_low is high when vc1 was below 0.475 of the supply, vc_high when it was above 0.625. bias_en low turns the ladder and preamplifiers off and clears both flags.
    * - tspc23
      - fin p modin fo modout vdd vss
      - Divides by 3 once in each cycle of modin when p is high, else by 2.
@@ -50,8 +53,8 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - fin mc0 mc1 mc2 mc3 out vdd vss
      - N = 16 + 8 mc3 + 4 mc2 + 2 mc1 + mc0. Parent of four tspc23 cells.
    * - ashvel_core
-     - ref_in clk_out band0..band4 mc0..mc3 trim0..trim3 pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock vdd vss
-     - Parent of every block. phase_lock is the pfd's flag.
+     - ref_in clk_out band0..band4 mc0..mc3 trim0..trim3 pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock mon_clk vc_low vc_high vdd vss
+     - Parent of every block. phase_lock is the pfd's flag. mon_clk, vc_low and vc_high are vctrl_monitor's, on vc1.
 
 Sequencer logic
 ---------------
