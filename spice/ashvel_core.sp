@@ -1,5 +1,5 @@
 .subckt ashvel_core ref_in clk_out band0 band1 band2 band3 band4 mc0 mc1 mc2 mc3 trim0 trim1 trim2 trim3
-+ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock vdd vss
++ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock mon_clk vc_low vc_high vdd vss
 
 * REFERENCE PATH
 xref_buffer ref_in refbias ref_inj ref_buf vdd vss ref_buffer
@@ -12,6 +12,7 @@ xcp_bias bias_en pbias nbias refbias flagbias vdd vss cp_bias
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd vss charge_pump
 xloop_filter vcp vc1 vctrl vss loop_filter
 xvctrl_preset preset0 preset1 vcp vc1 vdd vss vctrl_preset
+xvctrl_monitor vc1 mon_clk bias_en vc_low vc_high vdd vss vctrl_monitor
 
 * OSCILLATOR AND OUTPUT
 xring_vco vctrl band0 band1 band2 band3 band4 n1 n2 n3 vdd vss ring_vco
@@ -44,5 +45,8 @@ cw_pbias pbias vss {1f*cap_scale}
 cw_nbias nbias vss {1f*cap_scale}
 cw_vcp vcp vss {1f*cap_scale}
 cw_vc1 vc1 vss {1f*cap_scale}
+cw_mon_clk mon_clk vss {1f*cap_scale}
+cw_vc_low vc_low vss {1f*cap_scale}
+cw_vc_high vc_high vss {1f*cap_scale}
 cw_clk_out clk_out vss {1f*cap_scale}
 .ends ashvel_core

@@ -8,7 +8,7 @@ bench_name=injection_test
 corner=${1:-tt}
 source tools/corner_env.sh
 corner_env "$corner" "build/injection_test/$corner" ring_vco injector ref_buffer ref_delay pfd charge_pump cp_bias \
-  loop_filter vctrl_preset tspc23 retimer out_buffer
+  loop_filter vctrl_preset tspc23 retimer out_buffer vctrl_monitor
 source benches/lib/common.sh
 source benches/lib/core_deck.sh
 source benches/lib/loop_legs.sh

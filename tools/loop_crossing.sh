@@ -15,7 +15,7 @@ export WIRE_SCALE=1.0
 folder=${2:-build/loop_crossing/$1}
 rm -rf "$folder"
 corner_env "$corner" "$folder" ring_vco injector ref_buffer ref_delay pfd charge_pump cp_bias loop_filter \
-  vctrl_preset tspc23 retimer out_buffer
+  vctrl_preset tspc23 retimer out_buffer vctrl_monitor
 benches/loop > "$SIGNOFF_DIR/figures.txt" 2> "$SIGNOFF_DIR/messages.txt" || {
   tail -n 5 "$SIGNOFF_DIR/messages.txt" >&2
   echo "loop_crossing: the loop bench failed at $1, see $SIGNOFF_DIR/messages.txt" >&2

@@ -63,6 +63,8 @@ core_deck() {
     core_input pump_kick 0
     core_input preset0 0
     core_input preset1 0
+    echo "* The window monitor is not sampled in these runs."
+    core_input mon_clk 0
     if [ "$pump_at" = off ]; then
       core_input pump_en 0
     else
@@ -72,10 +74,12 @@ core_deck() {
 
     echo "* CORE AND LOAD"
     echo "xcore ref_in clk_out band0 band1 band2 band3 band4 mc0 mc1 mc2 mc3 trim0 trim1 trim2 trim3"
-    echo "+ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock vdd 0 $core"
+    echo "+ pump_en inj_en bias_en pump_kick preset0 preset1 div_clk inj_seen phase_lock mon_clk vc_low vc_high vdd 0 $core"
     echo "cload clk_out 0 20f"
     echo "cdiv_clk div_clk 0 2f"
     echo "cphase_lock phase_lock 0 1f"
+    echo "cvc_low vc_low 0 {1f*cap_scale}"
+    echo "cvc_high vc_high 0 {1f*cap_scale}"
 
     echo "* START"
     echo "* Power-up from zero with the filter preset and the ring kicked. The operating point of the whole"
