@@ -10,7 +10,12 @@ the recorded runs, and cases 31 to 35 from a review of the plan for the logic, w
 starts and mode changes by hand; one of its claims was checked with a transistor run. Case 36 was found
 in the transistor runs of the rebuilt loop bench. Cases 37 to 39 come from a review of the reverted
 reference path, which reran that commit's loop bench at ss with its decks cut at 0.3 ns and compared
-the step pairs line by line, and from a second seed set run on the pump bench. The table keeps each fault, how serious it is, the fix
+the step pairs line by line, and from a second seed set run on the pump bench. Cases 40 and 41 come from a
+review of the loop model, which recomputed the rows from the committed parameter files, and cases 42
+to 45 from a review of the window monitor's plan, which reproduced the band rule, slope count and trim
+rule and worked where the rows hold and where a pick lands. That review of the loop model also found
+the step agreement too weak to tell a loop gain 35% off, more simulations in CI than cores, and two
+crossings whose operating points fail, which are not in this table yet and stand on the pending list. The table keeps each fault, how serious it is, the fix
 now in the design, and the test or run that covers it. Where the covering part is not built yet, the
 row names it and the case stands on the pending list.
 
@@ -331,3 +336,62 @@ row names it and the case stands on the pending list.
        and was taken back out.
      - Pump bench at every corner; the second seed set outside CI (``runs/pump_bench.md``, run 5);
        pending, ``static_phase_error_margin``.
+   * - 40
+     - The tracking rows were taken at the calibrated lock points only, while the counts stay in lock
+       down to the window's end at 0.20 V. At ff, N = 16, band 29, trim 4, a lock point from 0.20 to
+       0.2625 V gives 0.96 to 1.06 MHz and 25 to 27 degrees, and a 125 degree swing at a fixed band
+       carries the lock point out of the window.
+     - high
+     - A window monitor on vc1 (``vctrl_monitor``) starts a hop to the same N when the lock point leaves
+       the window. The rows are taken at every lock point between the thresholds widened by their
+       tolerance and a monitor period of drift, every band the rule can choose at either temperature
+       end, with the trim counted at one end and the ring at the other. With no monitor the drift to
+       0.20 V is printed as a note (0.53 to 1.06 MHz).
+     - Model bench rows over the monitored window at every corner; logic bench drift cases at 1 ms and
+       10 us a 125 degree swing (``runs/logic.md``); monitor bench (``runs/monitor.md``).
+   * - 41
+     - Stale text. The injector's Npd2 comment said it equalled the n side after the n side went to 6
+       fins, and two pending rows named facts that the tool notes now carry.
+     - low
+     - The comment gives the device's part in the pulse delay. ref_delay's copy matches the injector
+       device for device, so its "as injector" comments stand. Neither pending row is on the list.
+     - Reading.
+   * - 42
+     - No low threshold served ss. The knee does not move with the supply while the presets do, so with
+       the slope counted at one temperature end and the ring at the other the rows failed 8 mV below
+       the mid preset, and a pick whose count read one low landed below that.
+     - high
+     - A band rule margin of two counts, the trim product raised from 430 to 500, thresholds held to 5 mV
+       at 3 sigma, and the window top taken as 0.45 V at 0.665 V scaled with the supply. Each lever
+       tried is recorded. Every landing now lies 9.6 mV or more inside each threshold against 6 mV, at
+       every corner.
+     - ``ashvel_model window`` and ``tools/window_levers.sh`` (``runs/window.md``); model bench rows;
+       logic bench case of NCODE hops to every N landing between the thresholds.
+   * - 43
+     - Some monitor hops never end. A threshold at a landing point, band override and cal_fail all
+       give a re-pick that cannot change the band, so the loop would hop every 2.6 to 2.8 us.
+     - high
+     - A monitor hop whose re-pick is the band in use stops there and disarms the monitor until the
+       next NCODE write, and so does a flag within 63 samples of a monitor hop. The monitor is disarmed
+       in cal_fail, under band override and with MON enable clear.
+     - Logic bench cases of a threshold at the landing point (high and low), band override and cal_fail,
+       and a flag that toggles on single samples.
+   * - 44
+     - A monitor hop is unseen and can chain. An NCODE hop landing under the low threshold regains
+       injection lock, loses it to a monitor hop and regains it at 4.4 to 4.6 us, and the check count
+       runs the stale band at the mid preset.
+     - medium
+     - MON holds the enable, both flags as last sampled, the disarmed bit and the count of monitor hops.
+       A monitor hop counts the neighbour on the flag's side first and scales the table by its drift.
+       The band rule's margin keeps every NCODE hop inside the window. The hop row follows each NCODE
+       hop for six monitor samples and adds any monitor hop, and it includes the monitor hops of 1 ms
+       swings over the temperature range.
+     - Model bench hop_us (no NCODE hop followed by a monitor hop at any corner); logic bench case of
+       NCODE hops to every N; Catch2 test of MON.
+   * - 45
+     - A small input pair cannot meet the threshold tolerance: a 4-fin pair gives 53 mV at 3 sigma,
+       where 5 mV needs about 450 fin-lengths a side.
+     - medium
+     - Each comparator has a preamplifier whose input pair is sized from its offset, and the
+       preamplifier runs all the time so that a decision takes no channel charge from vc1.
+     - Monitor bench over 20 seeds at every corner (``runs/monitor.md``).

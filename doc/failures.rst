@@ -606,3 +606,42 @@ Monitor bench runs and plain decks of vctrl_monitor, 2026-12-23, FARM_NGSPICE=1 
 - **A comparison in the deck wrote files.** In an ngspice control block ``>`` redirects output, so
   ``let x = v(flag) > 0.35`` kept the voltage and wrote a file named 0.35, and the bisection walked to
   a bracket end. The decks use ``gt`` and ``lt``.
+
+Window monitor and window room
+------------------------------
+
+Runs of ``ashvel_model window``, ``logic`` and ``hops`` on the parameter files with the ring's rows at
+both temperature ends, 2026-12-23 (runs/window.md, runs/logic.md).
+
+- **No low threshold served ss with the first band rule.** Taken over every lock point in service,
+  with the trim counted at one temperature end and the ring at the other, the rows failed up to
+  0.330 V at tt and 0.313 V at ss, above the lowest landing of a band pick (0.306 and 0.294 V), so the
+  room at the low end was -24 and -19 mV against 22 mV. A higher trim product alone left ss at -5 mV,
+  and a one-count margin at 10 mV. The band rule now takes a margin of two counts, the trim product is
+  500, and the thresholds are held to 5 mV at 3 sigma, which leaves 9.6 mV or more at every corner
+  against 6 mV.
+- **A high threshold as a supply ratio could not serve ss and ff under a fixed 0.45 V top.** The
+  highest landing at ss needs a ratio of at least 0.621 and the 0.45 V top at ff allows at most 0.604.
+  The window top is now taken as 0.45 V at 0.665 V scaled with the supply, as the pump's headroom is,
+  and the high threshold is 0.625 of the supply.
+- **Monitor hops ping-ponged between two bands.** With the high threshold under the landing point of a
+  pick, the re-pick moved one band faster, whose lock point was under the low threshold, which moved it
+  back, seven times in 80 us at tt. A flag within 63 samples of a monitor hop now disarms the monitor.
+- **A monitor hop ended in a table rebuild, 11.7 us.** At ff, N = 16, the bands near 4 GHz step by
+  only 2.7%, and the drift to the high threshold called for a band three steps away, past the one-band
+  step of a hop's check. The first count of a monitor hop now scales the whole table by the drift it
+  shows, and the band rule picks again from the scaled table (2.16 us).
+- **Monitor hops took up to 2.66 us at ss.** A pick equal to the band first counted was counted again,
+  and a hop from injection lock ran the full injection test. The first count now serves as the check of
+  its own band, and after a monitor hop from injection lock the injector is enabled without a second
+  test (2.24 us at ss).
+- **Hops at ss took 2.504 us with the margin and the higher trim.** The landings now lie higher in
+  the window, so the pull-in from the mid preset is longer. The preset settling before a hop's count
+  was cut from 32 to 24 cycles, still above the 83 ns that the preset takes at ss (2.412 us). Starting
+  tracking from the high preset when the count put the lock point above it was tried first and cut
+  the worst hop to 2.372 us, but hops to N = 26 at ss then failed their injection test at the inj_seen
+  sample that sits near half a period at 6.5 GHz (pending ``inj_seen_sample_ss``), so it was dropped.
+- **A 125 degree swing in 10 us ended in cal_fail.** The ring moved about 1% of its frequency a
+  microsecond, faster than the flag can follow, so the monitor hop's tracking timed out. A tracking or
+  confirmation miss now counts the table once more before cal_fail, and the swing ends in lock inside
+  the window about 14 us after the flag at tt and ff.

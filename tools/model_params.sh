@@ -14,7 +14,7 @@ source benches/lib/common.sh
 source benches/lib/model_blocks.sh
 command -v ngspice > /dev/null || fail "ngspice not found"
 [ -x build/bin/ashvel_model ] || fail "build/bin/ashvel_model is missing (run make build)"
-cells="ring_vco injector ref_buffer ref_delay pfd charge_pump cp_bias loop_filter vctrl_preset tspc23 retimer out_buffer"
+cells="ring_vco injector ref_buffer ref_delay pfd charge_pump cp_bias loop_filter vctrl_preset tspc23 retimer out_buffer vctrl_monitor"
 mkdir -p model/params
 missing=""
 

@@ -304,6 +304,19 @@ model_count_tolerance() {
     }' "$SIGNOFF_DIR/tuning.csv" || fail "no slope above the mid preset in the tuning rows"
 }
 
+# WINDOW MONITOR
+# Both thresholds of the nominal vctrl_monitor at the corner, bisected on a DC vc1 that mon_clk
+# samples. Sets monitor_low and monitor_high in V.
+model_monitor() {
+  local log=$SIGNOFF_DIR/monitor/run.log
+  model_deck monitor "$root/benches/model_monitor.sp"
+  model_spice monitor '^monitor_done = 1'
+  monitor_low=$(model_number monitor_low_v "$log")
+  monitor_high=$(model_number monitor_high_v "$log")
+  awk -v l="$monitor_low" -v h="$monitor_high" 'BEGIN { exit !(l > 0.2 && h > l) }' ||
+    fail "monitor thresholds $monitor_low and $monitor_high V out of order, see $log"
+}
+
 # PRESET SETTLING
 # The preset deck's three changes (lock points 65 mV above and below the mid preset to the mid preset,
 # and low to high), each run to 160 ns at a 250 ps step limit. Sets preset_settle in s.
@@ -536,6 +549,7 @@ model_block_rows() {
   model_icp
   model_kick
   model_detector
+  model_monitor
   wait $tuning_job || status=$?
   [ $status -eq 0 ] || fail "the tuning walk or the injection runs failed"
   for job in ${jobs#"$tuning_job"}; do
@@ -574,6 +588,11 @@ model_write_rows() {
     echo "preset = $preset_low $preset_mid $preset_high"
     echo "# settled within $settle_tolerance V, half a count at the steepest slope above the mid preset"
     echo "preset_settle_s = $preset_settle"
+    # The loop bench's in-situ rows carry no monitor, which its step runs do not read
+    if [ -n "${monitor_low:-}" ]; then
+      echo "# vctrl_monitor's thresholds on vc1, nominal devices"
+      echo "monitor = $monitor_low $monitor_high"
+    fi
     awk '{ printf "icp = %d %.5f %.6e %.6e\n", $1, $2, $3, $4 }' "$SIGNOFF_DIR/icp.rows"
     echo "pump_leakage_a = $pump_leakage"
     echo "kick_charge_c = $kick_charge"
