@@ -47,7 +47,7 @@ law_at() {
 powerup_bias() {
   local vctrl=$1 deck=$SIGNOFF_DIR/bias_powerup.sp log=$SIGNOFF_DIR/bias_powerup.log tstop nodes
   tstop=$(awk -v n=$reference_cycles_bias -v p=$reference_period 'BEGIN { printf "%.6e", n * p }')
-  nodes=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { print $1 }' "$SIGNOFF_DIR/bias_op.log")
+  nodes=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset|xvctrl_monitor)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { print $1 }' "$SIGNOFF_DIR/bias_op.log")
   [ -n "$nodes" ] || fail "no node list in $SIGNOFF_DIR/bias_op.log"
   {
     sed -n '1,/^vvc1 /p' "$SIGNOFF_DIR/bias_op.sp" | sed -e "1s/.*/pump and bias power-up/" -e "s/^vvcp vcp 0 .*/vvcp vcp 0 $vctrl/" \
