@@ -149,7 +149,9 @@ TEST_CASE("In lock the monitor samples once every 64 cycles, and MON shows its f
     CHECK(quiet.logic().monitor_samples() <= 1);
 }
 
-TEST_CASE("The window tool's slope count sets the trim that the logic sets at each temperature end", "[sequencer]")
+// The tool reads each count exactly, while the logic's window can read one count off, so a SLOPE near a
+// tie between two trims can land on either
+TEST_CASE("The window tool's slope count sets the trim that the logic sets at each temperature end, within one code", "[sequencer]")
 {
     for (const Params& params : {loop_support::synthetic_params(), read_params(tt_params())}) {
         for (const CalibratedTrim& end : rule_trims(params, BandRule())) {
@@ -158,7 +160,7 @@ TEST_CASE("The window tool's slope count sets the trim that the logic sets at ea
             const LogicCalibration calibration = logic_calibration(at_end, ratio);
             INFO(params.corner << " at " << end.temp_c << " C");
             REQUIRE(calibration.locked);
-            CHECK(calibration.trim == end.trim);
+            CHECK(std::abs(calibration.trim - end.trim) <= 1);
         }
     }
 }

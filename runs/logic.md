@@ -81,3 +81,64 @@ Under the circuit fault `tests/faults/pump_trim_leg.patch` the model bench at tt
 19:50) still ends with its figures rather than an error: bandwidth_low 2.236 MHz, which fails as the
 fault entry expects, and hop_us 20 us, the time-out, since with about half the pump current some hops
 did not lock within the 8 tracking windows and ended in cal_fail.
+
+## Window monitor
+
+The RTL of commit "Logic and model: the window monitor's sampling, monitor hops and MON register ..."
+with the monitor's later changes of 2026-12-23 (the scaled table of a monitor hop, a flag soon after a
+monitor hop disarms, the first count as the check, no second injection test, 24 cycles of preset
+settling), on the parameter files regenerated at 23:20 with the ring's rows at both temperature ends and
+the monitor's measured thresholds (`make model-params`, FARM_NGSPICE=1).
+
+### Logic bench
+
+`build/bin/ashvel_model logic model/params/tt.params model/params/ss.params model/params/ff.params`, and
+`signoff sim signoff/ashvel.toml logic` (8.8 s wall), 2026-12-23 at 23:33: failures 0, cases 87 (29 a
+corner), reset_unknown_outputs 0. The ring drifts by blending its rows from one temperature end to the
+other in time, starting from a cold start at N = 24 with the ring at the first end.
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| 105 to -20 C in 1 ms: monitor hops, lock point while locked (V) | 2, 0.3323 to 0.3778 | 1, 0.3156 to 0.3943 | 2, 0.3489 to 0.4028 |
+| -20 to 105 C in 1 ms | 1, 0.3651 to 0.4374 | 1, 0.3482 to 0.4155 | 1, 0.3752 to 0.4592 |
+| Longest monitor hop in the 1 ms swings (us) | 1.49 | 1.68 | 1.80 |
+| 105 to -20 C in 10 us | 1, 0.3206 to 0.3778 | 1, 0.3070 to 0.3943 | 1, 0.3391 to 0.4048 |
+| -20 to 105 C in 10 us | 1, 0.3776 to 0.4468 | 1, 0.3483 to 0.4246 | 1, 0.3755 to 0.4715 |
+| Longest monitor hop in the 10 us swings (us) | 14.06 | 1.82 | 13.80 |
+| Thresholds (V) | 0.3324, 0.4373 | 0.3156, 0.4154 | 0.3490, 0.4591 |
+| NCODE hops to N = 16 to 30 land at (V) | 0.3664 to 0.3976 | 0.3422 to 0.4061 | 0.3777 to 0.4067 |
+
+Every drift ends in injection lock at the N of its start with the lock point between the thresholds and
+the monitor armed. In the 1 ms swings the lock point passes a threshold by under 0.2 mV before the
+fourth sample. In the 10 us swings it passes by up to 12 mV, still inside the span where the rows hold
+(runs/window.md), and at tt and ff the monitor hop's tracking cannot hold the flag while the ring moves
+about 1% a microsecond, so it counts the table once more and ends about 14 us after the flag. These are
+notes of a swing a hundred times faster than the 1 ms case. The other monitor cases:
+
+- A high threshold 2 mV under the lock point at N = 24 gives one monitor hop that comes back to its own
+  band and disarms the monitor at tt and ff, and one hop to the faster band at ss. A low threshold 2 mV
+  over it gives one hop to the slower band at tt, and one hop that comes back and disarms at ss and ff.
+  In every case an NCODE write rearms the monitor and no second hop comes in 80 us.
+- One band faster than the pick by band override locks at 0.3213, 0.3452 and 0.3386 V, below the low
+  threshold, and a band search that cannot succeed ends in cal_fail. Neither takes a monitor sample.
+- vc_low toggling on every sample for 100 samples starts no hop.
+- A hop to N = 20 at the start of a 10 us swing ends in injection lock at N = 20 between the thresholds.
+
+### Hops with the monitor
+
+`build/bin/ashvel_model hops model/params/CORNER.params`, 2026-12-23 at 23:33. Each NCODE hop is now
+followed for six monitor samples, and the figure includes the monitor hops of 1 ms swings over the
+corner's temperature range, both ways, at N = 16, 23 and 30.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| hop_us | 1.944 | 2.412 | 1.824 | at most 2.5 |
+| Worst NCODE hop | 1.944 (18 to 29) | 2.412 (26 to 24) | 1.704 (26 to 25) | |
+| Mean NCODE hop | 1.648 us | 2.008 us | 1.452 us | |
+| NCODE hops followed by a monitor hop | 0 of 210 | 0 of 210 | 0 of 210 | |
+| Monitor hops in the swings, longest | 9, 1.892 us | 8, 2.244 us | 8, 1.824 us | |
+| Cold start to injection lock at N = 16 (note) | 19.82 us | 20.12 us | 19.65 us | not bounded |
+
+The ss hop leaves 0.088 us, under a tenth of the limit, against 0.17 us before the band rule's margin:
+the landings now lie higher in the window, so the pull-in from the mid preset is longer, and the
+shorter preset settling (24 cycles) won back part of it (doc/failures.rst).
