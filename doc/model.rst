@@ -14,7 +14,8 @@ One file holds a corner's blocks. The model bench (``benches/loop model``) write
 model-params`` commits the files of tt, ss and ff in ``model/params/``, each with a first line naming
 its generator. A line is ``key = numbers`` in SI units, a key marked as rows is repeated once a row, and
 the reader fails on an unknown, missing or repeated key, a wrong count of numbers or a word that is not
-a number. The loop bench's own file for its step runs has no noise rows and no ``tuning_at`` rows.
+a number. The loop bench's own file for its step runs has no noise rows, no ``tuning_at`` rows and no
+``monitor`` row.
 
 .. list-table::
    :header-rows: 1
@@ -40,6 +41,10 @@ a number. The loop bench's own file for its step runs has no noise rows and no `
    * - ``preset``, ``preset_settle_s``
      - low, mid, high; s
      - vctrl_preset into the filter, and the worst settling to half a count
+   * - ``monitor``
+     - low V, high V
+     - vctrl_monitor's two thresholds on vc1, nominal devices, bisected at the corner
+       (``benches/model_monitor.sp``); not in the loop bench's file
    * - ``icp`` (rows)
      - trim, vctrl, up A, down A
      - the pump at every trim code and three vctrl points
@@ -337,19 +342,21 @@ A count is the number of whole div_clk cycles in a window of reference cycles::
 
 - The band table holds the 64-cycle count of every band of the ``tuning`` rows at the mid preset
   (``preset``, middle value).
-- Band b is chosen when its count is at most 63 and band b-1 counts at least 64. A faster neighbour
-  that is not in the rows is taken to count above 64, because the rows stop only where the bands leave
-  4.0 to 7.5 GHz.
+- Band b is chosen when its count is at most 61 and band b-1 counts at least 62, the logic's rule with
+  its margin of two counts. A faster neighbour that is not in the rows is taken to count above the
+  target, because the rows stop only where the bands leave 4.0 to 7.5 GHz.
 - For the rows we take every band for which the rule fires with each count read up to one count high
-  or low. That is band b with a count of at most 64 under a neighbour of at least 63.
+  or low. That is band b with a count of at most 62 under a neighbour of at least 61.
 - The lock point is the vctrl at which the band runs at N fref on its tuning curve (``Tuning``, a
   monotone cubic through each band's points), and Kvco is the curve's local slope there. A choosable
   band that never reaches N fref inside its rows is left out with a note, since the sequencer would set
   cal_fail there.
 - The slope and the trim come from a cold start of the model with the Verilated logic at N = 24
   (``logic_calibration``). The logic counts the slope once on the band it chose, stores SLOPE =
-  round(1024 (c_high - c_mid) / c_mid) and sets the trim nearest to 430 / SLOPE
-  (``doc/sequencer.rst``). Every hop keeps that trim, so it is the same at every N and band.
+  round(1024 (c_high - c_mid) / c_mid) and sets the trim nearest to 500 / SLOPE
+  (``doc/sequencer.rst``). Every hop keeps that trim, so it is the same at every N and band. For the
+  rows the cold start is also run with the ring's rows of each temperature end, since the slope can be
+  counted at either end and the ring then sit at the other.
 - Icp is the mean of the up and down currents of the ``icp`` rows at that trim, linear in vctrl between
   rows and held at the end rows outside them.
 
@@ -377,29 +384,46 @@ peaking, and 62.6 degrees (``make -C model test``, 2026-12-23).
 Rows
 ~~~~
 
-``ashvel_model rows PARAMS`` runs every N from 16 to 30 and every choosable band of each, at the lock
-point of that band and the calibrated trim.
+``ashvel_model rows PARAMS`` takes the rows at every lock point that the loop can hold in service
+(``service_points`` in ``model/src/window.cpp``):
+
+- vctrl from the low threshold less 6 mV to the high threshold plus 6 mV in 1 mV steps, that is the
+  ``monitor`` thresholds widened by their 5 mV tolerance at 3 sigma and 1 mV of drift in one monitor
+  period,
+- every band that the rule can choose for some N from 16 to 30 with the ring at either temperature
+  end, wherever its frequency there lies between 16 and 30 fref,
+- the ring at each temperature end (``tuning`` and ``tuning_at``), with Kvco/f of that end's curve,
+- each trim that the logic's cold start sets with the ring at either end, with Icp at that vctrl.
+
+Because Icp Kvco / N = Icp (Kvco/f) fref at lock, N does not enter beyond the band's frequency range.
 
 ==================  ================================================
-Figure              Taken over N = 16 to 30 and every choosable band
+Figure              Taken over every lock point in service
 ==================  ================================================
 bandwidth_low_mhz   lowest bandwidth
 bandwidth_high_mhz  highest bandwidth
 phase_margin_deg    lowest phase margin
 ==================  ================================================
 
-Each figure has a note on stderr naming its N, band, vctrl, local Kvco/f, trim and Icp. A further note
-gives the logic's calibration band, SLOPE code, Kvco/f and trim.
+Each figure has a note naming its vctrl, band, ring temperature, trim and the temperature at which it
+was set, Kvco/f and Icp. A note gives the window room, the lowest and highest landing of a band pick
+over every N and both ends with each count read one high or low, against the thresholds. The command
+fails when the thresholds with their tolerance leave the window (0.20 V to 0.45 V at 0.665 V scaled
+with the supply), or when an N has no band at either temperature end.
+
+``ashvel_model window PARAMS [--margin COUNTS] [--product P] [--tolerance MV] [--drift MV] [--low RATIO
+--high RATIO]`` is the tool that chose the band rule's margin, the trim product and the thresholds. It
+replays the logic's slope count and trim rule in C++ for any margin and product, and prints where the
+rows hold, where the picks land, the room between them, and with threshold ratios the rows between the
+thresholds. ``tools/window_levers.sh`` writes ``runs/window.md`` from it.
 
 Drift case
 ~~~~~~~~~~
 
-Drift after calibration can move the lock point down into the knee of the tuning law while the counts
-stay in lock. We model it with the band and trim kept and N fref met at the low preset (0.25 V scaled by
-vdd/0.70), or at the lowest vctrl of the band's rows where that is higher. Kvco there is the local
-Kvco/f of the corner's own curve at that vctrl times N fref, and Icp is taken at that vctrl. The lowest
-bandwidth and phase margin over every N and choosable band are printed as a note, not as a row, because
-the specification's rows hold the calibrated lock points.
+With no monitor, drift after calibration could carry the lock point down into the knee while the counts
+stay in lock. The lowest bandwidth and phase margin over the same lock points, but from the window's
+bottom at 0.20 V, are printed as a note, not as a row, since the monitor keeps the lock point between
+its thresholds.
 
 Noise sources
 -------------
