@@ -14,8 +14,9 @@ subcircuit in `spice/`, sized from gm/ID and delay tables simulated in ngspice
 bandwidth, phase margin and jitter estimate. The sequencer logic `ashvel_ctrl` (`rtl/`,
 `doc/sequencer.rst`) is synthesisable SystemVerilog on the reference clock: it calibrates the band and
 the pump trim, detects lock, runs the active injection test, falls back to integer-N and hops on every
-NCODE write. The model runs it Verilated, so the hop time and the logic's own cases come from the model
-with the real logic.
+NCODE write. A window monitor (`vctrl_monitor`, two clocked comparators on vc1) lets the logic re-pick
+the band when temperature drift carries the lock point towards the tuning knee. The model runs the logic
+Verilated, so the hop time and the logic's own cases come from the model with the real logic.
 
 ```
  ref_in ─▶ ref_buffer ─┬──────────────────────────▶ injector ──(pulls ring stage 1 low)──┐
@@ -26,7 +27,8 @@ with the real logic.
                                         └─── retimer (div_pfd) ◀── divider (4 x tspc23) ◀──┘    │
                                                ▲ clocked by n2 ──────────────────────────────────┘
                                                └─▶ div_clk (own buffer), inj_seen, phase_lock (pfd) ─▶ ashvel_ctrl
-                                                                     band, mc, trim, pump_en, inj_en, pump_kick, preset ◀─┘
+                                  vc1 ─▶ vctrl_monitor ─ vc_low, vc_high ──────────────────────────────▶ ashvel_ctrl
+                                                    band, mc, trim, pump_en, inj_en, pump_kick, preset, mon_clk ◀─┘
 ```
 
 ## Results
@@ -54,14 +56,15 @@ run from there gives the spur and power.
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.88 mW | spur run of the loop bench, CI above | met |
 | Static phase error over mismatch | at most 10 ps | 4.12 ps at tt, 5.35 ps at ss (CI above), 3.39 ps at ff (bench alone, FARM_NGSPICE=1, after the CI's charge run of one seed stopped); 7.48 ps at ss on seeds 101 to 120 | pump bench, 20 seeds a corner, each from its balance point (`runs/ci.md`, `runs/pump_bench.md` run 6) | met |
 | Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
-| Integrated jitter at 6 GHz, injection mode | at most 3.0 ps (stretch 2.5) | 0.69 ps at tt, 0.81 ps at ss, 0.62 ps at ff; largest source R2 of the loop filter (0.46 ps alone at tt). An estimate from simulated sensitivities and device noise, flicker from BSIM-CMG defaults | model bench (`signoff sim ... model`, FARM_NGSPICE=1, 2026-12-23, `runs/model.md`); the same figures in the fresh-clone CI of 2026-12-23 at 08:50 | met |
-| Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.54 ps at ss, 1.86 ps at ff; largest source R2 (1.34 ps alone at tt), then R1 and the ring. An estimate as above | model bench, as above | met |
-| Tracking bandwidth over N = 16 to 30, every band the band rule can choose | 3 to 8 MHz | 3.48 to 5.00 MHz at tt, 3.42 to 4.70 MHz at ss, 3.35 to 4.49 MHz at ff, at the calibrated trim (5, 5, 4). A lock point pushed into the knee by drift gives 1.39 to 1.74 MHz (note, design review case 30) | model bench, as above | met |
-| Phase margin with the detector's half-period lag | at least 50 deg | 61.3 deg at tt, 62.7 deg at ss, 54.2 deg at ff (33 to 58 deg at a drifted lock point, note) | model bench, as above | met |
-| Hop time, every ordered pair of N codes, band search included | at most 2.5 us | 1.90 us at tt, 2.33 us at ss, 1.87 us at ff (worst of 210 pairs, injection lock to injection lock); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the committed parameter files, 2026-12-23 (`runs/logic.md`); the model bench measuring its own parameters gave the same three figures in the fresh-clone CI of 2026-12-23 at 19:56 with the stock ngspice (`runs/ci.md`, fourth run of 2026-12-23) | met |
+| Integrated jitter at 6 GHz, injection mode | at most 3.0 ps (stretch 2.5) | 0.69 ps at tt, 0.81 ps at ss, 0.61 ps at ff; largest source R2 of the loop filter. An estimate from simulated sensitivities and device noise, flicker from BSIM-CMG defaults | `ashvel_model rows` on the parameter files of `make model-params`, 2026-12-23 at 23:20, with the trim product of 500 (`runs/model.md`) | met |
+| Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.35 ps at ss, 1.67 ps at ff; largest source R2, then R1 and the ring. An estimate as above | as above | met |
+| Tracking bandwidth at every lock point in service: every band the band rule can choose for N = 16 to 30, the lock point anywhere between the window monitor's thresholds with their tolerance and drift, the trim counted at either temperature end and the ring at the other | 3 to 8 MHz | 3.47 to 6.60 MHz at tt, 3.31 to 6.63 MHz at ss, 3.82 to 6.66 MHz at ff. With no monitor, drift to 0.20 V would give 0.53 to 1.06 MHz (note, design review case 40) | as above; the window room and the levers tried in `runs/window.md` | met |
+| Phase margin with the detector's half-period lag, at every lock point in service | at least 50 deg | 61.3 deg at tt, 60.0 deg at ss, 56.4 deg at ff (27 to 30 deg at 0.20 V with no monitor, note) | as above | met |
+| Hop time, every ordered pair of N codes, band search included, and the window monitor's hops | at most 2.5 us | 1.94 us at tt, 2.41 us at ss, 1.82 us at ff (worst of 210 pairs, injection lock to injection lock, none followed by a monitor hop; monitor hops in 1 ms swings over the temperature range at most 2.24 us); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the same parameter files, 2026-12-23 at 23:33 (`runs/logic.md`) | met |
+| Window monitor thresholds | each within the window room (+-5 mV at 3 sigma) | 0.475 and 0.625 of the supply, shifted by at most 0.24 mV; 3 sigma over 20 seeds 3.0 to 4.0 mV; kickback on vc1 2.9 to 8.1 uV; 1.3 to 2.3 uW | monitor bench at tt, ss and ff, 2026-12-23 (`runs/monitor.md`) | met (budget of the architecture, not a row) |
 | Model against transistors, phase step | within 20% | fallback 1.24%, 0.98%, 10.36% and injection 12.30%, 10.75%, 11.03% at tt, ss, ff; the largest injection gap is at the first edge after the pulse (2.15 to 2.46 ps of 20 ps); the model runs a reference cycle in 2.7 to 5.3 us, 3.9e6 to 6.3e6 times faster than the transistors | loop bench, fresh-clone CI of 2026-12-23 at 08:50 with the stock ngspice (`runs/ci.md`, third run of 2026-12-23; `runs/model.md`) | met |
-| Logic bench around the model | no failure | 0 failures in 57 cases (19 at each of tt, ss and ff: cold starts at N = 16, 24, 30, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, a stopped div_clk, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-23 (`runs/logic.md`), and the same in the fresh-clone CI of 2026-12-23 at 19:56 | met |
-| Reset test in Icarus | no unknown output | 0 of 13 outputs unknown over 2030 checks through two resets | logic bench, as above | met |
+| Logic bench around the model | no failure | 0 failures in 87 cases (29 at each of tt, ss and ff: cold starts at N = 16, 24, 30, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, a stopped div_clk, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables, ring drifts at a 125 degree swing in 1 ms and in 10 us each way and with a hop, thresholds at a landing point, the monitor under override and in cal_fail, a toggling flag, NCODE hops to every N inside the thresholds) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-23 at 23:33 (`runs/logic.md`) | met |
+| Reset test in Icarus | no unknown output | 0 of 14 outputs unknown over 2030 checks through two resets | logic bench, as above | met |
 | Flow slack and route violations | | not built | the OpenROAD flow script of the logic is not built | open |
 
 Block figures against the budgets of the plan at tt, ss and ff. The ring, tspc23 and retimer rows are
