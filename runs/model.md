@@ -77,3 +77,22 @@ by about 2.5 ps at both corners.
 The loop bench at tt took 3943 CPU s with FARM_NGSPICE=1 on a machine shared with the model bench at ss
 and ff. Its other figures matched the fresh-clone CI of 2026-12-23 at 03:41: spur -35.91 dBc, power
 3.88 mW, probe beta 0.384, pulled in by cycle 175.
+
+## Rows at every lock point in service
+
+`build/bin/ashvel_model rows model/params/CORNER.params` on the parameter files of `make model-params`
+of 2026-12-23 at 23:20 (FARM_NGSPICE=1), with the logic's band margin of two counts, trim product 500
+and the monitor's measured thresholds, 2026-12-23 at 23:36.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_low_mhz | 3.4730 | 3.3053 | 3.8159 |
+| bandwidth_high_mhz | 6.6019 | 6.6260 | 6.6602 |
+| phase_margin_deg | 61.3074 | 60.0489 | 56.3863 |
+| jitter_fallback_ps | 2.0436 | 2.3494 | 1.6729 |
+| jitter_injection_ps | 0.6920 | 0.8080 | 0.6114 |
+| Trims of cold starts at each temperature end | 5 at -20 C, 5 at 25 C, 6 at 105 C | 6 at -20 C, 6 at 105 C | 5 at -20 C, 6 at 105 C |
+
+- tt: lowest bandwidth at vctrl 0.3270 V, band 23, ring at -20 C, trim 5 set with the ring at -20 C, Kvco/f 0.844 per volt, Icp 13.61 uA; lowest margin at vctrl 0.3270 V, band 23, ring at -20 C, trim 5 set with the ring at -20 C, Kvco/f 0.844 per volt, Icp 13.61 uA; window room: band picks land from 0.3421 V (N = 28, band 7, ring at 105 C) to 0.4136 V (N = 26, band 10, ring at 105 C), 9.6 mV above the low threshold and 23.7 mV below the high one, against 6 mV; with no monitor the lock point can drift to the window's bottom at 0.20 V, where the lowest bandwidth is 0.7054 MHz at vctrl 0.2170 V, band 15, ring at -20 C, trim 5 set with the ring at -20 C, Kvco/f 0.087 per volt, Icp 13.74 uA, and the lowest phase margin 27.9821 deg at vctrl 0.2170 V, band 15, ring at -20 C, trim 5 set with the ring at -20 C, Kvco/f 0.087 per volt, Icp 13.74 uA
+- ss: lowest bandwidth at vctrl 0.3100 V, band 18, ring at -20 C, trim 6 set with the ring at -20 C, Kvco/f 0.680 per volt, Icp 13.59 uA; lowest margin at vctrl 0.3560 V, band 17, ring at -20 C, trim 6 set with the ring at -20 C, Kvco/f 1.305 per volt, Icp 13.32 uA; window room: band picks land from 0.3260 V (N = 16, band 16, ring at 105 C) to 0.4071 V (N = 30, band 4, ring at 105 C), 10.3 mV above the low threshold and 8.3 mV below the high one, against 6 mV; with no monitor the lock point can drift to the window's bottom at 0.20 V, where the lowest bandwidth is 0.5286 MHz at vctrl 0.2130 V, band 15, ring at -20 C, trim 6 set with the ring at -20 C, Kvco/f 0.058 per volt, Icp 13.73 uA, and the lowest phase margin 29.9070 deg at vctrl 0.2130 V, band 15, ring at -20 C, trim 6 set with the ring at -20 C, Kvco/f 0.058 per volt, Icp 13.73 uA
+- ff: lowest bandwidth at vctrl 0.4650 V, band 27, ring at 105 C, trim 5 set with the ring at -20 C, Kvco/f 0.882 per volt, Icp 16.86 uA; lowest margin at vctrl 0.4650 V, band 27, ring at 105 C, trim 5 set with the ring at -20 C, Kvco/f 0.882 per volt, Icp 16.86 uA; window room: band picks land from 0.3589 V (N = 22, band 15, ring at 105 C) to 0.4265 V (N = 28, band 11, ring at 105 C), 9.9 mV above the low threshold and 32.7 mV below the high one, against 6 mV; with no monitor the lock point can drift to the window's bottom at 0.20 V, where the lowest bandwidth is 1.0582 MHz at vctrl 0.2210 V, band 15, ring at -20 C, trim 5 set with the ring at -20 C, Kvco/f 0.124 per volt, Icp 17.42 uA, and the lowest phase margin 26.8395 deg at vctrl 0.2210 V, band 15, ring at -20 C, trim 5 set with the ring at -20 C, Kvco/f 0.124 per volt, Icp 17.42 uA
