@@ -117,6 +117,11 @@ falling reference edge, and its registers are described in Sequencer (Registers)
      - reference, sampled on the rising edge
      - Detector flag, reference and divider edges within about 30 ps. It changes after the falling
        edge and is ignored until pump_en has been high on two rising edges.
+   * - vc_low, vc_high
+     - in
+     - 1 each
+     - asynchronous, two-flop synchroniser each
+     - vctrl_monitor's flags, held from one mon_clk rise to the next. Read 4 cycles after mon_clk.
    * - bias_en
      - out
      - 1
@@ -157,6 +162,11 @@ falling reference edge, and its registers are described in Sequencer (Registers)
      - 1
      - reference, falling edge
      - Injector enable.
+   * - mon_clk
+     - out
+     - 1
+     - reference, falling edge
+     - vctrl_monitor's sample clock, high for one cycle in every 64 in lock while the monitor is armed.
    * - lock
      - out
      - 1
