@@ -154,27 +154,15 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         const std::vector<ServicePoint> points = service_points(params, rule, trims);
         WindowRoom service;
         figures_between(points, in_low, in_high, service);
+        // Every N needs a band that lands at both temperature ends
+        const std::vector<Landing> landed = landings(params, rule);
         std::vector<std::string> uncovered;
-        std::vector<Landing> landed;
         for (double temp : temperatures(params)) {
-            const Tuning ring = tuning_at(params, temp);
             std::string missing;
-            for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio) {
-                int used = 0;
-                for (int band : choosable_bands(band_table(params, ring, ratio))) {
-                    const double vctrl = ring.vctrl_at(band, ratio * params.fref_hz);
-                    if (std::isnan(vctrl)) {
-                        err << "note: band " << band << " can be chosen for N = " << ratio << " with the ring at "
-                            << number(temp, "%.0f") << " C but never reaches N fref inside its rows, so the sequencer "
-                            << "would set cal_fail there\n";
-                        continue;
-                    }
-                    ++used;
-                    landed.push_back({temp, ratio, band, vctrl});
-                }
-                if (used == 0)
+            for (int ratio = lowest_ratio; ratio <= highest_ratio; ++ratio)
+                if (std::none_of(landed.begin(), landed.end(),
+                                 [&](const Landing& l) { return l.temp_c == temp && l.ratio == ratio; }))
                     missing += (missing.empty() ? "" : ", ") + std::to_string(ratio);
-            }
             if (!missing.empty())
                 uncovered.push_back(missing + " with the ring at " + number(temp, "%.0f") + " C");
         }
