@@ -645,3 +645,12 @@ both temperature ends, 2026-12-23 (runs/window.md, runs/logic.md).
   microsecond, faster than the flag can follow, so the monitor hop's tracking timed out. A tracking or
   confirmation miss now counts the table once more before cal_fail, and the swing ends in lock inside
   the window about 14 us after the flag at tt and ff.
+- **The loop bench's fallback settling run stopped settling at tt with the monitor in the core.** The
+  settled error moved from +0.47 to -1.6 ps and the fitted time constant from 6 to 36 cycles, and the
+  spur run was not settled either. Starting the monitor from its own operating point did not change it.
+  With the monitor's vc1 pin held by a source at the start voltage the first 40 ns matched the core
+  without the monitor exactly, so the charge comes through that pin: the core decks start with uic,
+  and the internal gate nodes of the input pair's OSDI devices, which .ic cannot reach, start at zero.
+  Ten times the preamplifier current changed nothing, so it is not the tail charging. The core decks
+  now leave the monitor out (pending ``monitor_loop_deck``), since in service it has been powered for
+  the whole cold start.

@@ -25,6 +25,22 @@ core_input() {
   echo ".ic v($1)={$2*vdd}"
 }
 
+# ashvel_core less vctrl_monitor, written once into $SIGNOFF_DIR. Core decks start with uic, and the
+# internal gate nodes of the monitor's input pair, which .ic cannot reach in an OSDI device, then start
+# at zero and draw about 10 fC from vc1 over the first tens of ns after the filter hold. The loop read
+# it as a drift (fallback not settled at tt, 2026-12-23). In service the monitor has been powered for
+# the whole cold start, and its load on vc1 is measured on its own bench. Prints the file's path.
+core_without_monitor() {
+  local file=$SIGNOFF_DIR/ashvel_core_loop.sp
+  grep -q '^xvctrl_monitor ' "$root/spice/ashvel_core.sp" || fail "spice/ashvel_core.sp has no vctrl_monitor instance to leave out"
+  if [ ! -f "$file" ]; then
+    # Decks are written in parallel, so the copy is moved into place whole
+    sed -e '/^xvctrl_monitor /d' "$root/spice/ashvel_core.sp" > "$file.$$"
+    mv -f "$file.$$" "$file"
+  fi
+  echo "$file"
+}
+
 # Usage: core_deck FILE TITLE BAND VCTRL TSTOP MAX_STEP REF_MODE PUMP_EN_AT INJ_EN CORE
 #   REF_MODE: off, or the delay of the first reference edge at the source in seconds
 #   PUMP_EN_AT: off, or the time at which pump_en rises
@@ -38,7 +54,7 @@ core_deck() {
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
     echo ".include $root/spice/divider.sp"
-    echo ".include $root/spice/ashvel_core.sp"
+    echo ".include $(core_without_monitor)"
     [ "$core" = ashvel_core ] || echo ".include $SIGNOFF_DIR/$core.sp"
     kit_inverter
     echo "vdd vdd 0 {vdd}"

@@ -38,12 +38,6 @@ xcp_bias bias_en pbias nbias refbias flagbias vdd 0 cp_bias
 rpreset0 0 preset0 10k
 rpreset1 0 preset1 10k
 xvctrl_preset preset0 preset1 vcp vc1 vdd 0 vctrl_preset
-* The monitor's ladder and preamplifiers draw on vc1 through the input pair's gate as they power up,
-* and the ladder's taps take about 0.25 us, so they start from this operating point too, with both
-* flags cleared.
-rmon_clk 0 mon_clk 10k
-xvctrl_monitor vc1 mon_clk bias_en vc_low vc_high vdd 0 vctrl_monitor
-.nodeset v(xvctrl_monitor.lo_q)=0 v(xvctrl_monitor.lo_qb)={vdd} v(xvctrl_monitor.hi_q)=0 v(xvctrl_monitor.hi_qb)={vdd}
 xcharge_pump up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias vcp vc1 vdd 0 charge_pump
 vvcp vcp 0 $vctrl
 vvc1 vc1 0 $vctrl
@@ -59,7 +53,7 @@ DECK
   if grep -Eq '^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small' "$log"; then
     fail "pump and bias operating point failed, see $log"
   fi
-  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset|xvctrl_monitor)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
+  bias_ic=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { printf ".ic v(xcore.%s)=%s\n", $1, $3 }' "$log")
   [ -n "$bias_ic" ] || fail "no node voltages in $log"
 }
 

@@ -47,7 +47,7 @@ law_at() {
 powerup_bias() {
   local vctrl=$1 deck=$SIGNOFF_DIR/bias_powerup.sp log=$SIGNOFF_DIR/bias_powerup.log tstop nodes
   tstop=$(awk -v n=$reference_cycles_bias -v p=$reference_period 'BEGIN { printf "%.6e", n * p }')
-  nodes=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset|xvctrl_monitor)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { print $1 }' "$SIGNOFF_DIR/bias_op.log")
+  nodes=$(awk '/^(xcp_bias|xcharge_pump|xvctrl_preset)\.[a-z0-9_]+ = / || /^(pbias|nbias|refbias|flagbias) = / { print $1 }' "$SIGNOFF_DIR/bias_op.log")
   [ -n "$nodes" ] || fail "no node list in $SIGNOFF_DIR/bias_op.log"
   {
     sed -n '1,/^vvc1 /p' "$SIGNOFF_DIR/bias_op.sp" | sed -e "1s/.*/pump and bias power-up/" -e "s/^vvcp vcp 0 .*/vvcp vcp 0 $vctrl/" \
@@ -77,7 +77,7 @@ stand_in_core() {
   local name=$1 instance=$2 file=$SIGNOFF_DIR/$1.sp
   sed -e "s/^\.subckt ashvel_core /.subckt $name /" -e "s/^\.ends ashvel_core/.ends $name/" \
     -e "s/^xring_vco \(.*\) vdd vss ring_vco\$/xring_vco \1 div_pfd div_clk vdd vss $instance/" \
-    -e "/^xdivider /d" -e "/^xretimer /d" "$root/spice/ashvel_core.sp" > "$file"
+    -e "/^xdivider /d" -e "/^xretimer /d" "$(core_without_monitor)" > "$file"
   grep -q "${instance%% *}" "$file" || fail "the ring instance of ashvel_core was not replaced in $file"
   ! grep -Eq '^x(divider|retimer) ' "$file" || fail "the divider or retimer is still in $file"
   echo ".include $root/benches/stand_ins.sp" >> "$file"
