@@ -97,5 +97,8 @@ Both are far under the pump's 10 nA.
 - Supply noise and device noise are not simulated. By hand, the preamplifier's input noise is near
   70 nV/sqrt(Hz) over a noise bandwidth near 20 MHz, or about 0.3 mV rms per sample, which the
   logic's four-sample filter sees as a slightly soft threshold.
-- The loop bench was not rerun with the monitor in the core. A 50 ps run of a core deck at tt showed
-  that the core parses with the new ports and the monitor in it.
+- The loop bench at tt with the monitor in its core decks (signoff sim, FARM_NGSPICE=1, 2026-12-23 at
+  22:56 and again at 23:40 with the monitor started from its operating point) did not settle its
+  fallback run, from charge that the monitor's input pair draws from vc1 after a start from uic (40 ns
+  runs of the settling deck with and without the monitor, and with its vc1 pin held apart). The core
+  decks now leave the monitor out, which is pending (``monitor_loop_deck``, doc/failures.rst).
