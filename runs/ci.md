@@ -548,3 +548,45 @@ The wall times are from the start and end of each bench's log in the run folder.
 The run missed its 40 minutes by 8.3, 2 minutes more than the third run, with the same long pole: the
 loop bench at ss (38.6 minutes, most of it the pull-in from the mid preset). The logic added under a
 minute of wall time. ci_budget stays in `signoff/pending`.
+
+## 2026-12-24, first run
+
+A fresh clone of commit 0c3fae9 ("Core decks leave the window monitor out: its start from uic draws charge from vc1 through internal gate nodes that .ic cannot set; pending row with the runs"), which adds the window monitor (vctrl_monitor, its
+bench, its thresholds in the model bench), the logic's monitor hops and MON register, the band rule's
+margin and trim product 500, the model bench's ring walks at the other temperature ends and the rows
+over every lock point in service, with the stock ngspice (`HOME=$(mktemp -d) FARM_NGSPICE=0 bash
+.ci/run`), started at 00:30:16 on 8 cores with nothing else running. It ended at 01:15:23 after 2707 s
+(45.1 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`: the spec step passed
+22 of 25 items in 2236 s with the three flow rows, which are pending, the only failures; the faults
+step passed 3 of 3 in 315 s; the measurement tests 129 of 129 and the model tests 77 of 77. The
+monitor bench is not run by `signoff run`, which runs only benches that a row names (pending
+`monitor_bench_in_ci`).
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | not read | 2.7 / 2.2 min | 240 s a run |
+| ring | ss -20 / 105 C | not read | 2.1 / 2.0 min | 240 s a run |
+| ring | ff -20 / 105 C | not read | 2.7 / 2.2 min | 240 s a run |
+| model | tt / ss / ff | 426 / 284 / 350 s | 5.2 / 4.0 / 7.6 min | 480 s |
+| loop | tt / ss / ff | 3645 / 3698 / 4363 s | 29.9 / 35.1 / 33.8 min | 1500 s |
+| pump | tt / ss / ff | not read | 10.5 / 10.1 / 10.6 min | 480 s |
+| buffer | ss | not read | 4.8 min | 480 s |
+| logic | no corners | not read | 24 s | 180 s |
+| faults | | | 5.3 min | 900 s in all |
+| whole `bash .ci/run` | | not summed | 45.1 min | 190 min, 40 min wall |
+
+CPU is the children's user and system time of each bench's own `times` record (`bench.times`), and
+wall time the span between the bench's command file and its log in the run folder. The ring, pump,
+buffer and logic folders hold no such record, so their CPU was not read. Figures of the run:
+
+- Model bench: bandwidth 3.473 to 6.602 MHz at tt, 3.305 to 6.626 MHz at ss, 3.816 to 6.660 MHz at ff
+  over every lock point in service, phase margin 61.31, 60.05 and 56.39 deg; jitter 2.04 / 2.35 / 1.67
+  ps in fallback and 0.69 / 0.81 / 0.61 ps with injection (estimates); hop_us 1.944, 2.412 and 1.824 us.
+  These equal the figures of the committed parameter files (runs/model.md, runs/logic.md).
+- Logic bench: failures 0, cases 87, reset_unknown_outputs 0.
+- Loop bench: the fallback settling run at tt settled (the core decks leave the monitor out, pending
+  `monitor_loop_deck`); every loop row met as before.
+- Faults: the buffer fault, the model bench's pump fault and the logic fault each caught.
+
+The run missed its 40 minutes by 5.1. The long pole is still the loop bench at ss (35.1 minutes).
+ci_budget stays in `signoff/pending`.
