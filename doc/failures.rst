@@ -654,3 +654,8 @@ both temperature ends, 2026-12-23 (runs/window.md, runs/logic.md).
   Ten times the preamplifier current changed nothing, so it is not the tail charging. The core decks
   now leave the monitor out (pending ``monitor_loop_deck``), since in service it has been powered for
   the whole cold start.
+- **The band override release at ff landed one band slower than the cold start.** With the two-count
+  margin the hop's check count of the picked band read 62 where the table had read 61, so the hop
+  stepped one band slower. Both bands serve, and the case expected the cold start's band exactly. The
+  case now takes a band within one of the cold start's and checks that the lock point after the release
+  lies between the monitor's thresholds (logic bench, 2026-12-24, 87 cases, no failure).

@@ -444,10 +444,17 @@ void case_override_from_reset(Cases& cases, const Params& params, int band_at_24
             hop_limit);
         cases.check(hop > 0 && loop.last().status.inj_lock, "no injection lock after the override was released");
         cases.check(!recounted, "the table counted under the override was not usable, so the hop counted it again");
-        // The hop's check count can read one away from the table's, which steps one band
+        // The hop's check count can read one away from the table's, which steps one band, and the
+        // band it lands on must still hold the lock point between the monitor's thresholds
         cases.check(std::abs(loop.last().codes.band - band_at_24) <= 1,
                     "band " + std::to_string(loop.last().codes.band) + " after the release against " +
                         std::to_string(band_at_24) + " from a cold start");
+        if (settle_in_lock(loop))
+            cases.check(inside(thresholds_of(params), loop.last().record.vc1_v),
+                        "the lock point " + number(loop.last().record.vc1_v, "%.4f") +
+                            " V after the release is outside the thresholds");
+        else
+            cases.check(false, "injection lock did not hold after the release");
     }
     cases.end();
 }
