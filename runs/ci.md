@@ -590,3 +590,14 @@ buffer and logic folders hold no such record, so their CPU was not read. Figures
 
 The run missed its 40 minutes by 5.1. The long pole is still the loop bench at ss (35.1 minutes).
 ci_budget stays in `signoff/pending`.
+
+## 2026-12-24, second run
+
+A fresh clone of commit a4c5250 ("Logic bench: the override release case checks the lock point between
+the thresholds beside the band within one"), the first run's design with the CI and monitor records,
+two pending rows and that stronger logic case, with the stock ngspice, started at 01:17:15 on 8 cores
+with nothing else running. It ended at 02:01:49 after 2674 s (44.6 minutes) with `SIGNOFF OPEN ashvel
+(not signed off): 1 passed; open: spec`: the spec step passed 22 of 25 items in 2208 s, the three flow
+rows, which are pending, the only failures; the faults step passed 3 of 3 in 312 s; the measurement
+tests 129 of 129 and the model tests 77 of 77. The bench figures were not read again beyond the
+verdict, since no bench or design changed between the two runs.
