@@ -3,7 +3,7 @@ CONFIG := signoff/ashvel.toml
 CORNER ?= tt
 
 .PHONY: all build loop test unit signoff tables ring-spread swaps loop-full pump-balance phase-lock powerup crossings preset-settle \
-        injection-test path-mismatch loop-crossings pump-enable model-noise model-params noise-plot sequencer-plot plots clean
+        injection-test path-mismatch loop-crossings wire-load pump-enable model-noise model-params noise-plot sequencer-plot plots clean
 
 all: build loop
 
@@ -70,6 +70,11 @@ path-mismatch: build
 loop-crossings: build
 	tools/loop_crossing.sh ss_cold
 	tools/loop_crossing.sh ff_hot_low_vdd
+
+# Every bench that holds a row at 1x and 2x wire load on the ring, the injector and the first divider
+# cell, and doc/wire_load.rst from the runs (about 300 CPU minutes with the stock ngspice)
+wire-load: build
+	tools/wire_load.sh build/wire_load
 
 # vctrl over the first cycles after the pump's enable, started as the loop bench starts (runs/pump_bench.md)
 pump-enable:

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Runs each block's shortest bench once at the crossings of the specification's ranges.
 # Usage: tools/crossings.sh RUN_FOLDER [CONDITION ...]
-# BLOCKS names a subset of the runs (ring_vco ring_top injector ref_buffer divider pfd kick
+# WIRE_SCALE sets the wire-load multiplier of the ring, the injector and the first divider cell (1 unless
+# given). BLOCKS names a subset of the runs (ring_vco ring_top injector ref_buffer divider pfd kick
 # vctrl_preset charge_pump cp_bias). A run left out is judged as not run. JUDGE_ONLY=1 judges the
 # results already in RUN_FOLDER and runs nothing.
 # Exits 1 when a figure misses its budget and 2 when a run failed, stopped early or was not run.
@@ -33,6 +34,8 @@ declare -A setting=(
   [ff_hot]="ff 0.735 105 0.8 0.8"
 )
 conditions=${*:-ss_cold ff_hot_low_vdd ss_low_passives ff_high_passives}
+wire_scale=${WIRE_SCALE:-1.0}
+[[ $wire_scale =~ ^[0-9]+(\.[0-9]+)?$ ]] || { echo "crossings: WIRE_SCALE '$wire_scale' is not a number" >&2; exit 2; }
 all_blocks="ring_vco ring_top injector ref_buffer divider pfd kick vctrl_preset charge_pump cp_bias"
 blocks=${BLOCKS:-$all_blocks}
 for block in $blocks; do
@@ -46,7 +49,7 @@ done
 enter() {
   set -- ${setting[$1]}
   models=$1
-  export VDD=$2 TEMP=$3 RES_SCALE=$4 CAP_SCALE=$5 WIRE_SCALE=1.0
+  export VDD=$2 TEMP=$3 RES_SCALE=$4 CAP_SCALE=$5 WIRE_SCALE=$wire_scale
 }
 
 # Value of 'name = number' or 'name number' in a file, or nothing

@@ -3,6 +3,7 @@
 # Usage: tools/plots.sh [RING_RUN_FOLDER] [LOOP_RUN_FOLDER] [RUN_NAME]
 # RUN_NAME names the runs in the titles (for example "ring and loop benches of 2026-12-21").
 # The folders default to those that `signoff sim signoff/ashvel.toml ring|loop --corner tt` leaves.
+# WIRE_LOAD_RING names a ring run at double wire load, whose tt curves are drawn dashed beside them.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -13,7 +14,7 @@ measure=build/bin/ashvel_measure
 out=doc/plots
 command -v gnuplot > /dev/null || { echo "plots: gnuplot not found (apt-get install gnuplot-nox)" >&2; exit 1; }
 [ -x "$measure" ] || { echo "plots: $measure missing (make build)" >&2; exit 1; }
-for file in "$ring/tt_temp_-20/tuning.csv" "$ring/tt_temp_105/tuning.csv" "$loop/acquire_fallback.txt" \
+for file in "$loop/acquire_fallback.txt" \
   "$loop/settle_fallback.txt" "$loop/settle_injection.txt" \
   "$loop/step_fallback.txt" "$loop/step_fallback_opposite.txt" "$loop/step_injection.txt" "$loop/spur.txt"; do
   [ -f "$file" ] || { echo "plots: no $file" >&2; exit 1; }
@@ -21,10 +22,22 @@ done
 mkdir -p "$out" build/plots
 
 # TUNING CURVES
+# A run folder's corner subfolders are tt_temp_T, with _wire_scale_S added when the run set it.
+tuning_table() {
+  local folder
+  folder=$(ls -d "$1"/tt_temp_"$2" "$1"/tt_temp_"$2"_wire_scale_* 2> /dev/null | head -n 1)
+  [ -n "$folder" ] && [ -f "$folder/tuning.csv" ] || { echo "plots: no tt tuning table at $2 C in $1" >&2; return 1; }
+  awk -F, 'NR > 1 { print $1, $2, $3 }' "$folder/tuning.csv" | sort -k1,1n -k2,2n |
+    awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }'
+}
 for temp in -20 105; do
-  awk -F, 'NR > 1 { print $1, $2, $3 }' "$ring/tt_temp_$temp/tuning.csv" | sort -k1,1n -k2,2n |
-    awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }' > "build/plots/tuning_$temp.dat"
+  tuning_table "$ring" $temp > "build/plots/tuning_$temp.dat"
+  if [ -n "${WIRE_LOAD_RING:-}" ]; then tuning_table "$WIRE_LOAD_RING" $temp > "build/plots/tuning_x2_$temp.dat"; fi
 done
+double_curves=""
+if [ -n "${WIRE_LOAD_RING:-}" ]; then
+  double_curves=', "build/plots/tuning_x2_-20.dat" using 2:3 with lines dt 2 lc rgb "#1f77b4" title "-20 C, 2x wire load", "build/plots/tuning_x2_105.dat" using 2:3 with lines dt 2 lc rgb "#d62728" title "105 C, 2x wire load"'
+fi
 gnuplot <<PLOT
 set terminal pngcairo size 720,480 font ",10"
 set output "$out/tuning.png"
@@ -36,7 +49,7 @@ set yrange [2:15]
 set arrow from 0.2,4 to 0.45,4 nohead dt 2
 set arrow from 0.2,7.5 to 0.45,7.5 nohead dt 2
 plot "build/plots/tuning_-20.dat" using 2:3 with lines lc rgb "#1f77b4" title "-20 C", \
-     "build/plots/tuning_105.dat" using 2:3 with lines lc rgb "#d62728" title "105 C"
+     "build/plots/tuning_105.dat" using 2:3 with lines lc rgb "#d62728" title "105 C"$double_curves
 PLOT
 
 # LOCK TRANSIENTS

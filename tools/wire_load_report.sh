@@ -1,0 +1,306 @@
+#!/usr/bin/env bash
+# Writes doc/wire_load.rst from the runs of tools/wire_load.sh: every row at 1x and 2x wire load with its
+# margins, and the block figures that carry the loads.
+# Usage: tools/wire_load_report.sh RUN_FOLDER [OUTPUT]
+set -euo pipefail
+
+[ $# -ge 1 ] || { echo "usage: tools/wire_load_report.sh RUN_FOLDER [OUTPUT]" >&2; exit 2; }
+root=$(cd "$(dirname "$0")/.." && pwd)
+run=$(cd "$1" && pwd)
+out=${2:-$root/doc/wire_load.rst}
+cd "$root"
+limits=signoff/ashvel.limits.toml
+[ -f "$run/run.txt" ] || { echo "wire_load_report: no run record $run/run.txt" >&2; exit 2; }
+work=$run/report
+rm -rf "$work"
+mkdir -p "$work"
+benches="ring model loop pump buffer"
+
+field() { sed -n "s/^$1 = //p" "$run/run.txt"; }
+run_date=$(field date)
+run_name="make wire-load, $run_date UTC, commit $(field commit) ($(field tree) tree), $(field ngspice) ngspice"
+
+# CPU seconds of one queued job, from the children line of times before and after it
+cpu_of() {
+  awk 'FNR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); t += part[1] * 60 + part[2] } if (NR == FNR) before = t; else after = t }
+    END { printf "%.0f", after - before }' "$1.times_before" "$1.times_after"
+}
+
+# LIMITS
+# name, figure, bound (min or max), limit, unit and stretch flag of every row
+awk '
+  function flush() { if (name != "") printf "%s\t%s\t%s\t%s\t%s\t%s\n", name, figure, bound, limit, (unit == "" ? "-" : unit), stretch }
+  /^\[\[spec\]\]/ { flush(); name = figure = bound = limit = unit = ""; stretch = 0; next }
+  /^\[/ { flush(); name = ""; next }
+  name != "" || /^name *=/ {
+    if (match($0, /^name *= *"[^"]*"/)) { split($0, q, "\""); name = q[2] }
+    else if (match($0, /^figure *= *"/)) { split($0, q, "\""); figure = q[2] }
+    else if (match($0, /^(min|max) *= */)) { split($0, q, /[ =]+/); bound = q[1]; limit = q[2] }
+    else if (match($0, /^unit *= *"/)) { split($0, q, "\""); unit = q[2] }
+    else if (match($0, /^stretch *= *true/)) stretch = 1
+  }
+  END { flush() }' "$limits" > "$work/limits.tsv"
+[ -s "$work/limits.tsv" ] || { echo "wire_load_report: no rows read from $limits" >&2; exit 2; }
+
+# ROWS AT EACH LOAD
+# Each bench's values.csv gives row, where, value, unit. The wire scale is dropped from where.
+for scale in 1 2; do
+  : > "$work/rows_x$scale.tsv"
+  for bench in $benches; do
+    name=rows_x${scale}_$bench
+    read -r status _ < "$run/$name.status" || { echo "wire_load_report: $name has no status (not run)" >&2; exit 2; }
+    csv=$run/$name/spec/values.csv
+    [ -s "$csv" ] || { echo "wire_load_report: no $csv (the $bench run at ${scale}x, exit $status)" >&2; exit 2; }
+    awk -F, -v bench="$bench" 'NR > 1 {
+        where = $2; gsub(/ *wire_scale=[0-9.]+/, "", where); gsub(/_wire_scale_[0-9.]+/, "", where)
+        printf "%s\t%s\t%s\t%s\n", $1, where, $3, bench
+      }' "$csv" >> "$work/rows_x$scale.tsv"
+  done
+done
+
+# WINDOW ROOM
+# From each model run's note on where the band picks land against the monitor's thresholds
+for scale in 1 2; do
+  for corner in tt ss ff; do
+    log=$(ls -d "$run/rows_x${scale}_model/spec/model/$corner"*/rows.stderr 2> /dev/null | head -n 1)
+    [ -n "$log" ] || { echo "wire_load_report: no model run log at $corner, ${scale}x" >&2; exit 2; }
+    sed -n -E 's/^note: window room: .* ([-0-9.]+) mV above the low threshold and ([-0-9.]+) mV below the high one.*/room_low_mv = \1\nroom_high_mv = \2/p' \
+      "$log" > "$work/window_${corner}_x$scale.txt"
+    for key in room_low_mv room_high_mv; do
+      grep -q "^$key = " "$work/window_${corner}_x$scale.txt" ||
+        { echo "wire_load_report: no window room note in $log" >&2; exit 2; }
+    done
+  done
+done
+
+# BLOCK FIGURES
+# From the block benches' results (condition block figure value budget state)
+for scale in 1 2; do
+  results=$run/blocks_x$scale/results.txt
+  [ -s "$results" ] || { echo "wire_load_report: no $results" >&2; exit 2; }
+done
+
+value_at() { # FILE KEY
+  sed -n -E "s/^$2 = ([-+0-9.eE]+|nan).*/\1/p" "$1" | tail -n 1
+}
+block_value() { # SCALE CORNER BLOCK FIGURE
+  awk -v c="$2" -v b="$3" -v f="$4" '$1 == c && $2 == b && $3 == f { print $4; exit }' "$run/blocks_x$1/results.txt"
+}
+model_note_value() { # SCALE CORNER PATTERN: first number after PATTERN in the model run's log
+  local log
+  log=$(ls -d "$run/rows_x$1_model/spec/model/$2"*/rows.stderr 2> /dev/null | head -n 1)
+  [ -n "$log" ] && sed -n -E "s/.*$3 ([-+0-9.eE]+).*/\1/p" "$log" | head -n 1
+}
+
+{
+  for corner in tt ss ff; do
+    for scale in 1 2; do
+      f=$work/window_${corner}_x$scale.txt
+      printf 'monitor\tlowest landing above the low threshold (mV)\t%s\t%s\t%s\n' "$corner" "$scale" "$(value_at "$f" room_low_mv)"
+      printf 'monitor\thighest landing below the high threshold (mV)\t%s\t%s\t%s\n' "$corner" "$scale" "$(value_at "$f" room_high_mv)"
+      printf 'ring_vco\tband 0 at 0.45 V (GHz)\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner ring_top ring_top_ghz 2> /dev/null || true)"
+      printf 'ring_vco\tfrequency near 6 GHz at the mid preset (GHz)\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner injector ring_frequency_ghz)"
+      printf 'ring_vco\tKvco/f at the lowest bandwidth (per volt)\t%s\t%s\t%s\n' "$corner" "$scale" "$(model_note_value $scale $corner 'bandwidth_low_mhz at vctrl [0-9.]+ V, band [0-9]+, ring at -?[0-9]+ C, trim [0-9]+ set with the ring at -?[0-9]+ C, Kvco/f')"
+      printf 'injector\tpulse width (ps)\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner injector pulse_width_ps)"
+      printf 'injector\tbeta\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner injector beta)"
+      printf 'ref_delay\tpath mismatch m (ps)\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner ref_delay path_mismatch_ps)"
+      printf 'tspc23\tfirst cell toggle limit (GHz)\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner tspc23 cell1_fmax_ghz)"
+      printf 'out_buffer\tduty near 7.5 GHz (%%)\t%s\t%s\t%s\n' "$corner" "$scale" "$(block_value $scale $corner out_buffer duty_pct)"
+    done
+  done
+} > "$work/blocks.tsv"
+awk -F'\t' '$5 == "" { print "wire_load_report: no figure for " $1 " " $2 " at " $3 ", " $4 "x"; bad = 1 } END { exit bad }' "$work/blocks.tsv" >&2 ||
+  exit 2
+# The toggle limit must stay 1.2 times the ring's top with the loads doubled
+for scale in 1 2; do
+  for corner in tt ss ff; do
+    awk -F'\t' -v c="$corner" -v s="$scale" '$3 == c && $4 == s && $2 ~ /^band 0/ { top = $5 } $3 == c && $4 == s && $2 ~ /toggle/ { cell = $5 }
+      END { printf "tspc23\ttoggle limit over 1.2 times band 0 at 0.45 V\t%s\t%s\t%.3f\n", c, s, cell / (1.2 * top) }' "$work/blocks.tsv"
+  done
+done >> "$work/blocks.tsv"
+
+# WHAT CARRIES EACH ROW
+# The blocks whose loads reach a row, by the row's figure
+carriers() {
+  case $1 in
+    ring.*) echo "ring_vco" ;;
+    model.jitter_*) echo "ring_vco injector" ;;
+    model.bandwidth_*|model.phase_margin_deg) echo "ring_vco" ;;
+    model.hop_us) echo "ring_vco injector monitor" ;;
+    loop.spur_dbc) echo "ref_delay injector" ;;
+    loop.power_mw) echo "ring_vco injector" ;;
+    loop.locked_*|loop.step_error_*) echo "ring_vco injector" ;;
+    pump.static_phase_error_ps) echo "ref_delay" ;;
+    buffer.*) echo "out_buffer" ;;
+    *) echo "" ;;
+  esac
+}
+
+# TABLE OF ROWS
+# Margin is the distance to the limit in the row's unit, and as a share of the limit's size.
+join_rows() {
+  awk -F'\t' -v OFS='\t' '
+    FILENAME ~ /limits/ { figure[$1] = $2; bound[$1] = $3; limit[$1] = $4; unit[$1] = $5; stretch[$1] = $6; next }
+    FILENAME ~ /rows_x1/ { one[$1 SUBSEP $2] = $3; order[++n] = $1 SUBSEP $2; next }
+    { two[$1 SUBSEP $2] = $3 }
+    END {
+      for (i = 1; i <= n; i++) {
+        key = order[i]; split(key, part, SUBSEP); row = part[1]
+        if (!(row in bound)) continue
+        a = one[key]; b = (key in two) ? two[key] : "none"
+        m1 = (bound[row] == "max") ? limit[row] - a : a - limit[row]
+        m2 = (b == "none") ? "none" : ((bound[row] == "max") ? limit[row] - b : b - limit[row])
+        print row, part[2], figure[row], bound[row], limit[row], unit[row], stretch[row], a, b, m1, m2
+      }
+    }' "$work/limits.tsv" "$work/rows_x1.tsv" "$work/rows_x2.tsv"
+}
+join_rows > "$work/joined.tsv"
+[ -s "$work/joined.tsv" ] || { echo "wire_load_report: no row joined its limit" >&2; exit 2; }
+missing=$(awk -F'\t' '$9 == "none" { print $1 " at " $2 }' "$work/joined.tsv")
+[ -z "$missing" ] || { echo "wire_load_report: rows with no 2x figure: $missing" >&2; exit 2; }
+
+# Largest relative move among a row's carrier figures at its corner
+moved_by() { # FIGURE WHERE
+  local corner=${2%% *} carrier list=""
+  for carrier in $(carriers "$1"); do
+    list="$list $carrier"
+  done
+  [ -n "$list" ] || { echo "none of the three blocks' loads reach it"; return; }
+  awk -F'\t' -v c="$corner" -v list="$list" '
+    BEGIN { n = split(list, names, " "); for (i = 1; i <= n; i++) wanted[names[i]] = 1 }
+    $1 in wanted && $3 == c { if ($4 == 1) one[$1 SUBSEP $2] = $5; else two[$1 SUBSEP $2] = $5 }
+    END {
+      best = -1
+      for (k in one) {
+        if (!(k in two) || one[k] == 0) continue
+        change = (two[k] - one[k]) / (one[k] < 0 ? -one[k] : one[k]) * 100
+        size = change < 0 ? -change : change
+        if (size > best) { best = size; split(k, part, SUBSEP); pick = sprintf("%s %s %+.1f%%", part[1], part[2], change) }
+      }
+      print (best < 0 ? "no block figure" : pick)
+    }' "$work/blocks.tsv"
+}
+
+# DOCUMENT
+cpu_total=0
+{
+  echo "Wire load"
+  echo "========="
+  echo
+  echo ".. Written by tools/wire_load_report.sh from the runs of \`make wire-load\` (tools/wire_load.sh)."
+  echo "   Edit the generator, not this file."
+  echo
+  echo "Nothing analog is drawn on ASAP7, so the layout's risk is carried by the wire loads. Every net"
+  echo "of the ring, the injector and the first divider cell takes \`\`wire_scale\`\` times its estimated"
+  echo "load (1 fF between blocks and 0.15 fF on a local net, each times \`\`cap_scale\`\`). Here that load is"
+  echo "doubled, every bench that holds a row is run again at every corner where the row applies, and each"
+  echo "margin at 1x is set beside its margin at 2x. The model bench measures its own parameters under the"
+  echo "same loads, so the model rows take the doubled loads through the ring's tuning, the injector and"
+  echo "the dividers. The logic bench runs the committed parameter files and takes no wire load, so its"
+  echo "rows are not in the tables."
+  echo
+  echo "Runs"
+  echo "----"
+  echo
+  echo "Every figure below is from the schematic, from one run of \`\`tools/wire_load.sh\`\`: $run_name,"
+  echo "on $(field cores) cores. Each bench ran as \`\`signoff sim signoff/ashvel.toml BENCH --at wire_scale=S\`\`"
+  echo "at the corners of its rows, and the block benches as \`\`WIRE_SCALE=S tools/crossings.sh\`\` at tt,"
+  echo "ss and ff."
+  echo
+  echo "+-------------------+-------+--------------+-----------+----------+"
+  echo "| Run               | Load  | Exit status  | CPU (s)   | Wall (s) |"
+  echo "+===================+=======+==============+===========+==========+"
+  for bench in $benches blocks; do
+    for scale in 1 2; do
+      if [ $bench = blocks ]; then name=blocks_x$scale; else name=rows_x${scale}_$bench; fi
+      read -r status wall < "$run/$name.status"
+      cpu=$(cpu_of "$run/$name")
+      cpu_total=$((cpu_total + cpu))
+      printf '| %-17s | %-5s | %-12s | %-9s | %-8s |\n' "$bench" "${scale}x" "$status" "$cpu" "$wall"
+      echo "+-------------------+-------+--------------+-----------+----------+"
+    done
+  done
+  echo
+  echo "The block benches exit 2 because they leave out the detector, pump, preset and bias runs, which"
+  echo "carry none of the three blocks' loads. In all the runs took $cpu_total CPU seconds."
+  echo
+  echo "Rows"
+  echo "----"
+  echo
+  echo "Margin is the distance from the figure to the limit in the row's unit, positive when met, and in"
+  echo "brackets as a share of the limit's size. Stretch rows are marked (s). The last column names the"
+  echo "block figure that moved most at that corner among those that carry the row (next table)."
+  echo
+  echo ".. list-table::"
+  echo "   :header-rows: 1"
+  echo
+  echo "   * - Row"
+  echo "     - Where"
+  echo "     - Limit"
+  echo "     - 1x"
+  echo "     - 2x"
+  echo "     - Margin 1x"
+  echo "     - Margin 2x"
+  echo "     - Change"
+  echo "     - Moved most"
+  while IFS=$'\t' read -r row where figure bound limit unit stretch a b m1 m2; do
+    [ "$unit" != - ] || unit=""
+    mark=""; [ "$stretch" = 0 ] || mark=" (s)"
+    awk -v row="$row$mark" -v where="$where" -v bound="$bound" -v limit="$limit" -v unit="$unit" -v a="$a" -v b="$b" \
+      -v m1="$m1" -v m2="$m2" -v moved="$(moved_by "$figure" "$where")" '
+      function share(m) { return (limit == 0) ? "" : sprintf(" (%.0f%%)", m / (limit < 0 ? -limit : limit) * 100) }
+      BEGIN {
+        printf "   * - %s\n     - %s\n     - %s %s %s\n     - %s\n     - %s\n", row, where, (bound == "max" ? "at most" : "at least"), limit, unit, a, b
+        printf "     - %.4g%s\n     - %.4g%s\n     - %+.4g\n     - %s\n", m1, share(m1), m2, share(m2), m2 - m1, moved
+      }'
+  done < "$work/joined.tsv"
+  echo
+  echo "Rows at 2x below a tenth of their limit's size, or lost"
+  echo "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~"
+  echo
+  awk -F'\t' '$7 == 0 && $5 != 0 && ($11 < 0 || $11 < 0.1 * ($5 < 0 ? -$5 : $5)) {
+      printf "- %s at %s: %s at 2x against %s %s (margin %.4g at 1x, %.4g at 2x)\n", $1, $2, $9, ($4 == "max" ? "at most" : "at least"), $5, $10, $11; n++ }
+    $7 == 0 && $5 == 0 && $11 < 0 { printf "- %s at %s: %s at 2x, lost\n", $1, $2, $9; n++ }
+    $7 == 0 && $3 ~ /locked/ && $9 < 1 { printf "- %s at %s: not locked at 2x\n", $1, $2; n++ }
+    END { if (n == 0) print "None." }' "$work/joined.tsv"
+  echo
+  echo "The lock rows (at least 1) are pass or fail, so their margin is 0 whenever they hold."
+  echo
+  echo "Largest move"
+  echo "~~~~~~~~~~~~"
+  echo
+  awk -F'\t' '$7 == 0 && $5 != 0 {
+      size = ($5 < 0 ? -$5 : $5); loss = ($10 - $11) / size * 100
+      if (n == 0 || loss > worst) { worst = loss; pick = sprintf("%s at %s, whose margin fell from %.4g to %.4g, %.1f%% of its limit", $1, $2, $10, $11, loss) }
+      n++ }
+    END { print "The largest loss of margin at 2x is " pick "." }' "$work/joined.tsv"
+  echo
+  echo "Block figures"
+  echo "-------------"
+  echo
+  echo "The block benches run at the corners' own temperatures. The Kvco/f is the model's at the point"
+  echo "of the lowest bandwidth, and the window room is where the model's band picks land against the"
+  echo "monitor's thresholds, from the notes of each model run."
+  echo
+  echo ".. list-table::"
+  echo "   :header-rows: 1"
+  echo
+  echo "   * - Block"
+  echo "     - Figure"
+  echo "     - Corner"
+  echo "     - 1x"
+  echo "     - 2x"
+  echo "     - Change"
+  awk -F'\t' '
+    { key = $1 SUBSEP $2 SUBSEP $3; if ($4 == 1) one[key] = $5; else two[key] = $5; if (!(key in seen)) { seen[key] = 1; order[++n] = key } }
+    END {
+      for (i = 1; i <= n; i++) {
+        split(order[i], part, SUBSEP); a = one[order[i]]; b = two[order[i]]
+        change = (a == 0) ? "" : sprintf("%+.1f%%", (b - a) / (a < 0 ? -a : a) * 100)
+        printf "   * - %s\n     - %s\n     - %s\n     - %s\n     - %s\n     - %s\n", part[1], part[2], part[3], a, b, change
+      }
+    }' "$work/blocks.tsv"
+  echo
+  echo "The tuning curves at tt with the 2x curves dashed are in plots/tuning.png."
+} > "$out"
+echo "wire_load_report: wrote $out"
