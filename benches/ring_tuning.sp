@@ -97,8 +97,9 @@ set limit = @STEP_LIMIT@
 * BAND WALK
 * Band 16 runs first, then the faster bands down to 0 and the slower bands up to 31. Each band's first
 * run is at the window end that decides whether the band reaches into the range (0.20 V on the fast
-* side, 0.45 V on the slow side), and a side stops at its first band that does not. The bench checks
-* that the bands' frequencies keep their order beyond that band.
+* side, 0.45 V on the slow side), and a side stops at its first band that does not, after running it
+* in full on the fast side. The bench checks that the bands' frequencies keep their order beyond that
+* band.
 foreach band 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   set open = 1
   set fast = 0
@@ -239,7 +240,9 @@ foreach band 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 17 18 19 20 21 22 23 24 25
       set last = "$&period"
       let band_periods[$index] = period
 
-      * The deciding run ends its side when the band cannot reach into the range.
+      * The deciding run ends its side when the band cannot reach into the range. On the fast side the
+      * band is still run in full and kept, because it is the second band above the range's top, and
+      * without it the two-band cover would end at the top of the next slower band.
       let excluded = 0
       if ($runs eq 0) and ($band ne 16) and ($good eq 1)
         if $fast eq 1
@@ -248,15 +251,16 @@ foreach band 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 17 18 19 20 21 22 23 24 25
           let excluded = frequency lt @LOW@e9
         end
       end
+      if (excluded eq 1) and ($fast eq 1)
+        echo "CEILING $band"
+        set fast_open = 0
+        let excluded = 0
+      end
       if excluded eq 1
         echo "EXCLUDED $band,$control,$&frequency,$&power,$&reached,$stop,$step"
         set runs = 5
         set band_open = 0
-        if $fast eq 1
-          set fast_open = 0
-        else
-          set slow_open = 0
-        end
+        set slow_open = 0
       else
         echo "ROW $band,$control,$&frequency,$&power,$&reached,$stop,$step"
         if ($runs eq 0) and ($band ne 16) and ($good eq 1)
