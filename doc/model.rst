@@ -69,6 +69,38 @@ a number. The loop bench's own file for its step runs has no noise rows, no ``tu
      - Hz; offset and PSD
      - the noise rows below (rad^2/Hz, s^2/Hz, A^2/Hz, single-sided)
 
+The reader checks the whole file before it returns, and each refusal names the file, the line, the key
+and the value. Beyond the form of a line it refuses:
+
+- a value of zero or below for the supply, the scales, fref, every resistor and capacitor of the
+  filter, the preset settling time, the pump currents, the detector's reset pulse and flag thresholds,
+  the injector's pulse and inj_seen sample, the path delays, the noise carrier, and the offsets and
+  densities of the noise rows,
+- a band that is not a code from 0 to 31, a trim that is not 1 to 15, a temperature at or below
+  -273.15 C, and ``retimer_clock_cycles`` outside 0 to 1, since it is a fraction of a ring cycle,
+- a vctrl of a ``tuning``, ``tuning_at`` or ``icp`` row outside 0 to vdd_v, presets that do not rise
+  from low to high within the supply, and monitor thresholds likewise,
+- a band, in ``tuning`` or at one temperature of ``tuning_at``, with fewer than two rows or a
+  frequency that does not rise strictly with vctrl (the rows may come in any order),
+- two rows of one table at one abscissa (icp at one trim and vctrl, injection at one lag, a noise
+  source at one offset), and fewer than two injection rows,
+- a noise carrier that is not a whole multiple of fref.
+
+``pump_leakage_a``, ``kick_charge_c``, ``pfd_balance_s``, the injection advance and the path mismatch
+are signed measurements and are not held to a range.
+
+Every command reads and checks its files before it prints, and ``logic`` reads all of its files before
+the first case. ``step`` refuses a ``--vctrl`` outside the tuning rows of the band in use (for a band
+past the rows, the end band whose curve it takes). ``rows``, ``window`` and ``step`` hold their figures
+back until the last is made, so that a run that fails prints none. The one exception is
+``jitter_injection_ps``, which ``rows`` leaves out with exit status 2 while it prints the others. The
+threshold ratios of ``window`` are held to the window with their tolerance and drift, as ``rows`` holds
+the file's own thresholds, and not to the tuning rows. Note that at ff the monitor's high threshold of
+0.4591 V lies above the last tuning row at 0.45 V, so the rows there take lock points up to 0.4651 V on
+the tuning curve's linear extension, and both the lowest bandwidth and the least phase margin at ff
+fall at 0.4650 V (``ashvel_model rows`` on the ff file of ``make model-params`` of 2026-12-23, run
+2026-12-24).
+
 Time-domain loop
 ----------------
 

@@ -114,6 +114,9 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         return 2;
     }
 
+    // The figures are held back until the last is made, so that a file that fails late prints none. A
+    // missing injection jitter alone still lets the others out, with exit status 2.
+    std::ostringstream figures;
     int status = 0;
     try {
         const Params params = read_params(params_path);
@@ -176,9 +179,9 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         const Landing lowest_landing = *std::min_element(landed.begin(), landed.end(), by_vctrl);
         const Landing highest_landing = *std::max_element(landed.begin(), landed.end(), by_vctrl);
 
-        out << "bandwidth_low_mhz = " << number(service.lowest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
-        out << "bandwidth_high_mhz = " << number(service.highest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
-        out << "phase_margin_deg = " << number(service.least_margin.figures.phase_margin_deg) << "\n";
+        figures << "bandwidth_low_mhz = " << number(service.lowest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
+        figures << "bandwidth_high_mhz = " << number(service.highest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
+        figures << "phase_margin_deg = " << number(service.least_margin.figures.phase_margin_deg) << "\n";
         err << "note: the rows are taken at every lock point in service, vctrl " << number(in_low) << " to "
             << number(in_high) << " V (thresholds " << number(params.monitor_low_v) << " and "
             << number(params.monitor_high_v) << " V, each widened by " << number(monitor_tolerance_v * 1e3, "%.0f")
@@ -226,7 +229,7 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
             params, fallback_transfers(loop, params.noise_carrier_hz,
                                        log_offsets(jitter_low_hz, jitter_high_hz, fallback_per_decade)));
         const Jitter fallback_jitter = integrate_jitter(fallback, params.noise_carrier_hz);
-        out << "jitter_fallback_ps = " << number(fallback_jitter.total_s * 1e12) << "\n";
+        figures << "jitter_fallback_ps = " << number(fallback_jitter.total_s * 1e12) << "\n";
         err << jitter_note("jitter_fallback_ps", fallback_jitter);
         err << "note: the jitter is taken at " << describe(noise_case) << ", carrier "
             << number(params.noise_carrier_hz / 1e9, "%.3f") << " GHz, 10 kHz to 125 MHz\n";
@@ -250,7 +253,7 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
                 params, operating, true, log_offsets(jitter_low_hz, jitter_high_hz, injection_per_decade)));
             const auto injection = output_spectrum(params, measured);
             const Jitter injection_jitter = integrate_jitter(injection, params.noise_carrier_hz);
-            out << "jitter_injection_ps = " << number(injection_jitter.total_s * 1e12) << "\n";
+            figures << "jitter_injection_ps = " << number(injection_jitter.total_s * 1e12) << "\n";
             err << jitter_note("jitter_injection_ps", injection_jitter);
             if (table.is_open())
                 write_rows(table, "injection", injection);
@@ -267,6 +270,7 @@ int run_rows(const std::vector<std::string>& arguments, std::ostream& out, std::
         err << "ashvel_model rows: " << error.what() << "\n";
         return 2;
     }
+    out << figures.str();
     return status;
 }
 

@@ -2,11 +2,13 @@
 
 #include "ashvel_model/loop.hpp"
 #include "ashvel_model/params.hpp"
+#include "ashvel_model/tuning.hpp"
 
 #include <cmath>
 #include <cstdio>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace ashvel_model {
@@ -99,12 +101,19 @@ int run_step(const std::vector<std::string>& arguments, std::ostream& out, std::
             throw UsageError("--cycles must be at least 1");
         if (codes.trim < 1 || codes.trim > 15)
             throw UsageError("--trim must be 1 to 15");
+        const TuningCurve band = Tuning(params.tuning).extended_curve(codes.band);
+        const double lowest = band.vctrl_points().front(), highest = band.vctrl_points().back();
+        if (vctrl < lowest || vctrl > highest)
+            throw std::invalid_argument("--vctrl " + options["vctrl"] + " V lies outside the tuning rows of band " +
+                                        std::to_string(codes.band) + line(", %.4g to %.4g V", lowest, highest, 0));
 
         // RUN FROM LOCK
+        // The cycles are held back until the run ends, so that a failed run prints none
         Loop loop(params, codes, {vctrl, vctrl, vctrl});
         if (options.count("step-ps"))
             loop.set_reference_step(number(options, "step-ps") * 1e-12, whole(options, "step-cycle"));
         loop.place_error(codes, error_s);
+        std::ostringstream figures;
         CycleRecord record;
         for (int k = 0; k < cycles; ++k) {
             record = loop.cycle(codes);
@@ -112,10 +121,11 @@ int run_step(const std::vector<std::string>& arguments, std::ostream& out, std::
                 err << "ashvel_model step: no divider edge in reference cycle " << k << "\n";
                 return 2;
             }
-            out << line("cycle = %.0f %.4f %.7f\n", k, record.error_s * 1e12, record.vctrl_v);
+            figures << line("cycle = %.0f %.4f %.7f\n", k, record.error_s * 1e12, record.vctrl_v);
         }
-        out << line("error_end_ps = %.4f\n", record.error_s * 1e12, 0, 0);
-        out << line("vctrl_end_v = %.7f\n", record.vctrl_v, 0, 0);
+        figures << line("error_end_ps = %.4f\n", record.error_s * 1e12, 0, 0);
+        figures << line("vctrl_end_v = %.7f\n", record.vctrl_v, 0, 0);
+        out << figures.str();
         return 0;
     } catch (const UsageError& error) {
         err << "ashvel_model step: " << error.what() << "\n" << usage << "\n";

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <sstream>
 #include <string>
 
 namespace ashvel_model {
@@ -32,12 +33,13 @@ std::string describe(const Landing& landing)
 
 }  // namespace
 
-// ashvel_model window PARAMS [--margin COUNTS] [--product P] [--tolerance MV] [--drift MV]
+// ashvel_model window PARAMS [--margin COUNTS] [--product P] [--tolerance MV] [--drift MV] [--low RATIO --high RATIO]
 // Prints where the rows hold over every lock point in service, where a band pick lands, the room
 // between them at each end, and the threshold span that leaves the tolerance and drift on both sides.
 int run_window(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    const char* usage = "usage: ashvel_model window PARAMS [--margin COUNTS] [--product P] [--tolerance MV] [--drift MV]\n";
+    const char* usage = "usage: ashvel_model window PARAMS [--margin COUNTS] [--product P] [--tolerance MV] [--drift MV] "
+                        "[--low RATIO --high RATIO]\n";
     std::string path;
     BandRule rule;
     double tolerance_v = monitor_tolerance_v, drift_v = monitor_drift_v, low_ratio = 0, high_ratio = 0;
@@ -69,56 +71,67 @@ int run_window(const std::vector<std::string>& arguments, std::ostream& out, std
         err << usage;
         return 2;
     }
-    if (path.empty()) {
+    if (path.empty() || (low_ratio > 0) != (high_ratio > 0)) {
         err << usage;
         return 2;
     }
 
     try {
         const Params params = read_params(path);
+        // Thresholds are held to the window as the rows command holds the file's own
+        const double in_low = low_ratio * params.vdd_v - tolerance_v - drift_v;
+        const double in_high = high_ratio * params.vdd_v + tolerance_v + drift_v;
+        if (low_ratio > 0 && !(in_low > window_bottom_v && in_high < window_top_v(params) && in_low < in_high))
+            throw std::invalid_argument("--low " + number(low_ratio) + " and --high " + number(high_ratio) +
+                                        " put the thresholds at " + number(low_ratio * params.vdd_v) + " and " +
+                                        number(high_ratio * params.vdd_v) + " V, which with their tolerance and drift " +
+                                        "do not lie inside the window, " + number(window_bottom_v, "%.2f") + " to " +
+                                        number(window_top_v(params)) + " V");
+
+        // The figures are held back until every one is made, so that a file that fails prints none
+        std::ostringstream figures;
         for (double temp : temperatures(params)) {
             const SlopeTrim cal = slope_trim(params, tuning_at(params, temp), rule);
-            out << "slope_at_" << number(temp, "%.0f") << "c = band " << cal.band << " SLOPE " << cal.slope_code
+            figures << "slope_at_" << number(temp, "%.0f") << "c = band " << cal.band << " SLOPE " << cal.slope_code
                 << " trim " << cal.trim << "\n";
         }
         const WindowRoom room = window_room(params, rule, {});
-        out << "landing_low_v = " << number(room.lowest_landing.vctrl_v) << "\n";
-        out << "landing_high_v = " << number(room.highest_landing.vctrl_v) << "\n";
+        figures << "landing_low_v = " << number(room.lowest_landing.vctrl_v) << "\n";
+        figures << "landing_high_v = " << number(room.highest_landing.vctrl_v) << "\n";
         err << "note: lowest landing " << describe(room.lowest_landing) << ", highest "
             << describe(room.highest_landing) << "\n";
         if (std::isnan(room.rows_low_v)) {
-            out << "rows_low_v = nan\nrows_high_v = nan\n";
+            figures << "rows_low_v = nan\nrows_high_v = nan\n";
             err << "note: the rows fail between the landings\n";
+            out << figures.str();
             return 0;
         }
-        out << "rows_low_v = " << number(room.rows_low_v) << "\n";
-        out << "rows_high_v = " << number(room.rows_high_v) << "\n";
+        figures << "rows_low_v = " << number(room.rows_low_v) << "\n";
+        figures << "rows_high_v = " << number(room.rows_high_v) << "\n";
         const double need = 2 * (tolerance_v + drift_v);
         const double room_low = room.lowest_landing.vctrl_v - room.rows_low_v;
         const double room_high = room.rows_high_v - room.highest_landing.vctrl_v;
-        out << "room_low_mv = " << number(room_low * 1e3, "%.1f") << "\n";
-        out << "room_high_mv = " << number(room_high * 1e3, "%.1f") << "\n";
-        out << "room_needed_mv = " << number(need * 1e3, "%.1f") << "\n";
+        figures << "room_low_mv = " << number(room_low * 1e3, "%.1f") << "\n";
+        figures << "room_high_mv = " << number(room_high * 1e3, "%.1f") << "\n";
+        figures << "room_needed_mv = " << number(need * 1e3, "%.1f") << "\n";
         // Span of nominal thresholds that keeps the tolerance and the drift on both sides
         const double low_from = room.rows_low_v + tolerance_v + drift_v;
         const double low_to = room.lowest_landing.vctrl_v - tolerance_v - drift_v;
         const double high_from = room.highest_landing.vctrl_v + tolerance_v + drift_v;
         const double high_to = room.rows_high_v - tolerance_v - drift_v;
-        out << "threshold_low_span = " << number(low_from) << " " << number(low_to) << " V, ratio "
+        figures << "threshold_low_span = " << number(low_from) << " " << number(low_to) << " V, ratio "
             << number(low_from / params.vdd_v) << " " << number(low_to / params.vdd_v) << "\n";
-        out << "threshold_high_span = " << number(high_from) << " " << number(high_to) << " V, ratio "
+        figures << "threshold_high_span = " << number(high_from) << " " << number(high_to) << " V, ratio "
             << number(high_from / params.vdd_v) << " " << number(high_to / params.vdd_v) << "\n";
         if (low_ratio > 0 && high_ratio > 0) {
             // Every lock point between the thresholds less their tolerance and one period of drift
             WindowRoom between;
-            const double low = low_ratio * params.vdd_v - tolerance_v - drift_v;
-            const double high = high_ratio * params.vdd_v + tolerance_v + drift_v;
-            figures_between(service_points(params, rule, rule_trims(params, rule)), low, high, between);
-            out << "thresholds_v = " << number(low_ratio * params.vdd_v) << " " << number(high_ratio * params.vdd_v) << "\n";
-            out << "in_service_bandwidth_mhz = " << number(between.lowest_bandwidth.figures.bandwidth_hz / 1e6) << " "
+            figures_between(service_points(params, rule, rule_trims(params, rule)), in_low, in_high, between);
+            figures << "thresholds_v = " << number(low_ratio * params.vdd_v) << " " << number(high_ratio * params.vdd_v) << "\n";
+            figures << "in_service_bandwidth_mhz = " << number(between.lowest_bandwidth.figures.bandwidth_hz / 1e6) << " "
                 << number(between.highest_bandwidth.figures.bandwidth_hz / 1e6) << "\n";
-            out << "in_service_margin_deg = " << number(between.least_margin.figures.phase_margin_deg, "%.2f") << "\n";
-            out << "landing_room_mv = " << number((room.lowest_landing.vctrl_v - low_ratio * params.vdd_v) * 1e3, "%.1f")
+            figures << "in_service_margin_deg = " << number(between.least_margin.figures.phase_margin_deg, "%.2f") << "\n";
+            figures << "landing_room_mv = " << number((room.lowest_landing.vctrl_v - low_ratio * params.vdd_v) * 1e3, "%.1f")
                 << " " << number((high_ratio * params.vdd_v - room.highest_landing.vctrl_v) * 1e3, "%.1f") << "\n";
         }
         err << "note: rows between " << number(room.rows_low_v) << " and " << number(room.rows_high_v)
@@ -127,6 +140,7 @@ int run_window(const std::vector<std::string>& arguments, std::ostream& out, std
             << " MHz at " << describe(room.highest_bandwidth) << "; margin "
             << number(room.least_margin.figures.phase_margin_deg, "%.2f") << " deg at "
             << describe(room.least_margin) << "\n";
+        out << figures.str();
     } catch (const std::exception& error) {
         err << "ashvel_model window: " << error.what() << "\n";
         return 2;

@@ -91,7 +91,9 @@ struct Params {
 enum class Needs { everything, loop };
 
 // Throws ParamsError naming the file and line on an unparsed line, an unknown or repeated scalar key,
-// a malformed row or a missing key.
+// a malformed row, a missing key or a number out of its range (a passive or delay of zero or below, a
+// band or trim that is not a code, a voltage outside the supply, a band whose frequency does not rise
+// strictly with vctrl, a table that repeats its abscissa). The whole file is checked before it is returned.
 Params read_params(const std::string& path, Needs needs = Needs::everything);
 Params parse_params(const std::string& text, const std::string& origin, Needs needs = Needs::everything);
 
