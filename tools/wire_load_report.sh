@@ -10,15 +10,23 @@ run=$(cd "$1" && pwd)
 out=${2:-$root/doc/wire_load.rst}
 cd "$root"
 limits=signoff/ashvel.limits.toml
-[ -f "$run/run.txt" ] || { echo "wire_load_report: no run record $run/run.txt" >&2; exit 2; }
 work=$run/report
 rm -rf "$work"
 mkdir -p "$work"
 benches="ring model loop pump buffer"
 
-field() { sed -n "s/^$1 = //p" "$run/run.txt"; }
-run_date=$(field date)
-run_name="make wire-load, $run_date UTC, commit $(field commit) ($(field tree) tree), $(field ngspice) ngspice"
+# Record of one job (NAME.run, or run.txt of a folder written before jobs had their own)
+job_record() {
+  if [ -f "$run/$1.run" ]; then echo "$run/$1.run"
+  elif [ -f "$run/run.txt" ]; then echo "$run/run.txt"
+  else echo "wire_load_report: no record of the run $1" >&2; return 1
+  fi
+}
+field() { # NAME KEY
+  local file
+  file=$(job_record "$1") || exit 2
+  sed -n "s/^$2 = //p" "$file"
+}
 
 # CPU seconds of one queued job, from the children line of times before and after it
 cpu_of() {
@@ -202,22 +210,31 @@ cpu_total=0
   echo "Runs"
   echo "----"
   echo
-  echo "Every figure below is from the schematic, from one run of \`\`tools/wire_load.sh\`\`: $run_name,"
-  echo "on $(field cores) cores. Each bench ran as \`\`signoff sim signoff/ashvel.toml BENCH --at wire_scale=S\`\`"
-  echo "at the corners of its rows, and the block benches as \`\`WIRE_SCALE=S tools/crossings.sh\`\` at tt,"
-  echo "ss and ff."
+  echo "Every figure below is from the schematic, from the runs of \`\`tools/wire_load.sh\`\` in the table."
+  echo "Each bench ran as \`\`signoff sim signoff/ashvel.toml BENCH --at wire_scale=S\`\` at the corners of"
+  echo "its rows, and the block benches as \`\`WIRE_SCALE=S tools/crossings.sh\`\` at tt, ss and ff. CPU is"
+  echo "the user and system time of each run and its children, and the runs shared the machine's cores"
+  echo "with each other and with other work."
   echo
-  echo "+-------------------+-------+--------------+-----------+----------+"
-  echo "| Run               | Load  | Exit status  | CPU (s)   | Wall (s) |"
-  echo "+===================+=======+==============+===========+==========+"
+  echo ".. list-table::"
+  echo "   :header-rows: 1"
+  echo
+  echo "   * - Run"
+  echo "     - Load"
+  echo "     - Started (UTC)"
+  echo "     - Commit"
+  echo "     - ngspice"
+  echo "     - Exit status"
+  echo "     - CPU (s)"
+  echo "     - Wall (s)"
   for bench in $benches blocks; do
     for scale in 1 2; do
       if [ $bench = blocks ]; then name=blocks_x$scale; else name=rows_x${scale}_$bench; fi
       read -r status wall < "$run/$name.status"
       cpu=$(cpu_of "$run/$name")
       cpu_total=$((cpu_total + cpu))
-      printf '| %-17s | %-5s | %-12s | %-9s | %-8s |\n' "$bench" "${scale}x" "$status" "$cpu" "$wall"
-      echo "+-------------------+-------+--------------+-----------+----------+"
+      printf '   * - %s\n     - %sx\n     - %s\n     - %s (%s tree)\n     - %s\n     - %s\n     - %s\n     - %s\n' \
+        "$bench" "$scale" "$(field $name date)" "$(field $name commit)" "$(field $name tree)" "$(field $name ngspice)" "$status" "$cpu" "$wall"
     done
   done
   echo
