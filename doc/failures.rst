@@ -541,6 +541,11 @@ Loop model, time domain
   hold the ring in the model, and the injection-mode ring transfer equalled the fallback one (0.086
   against 0.086 at 1 MHz). The file's ref_pfd delay now puts the lag near zero (ring transfer 0.009 at
   1 MHz), and the injection-mode transfers fail when the settled lag lies outside the rows.
+- **Speed tests failed on a loaded machine.** The speed tests held a locked reference cycle under
+  0.1 ms and the transfers at 20 offsets under 10 s of wall time, and the transfers ran over their
+  limit while ngspice runs of other benches shared the machine. The tests now limit counts of work
+  instead: the events and pieces of the phase integral in a cycle, and the reference cycles of the
+  transfers. The times are printed for information.
 
 Model bench
 -----------

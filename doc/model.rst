@@ -352,11 +352,51 @@ both modes with both settling times doubled moved no gain by more than 0.1% (syn
 Speed
 ~~~~~
 
-``model/tests/test_speed.cpp`` prints the time of a reference cycle and of the transfers. In the
-last ``make -C model test`` of 2026-12-23, on the synthetic corner with injection on, a locked
-reference cycle took 3.16 us, against 1.5 ms for 1e4 times the transistor loop's 15 s. The transfers
-at 20 offsets from 10 kHz to 125 MHz took 2.85 s. The machine was shared with ngspice runs of other
-benches, and repeats of the same tests that day gave 2.1 to 3.5 us and 2.5 to 4.2 s.
+The speed tests in ``model/tests/test_speed.cpp`` limit counts of the model's work and never its run
+time, because CI runs on loaded machines with as few as two cores. Every reference cycle records the
+events it takes from its queue, a stop at the divider count among them, and the pieces of the ring
+phase integral, Newton's steps towards the divider count included. ``measured_transfers`` can also
+report the reference cycles it runs, the trial cycles of the error placement among them. The times are
+printed for information alone.
+
+The model must be 1e4 times faster than the transistor loop, which takes about 15 s of CPU a reference
+cycle (16.9 s for the loop bench's transistor pair at tt, Loop model runs, Model against transistors),
+so a model cycle may take 1.5 ms. The counts below are those of ``make -C model test`` of 2026-12-24
+on the synthetic corner with injection on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Now
+     - Limit
+     - Reason for the limit
+   * - Events in a locked cycle, most of 20000
+     - 8
+     - 8
+     - The five edges the cycle schedules, the divider count, div_pfd and the reset
+   * - Pieces in a locked cycle, mean of 20000
+     - 17.4
+     - 24
+     - Pieces of half the length give 25.4
+   * - Pieces in a locked cycle, most of 20000
+     - 44
+     - 64
+     - Room for a few Newton steps more where rounding differs
+   * - Reference cycles of the transfers at 20 offsets
+     - 895060
+     - 1e6
+     - About 3 s at the present cost of a cycle, and an eighth more cycles fails
+
+A cycle's 4 ns in pieces of at most 0.5 ns, split at its events, come to at most 16 pieces, and the
+search for the divider count adds the rest. The transfers spend most of their cycles in the
+whole-period windows of the offsets under 1 MHz (25000 cycles at 10 kHz) and in the injection settling
+of each run. The 25.4 pieces with pieces of half the length came from a trial build outside the
+tests on 2026-12-24.
+
+Runs of the model's tests on 2026-12-24, on a machine shared with ngspice runs of other benches, took
+2.2 to 3.8 us a locked reference cycle and 2.4 to 2.8 s for the transfers. Charged with the whole
+cycle, a piece took under 0.25 us, so 64 pieces stay far inside the 1.5 ms allowed.
 
 Tracking loop
 -------------

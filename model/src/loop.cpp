@@ -196,10 +196,12 @@ CycleRecord Loop::cycle(const Codes& codes)
     record_.cycle = cycle_;
     record_.t_ref_s = t_ref;
     nearest_ = std::numeric_limits<double>::infinity();
+    const long pieces_before = ring_.pieces();
 
     for (;;) {
         const auto next = std::min_element(events_.begin(), events_.end(),
                                            [](const Event& a, const Event& b) { return a.t < b.t; });
+        ++record_.events;
         if (advance(next->t))
             continue;
         const Event event = *next;
@@ -241,13 +243,14 @@ CycleRecord Loop::cycle(const Codes& codes)
             if (std::isfinite(nearest_))
                 record_.error_s = nearest_;
             record_.phase_lock = codes_.pump_en && std::isfinite(nearest_) && detector_.in_lock_window(nearest_);
+            record_.pieces = ring_.pieces() - pieces_before;
             ++cycle_;
             return record_;
         }
     }
 }
 
-void Loop::place_error(const Codes& codes, double error_s)
+int Loop::place_error(const Codes& codes, double error_s)
 {
     Codes trial_codes = codes;
     trial_codes.inj_en = false;
@@ -257,9 +260,11 @@ void Loop::place_error(const Codes& codes, double error_s)
     const double crossing = reference_.pfd(cycle_) + error_s - retimer_delay_s_;
     const double f = ring_.frequency(x_.vctrl);
     phase_ = retimer_cycles_ - f * (crossing - t_);
-    for (int iteration = 0; iteration < 8; ++iteration) {
+    int trials = 0;
+    while (trials < 8) {
         Loop trial = *this;
         const CycleRecord record = trial.cycle(trial_codes);
+        ++trials;
         if (!std::isfinite(record.error_s))
             throw ParamsError("the placed divider edge fell outside its reference cycle");
         const double miss = record.error_s - error_s;
@@ -267,6 +272,7 @@ void Loop::place_error(const Codes& codes, double error_s)
             break;
         phase_ += miss * f;
     }
+    return trials;
 }
 
 }  // namespace ashvel_model

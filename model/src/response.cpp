@@ -120,7 +120,7 @@ long injection_settle_cycles(const Params& params, const Loop& loop, const Codes
 }  // namespace
 
 std::vector<TransferPoint> measured_transfers(const Params& params, const Operating& operating, bool injection,
-                                              const std::vector<double>& offsets_hz)
+                                              const std::vector<double>& offsets_hz, long* cycles_run)
 {
     const double period = 1 / params.fref_hz;
     Codes codes;
@@ -133,11 +133,12 @@ std::vector<TransferPoint> measured_transfers(const Params& params, const Operat
     // SETTLED LOCK
     const double v = operating.vctrl_v;
     Loop settled(params, codes, {v, v, v});
-    settled.place_error(codes, params.pfd_balance_s);
+    long cycles = settled.place_error(codes, params.pfd_balance_s);
     const long settle = injection ? injection_settle_cycles(params, settled, codes) : fallback_settle_cycles;
     CycleRecord last;
     for (long k = 0; k < 4 * settle; ++k)
         last = settled.cycle(codes);
+    cycles += 4 * settle;
     if (injection && !last.injection_measured)
         throw ParamsError("the injection-locked lag settles at " + std::to_string(last.injection_lag_s * 1e12) +
                           " ps, outside the injection rows, so the model's injection does not hold the ring there");
@@ -159,6 +160,7 @@ std::vector<TransferPoint> measured_transfers(const Params& params, const Operat
         Loop run = settled;
         for (long k = 0; k < longest; ++k)
             baseline.push_back(run.cycle(codes).output_phase_cycles);
+        cycles += longest;
     }
 
     // LOCK-IN AT EACH OFFSET
@@ -188,6 +190,7 @@ std::vector<TransferPoint> measured_transfers(const Params& params, const Operat
                     const double phase_rad = 2 * pi * (record.output_phase_cycles - baseline[k]);
                     sum += phase_rad * std::polar(1.0, -window.omega * record.t_ref_s);
                 }
+                cycles += length;
                 sum /= static_cast<double>(window.cycles);
                 if (nyquist)
                     response += quadrature == 0 ? sum : std::complex<double>(0, 1) * sum;
@@ -199,6 +202,8 @@ std::vector<TransferPoint> measured_transfers(const Params& params, const Operat
         }
         points.push_back(point);
     }
+    if (cycles_run)
+        *cycles_run = cycles;
     return points;
 }
 

@@ -54,6 +54,7 @@ double Ring::phase_gain(const FilterSegment& segment, double t0, double s) const
         return 0;
     const double piece = std::min(longest_piece_s, 0.5 / segment.fastest_rate());
     const int pieces = std::max(1, static_cast<int>(std::ceil(s / piece)));
+    pieces_ += pieces;
     double gain = segment.integrate(s, pieces, [this](double v) { return law(v); });
     if (modulation_hz_ != 0)
         gain += modulation_hz_ * (std::sin(omega_ * (t0 + s) + modulation_phase_) - std::sin(omega_ * t0 + modulation_phase_)) / omega_;

@@ -39,6 +39,10 @@ struct CycleRecord {
     double output_phase_cycles = 0;   // ring phase at t_ref less N for every earlier reference cycle
     double injection_lag_s = std::numeric_limits<double>::quiet_NaN();  // at this cycle's pulse
     bool injection_measured = true;  // that lag lies inside the injection rows
+
+    // Work of the cycle
+    int events = 0;   // taken from the queue, and the divider counts
+    long pieces = 0;  // of the ring phase integral
 };
 
 // Small sinusoidal source for the measured transfers, amplitude cos(omega t + phase)
@@ -60,8 +64,8 @@ public:
     CycleRecord cycle(const Codes& codes);
 
     // Ring phase such that the next cycle's divider edge, with the injector held off for that cycle
-    // alone, comes error_s after ref_pfd
-    void place_error(const Codes& codes, double error_s);
+    // alone, comes error_s after ref_pfd. Returns the trial cycles it ran, at most 8.
+    int place_error(const Codes& codes, double error_s);
 
     void set_reference_step(double step_s, long cycle) { reference_.set_step(step_s, cycle); }
     void set_reference_period(double period_s, long cycle) { reference_.set_period_step(period_s, cycle); }

@@ -28,8 +28,9 @@ struct TransferPoint {
 };
 
 // Transfers taken from the time-domain loop's own response to small sinusoidal perturbations of each
-// source, sampled at the reference edges (so at most fref / 2), injection on or off
+// source, sampled at the reference edges (so at most fref / 2), injection on or off. A given cycles_run
+// receives the number of reference cycles the loop ran, the error placement's trials among them.
 std::vector<TransferPoint> measured_transfers(const Params& params, const Operating& operating, bool injection,
-                                              const std::vector<double>& offsets_hz);
+                                              const std::vector<double>& offsets_hz, long* cycles_run = nullptr);
 
 }  // namespace ashvel_model

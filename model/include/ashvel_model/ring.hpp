@@ -41,6 +41,9 @@ public:
 
     const Tuning& tuning() const { return tuning_; }
 
+    // Pieces of the phase integral taken so far, Newton steps included
+    long pieces() const { return pieces_; }
+
 private:
     double law(double vctrl_v) const
     {
@@ -59,6 +62,7 @@ private:
     double other_floor_hz_ = 0, weight_ = 0;
     int band_ = -1;
     double modulation_hz_ = 0, omega_ = 0, modulation_phase_ = 0;
+    mutable long pieces_ = 0;
 };
 
 }  // namespace ashvel_model
