@@ -97,8 +97,8 @@ set limit = @STEP_LIMIT@
 * BAND WALK
 * Band 16 runs first, then the faster bands down to 0 and the slower bands up to 31. Each band's first
 * run is at the window end that decides whether the band reaches into the range (0.20 V on the fast
-* side, 0.45 V on the slow side), and a side stops at its first band that does not. The bench checks
-* that the bands' frequencies keep their order beyond that band.
+* side, the window's top on the slow side), and a side stops at its first band that does not. The
+* bench checks that the bands' frequencies keep their order beyond that band.
 foreach band 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   set open = 1
   set fast = 0

@@ -101,17 +101,20 @@ model_presets() {
     fail "presets out of order: $preset_low, $preset_mid, $preset_high V"
 }
 
-# The window ends and the presets as the ring bench takes them, scaled with the supply
+# The window ends and the presets, scaled with the supply. The top is the pump's compliance, 0.45 V at
+# 0.665 V, which the model takes as the window's top, so that lock points up to the monitor's high
+# threshold lie inside the measured rows at ff (0.497 V there, where the ring bench stops at 0.45 V).
 model_controls() {
-  awk -v vdd="$SIGNOFF_VDD" 'BEGIN { s = vdd / 0.70; printf "0.2 %.5f %.5f %.5f 0.45", 0.25 * s, 0.325 * s, 0.40 * s }'
+  awk -v vdd="$SIGNOFF_VDD" 'BEGIN { s = vdd / 0.70; printf "0.2 %.5f %.5f %.5f %.5f", 0.25 * s, 0.325 * s, 0.40 * s, 0.45 * vdd / 0.665 }'
 }
 
 # PUMP CURRENTS
 # Up and down currents at every trim code, at the window ends and the mid preset. Writes icp.rows.
 model_icp() {
-  local mid
+  local mid top
   mid=$(model_controls | awk '{ print $3 }')
-  model_template "$root/benches/model_pump.sp" "$SIGNOFF_DIR/model_pump.sp" "@POINT_TABLE@=0,0.2,1,$mid,2,0.45" "@LAST_POINT@=2"
+  top=$(model_controls | awk '{ print $5 }')
+  model_template "$root/benches/model_pump.sp" "$SIGNOFF_DIR/model_pump.sp" "@POINT_TABLE@=0,0.2,1,$mid,2,$top" "@LAST_POINT@=2"
   model_deck pump "$SIGNOFF_DIR/model_pump.sp"
   model_spice pump '^pump_done = 1'
   awk '$1 == "icp" { print $2, $3, $4, $5 }' "$SIGNOFF_DIR/pump/run.log" > "$SIGNOFF_DIR/icp.rows"

@@ -209,6 +209,56 @@ noise_ring_held() {
   noise_deck "$dir/held.sp" || return 1
   grep -q '^HELD DONE' "$dir/held.log" || { noise_error "the held ring runs did not finish, see $dir/held.log"; return 1; }
   [ "$(ls "$dir/held" | wc -l)" -eq $((3 * noise_phases)) ] || { noise_error "held ring runs are missing, see $dir/held"; return 1; }
+
+  # OUTLIERS
+  # The kit's BSIM-CMG has read the gate-current noise of one ring device as 1.8e3 V/rtHz at a single
+  # held bias (ff, n2 at phase 5, 2026-12-24), with the .noise matrix singular at the bias capacitor's
+  # inner drain as at every phase. A phase whose node noise at any frequency is 1000 times the median
+  # of that node's phases is run again with the three held nodes 0.5 mV higher, and the bench fails if
+  # the repeat is still out.
+  local phase count=0
+  for phase in $(noise_held_outliers "$dir/held"); do
+    count=$((count + 1))
+    # Each list holds the phase twice, because compose reads a single value as a scalar that the
+    # deck's loop cannot index.
+    v1=$(awk -v j="$phase" '$1 == j { printf "%.6f %.6f", $3 + 1.0005, $3 + 1.0005 }' "$dir/phases.txt")
+    v2=$(awk -v j="$phase" '$1 == j { printf "%.6f %.6f", $4 + 1.0005, $4 + 1.0005 }' "$dir/phases.txt")
+    v3=$(awk -v j="$phase" '$1 == j { printf "%.6f %.6f", $5 + 1.0005, $5 + 1.0005 }' "$dir/phases.txt")
+    rm -rf "$dir/held_again_$phase"
+    mkdir -p "$dir/held_again_$phase"
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@BAND@|$band|g" -e "s|@VCTRL@|$vctrl|" \
+      -e "s|@V1@|$v1|" -e "s|@V2@|$v2|" -e "s|@V3@|$v3|" -e "s|@OUT@|$dir/held_again_$phase/noise|" \
+      "$root/benches/noise_ring_held.sp" > "$dir/held_again_$phase.sp"
+    noise_deck "$dir/held_again_$phase.sp" || return 1
+    grep -q '^HELD DONE' "$dir/held_again_$phase.log" || { noise_error "the repeat of held phase $phase did not finish"; return 1; }
+    for k in 1 2 3; do
+      cp "$dir/held_again_$phase/noise_${k}_0" "$dir/held/noise_${k}_$phase" || { noise_error "no repeat of node $k at phase $phase"; return 1; }
+    done
+    echo "note: the held ring's noise at phase $phase was 1000 times the median of its node's phases and was run again 0.5 mV higher" >&2
+  done
+  [ $count -eq 0 ] || [ -z "$(noise_held_outliers "$dir/held")" ] ||
+    { noise_error "held ring noise still out after the repeats, see $dir/held"; return 1; }
+}
+
+# Phases whose node noise at some frequency is 1000 times the median over the node's phases
+# Usage: noise_held_outliers HELD_DIR
+noise_held_outliers() {
+  local k
+  for k in 1 2 3; do
+    awk -v k="$k" '
+      FNR == 1 { split(FILENAME, part, "_"); j = part[length(part)]; for (c = 1; c <= NF; c++) if ($c == "onoise_spectrum") column = c; row = 0; next }
+      { row++; value[row, j] = $column + 0; rows = row; phases[j] = 1 }
+      END {
+        for (r = 1; r <= rows; r++) {
+          n = 0
+          for (j in phases) list[++n] = value[r, j]
+          for (a = 1; a <= n; a++) for (b = a + 1; b <= n; b++) if (list[b] < list[a]) { t = list[a]; list[a] = list[b]; list[b] = t }
+          median = list[int((n + 1) / 2)]
+          for (j in phases) if (!(value[r, j] <= 1000 * median)) out[j] = 1
+        }
+        for (j in out) print j
+      }' "$1"/noise_${k}_*
+  done | sort -nu
 }
 
 # PHASE NOISE
