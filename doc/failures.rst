@@ -44,6 +44,12 @@ Ring
   the 4th to 7th crossings, over the 120 rows at tt (2026-12-23, FARM_NGSPICE=1). That is most of a
   64-cycle count (1.6%), so the rows keep the ring bench's seven periods.
 
+- **The two-band cover at double wire load read 8.17 GHz at tt, 105 C.** That is 8.9% above 7.5 GHz.
+  The walk ended the fast side at its first band whose 0.20 V run lay above 7.5 GHz and left that
+  band out, so the cover stopped at the top of the next slower band, which the doubled load lowers
+  most. The band was there all along. The deciding band is now run in full and kept, and the cover
+  reads 8.64 GHz at the same point (ring bench, tt, wire_scale 2, FARM_NGSPICE=1, 2026-12-24).
+
 Divider and retimer
 -------------------
 
@@ -555,6 +561,21 @@ Model bench
   step too small at the reference driver, as the loop's core decks do with some edge placements. A
   model deck with a step limit that stops is now run once more at 0.8 of that limit, which took this
   deck to its end.
+
+- **The rows at ff were read above the measured tuning rows.** The tuning and pump rows stopped at
+  0.45 V, but at ff the monitor's high threshold is 0.459 V and the rows run to 0.465 V with its
+  tolerance and drift, so the ff worst case (3.82 MHz and 56.4 deg at band 27) was read on the
+  straight extension of the band's last segment. The reader's range checks showed it. The rows now
+  reach the window's top, 0.45 V at 0.665 V scaled with the supply (0.474 V at tt, 0.497 V at ff), and
+  the ff rows read 3.47 MHz and 54.9 deg at the same point (model bench at ff, FARM_NGSPICE=1,
+  2026-12-24).
+- **One held ring noise point read 1.8e3 V/rtHz.** With the lock point 0.5 mV lower after that
+  change, the kit's BSIM-CMG gave the gate-current noise of ninv_p3 at n2, phase 5 of 21, as
+  1.8e3 V/rtHz, and the fallback jitter at ff read 2.4e12 ps. The .noise matrix is singular at the
+  bias capacitor's inner drain at every phase, also in the runs that read well. A phase whose node
+  noise is 1000 times the median of that node's phases is now run again with the held nodes 0.5 mV
+  higher, and the bench fails if the repeat is still out. At ff the repeat read 0.62 ps with
+  injection and 1.68 ps in fallback (model bench at ff, 2026-12-24).
 
 Sequencer logic
 ---------------
