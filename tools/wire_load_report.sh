@@ -30,6 +30,7 @@ field() { # NAME KEY
 
 # CPU seconds of one queued job, from the children line of times before and after it
 cpu_of() {
+  [ -f "$1.times_after" ] || { echo "not recorded"; return; }
   awk 'FNR == 2 { t = 0; for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); t += part[1] * 60 + part[2] } if (NR == FNR) before = t; else after = t }
     END { printf "%.0f", after - before }' "$1.times_before" "$1.times_after"
 }
@@ -37,8 +38,8 @@ cpu_of() {
 # LIMITS
 # name, figure, bound (min or max), limit, unit and stretch flag of every row
 awk '
-  function flush() { if (name != "") printf "%s\t%s\t%s\t%s\t%s\t%s\n", name, figure, bound, limit, (unit == "" ? "-" : unit), stretch }
-  /^\[\[spec\]\]/ { flush(); name = figure = bound = limit = unit = ""; stretch = 0; next }
+  function flush() { if (name != "") printf "%s\t%s\t%s\t%s\t%s\t%s\t%s\n", name, figure, bound, limit, (unit == "" ? "-" : unit), stretch, (corners == "" ? "all" : corners) }
+  /^\[\[spec\]\]/ { flush(); name = figure = bound = limit = unit = corners = ""; stretch = 0; next }
   /^\[/ { flush(); name = ""; next }
   name != "" || /^name *=/ {
     if (match($0, /^name *= *"[^"]*"/)) { split($0, q, "\""); name = q[2] }
@@ -46,23 +47,59 @@ awk '
     else if (match($0, /^(min|max) *= */)) { split($0, q, /[ =]+/); bound = q[1]; limit = q[2] }
     else if (match($0, /^unit *= *"/)) { split($0, q, "\""); unit = q[2] }
     else if (match($0, /^stretch *= *true/)) stretch = 1
+    else if (match($0, /^corners *= *\[/)) { corners = $0; sub(/^corners *= *\[/, "", corners); sub(/\].*/, "", corners); gsub(/[" ]/, "", corners) }
   }
   END { flush() }' "$limits" > "$work/limits.tsv"
 [ -s "$work/limits.tsv" ] || { echo "wire_load_report: no rows read from $limits" >&2; exit 2; }
 
 # ROWS AT EACH LOAD
 # Each bench's values.csv gives row, where, value, unit. The wire scale is dropped from where.
+# A bench's run may be followed by a run again of some of its corners in rows_xS_BENCH_SUFFIX, whose
+# figures are added.
+runs_of() { # SCALE BENCH
+  local folder
+  for folder in "$run/rows_x$1_$2" "$run/rows_x$1_$2"_*; do
+    [ -d "$folder" ] && [ -f "$folder.status" ] && basename "$folder"
+  done
+}
 for scale in 1 2; do
   : > "$work/rows_x$scale.tsv"
   for bench in $benches; do
-    name=rows_x${scale}_$bench
-    read -r status _ < "$run/$name.status" || { echo "wire_load_report: $name has no status (not run)" >&2; exit 2; }
-    csv=$run/$name/spec/values.csv
-    [ -s "$csv" ] || { echo "wire_load_report: no $csv (the $bench run at ${scale}x, exit $status)" >&2; exit 2; }
-    awk -F, -v bench="$bench" 'NR > 1 {
-        where = $2; gsub(/ *wire_scale=[0-9.]+/, "", where); gsub(/_wire_scale_[0-9.]+/, "", where)
-        printf "%s\t%s\t%s\t%s\n", $1, where, $3, bench
-      }' "$csv" >> "$work/rows_x$scale.tsv"
+    names=$(runs_of $scale $bench)
+    [ -n "$names" ] || { echo "wire_load_report: the $bench run at ${scale}x has no status (not run)" >&2; exit 2; }
+    for name in $names; do
+      csv=$run/$name/spec/values.csv
+      [ -f "$csv" ] || { echo "wire_load_report: no $csv" >&2; exit 2; }
+      awk -F, -v bench="$bench" 'NR > 1 {
+          where = $2; gsub(/ *wire_scale=[0-9.]+/, "", where); gsub(/_wire_scale_[0-9.]+/, "", where)
+          printf "%s\t%s\t%s\t%s\n", $1, where, $3, bench
+        }' "$csv" >> "$work/rows_x$scale.tsv"
+      # A row that signoff left unmeasured because another corner failed is read from the bench's
+      # own line of that corner in the run's log.
+      awk -F'\t' -v bench="$bench" -v log_file="$run/$name.log" -v have="$work/rows_x$scale.tsv" '
+        BEGIN {
+          while ((getline line < have) > 0) { split(line, f, "\t"); seen[f[1] SUBSEP f[2]] = 1 }
+          prefix = bench " "
+          while ((getline line < log_file) > 0) {
+            if (index(line, prefix) != 1 || index(line, ": ") == 0) continue
+            where = substr(line, length(prefix) + 1, index(line, ": ") - length(prefix) - 1)
+            gsub(/ *wire_scale=[0-9.]+/, "", where)
+            rest = substr(line, index(line, ": ") + 2)
+            n = split(rest, item, ", ")
+            for (i = 1; i <= n; i++) if (split(item[i], kv, "=") == 2) value[where SUBSEP kv[1]] = kv[2]
+            places[where] = 1
+          }
+        }
+        $2 ~ ("^" bench "\\.") {
+          figure = substr($2, length(bench) + 2)
+          for (where in places) {
+            split(where, part, " ")
+            if ($7 != "all" && index("," $7 ",", "," part[1] ",") == 0) continue
+            if ((where SUBSEP figure) in value && !(($1 SUBSEP where) in seen) && value[where SUBSEP figure] ~ /^[-+0-9.eE]+$/)
+              printf "%s\t%s\t%s\t%s\n", $1, where, value[where SUBSEP figure], bench
+          }
+        }' "$work/limits.tsv" >> "$work/rows_x$scale.tsv"
+    done
   done
 done
 
@@ -229,17 +266,22 @@ cpu_total=0
   echo "     - Wall (s)"
   for bench in $benches blocks; do
     for scale in 1 2; do
-      if [ $bench = blocks ]; then name=blocks_x$scale; else name=rows_x${scale}_$bench; fi
+      if [ $bench = blocks ]; then names=blocks_x$scale; else names=$(runs_of $scale $bench); fi
+      for name in $names; do
       read -r status wall < "$run/$name.status"
       cpu=$(cpu_of "$run/$name")
-      cpu_total=$((cpu_total + cpu))
+      [ "$cpu" = "not recorded" ] || cpu_total=$((cpu_total + cpu))
       printf '   * - %s\n     - %sx\n     - %s\n     - %s (%s tree)\n     - %s\n     - %s\n     - %s\n     - %s\n' \
-        "$bench" "$scale" "$(field $name date)" "$(field $name commit)" "$(field $name tree)" "$(field $name ngspice)" "$status" "$cpu" "$wall"
+        "$( [ $bench = blocks ] && echo blocks || echo "${name#rows_x${scale}_}")" "$scale" "$(field $name date)" "$(field $name commit)" "$(field $name tree)" "$(field $name ngspice)" "$status" "$cpu" "$wall"
+      done
     done
   done
   echo
   echo "The block benches exit 2 because they leave out the detector, pump, preset and bias runs, which"
-  echo "carry none of the three blocks' loads. In all the runs took $cpu_total CPU seconds."
+  echo "carry none of the three blocks' loads. A run named with a corner ran that corner again. An exit"
+  echo "status 'unread' and CPU 'not recorded' mark a run whose queue runner was stopped while it ran, so"
+  echo "only its figures and wall time were kept (\`\`runs/wire_load.md\`\`). The runs with a CPU record"
+  echo "took $cpu_total CPU seconds in all."
   echo
   echo "Rows"
   echo "----"
