@@ -10,7 +10,9 @@ model bench detector: reset pulse, balance point and phase-lock flag threshold a
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 rbias high bias_en 10k
-rpump high pump_en 10k
+* The pump is enabled at 0.3 ns, before the first reference edge, as the logic enables it.
+vpump pump_source 0 pwl(0 0 0.3n 0 0.32n {vdd})
+rpump pump_source pump_en 10k
 rkick 0 pump_kick 10k
 rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
@@ -55,17 +57,19 @@ cw10 flagbias 0 {1f*cap_scale}
 * in the phase-lock deck, stands in the clock file beside the divider source.
 rguard guard 0 1k
 
-* START FROM THE OPERATING POINT
-* The idle state of the pump balance deck, inputs low and the pump enabled.
-.ic v(xpfd.ra)={vdd} v(xpfd.rb)={vdd} v(xpfd.da)={vdd} v(xpfd.db)={vdd} v(up)=0 v(dn)=0 v(xpfd.rst)=0
-.nodeset v(xpfd.rak)=0 v(xpfd.dak)=0 v(xpfd.ra_p)={vdd} v(xpfd.da_p)={vdd} v(upb)={vdd} v(dnb)={vdd}
-.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd}
-.nodeset v(xpfd.dl6)=0 v(xpfd.dl7)={vdd} v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0
-* The flag's flops hold a locked reading, without which the operating point failed at tt, -20 C.
+* START
+* The operating point is solved with pump_en low, where reset holds both sides and sets the flag's
+* flops, so every latch of the detector has one DC state. The nodesets only give the solver that state:
+* without them the operating point failed at 8 of 24 held levels within 1 mV of the mid preset at ff,
+* ff with passives 1.2 and ss, -20 C, and without rshunt at 16 of them (2026-12-24).
+.nodeset v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0 v(pump_en)=0
+.nodeset v(xpfd.ra)=0 v(xpfd.da)=0 v(xpfd.rak)={vdd} v(xpfd.dak)={vdd} v(xpfd.rst)={vdd}
+.nodeset v(xpfd.rb)={vdd} v(xpfd.db)={vdd} v(xpfd.up_inner)=0 v(xpfd.dn_inner)=0 v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd} v(xpfd.dl6)=0 v(xpfd.dl7)={vdd}
 .nodeset v(xpfd.up_tap)={vdd} v(xpfd.dn_tap)={vdd} v(xpfd.lead)=0 v(xpfd.lag)=0 v(xpfd.ramp)={vdd} v(xpfd.lead_late)=0
-.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0 v(xpfd.near)={vdd} v(xpfd.far)=0
-.nodeset v(xpfd.ra_ck)={vdd} v(xpfd.da_ck)={vdd} v(xpfd.ra_ckb)=0 v(xpfd.bm)={vdd}
-.nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
+.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0
+.nodeset v(xpfd.far)={vdd} v(xpfd.near)=0 v(xpfd.ra_ck)=0 v(xpfd.da_ck)=0 v(xpfd.ra_ckb)={vdd}
+.nodeset v(xpfd.bm)=0 v(xpfd.bmb)={vdd} v(xpfd.flag_b)={vdd} v(xpfd.flag_hold)=0 v(phase_lock)=0
 .options method=trap reltol=1e-4 rshunt=1e10 chgtol=3e-16
 
 .control
@@ -79,7 +83,8 @@ let reached = time[length(time)-1]
 * Per cycle k: the edge difference at the detector inputs (divider minus reference, at half the supply),
 * the charge into the pump output in fC (positive when the pump sources), the time that up and dn are
 * both high, the flag read 0.2 ns after the falling reference edge and again just before the next one,
-* and the race margin of the flag, the delayed leading edge less the lagging edge's clock.
+* and the race margin of the flag, the delayed leading edge less the lagging edge's clock. Where the
+* ramp does not trip within the cycle's leading-edge pulse, lead_late stays low and the margin reads 1e6.
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 let k = 0
@@ -96,14 +101,18 @@ while k < cycle_count
   meas tran up_fall when v(up)=$&half fall=$&rise
   meas tran dn_rise when v(dn)=$&half rise=$&rise
   meas tran dn_fall when v(dn)=$&half fall=$&rise
-  meas tran late_rise when v(xpfd.lead_late)=$&half rise=$&rise
+  meas tran late_peak max v(xpfd.lead_late) from=$&from to=$&to
   meas tran clock_rise when v(xpfd.lag_ck)=$&half rise=$&rise
   meas tran flag_read find v(phase_lock) at=$&after_fall
   meas tran flag_held find v(phase_lock) at=$&before_next
   let error_ps = (t_div - t_ref)*1e12
   let charge_fc = q_cycle*1e15
   let both_ps = (min(up_fall, dn_fall) - max(up_rise, dn_rise))*1e12
-  let margin_ps = (late_rise - clock_rise)*1e12
+  let margin_ps = 1e6
+  if late_peak gt half
+    meas tran late_rise when v(xpfd.lead_late)=$&half rise=1 td=$&from
+    let margin_ps = (late_rise - clock_rise)*1e12
+  end
   let read = flag_read/supply
   let held = flag_held/supply
   echo "cycle $&k error_ps $&error_ps charge_fc $&charge_fc both_ps $&both_ps margin_ps $&margin_ps flag $&read held $&held"

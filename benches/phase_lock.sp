@@ -12,7 +12,9 @@ phase-lock flag: flag read after the falling reference edge against the divider 
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 rbias high bias_en 10k
-rpump high pump_en 10k
+* The pump is enabled at 0.3 ns, before the first reference edge, as the logic enables it.
+vpump pump_source 0 pwl(0 0 0.3n 0 0.32n {vdd})
+rpump pump_source pump_en 10k
 rkick 0 pump_kick 10k
 rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
@@ -104,17 +106,19 @@ vguard guard 0 pwl(0 0 0.94n 1 0.97n 0 0.99n 1 1.01n 0 1.03n 1
 + 65.12n 0 66.96n 1 67.04n 0)
 rguard guard 0 1k
 
-* START FROM THE OPERATING POINT
-* The idle state of the pump balance deck, inputs low and the pump enabled.
-.ic v(xpfd.ra)={vdd} v(xpfd.rb)={vdd} v(xpfd.da)={vdd} v(xpfd.db)={vdd} v(up)=0 v(dn)=0 v(xpfd.rst)=0
-.nodeset v(xpfd.rak)=0 v(xpfd.dak)=0 v(xpfd.ra_p)={vdd} v(xpfd.da_p)={vdd} v(upb)={vdd} v(dnb)={vdd}
-.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd}
-.nodeset v(xpfd.dl6)=0 v(xpfd.dl7)={vdd} v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0
-* The flag's flops hold a locked reading, without which the operating point failed at tt, -20 C.
+* START
+* The operating point is solved with pump_en low, where reset holds both sides and sets the flag's
+* flops, so every latch of the detector has one DC state. The nodesets give the solver that state and
+* rshunt stays, as in the model bench's detector deck, whose operating point failed at ff, -20 C without
+* either of them (2026-12-24).
+.nodeset v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0 v(pump_en)=0
+.nodeset v(xpfd.ra)=0 v(xpfd.da)=0 v(xpfd.rak)={vdd} v(xpfd.dak)={vdd} v(xpfd.rst)={vdd}
+.nodeset v(xpfd.rb)={vdd} v(xpfd.db)={vdd} v(xpfd.up_inner)=0 v(xpfd.dn_inner)=0 v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd} v(xpfd.dl6)=0 v(xpfd.dl7)={vdd}
 .nodeset v(xpfd.up_tap)={vdd} v(xpfd.dn_tap)={vdd} v(xpfd.lead)=0 v(xpfd.lag)=0 v(xpfd.ramp)={vdd} v(xpfd.lead_late)=0
-.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0 v(xpfd.near)={vdd} v(xpfd.far)=0
-.nodeset v(xpfd.ra_ck)={vdd} v(xpfd.da_ck)={vdd} v(xpfd.ra_ckb)=0 v(xpfd.bm)={vdd}
-.nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
+.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0
+.nodeset v(xpfd.far)={vdd} v(xpfd.near)=0 v(xpfd.ra_ck)=0 v(xpfd.da_ck)=0 v(xpfd.ra_ckb)={vdd}
+.nodeset v(xpfd.bm)=0 v(xpfd.bmb)={vdd} v(xpfd.flag_b)={vdd} v(xpfd.flag_hold)=0 v(phase_lock)=0
 .options method=trap reltol=1e-4 rshunt=1e10 chgtol=3e-16
 
 .control
@@ -143,7 +147,8 @@ while k < 16
   echo "cycle $&k error_ps $&error_ps flag $&read held $&held"
   let k = k + 1
 end
-meas tran rst_width trig v(xpfd.rst) val=$&half rise=2 targ v(xpfd.rst) val=$&half fall=2
+* rst starts high in reset and falls at the enable, so the second pulse ends on its third fall
+meas tran rst_width trig v(xpfd.rst) val=$&half rise=2 targ v(xpfd.rst) val=$&half fall=3
 let time_end = time[length(time)-1]
 echo "end_time_reached = $&time_end"
 .endc

@@ -9,7 +9,9 @@ pump balance: net charge per reference cycle against the divider offset, pump ou
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 rbias high bias_en 10k
-rpump high pump_en 10k
+* The pump is enabled at 0.3 ns, before the first reference edge, as the logic enables it.
+vpump pump_source 0 pwl(0 0 0.3n 0 0.32n {vdd})
+rpump pump_source pump_en 10k
 rkick 0 pump_kick 10k
 rtrim0 0 trim0 10k
 rtrim1 0 trim1 10k
@@ -73,20 +75,19 @@ cw8 nbias 0 {1f*cap_scale}
 cw9 phase_lock 0 {1f*cap_scale}
 cw10 flagbias 0 {1f*cap_scale}
 
-* START FROM THE OPERATING POINT
-* Inputs low and the pump enabled is the idle state of the loop, so the transient starts from the
-* solved point with the bias, the replica loop and the dump node settled at vcp. The detector's
-* dynamic nodes are held at their idle state while the operating point is solved, and its other nodes
-* start there, without which some mismatch seeds found no operating point.
-.ic v(xpfd.ra)={vdd} v(xpfd.rb)={vdd} v(xpfd.da)={vdd} v(xpfd.db)={vdd} v(up)=0 v(dn)=0 v(xpfd.rst)=0
-.nodeset v(xpfd.rak)=0 v(xpfd.dak)=0 v(xpfd.ra_p)={vdd} v(xpfd.da_p)={vdd} v(upb)={vdd} v(dnb)={vdd}
-.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd}
-.nodeset v(xpfd.dl6)=0 v(xpfd.dl7)={vdd} v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0
+* START
+* The operating point is solved with pump_en low, where reset holds both sides and sets the flag's
+* flops, so every latch of the detector has one DC state. The nodesets give the solver that state and
+* rshunt stays, as in the model bench's detector deck, whose operating point failed at ff, -20 C without
+* either of them (2026-12-24).
+.nodeset v(ref1)={vdd} v(div1)={vdd} v(ref)=0 v(div)=0 v(pump_en)=0
+.nodeset v(xpfd.ra)=0 v(xpfd.da)=0 v(xpfd.rak)={vdd} v(xpfd.dak)={vdd} v(xpfd.rst)={vdd}
+.nodeset v(xpfd.rb)={vdd} v(xpfd.db)={vdd} v(xpfd.up_inner)=0 v(xpfd.dn_inner)=0 v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
+.nodeset v(xpfd.both)=0 v(xpfd.dl1)={vdd} v(xpfd.dl2)=0 v(xpfd.dl3)={vdd} v(xpfd.dl4)=0 v(xpfd.dl5)={vdd} v(xpfd.dl6)=0 v(xpfd.dl7)={vdd}
 .nodeset v(xpfd.up_tap)={vdd} v(xpfd.dn_tap)={vdd} v(xpfd.lead)=0 v(xpfd.lag)=0 v(xpfd.ramp)={vdd} v(xpfd.lead_late)=0
-.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0 v(xpfd.near)={vdd} v(xpfd.far)=0
-.nodeset v(xpfd.ra_ck)={vdd} v(xpfd.da_ck)={vdd} v(xpfd.ra_ckb)=0 v(xpfd.bm)={vdd}
-.nodeset v(xpfd.bmb)=0 v(xpfd.flag_b)=0 v(xpfd.flag_hold)={vdd} v(phase_lock)={vdd}
-* rshunt 1e10, as in the core decks, because with the phase-lock flag the operating point failed at ff with 1e12.
+.nodeset v(xpfd.lag_ckb)={vdd} v(xpfd.lag_ck)=0 v(xpfd.am)=0 v(xpfd.amb)={vdd} v(xpfd.afb)=0 v(xpfd.ams1)={vdd} v(xpfd.ams2)=0
+.nodeset v(xpfd.far)={vdd} v(xpfd.near)=0 v(xpfd.ra_ck)=0 v(xpfd.da_ck)=0 v(xpfd.ra_ckb)={vdd}
+.nodeset v(xpfd.bm)=0 v(xpfd.bmb)={vdd} v(xpfd.flag_b)={vdd} v(xpfd.flag_hold)=0 v(phase_lock)=0
 .options method=trap reltol=1e-4 rshunt=1e10
 
 .control
@@ -107,7 +108,8 @@ while k < cycles
 end
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-meas tran rst_width trig v(xpfd.rst) val=$&half rise=5 targ v(xpfd.rst) val=$&half fall=5
+* rst starts high in reset and falls at the enable, so the fifth pulse ends on its sixth fall
+meas tran rst_width trig v(xpfd.rst) val=$&half rise=5 targ v(xpfd.rst) val=$&half fall=6
 meas tran up_width trig v(up) val=$&half rise=5 targ v(up) val=$&half fall=5
 meas tran dn_width trig v(dn) val=$&half rise=5 targ v(dn) val=$&half fall=5
 let late = stop_time - 0.2e-9

@@ -24,7 +24,7 @@ subcircuit (``vdd vss``). Bus bits are separate ports, bit 0 first.
      - Replica of the injection delay, ring stages 1 and 2 at 1/32 on the ring's own vctrl and band code, the retimer clock to output and the pfd-side buffer.
    * - pfd
      - ref div pump_en up upb dn dnb phase_lock flagbias vdd vss
-     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset. phase_lock is high when the last rising edges of ref and div fell within about 30 ps of each other. It changes only after the falling edge of ref and is not valid while pump_en is low. ``flagbias`` is the gate of the flag's threshold current, from cp_bias.
+     - Rising edges compared. up and dn are active high, upb and dnb their complements. pump_en low holds reset. phase_lock is high when the last rising edges of ref and div fell within about 30 ps of each other. It changes only after the falling edge of ref and is held low while pump_en is low. ``flagbias`` is the gate of the flag's threshold current, from cp_bias.
    * - charge_pump
      - up upb dn dnb pump_en pump_kick trim0 trim1 trim2 trim3 pbias nbias out kick vdd vss
      - ``out`` drives the filter's pump node, ``kick`` the node between R1 and C1. pump_kick is a level. Asserted while the pump is held off, it takes Ck times vdd (56 fF) out of ``kick``, so vctrl falls by about 0.94 mV and the ring slows by about 0.1%. Released it puts exactly that charge back. Nothing but the capacitor touches the filter, so the kick adds no leakage.

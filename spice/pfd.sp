@@ -114,6 +114,8 @@ Cw27 dn_split vss {0.15f*cap_scale}
 * The taps, the nand and nor, the first two ramp inverters and the first four clock stages have two
 * fins, because with one fin their offsets spread the threshold past the window over mismatch seeds.
 * In a cycle without a reset (a missing divider edge) flop B gets no clock and the flag keeps its value.
+* pump_en low sets both flops, so phase_lock reads low until the first decision after the enable is
+* clocked out on a falling reference edge.
 
 * TAPS
 Nfu_p up_tap up vdd vdd pmos_lvt l=20n nfin=2 $ two fins for matching, beside 15 fins of pump switches
@@ -195,6 +197,9 @@ Nfsf_n1 sfn near vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 * so that every decision starts from the same charge on far.
 Nfz1 far ra_ck fz vss nmos_lvt l=20n nfin=2 $ clear stack, two fins to overpower the one-fin hold
 Nfz2 fz lag_ckb vss vss nmos_lvt l=20n nfin=2 $ clear stack, off from the lagging edge to the end of reset
+* While the pump is off the slave is set to the unlocked reading, so that the flag has one DC state.
+* rst then holds ra low and up and dn idle, so both masters are open onto driven nodes.
+Nfss far pump_en vdd vdd pmos_lvt l=20n nfin=2 $ set while pump_en is low, two fins against the hold's stack of one-fin nmos
 
 * FALLING REFERENCE CLOCK
 * Taken from rak, the keeper sense of ra, and not from ra, whose load sets the end of the reset pulse.
@@ -225,6 +230,7 @@ Nftf_p1 tfp flag_hold vdd vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked invert
 Nftf_p2 flag_b ra_ck tfp vdd pmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nftf_n2 flag_b ra_ckb tfn vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
 Nftf_n1 tfn flag_hold vss vss nmos_lvt l=20n nfin=1 $ slave hold, clocked inverter
+Nfts flag_b pump_en vdd vdd pmos_lvt l=20n nfin=2 $ phase_lock low while pump_en is low, two fins against the hold's stack of one-fin nmos
 Nfo_p phase_lock flag_b vdd vdd pmos_lvt l=20n nfin=2 $ 1 fF of logic input plus 1 fF of wire
 Nfo_n phase_lock flag_b vss vss nmos_lvt l=20n nfin=2 $ 1 fF of logic input plus 1 fF of wire
 
