@@ -48,6 +48,8 @@ vhold_vc1 vc1 0 {vhold}
 * Corners around both kick edges, so that the step can grow in between.
 vguard guard 0 pwl(0 0 0.95n 1 0.98n 0 1.01n 1 1.04n 0 1.08n 1 1.15n 0 5.95n 1 5.98n 0 6.01n 1 6.04n 0 6.08n 1 6.15n 0)
 rguard guard 0 1k
+* The operating point fails now and then with every node NaN after gmin and source stepping (ff with
+* passives 1.2 at 0.341042 V), so model_spice repeats a deck whose operating point fails with noopiter.
 .options method=trap reltol=1e-4 rshunt=1e12
 
 .control

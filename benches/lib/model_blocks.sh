@@ -37,6 +37,18 @@ model_spice() {
   local folder=$SIGNOFF_DIR/$1 done=$2 end=${3:-} status=0 reached limit
   times > "$folder/times_before"
   (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$folder/run.log" 2>&1) || status=$?
+  # The operating point of the decks with the pump and its bias fails now and then with every node NaN
+  # after gmin and source stepping: at ss, -20 C the kick deck failed at 11 of 201 held levels 7 uV
+  # apart, and each of them solved with the first Newton pass skipped (2026-12-24). A power-up from zero
+  # and starts from the rails all land on the same state, so this is the solver's, and a deck whose
+  # operating point fails is run once more with noopiter.
+  if grep -aq 'Transient op failed' "$folder/run.log" && ! grep -q 'noopiter' "$folder/header.spice" "$folder/deck.sp"; then
+    mv "$folder/run.log" "$folder/run.log.no_op"
+    echo ".options noopiter" >> "$folder/header.spice"
+    echo "note: $1 found no operating point and was run again with noopiter" >&2
+    status=0
+    (cd "$SIGNOFF_DIR" && ngspice -b "$folder/deck.sp" > "$folder/run.log" 2>&1) || status=$?
+  fi
   # Time-step stops at the reference driver come and go with the edge placement (the injection deck at
   # ff, band 16, 0.3732 V stopped 0.2 ns into its first lag run, 2026-12-23), so a deck with a step
   # limit that stops is run once more at 0.8 of it
@@ -426,8 +438,10 @@ model_detector() {
       printf "%.6e", (e[a] - q[a] * (e[b] - e[a]) / (q[b] - q[a])) * 1e-12
     }' "$log") || fail "the charges 4 ps either side of coincidence do not bracket zero, see $log"
   awk '$12 < 0.5 { exit 1 }' "$log" || fail "the phase-lock flag is not set within 4 ps, see $log"
-  early=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 1 { printf "%.2f", -$4 + $10 + lead }' "$log")
-  late=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 2 { printf "%.2f", $4 + $10 + lead }' "$log")
+  # A margin of 1e6 means the ramp did not trip within that cycle's leading-edge pulse, so the search
+  # starts 3 ps beyond the pulse (res_scale 1.2 at ff puts the threshold near 38 ps, past a 31 ps pulse)
+  early=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 1 { printf "%.2f", $10 < 1e5 ? -$4 + $10 + lead : -$4 + $8 + 3 }' "$log")
+  late=$(awk '$2 == 0 { lead = $8 / 3 } $2 == 2 { printf "%.2f", $10 < 1e5 ? $4 + $10 + lead : $4 + $8 + 3 }' "$log")
   awk -v a="$early" -v b="$late" 'BEGIN { exit !(a > 3 && a < 100 && b > 3 && b < 100) }' ||
     fail "the flag race margins give thresholds near $early and $late ps, see $log"
 
