@@ -42,7 +42,7 @@ model_spice() {
   # apart, and each of them solved with the first Newton pass skipped (2026-12-24). A power-up from zero
   # and starts from the rails all land on the same state, so this is the solver's, and a deck whose
   # operating point fails is run once more with noopiter.
-  if grep -aq 'Transient op failed' "$folder/run.log" && ! grep -q 'noopiter' "$folder/header.spice" "$folder/deck.sp"; then
+  if grep -aq 'Transient op failed' "$folder/run.log" && ! grep -Eqi '^\.options.*noopiter' "$folder/header.spice" "$folder/deck.sp"; then
     mv "$folder/run.log" "$folder/run.log.no_op"
     echo ".options noopiter" >> "$folder/header.spice"
     echo "note: $1 found no operating point and was run again with noopiter" >&2
