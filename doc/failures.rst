@@ -200,6 +200,17 @@ Detector, pump and bias
   ahead of the clock, because flop A's master needs that long to take a rising input (2026-12-23). At ss
   the lead at the flip was 17.5 ps. The model bench reads each side 3 ps either side of the zero-margin
   estimate plus a third of the reset pulse, and moves the readings by 9 ps while they all read alike.
+- **The flag's flops had two DC states.** The slave of flop A (far and near with its clocked-inverter
+  hold) and the slave of flop B (flag_b and flag_hold) are latch loops that nothing set, so the
+  operating point had two solutions. The model bench's balance deck at ss, -20 C stopped on a singular
+  matrix at lag_ckb and then a time step too small (Design review, review of the loop model, finding
+  36), and the decks had held a locked reading by nodesets. A 2-fin pmos on far and one on flag_b,
+  gated by pump_en, now set both flops to the unlocked reading while the pump is off, when rst holds
+  ra low and both masters are open onto driven nodes, so phase_lock is low until the first decision
+  after the enable. The detector, balance and flag decks start with pump_en low and raise it at
+  0.3 ns. The flag thresholds, balance point and reset pulse at tt, ss and ff read as before to the
+  last printed digit, and a locked flag went low within the 2 ns that pump_en was held low at every
+  corner and crossing run (detector deck, 2026-12-24, FARM_NGSPICE=1, ``runs/phase_lock.md``).
 
 Reference path, injector and output buffer
 ------------------------------------------
@@ -550,6 +561,19 @@ Model bench
   step too small at the reference driver, as the loop's core decks do with some edge placements. A
   model deck with a step limit that stops is now run once more at 0.8 of that limit, which took this
   deck to its end.
+- **No operating point in the kick deck at ff with passives 1.2.** At the mid preset of that crossing
+  (0.341042 V) gmin and source stepping failed and every node read NaN, while ten held levels from
+  0.3405 to 0.3414 V solved. At ss, -20 C the same deck failed at 11 of 201 held levels 7 uV apart. The
+  preset and the pump share no node but the held sources and the supply, the deck solved at those
+  levels with either left out, and a power-up from zero and a start with the bias off and the replica
+  at the rail land on the one state, so the solver and not the circuit fails (2026-12-24,
+  FARM_NGSPICE=1). A model bench deck whose operating point fails is now run once more with noopiter,
+  which solved all 11, as KLU did.
+- **Flag search without a start at ff with passives 1.2.** The flag's threshold there is 37 to 39 ps,
+  longer than the 31 ps that up and dn overlap with coincident edges, so the delayed leading edge never
+  rose in the balance run and the race margin took a later cycle's edge. The deck now reads the margin
+  within each cycle, and where the ramp does not trip the search starts 3 ps beyond that cycle's
+  leading-edge pulse (detector deck, 2026-12-24, FARM_NGSPICE=1).
 
 Sequencer logic
 ---------------

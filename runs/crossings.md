@@ -635,3 +635,105 @@ not run. The figures of the balance sweep (vcp 0.20, 0.325 and 0.45 V):
   The lock points of the loop bench lie at 0.35 to 0.37 V, where the balance is 0.58 ps. This is
   listed under crossing_pump_mismatch.
 - The pfd's vcp steps fall and rise with the early and late edges at every crossing.
+
+## Model bench and window monitor at the four crossings (2026-12-24)
+
+The model bench and the monitor bench were run at the four crossings through signoff, with the
+crossing's settings given as `--at` on the nearest corner, FARM_NGSPICE=1 and `-j 2` (model) or
+`-j 3` (monitor), one bench at a time, confined to three cores (`taskset -c 0,1,2`). The machine carried
+a load of 42 to 47 from other work throughout, so the CPU figures read high.
+
+```
+signoff sim signoff/ashvel.toml model --corner ss --at temp=-20 --out FOLDER -j 2
+signoff sim signoff/ashvel.toml model --corner ff --at temp=105 --at vdd=0.665 --out FOLDER -j 2
+signoff sim signoff/ashvel.toml model --corner ss --at res_scale=0.8 --at cap_scale=0.8 --out FOLDER -j 2
+signoff sim signoff/ashvel.toml model --corner ff --at res_scale=1.2 --at cap_scale=1.2 --out FOLDER -j 2
+```
+
+The design is that of commit 4f3b109, in which flops A and B of the phase-lock flag are set while
+pump_en is low and the detector decks start from that state. ss_cold and ff_hot_low_vdd ran on commit
+cece43b and the other two on 3b9b832, which differ in the model bench's repeat of a deck whose
+operating point fails (noopiter). The monitor bench ran on 3b9b832, except the final ss_cold run, which
+ran on the tree of 1e1dd45 (a third try with rshunt 1e10 for a run that finds no operating point).
+
+### Rows of the model bench
+
+| Row | Limit | ss_cold | ff_hot_low_vdd | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|
+| jitter_injection | at most 3.0 ps | 0.715 ps | 0.702 ps | 0.711 ps | 0.637 ps |
+| jitter_fallback | at most 5.0 ps | 2.024 ps | 1.886 ps | 1.925 ps | 2.088 ps |
+| bandwidth_low | at least 3 MHz | 3.310 MHz | 3.399 MHz | 3.700 MHz | 3.425 MHz |
+| bandwidth_high | at most 8 MHz | 6.699 MHz | 6.470 MHz | 6.547 MHz | 6.628 MHz |
+| phase_margin | at least 50 deg | 59.93 deg | 54.49 deg | 55.91 deg | 60.05 deg |
+| hop_us | at most 2.5 us | 20.000 us, missed | 1.792 us | 1.804 us | 2.336 us |
+| Bench CPU (`bench_cpu_s`) | | 334.7 s | 342.6 s | 303.9 s | 359.2 s |
+| Wall time | | 188 s | 196 s | 157 s | 190 s |
+
+The jitter rows are estimates from simulated sensitivities and device noise, with flicker from
+BSIM-CMG's defaults. The largest source is R2 of the loop filter at every crossing (1.18 to 1.42 ps
+alone in fallback, 0.43 to 0.46 ps with injection), then R1.
+
+### Notes of the model bench
+
+| Note | ss_cold | ff_hot_low_vdd | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| Monitor thresholds | 0.3158 / 0.4154 V | 0.3156 / 0.4154 V | 0.3156 / 0.4152 V | 0.3491 / 0.4593 V |
+| Lock points in service | 0.3098 to 0.4214 V | 0.3096 to 0.4214 V | 0.3096 to 0.4212 V | 0.3430 to 0.4653 V |
+| Lowest landing of a band pick | 0.3260 V (N = 16, band 16, ring at 105 C) | 0.3261 V (N = 20, band 15, 105 C) | 0.3278 V (N = 18, band 13, 105 C) | 0.3569 V (N = 16, band 28, -20 C) |
+| Highest landing | 0.4071 V (N = 30, band 4, 105 C) | 0.3966 V (N = 28, band 9, 105 C) | 0.4041 V (N = 30, band 4, 105 C) | 0.4277 V (N = 28, band 11, 105 C) |
+| Window room, low / high (against 6 mV) | 10.2 / 8.3 mV | 10.5 / 18.8 mV | 12.1 / 11.1 mV | 7.9 / 31.6 mV |
+| Lowest bandwidth at | 0.3100 V, band 18, ring at -20 C, trim 6 | 0.3100 V, band 23, -20 C, trim 5 | 0.3100 V, band 18, -20 C, trim 6 | 0.4650 V, band 27, 105 C, trim 5 set at -20 C |
+| Highest bandwidth at | 0.3560 V, band 17, -20 C, trim 6 | 0.3540 V, band 14, -20 C, trim 6 set at 105 C | 0.3550 V, band 17, -20 C, trim 6 | 0.3870 V, band 12, -20 C, trim 6 set at 105 C |
+| Least phase margin at | 0.3560 V, band 17 (crossover 3.91 MHz, peaking 1.05 dB) | 0.3100 V, band 23 (2.26 MHz, 2.82 dB) | 0.3100 V, band 18 (2.46 MHz, 2.65 dB) | 0.3870 V, band 12 (3.88 MHz, 1.06 dB) |
+| Worst NCODE hop, mean | 2.392 us (18 to 28), 2.040 us | 1.792 us (17 to 28), 1.460 us | 1.804 us (18 to 30), 1.468 us | 2.324 us (16 to 25), 2.036 us |
+| Monitor hops in the 1 ms swings, longest | 7, 2.256 us; one swing did not end in injection lock | 6, 1.764 us | 9, 1.684 us | 9, 2.336 us |
+| Cold start to injection lock at N = 16 | 20.14 us | 19.67 us | 19.71 us | 19.97 us |
+
+Block figures from the same runs:
+
+| Figure | ss_cold | ff_hot_low_vdd | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| Lock point near 6 GHz | band 9, 0.3487 V | band 11, 0.3401 V | band 7, 0.3442 V | band 16, 0.3768 V |
+| Reset pulse, up and dn both high | 43.85 ps | 36.06 ps | 46.47 ps | 31.68 ps |
+| Balance point | -0.234 ps | -0.458 ps | +0.408 ps | -0.668 ps |
+| Flag threshold, early / late | 31.13 / 31.98 ps | 23.21 / 24.93 ps | 19.89 / 21.48 ps | 37.18 / 38.70 ps |
+| Beta, path mismatch m | 0.324, 0.68 ps | 0.368, -0.02 ps | 0.326, 0.62 ps | 0.375, -0.61 ps |
+| Injector pulse, inj_seen sample after the gate | 31.75 ps, 67.3 ps | 22.2 ps | 25.21 ps | 28.35 ps |
+| Kick charge, pump leakage | 44.68 fC, -0.043 nA | 29.71 fC, -0.018 nA | 29.77 fC, -0.013 nA | 49.20 fC, -0.120 nA |
+
+- The flag's threshold follows Vgs/R of cp_bias, so it moves with res_scale: 19.89 ps on the early side
+  at ss_low_passives, 0.11 ps under the 20 to 40 ps that the architecture gives at every corner, and
+  38.70 ps on the late side at ff_high_passives. The corners stay inside (`runs/phase_lock.md`).
+- At ff_high_passives the kick deck found no operating point on its first try and was run again with
+  noopiter (`doc/failures.rst`, Model bench).
+
+### Miss: hop_us at ss_cold
+
+hop_us reads the 20 us time-out, because one of the six 1 ms temperature swings ended in fallback: the
+swing from 105 C to -20 C at N = 30 starts with a cold start with the ring at 105 C, whose injection
+test failed, so the loop settled in fallback on band 4 at 0.4068 V. Every one of the 210 NCODE hops
+reached injection lock (worst 2.392 us), and so did the other five swings.
+
+The cause is the injector's inj_seen sample, 67.3 ps after the gate rise at this crossing, which is
+within 0.7 ps of half a ring period at 7.5 GHz (66.7 ps), so the sample sits on an n1 edge at N = 30.
+`ashvel_model hops` on copies of the crossing's parameter file with only inj_seen_delay_s changed gave
+hop_us 2.392 us at 60 and 64 ps, and the time-out at 67.3, 70 and 75 ps (2026-12-24). This is the
+sample delay that `signoff/pending` lists as inj_seen_sample_ss (74.7 ps at ss). Moving it is a change
+of the injector and of every bench that holds it, which was not made here, so the miss stands.
+
+### Window monitor bench
+
+`signoff sim signoff/ashvel.toml monitor` with the same `--at` settings. The figures are in the
+window monitor record (`runs/monitor.md`, crossings). Every budget of the architecture holds at every
+crossing.
+
+### Runs that failed
+
+- Model bench at ff_high_passives, first run (04:04, commit cece43b): the kick deck found no operating
+  point, and the new repeat with noopiter did not start, because it looked for the word in the deck and
+  found it in the kick deck's comment. Commit 3b9b832 looks for the option, and the second run (04:12)
+  ended.
+- Monitor bench at ss_cold, first run (04:15): seeds 6 and 14 found no operating point at some levels,
+  also after the bench's repeat with gmin 1e-10. Second run (04:26): the thresholds ended with a third
+  try at rshunt 1e10, and the kickback deck's last operating point (bias_en low) failed. The third run
+  (04:30) repeated that deck with rshunt 1e10 and ended.

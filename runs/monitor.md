@@ -85,6 +85,46 @@ square root of 20 is near 0.3 mV.
 - The kickback deck and the bisection disagreed by 0.23 mV about a level just under the high
   threshold (tt, before the flag check skipped levels within 1 mV of a threshold).
 
+## Crossings
+
+`signoff sim signoff/ashvel.toml monitor` at the four crossings of the specification's ranges on
+2026-12-24, with FARM_NGSPICE=1, `-j 3` and the bench confined to three cores, on a machine with a load
+of 42 to 47 from other work (so the CPU reads high). The crossings are given as `--at` on the nearest
+corner (`runs/crossings.md`, model bench and window monitor at the four crossings).
+
+| Run | Condition | Commit | CPU | Wall |
+|---|---|---|---|---|
+| M-ss_cold | ss, 0.665 V, -20 C, passives 1.2 (`--corner ss --at temp=-20`) | tree of 1e1dd45 | 344.9 s | 227 s |
+| M-ff_hot_low_vdd | ff, 0.665 V, 105 C, passives 0.8 (`--corner ff --at temp=105 --at vdd=0.665`) | 3b9b832 | 125.1 s | 63 s |
+| M-ss_low_passives | ss, 0.665 V, 105 C, passives 0.8 (`--corner ss --at res_scale=0.8 --at cap_scale=0.8`) | 3b9b832 | 136.2 s | 72 s |
+| M-ff_high_passives | ff, 0.735 V, -20 C, passives 1.2 (`--corner ff --at res_scale=1.2 --at cap_scale=1.2`) | 3b9b832 | 135.8 s | 77 s |
+
+| Figure | Budget | M-ss_cold | M-ff_hot_low_vdd | M-ss_low_passives | M-ff_high_passives |
+|---|---|---|---|---|---|
+| threshold_low_v | | 0.31580 | 0.31564 | 0.31564 | 0.34905 |
+| threshold_low_ratio | 0.475 | 0.47488 | 0.47465 | 0.47465 | 0.47489 |
+| threshold_low_shift_mv | reported | -0.08 | -0.24 | -0.24 | -0.08 |
+| threshold_low_spread_mv | 5 | 3.33 | 3.82 | 4.10 | 2.89 |
+| threshold_high_v | | 0.41539 | 0.41539 | 0.41523 | 0.45930 |
+| threshold_high_ratio | 0.625 | 0.62465 | 0.62465 | 0.62441 | 0.62489 |
+| threshold_high_shift_mv | reported | -0.24 | -0.24 | -0.39 | -0.08 |
+| threshold_high_spread_mv | 5 | 3.83 | 4.35 | 4.22 | 3.47 |
+| kickback_uv | 100 | 2.03 | 9.08 | 5.19 | 4.77 |
+| power_uw | 20 | 1.195 | 2.080 | 1.910 | 1.591 |
+
+Every budget holds at every crossing. The largest spread is 4.35 mV (high threshold, ff_hot_low_vdd),
+and the seed farthest from the seed mean lies 3.2 mV from the ladder ratio (ss_low_passives, seed 6,
+high threshold at 418.83 mV against 415.63 mV). Kickback is largest at ff_hot_low_vdd (9.08 uV), where
+C1 is at 0.8 of its value. Power is highest at res_scale 0.8 (1.91 and 2.08 uW) and lowest at 1.2 (1.20
+and 1.59 uW).
+
+At ss_cold the bench needed its repeats. Seeds 6 and 14 found no operating point at some levels of
+the bisection, with every node NaN, also with gmin 1e-10, and solved with rshunt 1e10 (seed 9 took
+the gmin repeat). The kickback deck's last operating point, with bias_en low, failed the same way
+and ran with rshunt 1e10, which moved its kickback by 2% and its power by 0.4% against the first
+run's levels that had solved. The bench now makes both repeats, and its first two runs at ss_cold
+failed before they were added (`runs/crossings.md`, runs that failed). Double wire load was not run.
+
 ## Leakage into vc1
 
 A plain deck of the block with vc1 held by a source (2026-12-23, FARM_NGSPICE=1) drew 1 to 11 pA from
