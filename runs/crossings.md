@@ -727,6 +727,19 @@ of the injector and of every bench that holds it, which was not made here, so th
 window monitor record (`runs/monitor.md`, crossings). Every budget of the architecture holds at every
 crossing.
 
+### Balance sweep at ss_cold
+
+With the detector decks starting from the reset state, the balance runs at ss_cold that found no
+operating point on 2026-12-23 were made again: `BLOCKS="charge_pump pfd" FARM_NGSPICE=1
+tools/crossings.sh FOLDER ss_cold`, commit ff7cb09, 2026-12-24 from 05:13, three cores (CPU 355.3 s for
+the pump runs, 56.1 s for the path check). The script reports the blocks left out as not run.
+
+| Condition | Balance at 0.20 / 0.325 / 0.45 V | Up/down mismatch | Leakage at 105 C | Icp R1 at 0.325 V | Reset pulse (balance deck, path check) | Met |
+|---|---|---|---|---|---|---|
+| ss_cold | -0.43 / -0.13 / +0.79 ps | 0.07% | 0.021 nA | 108.7 mV | 38.9 ps, 38.69 ps | yes |
+
+The power-up at vcp 0.45 V was not run.
+
 ### Runs that failed
 
 - Model bench at ff_high_passives, first run (04:04, commit cece43b): the kick deck found no operating

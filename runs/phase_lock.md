@@ -20,8 +20,10 @@ pull a node down from vdd, so it follows Vgs/R rather than the speed of the logi
   `phase_lock`. Its clock comes from rak, the keeper sense of ra, with an equal tap on dak, so that ra
   and da carry no extra load. The flag is therefore stable from one falling reference edge to the next.
 - In a cycle without a detector reset (a missing divider edge) flop B gets no clock, and the flag keeps
-  the previous cycle's value. While pump_en is low, rst holds ra low and rb and db high, so neither
-  flop is clocked (not simulated).
+  the previous cycle's value.
+- While pump_en is low, rst holds ra low and rb and db high, so neither flop is clocked, and a 2-fin
+  pmos on far and one on flag_b, gated by pump_en, set both flops to the unlocked reading. Every latch
+  of the flag then has one DC state, and phase_lock is low until the first decision after the enable.
 
 The third design differs from the second in sizes only. The taps, the nand and nor, the first two ramp
 inverters and the first four clock stages went from one fin to two, the flagbias diode from 1 fin at
@@ -36,8 +38,8 @@ by about 1.2 ps.
 ## Bench
 
 `benches/phase_lock.sp` holds pfd, charge_pump and cp_bias as in the balance deck, with the pump output
-on a source at 0.325 V, pump_en high, 1 fF of wire on every net between blocks and 1 fF for the logic's
-input on `phase_lock`. Reference and divider are 250 MHz clocks from 20 ps source edges through two
+on a source at 0.325 V, pump_en low at the operating point and high from 0.3 ns, 1 fF of wire on every
+net between blocks and 1 fF for the logic's input on `phase_lock`. Reference and divider are 250 MHz clocks from 20 ps source edges through two
 kit-sized inverters each. Cycle 0 settles, and each of cycles 1 to 15 has its own divider offset. The
 edge difference is measured at the detector inputs at half supply, and the flag is read 0.2 ns after
 the falling reference edge and again 3.9 ns after it, just before the next falling edge.
@@ -173,11 +175,68 @@ signoff/ashvel.toml pump --corner ss`, 2026-12-23, nothing else running) gave st
 6.83 (mean -0.33 ps, sigma 2.17 ps, 762 CPU s) against 7.05 ps in the fresh-clone CI of 2026-12-22 at
 22:27, which ran with the stock ngspice. The pump bench was not run on the third design.
 
+## Reset while the pump is off (2026-12-24)
+
+The slaves of flops A and B were latch loops with nothing to set them, so the operating point of a deck
+that holds the detector had two solutions. At ss, -20 C the model bench's balance deck stopped on a
+singular matrix at lag_ckb (Design review, review of the loop model, finding 36), and the decks had
+held a locked reading by nodesets. pump_en low now sets both flops to the unlocked reading through a
+2-fin pmos on far and one on flag_b. Each overpowers a hold whose pull-down is a stack of two one-fin
+nmos. rst holds ra low while the pump is off and up and dn idle, so flop A's master is open onto
+lead_late and flop B's master onto near, and every latch of the flag has one DC state. The detector
+deck of the model bench, `benches/pump_balance.sp` and `benches/phase_lock.sp` solve their operating
+point with pump_en low, from nodesets of that state, and raise pump_en through its 10 kOhm at 0.3 ns,
+before the first reference edge. rshunt 1e10 stays in all three (see the detector deck for the runs
+without it).
+
+An operating point from nodesets of the locked reading with pump_en low landed on the reset state
+(far and flag_b at the supply, phase_lock at 0) at ss, ff and every crossing; at tt that operating
+point did not solve. In a detector deck of five coincident cycles with pump_en held low from 10 to
+12 ns, the locked flag read 0 after 2 ns with far and flag_b at the supply, and the next decision read
+locked again, at tt, ss, ff, ss_cold, ss_low_passives and ff_high_passives (FARM_NGSPICE=1).
+
+Before is a copy of the tree at commit 3ee4ccb and after is commit 4f3b109, run the same day with
+FARM_NGSPICE=1:
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Flag threshold, early / late, before | `tools/phase_lock.sh` | 27.82 / 29.05 ps | 30.35 / 32.59 ps | 24.75 / 25.33 ps |
+| Flag threshold, early / late, after | same | 27.82 / 29.05 ps | 30.35 / 32.59 ps | 24.75 / 25.33 ps |
+| Flag threshold, model bench's search, before | detector deck | 27.99 / 28.58 ps | 30.36 / 32.51 ps | 24.76 / 25.31 ps |
+| Flag threshold, model bench's search, after | same | 27.99 / 28.58 ps | 30.37 / 32.51 ps | 24.76 / 25.31 ps |
+| Reset pulse, balance at 0.325 V, before | `PUMP_VCP=0.325 tools/pump_balance.sh` | 32.9 ps, -0.27 ps | 43.7 ps, -0.55 ps | 26.5 ps, -0.29 ps |
+| Reset pulse, balance at 0.325 V, after | same | 32.9 ps, -0.27 ps | 43.7 ps, -0.55 ps | 26.5 ps, -0.29 ps |
+| Up and dn both high, balance at the mid preset, before | detector deck | 37.31 ps, -0.280 ps | 50.10 ps, -0.753 ps | 29.91 ps, -0.172 ps |
+| Up and dn both high, balance at the mid preset, after | same | 37.31 ps, -0.281 ps | 50.10 ps, -0.753 ps | 29.91 ps, -0.172 ps |
+| rst width, path check, before / after | `benches/pump_check.sp` | 32.64 / 32.64 ps | 43.47 / 43.47 ps | 26.14 / 26.14 ps |
+
+The flag deck at ss, -20 C read 30.99 / 32.06 ps before and after. The balance points at 0.325 V
+differ from the third design's row above (-0.18, -0.44 and -0.26 ps) by up to 0.11 ps on both trees, so
+that difference is not from the reset. The benches that hold the detector, against the README's
+figures from the fresh-clone CIs of 2026-12-23 (stock ngspice):
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| pump, tt | static_phase_error_ps | 4.12 ps | 4.12 ps (mean -0.67 ps, sigma 1.15 ps, 824 CPU s), commit ff7cb09, 2026-12-24 from 05:07 |
+| loop, tt | fallback pulled in, settled error | cycle 175, 0.47 ps | cycle 175, 0.469 ps |
+| loop, tt | transistor checks against the fallback error | 0.03 and 0.41 ps | 0.034 and 0.407 ps |
+| loop, tt | fallback pair removed, oscillator core | 0.77, 0.77 | 0.772, 0.767 |
+| loop, tt | injection step removed, phase model, first cycle | 1.02, 1.03, 0.35 | 1.017, 1.026, 0.351 |
+| loop, tt | probe beta, spur run from the fallback error | 0.38, 0.08 ps | 0.384, -0.080 ps |
+| loop, tt | spur, power | -35.91 dBc, 3.88 mW | -35.91 dBc, 3.88 mW |
+| loop, tt | model against transistors, fallback / injection | 1.24 / 12.30% | 1.24 / 12.30% |
+
+The loop bench ran with `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --corner tt` on commit
+3b9b832, 2026-12-24 from 04:20, on three cores of a machine loaded to 45 by other work (5409 CPU s,
+47 minutes). The model bench's flag figures at the four crossings are in `runs/crossings.md`: 31.13 /
+31.98 ps at ss_cold, 23.21 / 24.93 ps at ff_hot_low_vdd, 19.89 / 21.48 ps at ss_low_passives and 37.18
+/ 38.70 ps at ff_high_passives. The threshold follows Vgs/R of cp_bias and so res_scale, and the early
+side at ss_low_passives lies 0.11 ps under the 20 ps that the architecture gives at every corner.
+
 ## Not run
 
-- The flag's crossings of the ranges and wire_scale 2.
+- The flag at wire_scale 2, and `tools/phase_lock.sh` at the crossings (the model bench's search gives
+  the figures above).
 - The loop, pump, power-up, crossings, swap and injector benches with the flagbias leg of cp_bias and
   the third design's sizes. The leg adds a 16-fin l160 pmos to the core mirror's gate.
 - The step-limit and offset-order checks on the third design.
-- A deck with pump_en low. The flag's inputs are then all held (rst high, rb and db high, ra low), so
-  no clock reaches either flop, but this was not simulated.
