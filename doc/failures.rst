@@ -208,9 +208,9 @@ Detector, pump and bias
   gated by pump_en, now set both flops to the unlocked reading while the pump is off, when rst holds
   ra low and both masters are open onto driven nodes, so phase_lock is low until the first decision
   after the enable. The detector, balance and flag decks start with pump_en low and raise it at
-  0.3 ns. The flag thresholds, balance point and reset pulse at tt, ss and ff read as before to the
-  last printed digit, and a locked flag went low within the 2 ns that pump_en was held low at every
-  corner and crossing run (detector deck, 2026-12-24, FARM_NGSPICE=1, ``runs/phase_lock.md``).
+  0.3 ns. The flag thresholds, balance point and reset pulse at tt, ss and ff read as before within
+  0.01 ps, and a locked flag went low within the 2 ns that pump_en was held low at tt, ss, ff and
+  three of the crossings (detector deck, 2026-12-24, FARM_NGSPICE=1, ``runs/phase_lock.md``).
 
 Reference path, injector and output buffer
 ------------------------------------------
