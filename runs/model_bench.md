@@ -36,6 +36,10 @@ Notes on the definitions:
   4 ps either side that bracket zero charge.
 - The flag threshold is placed from the flag's race margin in the balance run. Three readings a side
   bracket it, and a last run reads the bracket at its thirds, so each side is known to about 0.5 ps.
+  Where the ramp does not trip within a cycle's leading-edge pulse (ff with passives 1.2, where the
+  threshold is near 38 ps), the search starts 3 ps beyond that pulse.
+- The detector deck solves its operating point with pump_en low, where the flag's flops are set, and
+  enables the pump at 0.3 ns. A deck whose operating point fails is run once more with noopiter.
 - LAG is the measured lag, the free run's n1 fall less the gate rise in the same run. Each pulse lands
   within 0.25 ps of its nominal lag. ADVANCE is read at the 4th n1 fall after the pulse.
 - path_mismatch is m at zero lag (ref_pfd less div_pfd, both at half the supply), given at the free run's
