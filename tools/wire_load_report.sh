@@ -2,6 +2,8 @@
 # Writes doc/wire_load.rst from the runs of tools/wire_load.sh: every row at 1x and 2x wire load with its
 # margins, and the block figures that carry the loads.
 # Usage: tools/wire_load_report.sh RUN_FOLDER [OUTPUT]
+# CI_RUN names the out folder of a whole signoff run (build/signoff/ashvel of a CI clone) whose figures
+# stand in for 1x rows that the run folder lacks, and CI_NAME says which run it was.
 set -euo pipefail
 
 [ $# -ge 1 ] || { echo "usage: tools/wire_load_report.sh RUN_FOLDER [OUTPUT]" >&2; exit 2; }
@@ -52,6 +54,25 @@ awk '
   END { flush() }' "$limits" > "$work/limits.tsv"
 [ -s "$work/limits.tsv" ] || { echo "wire_load_report: no rows read from $limits" >&2; exit 2; }
 
+# Figures a bench printed at each corner, as where, figure and value: from its line in the run's log,
+# and from each corner's command log where no such line is there.
+bench_figures() { # BENCH NAME
+  local bench=$1 name=$2 folder where
+  awk -v prefix="$bench " '
+    index($0, prefix) == 1 && index($0, ": ") > 0 {
+      where = substr($0, length(prefix) + 1, index($0, ": ") - length(prefix) - 1)
+      gsub(/ *wire_scale=[0-9.]+/, "", where)
+      n = split(substr($0, index($0, ": ") + 2), item, ", ")
+      for (i = 1; i <= n; i++) if (split(item[i], kv, "=") == 2 && kv[2] ~ /^[-+0-9.eE]+$/) printf "%s\t%s\t%s\n", where, kv[1], kv[2]
+    }' "$run/$name.log" 2> /dev/null
+  for folder in "$run/$name/spec/$bench"/*/; do
+    # Only a corner whose bench printed its last line, its CPU
+    grep -q '^bench_cpu_s = ' "$folder/command.log" 2> /dev/null || continue
+    where=$(basename "$folder" | sed -E 's/_wire_scale_[0-9.]+//; s/_temp_/ temp=/')
+    awk -v where="$where" '$2 == "=" && NF == 3 && $3 ~ /^[-+0-9.eE]+$/ { printf "%s\t%s\t%s\n", where, $1, $3 }' "$folder/command.log"
+  done
+}
+
 # ROWS AT EACH LOAD
 # Each bench's values.csv gives row, where, value, unit. The wire scale is dropped from where.
 # A bench's run may be followed by a run again of some of its corners in rows_xS_BENCH_SUFFIX, whose
@@ -74,34 +95,36 @@ for scale in 1 2; do
           where = $2; gsub(/ *wire_scale=[0-9.]+/, "", where); gsub(/_wire_scale_[0-9.]+/, "", where)
           printf "%s\t%s\t%s\t%s\n", $1, where, $3, bench
         }' "$csv" >> "$work/rows_x$scale.tsv"
-      # A row that signoff left unmeasured because another corner failed is read from the bench's
-      # own line of that corner in the run's log.
-      awk -F'\t' -v bench="$bench" -v log_file="$run/$name.log" -v have="$work/rows_x$scale.tsv" '
-        BEGIN {
-          while ((getline line < have) > 0) { split(line, f, "\t"); seen[f[1] SUBSEP f[2]] = 1 }
-          prefix = bench " "
-          while ((getline line < log_file) > 0) {
-            if (index(line, prefix) != 1 || index(line, ": ") == 0) continue
-            where = substr(line, length(prefix) + 1, index(line, ": ") - length(prefix) - 1)
-            gsub(/ *wire_scale=[0-9.]+/, "", where)
-            rest = substr(line, index(line, ": ") + 2)
-            n = split(rest, item, ", ")
-            for (i = 1; i <= n; i++) if (split(item[i], kv, "=") == 2) value[where SUBSEP kv[1]] = kv[2]
-            places[where] = 1
-          }
-        }
+      # A row that signoff left unmeasured, because another corner failed or the run was stopped, is
+      # read from the bench's own line of that corner in the run's log, or from the corner's own log.
+      bench_figures "$bench" "$name" > "$work/figures_$name.tsv"
+      awk -F'\t' -v bench="$bench" -v have="$work/rows_x$scale.tsv" '
+        BEGIN { while ((getline line < have) > 0) { split(line, f, "\t"); seen[f[1] SUBSEP f[2]] = 1 } }
+        FILENAME ~ /figures_/ { value[$1 SUBSEP $2] = $3; places[$1] = 1; next }
         $2 ~ ("^" bench "\\.") {
           figure = substr($2, length(bench) + 2)
           for (where in places) {
             split(where, part, " ")
             if ($7 != "all" && index("," $7 ",", "," part[1] ",") == 0) continue
-            if ((where SUBSEP figure) in value && !(($1 SUBSEP where) in seen) && value[where SUBSEP figure] ~ /^[-+0-9.eE]+$/)
+            if ((where SUBSEP figure) in value && !(($1 SUBSEP where) in seen)) {
               printf "%s\t%s\t%s\t%s\n", $1, where, value[where SUBSEP figure], bench
+              seen[$1 SUBSEP where] = 1
+            }
           }
-        }' "$work/limits.tsv" >> "$work/rows_x$scale.tsv"
+        }' "$work/figures_$name.tsv" "$work/limits.tsv" >> "$work/rows_x$scale.tsv"
     done
   done
 done
+
+# 1X ROWS FROM A WHOLE SIGN-OFF RUN
+if [ -n "${CI_RUN:-}" ]; then
+  [ -s "$CI_RUN/spec/values.csv" ] || { echo "wire_load_report: no $CI_RUN/spec/values.csv" >&2; exit 2; }
+  [ -n "${CI_NAME:-}" ] || { echo "wire_load_report: CI_NAME must say which run CI_RUN is" >&2; exit 2; }
+  awk -F, -v have="$work/rows_x1.tsv" '
+    BEGIN { while ((getline line < have) > 0) { split(line, f, "\t"); seen[f[1] SUBSEP f[2]] = 1 } }
+    NR > 1 && !(($1 SUBSEP $2) in seen) { printf "%s\t%s\t%s\tci\n", $1, $2, $3 }' "$CI_RUN/spec/values.csv" > "$work/rows_ci.tsv"
+  cat "$work/rows_ci.tsv" >> "$work/rows_x1.tsv"
+fi
 
 # WINDOW ROOM
 # From each model run's note on where the band picks land against the monitor's thresholds
@@ -277,6 +300,11 @@ cpu_total=0
     done
   done
   echo
+  if [ -s "$work/rows_ci.tsv" ]; then
+    echo "The 1x figures of $(cut -f1 "$work/rows_ci.tsv" | sort -u | tr '\n' ' ' | sed 's/ $//; s/ /, /g') at the corners"
+    echo "that the run folder lacks are from $CI_NAME."
+    echo
+  fi
   echo "The block benches exit 2 because they leave out the detector, pump, preset and bias runs, which"
   echo "carry none of the three blocks' loads. A run named with a corner ran that corner again. An exit"
   echo "status 'unread' and CPU 'not recorded' mark a run whose queue runner was stopped while it ran, so"
