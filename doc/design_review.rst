@@ -14,8 +14,10 @@ the step pairs line by line, and from a second seed set run on the pump bench. C
 review of the loop model, which recomputed the rows from the committed parameter files, and cases 42
 to 45 from a review of the window monitor's plan, which reproduced the band rule, slope count and trim
 rule and worked where the rows hold and where a pick lands. That review of the loop model also found
-the step agreement too weak to tell a loop gain 35% off, more simulations in CI than cores, and two
-crossings whose operating points fail, which are not in this table yet and stand on the pending list. The table keeps each fault, how serious it is, the fix
+the step agreement too weak to tell a loop gain 35% off (case 46) and two crossings whose operating
+points fail (case 47), and more simulations in CI than cores, which is not in this table yet and stands
+on the pending list as the CI budget. Cases 48 to 51 were met in the wire-load runs and at the
+crossings. The table keeps each fault, how serious it is, the fix
 now in the design, and the test or run that covers it. Where the covering part is not built yet, the
 row names it and the case stands on the pending list.
 
@@ -395,3 +397,58 @@ row names it and the case stands on the pending list.
      - Each comparator has a preamplifier whose input pair is sized from its offset, and the
        preamplifier runs all the time so that a decision takes no channel charge from vc1.
      - Monitor bench over 20 seeds at every corner (``runs/monitor.md``).
+   * - 46
+     - The step agreement cannot tell a loop gain 35% off. With every pump current of the tt
+       parameter file scaled by 0.7 or 1.4, the model's own +-20 ps step of 11 edges agrees with the
+       unscaled one within 18.3% and 18.6%, and the step runs only at trim 8 near 6 GHz, where the rows
+       are not decided. At ff the model removes 0.85 of the fallback step against the transistors' 0.95.
+     - medium
+     - A second step pair runs at the lowest lock point of the rows that the corner's own temperature
+       holds, long enough that a gain 30% off fails, and the ff gap is traced to its block.
+     - Loop bench note beside the agreement rows; pending ``review_step_agreement`` until the pair
+       runs in CI at every corner.
+   * - 47
+     - Two crossings stop on operating points. Flops A and B of the phase-lock flag are latch loops
+       with no reset, so the detector deck at ss, -20 C has two DC solutions and failed with a
+       singular matrix, and the kick deck at ff with passives 1.2 found no operating point.
+     - medium
+     - pump_en low sets both flops, so the flag reads low until the first decision after the enable
+       and has one DC state. The detector, balance and flag decks start from that state. A model deck
+       whose operating point fails is run once more with noopiter, which took the kick deck at ff
+       with passives 1.2 through.
+     - Model bench at the four crossings (``runs/crossings.md``, 2026-12-24); pump balance at ss,
+       -20 C; loop bench at tt.
+   * - 48
+     - The ring bench's two-band cover read 8.17 GHz at tt, 105 C at double wire load, 8.9% above
+       7.5 GHz, because its walk left out the fast side's deciding band.
+     - low
+     - The fast side's deciding band is run in full and kept (8.64 GHz at the same point).
+     - Ring bench at every corner and both temperature ends, at 1x in CI and at 2x in
+       ``doc/wire_load.rst``.
+   * - 49
+     - The rows at ff were read above the measured tuning rows: the monitor's high threshold is
+       0.459 V at ff and the tuning and pump rows stopped at 0.45 V, so the worst case (3.82 MHz,
+       56.4 deg) was on the extension of band 27. The model's reader now refuses a vctrl outside the
+       rows on the command line.
+     - medium
+     - The model bench's tuning and pump rows reach the window's top, 0.45 V at 0.665 V scaled with
+       the supply (3.47 MHz and 54.9 deg at ff). The margin of 4.9 deg is under a tenth of the
+       limit and stands on the pending list (``phase_margin_ff``).
+     - Model bench rows at every corner; Catch2 tests of the reader's range checks.
+   * - 50
+     - One held ring noise point read 1.8e3 V/rtHz from the gate-current noise of a ring device at
+       a single bias, and the fallback jitter at ff read 2.4e12 ps.
+     - medium
+     - A held phase whose node noise is 1000 times the median of its node's phases is run again with
+       the nodes 0.5 mV higher, and the bench fails if the repeat is still out.
+     - Model bench noise rows at every corner.
+   * - 51
+     - The inj_seen sample lands on a ring edge at high N. It comes 67.3 ps after the gate at ss,
+       -20 C (within 0.7 ps of half a period at 7.5 GHz) and 72.2 ps at tt with double wire load
+       (half a period at N = 28 is 71.4 ps), so the injection test fails there and hops end in the
+       20 us time-out.
+     - high
+     - Not mended yet. The sample must come no later than about a third of the shortest period at
+       every corner, crossing and load.
+     - Model bench hop_us at the crossings (``runs/crossings.md``) and at 2x (``doc/wire_load.rst``);
+       pending ``inj_seen_sample_ss`` and ``wire_load_hop``.

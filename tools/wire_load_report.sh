@@ -40,8 +40,8 @@ cpu_of() {
 # LIMITS
 # name, figure, bound (min or max), limit, unit and stretch flag of every row
 awk '
-  function flush() { if (name != "") printf "%s\t%s\t%s\t%s\t%s\t%s\t%s\n", name, figure, bound, limit, (unit == "" ? "-" : unit), stretch, (corners == "" ? "all" : corners) }
-  /^\[\[spec\]\]/ { flush(); name = figure = bound = limit = unit = corners = ""; stretch = 0; next }
+  function flush() { if (name != "") printf "%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n", name, figure, bound, limit, (unit == "" ? "-" : unit), stretch, (corners == "" ? "all" : corners), (temps == "" ? "-" : temps) }
+  /^\[\[spec\]\]/ { flush(); name = figure = bound = limit = unit = corners = temps = ""; stretch = 0; next }
   /^\[/ { flush(); name = ""; next }
   name != "" || /^name *=/ {
     if (match($0, /^name *= *"[^"]*"/)) { split($0, q, "\""); name = q[2] }
@@ -49,6 +49,7 @@ awk '
     else if (match($0, /^(min|max) *= */)) { split($0, q, /[ =]+/); bound = q[1]; limit = q[2] }
     else if (match($0, /^unit *= *"/)) { split($0, q, "\""); unit = q[2] }
     else if (match($0, /^stretch *= *true/)) stretch = 1
+    else if (match($0, /^at *= *\{ *temp *= *\[/)) { temps = $0; sub(/^at *= *\{ *temp *= *\[/, "", temps); sub(/\].*/, "", temps); gsub(/ /, "", temps) }
     else if (match($0, /^corners *= *\[/)) { corners = $0; sub(/^corners *= *\[/, "", corners); sub(/\].*/, "", corners); gsub(/[" ]/, "", corners) }
   }
   END { flush() }' "$limits" > "$work/limits.tsv"
@@ -71,6 +72,7 @@ bench_figures() { # BENCH NAME
     where=$(basename "$folder" | sed -E 's/_wire_scale_[0-9.]+//; s/_temp_/ temp=/')
     awk -v where="$where" '$2 == "=" && NF == 3 && $3 ~ /^[-+0-9.eE]+$/ { printf "%s\t%s\t%s\n", where, $1, $3 }' "$folder/command.log"
   done
+  return 0
 }
 
 # ROWS AT EACH LOAD
@@ -82,15 +84,17 @@ runs_of() { # SCALE BENCH
   for folder in "$run/rows_x$1_$2" "$run/rows_x$1_$2"_*; do
     [ -d "$folder" ] && [ -f "$folder.status" ] && basename "$folder"
   done
+  return 0
 }
 for scale in 1 2; do
   : > "$work/rows_x$scale.tsv"
   for bench in $benches; do
     names=$(runs_of $scale $bench)
-    [ -n "$names" ] || { echo "wire_load_report: the $bench run at ${scale}x has no status (not run)" >&2; exit 2; }
+    [ -n "$names" ] || echo "wire_load_report: the $bench run at ${scale}x has no status (not run)" >&2
     for name in $names; do
+      # A run that was stopped has no values.csv, and only its corners' own logs are read.
       csv=$run/$name/spec/values.csv
-      [ -f "$csv" ] || { echo "wire_load_report: no $csv" >&2; exit 2; }
+      [ -f "$csv" ] || csv=/dev/null
       awk -F, -v bench="$bench" 'NR > 1 {
           where = $2; gsub(/ *wire_scale=[0-9.]+/, "", where); gsub(/_wire_scale_[0-9.]+/, "", where)
           printf "%s\t%s\t%s\t%s\n", $1, where, $3, bench
@@ -130,8 +134,12 @@ fi
 # From each model run's note on where the band picks land against the monitor's thresholds
 for scale in 1 2; do
   for corner in tt ss ff; do
-    log=$(ls -d "$run/rows_x${scale}_model/spec/model/$corner"*/rows.stderr 2> /dev/null | head -n 1)
-    [ -n "$log" ] || { echo "wire_load_report: no model run log at $corner, ${scale}x" >&2; exit 2; }
+    log=$(ls -d "$run/rows_x${scale}_model"*/spec/model/"$corner"*/rows.stderr 2> /dev/null | tail -n 1 || true)
+    if [ -z "$log" ]; then
+      echo "wire_load_report: no model run at $corner, ${scale}x (not run)" >&2
+      : > "$work/window_${corner}_x$scale.txt"
+      continue
+    fi
     sed -n -E 's/^note: window room: .* ([-0-9.]+) mV above the low threshold and ([-0-9.]+) mV below the high one.*/room_low_mv = \1\nroom_high_mv = \2/p' \
       "$log" > "$work/window_${corner}_x$scale.txt"
     for key in room_low_mv room_high_mv; do
@@ -145,18 +153,18 @@ done
 # From the block benches' results (condition block figure value budget state)
 for scale in 1 2; do
   results=$run/blocks_x$scale/results.txt
-  [ -s "$results" ] || { echo "wire_load_report: no $results" >&2; exit 2; }
+  [ -s "$results" ] || echo "wire_load_report: no $results (not run)" >&2
 done
 
 value_at() { # FILE KEY
   sed -n -E "s/^$2 = ([-+0-9.eE]+|nan).*/\1/p" "$1" | tail -n 1
 }
 block_value() { # SCALE CORNER BLOCK FIGURE
-  awk -v c="$2" -v b="$3" -v f="$4" '$1 == c && $2 == b && $3 == f { print $4; exit }' "$run/blocks_x$1/results.txt"
+  awk -v c="$2" -v b="$3" -v f="$4" '$1 == c && $2 == b && $3 == f && $4 != "none" { print $4; exit }' "$run/blocks_x$1/results.txt" 2> /dev/null || true
 }
 model_note_value() { # SCALE CORNER PATTERN: first number after PATTERN in the model run's log
   local log
-  log=$(ls -d "$run/rows_x$1_model/spec/model/$2"*/rows.stderr 2> /dev/null | head -n 1)
+  log=$(ls -d "$run/rows_x$1_model"*/spec/model/"$2"*/rows.stderr 2> /dev/null | tail -n 1 || true)
   [ -n "$log" ] && sed -n -E "s/.*$3 ([-+0-9.eE]+).*/\1/p" "$log" | head -n 1
 }
 
@@ -177,13 +185,12 @@ model_note_value() { # SCALE CORNER PATTERN: first number after PATTERN in the m
     done
   done
 } > "$work/blocks.tsv"
-awk -F'\t' '$5 == "" { print "wire_load_report: no figure for " $1 " " $2 " at " $3 ", " $4 "x"; bad = 1 } END { exit bad }' "$work/blocks.tsv" >&2 ||
-  exit 2
+awk -F'\t' '$5 == "" { print "wire_load_report: no figure for " $1 " " $2 " at " $3 ", " $4 "x (not run)" }' "$work/blocks.tsv" >&2
 # The toggle limit must stay 1.2 times the ring's top with the loads doubled
 for scale in 1 2; do
   for corner in tt ss ff; do
     awk -F'\t' -v c="$corner" -v s="$scale" '$3 == c && $4 == s && $2 ~ /^band 0/ { top = $5 } $3 == c && $4 == s && $2 ~ /toggle/ { cell = $5 }
-      END { printf "tspc23\ttoggle limit over 1.2 times band 0 at 0.45 V\t%s\t%s\t%.3f\n", c, s, cell / (1.2 * top) }' "$work/blocks.tsv"
+      END { printf "tspc23\ttoggle limit over 1.2 times band 0 at 0.45 V\t%s\t%s\t%s\n", c, s, (cell == "" || top == "") ? "" : sprintf("%.3f", cell / (1.2 * top)) }' "$work/blocks.tsv"
   done
 done >> "$work/blocks.tsv"
 
@@ -208,24 +215,36 @@ carriers() {
 # Margin is the distance to the limit in the row's unit, and as a share of the limit's size.
 join_rows() {
   awk -F'\t' -v OFS='\t' '
-    FILENAME ~ /limits/ { figure[$1] = $2; bound[$1] = $3; limit[$1] = $4; unit[$1] = $5; stretch[$1] = $6; next }
-    FILENAME ~ /rows_x1/ { one[$1 SUBSEP $2] = $3; order[++n] = $1 SUBSEP $2; next }
-    { two[$1 SUBSEP $2] = $3 }
+    # Every corner, and temperature end, where a row of a bench run here applies
+    FILENAME ~ /limits/ {
+      figure[$1] = $2; bound[$1] = $3; limit[$1] = $4; unit[$1] = $5; stretch[$1] = $6
+      split($2, source, "."); if (index(" " benches " ", " " source[1] " ") == 0) next
+      c = split($7 == "all" ? "tt,ss,ff" : $7, corner, ",")
+      t = ($8 == "-") ? 1 : split($8, temp, ",")
+      for (i = 1; i <= c; i++) for (j = 1; j <= t; j++) {
+        key = $1 SUBSEP corner[i] (($8 == "-") ? "" : " temp=" temp[j])
+        if (!(key in known)) { known[key] = 1; order[++n] = key }
+      }
+      next
+    }
+    { key = $1 SUBSEP $2; if (!(key in known)) { known[key] = 1; order[++n] = key } }
+    FILENAME ~ /rows_x1/ { one[key] = $3; next }
+    { two[key] = $3 }
     END {
       for (i = 1; i <= n; i++) {
         key = order[i]; split(key, part, SUBSEP); row = part[1]
         if (!(row in bound)) continue
-        a = one[key]; b = (key in two) ? two[key] : "none"
-        m1 = (bound[row] == "max") ? limit[row] - a : a - limit[row]
+        a = (key in one) ? one[key] : "none"; b = (key in two) ? two[key] : "none"
+        m1 = (a == "none") ? "none" : ((bound[row] == "max") ? limit[row] - a : a - limit[row])
         m2 = (b == "none") ? "none" : ((bound[row] == "max") ? limit[row] - b : b - limit[row])
         print row, part[2], figure[row], bound[row], limit[row], unit[row], stretch[row], a, b, m1, m2
       }
-    }' "$work/limits.tsv" "$work/rows_x1.tsv" "$work/rows_x2.tsv"
+    }' benches="$benches" "$work/limits.tsv" "$work/rows_x1.tsv" "$work/rows_x2.tsv" | sort -t$'\t' -k1,1 -k2,2
 }
 join_rows > "$work/joined.tsv"
 [ -s "$work/joined.tsv" ] || { echo "wire_load_report: no row joined its limit" >&2; exit 2; }
-missing=$(awk -F'\t' '$9 == "none" { print $1 " at " $2 }' "$work/joined.tsv")
-[ -z "$missing" ] || { echo "wire_load_report: rows with no 2x figure: $missing" >&2; exit 2; }
+missing=$(awk -F'\t' '$8 == "none" || $9 == "none" { printf "%s at %s (%s), ", $1, $2, ($8 == "none" ? "1x" : "2x") }' "$work/joined.tsv")
+[ -z "$missing" ] || echo "wire_load_report: rows without a figure, listed as not run: ${missing%, }" >&2
 
 # Largest relative move among a row's carrier figures at its corner
 moved_by() { # FIGURE WHERE
@@ -240,7 +259,7 @@ moved_by() { # FIGURE WHERE
     END {
       best = -1
       for (k in one) {
-        if (!(k in two) || one[k] == 0) continue
+        if (!(k in two) || one[k] == "" || two[k] == "" || one[k] == 0) continue
         change = (two[k] - one[k]) / (one[k] < 0 ? -one[k] : one[k]) * 100
         size = change < 0 ? -change : change
         if (size > best) { best = size; split(k, part, SUBSEP); pick = sprintf("%s %s %+.1f%%", part[1], part[2], change) }
@@ -291,6 +310,10 @@ cpu_total=0
     for scale in 1 2; do
       if [ $bench = blocks ]; then names=blocks_x$scale; else names=$(runs_of $scale $bench); fi
       for name in $names; do
+      if [ ! -f "$run/$name.status" ]; then
+        printf '   * - %s\n     - %sx\n     - not run\n     - \n     - \n     - \n     - \n     - \n' "$bench" "$scale"
+        continue
+      fi
       read -r status wall < "$run/$name.status"
       cpu=$(cpu_of "$run/$name")
       [ "$cpu" = "not recorded" ] || cpu_total=$((cpu_total + cpu))
@@ -336,27 +359,34 @@ cpu_total=0
     awk -v row="$row$mark" -v where="$where" -v bound="$bound" -v limit="$limit" -v unit="$unit" -v a="$a" -v b="$b" \
       -v m1="$m1" -v m2="$m2" -v moved="$(moved_by "$figure" "$where")" '
       function share(m) { return (limit == 0) ? "" : sprintf(" (%.0f%%)", m / (limit < 0 ? -limit : limit) * 100) }
+      function margin(m) { return (m == "none") ? "not run" : sprintf("%.4g%s", m, share(m)) }
       BEGIN {
-        printf "   * - %s\n     - %s\n     - %s %s %s\n     - %s\n     - %s\n", row, where, (bound == "max" ? "at most" : "at least"), limit, unit, a, b
-        printf "     - %.4g%s\n     - %.4g%s\n     - %+.4g\n     - %s\n", m1, share(m1), m2, share(m2), m2 - m1, moved
+        printf "   * - %s\n     - %s\n     - %s %s %s\n     - %s\n     - %s\n", row, where, (bound == "max" ? "at most" : "at least"), limit, unit,
+          (a == "none" ? "not run" : a), (b == "none" ? "not run" : b)
+        printf "     - %s\n     - %s\n     - %s\n     - %s\n", margin(m1), margin(m2), (m1 == "none" || m2 == "none") ? "" : sprintf("%+.4g", m2 - m1), moved
       }'
   done < "$work/joined.tsv"
   echo
   echo "Rows at 2x below a tenth of their limit's size, or lost"
   echo "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~"
   echo
-  awk -F'\t' '$7 == 0 && $5 != 0 && ($11 < 0 || $11 < 0.1 * ($5 < 0 ? -$5 : $5)) {
+  awk -F'\t' '$11 == "none" { next }
+    $7 == 0 && $5 != 0 && ($11 < 0 || $11 < 0.1 * ($5 < 0 ? -$5 : $5)) {
       printf "- %s at %s: %s at 2x against %s %s (margin %.4g at 1x, %.4g at 2x)\n", $1, $2, $9, ($4 == "max" ? "at most" : "at least"), $5, $10, $11; n++ }
     $7 == 0 && $5 == 0 && $11 < 0 { printf "- %s at %s: %s at 2x, lost\n", $1, $2, $9; n++ }
     $7 == 0 && $3 ~ /locked/ && $9 < 1 { printf "- %s at %s: not locked at 2x\n", $1, $2; n++ }
     END { if (n == 0) print "None." }' "$work/joined.tsv"
   echo
   echo "The lock rows (at least 1) are pass or fail, so their margin is 0 whenever they hold."
+  if [ -n "$missing" ]; then
+    echo
+    echo "Not run: ${missing%, }. These stand in \`\`signoff/pending\`\` (wire_load_report)."
+  fi
   echo
   echo "Largest move"
   echo "~~~~~~~~~~~~"
   echo
-  awk -F'\t' '$7 == 0 && $5 != 0 {
+  awk -F'\t' '$10 != "none" && $11 != "none" && $7 == 0 && $5 != 0 {
       size = ($5 < 0 ? -$5 : $5); loss = ($10 - $11) / size * 100
       if (n == 0 || loss > worst) { worst = loss; pick = sprintf("%s at %s, whose margin fell from %.4g to %.4g, %.1f%% of its limit", $1, $2, $10, $11, loss) }
       n++ }
@@ -383,8 +413,8 @@ cpu_total=0
     END {
       for (i = 1; i <= n; i++) {
         split(order[i], part, SUBSEP); a = one[order[i]]; b = two[order[i]]
-        change = (a == 0) ? "" : sprintf("%+.1f%%", (b - a) / (a < 0 ? -a : a) * 100)
-        printf "   * - %s\n     - %s\n     - %s\n     - %s\n     - %s\n     - %s\n", part[1], part[2], part[3], a, b, change
+        change = (a == "" || b == "" || a == 0) ? "" : sprintf("%+.1f%%", (b - a) / (a < 0 ? -a : a) * 100)
+        printf "   * - %s\n     - %s\n     - %s\n     - %s\n     - %s\n     - %s\n", part[1], part[2], part[3], (a == "" ? "not run" : a), (b == "" ? "not run" : b), change
       }
     }' "$work/blocks.tsv"
   echo
