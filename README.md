@@ -105,6 +105,11 @@ the falling reference edge and not valid while pump_en is low. `pump_kick` is a 
 ring by about 0.1% while it is asserted and gives the charge back when released, and the preset drives
 vc1 as well as vcp.
 
+Every row at 1x and 2x wire load on the ring, the injector and the first divider cell is in
+`doc/wire_load.rst` (`make wire-load`, runs of 2026-12-24, `runs/wire_load.md`). The largest move: the hop
+row is lost at 2x at tt and ss, where the injector's inj_seen sample moves to half a ring period at
+N = 28 (pending `wire_load_hop`).
+
 Nothing analog is drawn on ASAP7, so every figure is from the schematic with estimated wire loads.
 The loop bench holds every block as transistors from ref_in to clk_out: ref_buffer, ref_delay,
 injector, pfd, charge_pump, cp_bias, loop_filter, vctrl_preset, ring_vco, out_buffer, the divider
@@ -144,6 +149,7 @@ machine's signoff, ngspice, Verilator and Icarus Verilog are there, and calls
 | `make phase-lock` | the threshold of the detector's phase-lock flag at the corners, both temperature ends and 20 seeds at tt and ss (`runs/phase_lock.md`) |
 | `make powerup` | the power-up of cp_bias and the pump at every corner and both temperature ends (`runs/powerup.md`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`runs/crossings.md`) |
+| `make wire-load` | every bench with a row at 1x and 2x wire load, and `doc/wire_load.rst` from the runs (`runs/wire_load.md`) |
 | `make preset-settle` | the preset span and settling at every corner, both temperature ends and the crossings (`runs/preset.md`) |
 | `make injection-test` | the injection test on the whole transistor core at one corner (`CORNER=tt`), with a working and a disabled injector (`runs/kick.md`) |
 | `make path-mismatch` | the path mismatch m and beta of the injector bench over 20 mismatch seeds at ss and tt (`runs/path_mismatch.md`) |
