@@ -26,8 +26,11 @@ runs took several times their usual wall time.
   loop at tt had ended (spur -48.2 dBc, power 3.74 mW, both locks, agreement 2.61% and 11.91%). The
   2x loop at ss and ff was started again alone on eddca44 at 05:40. The 1x loop rows are taken from
   the fresh-clone CI.
-- The 2x ring run passed the bench's 15-minute time-out at three of its six conditions and was run
-  again. The 1x ring ran whole: range_low 3.41 to 3.50 GHz and range_high 8.69 to 8.96 GHz with the
+- The 2x ring run passed the bench's 15-minute time-out at three of its six conditions. A second try
+  of all six at once passed it at all six and was removed. The ss and ff conditions were then run on
+  two cores of their own (`taskset -c 0,1`), and so was the 2x buffer run, whose first try passed its
+  10-minute time-out. The 1x buffer run was stopped, and its duty rows are taken from the CI. The 1x
+  ring ran whole: range_low 3.41 to 3.50 GHz and range_high 8.69 to 8.96 GHz with the
   fast side's deciding band kept.
 - The 2x model run at ff found no operating point in its injection deck and was run again on the
   commit that repeats such a deck with noopiter.
