@@ -85,14 +85,23 @@ flag_run() {
   [ "$temperature" = - ] || environment=("TEMP=$temperature")
 
   # A run that fails is repeated once at a 10 ps step limit. Seed 13 at ss stops on bias_en with a
-  # time step too small before the first reference edge at 20 ps, and runs at 10 ps.
+  # time step too small before the first reference edge at 20 ps, and runs at 10 ps. A run whose
+  # operating point failed is repeated on KLU as well: seed 16 at tt found none from the flag's reset
+  # state at either limit or with noopiter, and solved on KLU (2026-12-24).
+  local run_deck=$deck
   for step in 20p 10p; do
-    if env "${environment[@]}" "$root/tools/spice_run.sh" "$corner" "$deck" "$folder" max_step=$step \
+    if env "${environment[@]}" "$root/tools/spice_run.sh" "$corner" "$run_deck" "$folder" max_step=$step \
       $(offset_params "$@") > /dev/null 2> "$folder.err"; then
       break
     fi
     [ $step = 20p ] || { cat "$folder.err" >&2; return 1; }
-    echo "phase_lock: $folder failed at a 20 ps step limit, run again at 10 ps" >&2
+    if grep -aq 'Transient op failed' "$folder/run.log"; then
+      run_deck=$folder.klu.sp
+      sed 's/^\(\.options .*\)$/\1 klu/' "$deck" > "$run_deck"
+      echo "phase_lock: $folder found no operating point, run again at 10 ps on KLU" >&2
+    else
+      echo "phase_lock: $folder failed at a 20 ps step limit, run again at 10 ps" >&2
+    fi
   done
   reached=$(sed -n 's/^end_time_reached = //p' "$folder/run.log" | tail -n 1)
   awk -v r="${reached:-0}" 'BEGIN { exit !(r >= 66.99e-9) }' || { echo "phase_lock: $folder stopped at $reached" >&2; return 1; }
