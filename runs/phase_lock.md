@@ -226,6 +226,22 @@ figures from the fresh-clone CIs of 2026-12-23 (stock ngspice):
 | loop, tt | spur, power | -35.91 dBc, 3.88 mW | -35.91 dBc, 3.88 mW |
 | loop, tt | model against transistors, fallback / injection | 1.24 / 12.30% | 1.24 / 12.30% |
 
+The whole sweep (`FARM_NGSPICE=1 tools/phase_lock.sh FOLDER`, as `make phase-lock`, commit 8723a20,
+2026-12-24 from 05:25, two runs at a time on three cores, 26.6 minutes, 51.6 CPU minutes) read the
+corners and temperature ends of the threshold table above again to 0.01 ps (tt, -20 C 27.25 / 28.42 ps,
+tt, 105 C 27.20 / 29.05 ps, ff, 105 C 24.20 / 25.36 ps). Over the seeds:
+
+| Corner | Side | Seeds | Mean | Sigma | Least | Largest | Met |
+|---|---|---|---|---|---|---|---|
+| tt | early | 20 | 26.73 ps | 2.40 ps | 22.88 ps | 31.69 ps | yes |
+| tt | late | 20 | 27.74 ps | 2.67 ps | 22.17 ps | 32.85 ps | yes |
+| ss | early | 20 | 30.06 ps | 2.44 ps | 25.52 ps | 34.14 ps | yes |
+| ss | late | 20 | 31.55 ps | 3.01 ps | 25.21 ps | 37.80 ps | yes |
+
+Seed 16 at tt found no operating point at either step limit, nor with noopiter, and solved on KLU and
+with rshunt at 1e9 or 1e11. `tools/phase_lock.sh` now repeats such a run on KLU, and the seed read
+29.13 / 31.57 ps, as the tree before the reset read it (same day). The tt rows include it.
+
 The loop bench ran with `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --corner tt` on commit
 3b9b832, 2026-12-24 from 04:20, on three cores of a machine loaded to 45 by other work (5409 CPU s,
 47 minutes). The model bench's flag figures at the four crossings are in `runs/crossings.md`: 31.13 /
