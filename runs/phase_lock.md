@@ -228,8 +228,9 @@ figures from the fresh-clone CIs of 2026-12-23 (stock ngspice):
 
 The whole sweep (`FARM_NGSPICE=1 tools/phase_lock.sh FOLDER`, as `make phase-lock`, commit 8723a20,
 2026-12-24 from 05:25, two runs at a time on three cores, 26.6 minutes, 51.6 CPU minutes) read the
-corners and temperature ends of the threshold table above again to 0.01 ps (tt, -20 C 27.25 / 28.42 ps,
-tt, 105 C 27.20 / 29.05 ps, ff, 105 C 24.20 / 25.36 ps). Over the seeds:
+corners and temperature ends of the threshold table above within 0.01 ps (tt, -20 C 27.25 / 28.42 ps,
+tt, 105 C 27.20 / 29.05 ps, ff, 105 C 24.20 / 25.36 ps), except the early side at ss, -20 C, 30.99
+against 31.61 ps, which the tree before the reset also read on the same day. Over the seeds:
 
 | Corner | Side | Seeds | Mean | Sigma | Least | Largest | Met |
 |---|---|---|---|---|---|---|---|
