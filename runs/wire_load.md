@@ -32,8 +32,11 @@ runs took several times their usual wall time.
   10-minute time-out. The 1x buffer run was stopped, and its duty rows are taken from the CI. The 1x
   ring ran whole: range_low 3.41 to 3.50 GHz and range_high 8.69 to 8.96 GHz with the
   fast side's deciding band kept.
-- The 2x model run at ff found no operating point in its injection deck and was run again on the
-  commit that repeats such a deck with noopiter.
+- The 2x model run at ff stopped in its injection deck (ngspice exit 1 after a run that did not end,
+  "no simulations run") and stopped the same way when run again alone on the commit that repeats a
+  deck whose operating point fails with noopiter, so the model rows at ff are not run at 2x. The
+  deck's log shows singular-matrix warnings at xinjector.ckb and the inner drains of npull and
+  ref_delay's nc1_3. It is not debugged yet.
 
 What the 2x runs showed, beyond the rows (model bench, FARM_NGSPICE=1):
 
