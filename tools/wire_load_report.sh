@@ -168,9 +168,27 @@ model_note_value() { # SCALE CORNER PATTERN: first number after PATTERN in the m
   [ -n "$log" ] && sed -n -E "s/.*$3 ([-+0-9.eE]+).*/\1/p" "$log" | head -n 1
 }
 
+# Block figures that the model bench measures at its own lock point near 6 GHz
+model_value() { # SCALE CORNER KEY
+  local log
+  log=$(ls -d "$run/rows_x$1_model"*/spec/model/"$2"*/command.log 2> /dev/null | tail -n 1 || true)
+  [ -n "$log" ] && grep -q '^bench_cpu_s = ' "$log" && sed -n -E "s/^$3 = ([-+0-9.eE]+).*/\1/p" "$log" | tail -n 1
+  return 0
+}
+model_param() { # SCALE CORNER KEY, in ps
+  local file
+  file=$(ls -d "$run/rows_x$1_model"*/spec/model/"$2"*/model.params 2> /dev/null | tail -n 1 || true)
+  [ -n "$file" ] && awk -v k="$3" '$1 == k && $2 == "=" { printf "%.2f\n", $3 * 1e12 }' "$file" | tail -n 1
+  return 0
+}
+
 {
   for corner in tt ss ff; do
     for scale in 1 2; do
+      printf 'injector\tpulse width at the model lock point (ps)\t%s\t%s\t%s\n' "$corner" "$scale" "$(model_value $scale $corner inj_pulse_ps)"
+      printf 'injector\tbeta at the model lock point\t%s\t%s\t%s\n' "$corner" "$scale" "$(model_value $scale $corner injection_beta)"
+      printf 'injector\tinj_seen sample after the gate (ps)\t%s\t%s\t%s\n' "$corner" "$scale" "$(model_param $scale $corner inj_seen_delay_s)"
+      printf 'ref_delay\tpath mismatch m at the model lock point (ps)\t%s\t%s\t%s\n' "$corner" "$scale" "$(model_value $scale $corner path_mismatch_ps)"
       f=$work/window_${corner}_x$scale.txt
       printf 'monitor\tlowest landing above the low threshold (mV)\t%s\t%s\t%s\n' "$corner" "$scale" "$(value_at "$f" room_low_mv)"
       printf 'monitor\thighest landing below the high threshold (mV)\t%s\t%s\t%s\n' "$corner" "$scale" "$(value_at "$f" room_high_mv)"
@@ -195,18 +213,18 @@ for scale in 1 2; do
 done >> "$work/blocks.tsv"
 
 # WHAT CARRIES EACH ROW
-# The blocks whose loads reach a row, by the row's figure
+# The block figures through which the loads reach a row, as a pattern of block and figure
 carriers() {
   case $1 in
-    ring.*) echo "ring_vco" ;;
-    model.jitter_*) echo "ring_vco injector" ;;
-    model.bandwidth_*|model.phase_margin_deg) echo "ring_vco" ;;
-    model.hop_us) echo "ring_vco injector monitor" ;;
-    loop.spur_dbc) echo "ref_delay injector" ;;
-    loop.power_mw) echo "ring_vco injector" ;;
-    loop.locked_*|loop.step_error_*) echo "ring_vco injector" ;;
-    pump.static_phase_error_ps) echo "ref_delay" ;;
-    buffer.*) echo "out_buffer" ;;
+    ring.*) echo "ring_vco (band 0|frequency near)" ;;
+    model.jitter_*) echo "Kvco/f|injector (pulse|beta)|path mismatch" ;;
+    model.bandwidth_*|model.phase_margin_deg) echo "Kvco/f" ;;
+    model.hop_us) echo "inj_seen|landing|Kvco/f|toggle limit over" ;;
+    loop.spur_dbc) echo "path mismatch|injector pulse" ;;
+    loop.power_mw) echo "frequency near|injector pulse" ;;
+    loop.locked_*|loop.step_error_*) echo "Kvco/f|injector (pulse|beta)" ;;
+    pump.static_phase_error_ps) echo "path mismatch" ;;
+    buffer.*) echo "duty" ;;
     *) echo "" ;;
   esac
 }
@@ -248,14 +266,11 @@ missing=$(awk -F'\t' '$8 == "none" || $9 == "none" { printf "%s at %s (%s), ", $
 
 # Largest relative move among a row's carrier figures at its corner
 moved_by() { # FIGURE WHERE
-  local corner=${2%% *} carrier list=""
-  for carrier in $(carriers "$1"); do
-    list="$list $carrier"
-  done
-  [ -n "$list" ] || { echo "none of the three blocks' loads reach it"; return; }
-  awk -F'\t' -v c="$corner" -v list="$list" '
-    BEGIN { n = split(list, names, " "); for (i = 1; i <= n; i++) wanted[names[i]] = 1 }
-    $1 in wanted && $3 == c { if ($4 == 1) one[$1 SUBSEP $2] = $5; else two[$1 SUBSEP $2] = $5 }
+  local corner=${2%% *} pattern
+  pattern=$(carriers "$1")
+  [ -n "$pattern" ] || { echo "none of the three blocks' loads reach it"; return; }
+  awk -F'\t' -v c="$corner" -v pattern="$pattern" '
+    ($1 " " $2) ~ pattern && $3 == c { if ($4 == 1) one[$1 SUBSEP $2] = $5; else two[$1 SUBSEP $2] = $5 }
     END {
       best = -1
       for (k in one) {
@@ -264,7 +279,7 @@ moved_by() { # FIGURE WHERE
         size = change < 0 ? -change : change
         if (size > best) { best = size; split(k, part, SUBSEP); pick = sprintf("%s %s %+.1f%%", part[1], part[2], change) }
       }
-      print (best < 0 ? "no block figure" : pick)
+      print (best < 0 ? "no block figure at both loads" : pick)
     }' "$work/blocks.tsv"
 }
 
