@@ -225,6 +225,15 @@ figures from the fresh-clone CIs of 2026-12-23 (stock ngspice):
 | loop, tt | probe beta, spur run from the fallback error | 0.38, 0.08 ps | 0.384, -0.080 ps |
 | loop, tt | spur, power | -35.91 dBc, 3.88 mW | -35.91 dBc, 3.88 mW |
 | loop, tt | model against transistors, fallback / injection | 1.24 / 12.30% | 1.24 / 12.30% |
+| pump, ff | static_phase_error_ps | 3.39 ps | 3.39 ps (mean -0.76 ps, sigma 0.88 ps, 1035 CPU s), commit ff7cb09 |
+| pump_enable, tt / ss / ff | largest vctrl change in the first cycles after the enable, before / after the same day | 0.0210 / -0.0479 / 0.0326 mV | 0.0211 / -0.0479 / 0.0325 mV |
+| loop, ff | fallback pulled in, settled error | cycle 100, 0.301 ps (`runs/loop_corners.md`, run 11) | cycle 100, 0.294 ps |
+| loop, ff | transistor checks against the fallback error | -0.06 and 0.25 ps | -0.90 and 0.94 ps |
+| loop, ff | fallback pair removed, oscillator core | 0.955, 0.844 | 0.955, 0.844 |
+| loop, ff | injection step removed, phase model, first cycle | 1.013, 1.016, 0.323 | 1.016, 1.014, 0.323 |
+| loop, ff | probe beta, spur run from the fallback error | 0.406, -0.06 ps | 0.406, +0.24 ps |
+| loop, ff | spur (D in the two halves), power | -35.57 dBc (2.15 / 2.09 ps), 6.13 mW | -35.06 dBc (2.28 / 2.20 ps), 6.13 mW |
+| loop, ff | model against transistors, fallback / injection | 10.36 / 11.03% (CI) | 10.36 / 11.02% |
 
 The whole sweep (`FARM_NGSPICE=1 tools/phase_lock.sh FOLDER`, as `make phase-lock`, commit 8723a20,
 2026-12-24 from 05:25, two runs at a time on three cores, 26.6 minutes, 51.6 CPU minutes) read the
@@ -245,7 +254,11 @@ with rshunt at 1e9 or 1e11. `tools/phase_lock.sh` now repeats such a run on KLU,
 
 The loop bench ran with `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --corner tt` on commit
 3b9b832, 2026-12-24 from 04:20, on three cores of a machine loaded to 45 by other work (5409 CPU s,
-47 minutes). The model bench's flag figures at the four crossings are in `runs/crossings.md`: 31.13 /
+47 minutes), and at ff on commit b35a006 from 05:51 (6176 CPU s, 79 minutes). Every row of both runs is
+met. At ff the first injection check stopped with a time step too small and read -0.90 ps after its
+repeat at 0.9 of the step limit, against -0.06 ps in run 11, so the spur run started 0.24 ps from the
+fallback error and read 0.5 dB higher. The fallback, step, probe and agreement figures equal run 11's
+within 0.003. The model bench's flag figures at the four crossings are in `runs/crossings.md`: 31.13 /
 31.98 ps at ss_cold, 23.21 / 24.93 ps at ff_hot_low_vdd, 19.89 / 21.48 ps at ss_low_passives and 37.18
 / 38.70 ps at ff_high_passives. The threshold follows Vgs/R of cp_bias and so res_scale, and the early
 side at ss_low_passives lies 0.11 ps under the 20 ps that the architecture gives at every corner.
