@@ -257,8 +257,8 @@ The loop bench ran with `FARM_NGSPICE=1 signoff sim signoff/ashvel.toml loop --c
 47 minutes), and at ff on commit b35a006 from 05:51 (6176 CPU s, 79 minutes). Every row of both runs is
 met. At ff the first injection check stopped with a time step too small and read -0.90 ps after its
 repeat at 0.9 of the step limit, against -0.06 ps in run 11, so the spur run started 0.24 ps from the
-fallback error and read 0.5 dB higher. The fallback, step, probe and agreement figures equal run 11's
-within 0.003. The model bench's flag figures at the four crossings are in `runs/crossings.md`: 31.13 /
+fallback error and read 0.5 dB higher. The settled fallback error moved by 0.007 ps, and the step and
+probe figures equal run 11's within 0.003 and the agreement within 0.01%. The model bench's flag figures at the four crossings are in `runs/crossings.md`: 31.13 /
 31.98 ps at ss_cold, 23.21 / 24.93 ps at ff_hot_low_vdd, 19.89 / 21.48 ps at ss_low_passives and 37.18
 / 38.70 ps at ff_high_passives. The threshold follows Vgs/R of cp_bias and so res_scale, and the early
 side at ss_low_passives lies 0.11 ps under the 20 ps that the architecture gives at every corner.
