@@ -25,7 +25,7 @@ mkdir -p "$out" build/plots
 # A run folder's corner subfolders are tt_temp_T, with _wire_scale_S added when the run set it.
 tuning_table() {
   local folder
-  folder=$(ls -d "$1"/tt_temp_"$2" "$1"/tt_temp_"$2"_wire_scale_* 2> /dev/null | head -n 1)
+  folder=$(ls -d "$1"/tt_temp_"$2" "$1"/tt_temp_"$2"_wire_scale_* 2> /dev/null | head -n 1 || true)
   [ -n "$folder" ] && [ -f "$folder/tuning.csv" ] || { echo "plots: no tt tuning table at $2 C in $1" >&2; return 1; }
   awk -F, 'NR > 1 { print $1, $2, $3 }' "$folder/tuning.csv" | sort -k1,1n -k2,2n |
     awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }'

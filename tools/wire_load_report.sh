@@ -245,6 +245,8 @@ join_rows() {
       }
       next
     }
+    !($1 in bound) { next }
+    { split(figure[$1], source, "."); if (index(" " benches " ", " " source[1] " ") == 0) next }
     { key = $1 SUBSEP $2; if (!(key in known)) { known[key] = 1; order[++n] = key } }
     FILENAME ~ /rows_x1/ { one[key] = $3; next }
     { two[key] = $3 }

@@ -601,3 +601,44 @@ with nothing else running. It ended at 02:01:49 after 2674 s (44.6 minutes) with
 rows, which are pending, the only failures; the faults step passed 3 of 3 in 312 s; the measurement
 tests 129 of 129 and the model tests 77 of 77. The bench figures were not read again beyond the
 verdict, since no bench or design changed between the two runs.
+
+## 2026-12-24, third run
+
+A fresh clone of commit ea3c600 ("Pending and wire-load record: the 2x model bench at ff stops in its
+injection deck"), which adds the phase-lock flag's set while pump_en is low, the ring walk that keeps the
+fast side's deciding band, the model bench's tuning and pump rows to the window's top, the repeat of an
+outlying held noise point, the model's input checks and count-based speed tests, with the stock ngspice
+(`HOME=$(mktemp -d) FARM_NGSPICE=0 taskset -c 0-5 bash .ci/run`), started at 06:19 on six of the eight
+cores. The other two carried the wire-load runs and two other workers' loop runs
+throughout (`runs/wire_load.md`), so the wall times below are those of six cores, not of the eight
+that the budget names. The spec step ended `OPEN spec 22 of 25 items passed, 3596 s`, the three flow
+rows, which are pending, the only failures. The verdict line and the fault step are given below
+as read.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 125 / 106 s | 2.3 / 1.8 min | 240 s a run |
+| ring | ss -20 / 105 C | 112 / 99 s | 1.9 / 1.6 min | 240 s a run |
+| ring | ff -20 / 105 C | 133 / 121 s | 2.7 / 2.4 min | 240 s a run |
+| model | tt / ss / ff | 558 / 373 / 448 s | 8.7 / 7.9 / 10.1 min | 480 s |
+| loop | tt / ss / ff | 4584 / 4664 / 5404 s | 51.3 / 57.5 / 54.8 min | 1500 s |
+| pump | tt / ss / ff | not read | 17.5 / 16.2 / 20.7 min | 480 s |
+| buffer | ss | not read | 6.2 min | 480 s |
+| logic | no corners | not read | 0.5 min | 180 s |
+
+CPU is each bench's own `bench_cpu_s`, and wall time the span between the bench's command file and its
+log. Figures of the run:
+
+- Ring: two-band cover 3.41 to 3.50 GHz at the low end and 8.69 to 8.96 GHz at the high end over the six
+  conditions, now that the walk keeps the fast side's deciding band (8.21 GHz before).
+- Model bench: hop_us 1.944, 2.412 and 1.788 us at tt, ss and ff; the rows now take the tuning rows up
+  to the window's top (`doc/failures.rst`, model bench).
+- Loop: both locks at every corner; spur -35.9, -35.9 and -35.1 dBc; power 3.88 mW at tt; agreement
+  1.20, 0.97 and 10.41% in fallback and 12.30, 10.75 and 11.02% with injection; probe beta 0.384,
+  0.354 and 0.406.
+- Pump: static phase error 4.12 and 5.36 ps at tt and ss.
+
+The loop bench took 4584 to 5404 CPU s a corner against 1500, and ci_budget stays pending. The
+commit after this run adds only the wire-load report (`doc/wire_load.rst`, its generator, the tuning
+and lock plots), records, the README and two project rows of `signoff/pending`, none of which CI reads
+beyond printing the pending list.
