@@ -146,7 +146,7 @@ with each other and with other work.
      - 
      - 
 
-The 1x figures of duty_high, duty_high_stretch, duty_low, duty_low_stretch, lock_fallback, lock_injection, lock_typical_fallback, lock_typical_injection, logic_bench, logic_cases, logic_reset, model_agreement_fallback, model_agreement_injection, power, spur, static_phase_error at the corners
+The 1x figures of duty_high, duty_high_stretch, duty_low, duty_low_stretch, lock_fallback, lock_injection, lock_typical_fallback, lock_typical_injection, model_agreement_fallback, model_agreement_injection, power, spur, static_phase_error at the corners
 that the run folder lacks are from the fresh-clone CI of commit ea3c600 started at 06:19 on 2026-12-24 (stock ngspice, six of the eight cores, runs/ci.md).
 
 The block benches exit 2 because they leave out the detector, pump, preset and bias runs, which

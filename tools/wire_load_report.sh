@@ -126,7 +126,9 @@ if [ -n "${CI_RUN:-}" ]; then
   [ -n "${CI_NAME:-}" ] || { echo "wire_load_report: CI_NAME must say which run CI_RUN is" >&2; exit 2; }
   awk -F, -v have="$work/rows_x1.tsv" '
     BEGIN { while ((getline line < have) > 0) { split(line, f, "\t"); seen[f[1] SUBSEP f[2]] = 1 } }
-    NR > 1 && !(($1 SUBSEP $2) in seen) { printf "%s\t%s\t%s\tci\n", $1, $2, $3 }' "$CI_RUN/spec/values.csv" > "$work/rows_ci.tsv"
+    FILENAME ~ /limits/ { split($2, source, "."); if (index(" " benches " ", " " source[1] " ") > 0) wanted[$1] = 1; next }
+    FNR > 1 && ($1 in wanted) && !(($1 SUBSEP $2) in seen) { printf "%s\t%s\t%s\tci\n", $1, $2, $3 }' \
+    benches="$benches" FS='\t' "$work/limits.tsv" FS=, "$CI_RUN/spec/values.csv" > "$work/rows_ci.tsv"
   cat "$work/rows_ci.tsv" >> "$work/rows_x1.tsv"
 fi
 
