@@ -612,8 +612,9 @@ outlying held noise point, the model's input checks and count-based speed tests,
 cores. The other two carried the wire-load runs and two other workers' loop runs
 throughout (`runs/wire_load.md`), so the wall times below are those of six cores, not of the eight
 that the budget names. The spec step ended `OPEN spec 22 of 25 items passed, 3596 s`, the three flow
-rows, which are pending, the only failures. The verdict line and the fault step are given below
-as read.
+rows, which are pending, the only failures. The fault step passed 3 of 3 in 383 s, and the run ended
+at 07:28 after 4163 s (69.4 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`.
+The measurement tests passed 129 of 129 and the model tests 86 of 86.
 
 | Bench | Condition | CPU | Wall | Budget (CPU) |
 |---|---|---|---|---|
