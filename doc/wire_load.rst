@@ -97,6 +97,14 @@ with each other and with other work.
      - killed
      - 5290
      - 8820
+   * - loop_ss
+     - 2x
+     - 2026-12-24 05:38
+     - eddca44 (clean tree)
+     - faster build (FARM_NGSPICE=1)
+     - 1
+     - 1935
+     - 6941
    * - pump
      - 1x
      - 2026-12-24 03:11
@@ -153,7 +161,7 @@ The block benches exit 2 because they leave out the detector, pump, preset and b
 carry none of the three blocks' loads. A run named with a corner ran that corner again. An exit
 status 'unread' and CPU 'not recorded' mark a run whose queue runner was stopped while it ran, so
 only its figures and wall time were kept (``runs/wire_load.md``). The runs with a CPU record
-took 13549 CPU seconds in all.
+took 15484 CPU seconds in all.
 
 Rows
 ----

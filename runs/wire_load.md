@@ -53,3 +53,9 @@ at N = 28, so every hop to N = 28 fails its injection test. The same sample dela
 at ss, -20 C (`runs/crossings.md`). It stands in `signoff/pending` as `wire_load_hop` and
 `inj_seen_sample_ss`. The injector pulse (budget 20 to 35 ps) and m (budget +-4 ps) also leave their
 budgets at 2x at ss, while the spur row holds at tt with -48.2 dBc.
+
+The 2x loop at ss, started again at 05:40, stopped at 07:36 in its held run below the lock point: the
+injection measurement found the detector errors not converging (a ratio of 1.19 a cycle), so at ss with
+double wire load the injector, whose pulse is 44.7 ps and m -7.4 ps there, does not pull the held ring
+in. No 2x loop row at ss has a figure. The 2x loop at ff was still running when the session ended and
+is not in the report. Both stand under `wire_load_report` in `signoff/pending`.
