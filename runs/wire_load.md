@@ -59,3 +59,8 @@ injection measurement found the detector errors not converging (a ratio of 1.19 
 double wire load the injector, whose pulse is 44.7 ps and m -7.4 ps there, does not pull the held ring
 in. No 2x loop row at ss has a figure. The 2x loop at ff was still running when the session ended and
 is not in the report. Both stand under `wire_load_report` in `signoff/pending`.
+
+The window monitor's own nets carry no `wire_scale` (spice/vctrl_monitor.sp), so doubling the three
+blocks' loads does not move its thresholds, spread, kickback or power. What moves is where the band
+picks land against the thresholds, which `doc/wire_load.rst` gives as the window room at each load. That
+is why the pending row of the monitor at double wire load was removed.
