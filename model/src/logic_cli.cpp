@@ -208,6 +208,34 @@ void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at
     cases.end();
 }
 
+// A count whose mean lies near a whole number reads either side of it by the divider's phase when its
+// window opens, so the same ring is started at phases spread over one divider period
+void case_cold_start_phases(Cases& cases, const Params& params, int ratio)
+{
+    constexpr int phases = 20;
+    cases.begin(params.corner, "cold start at N = " + std::to_string(ratio) + " from " + std::to_string(phases) +
+                                   " phases of the ring");
+    std::string bands;
+    for (int k = 0; k < phases; ++k) {
+        const std::string which = "phase " + std::to_string(k) + "/" + std::to_string(phases);
+        ControlledLoop loop(params);
+        loop.loop().delay_ring(static_cast<double>(k) * ratio / phases);
+        const long cycles = cold_start(loop, ratio).cycles;
+        const Status status = loop.last().status;
+        const int band = loop.logic().read(Register::band);
+        bands += (k > 0 ? ", " : "") + std::to_string(band) + (status.cal_fail ? " cal_fail" : status.fallback ? " fallback" : "");
+        if (!cases.check(cycles > 0 && status.inj_lock,
+                         which + ": " + (cycles < 0 ? "neither inj_lock nor fallback" : status.cal_fail ? "cal_fail" : "fallback") +
+                             " on band " + std::to_string(band)))
+            continue;
+        cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock && !s.status.lol; }),
+                    which + ": inj_lock did not hold for " + std::to_string(hold_cycles) + " cycles");
+        cases.check(in_lock_at(loop, params, ratio), which + ": the loop is not at N fref with a small detector error");
+    }
+    cases.note("band by phase " + bands);
+    cases.end();
+}
+
 void case_hops(Cases& cases, const Params& params)
 {
     for (const auto& [from, to] : {std::pair<int, int>{16, 30}, std::pair<int, int>{30, 16}}) {
@@ -824,6 +852,8 @@ int run_logic(const std::vector<std::string>& arguments, std::ostream& out, std:
             int trim_at_24 = -1, band_at_24 = -1;
             for (int ratio : {24, 16, 30})
                 case_cold_start(cases, params, ratio, trim_at_24, band_at_24);
+            for (int ratio : {24, 16, 30})
+                case_cold_start_phases(cases, params, ratio);
             case_hops(cases, params);
             case_dead_injector(cases, params);
             case_band_search_fails(cases, params);

@@ -162,6 +162,13 @@ void Loop::slip_divider(int ring_cycles)
     turns_ += ring_cycles;
 }
 
+void Loop::delay_ring(double ring_cycles)
+{
+    if (!(ring_cycles >= 0))
+        throw ParamsError("the ring cannot be started earlier than its own start");
+    phase_ -= ring_cycles;
+}
+
 // INJECTOR
 void Loop::inject()
 {

@@ -74,6 +74,9 @@ public:
     // The divider swallows extra ring cycles, which delays its next edge but not the ring's own phase
     void slip_divider(int ring_cycles);
 
+    // Sets the ring's phase back, divider count and all, as a ring started that much later would be
+    void delay_ring(double ring_cycles);
+
     void set_ring_scale(double scale) { ring_.set_scale(scale); }
     void set_drift(const Tuning& other) { ring_.set_drift(other); }
     void set_drift_weight(double weight) { ring_.set_drift_weight(weight); }
