@@ -452,3 +452,9 @@ row names it and the case stands on the pending list.
        every corner, crossing and load.
      - Model bench hop_us at the crossings (``runs/crossings.md``) and at 2x (``doc/wire_load.rst``);
        pending ``inj_seen_sample_ss`` and ``wire_load_hop``.
+   * - 52
+     - At ss, N = 30 a count one low by the divider's phase failed a working band's reach, ending
+       cold start in cal_fail.
+     - high
+     - The faster neighbour is taken when it reaches.
+     - Logic bench cold starts at twenty phases.

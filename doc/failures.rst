@@ -627,6 +627,16 @@ Runs of the loop model with the Verilated logic from the committed parameter fil
   now steps the reference 20%). A ring slowed to 0.6 of its rows still locked at N = 30 at ff, where
   the bands beyond the measured ones are extended by the band step (the case now slows every band so
   that band 0 at 0.50 V runs at 0.85 of 7.5 GHz). Both were the bench's cases, not the logic.
+- **Cold start at ss, N = 30 ended in cal_fail by the divider's phase.** Band 3's mean table count
+  there is 61.5 and band 4's 57.9, against a reach that needs 57.5 at SLOPE 80. A window count reads
+  one either side of its mean by the divider's phase when it opens, so at two of twenty starting
+  phases band 3 read 62, the band rule picked band 4, band 4 read 57 and failed the reach check,
+  although it reaches N fref at about 0.41 V. A cold start had no second pick, so it held cal_fail.
+  Each logic bench cold start had run from one phase only, which gave a pick that passed. The bench now
+  also starts every cold start from twenty phases at each corner, and a pick that fails its reach
+  gives way to its faster neighbour when that band passes on its own table entry, which takes band 3
+  there. Every other logic bench note and the hop figures were unchanged (logic bench and
+  ``ashvel_model hops``, 2026-12-24, `runs/logic.md`).
 
 Window monitor circuit
 ----------------------

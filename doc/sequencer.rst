@@ -112,7 +112,13 @@ mid-to-high span, and must then be at least one count above the target::
 
     c_b (3072 + 5 SLOPE) >= 65 x 3072
 
-A band that fails sets cal_fail. The check is skipped under band override.
+A count reads one either side of its mean by the divider's phase when the window opens. A band whose
+mean lies near a boundary can therefore be picked on a neighbour's count that read one high and then
+fail the check on its own count that read one low, although it reaches N fref. A picked band that
+fails gives way to its faster neighbour b-1 when that band passes the same test on its own table
+entry. Band b-1 fired the band rule with a count of at least the target, so N fref lies at most 3.2%
+above its mid-preset frequency. When neither passes, or the picked band is band 0, the sequencer sets
+cal_fail on the picked band. The check is skipped under band override.
 
 Tracking
 ~~~~~~~~
@@ -542,7 +548,9 @@ Verification
 
 The logic bench (``benches/logic``) runs ``ashvel_model logic`` with the Verilated logic around the
 loop model on the committed parameter files of tt, ss and ff, through cases of cold starts, hops,
-failures, modes, overrides and writes, and prints failures and cases. It also runs the reset test
+failures, modes, overrides and writes, and prints failures and cases. The cold starts at N = 16, 24
+and 30 also run from twenty starting phases of the ring spread over one divider period, so that the
+table's counts are read on both sides of their means. It also runs the reset test
 ``benches/logic_reset.sv`` in Icarus, which checks all outputs for unknown values through two resets
 and prints reset_unknown_outputs. The model bench prints hop_us, the longest hop from injection lock to
 injection lock over every ordered pair of N codes, followed by each hop's monitor samples, and the

@@ -323,6 +323,13 @@ module ashvel_ctrl #(
                        : stepped_slower ? !check_too_fast
                                         : (check_too_fast && first_reaches) || (!check_too_fast && !check_too_slow);
 
+  // Reach of the table's pick, and of its faster neighbour when the pick falls short
+  logic       reach_picked, reach_faster;
+  logic [4:0] band_reached;
+  assign reach_picked = reaches(table_count[band_cal], slope);
+  assign reach_faster = band_cal != '0 && reaches(table_count[band_cal - 5'd1], slope);
+  assign band_reached = band_override || reach_picked ? band_cal : band_cal - 5'd1;
+
   // Writes that start a hop or a new start
   logic ctrl_changes, hop_request;
   assign ctrl_changes = write_ctrl && (reg_wdata[2:1] != ctrl_mode || reg_wdata[3] != band_override ||
@@ -611,19 +618,22 @@ module ashvel_ctrl #(
               divide_bit <= divide_bit - 1'b1;
             end
 
-          // Table pick done; serve a held write first
+          // Table pick done; serve a held write first. A pick that falls short of its reach gives way
+          // to its faster neighbour, whose count at or above the target fired the band rule, because a
+          // count one short by the divider's phase can fail a band that works.
           S_REACH:
             if (pending && ncode != mc_next) begin
               pending <= 1'b0;
               state   <= S_HOP;
             end else begin
               pending <= 1'b0;
-              if (band_override || reaches(table_count[band_cal], slope)) begin
+              if (band_override || reach_picked || reach_faster) begin
                 state       <= S_TRACK;
                 windows     <= '0;
                 on_run      <= '0;
                 monitor_hop <= 1'b0;
-                if (monitor_hop && band_cal == band_origin)
+                band_cal    <= band_reached;
+                if (monitor_hop && band_reached == band_origin)
                   mon_disarmed <= 1'b1;
               end else
                 state <= S_FAIL;

@@ -63,7 +63,7 @@ run from there gives the spur and power.
 | Hop time, every ordered pair of N codes, band search included, and the window monitor's hops | at most 2.5 us | 1.94 us at tt, 2.41 us at ss, 1.79 us at ff (CI of 2026-12-24 at 06:19; the time-out of 20 us at ss, -20 C and at 2x wire load, where the inj_seen sample meets a ring edge, pending `inj_seen_sample_ss` and `wire_load_hop`; worst of 210 pairs, injection lock to injection lock, none followed by a monitor hop; monitor hops in 1 ms swings over the temperature range at most 2.24 us); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the same parameter files, 2026-12-23 at 23:33 (`runs/logic.md`) | met |
 | Window monitor thresholds | each within the window room (+-5 mV at 3 sigma) | 0.475 and 0.625 of the supply, shifted by at most 0.24 mV; 3 sigma over 20 seeds 3.0 to 4.0 mV; kickback on vc1 2.9 to 8.1 uV; 1.3 to 2.3 uW | monitor bench at tt, ss and ff, 2026-12-23 (`runs/monitor.md`) | met (budget of the architecture, not a row) |
 | Model against transistors, phase step | within 20% | fallback 1.24%, 0.98%, 10.36% and injection 12.30%, 10.75%, 11.03% at tt, ss, ff; the largest injection gap is at the first edge after the pulse (2.15 to 2.46 ps of 20 ps); the model runs a reference cycle in 2.7 to 5.3 us, 3.9e6 to 6.3e6 times faster than the transistors | loop bench, fresh-clone CI of 2026-12-23 at 08:50 with the stock ngspice (`runs/ci.md`, third run of 2026-12-23; `runs/model.md`) | met |
-| Logic bench around the model | no failure | 0 failures in 87 cases (29 at each of tt, ss and ff: cold starts at N = 16, 24, 30, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, a stopped div_clk, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables, ring drifts at a 125 degree swing in 1 ms and in 10 us each way and with a hop, thresholds at a landing point, the monitor under override and in cal_fail, a toggling flag, NCODE hops to every N inside the thresholds) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-23 at 23:33 (`runs/logic.md`) | met |
+| Logic bench around the model | no failure | 0 failures in 96 cases (32 at each of tt, ss and ff: cold starts at N = 16, 24, 30, each also from twenty starting phases of the ring, hops up and down, a dead injector, a band search that cannot succeed, a divider edge a ring period off, loss of lock from a reference step, a stopped div_clk, overrides, modes, NCODE 15, writes during cold start, a reset in a hop, stale tables, ring drifts at a 125 degree swing in 1 ms and in 10 us each way and with a hop, thresholds at a landing point, the monitor under override and in cal_fail, a toggling flag, NCODE hops to every N inside the thresholds) | logic bench, `signoff sim signoff/ashvel.toml logic`, 2026-12-24 at 21:26 (`runs/logic.md`) | met |
 | Reset test in Icarus | no unknown output | 0 of 14 outputs unknown over 2030 checks through two resets | logic bench, as above | met |
 | Flow slack and route violations | | not built | the OpenROAD flow script of the logic is not built | open |
 

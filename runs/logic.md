@@ -142,3 +142,49 @@ corner's temperature range, both ways, at N = 16, 23 and 30.
 The ss hop leaves 0.088 us, under a tenth of the limit, against 0.17 us before the band rule's margin:
 the landings now lie higher in the window, so the pull-in from the mid preset is longer, and the
 shorter preset settling (24 cycles) won back part of it (doc/failures.rst).
+
+## Cold starts from twenty phases of the ring
+
+`build/bin/ashvel_model logic model/params/tt.params model/params/ss.params model/params/ff.params`,
+2026-12-24, on the committed parameter files. The case starts the ring at twenty phases spread over one
+divider period (`Loop::delay_ring`, a twentieth of N ring cycles apart) and runs the cold start of the
+logic bench from each. The run at 20:58 had the sequencer before the reach check's faster neighbour,
+the run at 20:59 the sequencer with it. The committed form of the change printed the same log at
+21:25, and `signoff sim signoff/ashvel.toml logic` on it gave failures 0, cases 96 (32 a corner) and
+reset_unknown_outputs 0 over 2030 reset checks in about 37 s of wall time (21:26).
+
+| Corner, N | Band by phase, before | After |
+|---|---|---|
+| tt, 16 / 24 / 30 | 24 / 12 / 8 at every phase | the same |
+| ss, 16 | 17 at every phase | the same |
+| ss, 24 | 7 at 10 phases, 8 at 10 | the same |
+| ss, 30 | 3 at 8 phases, 4 at 10, cal_fail on band 4 at phases 1 and 17 | 3 at 10 phases, 4 at 10 |
+| ff, 16 | 29 at 10 phases, 30 at 10 | the same |
+| ff, 24 | 16 at 10 phases, 17 at 10 | the same |
+| ff, 30 | 11 at every phase | the same |
+
+At ss, N = 30 band 3's mean table count is 61.5 (7.211 GHz at the mid preset) and band 4's 57.9 at
+SLOPE 80, whose reach needs 57.5. At phases 1 and 17 band 3 read 62 and band 4 read 57, so the old
+sequencer failed band 4 and set cal_fail. The new one takes band 3 there. Every other case printed the
+same notes in both runs to the last digit (the two logs differ only in the ss, N = 30 phase case).
+
+`build/bin/ashvel_model hops` on the three files gave the same figures with both sequencers: hop_us
+1.944, 2.412 and 1.824 us at tt, ss and ff (21:01, and 21:25 on the committed form). The model bench
+at ss (`signoff sim signoff/ashvel.toml model --corner ss`, FARM_NGSPICE=1, 21:11, 607 CPU s) ran the
+first form of the change, which differs from the committed one only under band override. It gave
+hop_us 2.412 us, bandwidth 3.305 to 6.626 MHz, phase margin 60.05 deg, jitter 0.808 ps with injection
+and 2.349 ps in fallback: the hop_us of the fresh-clone CI of 2026-12-24 at 06:19, and the bandwidth
+and phase margin that the README gives from that CI. Its measured ss file has the same band rows as
+the committed one, and from twenty phases at N = 30 it ended in cal_fail at two phases with the old
+sequencer and at none with the new.
+
+A scratch program, not committed, ran the same twenty-phase cold start at every N from 16 to 30 on each
+committed file, and on the ring's rows of the other temperature end. The old sequencer failed only at
+ss, N = 30 with the file's own rows (2 of 20), and the new one at none. With the ss file's -20 C ring
+rows, N = 28 ends in fallback from all 20 phases with either sequencer. The injection test fails
+there because the file's inj_seen sample, 74.7 ps after the gate, lies 3.3 ps past half a ring period
+(pending `inj_seen_sample_ss`). The model's window analysis takes as landings every band that the band
+rule can choose with each count read one high or low. On the committed files the only pick whose reach
+a count read one low can fail is band 4 at ss, 105 C, N = 30, and its faster neighbour, band 3, is
+among those landings (lock point 0.347 V). The reach check's fallback therefore adds no lock point to
+the rows.
