@@ -643,3 +643,42 @@ The loop bench took 4584 to 5404 CPU s a corner against 1500, and ci_budget stay
 commit after this run adds only the wire-load report (`doc/wire_load.rst`, its generator, the tuning
 and lock plots), records, the README and two project rows of `signoff/pending`, none of which CI reads
 beyond printing the pending list.
+
+## 2026-12-24, fourth run
+
+A fresh clone of commit 7622e87 ("Sequencer: a pick that fails its reach gives way to its faster
+neighbour"), which adds the logic bench's cold starts from twenty phases of the ring and the reach
+check's faster neighbour, with the stock ngspice (`HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`),
+started at 21:29 on all eight cores with nothing else running. The load average stood at 15 to 24
+through the first hour, so more simulations ran than there are cores and the CPU figures below are
+about twice those of an idle machine. The spec step ended `OPEN spec 22 of 25 items passed, 5111 s`,
+the three flow rows, which are pending, the only failures. The fault step passed 3 of 3 in 632 s (the
+skipped injection test caught by logic_bench with 12 failures), and the run ended at 23:11 after
+6093 s (101.6 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`. The
+measurement tests passed 129 of 129 and the model tests 86 of 86.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 232 / 204 s | 6.1 / 5.0 min | 240 s a run |
+| ring | ss -20 / 105 C | 206 / 168 s | 5.3 / 3.9 min | 240 s a run |
+| ring | ff -20 / 105 C | 244 / 226 s | 6.4 / 5.8 min | 240 s a run |
+| model | tt / ss / ff | 957 / 644 / 779 s | 10.8 / 9.2 / 15.7 min | 480 s |
+| loop | tt / ss / ff | 8128 / 8380 / 9913 s | 66.8 / 79.8 / 73.6 min | 1500 s |
+| pump | tt / ss / ff | not read | 22.3 / 21.5 / 23.5 min | 480 s |
+| buffer | ss | not read | 9.8 min | 480 s |
+| logic | no corners | not read | 1.4 min (37 s alone, `runs/logic.md`) | 180 s |
+
+CPU is each bench's own `bench_cpu_s`, and wall time the span between the bench's command file and its
+log. Figures of the run:
+
+- Every row but the flow's met: two-band cover 3.41 to 3.50 and 8.69 to 8.96 GHz; jitter 0.62 to
+  0.81 ps with injection and 1.68 to 2.35 ps in fallback; bandwidth 3.31 to 6.69 MHz; phase margin
+  54.86 deg at ff, 61.08 deg at most; hop_us 1.788 to 2.412 us; spur -35.9 to -35.1 dBc; power
+  3.88 mW; static phase error 3.39 to 5.36 ps; duty 47.59 to 51.36%; agreement 0.97 to 10.41% in
+  fallback and 10.75 to 12.30% with injection; logic bench 0 failures in 96 cases, reset test 0
+  unknown outputs.
+- These equal the third run of 2026-12-24 wherever that run gave them, so the sequencer change moved
+  no row.
+
+The loop bench took 8128 to 9913 CPU s a corner against 1500 on the loaded machine, and the whole run
+101.6 minutes against 40, so ci_budget stays pending.
