@@ -332,7 +332,8 @@ Reference path, injector and output buffer
   run of the search once (2026-12-23, FARM_NGSPICE=1). The same decks with the old retimer put back
   ran to their ends. At ss the fallback loop settled at -4.83 ps against 0.19 ps without the change,
   and the probe read beta 0.403 against 0.354. The cause of either was not found in the time, so the
-  change was taken out of the design and stays on the branch ``pathm`` (``runs/path_mismatch.md``).
+  change was taken out of the design and kept on the branch ``pathm``, which is not in this repository
+  (``runs/path_mismatch.md``).
 - **A faster pulse end let the pulse gate grow, but m hardly tightened.** With Ng1 at 12 fins and
   Npdrv1 at 6, the pulse was ended faster by Npg2 at 6 fins, Ndrv1 at 6 and a d3 stage of 4/1 fins, and
   Nx1 went from 26 to 18 fins to bring the width back, the same in ref_delay and its held gate. Without

@@ -170,6 +170,14 @@ bool settle_in_lock(ControlledLoop& loop, long limit = hop_limit)
     return holds(loop, 6 * monitor_period, [](const Step& s) { return s.status.inj_lock; });
 }
 
+// Injection lock that holds with no loss of lock, at N fref with a small detector error
+void check_held_lock(Cases& cases, ControlledLoop& loop, const Params& params, int ratio, const std::string& prefix = "")
+{
+    cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock && !s.status.lol; }),
+                prefix + "inj_lock did not hold for " + std::to_string(hold_cycles) + " cycles");
+    cases.check(in_lock_at(loop, params, ratio), prefix + "the loop is not at N fref with a small detector error");
+}
+
 // CASES
 
 void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at_24, int& band_at_24)
@@ -195,9 +203,7 @@ void case_cold_start(Cases& cases, const Params& params, int ratio, int& trim_at
                    std::to_string(loop.logic().read(Register::band)) + ", trim " +
                    std::to_string(loop.logic().read(Register::trim)) + ", SLOPE " +
                    std::to_string(loop.logic().read(Register::slope)));
-        cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock && !s.status.lol; }),
-                    "inj_lock did not hold for " + std::to_string(hold_cycles) + " cycles");
-        cases.check(in_lock_at(loop, params, ratio), "the loop is not at N fref with a small detector error");
+        check_held_lock(cases, loop, params, ratio);
     }
     cases.check(watch.violations() == 0, "inj_en rose without 16 cycles of the phase-lock flag");
     cases.check(!inj_before_lock, "inj_en outside the injection steps");
@@ -228,9 +234,7 @@ void case_cold_start_phases(Cases& cases, const Params& params, int ratio)
                          which + ": " + (cycles < 0 ? "neither inj_lock nor fallback" : status.cal_fail ? "cal_fail" : "fallback") +
                              " on band " + std::to_string(band)))
             continue;
-        cases.check(holds(loop, hold_cycles, [](const Step& s) { return s.status.inj_lock && !s.status.lol; }),
-                    which + ": inj_lock did not hold for " + std::to_string(hold_cycles) + " cycles");
-        cases.check(in_lock_at(loop, params, ratio), which + ": the loop is not at N fref with a small detector error");
+        check_held_lock(cases, loop, params, ratio, which + ": ");
     }
     cases.note("band by phase " + bands);
     cases.end();
