@@ -682,3 +682,26 @@ log. Figures of the run:
 
 The loop bench took 8128 to 9913 CPU s a corner against 1500 on the loaded machine, and the whole run
 101.6 minutes against 40, so ci_budget stays pending.
+
+## 2026-12-24, fifth run
+
+A fresh clone of commit 8821edc ("Logic bench: the held-lock checks of a cold start in one helper ..."),
+with the stock ngspice (`HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`), started at 23:24 on all
+eight cores with nothing else running, the load average at 11 to 23. It ended at 01:22 after 118.3
+minutes with `SIGNOFF FAIL`. The buffer bench at ss reached its time-out of 10 minutes with 16 of its
+20 mismatch seeds done (started at 23:43, beside the three loop and three pump benches), so duty_low
+and duty_high had no value, the spec step ended `ERROR spec 20 of 25 items passed, 5900 s`, and the
+fault output_pmos_width could catch nothing (`FAIL faults 2 of 3 items passed, 817 s`). The fourth run
+had taken 9.8 minutes over the same bench. Every other row had its figure. The buffer bench's time-out
+is now 30 minutes, as the other benches' allow for a loaded machine, and no bench or limit changed.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 283 / 234 s | 7.4 / 5.6 min | 240 s a run |
+| ring | ss -20 / 105 C | 239 / 214 s | 6.1 / 5.3 min | 240 s a run |
+| ring | ff -20 / 105 C | 295 / 254 s | 7.5 / 6.5 min | 240 s a run |
+| model | tt / ss / ff | 1120 / 748 / 909 s | 13.0 / 9.7 / 19.0 min | 480 s |
+| loop | tt / ss / ff | 9601 / 9703 / 11710 s | 79.3 / 92.1 / 87.8 min | 1500 s |
+| pump | tt / ss / ff | not read | 27.0 / 26.0 / 27.6 min | 480 s |
+| buffer | ss | not read | 10 min, time-out | 480 s |
+| logic | no corners | not read | 1.6 min | 180 s |
