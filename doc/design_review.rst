@@ -458,3 +458,9 @@ row names it and the case stands on the pending list.
      - high
      - The faster neighbour is taken when it reaches.
      - Logic bench cold starts at twenty phases.
+   * - 53
+     - The port table did not give the first write cycle after reset, so an early NCODE write was
+       lost and the clock locked at N = 24.
+     - medium
+     - The rst_n row gives the third rising ref_clk edge.
+     - Read from the RTL.

@@ -80,7 +80,7 @@ falling reference edge, and its registers are described in Sequencer (Registers)
      - in
      - 1
      - asynchronous
-     - Reset, active low. Asserted at once and released on the clock of each domain.
+     - Reset, active low. Asserted at once and released on the clock of each domain. Register writes are taken from the third rising edge of ref_clk after rst_n rises, and earlier writes are lost.
    * - reg_we
      - in
      - 1

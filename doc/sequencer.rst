@@ -40,9 +40,10 @@ A 64-cycle count of 63 to 65 is on frequency.
 
 rst_n is asserted asynchronously and released through a reset synchroniser in each domain, on the
 reference clock for the sequencer and on div_clk for the counter, which therefore leaves reset only
-once div_clk runs. The falling-edge flops take the reference domain's reset. During reset bias_en is
-low, the preset is off, band is 16, mc is 8 (N = 24), trim is 8 and the pump, kick and injector are
-off.
+once div_clk runs. The reference domain leaves reset on the second rising edge of ref_clk after rst_n
+rises, so register writes are taken from the third edge on and earlier writes are lost. The
+falling-edge flops take the reference domain's reset. During reset bias_en is low, the preset is off,
+band is 16, mc is 8 (N = 24), trim is 8 and the pump, kick and injector are off.
 
 Cold start
 ----------
