@@ -705,3 +705,32 @@ is now 30 minutes, as the other benches' allow for a loaded machine, and no benc
 | pump | tt / ss / ff | not read | 27.0 / 26.0 / 27.6 min | 480 s |
 | buffer | ss | not read | 10 min, time-out | 480 s |
 | logic | no corners | not read | 1.6 min | 180 s |
+
+## 2026-12-25, first run
+
+A fresh clone of commit 0b361d1 ("Ports and sequencer: register writes are taken from the third ref_clk
+edge after reset"), which changes documents only, with the stock ngspice
+(`HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`), started at 04:02 on all eight cores with nothing
+else running. The load average read 16.3, 10.9 and 11.4 at 04:13, 04:33 and 04:53. The spec step
+ended `OPEN spec 22 of 25 items passed, 4307 s`, the three flow rows, which are pending, the only
+failures. The fault step passed 3 of 3 in 542 s, and the run ended at 05:27 after 5105 s (85.1
+minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open: spec`. The measurement tests
+passed 129 of 129 and the model tests 86 of 86.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 184 / 160 s | 4.4 / 4.2 min | 240 s a run |
+| ring | ss -20 / 105 C | 161 / 145 s | 4.0 / 3.8 min | 240 s a run |
+| ring | ff -20 / 105 C | 198 / 166 s | 5.5 / 3.9 min | 240 s a run |
+| model | tt / ss / ff | 768 / 500 / 642 s | 8.3 / 6.9 / 14.6 min | 480 s |
+| loop | tt / ss / ff | 7266 / 7392 / 8663 s | 58.9 / 67.8 / 64.6 min | 1500 s |
+| pump | tt / ss / ff | not read | 20.2 / 19.1 / 20.6 min | 480 s |
+| buffer | ss | not read | 8.4 min | 480 s |
+| logic | no corners | not read | 1.6 min | 180 s |
+
+CPU is each bench's own `bench_cpu_s`, and wall time the span between the bench's command file and its
+log. Every row figure equals the fourth run of 2026-12-24 (jitter 0.62 to 0.81 ps with injection
+and 1.68 to 2.35 ps in fallback, bandwidth 3.31 to 6.69 MHz, phase margin 54.86 deg at ff, hop_us
+1.788 to 2.412 us, spur -35.9 to -35.1 dBc, power 3.88 mW, static phase error 3.39 to 5.36 ps, duty
+47.59 to 51.36%, logic bench 0 failures in 96 cases). The loop bench took 7266 to 8663 CPU s a corner
+against 1500, and the whole run 85.1 minutes against 40, so ci_budget stays pending.
