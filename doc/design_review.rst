@@ -433,7 +433,7 @@ row names it and the case stands on the pending list.
      - medium
      - The model bench's tuning and pump rows reach the window's top, 0.45 V at 0.665 V scaled with
        the supply (3.47 MHz and 54.9 deg at ff). The margin of 4.9 deg is under a tenth of the
-       limit and stands on the pending list (``phase_margin_ff``).
+       limit.
      - Model bench rows at every corner; Catch2 tests of the reader's range checks.
    * - 50
      - One held ring noise point read 1.8e3 V/rtHz from the gate-current noise of a ring device at

@@ -55,11 +55,11 @@ run from there gives the spur and power.
 | Reference spur, N = 24, injection | at most -30 dBc | -35.9 dBc at tt, -36.0 dBc at ss (D 2.1 and 2.1 ps, CI above), -35.6 dBc at ff (D 2.2 and 2.1 ps, bench alone); -37.0 dBc at ss, -20 C, 0.665 V, passives 1.2 and -35.6 dBc at ff, 105 C, 0.665 V, passives 0.8 with the pump before run 6 (FARM_NGSPICE=1, `runs/crossings.md`); m over mismatch seeds not yet within its budget (pending) | spur run of the loop bench, as above | met |
 | Power at 6 GHz, tt, injection mode | at most 13 mW | 3.88 mW | spur run of the loop bench, CI above | met |
 | Static phase error over mismatch | at most 10 ps | 4.12 ps at tt, 5.35 ps at ss (CI above), 3.39 ps at ff (bench alone, FARM_NGSPICE=1, after the CI's charge run of one seed stopped); 7.48 ps at ss on seeds 101 to 120 | pump bench, 20 seeds a corner, each from its balance point (`runs/ci.md`, `runs/pump_bench.md` run 6) | met |
-| Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% | 47.59% to 51.37% (mean -+ 3 sigma) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
+| Duty cycle at 7.5 GHz, ss, over mismatch | 46 to 54% (stretch 48 to 52%) | 47.59% to 51.37% (mean -+ 3 sigma), the stretch missed on the low side (pending `duty_low_stretch_ss`) | buffer bench, ss, 20 seeds, 2026-12-20 (`runs/buffer_bench.md`) | met |
 | Integrated jitter at 6 GHz, injection mode | at most 3.0 ps (stretch 2.5) | 0.69 ps at tt, 0.81 ps at ss, 0.61 ps at ff; largest source R2 of the loop filter. An estimate from simulated sensitivities and device noise, flicker from BSIM-CMG defaults | `ashvel_model rows` on the parameter files of `make model-params`, 2026-12-23 at 23:20, with the trim product of 500 (`runs/model.md`) | met |
 | Integrated jitter at 6 GHz, fallback | at most 5.0 ps | 2.04 ps at tt, 2.35 ps at ss, 1.67 ps at ff; largest source R2, then R1 and the ring. An estimate as above | as above | met |
 | Tracking bandwidth at every lock point in service: every band the band rule can choose for N = 16 to 30, the lock point anywhere between the window monitor's thresholds with their tolerance and drift, the trim counted at either temperature end and the ring at the other | 3 to 8 MHz | 3.37 to 6.61 MHz at tt, 3.31 to 6.63 MHz at ss, 3.47 to 6.69 MHz at ff, with the tuning rows measured up to the window's top; 3.31 to 6.70 MHz at the four crossings. With no monitor, drift to 0.20 V would give 0.53 to 1.06 MHz (note, design review case 40) | model bench, fresh-clone CI of 2026-12-24 at 06:19 (`runs/ci.md`); crossings in `runs/crossings.md`; the window room and the levers tried in `runs/window.md` | met |
-| Phase margin with the detector's half-period lag, at every lock point in service | at least 50 deg | 61.1 deg at tt, 60.0 deg at ss, 54.9 deg at ff (a margin under a tenth, pending `phase_margin_ff`); 54.5 to 60.1 deg at the four crossings (27 to 30 deg at 0.20 V with no monitor, note) | as above | met |
+| Phase margin with the detector's half-period lag, at every lock point in service | at least 50 deg | 61.1 deg at tt, 60.0 deg at ss, 54.9 deg at ff (a margin under a tenth of the limit); 54.5 to 60.1 deg at the four crossings (27 to 30 deg at 0.20 V with no monitor, note) | as above | met |
 | Hop time, every ordered pair of N codes, band search included, and the window monitor's hops | at most 2.5 us | 1.94 us at tt, 2.41 us at ss, 1.79 us at ff (CI of 2026-12-24 at 06:19; the time-out of 20 us at ss, -20 C and at 2x wire load, where the inj_seen sample meets a ring edge, pending `inj_seen_sample_ss` and `wire_load_hop`; worst of 210 pairs, injection lock to injection lock, none followed by a monitor hop; monitor hops in 1 ms swings over the temperature range at most 2.24 us); cold start to injection lock about 20 us (not bounded) | model with the Verilated logic, `ashvel_model hops` on the same parameter files, 2026-12-23 at 23:33 (`runs/logic.md`) | met |
 | Window monitor thresholds | each within the window room (+-5 mV at 3 sigma) | 0.475 and 0.625 of the supply, shifted by at most 0.24 mV; 3 sigma over 20 seeds 3.0 to 4.0 mV; kickback on vc1 2.9 to 8.1 uV; 1.3 to 2.3 uW | monitor bench at tt, ss and ff, 2026-12-23 (`runs/monitor.md`) | met (budget of the architecture, not a row) |
 | Model against transistors, phase step | within 20% | fallback 1.24%, 0.98%, 10.36% and injection 12.30%, 10.75%, 11.03% at tt, ss, ff; the largest injection gap is at the first edge after the pulse (2.15 to 2.46 ps of 20 ps); the model runs a reference cycle in 2.7 to 5.3 us, 3.9e6 to 6.3e6 times faster than the transistors | loop bench, fresh-clone CI of 2026-12-23 at 08:50 with the stock ngspice (`runs/ci.md`, third run of 2026-12-23; `runs/model.md`) | met |
