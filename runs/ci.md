@@ -734,3 +734,28 @@ and 1.68 to 2.35 ps in fallback, bandwidth 3.31 to 6.69 MHz, phase margin 54.86 
 1.788 to 2.412 us, spur -35.9 to -35.1 dBc, power 3.88 mW, static phase error 3.39 to 5.36 ps, duty
 47.59 to 51.36%, logic bench 0 failures in 96 cases). The loop bench took 7266 to 8663 CPU s a corner
 against 1500, and the whole run 85.1 minutes against 40, so ci_budget stays pending.
+
+## 2026-12-25, second run
+
+A fresh clone of commit dc2478a ("Pending: the CI budget row gives the latest run, the longest and the
+attempts ..."), which changes the pending list and the README's and design review's references to it
+after the first run, with the stock ngspice (`HOME=$(mktemp -d) FARM_NGSPICE=0 bash .ci/run`), started
+at 05:35 on all eight cores with nothing else running. The load average read 13.1 at 05:45, 15.4 at
+06:15 and 3.9 at 06:45. The spec step ended `OPEN spec 22 of 25 items passed, 4487 s`, the three flow
+rows, which are pending, the only failures. The fault step passed 3 of 3 in 670 s, and the run ended
+at 07:06 after 5449 s (90.8 minutes) with `SIGNOFF OPEN ashvel (not signed off): 1 passed; open:
+spec`. The measurement tests passed 129 of 129 and the model tests 86 of 86.
+
+| Bench | Condition | CPU | Wall | Budget (CPU) |
+|---|---|---|---|---|
+| ring | tt -20 / 105 C | 200 / 181 s | 4.9 / 5.0 min | 240 s a run |
+| ring | ss -20 / 105 C | 178 / 153 s | 4.2 / 3.8 min | 240 s a run |
+| ring | ff -20 / 105 C | 218 / 182 s | 5.8 / 4.3 min | 240 s a run |
+| model | tt / ss / ff | 841 / 542 / 695 s | 9.4 / 8.2 / 14.9 min | 480 s |
+| loop | tt / ss / ff | 7445 / 7552 / 8985 s | 60.1 / 70.4 / 66.1 min | 1500 s |
+| pump | tt / ss / ff | not read | 20.9 / 20.0 / 21.1 min | 480 s |
+| buffer | ss | not read | 9.2 min | 480 s |
+| logic | no corners | not read | 1.3 min | 180 s |
+
+Every row figure, worst, least and greatest, equals the first run of 2026-12-25 (the two results
+tables compared line by line).
